@@ -1,0 +1,22 @@
+nair restart after the supply has been at 0 V
+
+* settle, drop VDD to 0 V in 1 us, hold 1 ms, return over 1 ms, code 8
+vsup sup 0 pwl(0 0 10u {vdd} 1.5m {vdd} 1.501m 0 2.501m 0 3.501m {vdd})
+rsup sup vdd 10
+vtrim trimhi 0 pwl(0 0 10u {vdd} 1.5m {vdd} 1.501m 0 2.501m 0 3.501m {vdd})
+rt3 trimhi t3 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+xdut vdd 0 vref vref t0 t1 t2 t3 nair_core
+cload vref 0 2p
+
+.tran 1u 4.6m
+.meas tran vref_before avg v(vref) from=1.3m to=1.5m
+.meas tran idd_before avg i(vsup) from=1.3m to=1.5m
+.meas tran vref_v find v(vref) at=4.5m
+.meas tran error_pct param='100*abs(vref_v-vref_before)/vref_before'
+.meas tran idd_after avg i(vsup) from=4.3m to=4.5m
+.meas tran idd_ua param='-1e6*idd_after'
+.meas tran idd_ratio param='idd_after/idd_before'
+.end

@@ -1,0 +1,20 @@
+nair start-up from a 10 us supply ramp
+
+* supply ramp through the source impedance, code 8
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vdd 10
+vtrim trimhi 0 pwl(0 0 10u {vdd})
+rt3 trimhi t3 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+xdut vdd 0 vref vref t0 t1 t2 t3 nair_core
+cload vref 0 2p
+
+.tran 1u 3m
+.meas tran vref_v avg v(vref) from=2.5m to=3m
+.meas tran vref_at_1ms find v(vref) at=1.01m
+.meas tran error_pct param='100*abs(vref_at_1ms-vref_v)/vref_v'
+.meas tran idd_avg avg i(vsup) from=2.5m to=3m
+.meas tran idd_ua param='-1e6*idd_avg'
+.end

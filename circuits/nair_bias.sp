@@ -1,0 +1,57 @@
+* nair npn bias and trim
+
+* I(code) = I0 + code*Ilsb with I0 = 8 units and Ilsb = 1 unit, so the typical part is flattest near code 5
+.subckt nair_bias vdd vss pgate vbe t0 t1 t2 t3
+* main leg, eight unit devices
+xp0_1 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+xp0_2 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+xp0_3 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+xp0_4 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+xp0_5 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+xp0_6 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+xp0_7 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+xp0_8 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+
+* trim inverters, static once the pins sit at a rail
+xin0 tn0 t0 vss vss sg13_hv_nmos w=1u l=1u
+xip0 tn0 t0 vdd vdd sg13_hv_pmos w=1u l=1u
+xin1 tn1 t1 vss vss sg13_hv_nmos w=1u l=1u
+xip1 tn1 t1 vdd vdd sg13_hv_pmos w=1u l=1u
+xin2 tn2 t2 vss vss sg13_hv_nmos w=1u l=1u
+xip2 tn2 t2 vdd vdd sg13_hv_pmos w=1u l=1u
+xin3 tn3 t3 vss vss sg13_hv_nmos w=1u l=1u
+xip3 tn3 t3 vdd vdd sg13_hv_pmos w=1u l=1u
+
+* trim legs, 1 2 4 8 units; the switch sits at the source, where it sees the full vsg
+* switches are wide so their drop stays under 0.1 mV
+xs0 s0 tn0 vdd vdd sg13_hv_pmos w=4u l=0.5u
+xp1_1 vbe pgate s0 vdd sg13_hv_pmos w=1u l=10u
+xs1 s1 tn1 vdd vdd sg13_hv_pmos w=4u l=0.5u
+xp2_1 vbe pgate s1 vdd sg13_hv_pmos w=1u l=10u
+xp2_2 vbe pgate s1 vdd sg13_hv_pmos w=1u l=10u
+xs2 s2 tn2 vdd vdd sg13_hv_pmos w=4u l=0.5u
+xp3_1 vbe pgate s2 vdd sg13_hv_pmos w=1u l=10u
+xp3_2 vbe pgate s2 vdd sg13_hv_pmos w=1u l=10u
+xp3_3 vbe pgate s2 vdd sg13_hv_pmos w=1u l=10u
+xp3_4 vbe pgate s2 vdd sg13_hv_pmos w=1u l=10u
+xs3 s3 tn3 vdd vdd sg13_hv_pmos w=4u l=0.5u
+xp4_1 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+xp4_2 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+xp4_3 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+xp4_4 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+xp4_5 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+xp4_6 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+xp4_7 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+xp4_8 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+
+* eight diode-connected npn13G2, one mismatch draw each
+* selft=0 because the heating at 40 nA a device is below 1 mK, and the kit's self-heating stalls at zero current
+xq1 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq2 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq3 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq4 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq5 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq6 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq7 vbe vbe vss vss npn13G2 Nx=1 selft=0
+xq8 vbe vbe vss vss npn13G2 Nx=1 selft=0
+.ends nair_bias

@@ -1,0 +1,1 @@
+# nair voltage reference
