@@ -1,8 +1,9 @@
 * nair npn bias and trim
 
-* I(code) = I0 + code*Ilsb with I0 = 8 units and Ilsb = 1 unit, so the typical part is flattest near code 5
+* I(code) = I0 + code*Ilsb with I0 = 8 units and Ilsb = 1 unit, so the TC rises with code,
+* the typical part is flattest at a low code and code 8 reads warm
 .subckt nair_bias vdd vss pgate vbe t0 t1 t2 t3
-* main leg, eight unit devices
+* main leg, eight unit devices (unit: w=1u l=10u, about 12 nA)
 xp0_1 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
 xp0_2 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
 xp0_3 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
@@ -22,30 +23,39 @@ xip2 tn2 t2 vdd vdd sg13_hv_pmos w=1u l=1u
 xin3 tn3 t3 vss vss sg13_hv_nmos w=1u l=1u
 xip3 tn3 t3 vdd vdd sg13_hv_pmos w=1u l=1u
 
-* trim legs, 1 2 4 8 units; the switch sits at the source, where it sees the full vsg
-* switches are wide so their drop stays under 0.1 mV
-xs0 s0 tn0 vdd vdd sg13_hv_pmos w=4u l=0.5u
-xp1_1 vbe pgate s0 vdd sg13_hv_pmos w=1u l=10u
-xs1 s1 tn1 vdd vdd sg13_hv_pmos w=4u l=0.5u
-xp2_1 vbe pgate s1 vdd sg13_hv_pmos w=1u l=10u
-xp2_2 vbe pgate s1 vdd sg13_hv_pmos w=1u l=10u
-xs2 s2 tn2 vdd vdd sg13_hv_pmos w=4u l=0.5u
-xp3_1 vbe pgate s2 vdd sg13_hv_pmos w=1u l=10u
-xp3_2 vbe pgate s2 vdd sg13_hv_pmos w=1u l=10u
-xp3_3 vbe pgate s2 vdd sg13_hv_pmos w=1u l=10u
-xp3_4 vbe pgate s2 vdd sg13_hv_pmos w=1u l=10u
-xs3 s3 tn3 vdd vdd sg13_hv_pmos w=4u l=0.5u
-xp4_1 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
-xp4_2 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
-xp4_3 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
-xp4_4 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
-xp4_5 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
-xp4_6 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
-xp4_7 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
-xp4_8 vbe pgate s3 vdd sg13_hv_pmos w=1u l=10u
+* trim legs, 1 2 4 8 units
+* The switches act on the leg's gate line, so no node of a leg that is off can float:
+* a pass device joins the line to pgate, and a pull-up holds it at vdd otherwise.
+xg0 lg0 tn0 pgate vdd sg13_hv_pmos w=1u l=0.5u
+xu0 lg0 t0 vdd vdd sg13_hv_pmos w=1u l=0.5u
+xp1_1 vbe lg0 vdd vdd sg13_hv_pmos w=1u l=10u
+
+xg1 lg1 tn1 pgate vdd sg13_hv_pmos w=1u l=0.5u
+xu1 lg1 t1 vdd vdd sg13_hv_pmos w=1u l=0.5u
+xp2_1 vbe lg1 vdd vdd sg13_hv_pmos w=1u l=10u
+xp2_2 vbe lg1 vdd vdd sg13_hv_pmos w=1u l=10u
+
+xg2 lg2 tn2 pgate vdd sg13_hv_pmos w=1u l=0.5u
+xu2 lg2 t2 vdd vdd sg13_hv_pmos w=1u l=0.5u
+xp3_1 vbe lg2 vdd vdd sg13_hv_pmos w=1u l=10u
+xp3_2 vbe lg2 vdd vdd sg13_hv_pmos w=1u l=10u
+xp3_3 vbe lg2 vdd vdd sg13_hv_pmos w=1u l=10u
+xp3_4 vbe lg2 vdd vdd sg13_hv_pmos w=1u l=10u
+
+xg3 lg3 tn3 pgate vdd sg13_hv_pmos w=1u l=0.5u
+xu3 lg3 t3 vdd vdd sg13_hv_pmos w=1u l=0.5u
+xp4_1 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_2 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_3 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_4 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_5 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_6 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_7 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_8 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
 
 * eight diode-connected npn13G2, one mismatch draw each
-* selft=0 because the heating at 40 nA a device is below 1 mK, and the kit's self-heating stalls at zero current
+* selft=0 because the heating at about 20 nA a device is far below 1 mK, and the kit's
+* self-heating stalls at zero current
 xq1 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xq2 vbe vbe vss vss npn13G2 Nx=1 selft=0
 xq3 vbe vbe vss vss npn13G2 Nx=1 selft=0

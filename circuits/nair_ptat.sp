@@ -33,6 +33,6 @@ xl5 n5 g5 n4 vss sg13_hv_nmos w=1.75u l=5u
 xu5 g5 g5 n5 vss sg13_hv_nmos w=20u l=5u
 
 * cell 6, 1 leg
-xl6 vraw g6 n5 vss sg13_hv_nmos w=1.2u l=5u
+xl6 vraw g6 n5 vss sg13_hv_nmos w=1.4u l=5u
 xu6 g6 g6 vraw vss sg13_hv_nmos w=20u l=5u
 .ends nair_ptat

@@ -21,8 +21,6 @@ READ_TEMPERATURES = (27.0, 70.0)
 SWEEP = (0.0, 70.0, 1.0)
 BOX_STEP = 5.0
 LOAD_FARADS = 2e-12
-SETTLE_STEP = "10u"
-SETTLE_TIME = "5m"
 
 
 class SimulationError(RuntimeError):
@@ -52,8 +50,8 @@ class TrimMap:
         return int(np.argmin(errors))
 
 
-# Typical corner, nominal devices, all 16 codes (python3 -m nair.trim --characterise)
-DESIGN_MAP = TrimMap(slope_mv=3.956, offset_codes=11.0, target_mv=-0.82)
+# Fitted to every code at the typical corner without mismatch (python3 -m nair.trim --characterise)
+DESIGN_MAP = TrimMap(slope_mv=3.975, offset_codes=11.0, target_mv=-0.823)
 
 
 def fit_map(codes, d_mv, ends_mv):
@@ -118,6 +116,13 @@ ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|no 
                    r"unable to open|could not find|unknown (model|subckt|device)|is not a valid|^\s*undefined|too (few|many) parameters")
 
 
+def first_error(text):
+    found = ERROR.search(text)
+    if not found:
+        return None
+    return text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+
+
 class Simulator:
     """One nair_core in one ngspice process, driven through its pipe mode.
 
@@ -154,8 +159,8 @@ class Simulator:
         if not environment.get("SPICE_USERINIT_DIR"):
             environment["SPICE_USERINIT_DIR"] = str(kit_init(self.folder / "spiceinit"))
         self.transcript = open(self.folder / "ngspice.log", "w")
-        # Line buffering is forced because ngspice holds back a piped stdout, and the marker
-        # that ends each command would never arrive.
+        # Both streams are line buffered, so a message on stderr can't split the line that
+        # carries a marker.
         self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck)], cwd=self.folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
@@ -190,7 +195,9 @@ class Simulator:
             except queue.Empty:
                 raise SimulationError(f"ngspice gave no answer for {self.timeout_s} s; see {self.transcript.name}") from None
             if line is None:
-                raise SimulationError(f"ngspice stopped during {lines[0]!r}; see {self.transcript.name}")
+                self.transcript.flush()
+                cause = first_error("".join(printed)) or f"during {lines[0]!r}"
+                raise SimulationError(f"ngspice stopped: {cause}; see {self.transcript.name}")
             self.transcript.write(line)
             if line.strip() == marker:
                 break
@@ -199,9 +206,12 @@ class Simulator:
             raise SimulationError(f"ngspice printed too much during {lines[0]!r}")
         self.transcript.flush()
         text = "".join(printed)
-        if found := ERROR.search(text):
-            line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
-            raise SimulationError(f"ngspice: {line.strip()}; see {self.transcript.name}")
+        # ngspice's transient fallback runs 10 us, far short of this reference's start-up, and
+        # returns an unsettled VREF without an error, so it counts as a failure here.
+        if "Transient op started" in text:
+            raise SimulationError(f"the operating point needed ngspice's transient fallback; see {self.transcript.name}")
+        if cause := first_error(text):
+            raise SimulationError(f"ngspice: {cause}; see {self.transcript.name}")
         return text
 
     def measure(self, code):
@@ -211,11 +221,9 @@ class Simulator:
         path = self.folder / f"code{code}_{self.commands + 1}.txt"
         path.unlink(missing_ok=True)
         # Every sweep starts from the parsed deck (the kit keeps its mismatch draw across reset),
-        # so a reading never depends on the sweeps before it. The first point of a sweep can
-        # defeat gmin and source stepping, and ngspice's own transient fallback stops after
-        # 10 us, long before this reference has started, so it is given 5 ms. Old plots are
-        # dropped, so a failed analysis can't hand back an earlier sweep.
-        self.command("destroy all", "reset", f"optran 1 1 1 {SETTLE_STEP} {SETTLE_TIME} 0",
+        # so a reading never depends on the sweeps before it. Old plots are dropped, so a
+        # failed analysis can't hand back an earlier sweep.
+        self.command("destroy all", "reset",
                      *(f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(levels)),
                      f"dc temp {SWEEP[0]:g} {SWEEP[1]:g} {SWEEP[2]:g}", f"wrdata {path.name} v(vref)")
         return read_sweep(path, temperatures)

@@ -83,6 +83,14 @@ def test_bad_sweep_raises(tmp_path, text):
         read_sweep(path, FINE)
 
 
+def test_ngspice_errors_are_found():
+    log = "Doing analysis at TEMP = 0.000000\nNote: Starting dynamic gmin stepping\nNo. of Data Rows : 71\n"
+    assert trim.first_error(log) is None
+    assert trim.first_error(log + "  Error: no such vector v(vref)\nmore\n") == "Error: no such vector v(vref)"
+    assert trim.first_error("doAnalyses: TRAN:  Timestep too small; step = 1e-20\n").startswith("doAnalyses")
+    assert trim.first_error("Error on line 12 :\n  xdut vdd 0 vref nair_core\n") == "Error on line 12 :"
+
+
 def test_reading_is_warm_minus_room_in_millivolts():
     volts = np.where(FINE == 70, 1.0005, np.where(FINE == 27, 1.0, 0.9))
     assert trim.reading(FINE, volts) == pytest.approx((1.0, 0.5), rel=1e-9)

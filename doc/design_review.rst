@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of nair was reviewed before any circuit existed, by reading the plan, the locked rows
+and the specification and working cases by hand from the kit's model cards. A second review of
+the plan added one case (R12). The table keeps each finding as the project sees it, with the
+test or run that covers it. Runs named here are described in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R1
+     - The activation energy was taken from the base-collector junction (1.12 V) without TNF.
+       With the kit's EA of 1.056 V, NF of 1.018 and TNF of 1.5e-4 the flat output is near
+       1.075 V, so windows around 1.2 V would fail at a flat code.
+     - serious
+     - VREF is read as the full bandgap level of npn13G2. The follower stays at unity gain.
+       Main-function windows are 1.04 to 1.12 V at typical and 1.02 to 1.14 V at every corner.
+     - Rows ``vref_typical`` and ``vref``. The flat level and slope at typical are in the
+       design notes (``make characterize``).
+   * - R2
+     - A binary-weighted leg that adds current cannot reach a symmetric range about code 8,
+       because the TC moves with the log of the npn current. HBT corners and npn mismatch need
+       about -50 to +50 ppm/°C.
+     - serious
+     - The leg adds 1 unit per code to 8 units, and the PTAT stack takes half-unit legs so that
+       its current dilutes the leg less. The typical part is flattest at a low code and code 8
+       reads warm. Eight npn13G2 instances are averaged.
+     - TC per code, reach and largest step at the three corners (``make characterize``, outside
+       CI). The trim bench prints every sample's code. Row ``tc_trimmed``.
+   * - R3
+     - A dead reference passes supply rejection (capacitive divider) and ripple, and an AC bench
+       can start from the zero-current state.
+     - serious
+     - The supply-rejection, ripple, loop-gain and restart benches print VREF and supply
+       current of their own operating point or window, held by rows of the project. The
+       operating point of every AC bench is reached by a power-up transient, so the start-up
+       alone leaves the dead state.
+     - Rows ``psrr_operating_*``, ``ripple_window_*``, ``stability_operating_*``,
+       ``restart_*``. Planted fault ``startup_kick_operating_point`` on the supply-rejection
+       bench.
+   * - R4
+     - A short dip to 0.8 V cannot show a start-up that fails to re-arm, because the output
+       capacitors hold VREF through it.
+     - serious
+     - The restart bench holds VDD at 0 V for 1 ms and returns it over 1 ms. The error is taken
+       against VREF before the dip, and the current ratio is printed.
+     - Rows ``restart`` and ``restart_current_ratio``. Planted fault ``startup_kick_ramp`` on
+       the start-up bench.
+   * - R5
+     - The locked configuration is of kind models, which runs no DRC, LVS or extraction.
+     - serious
+     - A configuration of kind analog is added once nair_core is drawn.
+     - Pending: the layout is not drawn yet.
+   * - R6
+     - selft=0 on a schematic instance does not survive extraction, and the kit's self-heating
+       stalls at zero current and when cold.
+     - moderate
+     - On the schematic selft=0 is set on every npn13G2 instance, because the heating at
+       these currents is far below 1 mK. The extracted case is open until the layout exists.
+     - Start-up bench at ss_cold on the extracted netlist, pending with the layout.
+   * - R7
+     - TNF doubles the curvature, so the TC budget added up to more than claimed.
+     - moderate
+     - Curvature is taken as 8 to 15 ppm/°C. The 40 ppm/°C row keeps its margin, and the
+       model's 20 ppm/°C stretch row is expected to stay unmet.
+     - Trim bench at every corner. Flattest box TC per corner in the design notes.
+   * - R8
+     - The supply-rejection budget added to 48 dB, not 50 dB.
+     - moderate
+     - Core at most 2.2 mV/V and buffer at most 0.9 mV/V. The first circuit reaches 44 dB at
+       ff_hot (see the design notes), so this budget is not met, while the 40 dB row is.
+     - Row ``psrr_100hz``. The supply-rejection bench prints the core's own rejection at vraw.
+   * - R9
+     - The CI time was counted without layout checks, and a fault on the trim row costs a whole
+       mismatch run.
+     - moderate
+     - Faults aim at the start-up and supply-rejection benches only.
+     - CI prints its own run time, which the README records.
+   * - R10
+     - At these currents V_BE is 0.55 to 0.62 V, partly below the 0.65 to 0.96 V range stated
+       on the npn13G2 model card.
+     - moderate
+     - Stated as a caveat of the datasheet.
+     - None in CI.
+   * - R11
+     - A tap partway up the PTAT stack is not temperature-flat, so the later second tap cannot
+       come from the stack.
+     - moderate
+     - That tap gets its own flat sum and its own follower.
+     - At that release.
+   * - R12
+     - The ripple bench measured only once settled, so a lasting shift of VREF from rectified
+       supply noise, or a disturbance at each burst's onset, would pass.
+     - moderate
+     - The ripple record starts in a quiet interval, before the square wave, and runs to the
+       settled end. The PMOS gate line is decoupled to VDD rather than to VSS, so the mirrors'
+       V_SG does not swing with the supply.
+     - Row ``ripple`` on that record. The bench also prints the lasting shift
+       (``shift_mv``).

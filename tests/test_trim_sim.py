@@ -1,0 +1,87 @@
+# Production trim in ngspice
+
+import os
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nair import trim
+
+ROOT = Path(__file__).parents[1]
+NETLIST = ROOT / "circuits" / "nair_core.sp"
+
+
+def kit_header(folder, seed, kit="ihp-sg13g2"):
+    """Typical models with mismatch, laid out as signoff writes them for one sample."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT must name the folder that holds the kit"
+    models = f"{root}/{kit}/libs.tech/ngspice/models"
+    options = tomllib.loads((ROOT / "signoff" / "nair.toml").read_text()).get("spice", {}).get("options", "")
+    sections = [("MOSlv", "mos_tt_mismatch"), ("MOShv", "mos_tt_mismatch"), ("RES", "res_typ_mismatch"),
+                ("CAP", "cap_typ_mismatch"), ("HBT", "hbt_typ_mismatch"), ("DIO", "dio_tt")]
+    lines = [f"* tt sample {seed}", *(f".lib {models}/corner{name}.lib {section}" for name, section in sections),
+             f".include {models}/sg13g2_bondpad.lib", f".option seed={seed} {options}", ".temp 27", ".param vdd=3.3"]
+    path = Path(folder) / f"header{seed}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_one_process_keeps_one_part(tmp_path):
+    start = time.monotonic()
+
+    # same draw at the same code
+    with trim.Simulator(kit_header(tmp_path, 3), NETLIST, 3.3, tmp_path / "seed3") as simulator:
+        temperatures, first = simulator.measure(8)
+        _, other = simulator.measure(2)
+        _, again = simulator.measure(8)
+    print(f"seed 3: code 8 reads {first[27]:.7f} V, then code 2 {other[27]:.7f} V, then code 8 {again[27]:.7f} V")
+    assert np.array_equal(first, again)
+    assert abs(other[27] - first[27]) > 5e-3
+
+    # another draw with another seed
+    with trim.Simulator(kit_header(tmp_path, 4), NETLIST, 3.3, tmp_path / "seed4") as simulator:
+        _, fourth = simulator.measure(8)
+    print(f"seed 4: code 8 reads {fourth[27]:.7f} V")
+    assert abs(fourth[27] - first[27]) > 1e-3
+    assert time.monotonic() - start < 30
+
+
+def test_command_prints_every_figure(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(kit_header(tmp_path, 3)), SIGNOFF_NETLIST=str(NETLIST),
+                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3")
+    environment.pop("SPICE_USERINIT_DIR", None)
+    done = subprocess.run([sys.executable, "-m", "nair.trim"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    print(done.stderr)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert list(figures) == ["code", "d_code8_mv", "vref_untrimmed_v", "tc_untrimmed_ppm", "vref_v", "tc_ppm"]
+    assert 0 <= int(figures["code"]) <= 15
+    assert trim.DESIGN_MAP.code(float(figures["d_code8_mv"])) == int(figures["code"])
+    assert 1.0 < float(figures["vref_v"]) < 1.2
+    assert 0 < float(figures["tc_ppm"]) <= float(figures["tc_untrimmed_ppm"])
+
+
+def test_unknown_kit_fails(tmp_path):
+    header = kit_header(tmp_path, 3, kit="nokit")
+    with pytest.raises(trim.SimulationError):
+        with trim.Simulator(header, NETLIST, 3.3, tmp_path / "nokit") as simulator:
+            simulator.measure(8)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(NETLIST),
+                       SIGNOFF_DIR=str(tmp_path / "command"), SIGNOFF_VDD="3.3")
+    done = subprocess.run([sys.executable, "-m", "nair.trim"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    print(done.stderr)
+    assert done.returncode != 0
+    assert "tc_ppm" not in done.stdout
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    with pytest.raises(trim.SimulationError):
+        with trim.Simulator(kit_header(tmp_path, 3), netlist, 3.3, tmp_path / "empty") as simulator:
+            simulator.measure(8)
