@@ -30,7 +30,7 @@ test or run that covers it. Runs named here are described in the design notes.
        about -50 to +50 ppm/°C.
      - serious
      - The leg adds 1 unit per code to 8 units, and the PTAT stack takes half-unit legs so that
-       its current dilutes the leg less. The typical part is flattest at a low code and code 8
+       its current dilutes the leg less. The typical part is flattest at code 5 and code 8
        reads warm. Eight npn13G2 instances are averaged.
      - TC per code, reach and largest step at the three corners (``make characterize``, outside
        CI). The trim bench prints every sample's code. Row ``tc_trimmed``.

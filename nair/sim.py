@@ -1,0 +1,238 @@
+# ngspice runs of the schematic
+
+import dataclasses
+import hashlib
+import math
+import os
+import re
+import subprocess
+import threading
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/nair.limits.toml"
+CONFIG = ROOT / "signoff/nair.toml"
+SCHEMATIC = ROOT / "circuits/nair_core.sp"
+KIT = "ihp-sg13g2"
+TIMEOUT_S = 1800
+
+# The machine is shared, so no more than two ngspice processes run at once.
+SLOTS = threading.BoundedSemaphore(2)
+
+ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|no such vector|timestep too small|"
+                   r"unable to open|could not find|unknown (model|subckt|device)|^\s*undefined|too (few|many) parameters")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+    def describe(self):
+        return f"{self.process}, {self.vdd:g} V, {self.temp:g} C, res {self.res}, cap {self.cap}, hbt {self.hbt}"
+
+
+def load_toml(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"{path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{path} is not valid TOML: {error}") from None
+
+
+def corners(path=LIMITS):
+    """The corners of the limits file, by name, in file order."""
+    found = {}
+    for entry in load_toml(path).get("corner", []):
+        try:
+            corner = Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+                            **{key: entry[key] for key in ("res", "cap", "hbt") if key in entry})
+        except KeyError as missing:
+            raise SimulationError(f"{path}: a corner has no {missing}") from None
+        found[corner.name] = corner
+    if not found:
+        raise SimulationError(f"{path} names no corner")
+    return found
+
+
+def spice_options(path=CONFIG):
+    options = load_toml(path).get("spice", {}).get("options")
+    if not options:
+        raise SimulationError(f"{path} has no [spice] options")
+    return options
+
+
+def circuit_revision():
+    """Commit of the work tree and a digest of the circuit files as they were read."""
+    digest = hashlib.sha256()
+    for path in sorted(SCHEMATIC.parent.glob("*.sp")):
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits"], cwd=ROOT, capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, changed = "unknown", ""
+    return f"{commit}{' with circuits/ changed' if changed else ''}, circuits sha256 {digest.hexdigest()[:12]}"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
+    folder = Path(root, KIT)
+    if not folder.is_dir():
+        raise SimulationError(f"{folder} does not exist")
+    return folder
+
+
+def header(corner, options=None, seed=1):
+    """Model libraries, options, temperature and supply, as signoff writes them for a corner."""
+    models = pdk_root() / "libs.tech/ngspice/models"
+    options = spice_options() if options is None else options
+    return "\n".join([
+        f"* run at {corner.describe()}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+        f".lib {models}/cornerDIO.lib dio_{corner.process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={seed} {options}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ])
+
+
+def kit_init(folder):
+    """Write a .spiceinit that loads the kit's compact models, and return its folder."""
+    osdi = sorted((pdk_root() / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError(f"no OSDI models in {pdk_root()}/libs.tech/ngspice/osdi")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+
+    # Runs that share the folder start while this is written, so the file is replaced in one
+    # step. A half-written file would load only some of the models.
+    spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    spare.write_text("\n".join(lines) + "\n")
+    os.replace(spare, folder / ".spiceinit")
+    return folder
+
+
+def first_error(text):
+    found = ERROR.search(text)
+    if not found:
+        return None
+    start = text.rfind("\n", 0, found.start()) + 1
+    return text[start:].split("\n", 1)[0].strip()
+
+
+def run_deck(text, folder, name, check=True):
+    """Run one deck in batch mode in its own folder and return what ngspice printed.
+
+    With check off, error lines and the exit status are left to the caller (ngspice exits with 1
+    when an op fails in batch mode), but a deck that ngspice can't read still raises.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(kit_init(folder / "spiceinit")))
+
+    # run with a slot
+    with SLOTS:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not on the PATH") from None
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck} ran longer than {TIMEOUT_S} s") from None
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout)
+
+    # judge the run
+    if "Circuit:" not in done.stdout:
+        raise SimulationError(f"ngspice did not read the circuit of {deck}; see {log}")
+    if not check:
+        return done.stdout
+    if line := first_error(done.stdout):
+        raise SimulationError(f"ngspice: {line}; see {log}")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
+    return done.stdout
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the columns by name, the scale first. Every name must head its own column, so a
+    complex vector (two columns under one name) is refused.
+    """
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise SimulationError(f"{path} does not exist, so the analysis did not finish") from None
+    if len(lines) < 2:
+        raise SimulationError(f"{path} holds no data")
+
+    # header
+    found = lines[0].split()
+    if [name.lower() for name in found[1:]] != [name.lower() for name in names]:
+        raise SimulationError(f"{path} holds {found[1:]}, not {list(names)}")
+
+    # rows
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(found):
+            raise SimulationError(f"{path}:{number}: {len(words)} columns under {len(found)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    return {name: data[:, column] for column, name in enumerate([found[0], *names])}
+
+
+PRINTED = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$", re.M)
+
+
+def printed_values(text, names):
+    """Values that ngspice's print wrote as 'name = value', by name. Each must appear exactly once."""
+    seen = {}
+    for name, value in PRINTED.findall(text):
+        seen.setdefault(name.lower(), []).append(value)
+    values = {}
+    for name in names:
+        found = seen.get(name.lower(), [])
+        if len(found) != 1:
+            raise SimulationError(f"ngspice printed {name} {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"ngspice printed {name} = {found[0]!r}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"ngspice printed {name} = {found[0]}")
+    return values

@@ -11,5 +11,6 @@ npn current. The stack's sum of ln K was also too large for that bias.
 
 ## Fix
 The main leg was cut to 8 units, the stack legs were halved (PMOS of 1/20 um), and the lower
-devices of the SCM cells were resized so that the typical part is flattest at a low code and
-code 8 reads warm. The reach at typical is now about 77 ppm/°C.
+devices of the SCM cells were resized so that the typical part is flattest at code 5 and
+code 8 reads warm. The reach from code 0 to code 15 at typical is now about 75 ppm/°C
+(`make characterize` on the schematic).

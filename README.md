@@ -1,0 +1,90 @@
+# nair
+
+nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.08 V
+from the 3.3 V rail of an optical-link transceiver and feeds the monitor ADC and the laser-bias
+DACs, so it is built to stay flat and quiet under digital supply noise while drawing under
+1 uA. A diode-connected npn13G2 biased by a current proportional to the sheet specific
+current ISQ gives the CTAT term, a stack of six self-cascode MOSFET cells gives the PTAT term,
+and a five-transistor OTA in unity-gain follower drives the output. The part is trimmed once in
+production through a 4-bit code on pins. The technique follows the thesis "Single-Trimming
+Resistorless CMOS Sub-Bandgap Voltage References for High Precision Applications" (V. F. de
+Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4, without its voltage divider.
+
+```
+ VDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
+      │              │                       │                  │                  │
+ ┌────┴────┐  kick ┌─┴──────────┐  pgate  ┌──┴─────────┐  vbe ┌──┴────────┐  vraw ┌──┴──────┐
+ │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──────▶│ buffer  │──▶ VREF
+ └─────────┘◀──────└────────────┘────┬───▶│ + trim leg │      │ 6 SCM     │       │ 5T OTA  │◀── VREF_S
+            pgate                    │    └──┬─────────┘      └───────────┘       └─────────┘
+                                     │       TRIM[3:0]            ▲     pgate          ▲ pgate
+                                     └────────────────────────────┴────────────────────┘
+```
+
+All devices are the kit's sg13_hv MOS, npn13G2 and cap_cmim. Each block is a hand-written
+SPICE subcircuit in circuits/, and nair_core.sp joins them with estimated wire loads.
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | shared with digital noise |
+| VSS | supply | 0 V | also the substrate |
+| VREF | output | about 1.08 V | drives 2 pF beside the internal 6 pF filter |
+| VREF_S | input | VREF | follower sense input, to be tied to VREF at the load |
+| TRIM3 to TRIM0 | input | VSS or VDD | static trim code, a high bit adds npn current; code 8 is the untrimmed reading code |
+
+## Results
+
+These figures come from `signoff run signoff/nair.toml` on the schematic (SPICE netlists with
+estimated wire loads, no layout), at the corners tt (3.3 V, 27 °C), ss_cold (ss, 3.0 V, 0 °C,
+worst-case passives and HBT) and ff_hot (ff, 3.6 V, 70 °C, best-case). The run ended SIGNOFF
+OPEN, because the model row is open. Each figure is the worst over the corners unless stated.
+
+| Row | Limit | Schematic | Where |
+|---|---|---|---|
+| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 13.4 ppm/°C | ss_cold |
+| VREF spread after trim, sigma/mean | at most 1 % | 0.63 % | tt |
+| Supply rejection at 100 Hz | at least 40 dB | 44.4 dB | ff_hot |
+| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.54 mV | ss_cold |
+| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-6 % | every corner |
+| Supply current | at most 3 uA | 0.70 uA | tt |
+| VREF at code 8, typical | 1.04 to 1.12 V | 1.082 V | tt |
+| VREF at code 8, every corner | 1.02 to 1.14 V | 1.079 to 1.084 V | all |
+| Follower phase margin, 2 pF load | at least 60° | 80.1° | ff_hot |
+| Restart error after 1 ms at 0 V | at most 1 % | below 1e-6 % | every corner |
+| Model against transistors | at most 2 mV | not built | |
+| Model TC, mean plus two sigma (stretch) | at most 20 ppm/°C | not built | |
+
+## Use
+
+You need ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy,
+matplotlib and pytest, and `signoff`, the sign-off command that judges the project. Only a run
+of `signoff` that ends SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the list of open items, signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make typical` | runs the reference at typical from a supply ramp and prints VREF and the supply current, then the follower's loop gain and phase margin |
+| `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make characterize` | sweeps every trim code over temperature at the three corners and records the operating points (outside CI) |
+| `make plots` | draws the start-up waveform and the loop gain into doc/ |
+
+CI runs `bash .ci/run`, which installs what it uses, prints the open items and runs
+`make test`. It prints its own run time at the end.
+
+## Trim
+
+The production procedure in nair/trim.py reads VREF at code 8 at 27 °C and 70 °C, maps the
+difference to a code, applies it, and sweeps the trimmed part from 0 to 70 °C. The map is
+d(code) = d(8) + 3.975 mV · ln((code + 11)/(8 + 11)) with a target of -0.823 mV, the
+difference at which the ends of the 0 to 70 °C range are level on the typical curvature. It was
+fitted with `python3 -m nair.trim --characterise` at typical on the schematic. In signoff, the
+trim bench runs the procedure once for each of 30 mismatch samples at every corner.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, with the test or run that covers each finding
+- doc/design_notes.md: operating points, flat level, trim reach and the handling of self-heating
+- doc/characterization.md: TC of every trim code at the three corners, from `make characterize`
+- doc/startup.png and doc/loop_gain.png: the start-up waveform and the follower's loop gain at
+  typical, from `make plots` on the schematic
+- doc/failures/: a short note on each design failure met, with its cause and fix
