@@ -1,7 +1,7 @@
 * nair npn bias and trim
 
 * I(code) = I0 + code*Ilsb with I0 = 8 units and Ilsb = 1 unit, so the TC rises with code,
-* the typical part is flattest at a low code and code 8 reads warm
+* the typical part is flattest near code 5 and code 8 reads warm
 .subckt nair_bias vdd vss pgate vbe t0 t1 t2 t3
 * main leg, eight unit devices (unit: w=1u l=10u, about 12 nA)
 xp0_1 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
@@ -13,7 +13,7 @@ xp0_6 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
 xp0_7 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
 xp0_8 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
 
-* trim inverters, static once the pins sit at a rail
+* trim inverters, minimum size, static once the pins sit at a rail
 xin0 tn0 t0 vss vss sg13_hv_nmos w=1u l=1u
 xip0 tn0 t0 vdd vdd sg13_hv_pmos w=1u l=1u
 xin1 tn1 t1 vss vss sg13_hv_nmos w=1u l=1u
@@ -25,7 +25,8 @@ xip3 tn3 t3 vdd vdd sg13_hv_pmos w=1u l=1u
 
 * trim legs, 1 2 4 8 units
 * The switches act on the leg's gate line, so no node of a leg that is off can float:
-* a pass device joins the line to pgate, and a pull-up holds it at vdd otherwise.
+* a pass device joins the line to pgate, and a pull-up holds it at vdd otherwise. Both carry
+* no DC current, so they are short.
 xg0 lg0 tn0 pgate vdd sg13_hv_pmos w=1u l=0.5u
 xu0 lg0 t0 vdd vdd sg13_hv_pmos w=1u l=0.5u
 xp1_1 vbe lg0 vdd vdd sg13_hv_pmos w=1u l=10u

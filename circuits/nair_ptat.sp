@@ -1,10 +1,11 @@
 * nair PTAT stack
 
-* Six self-cascode cells from vbe up to vraw. Each cell gets one unit leg (about 12 nA) into its
-* upper device; the lower device of cell k carries the legs of cells k..6, so its width falls
-* with k to keep K near 20 (sum of ln K near 18). Upper devices run in weak inversion.
+* Six self-cascode cells from vbe up to vraw. Each cell gets half a unit leg (about 6 nA) into
+* its upper device. The lower device of cell k carries the legs of cells k to 6, so its width
+* falls with k to keep K near 25 in every cell. The top cell's lower device sets the sum of
+* ln K, and with it the flattest trim code (code 5 at typical).
 .subckt nair_ptat vdd vss pgate vbe vraw
-* unit legs
+* half-unit legs, long so the stack current stays small against the npn trim leg
 xp1 g1 pgate vdd vdd sg13_hv_pmos w=1u l=20u
 xp2 g2 pgate vdd vdd sg13_hv_pmos w=1u l=20u
 xp3 g3 pgate vdd vdd sg13_hv_pmos w=1u l=20u
@@ -13,6 +14,7 @@ xp5 g5 pgate vdd vdd sg13_hv_pmos w=1u l=20u
 xp6 g6 pgate vdd vdd sg13_hv_pmos w=1u l=20u
 
 * cell 1, lower carries 6 legs
+* upper devices 20/5 um: weak inversion at 6 nA, and 100 um2 keeps their threshold mismatch near 0.7 mV (one sigma)
 xl1 n1 g1 vbe vss sg13_hv_nmos w=5.25u l=5u
 xu1 g1 g1 n1 vss sg13_hv_nmos w=20u l=5u
 

@@ -69,7 +69,8 @@ failed is on the list of open items, signoff/pending.
 | `make plots` | draws the start-up waveform and the loop gain into doc/ |
 
 CI runs `bash .ci/run`, which installs what it uses, prints the open items and runs
-`make test`. It prints its own run time at the end.
+`make test`. It prints its own run time at the end: 110 s on an 8-core machine, for the run
+of `bash .ci/run` on a clean clone that ended SIGNOFF OPEN with the figures above.
 
 ## Trim
 
