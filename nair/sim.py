@@ -23,7 +23,7 @@ TIMEOUT_S = 1800
 SLOTS = threading.BoundedSemaphore(2)
 
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|no such vector|timestep too small|"
-                   r"unable to open|could not find|unknown (model|subckt|device)|^\s*undefined|too (few|many) parameters")
+                   r"unable to open|could not find|unknown (model|subckt|device)|is not a valid|^\s*undefined|too (few|many) parameters")
 
 
 class SimulationError(RuntimeError):
@@ -127,7 +127,7 @@ def kit_init(folder):
         raise SimulationError(f"no OSDI models in {pdk_root()}/libs.tech/ngspice/osdi")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
 
     # Runs that share the folder start while this is written, so the file is replaced in one
     # step. A half-written file would load only some of the models.

@@ -5,7 +5,6 @@ import dataclasses
 import math
 import os
 import queue
-import re
 import subprocess
 import sys
 import threading
@@ -14,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from nair.boxtc import MeasurementError, box_tc_ppm, read_sweep, temperature_grid, value_at
+from nair.sim import SimulationError, first_error, kit_init
 
 CODE_READ = 8
 CODE_MAX = 15
@@ -21,10 +21,6 @@ READ_TEMPERATURES = (27.0, 70.0)
 SWEEP = (0.0, 70.0, 1.0)
 BOX_STEP = 5.0
 LOAD_FARADS = 2e-12
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -94,33 +90,6 @@ def code_levels(code, vdd):
     if not (isinstance(code, (int, np.integer)) and 0 <= code <= CODE_MAX):
         raise ValueError(f"trim code {code!r} is not an integer from 0 to {CODE_MAX}")
     return [vdd * ((code >> bit) & 1) for bit in range(4)]
-
-
-def kit_init(folder):
-    """Write a .spiceinit that loads the kit's compact models, and return its folder."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
-    models = sorted(Path(root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not models:
-        raise SimulationError(f"no OSDI models in {root}/ihp-sg13g2/libs.tech/ngspice/osdi")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return folder
-
-
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|no such vector|timestep too small|"
-                   r"unable to open|could not find|unknown (model|subckt|device)|is not a valid|^\s*undefined|too (few|many) parameters")
-
-
-def first_error(text):
-    found = ERROR.search(text)
-    if not found:
-        return None
-    return text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
 
 
 class Simulator:
