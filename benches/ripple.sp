@@ -21,7 +21,7 @@ tran 0.1n 40u 0 4n
 meas tran vref_pp pp v(vref) from=5u to=40u
 meas tran vref_quiet avg v(vref) from=5u to=10u
 meas tran vref_v avg v(vref) from=35u to=40u
-meas tran idd_avg avg i(vsup) from=10u to=40u
+meas tran idd_avg avg i(vsup) from=35u to=40u
 let vref_mvpp = 1e3*vref_pp
 let shift_mv = 1e3*(vref_v-vref_quiet)
 let idd_ua = -1e6*idd_avg
