@@ -55,12 +55,18 @@ def read_sweep(path, temperatures):
         raise MeasurementError(f"{path} holds no data")
 
     found, volts = np.array(rows).T
-    expected = np.asarray(temperatures, dtype=float)
-    if found.size != expected.size or not np.allclose(found, expected, rtol=0, atol=1e-6):
-        raise MeasurementError(f"{path} holds temperatures {found.tolist()}, not {expected.tolist()}")
+    check_temperatures(path, found, temperatures)
     if not np.all(np.isfinite(volts)):
         raise MeasurementError(f"{path} holds a voltage that is not finite")
     return found, volts
+
+
+def check_temperatures(path, found, temperatures):
+    """Refuse a sweep whose temperatures are not exactly those asked for."""
+    found = np.asarray(found, dtype=float)
+    expected = np.asarray(temperatures, dtype=float)
+    if found.size != expected.size or not np.allclose(found, expected, rtol=0, atol=1e-6):
+        raise MeasurementError(f"{path} holds temperatures {found.tolist()}, not {expected.tolist()}")
 
 
 def temperature_grid(start, stop, step):

@@ -10,14 +10,11 @@ import sys
 import numpy as np
 
 from nair import sim
-from nair.boxtc import MeasurementError, box_tc_ppm, temperature_grid, value_at
+from nair.boxtc import MeasurementError, check_temperatures, temperature_grid, value_at
+from nair.trim import BOX_STEP, CODE_READ as CODE_UNTRIMMED, READ_TEMPERATURES, SWEEP, box, code_levels, reading
 
 CODES = range(16)
-CODE_UNTRIMMED = 8
-SWEEP = (0.0, 70.0, 1.0)
-BOX_STEP = 5.0
-ROOM = 27.0
-WARM = 70.0
+ROOM = READ_TEMPERATURES[0]
 CHECK_TEMPERATURES = (0.0, 35.0, 70.0)
 CHECK_LIMIT_UV = 20.0
 LIVE_WINDOW = (0.8, 1.4)
@@ -42,9 +39,8 @@ def progress(text):
 
 def signed_box_tc(temperatures, volts):
     """Box TC over the 5 C grid in ppm/C, negative when VREF ends lower than it starts."""
-    grid = temperature_grid(SWEEP[0], SWEEP[1], BOX_STEP)
-    values = [value_at(temperatures, volts, temperature) for temperature in grid]
-    return math.copysign(box_tc_ppm(grid, values), values[-1] - values[0])
+    ends = [value_at(temperatures, volts, temperature) for temperature in (SWEEP[0], SWEEP[1])]
+    return math.copysign(box(temperatures, volts), ends[1] - ends[0])
 
 
 def end_point_tc(temperatures, volts):
@@ -61,7 +57,7 @@ def end_point_tc(temperatures, volts):
 
 
 def warm_minus_room_mv(temperatures, volts):
-    return (value_at(temperatures, volts, WARM) - value_at(temperatures, volts, ROOM)) * 1e3
+    return reading(temperatures, volts)[1]
 
 
 def slope_at(temperatures, volts, temperature):
@@ -136,7 +132,7 @@ def flattest_code(tc_by_code):
 # testbenches
 
 def testbench(corner, code, control):
-    levels = [corner.vdd * ((code >> bit) & 1) for bit in range(4)]
+    levels = code_levels(code, corner.vdd)
     return "\n".join([
         f"* nair_core characterisation at {corner.name}, code {code}",
         sim.header(corner),
@@ -157,9 +153,7 @@ def testbench(corner, code, control):
 def read_temperature_sweep(path, temperatures):
     columns = sim.read_wrdata(path, ["v(vref)"])
     found, volts = next(iter(columns.values())), columns["v(vref)"]
-    expected = np.asarray(temperatures, dtype=float)
-    if found.size != expected.size or not np.allclose(found, expected, rtol=0, atol=1e-6):
-        raise MeasurementError(f"{path} holds temperatures {found.tolist()}, not {expected.tolist()}")
+    check_temperatures(path, found, temperatures)
     return found, volts
 
 
