@@ -15,7 +15,7 @@ cload vref 0 2p
 * find the operating point by a 3 ms power-up, not by Newton
 * Newton from a zero guess stalls on the nA nodes, and ngspice's own fallback stops after
 * 10 us, unsettled. Powering up also leaves the dead state to the start-up alone.
-optran 0 0 0 1u 3m 0
+optran 0 0 0 200n 3m 0
 op
 let vref_v = v(vref)
 let idd_ua = -1e6*i(vsup)

@@ -13,7 +13,7 @@ cload vref 0 2p
 
 * power up to the operating point (see the psrr bench)
 .control
-optran 0 0 0 1u 3m 0
+optran 0 0 0 200n 3m 0
 tran 0.1n 40u 0 4n
 
 * take one record from the quiet interval to the settled end, so the onset and any

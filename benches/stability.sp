@@ -15,7 +15,7 @@ cload vref 0 2p
 
 .control
 * power up to the operating point (see the psrr bench)
-optran 0 0 0 1u 3m 0
+optran 0 0 0 200n 3m 0
 op
 let vref_v = v(vref)
 let idd_ua = -1e6*i(vsup)

@@ -17,4 +17,6 @@ cload vref 0 2p
 .meas tran error_pct param='100*abs(vref_at_1ms-vref_v)/vref_v'
 .meas tran idd_avg avg i(vsup) from=2.5m to=3m
 .meas tran idd_ua param='-1e6*idd_avg'
+.meas tran vref_peak max v(vref) from=0 to=3m
+.meas tran overshoot_pct param='100*(vref_peak-vref_v)/vref_v'
 .end

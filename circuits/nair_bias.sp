@@ -1,17 +1,11 @@
 * nair npn bias and trim
 
-* I(code) = I0 + code*Ilsb with I0 = 8 units and Ilsb = 1 unit, so the TC rises with code,
-* the typical part is flattest near code 5 and code 8 reads warm
-.subckt nair_bias vdd vss pgate vbe t0 t1 t2 t3
-* main leg, eight unit devices (unit: w=1u l=10u, about 12 nA)
-xp0_1 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
-xp0_2 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
-xp0_3 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
-xp0_4 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
-xp0_5 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
-xp0_6 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
-xp0_7 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
-xp0_8 vbe pgate vdd vdd sg13_hv_pmos w=1u l=10u
+* I(code) = I0 + code*Ilsb with I0 = 2 units and Ilsb = 1 unit. With the stack's 3 units the
+* lsb is 0.2 of the npn current at code 0, enough reach for the HBT corners and mismatch
+.subckt nair_bias vdd vss pgate pcas vbe t0 t1 t2 t3
+* main leg, two unit devices (unit: w=1u l=10u, about 12 nA)
+xp0_1 nb pgate vdd vdd sg13_hv_pmos w=1u l=10u
+xp0_2 nb pgate vdd vdd sg13_hv_pmos w=1u l=10u
 
 * trim inverters, minimum size, static once the pins sit at a rail
 xin0 tn0 t0 vss vss sg13_hv_nmos w=1u l=1u
@@ -29,30 +23,33 @@ xip3 tn3 t3 vdd vdd sg13_hv_pmos w=1u l=1u
 * no DC current, so they are short.
 xg0 lg0 tn0 pgate vdd sg13_hv_pmos w=1u l=0.5u
 xu0 lg0 t0 vdd vdd sg13_hv_pmos w=1u l=0.5u
-xp1_1 vbe lg0 vdd vdd sg13_hv_pmos w=1u l=10u
+xp1_1 nb lg0 vdd vdd sg13_hv_pmos w=1u l=10u
 
 xg1 lg1 tn1 pgate vdd sg13_hv_pmos w=1u l=0.5u
 xu1 lg1 t1 vdd vdd sg13_hv_pmos w=1u l=0.5u
-xp2_1 vbe lg1 vdd vdd sg13_hv_pmos w=1u l=10u
-xp2_2 vbe lg1 vdd vdd sg13_hv_pmos w=1u l=10u
+xp2_1 nb lg1 vdd vdd sg13_hv_pmos w=1u l=10u
+xp2_2 nb lg1 vdd vdd sg13_hv_pmos w=1u l=10u
 
 xg2 lg2 tn2 pgate vdd sg13_hv_pmos w=1u l=0.5u
 xu2 lg2 t2 vdd vdd sg13_hv_pmos w=1u l=0.5u
-xp3_1 vbe lg2 vdd vdd sg13_hv_pmos w=1u l=10u
-xp3_2 vbe lg2 vdd vdd sg13_hv_pmos w=1u l=10u
-xp3_3 vbe lg2 vdd vdd sg13_hv_pmos w=1u l=10u
-xp3_4 vbe lg2 vdd vdd sg13_hv_pmos w=1u l=10u
+xp3_1 nb lg2 vdd vdd sg13_hv_pmos w=1u l=10u
+xp3_2 nb lg2 vdd vdd sg13_hv_pmos w=1u l=10u
+xp3_3 nb lg2 vdd vdd sg13_hv_pmos w=1u l=10u
+xp3_4 nb lg2 vdd vdd sg13_hv_pmos w=1u l=10u
 
 xg3 lg3 tn3 pgate vdd sg13_hv_pmos w=1u l=0.5u
 xu3 lg3 t3 vdd vdd sg13_hv_pmos w=1u l=0.5u
-xp4_1 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
-xp4_2 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
-xp4_3 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
-xp4_4 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
-xp4_5 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
-xp4_6 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
-xp4_7 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
-xp4_8 vbe lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_1 nb lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_2 nb lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_3 nb lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_4 nb lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_5 nb lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_6 nb lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_7 nb lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+xp4_8 nb lg3 vdd vdd sg13_hv_pmos w=1u l=10u
+
+* one cascode for every leg, sized for code 15 at the unit current density
+xcn vbe pcas nb vdd sg13_hv_pmos w=24u l=2u
 
 * eight diode-connected npn13G2, one mismatch draw each
 * selft=0 because the heating at about 20 nA a device is far below 1 mK, and the kit's

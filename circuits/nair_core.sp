@@ -9,14 +9,15 @@
 .include nair_buffer.sp
 
 .subckt nair_core VDD VSS VREF VREF_S TRIM0 TRIM1 TRIM2 TRIM3
-xstartup VDD VSS pgate kick nair_startup
-xisq VDD VSS kick pgate nair_isq
-xbias VDD VSS pgate vbe TRIM0 TRIM1 TRIM2 TRIM3 nair_bias
-xptat VDD VSS pgate vbe vraw nair_ptat
+xstartup VDD VSS pgate pcas kick nair_startup
+xisq VDD VSS kick pgate pcas nair_isq
+xbias VDD VSS pgate pcas vbe TRIM0 TRIM1 TRIM2 TRIM3 nair_bias
+xptat VDD VSS pgate pcas vbe vraw nair_ptat
 xbuffer VDD VSS pgate vraw VREF VREF_S nair_buffer
 
 * estimated wire loads (route length in um)
 cw_pgate pgate VSS 40f
+cw_pcas pcas VSS 40f
 cw_kick kick VSS 5f
 cw_vbe vbe VSS 15f
 cw_vraw vraw VSS 10f

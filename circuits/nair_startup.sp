@@ -1,6 +1,6 @@
 * nair start-up
 
-.subckt nair_startup vdd vss pgate kick
+.subckt nair_startup vdd vss pgate pcas kick
 * leak chain, 0.2 nA at ss_cold to 14 nA at ff_hot once arm is pulled down
 xl1 vdd l1 l1 vdd sg13_hv_pmos w=0.5u l=40u
 xl2 l1 l2 l2 vdd sg13_hv_pmos w=0.5u l=40u
@@ -12,6 +12,8 @@ xca vdd arm vdd vdd sg13_hv_pmos w=4u l=4u
 * disarm once the isq core carries current; narrow so its leakage in the dead state stays under the chain's
 xd arm kick vss vss sg13_hv_nmos w=1u l=4u
 
-* kick: pull the pmos gate line down while armed
+* kick both gate lines while armed: a ramp couples pcas up to vdd, and with every cascode off
+* a kick on pgate alone reaches no branch
 xk pgate arm vss vss sg13_hv_nmos w=1u l=2u
+xkc pcas arm vss vss sg13_hv_nmos w=1u l=2u
 .ends nair_startup

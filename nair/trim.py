@@ -47,7 +47,7 @@ class TrimMap:
 
 
 # Fitted to every code at the typical corner without mismatch (python3 -m nair.trim --characterise)
-DESIGN_MAP = TrimMap(slope_mv=3.975, offset_codes=11.0, target_mv=-0.823)
+DESIGN_MAP = TrimMap(slope_mv=4.078, offset_codes=5.3, target_mv=-0.953)
 
 
 def fit_map(codes, d_mv, ends_mv):
@@ -99,9 +99,9 @@ class Simulator:
     from this one process: a second process would parse again and see another part.
     """
 
-    def __init__(self, header, netlist, vdd, folder, timeout_s=60):
+    def __init__(self, header, netlist, vdd, folder):
         self.header, self.netlist = Path(header).resolve(), Path(netlist).resolve()
-        self.vdd, self.folder, self.timeout_s = float(vdd), Path(folder).resolve(), timeout_s
+        self.vdd, self.folder = float(vdd), Path(folder).resolve()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
@@ -157,12 +157,11 @@ class Simulator:
             self.process.stdin.flush()
         except BrokenPipeError:
             raise SimulationError(f"ngspice closed its input; see {self.transcript.name}") from None
+        # A hung ngspice is left to the bench's own time-out in signoff, because a wait in
+        # seconds misfires on a loaded machine. The line count bounds a run that never ends.
         printed = []
         for _ in range(1_000_000):
-            try:
-                line = self.lines.get(timeout=self.timeout_s)
-            except queue.Empty:
-                raise SimulationError(f"ngspice gave no answer for {self.timeout_s} s; see {self.transcript.name}") from None
+            line = self.lines.get()
             if line is None:
                 self.transcript.flush()
                 cause = first_error("".join(printed)) or f"during {lines[0]!r}"

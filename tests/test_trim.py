@@ -124,8 +124,8 @@ def test_warm_and_cold_parts_move_in_opposite_directions():
     assert SYNTHETIC.code(+1.0) < SYNTHETIC.code(0.0) < SYNTHETIC.code(-1.0)
 
 
-def test_typical_part_trims_to_code_3():
-    assert trim.DESIGN_MAP.code(0.432) == 3
+def test_design_map_codes():
+    assert trim.DESIGN_MAP.code(0.432) == 4
     assert trim.DESIGN_MAP.code(-0.82) == 8
 
 
@@ -198,17 +198,17 @@ def test_procedure_on_a_known_part():
     figures = trim.trim_part(part, report=lambda text: None)
     d_mv = 43 * 5e-3
     code = trim.DESIGN_MAP.code(d_mv)
-    assert code == 4
-    assert part.measured == [8, 4]
-    assert figures["code"] == 4
+    assert code == 5
+    assert part.measured == [8, 5]
+    assert figures["code"] == 5
     assert figures["d_code8_mv"] == pytest.approx(d_mv, rel=1e-9)
     assert figures["vref_untrimmed_v"] == pytest.approx(1.008, rel=1e-12)
     assert figures["tc_untrimmed_ppm"] == pytest.approx(5 * 70 / (1.008 + 5e-6 * 8) / 70, rel=1e-9)
-    assert figures["vref_v"] == pytest.approx(1.004, rel=1e-12)
-    assert figures["tc_ppm"] == pytest.approx(1 * 70 / (1.004 + 1e-6 * 8) / 70, rel=1e-9)
+    assert figures["vref_v"] == pytest.approx(1.005, rel=1e-12)
+    assert figures["tc_ppm"] == pytest.approx(2 * 70 / (1.005 + 2e-6 * 8) / 70, rel=1e-9)
 
 
-@pytest.mark.parametrize("broken_code", [8, 4])
+@pytest.mark.parametrize("broken_code", [8, 5])
 def test_procedure_stops_on_a_bad_sweep(broken_code):
     with pytest.raises(MeasurementError):
         trim.trim_part(LinearPart(broken_code), report=lambda text: None)
