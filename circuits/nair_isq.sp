@@ -20,10 +20,10 @@ xca kb pcas ka vdd sg13_hv_pmos w=8u l=2u
 xcb wgate pcas wa vdd sg13_hv_pmos w=8u l=2u
 xcc pgate pcas pa vdd sg13_hv_pmos w=8u l=2u
 
-* cascode line: a long diode on a one-unit sink, deep in moderate inversion, so pcas sits
-* about 0.4 V below the gate of a cascode at the same current
+* cascode line: a long diode deep in moderate inversion on a sink of a quarter of xm3, so
+* pcas sits low enough to leave every mirror unit 100 mV above its V_DSsat at ss, 3.0 V, 0 C
 xpd pcas pcas vdd vdd sg13_hv_pmos w=0.5u l=100u
-xnd pcas wgate vss vss sg13_hv_nmos w=1u l=2u
+xnd pcas wgate vss vss sg13_hv_nmos w=2.5u l=5u
 
 * moderate-inversion scm, s1 = s2 so that if1/if2 = 3 and if2 is near 9; 160 um2 each, because
 * a threshold step between them moves the ISQ current, and VBE with it, without a change of slope
