@@ -1,4 +1,4 @@
-# Datasheet figures from the schematic
+# Datasheet figures
 
 import argparse
 import math
@@ -13,6 +13,8 @@ BENCHES = sim.ROOT / "benches"
 DOC = sim.ROOT / "doc"
 OUTPUT = sim.ROOT / "build/plots"
 CORNER = "tt"
+STARTUP_CORNERS = ("ss_cold", "ff_hot")
+STARTUP_SHOWN_S = 100e-6
 FIGURE_SIZE = (6, 4)
 DPI = 100
 STARTUP_SPAN_S = 1.5e-3
@@ -24,7 +26,7 @@ def progress(text):
     sys.stderr.flush()
 
 
-def bench_deck(bench, corner, lines):
+def bench_deck(bench, corner, lines, netlist=None):
     """A bench deck as signoff runs it, with extra control lines.
 
     The lines go before the bench's own .endc, or into a new control block that runs the
@@ -47,7 +49,8 @@ def bench_deck(bench, corner, lines):
         body[ends[0]:ends[0]] = lines
     else:
         body += [".control", "run", *lines, ".endc"]
-    return "\n".join([title, sim.header(corner), f'.include "{sim.SCHEMATIC}"', *body, f".param vdd={corner.vdd:g}", ".end", ""])
+    netlist = netlist or sim.SCHEMATIC
+    return "\n".join([title, sim.header(corner), f'.include "{netlist}"', *body, f".param vdd={corner.vdd:g}", ".end", ""])
 
 
 def unity_gain(frequency, gain_db, phase_deg):
@@ -104,39 +107,46 @@ def save(pyplot, fig, path):
     progress(f"wrote {path.relative_to(sim.ROOT)} ({path.stat().st_size // 1024} kB)")
 
 
-def startup(corner, folder=OUTPUT / "startup", path=DOC / "startup.png"):
-    """VDD and VREF from the start-up bench's supply ramp."""
-    extra = ["set wr_singlescale", "set wr_vecnames", "wrdata startup.txt v(vdd) v(vref)"]
-    (folder / "startup.txt").unlink(missing_ok=True)
-    sim.run_deck(bench_deck(BENCHES / "startup.sp", corner, extra), folder, "startup")
-    columns = sim.read_wrdata(folder / "startup.txt", ["v(vdd)", "v(vref)"])
-    time = columns["time"]
-    if time[-1] < STARTUP_SPAN_S:
-        raise sim.SimulationError(f"the start-up record ends at {time[-1] * 1e3:.3f} ms, before {STARTUP_SPAN_S * 1e3:g} ms")
-    shown = time <= STARTUP_SPAN_S
-    figures = settling(time, columns["v(vref)"])
+def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup", path=DOC / "startup.png"):
+    """VDD and VREF over the first 100 us of the start-up bench's supply ramp, one pair per corner."""
+    records = {}
+    for corner in corners:
+        run_folder = folder / corner.name
+        extra = ["set wr_singlescale", "set wr_vecnames", "wrdata startup.txt v(vdd) v(vref)"]
+        (run_folder / "startup.txt").unlink(missing_ok=True)
+        sim.run_deck(bench_deck(BENCHES / "startup.sp", corner, extra, netlist), run_folder, "startup")
+        columns = sim.read_wrdata(run_folder / "startup.txt", ["v(vdd)", "v(vref)"])
+        if columns["time"][-1] < STARTUP_SPAN_S:
+            raise sim.SimulationError(f"the start-up record at {corner.name} ends at {columns['time'][-1] * 1e3:.3f} ms, "
+                                      f"before {STARTUP_SPAN_S * 1e3:g} ms")
+        records[corner.name] = columns
 
     # plot
     pyplot = figure()
     fig, axes = pyplot.subplots(figsize=FIGURE_SIZE)
-    axes.plot(time[shown] * 1e3, columns["v(vdd)"][shown], label="VDD")
-    axes.plot(time[shown] * 1e3, columns["v(vref)"][shown], label="VREF")
-    axes.set_xlim(0, STARTUP_SPAN_S * 1e3)
-    axes.set_xlabel("time (ms)")
+    figures = {}
+    for name, columns in records.items():
+        time = columns["time"]
+        shown = time <= STARTUP_SHOWN_S
+        line, = axes.plot(time[shown] * 1e6, columns["v(vref)"][shown], label=f"VREF, {name}")
+        axes.plot(time[shown] * 1e6, columns["v(vdd)"][shown], color=line.get_color(), linestyle=":", label=f"VDD, {name}")
+        figures.update({f"{name}_{key}": value for key, value in settling(time, columns["v(vref)"]).items()})
+    axes.set_xlim(0, STARTUP_SHOWN_S * 1e6)
+    axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title(f"Start-up bench, {corner.name} corner, schematic: 10 us ramp to {corner.vdd:g} V", fontsize=10)
+    axes.set_title(f"Start-up bench, {label}: 10 us supply ramp", fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="center right")
+    axes.legend(loc="center right", fontsize=8)
     fig.tight_layout()
     save(pyplot, fig, path)
     return figures
 
 
-def loop_gain(corner, folder=OUTPUT / "stability", path=DOC / "loop_gain.png"):
+def loop_gain(corner, netlist=None, label="schematic", folder=OUTPUT / "stability", path=DOC / "loop_gain.png"):
     """Loop gain of the follower from the stability bench's injection."""
     extra = ["set wr_singlescale", "set wr_vecnames", "wrdata loop.txt loop_db loop_deg"]
     (folder / "loop.txt").unlink(missing_ok=True)
-    log = sim.run_deck(bench_deck(BENCHES / "stability.sp", corner, extra), folder, "stability")
+    log = sim.run_deck(bench_deck(BENCHES / "stability.sp", corner, extra, netlist), folder, "stability")
     columns = sim.read_wrdata(folder / "loop.txt", ["loop_db", "loop_deg"])
     frequency, gain_db, phase_deg = columns["frequency"], columns["loop_db"], columns["loop_deg"]
     ugf_hz, margin_deg = unity_gain(frequency, gain_db, phase_deg)
@@ -163,19 +173,23 @@ def loop_gain(corner, folder=OUTPUT / "stability", path=DOC / "loop_gain.png"):
     lower.plot([ugf_hz], [margin_deg - 180.0], "o", color="tab:red", markersize=4)
     lower.annotate(f"UGF {ugf_hz / 1e3:.1f} kHz\nPM {margin_deg:.1f} deg", xy=(ugf_hz, margin_deg - 180.0),
                    xytext=(-80, -30), textcoords="offset points", fontsize=9, color="tab:red")
-    upper.set_title(f"Loop gain, stability bench, {corner.name} corner, schematic", fontsize=10)
+    upper.set_title(f"Loop gain, stability bench, {corner.name} corner, {label}", fontsize=10)
     fig.tight_layout()
     save(pyplot, fig, path)
     return {"ugf_hz": ugf_hz, "pm_deg": margin_deg, "dc_gain_db": float(gain_db[0])}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nair.plots", description="Draw the datasheet figures from the schematic.")
-    parser.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m nair.plots", description="Draw the datasheet figures.")
+    parser.add_argument("--netlist", help="flat netlist of nair_core, such as the extracted one (default: the schematic)")
+    args = parser.parse_args(argv)
+    label = "extracted layout" if args.netlist else "schematic"
+    netlist = Path(args.netlist).resolve() if args.netlist else None
     try:
-        corner = sim.corners()[CORNER]
-        progress(f"schematic at {sim.circuit_revision()}, {corner.name} ({corner.describe()})")
-        figures = {"startup": startup(corner), "loop_gain": loop_gain(corner)}
+        corners = sim.corners()
+        progress(f"{label} at {sim.circuit_revision()}")
+        figures = {"startup": startup([corners[name] for name in STARTUP_CORNERS], netlist, label),
+                   "loop_gain": loop_gain(corners[CORNER], netlist, label)}
     except (sim.SimulationError, KeyError, OSError) as failure:
         progress(f"failed, {failure}")
         return 1

@@ -1,15 +1,20 @@
 # Supply rejection short of the 50 dB budget
 
 ## Symptom
-The supply-rejection bench reads 47 dB at typical and 44 dB at ff_hot, against a budget of
-50 dB. The specification's 40 dB is met at every corner.
+The first circuit read 47 dB of supply rejection at typical and 44.4 dB at ff_hot, against
+a budget of 50 dB. The specification's 40 dB was met at every corner.
 
 ## Cause
-The ISQ current moves with the supply. The weak-inversion device of the ISQ source (2 um long)
-has its drain on the PMOS gate line, so its drain voltage follows VDD, and drain-induced
-barrier lowering changes its current. V_BE and the stack cells follow the current.
+The ISQ current moved about 11 %/V with the supply. The weak-inversion device of the ISQ
+source had its drain on the PMOS gate line, so its drain followed VDD, and the mirror
+outputs had only their own output resistance against the supply. V_BE and the stack cells
+followed the current, each near -50 dB.
 
 ## Fix
-Not applied in this circuit. Lengthening the weak-inversion pair to 10 um gained 3 dB at
-ff_hot in a trial run, and cascoding the PMOS mirrors would remove most of the rest. Either
-change moves the trim map and the flat level, so it is left for the corner work.
+Every mirror branch got a PMOS cascode on a shared gate line (pcas): the three ISQ branches,
+one common cascode for the npn bias legs, and one for each stack leg. The weak-inversion drain
+got an NMOS cascode, biased a V_GS above the kick node. The line pcas is set by a long PMOS
+diode on a sink of a quarter of the weak-inversion reference current and decoupled to VDD.
+With the cascodes the supply-rejection bench reads 81.8 dB at tt and 72.4 dB at ff_hot
+(`signoff sim signoff/nair.toml psrr`, schematic). The start-up had to pull pcas as well,
+because a ramp couples pcas to VDD and turns every cascode off (start_up_pcas.md).
