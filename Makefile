@@ -3,14 +3,14 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test pytest signoff characterize plots
+.PHONY: typical test pytest signoff characterize plots crossings mismatch
 
 # run the reference at typical from a supply ramp
 typical:
 	signoff sim signoff/nair.toml startup --corner tt
 	signoff sim signoff/nair.toml stability --corner tt
 
-test: pytest signoff
+test: layout pytest signoff
 
 # pytest exits 5 when it collects nothing, which is not a failure here
 pytest:
@@ -25,3 +25,24 @@ characterize:
 
 plots:
 	$(PYTHON) -m nair.plots
+
+# a trial with fewer samples must write elsewhere, e.g. SAMPLES=3 RECORD=/tmp/crossings.md
+crossings: SAMPLES ?= 30
+crossings: RECORD ?= doc/crossings.md
+crossings:
+	$(PYTHON) -m nair.records crossings --samples $(SAMPLES) --record $(RECORD)
+
+mismatch: SAMPLES ?= 300
+mismatch: RECORD ?= doc/mismatch.md
+mismatch:
+	$(PYTHON) -m nair.records mismatch --samples $(SAMPLES) --record $(RECORD)
+
+# nair_core layout and its picture
+.PHONY: layout render
+
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/nair_core.py
+
+render: layout
+	klayout -zz -r layout/render.py

@@ -104,3 +104,91 @@ test or run that covers it. Runs named here are described in the design notes.
        V_SG does not swing with the supply.
      - Row ``ripple`` on that record. The bench also prints the lasting shift
        (``shift_mv``).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by rerunning its start-up and supply-rejection benches with
+inner nodes saved and by running the trim procedure at the crossings of the MOS and HBT
+corners. A later review of the revised plan added findings 18 to 22. The numbers follow that
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 12
+     - With ff, 3.0 V, 70 °C and worst-case passives and HBT the procedure picked code 0, the
+       end of the range, and with ss, 3.0 V, 0 °C and best-case ones code 9. The HBT corner
+       sets the code.
+     - serious
+     - The npn main leg has two units, so one code is 0.2 of the npn current at code 0, and
+       the stack's top cell sets the typical part flattest near code 7.4. The trim map was
+       refitted (``python3 -m nair.trim --characterise``). See failures/trim_centre.md.
+     - ``make crossings``: 30 samples at each crossing, every code recorded, at least 2 codes
+       inside 0 to 15 (doc/crossings.md). Rows ``tc_trimmed`` and ``vref_spread``.
+   * - 13
+     - 44.4 dB of supply rejection at ff_hot, because the ISQ current moved about 11 %/V.
+     - serious
+     - PMOS cascodes on pcas for the ISQ mirror, the npn legs and every stack leg, and an NMOS
+       cascode on the weak-inversion drain. Every mirror unit keeps at least 134 mV of V_SD
+       above its V_DSsat at ss, 3.0 V, 0 °C (design notes).
+     - Row ``psrr_100hz`` at every corner, on the extracted netlist. The bench prints
+       ``psrr_core_db``.
+   * - 14
+     - VREF overshot by 43 % at typical during start-up.
+     - serious
+     - A capacitor on vraw (about 1 pF) holds the stack top below its final value while the
+       legs run above their current after the kick. See failures/startup_overshoot.md.
+     - Row ``startup_overshoot`` (at most 5 %) at every corner, and at the crossings.
+   * - 15
+     - σ/mean of VREF after trim was 0.63 %.
+     - moderate
+     - A gate-offset sensitivity run found the ISQ core dominant. Its pairs and the stack
+       legs were enlarged. See failures/spread.md.
+     - Row ``vref_spread``, and ``make mismatch`` with 300 samples at each locked corner
+       (doc/mismatch.md).
+   * - 16
+     - A 50 nA DC load moved VREF by 16.9 mV at typical.
+     - moderate
+     - The datasheet will state the output resistance and the DC load that moves VREF by
+       0.1 %.
+     - Pending: the datasheet is not written yet.
+   * - 17
+     - The specification gives no tester accuracy for the production reading.
+     - moderate
+     - The trim procedure will state the accuracy that it needs.
+     - Pending: the trim-tolerance record is not made yet.
+   * - 18
+     - A ramp couples pcas towards VDD, every cascode stays off, and the kick reaches no
+       branch.
+     - serious
+     - The start-up pulls pcas down from the same arm as pgate. See failures/start_up_pcas.md.
+     - Startup and restart rows at every corner and crossing. The start from pcas held at
+       VDD by ``.ic`` could not be run and is listed as pending.
+   * - 19
+     - The overshoot forms after the kick has ended, so a weaker kick would not cure it.
+     - medium
+     - The kick keeps its strength. The cure is on the stack top (finding 14).
+     - Row ``startup_overshoot``; ``restart`` at ss_cold.
+   * - 20
+     - Re-centring alone leaves less than 2 codes of spare reach on each side.
+     - medium
+     - One code is 0.2 of the npn current at code 0, a span of 4 over the range.
+     - ``make crossings`` (finding 12).
+   * - 21
+     - On the extracted netlist each npn13G2 gets the kit's selft=1 back.
+     - serious
+     - The start-up bench ran at ss_cold on the extracted netlist first (design notes).
+     - Row ``startup`` at ss_cold on the extracted netlist.
+   * - 22
+     - Removing the wire loads leaves later schematic runs without them.
+     - low
+     - The crossings ran on the schematic with its wire loads before they were removed. Later
+       runs outside CI take the extracted netlist.
+     - doc/crossings.md names the netlist of its runs.

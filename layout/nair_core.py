@@ -1,0 +1,489 @@
+# nair_core layout
+
+import os
+
+import pya
+
+GDS = os.environ.get("NAIR_GDS", "build/gds/nair_core.gds")
+
+# Sizes (um), width then length
+UNIT = (1, 10)
+LEG = (2, 40)
+LEAK = (0.5, 40)
+PCAS_DIODE = (0.5, 100)
+ARM_CAP = (4, 4)
+SWITCH = (1, 0.5)
+INVERTER = (1, 1)
+ISQ_CASCODE = (8, 2)
+BIAS_CASCODE = (24, 2)
+LEG_CASCODE = (1, 2)
+ISQ_SCM = (4, 40)
+M3 = (20, 10)
+M4 = (300, 10)
+CASCODE_DIODE = (4, 2)
+CASCODE_SINK = (2.5, 5)
+PAIR = (16, 6)
+MIRROR = (4, 20)
+SCM_LOWER_W = [21, 17.6, 14, 10.4, 7, 5.1]
+SCM_LOWER_L = 20
+SCM_UPPER = (23, 5)
+NPN_COUNT = 8
+CAPS = {"xcq": (10, "pcas", "VDD"), "xcp": (10, "pgate", "VDD"),
+        "xcr": (25, "vraw", "VSS"), "xcf": (63, "VREF", "VSS")}
+PORTS = ["VDD", "VSS", "VREF", "VREF_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+
+TRACK_PITCH = 0.6
+COLUMN_PITCH = 0.5
+COLUMN_X0 = 1.0
+ITEM_GAP = 0.7
+STUB_SPACE = 0.41
+GRID = 0.005
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("nair_core")
+LAYER = {name: ly.layer(*spec) for name, spec in {
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}.items()}
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+# The library returns None for a name it lacks, so stop there rather than draw nothing.
+def pcell(name, params):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+def place(cell, x, y, mirror=False, rotation=0):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, mirror, x, y)))
+
+
+def via_cell(bottom, upper, size=1, rotation=1, **extra):
+    params = {"b_layer": bottom, "t_layer": upper, "vn_columns": size, "vn_rows": size, **extra}
+    return pcell("via_stack", params), rotation
+
+
+VIA = {
+    "strip": via_cell("Metal1", "Metal2"),
+    "gate": via_cell("GatPoly", "Metal2"),
+    "m1m2": via_cell("Metal1", "Metal2", rotation=0),
+    "m2m3": via_cell("Metal2", "Metal3"),
+    "m3m4": via_cell("Metal3", "Metal4"),
+    "m2m4": via_cell("Metal2", "Metal4"),
+    "m4m5": via_cell("Metal4", "Metal5", 2, 0),
+    "m4tm1": via_cell("Metal4", "TopMetal1", 2, 0, vt1_columns=2, vt1_rows=2),
+}
+
+
+def via(kind, x, y):
+    cell, rotation = VIA[kind]
+    place(cell, x, y, rotation=rotation)
+
+
+# Row items
+# Each item is drawn with its active's lower left corner at the origin. Strips and gates
+# list the net of every diffusion strip and every finger, left to right.
+
+def mos(kind, w, l, strips, gates):
+    ng = len(gates)
+    pitch = l + 0.38
+    cell = pcell("pmosHV" if kind == "p" else "nmosHV", {"w": um(w * ng), "l": um(l), "ng": str(ng)})
+    terms = [(0.15 + i * pitch, w / 2, net, "strip") for i, net in enumerate(strips)]
+    terms += [(0.34 + l / 2 + i * pitch, w + 0.3, net, "gate") for i, net in enumerate(gates)]
+    strip_x = [(0.15 + i * pitch, net) for i, net in enumerate(strips)]
+    return dict(cell=cell, origin=(0, 0), width=ng * pitch + 0.3, height=w, terms=terms, strips=strip_x)
+
+
+def pfet(size, d, g, s):
+    return mos("p", size[0], size[1], [s, d], [g])
+
+
+def nfet(size, d, g, s):
+    return mos("n", size[0], size[1], [s, d], [g])
+
+
+def pdummy(w=1, l=10):
+    return mos("p", w, l, ["VDD", "VDD"], ["VDD"])
+
+
+def ndummy(w, l=2):
+    return mos("n", w, l, ["VSS", "VSS"], ["VSS"])
+
+
+def tap(kind, height, net):
+    width = 1.0 if kind == "ntap1" else 0.78
+    cell = pcell(kind, {"w": um(width), "l": um(height)})
+    return dict(cell=cell, origin=(0, 0), width=width, height=height, gap=1.0,
+                terms=[(width / 2, height / 2, net, "strip")], strips=[])
+
+
+# Strap the base to the collector in Metal1 beside the emitter
+def npn(collector, emitter):
+    x, y = 3.35, 3.33
+    return dict(cell=pcell("npn13G2", {"Nx": 1}), origin=(x, y), width=6.7, height=7.11, gap=0.8,
+                terms=[(x + 0.7, y + 1.13, collector, "m1m2"), (x - 0.6, y, emitter, None)], strips=[],
+                metal1=[(x + 0.6, y - 1.26, x + 0.9, y + 1.25)])
+
+
+def gap(width):
+    return dict(cell=None, width=width, height=0, terms=[], strips=[], gap=0)
+
+
+def span(items):
+    return sum(item["width"] + (item.get("gap", ITEM_GAP) if index else 0) for index, item in enumerate(items))
+
+
+# Self-cascode cell k as A B B A between dummies, A the lower device and B the upper
+def scm_cell(k):
+    below = "vbe" if k == 1 else f"n{k - 1}"
+    mid = "vraw" if k == 6 else f"n{k}"
+    gate = f"g{k}"
+    half_lower = SCM_LOWER_W[k - 1] / 2
+    half_upper = SCM_UPPER[0] / 2
+    return [ndummy(half_lower),
+            mos("n", half_lower, SCM_LOWER_L, [below, mid], [gate]),
+            mos("n", half_upper, SCM_UPPER[1], [mid, gate], [gate]),
+            mos("n", half_upper, SCM_UPPER[1], [gate, mid], [gate]),
+            mos("n", half_lower, SCM_LOWER_L, [mid, below], [gate]),
+            ndummy(half_lower)]
+
+
+# Halves of the ISQ pair, m2 on top of m1
+def isq_half(device):
+    d, s = {"m1": ("mid", "VSS"), "m2": ("kick", "mid")}[device]
+    return nfet((ISQ_SCM[0] / 2, ISQ_SCM[1]), d, "kick", s)
+
+
+def mirror_half(d):
+    return mos("n", MIRROR[0] / 2, MIRROR[1], ["VSS", d], ["mir"])
+
+
+# Drain and gate of every mirror leg: a, b and c the ISQ branches, n the npn main leg,
+# 0 to 3 the trim legs and t the buffer tail. A d is a dummy inside the array.
+LEGS = {"a": ("ka", "pgate"), "b": ("wa", "pgate"), "c": ("pa", "pgate"), "n": ("nb", "pgate"),
+        "0": ("nb", "lg0"), "1": ("nb", "lg1"), "2": ("nb", "lg2"), "3": ("nb", "lg3"),
+        "t": ("tail", "pgate")}
+
+
+def units(legs):
+    row = [pdummy(*UNIT) if leg == "d" else pfet(UNIT, *LEGS[leg], "VDD") for leg in legs]
+    return [pdummy(*UNIT)] + row + [pdummy(*UNIT)]
+
+
+# Rows, bottom to top
+# Each pair shares one channel, its top row mirrored and moved right by shift so that no two
+# stubs meet. A tap strip on a row's outer side is joined in Metal1 to every strip of its net
+# in that row, from the item numbered by the tap's third entry.
+PMOS_PAIRS = [
+    # unit array, every leg of two or more units centred on the middle of the array
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("ttttttttttt")),
+         top=dict(items=units("t3321t233dd"))),
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("abctn0ttcba")),
+         top=dict(items=units("cbatttntabc"))),
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("dd332d1233t")),
+         top=dict(items=units("ttttttttttt"))),
+    # stack legs and their cascodes
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=[
+        pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (1, 2, 3)], pdummy(LEG[0], 2),
+        *[pfet(LEG_CASCODE, f"g{k}", "pcas", f"c{k}") for k in (1, 2, 3)]]),
+         top=dict(items=[
+        pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (4, 5, 6)], pdummy(LEG[0], 2),
+        *[pfet(LEG_CASCODE, f"g{k}", "pcas", f"c{k}") for k in (4, 5, 6)]])),
+    # start-up chain, trim switches and the mirror cascodes, under the small capacitors
+    dict(shift=0.0, nets=["vraw", "VSS"], bottom=dict(tap=("ntap1", "VDD"), items=[
+        pfet(PCAS_DIODE, "pcas", "pcas", "VDD"), pfet(LEAK, "VDD", "l1", "l1")]),
+         top=dict(tap=("ntap1", "VDD"), items=[
+        pfet(LEAK, "l1", "l2", "l2"), pfet(LEAK, "l2", "arm", "arm"), pfet(ARM_CAP, "VDD", "arm", "VDD"),
+        *[dev for k in range(4) for dev in (
+            pfet(SWITCH, f"lg{k}", f"tn{k}", "pgate"), pfet(SWITCH, f"lg{k}", f"TRIM{k}", "VDD"),
+            pfet(INVERTER, f"tn{k}", f"TRIM{k}", "VDD"))],
+        mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["ka", "kb", "ka"], ["pcas"] * 2),
+        mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["wa", "wgate", "wa"], ["pcas"] * 2),
+        mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["pa", "pgate", "pa"], ["pcas"] * 2),
+        mos("p", BIAS_CASCODE[0] / 4, BIAS_CASCODE[1], ["nb", "vbe", "nb", "vbe", "nb"], ["pcas"] * 4)])),
+]
+
+# Small nmos of the start-up, the ISQ cascode and the trim inverters, none of them matched
+STARTUP_NMOS = [nfet((1, 4), "arm", "kick", "VSS"), nfet((1, 2), "pgate", "arm", "VSS"),
+                nfet((1, 2), "pcas", "arm", "VSS"), nfet(CASCODE_DIODE, "kb", "kb", "kick"),
+                nfet(CASCODE_DIODE, "pgate", "kb", "m4d"), nfet(CASCODE_SINK, "pcas", "wgate", "VSS")]
+TRIM_NMOS = [nfet(INVERTER, f"tn{k}", f"TRIM{k}", "VSS") for k in range(4)]
+
+# m4 in four groups of four fingers over two rows, one m3 finger at the centre of each row
+M4_FINGER = M4[0] / 16
+M4_ROW = [ndummy(M4_FINGER),
+          mos("n", M4_FINGER, M4[1], ["mid", "m4d"] * 2 + ["mid"], ["wgate"] * 4),
+          nfet((M3[0] / 2, M3[1]), "wgate", "wgate", "VSS"),
+          mos("n", M4_FINGER, M4[1], ["mid", "m4d"] * 2 + ["mid"], ["wgate"] * 4),
+          ndummy(M4_FINGER)]
+PAIR_BLOCK = [tap("ntap1", 4, "tail"),
+              mos("p", PAIR[0] / 2, PAIR[1], ["mir", "tail", "VREF", "tail", "mir"],
+                  ["vraw", "VREF_S", "VREF_S", "vraw"]),
+              tap("ntap1", 4, "tail"), gap(3.0)]
+
+isq_dummy = ndummy(ISQ_SCM[0] / 2)
+NMOS_PAIRS = [
+    # buffer mirror load and ISQ pair, each a cross quad
+    dict(gap=2.0, shift=0.45, bottom=dict(items=[
+        ndummy(2), mirror_half("mir"), mirror_half("VREF"), ndummy(2), gap(3.0),
+        isq_dummy, isq_half("m1"), isq_half("m2"), isq_dummy]),
+         top=dict(tap=("ptap1", "VSS"), items=[
+        ndummy(2), mirror_half("VREF"), mirror_half("mir"), ndummy(2), gap(3.0),
+        isq_dummy, isq_half("m2"), isq_half("m1"), isq_dummy])),
+    # buffer input pair in its own well at the tail, beside m3 and m4
+    dict(shift=0.0, bottom=dict(tap=("ptap1", "VSS", len(PAIR_BLOCK)), well=("tail", 0, 2),
+                                items=PAIR_BLOCK + M4_ROW),
+         top=dict(tap=("ptap1", "VSS"), items=[gap(span(PAIR_BLOCK))] + M4_ROW)),
+    # self-cascode cells 1 to 4, the right pair under the output filter
+    dict(shift=0.0, bottom=dict(items=scm_cell(1) + [gap(3.0)] + scm_cell(3)),
+         top=dict(tap=("ptap1", "VSS"), items=scm_cell(2) + [gap(3.0)] + scm_cell(4))),
+    # cells 5 and 6, the small nmos on the right under the output filter
+    dict(shift=0.0, nets=["VREF"], bottom=dict(items=scm_cell(5) + [gap(3.0)] + STARTUP_NMOS),
+         top=dict(tap=("ptap1", "VSS"), items=scm_cell(6) + [gap(3.0)] + TRIM_NMOS)),
+]
+
+# npn array, every device in parallel, so any order is common-centroid
+NPN_PAIR = dict(gap=2.0, ring=True, bottom=dict(items=[npn("VSS", "VSS")] + [npn("vbe", "VSS")] * NPN_COUNT
+                                                 + [npn("VSS", "VSS")]), top=None)
+
+
+def row_height(row):
+    return max(item["height"] for item in row["items"])
+
+
+# Place a row with its active edge at y, the top edge when mirrored, and list its terminals
+def place_row(row, x0, y, mirror):
+    sign = -1 if mirror else 1
+    x = x0
+    terms = []
+    row["strips"], row["spans"] = [], []
+    for index, item in enumerate(row["items"]):
+        if index:
+            x += item.get("gap", ITEM_GAP)
+        if item["cell"] is not None:
+            ox, oy = item["origin"]
+            place(item["cell"], x + ox, y + sign * oy, mirror=mirror)
+            for x1, y1, x2, y2 in item.get("metal1", []):
+                box("Metal1", x + x1, y + sign * y1, x + x2, y + sign * y2)
+        for tx, ty, net, kind in item["terms"]:
+            terms.append((snap(x + tx), snap(y + sign * ty), net, kind, sign))
+        row["strips"].extend((x + sx, net) for sx, net in item["strips"])
+        row["spans"].append((x, x + item["width"]))
+        x += item["width"]
+    return terms
+
+
+# Draw a tap strip along the row's outer side and return the height it takes
+def tap_strip(row, y_edge, mirror):
+    kind, net = row["tap"][:2]
+    first = row["tap"][2] if len(row["tap"]) > 2 else 0
+    height = 1.0 if kind == "ntap1" else 0.78
+    spacing = 0.9 if kind == "ntap1" else 0.6
+    x1, x2 = row["spans"][first][0] - 0.5, row["spans"][-1][1] + 0.5
+    y = y_edge + spacing if mirror else y_edge - spacing - height
+    cell = pcell(kind, {"w": um(snap(x2 - x1)), "l": um(height)})
+    place(cell, x1, y)
+    metal1 = cell.dbbox_per_layer(LAYER["Metal1"])
+    for sx, strip_net in row["strips"]:
+        if strip_net == net and sx > x1:
+            if mirror:
+                box("Metal1", sx - 0.08, y_edge, sx + 0.08, y + metal1.bottom + 0.05)
+            else:
+                box("Metal1", sx - 0.08, y + metal1.top - 0.05, sx + 0.08, y_edge)
+    return spacing + height
+
+
+# Stop on two stubs closer than Metal2 allows, unless they lie on one line of one net
+def check_stubs(stubs):
+    for i, (x1, ya1, yb1, net1) in enumerate(stubs):
+        for x2, ya2, yb2, net2 in stubs[i + 1:]:
+            close = abs(x1 - x2) < STUB_SPACE and not (net1 == net2 and abs(x1 - x2) < 0.001)
+            if close and ya1 < yb2 + 0.5 and ya2 < yb1 + 0.5:
+                raise RuntimeError(f"stubs of {net1} and {net2} meet at x = {x1:.2f}, {x2:.2f}")
+
+
+tracks = []        # (net, y, x_min, x_max)
+
+
+# Draw one pair of rows from y up and return the top of what it drew and its right edge
+def draw_pair(pair, y):
+    bottom, upper = pair["bottom"], pair.get("top")
+    y_start = y
+    if pair.get("ring"):
+        y += 1.8
+    if bottom.get("tap"):
+        y += 1.9 if bottom["tap"][0] == "ntap1" else 1.38
+    y0 = snap(y)
+    terms = place_row(bottom, 0.0, y0, False)
+    if bottom.get("tap"):
+        tap_strip(bottom, y0, False)
+
+    # Give the nets of the lower row the lowest tracks and those of the upper row the
+    # highest, so that only stubs of shared nets cross a track of their own.
+    row_nets = [[t[2] for item in row["items"] for t in item["terms"]] if row else [] for row in (bottom, upper)]
+    nets = list(dict.fromkeys(row_nets[0] + row_nets[1] + pair.get("nets", [])))
+    nets.sort(key=lambda net: (net in row_nets[1]) - (net in row_nets[0]))
+    y_channel = snap(y0 + row_height(bottom) + 1.0)
+    track_y = {net: snap(y_channel + i * TRACK_PITCH) for i, net in enumerate(nets)}
+    y_last = y_channel + (len(nets) - 1) * TRACK_PITCH
+    y_end = y_last + 0.6
+
+    # upper row, facing the channel
+    if upper:
+        y_edge = snap(y_last + 1.0 + row_height(upper))
+        terms += place_row(upper, pair["shift"], y_edge, True)
+        y_end = y_edge
+        if upper.get("tap"):
+            y_end += tap_strip(upper, y_edge, True)
+    x_end = max(row["spans"][-1][1] for row in (bottom, upper) if row)
+
+    # substrate ring around the npn array, its pieces joined in Metal1
+    if pair.get("ring"):
+        x1, x2 = -1.78, x_end + 1.0
+        for ry in (y_start, y_end + 0.6):
+            place(pcell("ptap1", {"w": um(snap(x2 + 0.78 - x1)), "l": "0.78u"}), x1, ry)
+        for rx in (x1, x2):
+            place(pcell("ptap1", {"w": "0.78u", "l": um(snap(y_end - y_start - 0.98))}), rx, y_start + 1.18)
+            box("Metal1", rx + 0.23, y_start + 0.3, rx + 0.55, y_end + 1.1)
+        terms.append((x1 + 0.39, snap(y_end + 0.99), "VSS", "m1m2", 1))
+        y_end += 1.6
+        x_end = x2 + 0.78
+
+    # stubs from every terminal to its track
+    stubs = []
+    for tx, ty, net, kind, sign in terms:
+        if kind:
+            via(kind, tx, ty)
+        if kind == "gate":
+            # The contact's own Metal1 is under the minimum area, so widen it.
+            box("Metal1", tx - 0.105, ty - sign * 0.145, tx + 0.105, ty + sign * 0.305)
+        yt = track_y[net]
+        box("Metal2", tx - 0.1, min(ty, yt), tx + 0.1, max(ty, yt))
+        if (tx, yt) not in [(s[0], track_y[s[3]]) for s in stubs]:
+            via("m2m3", tx, yt)
+        stubs.append((tx, min(ty, yt), max(ty, yt), net))
+    check_stubs(stubs)
+    pair["tracks"] = {}
+    for net in nets:
+        xs = [t[0] for t in terms if t[2] == net]
+        pair["tracks"][net] = [net, track_y[net], min(xs, default=None), max(xs, default=None)]
+        tracks.append(pair["tracks"][net])
+
+    # own well of a row
+    for row, (ya, yb) in ((bottom, (y0, y0 + row_height(bottom))),
+                          (upper, (y_edge - row_height(upper), y_edge) if upper else (0, 0))):
+        if row and row.get("well"):
+            net, first, last = row["well"]
+            box("NWell", row["spans"][first][0] - 1.2, ya - 1.2, row["spans"][last][1] + 1.2, yb + 1.2)
+    pair["y_start"], pair["y_end"] = y_start, y_end
+    return y_end, x_end
+
+
+def draw_pairs(pairs, y, name):
+    width = 0.0
+    for pair in pairs:
+        y, x_end = draw_pair(pair, y + pair.get("gap", 1.2))
+        width = max(width, x_end)
+    print(f"{name}: {width:.2f} um wide, top at {y:.2f} um")
+    return y, width
+
+
+# Draw a MIM with its lower left corner at x, y and its plate tabs on one side (0 below, 1 right,
+# 2 above, 3 left), and take each plate along Metal4 to its track in the pair's channel.
+def capacitor(name, x, y, side, pair):
+    size, plate, bottom_plate = CAPS[name]
+    place(pcell("cmim", {"w": um(size), "l": um(size)}), x, y)
+    half = size / 2
+    turn = pya.DCplxTrans(1, 90 * side, False, x + half, y + half) * pya.DCplxTrans(pya.DVector(-half, -half))
+
+    # Take the top plate out through a TopMetal1 tab, so that its via stays clear of the bottom plate.
+    tabs = [("Metal5", (0.4, -2.2, 1.8, -0.5), "m4m5", (1.1, -1.8), bottom_plate),
+            ("TopMetal1", (size - 2.2, -3.9, size, 1.0), "m4tm1", (size - 1.1, -2.8), plate)]
+    for layer, (x1, y1, x2, y2), kind, (px, py), net in tabs:
+        top.shapes(LAYER[layer]).insert(turn * pya.DBox(x1, y1, x2, y2))
+        pad = turn * pya.DPoint(px, py)
+        via(kind, pad.x, pad.y)
+        track = pair["tracks"][net]
+        box("Metal4", pad.x - 0.1, pad.y, pad.x + 0.1, track[1])
+        via("m3m4", pad.x, track[1])
+        track[2] = pad.x if track[2] is None else min(track[2], pad.x)
+        track[3] = pad.x if track[3] is None else max(track[3], pad.x)
+
+
+# pmos array and the other vdd-well devices, in one well
+y, pmos_width = draw_pairs(PMOS_PAIRS, 0.0, "pmos rows")
+box("NWell", -1.2, -0.8, pmos_width + 1.4, y + 0.8)
+box("ThickGateOx", -1.4, -1.0, pmos_width + 1.6, y + 1.0)
+
+# nmos, then the npn array outside the thick oxide
+nmos_bottom = y
+y, nmos_width = draw_pairs(NMOS_PAIRS, y, "nmos rows")
+box("ThickGateOx", -1.4, nmos_bottom + 1.0, nmos_width + 1.2, y + 1.0)
+y, npn_width = draw_pairs([NPN_PAIR], y, "npn array")
+
+# Small capacitors over the start-up and cascode rows, whose devices are not matched
+startup = PMOS_PAIRS[-1]
+middle = (startup["y_start"] + startup["y_end"]) / 2
+capacitor("xcr", 26.0, snap(middle - CAPS["xcr"][0] / 2), 1, startup)
+capacitor("xcp", 60.0, snap(middle - CAPS["xcp"][0] / 2), 1, startup)
+capacitor("xcq", 78.0, snap(middle - CAPS["xcq"][0] / 2), 1, startup)
+
+# Lay the output filter over the whole of cells 3 and 4, so that both devices of each cell see the
+# same metal above them.
+cells, small = NMOS_PAIRS[2], NMOS_PAIRS[3]
+cell3_x = cells["bottom"]["spans"][len(scm_cell(1)) + 1][0]
+capacitor("xcf", snap(cell3_x - 0.7), snap(cells["y_start"] - 0.6), 2, small)
+
+# Metal4 columns, one for every port and every net on more than one track
+unused = [net for net, ty, x1, x2 in tracks if x1 is None]
+if unused:
+    raise RuntimeError("tracks that nothing reaches: " + " ".join(unused))
+track_count = {}
+for net, *_ in tracks:
+    track_count[net] = track_count.get(net, 0) + 1
+columns = PORTS + [net for net in track_count if track_count[net] > 1 and net not in PORTS]
+y_pins = snap(y + 1.0)
+for index, net in enumerate(columns):
+    cx = COLUMN_X0 + index * COLUMN_PITCH
+    ys = []
+    for track_net, ty, x1, x2 in tracks:
+        if track_net == net:
+            via("m3m4", cx, ty)
+            ys.append(ty)
+
+    # pin and label on Metal2 at the top edge
+    if net in PORTS:
+        via("m2m4", cx, y_pins)
+        box("Metal2", cx - 0.1, y_pins - 0.4, cx + 0.1, y_pins + 0.4)
+        box("Metal3", cx - 0.1, y_pins - 0.4, cx + 0.1, y_pins + 0.4)
+        box("Metal2.pin", cx - 0.1, y_pins - 0.4, cx + 0.1, y_pins + 0.4)
+        top.shapes(LAYER["Metal2.text"]).insert(pya.DText(net, pya.DTrans(cx, y_pins)))
+        ys.append(y_pins)
+    box("Metal4", cx - 0.1, min(ys), cx + 0.1, max(ys))
+
+# Metal3 tracks, each run out to its column
+for net, ty, x1, x2 in tracks:
+    if net in columns:
+        cx = COLUMN_X0 + columns.index(net) * COLUMN_PITCH
+        x1, x2 = min(x1, cx), max(x2, cx)
+    box("Metal3", x1 - 0.1, ty - 0.145, x2 + 0.1, ty + 0.145)
+
+os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
+ly.write(GDS)
+bbox = top.dbbox()
+print(f"wrote {GDS}: {bbox.width():.2f} x {bbox.height():.2f} um = {bbox.area():.0f} um2")
