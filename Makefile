@@ -19,12 +19,17 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# records outside CI
-characterize:
-	$(PYTHON) -m nair.characterize
+# records outside CI run on the extracted layout
+EXTRACTED := build/extracted/nair_core.spice
 
-plots:
-	$(PYTHON) -m nair.plots
+$(EXTRACTED): layout
+	signoff extract signoff/nair_core.toml nair_core
+
+characterize: $(EXTRACTED)
+	$(PYTHON) -m nair.characterize --netlist $(EXTRACTED)
+
+plots: $(EXTRACTED)
+	$(PYTHON) -m nair.plots --netlist $(EXTRACTED)
 
 # a trial with fewer samples must write elsewhere, e.g. SAMPLES=3 RECORD=/tmp/crossings.md
 crossings: SAMPLES ?= 30

@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -129,14 +130,17 @@ def flattest_code(tc_by_code):
     return int(np.argmin(np.abs(code_figures(tc_by_code))))
 
 
+NETLIST = sim.SCHEMATIC
+
+
 # testbenches
 
-def testbench(corner, code, control):
+def testbench(corner, code, control, netlist=None):
     levels = code_levels(code, corner.vdd)
     return "\n".join([
         f"* nair_core characterisation at {corner.name}, code {code}",
         sim.header(corner),
-        f'.include "{sim.SCHEMATIC}"',
+        f'.include "{netlist or NETLIST}"',
         "vsupply sup 0 {vdd}",
         "rsupply sup vdd 10",
         *(f"vtrim{bit} trim{bit} 0 {level:g}" for bit, level in enumerate(levels)),
@@ -309,7 +313,17 @@ def report(results, typical):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nair.characterize", description="Characterise the nair schematic at every corner.")
     parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
+    parser.add_argument("--netlist", help="flat netlist of nair_core, such as the extracted one (default: the schematic)")
     args = parser.parse_args(argv)
+
+    # take the extracted netlist in place of the schematic
+    global NETLIST
+    if args.netlist:
+        NETLIST = Path(args.netlist).resolve()
+        if not NETLIST.is_file():
+            progress(f"failed, {NETLIST} does not exist")
+            return 1
+    label = f"Extracted netlist {NETLIST.relative_to(sim.ROOT) if NETLIST.is_relative_to(sim.ROOT) else NETLIST}" if args.netlist else "Schematic"
 
     try:
         available = sim.corners()
@@ -324,7 +338,7 @@ def main(argv=None):
         for corner in chosen:
             progress(f"{corner.name}: {corner.describe()}")
         revision = sim.circuit_revision()
-        progress(f"schematic at {revision}")
+        progress(f"{label.lower()} at {revision}")
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             try:
                 sweeps = {(corner.name, code): pool.submit(sweep_code, corner, code) for corner in chosen for code in CODES}
@@ -349,7 +363,7 @@ def main(argv=None):
     if revision != sim.circuit_revision():
         progress("failed, the circuit files changed during the run")
         return 1
-    text = f"Schematic at {revision}.\n\n" + report(results, typical)
+    text = f"{label} at {revision}.\n\n" + report(results, typical)
     (OUTPUT / "results.json").write_text(json.dumps({"revision": revision, "corners": results, "typical": typical}, indent=1) + "\n")
     (OUTPUT / "summary.md").write_text(text)
     print(text, end="")
