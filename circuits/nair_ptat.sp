@@ -45,7 +45,7 @@ xl5 n5 g5 n4 vss sg13_hv_nmos w=7u l=20u
 xu5 g5 g5 n5 vss sg13_hv_nmos w=23u l=5u
 
 * cell 6, 1 leg
-xl6 vraw g6 n5 vss sg13_hv_nmos w=5.1u l=20u
+xl6 vraw g6 n5 vss sg13_hv_nmos w=4.2u l=20u
 xu6 g6 g6 vraw vss sg13_hv_nmos w=23u l=5u
 
 * Hold vraw down at start-up. The follower's input gate couples it to the tail, which the kick

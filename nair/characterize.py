@@ -28,7 +28,7 @@ OUTPUT = sim.ROOT / "build/characterize"
 # A sweep whose first point is not a true DC solution carries that error to its last point, so
 # every code is checked against fresh op solves along the sweep.
 SWEEP_OPTRAN = "optran 1 1 1 10u 5m 0"
-POWERUP_OPTRAN = "optran 0 0 0 1u 3m 0"
+POWERUP_OPTRAN = "optran 0 0 0 200n 3m 0"
 
 
 def progress(text):

@@ -891,12 +891,12 @@ def mismatch(samples, record, command, report):
     if "tc_trimmed" not in limits or limits["tc_trimmed"].maximum is None:
         raise RecordError(f"{LIMITS} has no row tc_trimmed with a max")
 
-    # one corner at a time, its samples on both simulator slots
+    # every corner at once, each on two simulator slots
     runs = [Run(PROJECT, TRIM_BENCH, name, BUILD / f"mismatch.{name}.trim", samples, cores=SIMULATORS, conditions=corner)
             for name, corner in corners.items()]
     revision_before = tree_state()
     report(f"{samples} samples at each of {', '.join(corners)}, on {revision_before.describe()}")
-    runs = run_all(runs, 1, report)
+    runs = run_all(runs, len(runs), report)
     revision_after = tree_state()
     text, failures = mismatch_record(command, samples, runs, revision_before, revision_after, limits["tc_trimmed"].maximum)
     write_record(record, text, report)

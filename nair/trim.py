@@ -46,8 +46,9 @@ class TrimMap:
         return int(np.argmin(errors))
 
 
-# Fitted to every code at the typical corner without mismatch (python3 -m nair.trim --characterise)
-DESIGN_MAP = TrimMap(slope_mv=4.078, offset_codes=5.3, target_mv=-0.953)
+# Fitted to every code at the typical corner on the extracted layout, without mismatch
+# (python3 -m nair.trim --characterise on build/extracted/nair_core.spice)
+DESIGN_MAP = TrimMap(slope_mv=4.067, offset_codes=5.3, target_mv=-0.956)
 
 
 def fit_map(codes, d_mv, ends_mv):
