@@ -128,8 +128,9 @@ review.
        sets the code.
      - serious
      - The npn main leg has two units, so one code is 0.2 of the npn current at code 0, and
-       the stack's top cell sets the typical part flattest near code 7.4. The trim map was
-       refitted (``python3 -m nair.trim --characterise``). See failures/trim_centre.md.
+       the stack's top cell sets the typical part flattest near code 7.3 on the extracted
+       layout, where the trim map was refitted (``python3 -m nair.trim --characterise``).
+       See failures/trim_centre.md.
      - ``make crossings``: 30 samples at each crossing, every code recorded, at least 2 codes
        inside 0 to 15 (doc/crossings.md). Rows ``tc_trimmed`` and ``vref_spread``.
    * - 13
@@ -189,6 +190,8 @@ review.
    * - 22
      - Removing the wire loads leaves later schematic runs without them.
      - low
-     - The crossings ran on the schematic with its wire loads before they were removed. Later
-       runs outside CI take the extracted netlist.
+     - The crossings ran on the schematic with its wire loads before they were removed, and
+       met every row (the record committed with the first layout). After the stack top was
+       re-centred on the extracted layout they ran again on the extracted netlist, as every
+       later run outside CI does.
      - doc/crossings.md names the netlist of its runs.

@@ -1,6 +1,6 @@
 # nair
 
-nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.08 V
+nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.06 V
 from the 3.3 V rail of an optical-link transceiver and feeds the monitor ADC and the laser-bias
 DACs, so it is built to stay flat and quiet under digital supply noise while drawing under
 1 uA. A diode-connected npn13G2 biased by a current proportional to the sheet specific
@@ -22,13 +22,17 @@ Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4, without its voltage divide
 ```
 
 All devices are the kit's sg13_hv MOS, npn13G2 and cap_cmim. Each block is a hand-written
-SPICE subcircuit in circuits/, and nair_core.sp joins them with estimated wire loads.
+SPICE subcircuit in circuits/, and nair_core.sp joins them. Every mirror branch is cascoded
+from a shared gate line (pcas). layout/nair_core.py draws the macro from the kit's PCells
+(151.1 x 229.6 um, 34,694 um2).
+
+![nair_core layout](doc/layout.png)
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | shared with digital noise |
 | VSS | supply | 0 V | also the substrate |
-| VREF | output | about 1.08 V | drives 2 pF beside the internal 6 pF filter |
+| VREF | output | about 1.06 V | drives 2 pF beside the internal 6 pF filter |
 | VREF_S | input | VREF | follower sense input, to be tied to VREF at the load |
 | TRIM3 to TRIM0 | input | VSS or VDD | static trim code, a high bit adds npn current; code 8 is the untrimmed reading code |
 
@@ -56,36 +60,44 @@ OPEN, because the model row is open. Each figure is the worst over the corners u
 
 ## Use
 
-You need ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy,
-matplotlib and pytest, and `signoff`, the sign-off command that judges the project. Only a run
+You need ngspice and KLayout with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy,
+scipy, matplotlib, pytest and the klayout module, and `signoff`, the sign-off command that
+judges the project. Only a run
 of `signoff` that ends SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items, signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make typical` | runs the reference at typical from a supply ramp and prints VREF and the supply current, then the follower's loop gain and phase margin |
-| `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
-| `make characterize` | sweeps every trim code over temperature at the three corners and records the operating points (outside CI) |
-| `make plots` | draws the start-up waveform and the loop gain into doc/ |
+| `make layout` | draws build/gds/nair_core.gds with KLayout (`make render` also draws doc/layout.png) |
+| `make test` | draws the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make characterize` | sweeps every trim code over temperature at the three corners on the extracted layout and records the operating points (outside CI) |
+| `make plots` | draws the start-up waveforms and the loop gain into doc/, on the extracted layout |
+| `make crossings` | runs the start-up, restart, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md (outside CI) |
+| `make mismatch` | runs the trim bench with 300 mismatch samples at each corner into doc/mismatch.md (outside CI) |
 
-CI runs `bash .ci/run`, which installs what it uses, prints the open items and runs
-`make test`. It prints its own run time at the end: 110 s on an 8-core machine, for the run
+CI runs `bash .ci/run`, which installs what it uses, prints the open items, draws the layout
+and runs `make test`. It prints its own run time at the end: 110 s on an 8-core machine, for the run
 of `bash .ci/run` on a clean clone that ended SIGNOFF OPEN with the figures above.
 
 ## Trim
 
 The production procedure in nair/trim.py reads VREF at code 8 at 27 °C and 70 °C, maps the
 difference to a code, applies it, and sweeps the trimmed part from 0 to 70 °C. The map is
-d(code) = d(8) + 3.975 mV · ln((code + 11)/(8 + 11)) with a target of -0.823 mV, the
+d(code) = d(8) + 4.067 mV · ln((code + 5.3)/(8 + 5.3)) with a target of -0.956 mV, the
 difference at which the ends of the 0 to 70 °C range are level on the typical curvature. It was
-fitted with `python3 -m nair.trim --characterise` at typical on the schematic. In signoff, the
-trim bench runs the procedure once for each of 30 mismatch samples at every corner.
+fitted with `python3 -m nair.trim --characterise` at typical on the extracted layout. In
+signoff, the trim bench runs the procedure once for each of 30 mismatch samples at every
+corner.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, with the test or run that covers each finding
-- doc/design_notes.md: operating points, flat level, trim reach and the handling of self-heating
+- doc/design_review.rst: the reviews of the plan and of the first circuit, with the test or
+  run that covers each finding
+- doc/design_notes.md: cascode headroom, flattest code at every corner and crossing,
+  self-heating and start-up
 - doc/characterization.md: TC of every trim code at the three corners, from `make characterize`
-- doc/startup.png and doc/loop_gain.png: the start-up waveform and the follower's loop gain at
-  typical, from `make plots` on the schematic
+- doc/crossings.md and doc/mismatch.md: the crossing and mismatch records
+- doc/startup.png, doc/loop_gain.png and doc/layout.png: the start-up waveforms, the follower's
+  loop gain and the drawn macro
 - doc/failures/: a short note on each design failure met, with its cause and fix

@@ -1,74 +1,87 @@
 # nair design notes
 
-These notes record how the first circuit of nair behaves, from runs on the schematic (SPICE
-netlists with estimated wire loads, no layout). Each figure names the run that made it.
+These notes record how the repaired nair_core behaves. Each figure names the run that made it
+and says whether it comes from the schematic (SPICE netlists, with or without the estimated
+wire loads) or from the extracted layout (`signoff extract signoff/nair_core.toml nair_core`,
+build/extracted/nair_core.spice).
 
 ## Operating point
 
 The ISQ source runs four unit PMOS devices (1/10 um) in each of its three branches, about
-12 nA a unit at typical. The npn bias takes 8 units plus the trim code in units, and each of
-the six PTAT stack legs takes half a unit (1/20 um). The follower's tail takes 32 units.
-The PMOS gate line (pgate) is decoupled to VDD, so a supply step does not move V_SG of the
-mirrors.
+12 nA a unit at typical. The npn bias takes two units plus the trim code in units, and each of
+the six PTAT stack legs takes half a unit (2/40 um), so one code is 0.2 of the npn current at
+code 0. The follower's tail takes 32 units. Every mirror branch has a PMOS cascode on pcas,
+and the weak-inversion drain of the ISQ core an NMOS cascode. pgate and pcas are decoupled to
+VDD, so a supply step leaves V_SG of the mirrors and cascodes alone.
 
-The operating point at code 8, from `make characterize` (`python3 -m nair.characterize`),
-reached by a 3 ms power-up and confirmed by a plain `op` at every corner:
+The operating points at code 8 are in the characterisation record (doc/characterization.md,
+`make characterize` on the extracted layout).
 
-| Corner | VREF (V) | Supply (uA) | pgate (V) | kick (V) | arm (V) | vbe (V) | vraw (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.08187 | 0.701 | 2.5975 | 0.7502 | 0.0008 | 0.5703 | 1.0823 |
-| ss_cold | 1.08408 | 0.545 | 2.2301 | 0.7943 | 0.0001 | 0.6184 | 1.0844 |
-| ff_hot | 1.07924 | 0.943 | 2.9797 | 0.6992 | 0.0028 | 0.4956 | 1.0798 |
+## Cascode headroom
 
-The arm node of the start-up sits within 3 mV of VSS once the core runs, so the kick
-transistor is off. Every AC bench finds its operating point by a power-up transient
-(`optran 0 0 0 1u 3m 0`) rather than by Newton iteration, which stalls on the nA nodes of this
-circuit (see failures/operating_point.md). signoff notes this for the psrr, ripple and
-stability benches. Their VREF and supply current are held by the project's own rows, and they
-agree with the settled start-up transient to 0.1 mV.
+The saturation margin is V_SD less the V_DSsat that the kit's PSP model reports, at ss,
+3.0 V, 0 °C and code 8. The run was a plain `op` on the schematic (commit dc510d6's
+circuits, which differ from the drawn ones only in the width of xl6 and the wire loads).
 
-## Flat level
+| Device | Branch | V_SD (V) | V_DSsat (V) | Margin (mV) |
+|---|---|---|---|---|
+| xpc1 to xpc4 | ISQ unit, pgate branch | 0.245 | 0.111 | 134 |
+| xpa1 to xpa4, xpb1 to xpb4 | ISQ units, kick and wgate branches | 0.246 | 0.111 | 135 |
+| xp0_1, xp0_2, trim leg units | npn bias units | 0.251 | 0.111 | 140 |
+| xp1 to xp6 | stack legs | 0.251 | 0.110 | 141 |
+| xcc | ISQ cascode, pgate branch | 0.528 | 0.095 | 434 |
+| xca, xcb | ISQ cascodes, kick and wgate branches | 1.167, 2.196 | 0.095 | 1073, 2102 |
+| xcn | npn bias cascode | 2.139 | 0.094 | 2045 |
+| xc6, xc1 | stack leg cascodes, top and bottom | 0.922, 1.390 | 0.094 | 828, 1295 |
+| xm4c | weak-inversion drain cascode | 1.441 | 0.095 | 1346 |
+| xtail | follower tail | 1.196 | 0.110 | 1086 |
 
-At typical the flattest code is 5, which reads 1.07734 V at 27 °C with a slope of
-+14.0 uV/°C and a box TC of 12.8 ppm/°C over 0 to 70 °C. Code 8 reads 1.08187 V with a slope
-of +29.7 uV/°C (`make characterize`). The flat level lies close to the 1.075 V expected from
-the kit's npn13G2 parameters (EA, XIS, NF and TNF), and the box TC left at the flattest code,
-about 12 ppm/°C at every corner, is the curvature of V_BE.
+The margin of the mirror units is set by pcas, which is a long PMOS diode (xpd, 0.5/100 um) on
+a sink of a quarter of the weak-inversion reference current. The lower devices of the SCM
+cells (xm1 and xl1 to xl6) work in the linear region by design and are not in the table.
+At tt and ff_hot the least margin is 159 mV (`op` on the schematic, same circuits).
 
-## Trim reach
+## Flat level and trim reach
 
-The TC rises with every code at every corner. From `make characterize`, in ppm/°C:
+The flattest code is where V(70 °C) and V(0 °C) are level. It was interpolated from the trim
+procedure's sweeps at codes 0, 4, 8, 12 and 15, without mismatch.
 
-| Corner | Code 8 | Code 0 less code 8 | Code 15 less code 8 | Flattest code | Largest end-point step |
-|---|---|---|---|---|---|
-| tt | +21.6 | -52.8 | +22.0 | 5 | 7.6 (code 0 to 1) |
-| ss_cold | +40.4 | -55.1 | +26.0 | 1 | 7.5 (code 0 to 1) |
-| ff_hot | +12.1 | -58.3 | +17.2 | 8 | 7.6 (code 0 to 1) |
+| Corner | Process, VDD, temperature, passives and HBT | Extracted layout | Schematic with wire loads (before the re-centring) |
+|---|---|---|---|
+| tt | tt, 3.3 V, 27 °C, typical | 7.3 | 7.4 |
+| ss_cold | ss, 3.0 V, 0 °C, worst case | 4.6 | 4.9 |
+| ff_hot | ff, 3.6 V, 70 °C, best case | 9.8 | 10.1 |
+| ss_cold_bcs | ss, 3.0 V, 0 °C, best case | 11.3 | 11.8 |
+| ff_low_hot_wcs | ff, 3.0 V, 70 °C, worst case | 3.7 | 3.8 |
+| ff_low_hot_bcs | ff, 3.0 V, 70 °C, best case | 9.8 | 10.2 |
 
-In the sign-off run the procedure chose codes 3 to 6 at tt, 0 to 2 at ss_cold and 6 to 10 at
-ff_hot over 30 mismatch samples each, and the worst trimmed TC was 13.4 ppm/°C (ss_cold).
-At ss_cold some samples land on code 0, the end of the range, and still meet the row,
-because code 0 lies one code below the flattest code there. The range is therefore short
-on the low side for a slow and cold part. Moving the typical flattest code up by one or
-two codes would centre it better at the cost of reach at ff_hot.
+The first extraction read 2.2 codes higher than the schematic at every corner (9.7 at tt,
+14.3 at ss_cold_bcs), so xl6 was narrowed from 5.1 to 4.2 um on the drawn macro, and the
+trim map was refitted on the extracted layout at typical. The schematic column is from the
+circuit before that change. The codes that 30 mismatch samples pick at each crossing are in
+the crossing record (doc/crossings.md).
 
 ## Self-heating of npn13G2
 
-Every npn13G2 instance carries selft=0. At code 8 each of the eight devices carries about
-28 nA at 0.57 V, about 16 nW, and the kit's thermal resistance for Nx=1 is about 11 kK/W,
-so its heating is about 0.2 mK. With selft=1 the kit's self-heating node also stalls the
-solver at zero current and when cold. This setting does not survive extraction, where signoff
-rebuilds each npn13G2 with nx alone, so the extracted case stays open until the layout exists.
+The schematic gives every npn13G2 selft=0, and the extracted netlist rebuilds each from nx
+alone, so the kit's selft=1 returns there. At code 8 each of the eight devices carries about
+10 nA at 0.56 V, so its heating is well below 1 mK. The start-up bench at ss_cold on the
+extracted netlist ran first and started normally (`signoff sim signoff/nair.toml startup
+--corner ss_cold`: error 4e-6 % at 1 ms, no overshoot), so no copy of the extracted netlist
+with selft=0 is needed.
 
 ## Start-up
 
-From a 10 us ramp, VREF is within 1 % of its final value after 35 us at typical, well inside
-the 1 ms of the specification. Before it settles, VREF overshoots to 1.55 V at 21 us
-(`make plots`, doc/startup.png). The cause of the overshoot has not been examined yet. A load
-that must not see more than the final VREF during power-up needs it taken into account.
+![Start-up at ss_cold and ff_hot](startup.png)
+
+The start-up bench ramps VDD in 10 us (`make plots`, extracted layout). The kick fires
+between 4 and 5 us. VREF then rises towards its final value without passing it, and settles
+within 1 % well before the 1 ms of the specification (the settling times are printed by
+`make plots` and given in the characterisation record).
 
 ## Supply rejection
 
-The supply-rejection bench reads from 44.4 dB (ff_hot) to 49.3 dB (ss_cold) in
-`signoff run signoff/nair.toml`. The core's own rejection at vraw is within 0.1 dB of
-the output, so the core sets the figure. See failures/supply_rejection.md.
+With the cascodes, the supply-rejection bench reads 81.8 dB at tt and 72.4 dB at ff_hot on the
+schematic (`signoff sim signoff/nair.toml psrr`), and 75.1 to 80.4 dB at the three crossings
+(doc/crossings.md). The core's own rejection at vraw stays within 0.1 dB of the output, so the
+core still sets the figure.

@@ -13,7 +13,8 @@ PTAT stack. ngspice then falls back to its own transient operating point, which 
 10 us, long before the loop has settled. The fallback is silent apart from a note in the log.
 
 ## Fix
-Every AC bench and the ripple bench set `optran 0 0 0 1u 3m 0`, so the operating point is
+Every AC bench and the ripple bench set a power-up `optran` (now `optran 0 0 0 200n 3m 0`, see
+powerup_transient.md), so the operating point is
 found by a 3 ms power-up transient from the zero state. The start-up bench shows that the
 reference settles well within that time at every corner, and the operating points now agree
 with the settled transients to 0.1 mV. Powering up also means that only the start-up can

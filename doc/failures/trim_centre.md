@@ -14,8 +14,15 @@ needed.
 ## Fix
 The npn main leg was cut from four units to two, so with the three units of the stack legs
 one code is 0.2 of the npn current at code 0 and the range spans a factor of 4. The top cell
-of the stack (xl6, 5.1/20 um) sets the typical part flattest near code 7.4. The flattest
-codes, from runs of the trim procedure's sweep at codes 0, 4, 8, 12 and 15 on the schematic,
-are 7.4 (tt), 4.9 (ss_cold), 10.1 (ff_hot), 11.8 (ss, 3.0 V, 0 °C, best case), 3.8 (ff,
-3.0 V, 70 °C, worst case) and 10.2 (ff, 3.0 V, 70 °C, best case). The crossing record
-(`make crossings`) gives the codes that 30 mismatch samples pick at each crossing.
+of the stack (xl6, 5.1/20 um) sets the typical part flattest near code 7.4. On the schematic
+with its wire loads the typical part was then flattest at code 7.4.
+
+The first extraction of the drawn macro read 2.2 codes higher at every corner (9.7 at tt and
+14.3 at ss, 3.0 V, 0 °C, best case), which would have clipped that crossing at code 15. The
+extracted operating point at typical differs from the schematic's by 2.4 mV at vraw, mostly
+across the top two cells, and by 0.4 mV at vbe. The cause was not isolated further. The
+extracted netlist gives every device its drawn diffusion areas (pre_layout=0) and the stack's
+devices as fingers. xl6 was narrowed from 5.1 to 4.2 um, and the trim map was refitted on the
+extracted layout. The flattest codes on the extracted layout are in the design notes, and
+the crossing record (`make crossings`) gives the codes that 30 mismatch samples pick at each
+crossing.
