@@ -171,7 +171,9 @@ review.
      - serious
      - The start-up pulls pcas down from the same arm as pgate. See failures/start_up_pcas.md.
      - Startup and restart rows at every corner and crossing. The start from pcas held at
-       VDD by ``.ic`` could not be run and is listed as pending.
+       VDD runs as the bench pcas_start, with a switch in place of ``.ic`` (which ngspice
+       did not hold), in rows pcas_start to pcas_start_hold at every corner. The planted
+       case startup_without_pcas_pull must fail pcas_start_idd.
    * - 19
      - The overshoot forms after the kick has ended, so a weaker kick would not cure it.
      - medium

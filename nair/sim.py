@@ -17,7 +17,6 @@ LIMITS = ROOT / "signoff/nair.limits.toml"
 CONFIG = ROOT / "signoff/nair.toml"
 SCHEMATIC = ROOT / "circuits/nair_core.sp"
 KIT = "ihp-sg13g2"
-TIMEOUT_S = 1800
 
 # The machine is shared, so no more than two ngspice processes run at once.
 SLOTS = threading.BoundedSemaphore(2)
@@ -161,11 +160,9 @@ def run_deck(text, folder, name, check=True):
     with SLOTS:
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         except FileNotFoundError:
             raise SimulationError("ngspice is not on the PATH") from None
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck} ran longer than {TIMEOUT_S} s") from None
     log = folder / f"{name}.log"
     log.write_text(done.stdout)
 

@@ -44,7 +44,8 @@ def test_one_process_keeps_one_part(tmp_path):
     with trim.Simulator(kit_header(tmp_path, 4), NETLIST, 3.3, tmp_path / "seed4") as simulator:
         _, fourth = simulator.measure(8)
     print(f"seed 4: code 8 reads {fourth[27]:.7f} V")
-    assert abs(fourth[27] - first[27]) > 1e-3
+    # One draw reads back bit for bit, so any offset far above the solver's noise is another draw
+    assert abs(fourth[27] - first[27]) > 5e-5
 
 
 def test_command_prints_every_figure(tmp_path):

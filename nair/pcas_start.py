@@ -1,0 +1,133 @@
+# Start from the cascode line held at VDD
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from nair import sim
+from nair.trim import setting
+
+NET = "pcas"
+CELL = "nair_core"
+HOLD_S = 20e-6
+READ_S = 1e-3
+SETTLED_FROM_S = 1.5e-3
+STOP_S = 2e-3
+FIGURES = ("pcas_held_v", "vdd_v", "hold_pct", "vref_at_1ms", "vref_v", "error_pct", "idd_ua")
+
+
+def progress(text):
+    print(f"pcas_start: {text}", file=sys.stderr, flush=True)
+
+
+def with_port(text, net=NET, cell=CELL):
+    """The netlist with an inner net of the cell brought out as its last port."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}(\s|$)", line, re.I)]
+    if len(starts) != 1:
+        raise sim.SimulationError(f"the netlist defines {cell} {len(starts)} times, not once")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)]
+    if not ends:
+        raise sim.SimulationError(f"the definition of {cell} has no .ends")
+
+    # read the ports, which may run on over + lines
+    last = start
+    while last + 1 < ends[0] and lines[last + 1].lstrip().startswith("+"):
+        last += 1
+    ports = " ".join(lines[start:last + 1]).replace("+", " ").split()[2:]
+    if net.lower() in (port.lower() for port in ports):
+        raise sim.SimulationError(f"{net} is already a port of {cell}")
+
+    # the net must reach a device
+    node = re.compile(rf"(?<![\w.]){re.escape(net)}(?![\w.])", re.I)
+    body = [line for line in lines[last + 1:ends[0]] if not line.lstrip().startswith("*")]
+    if not any(node.search(line) for line in body):
+        raise sim.SimulationError(f"no device of {cell} connects to {net}")
+    lines[last] += f" {net}"
+    return "\n".join(lines) + "\n"
+
+
+def inline_includes(path, seen=()):
+    """The text of a netlist with each .include replaced by the file that it names."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise sim.SimulationError(f"{path} includes itself")
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise sim.SimulationError(f"{path} does not exist") from None
+    out = []
+    for line in lines:
+        found = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        out.append(inline_includes(path.parent / found.group(1), (*seen, path)) if found else line)
+    return "\n".join(out)
+
+
+def deck(header, netlist, vdd):
+    return "\n".join([
+        "* nair_core start from pcas held at vdd",
+        header,
+        netlist,
+        f"vsupply vdd 0 {vdd:g}",
+        f"vtrim trimhi 0 {vdd:g}",
+        "rt3 trimhi t3 1k",
+        "rt2 t2 0 1k",
+        "rt1 t1 0 1k",
+        "rt0 t0 0 1k",
+        f"xdut vdd 0 vref vref t0 t1 t2 t3 {NET} {CELL}",
+        "cload vref 0 2p",
+        "",
+        "* hold pcas at vdd from the operating point on, then let go",
+        f"vhold hold 0 pwl(0 1 {HOLD_S:g} 1 {HOLD_S + 0.1e-6:g} 0)",
+        f"shold {NET} vdd hold 0 clamp",
+        ".model clamp sw vt=0.5 vh=0.1 ron=100 roff=1e15",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* reach the held state by a power-up transient, as the other benches do",
+        "optran 0 0 0 200n 3m 0",
+        f"tran 0.1u {STOP_S:g}",
+        f"meas tran pcas_held_v find v({NET}) at={0.9 * HOLD_S:g}",
+        f"meas tran vdd_v find v(vdd) at={0.9 * HOLD_S:g}",
+        f"meas tran vref_at_1ms find v(vref) at={HOLD_S + READ_S:g}",
+        f"meas tran vref_avg avg v(vref) from={SETTLED_FROM_S:g} to={STOP_S:g}",
+        f"meas tran idd_avg avg i(vsupply) from={SETTLED_FROM_S:g} to={STOP_S:g}",
+        "let vref_v = vref_avg",
+        "let hold_pct = 100*(vdd_v-pcas_held_v)/vdd_v",
+        "let error_pct = 100*abs(vref_at_1ms-vref_v)/vref_v",
+        "let idd_ua = -1e6*idd_avg",
+        "print vref_v hold_pct error_pct idd_ua",
+        ".endc",
+        ".end",
+        ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nair.pcas_start",
+                                     description="Start nair_core with pcas held at VDD for 20 us, and print its figures.")
+    parser.add_argument("--header", help="models, corner and seed (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", help="working folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    try:
+        header = Path(setting(args.header, "SIGNOFF_HEADER")).read_text()
+        netlist = with_port(inline_includes(setting(args.netlist, "SIGNOFF_NETLIST")))
+        folder, vdd = setting(args.dir, "SIGNOFF_DIR"), float(setting(args.vdd, "SIGNOFF_VDD"))
+        progress(f"holding {NET} at {vdd:g} V for {HOLD_S * 1e6:g} us")
+        log = sim.run_deck(deck(header, netlist, vdd), folder, "pcas_start")
+        values = sim.printed_values(log, FIGURES)
+    except (sim.SimulationError, OSError, ValueError) as failure:
+        progress(f"failed, {failure}")
+        return 1
+
+    for name in FIGURES:
+        print(f"{name} = {values[name]:.8g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

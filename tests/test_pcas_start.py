@@ -1,0 +1,83 @@
+# Tests of the start from pcas held at VDD
+import pytest
+
+from nair import pcas_start, sim
+
+CELL = """* cell
+.subckt nair_core VDD VSS VREF VREF_S TRIM0 TRIM1 TRIM2 TRIM3
+rpcas pcas VSS 1meg
+rload VDD VSS 3meg
+vout VREF VSS pwl(0 1.0 1.1m 1.0 1.2m 1.1)
+.ends nair_core
+"""
+
+
+# port
+
+def test_port_is_added_last():
+    text = pcas_start.with_port(CELL)
+    assert ".subckt nair_core VDD VSS VREF VREF_S TRIM0 TRIM1 TRIM2 TRIM3 pcas\n" in text
+    assert "rpcas pcas VSS 1meg" in text
+
+
+def test_port_follows_continued_lines():
+    text = pcas_start.with_port(CELL.replace(" TRIM2 TRIM3\n", "\n+ TRIM2 TRIM3\n"))
+    assert "\n+ TRIM2 TRIM3 pcas\n" in text
+
+
+@pytest.mark.parametrize("text", [
+    CELL.replace("nair_core", "other_cell"),
+    CELL + CELL,
+    CELL.replace(".ends nair_core\n", ""),
+    CELL.replace("TRIM3\n", "TRIM3 pcas\n", 1),
+    CELL.replace("rpcas pcas VSS 1meg", "rpcas pcasx VSS 1meg\n* pcas"),
+])
+def test_port_refuses_a_bad_netlist(text):
+    with pytest.raises(sim.SimulationError):
+        pcas_start.with_port(text)
+
+
+def test_includes_are_inlined(tmp_path):
+    (tmp_path / "inner.sp").write_text("rinner a b 1k\n")
+    (tmp_path / "outer.sp").write_text('* outer\n.include "inner.sp"\nrouter b c 2k\n')
+    assert pcas_start.inline_includes(tmp_path / "outer.sp") == "* outer\nrinner a b 1k\nrouter b c 2k"
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "outer.sp").write_text(".include missing.sp\n")
+    with pytest.raises(sim.SimulationError):
+        pcas_start.inline_includes(tmp_path / "outer.sp")
+
+
+# whole run on a made-up cell with known figures
+
+def run(tmp_path, cell_text, capsys):
+    (tmp_path / "cell.sp").write_text(cell_text)
+    (tmp_path / "header.sp").write_text("* no models\n.temp 27\n")
+    status = pcas_start.main(["--header", str(tmp_path / "header.sp"), "--netlist", str(tmp_path / "cell.sp"),
+                              "--dir", str(tmp_path / "run"), "--vdd", "3.0"])
+    printed = capsys.readouterr().out
+    return status, dict((name, float(value)) for name, value in (line.split(" = ") for line in printed.splitlines()))
+
+
+def test_known_cell(tmp_path, capsys):
+    status, values = run(tmp_path, CELL, capsys)
+    print(values)
+    assert status == 0
+    assert values["pcas_held_v"] == pytest.approx(3.0 * 1e6 / (1e6 + 100), abs=1e-6)
+    assert values["hold_pct"] == pytest.approx(100 * 100 / (1e6 + 100), rel=1e-3)
+    assert values["vref_at_1ms"] == pytest.approx(1.0, abs=1e-6)
+    assert values["vref_v"] == pytest.approx(1.1, abs=1e-6)
+    assert values["error_pct"] == pytest.approx(100 * 0.1 / 1.1, rel=1e-4)
+    assert values["idd_ua"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_cell_without_pcas_fails(tmp_path, capsys):
+    status, _ = run(tmp_path, CELL.replace("rpcas pcas VSS 1meg\n", ""), capsys)
+    assert status == 1
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    status = pcas_start.main(["--header", str(tmp_path / "header.sp"), "--netlist", str(tmp_path / "none.sp"),
+                              "--dir", str(tmp_path / "run"), "--vdd", "3.0"])
+    assert status == 1

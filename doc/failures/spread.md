@@ -19,3 +19,13 @@ The ISQ SCM pair grew to 4/40 um, the weak-inversion pair to 20/10 um and 300/10
 stack legs to 2/40 um. The same sensitivity run now gives 3.06 mV (0.29 %) of σ from MOS
 thresholds, led by xm3 (1.0 mV) and the four PMOS units of the ISQ's pgate branch (0.86 mV
 each). The mismatch record (`make mismatch`) gives the measured σ/mean with its confidence.
+
+## Result
+The mismatch record (doc/mismatch.md, 300 samples a corner on the extracted netlist, tree at
+commit 78afa80) gives σ/mean after trim of 0.312 % at tt (95 % interval 0.289 to 0.339 %),
+0.314 % at ss_cold and 0.306 % at ff_hot. The specification's 1 % is met with a wide margin;
+the plan's 0.3 % budget is missed narrowly, and its interval includes 0.3 %. Three sizings
+were run: the first circuit (0.63 %, 30 samples), the enlarged ISQ core and stack legs
+(about 0.38 %, 30 samples, on the schematic) and the sizes above (0.31 %, 300 samples,
+extracted). The remaining term is xm3 and the ISQ's PMOS units; halving it again would take
+about four times their gate area.

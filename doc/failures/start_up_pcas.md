@@ -13,7 +13,15 @@ into any branch and never reaches the kick node that disarms it.
 The start-up pulls pcas down with a second device (xkc) on the same arm as the kick on
 pgate. The ramp and the restart benches start at every corner and crossing.
 
-A start from pcas held at VDD by `.ic` was tried at ss_cold and could not be run: ngspice's
-operating point fails with pcas clamped, its transient fallback drops the `.ic`, and `uic`
-runs did not hold pcas either. That case stays open in the pending list, and the ramp
-start, which couples pcas to about 0.85 VDD at ss_cold, stands in for it.
+A start from pcas held at VDD by `.ic` could not be run: ngspice's operating point fails
+with pcas clamped, its transient fallback drops the `.ic`, and `uic` runs did not hold pcas
+either. The bench pcas_start (nair/pcas_start.py) holds pcas at VDD another way: it brings
+pcas out of a copy of the netlist under test, ties it to VDD through a switch for the first
+20 us of a run at full supply (pcas then sits within 0.2 % of VDD), opens the switch, and
+reads VREF and the supply current at 1 and 2 ms. Rows pcas_start, pcas_start_vref,
+pcas_start_idd and pcas_start_hold run it at every corner. At tt on the extracted netlist
+(`signoff sim signoff/nair.toml pcas_start --corner tt`) pcas was held at 3.2937 V, VREF
+settled at 1.0599 V with no error against the end of the run, and the supply drew 0.686 uA.
+Without xkc, an earlier version of the bench at ss_cold left the supply at 66 uA: the planted
+case startup_without_pcas_pull removes xkc from the circuit and the layout and must fail
+pcas_start_idd.
