@@ -21,6 +21,8 @@ CHECK_LIMIT_UV = 20.0
 LIVE_WINDOW = (0.8, 1.4)
 LOAD = "2p"
 NODES = ("v(xdut.pgate)", "v(xdut.kick)", "v(xdut.xstartup.arm)", "v(xdut.vbe)", "v(xdut.vraw)")
+# the extracted netlist is flat, and names the start-up's arm xstartup_arm
+FLAT_NODES = ("v(xdut.pgate)", "v(xdut.kick)", "v(xdut.xstartup_arm)", "v(xdut.vbe)", "v(xdut.vraw)")
 OUTPUT = sim.ROOT / "build/characterize"
 
 # A temperature sweep starts from Newton and gmin stepping, with a 5 ms power-up only as the
@@ -317,9 +319,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # take the extracted netlist in place of the schematic
-    global NETLIST
+    global NETLIST, NODES
     if args.netlist:
         NETLIST = Path(args.netlist).resolve()
+        NODES = FLAT_NODES
         if not NETLIST.is_file():
             progress(f"failed, {NETLIST} does not exist")
             return 1
