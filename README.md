@@ -38,25 +38,46 @@ from a shared gate line (pcas). layout/nair_core.py draws the macro from the kit
 
 ## Results
 
-These figures come from `signoff run signoff/nair.toml` on the schematic (SPICE netlists with
-estimated wire loads, no layout), at the corners tt (3.3 V, 27 °C), ss_cold (ss, 3.0 V, 0 °C,
-worst-case passives and HBT) and ff_hot (ff, 3.6 V, 70 °C, best-case). The run ended SIGNOFF
-OPEN, because the model row is open. Each figure is the worst over the corners unless stated.
+Two runs of `signoff run signoff/nair.toml` give the figures below, at the corners tt (3.3 V,
+27 °C), ss_cold (ss, 3.0 V, 0 °C, worst-case passives and HBT) and ff_hot (ff, 3.6 V, 70 °C,
+best-case). Each figure is the worst over the corners unless stated.
 
-| Row | Limit | Schematic | Where |
-|---|---|---|---|
-| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 13.4 ppm/°C | ss_cold |
-| VREF spread after trim, sigma/mean | at most 1 % | 0.63 % | tt |
-| Supply rejection at 100 Hz | at least 40 dB | 44.4 dB | ff_hot |
-| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.54 mV | ss_cold |
-| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-6 % | every corner |
-| Supply current | at most 3 uA | 0.70 uA | tt |
-| VREF at code 8, typical | 1.04 to 1.12 V | 1.082 V | tt |
-| VREF at code 8, every corner | 1.02 to 1.14 V | 1.079 to 1.084 V | all |
-| Follower phase margin, 2 pF load | at least 60° | 80.1° | ff_hot |
-| Restart error after 1 ms at 0 V | at most 1 % | below 1e-6 % | every corner |
-| Model against transistors | at most 2 mV | not built | |
-| Model TC, mean plus two sigma (stretch) | at most 20 ppm/°C | not built | |
+- Schematic, first circuit: the CI run at commit bd2a78a, on the first circuit's SPICE
+  netlists with estimated wire loads, before the repairs of the review (cascodes, trim leg,
+  stack top, matching sizes, start-up on pcas).
+- Extracted: the CI run (`bash .ci/run` on a clean clone) at commit d9e4d42, on the netlist
+  that `signoff extract` takes from the drawn macro. It ended SIGNOFF OPEN, because the model
+  rows are open.
+
+| Row | Limit | Schematic, first circuit | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 13.4 ppm/°C | 15.9 ppm/°C | ss_cold, sample 6 |
+| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.63 % | 0.377 % | tt |
+| Supply rejection at 100 Hz | at least 40 dB | 44.4 dB | 68.3 dB | ss_cold |
+| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.54 mV | 1.73 mV | ff_hot |
+| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-6 % | below 1e-7 % | every corner |
+| Start-up overshoot above the settled VREF | at most 5 % | 43 % at tt (found by the review, no row then) | below 1e-6 % | every corner |
+| Start from pcas held at VDD, error after 1 ms | at most 1 % | no bench then | 0 % | every corner |
+| Supply current | at most 3 uA | 0.70 uA | 0.686 uA | tt |
+| VREF at code 8, typical | 1.04 to 1.12 V | 1.082 V | 1.060 V | tt |
+| VREF at code 8, every corner | 1.02 to 1.14 V | 1.079 to 1.084 V | 1.052 to 1.067 V | all |
+| Follower phase margin, 2 pF load | at least 60° | 80.1° | 85.8° | ff_hot |
+| Restart error after 1 ms at 0 V | at most 1 % | below 1e-6 % | 4.1e-6 % | tt |
+| Model against transistors | at most 2 mV | not built | not built | |
+| Model TC, mean plus two sigma (stretch) | at most 20 ppm/°C | not built | not built | |
+
+With 300 samples a corner on the extracted netlist (the mismatch record, commit 78afa80) the
+trimmed TC's mean plus two sigma is at most 16.1 ppm/°C and sigma/mean of VREF after trim is
+0.306 to 0.314 %, just above the plan's 0.3 % budget; that miss is on the list of open items.
+The crossing record runs the start-up, restart, supply-rejection, stability and trim benches
+at the three crossings of the MOS corner with the passive and HBT corners, on the schematic
+with wire loads and again on the extracted netlist, and every row is met there.
+
+The layout configuration (`signoff run signoff/nair_core.toml`, same CI run) passes DRC, LVS,
+extraction and its planted layout fault; its area is 34,694 um2 against the plan's 40,000 um2.
+Its two rows of the project's own rule measurement (latch-up tie distance and wide-metal
+spacing) are open, because signoff refuses a command bench that does not read the netlist;
+the same measurement runs in pytest on the drawn GDS and reads no violation.
 
 ## Use
 
@@ -77,8 +98,9 @@ failed is on the list of open items, signoff/pending.
 | `make mismatch` | runs the trim bench with 300 mismatch samples at each corner into doc/mismatch.md (outside CI) |
 
 CI runs `bash .ci/run`, which installs what it uses, prints the open items, draws the layout
-and runs `make test`. It prints its own run time at the end: 110 s on an 8-core machine, for the run
-of `bash .ci/run` on a clean clone that ended SIGNOFF OPEN with the figures above.
+and runs `make test`. It prints its own run time at the end: 920 s on an 8-core machine, for the run
+of `bash .ci/run` on a clean clone at commit d9e4d42 that ended SIGNOFF OPEN with the extracted
+figures above.
 
 ## Trim
 
