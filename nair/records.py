@@ -761,8 +761,13 @@ def crossings_record(command, samples, corners, runs, rows, locked, benches, rev
                  for sample, figures, error in (run.sample_rows if run else [])]
         text += [f"### trim at {corner}", ""] + table(["Sample", *TRIM_FIGURES], lines or [["none"] + ["failed"] * len(TRIM_FIGURES)])
 
-    text += ["## Runs", "", "Per sample is the time of the run times its cores over its samples.", ""]
-    text += run_table(runs, ("Bench", "Crossing"))
+    return runs_section(text, runs, "Crossing", failures)
+
+
+def runs_section(text, runs, where, failures):
+    """Close a record with its table of runs and its failures."""
+    text = text + ["## Runs", "", "Per sample is the time of the run times its cores over its samples.", ""]
+    text += run_table(runs, ("Bench", where))
     text += failure_lines(failures)
     return "\n".join(text), failures
 
@@ -879,10 +884,7 @@ def mismatch_record(command, samples, runs, revision_before, revision_after, tc_
     text += table(["Corner", *map(str, range(CODE_MAX + 1)), "Samples at 0", f"Samples at {CODE_MAX}"],
                   lines or [["none"] + [""] * (CODE_MAX + 3)])
 
-    text += ["## Runs", "", "Per sample is the time of the run times its cores over its samples.", ""]
-    text += run_table(runs, ("Bench", "Corner"))
-    text += failure_lines(failures)
-    return "\n".join(text), failures
+    return runs_section(text, runs, "Corner", failures)
 
 
 def mismatch(samples, record, command, report):
