@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from nair import sim
-from nair.trim import setting
+from nair.trim import CODE_READ, code_levels, setting
 
 NET = "pcas"
 CELL = "nair_core"
@@ -71,12 +71,8 @@ def deck(header, netlist, vdd):
         header,
         netlist,
         f"vsupply vdd 0 {vdd:g}",
-        f"vtrim trimhi 0 {vdd:g}",
-        "rt3 trimhi t3 1k",
-        "rt2 t2 0 1k",
-        "rt1 t1 0 1k",
-        "rt0 t0 0 1k",
-        f"xdut vdd 0 vref vref t0 t1 t2 t3 {NET} {CELL}",
+        *(f"vtrim{bit} trim{bit} 0 {level:g}" for bit, level in enumerate(code_levels(CODE_READ, vdd))),
+        f"xdut vdd 0 vref vref trim0 trim1 trim2 trim3 {NET} {CELL}",
         "cload vref 0 2p",
         "",
         "* hold pcas at vdd from the operating point on, then let go",
