@@ -457,6 +457,15 @@ def netlist_digests(out):
     return {path.name: hashlib.sha256(path.read_bytes()).hexdigest()[:12] for path in sorted(Path(out, "netlists").glob("*.spice"))}
 
 
+def netlist_titles(out):
+    """First line of each netlist that signoff wrote for a run, which says where it came from."""
+    titles = {}
+    for path in sorted(Path(out, "netlists").glob("*.spice")):
+        lines = path.read_text(errors="replace").splitlines()
+        titles[path.name] = lines[0].lstrip("*").strip() if lines else ""
+    return titles
+
+
 # runs
 
 @dataclasses.dataclass
@@ -477,6 +486,7 @@ class Run:
     statuses: dict = dataclasses.field(default_factory=dict)
     netlist: str = ""
     digests: dict = dataclasses.field(default_factory=dict)
+    titles: dict = dataclasses.field(default_factory=dict)
     failure: str | None = None
 
     def command(self):
@@ -548,6 +558,7 @@ def analyse(run):
     out = ROOT / run.out
     run.statuses = row_statuses(run.stdout)
     run.digests = netlist_digests(out) if out.is_dir() else {}
+    run.titles = netlist_titles(out) if out.is_dir() else {}
     try:
         run.netlist = netlist_statement(run.stdout)
         if run.bench == TRIM_BENCH:
@@ -613,6 +624,8 @@ def source_text(runs, revision_before, revision_after):
              + (", and unchanged when they ended." if revision_after == revision_before else f", and at {revision_after.describe()} when they ended.")]
     named = " or ".join(f'"{netlist}"' for netlist in netlists) or "nothing"
     lines.append(f"signoff named the netlist of the runs as {named} (sha256 {', '.join(digests) or 'none'}).")
+    titles = sorted({f'{name} "{title}"' for run in runs for name, title in run.titles.items()})
+    lines.append(f"The first line of each netlist reads: {', '.join(titles) or 'no netlist was read'}.")
     return lines
 
 

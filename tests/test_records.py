@@ -350,6 +350,24 @@ def test_trim_run_of_another_corner_fails(tmp_path):
     assert run.failure and "sets process tt, not the ff" in run.failure
 
 
+def test_netlist_titles(tmp_path):
+    run = trim_run(copy_case("records_trim", tmp_path))
+    assert run.titles == {"nair_core.schematic.spice": "stand-in netlist"}
+
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists/a.spice").write_text("* nair_core, extracted by Magic\n.subckt nair_core\n")
+    (tmp_path / "netlists/b.spice").write_text("")
+    assert records.netlist_titles(tmp_path) == {"a.spice": "nair_core, extracted by Magic", "b.spice": ""}
+
+
+def test_source_text_quotes_each_netlist_title():
+    run = deck("startup", "hot", {"vref_v": [1.08]})
+    run.titles = {"n.spice": "nair_core, extracted by Magic"}
+    lines = records.source_text([run], fake_tree(), fake_tree())
+    assert lines[-1] == 'The first line of each netlist reads: n.spice "nair_core, extracted by Magic".'
+    assert records.source_text([deck("startup", "hot", {})], fake_tree(), fake_tree())[-1].endswith("no netlist was read.")
+
+
 def test_run_without_netlist_fails():
     run = trim_run(CASES / "records_trim")
     assert run.failure == "signoff wrote no netlist for the run"
