@@ -3,8 +3,9 @@
 The locked corners pair the slow process with the worst-case passives and HBT and the fast process with the highest supply. These runs cover the other pairings that the specification's ranges allow. Each block's shortest bench ran once at each crossing, and the trim bench ran 30 mismatch samples there.
 
 The figures come from `python3 -m nair.records crossings --samples 30 --record doc/crossings.md`, which ran each bench with `signoff sim records/crossings.toml BENCH --corner CROSSING`.
-The tree was at commit f38c70e, circuits/ as committed (sha256 b052bd47e8a4) when the runs started, and unchanged when they ended.
+The tree was at commit 6bdc210, circuits/ as committed (sha256 b052bd47e8a4) when the runs started, and unchanged when they ended.
 signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice d6a03473561c).
+The first line of each netlist reads: nair_core.spice "nair_core, extracted by Magic".
 
 **Result: every row that holds at every corner is met, and so is the trim reach.**
 
@@ -41,6 +42,10 @@ Each cell holds the worst value at the crossing and its verdict against the limi
 | restart_vref | project | restart.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
 | restart_idd | project | restart.idd_ua | at least 0.3, at most 3 uA | every corner | 0.560061, met | 0.863535, met | 0.863547, met |
 | restart_current_ratio | project | restart.idd_ratio | at least 0.98, at most 1.02 | every corner | 1, met | 1, met | 1, met |
+| pcas_start | project | pcas_start.error_pct | at most 1 % | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
+| pcas_start_vref | project | pcas_start.vref_v | at least 1.02, at most 1.14 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
+| pcas_start_idd | project | pcas_start.idd_ua | at least 0.3, at most 3 uA | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
+| pcas_start_hold | project | pcas_start.hold_pct | at most 1 % | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | startup_overshoot | project | startup.overshoot_pct | at most 5 % | every corner | 4.73622e-06, met | 5.84586e-07, met | 3.73071e-06, met |
 
 ## Trim reach
@@ -212,18 +217,18 @@ Per sample is the time of the run times its cores over its samples.
 
 | Bench | Crossing | Exit | Rows signoff did not pass | Time (s) | Per sample (s) | Netlist | Command |
 |---|---|---|---|---|---|---|---|
-| startup | ss_cold_bcs | 0 | none | 8.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.startup` |
-| startup | ff_low_hot_wcs | 0 | none | 9.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.startup` |
-| startup | ff_low_hot_bcs | 0 | none | 9.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.startup` |
-| restart | ss_cold_bcs | 0 | none | 12.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.restart` |
-| restart | ff_low_hot_wcs | 0 | none | 12.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.restart` |
-| restart | ff_low_hot_bcs | 0 | none | 12.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.restart` |
-| psrr | ss_cold_bcs | 0 | none | 57.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.psrr` |
-| psrr | ff_low_hot_wcs | 0 | none | 55.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.psrr` |
-| psrr | ff_low_hot_bcs | 0 | none | 56.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.psrr` |
-| stability | ss_cold_bcs | 0 | none | 60.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.stability` |
-| stability | ff_low_hot_wcs | 0 | none | 60.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.stability` |
-| stability | ff_low_hot_bcs | 0 | none | 56.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.stability` |
-| trim | ss_cold_bcs | 0 | none | 119.6 | 3.99 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ss_cold_bcs --samples 30 --out build/signoff/crossings.ss_cold_bcs.trim` |
-| trim | ff_low_hot_wcs | 0 | none | 116.4 | 3.88 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_wcs --samples 30 --out build/signoff/crossings.ff_low_hot_wcs.trim` |
-| trim | ff_low_hot_bcs | 0 | none | 110.8 | 3.69 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_bcs --samples 30 --out build/signoff/crossings.ff_low_hot_bcs.trim` |
+| startup | ss_cold_bcs | 0 | none | 17.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.startup` |
+| startup | ff_low_hot_wcs | 0 | none | 17.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.startup` |
+| startup | ff_low_hot_bcs | 0 | none | 18.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.startup` |
+| restart | ss_cold_bcs | 0 | none | 25.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.restart` |
+| restart | ff_low_hot_wcs | 0 | none | 26.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.restart` |
+| restart | ff_low_hot_bcs | 0 | none | 24.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.restart` |
+| psrr | ss_cold_bcs | 0 | none | 117.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.psrr` |
+| psrr | ff_low_hot_wcs | 0 | none | 111.5 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.psrr` |
+| psrr | ff_low_hot_bcs | 0 | none | 112.8 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.psrr` |
+| stability | ss_cold_bcs | 0 | none | 108.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.stability` |
+| stability | ff_low_hot_wcs | 0 | none | 105.8 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.stability` |
+| stability | ff_low_hot_bcs | 0 | none | 100.5 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.stability` |
+| trim | ss_cold_bcs | 0 | none | 234.2 | 7.81 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ss_cold_bcs --samples 30 --out build/signoff/crossings.ss_cold_bcs.trim` |
+| trim | ff_low_hot_wcs | 0 | none | 216.7 | 7.22 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_wcs --samples 30 --out build/signoff/crossings.ff_low_hot_wcs.trim` |
+| trim | ff_low_hot_bcs | 0 | none | 208.9 | 6.96 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_bcs --samples 30 --out build/signoff/crossings.ff_low_hot_bcs.trim` |
