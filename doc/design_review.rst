@@ -29,9 +29,11 @@ test or run that covers it. Runs named here are described in the design notes.
        because the TC moves with the log of the npn current. HBT corners and npn mismatch need
        about -50 to +50 ppm/°C.
      - serious
-     - The leg adds 1 unit per code to 8 units, and the PTAT stack takes half-unit legs so that
-       its current dilutes the leg less. The typical part is flattest at code 5 and code 8
-       reads warm. Eight npn13G2 instances are averaged.
+     - The leg adds 1 unit per code, and the PTAT stack takes half-unit legs so that its
+       current dilutes the leg less. The first circuit had an 8-unit main leg and was flattest
+       at code 5. After finding 12 the main leg has 2 units, and the typical part is flattest
+       at code 7 on the extracted layout (``make characterize`` at commit 5a2a42d). Eight
+       npn13G2 instances are averaged.
      - TC per code, reach and largest step at the three corners (``make characterize``, outside
        CI). The trim bench prints every sample's code. Row ``tc_trimmed``.
    * - R3
@@ -56,15 +58,18 @@ test or run that covers it. Runs named here are described in the design notes.
    * - R5
      - The locked configuration is of kind models, which runs no DRC, LVS or extraction.
      - serious
-     - A configuration of kind analog is added once nair_core is drawn.
-     - Pending: the layout is not drawn yet.
+     - signoff/nair_core.toml, of kind analog, judges the drawn nair_core, and nair.toml
+       simulates the netlist extracted from it.
+     - DRC, LVS, extraction and the planted layout fault ``layout_missing_via`` in every CI
+       run.
    * - R6
      - selft=0 on a schematic instance does not survive extraction, and the kit's self-heating
        stalls at zero current and when cold.
      - moderate
      - On the schematic selft=0 is set on every npn13G2 instance, because the heating at
-       these currents is far below 1 mK. The extracted case is open until the layout exists.
-     - Start-up bench at ss_cold on the extracted netlist, pending with the layout.
+       these currents is far below 1 mK. The extracted netlist keeps the kit's selft=1
+       (finding 21).
+     - Row ``startup`` at ss_cold on the extracted netlist, in every CI run.
    * - R7
      - TNF doubles the curvature, so the TC budget added up to more than claimed.
      - moderate
@@ -74,8 +79,10 @@ test or run that covers it. Runs named here are described in the design notes.
    * - R8
      - The supply-rejection budget added to 48 dB, not 50 dB.
      - moderate
-     - Core at most 2.2 mV/V and buffer at most 0.9 mV/V. The first circuit reaches 44 dB at
-       ff_hot (see the design notes), so this budget is not met, while the 40 dB row is.
+     - Core at most 2.2 mV/V and buffer at most 0.9 mV/V. The first circuit reached 44 dB at
+       ff_hot on its schematic (CI run at commit bd2a78a). With the cascodes of finding 13
+       the extracted layout reads at least 68.3 dB at every corner (CI run at commit
+       d9e4d42), so the 50 dB budget is met.
      - Row ``psrr_100hz``. The supply-rejection bench prints the core's own rejection at vraw.
    * - R9
      - The CI time was counted without layout checks, and a fault on the trim row costs a whole
@@ -108,9 +115,9 @@ test or run that covers it. Runs named here are described in the design notes.
 Review of the first circuit
 ---------------------------
 
-The first circuit was reviewed by rerunning its start-up and supply-rejection benches with
-inner nodes saved and by running the trim procedure at the crossings of the MOS and HBT
-corners. A later review of the revised plan added findings 18 to 22. The numbers follow that
+The first circuit was reviewed on its schematic with wire loads (the circuits of the CI run at
+commit bd2a78a) by rerunning its start-up and supply-rejection benches with inner nodes saved
+and by running the trim procedure at the crossings of the MOS and HBT corners. A later review of the revised plan added findings 18 to 22. The numbers follow that
 review.
 
 .. list-table::
@@ -130,9 +137,9 @@ review.
      - The npn main leg has two units, so one code is 0.2 of the npn current at code 0, and
        the stack's top cell sets the typical part flattest near code 7.3 on the extracted
        layout, where the trim map was refitted (``python3 -m nair.trim --characterise``).
-       See failures/trim_centre.md.
+       See the failure note Trim centre set by the HBT corner.
      - ``make crossings``: 30 samples at each crossing, every code recorded, at least 2 codes
-       inside 0 to 15 (doc/crossings.md). Rows ``tc_trimmed`` and ``vref_spread``.
+       inside 0 to 15 (Crossings of the specification's ranges). Rows ``tc_trimmed`` and ``vref_spread``.
    * - 13
      - 44.4 dB of supply rejection at ff_hot, because the ISQ current moved about 11 %/V.
      - serious
@@ -145,15 +152,15 @@ review.
      - VREF overshot by 43 % at typical during start-up.
      - serious
      - A capacitor on vraw (about 1 pF) holds the stack top below its final value while the
-       legs run above their current after the kick. See failures/startup_overshoot.md.
+       legs run above their current after the kick. See the failure note Start-up overshoot of VREF.
      - Row ``startup_overshoot`` (at most 5 %) at every corner, and at the crossings.
    * - 15
      - σ/mean of VREF after trim was 0.63 %.
      - moderate
      - A gate-offset sensitivity run found the ISQ core dominant. Its pairs and the stack
-       legs were enlarged. See failures/spread.md.
+       legs were enlarged. See the failure note VREF spread after trim.
      - Row ``vref_spread``, and ``make mismatch`` with 300 samples at each locked corner
-       (doc/mismatch.md).
+       (Trim over mismatch).
    * - 16
      - A 50 nA DC load moved VREF by 16.9 mV at typical.
      - moderate
@@ -169,7 +176,7 @@ review.
      - A ramp couples pcas towards VDD, every cascode stays off, and the kick reaches no
        branch.
      - serious
-     - The start-up pulls pcas down from the same arm as pgate. See failures/start_up_pcas.md.
+     - The start-up pulls pcas down from the same arm as pgate. See the failure note Start-up blocked by the cascode line.
      - Startup and restart rows at every corner and crossing. The start from pcas held at
        VDD runs as the bench pcas_start, with a switch in place of ``.ic`` (which ngspice
        did not hold), in rows pcas_start to pcas_start_hold at every corner. The planted
@@ -196,4 +203,4 @@ review.
        met every row (the record committed with the first layout). After the stack top was
        re-centred on the extracted layout they ran again on the extracted netlist, as every
        later run outside CI does.
-     - doc/crossings.md names the netlist of its runs.
+     - The crossing record names the netlist of its runs.

@@ -1,14 +1,16 @@
 # nair
 
 nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.06 V
-from the 3.3 V rail of an optical-link transceiver and feeds the monitor ADC and the laser-bias
-DACs, so it is built to stay flat and quiet under digital supply noise while drawing under
-1 uA. A diode-connected npn13G2 biased by a current proportional to the sheet specific
-current ISQ gives the CTAT term, a stack of six self-cascode MOSFET cells gives the PTAT term,
-and a five-transistor OTA in unity-gain follower drives the output. The part is trimmed once in
-production through a 4-bit code on pins. The technique follows the thesis "Single-Trimming
-Resistorless CMOS Sub-Bandgap Voltage References for High Precision Applications" (V. F. de
-Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4, without its voltage divider.
+(1.060 V at typical on the extracted layout, in the CI run at commit d9e4d42) from the 3.3 V
+rail of an optical-link transceiver and feeds the monitor ADC and the laser-bias DACs, so it is
+built to stay flat and quiet under digital supply noise while drawing under 1 uA (0.686 uA at
+typical in the same run). A diode-connected npn13G2 biased by a current proportional to the
+sheet specific current ISQ gives the CTAT term, a stack of six self-cascode MOSFET cells gives
+the PTAT term, and a five-transistor OTA in unity-gain follower drives the output. The part is
+trimmed once in production through a 4-bit code on pins. The technique follows the thesis
+"Single-Trimming Resistorless CMOS Sub-Bandgap Voltage References for High Precision
+Applications" (V. F. de Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4, without its
+voltage divider.
 
 ```
  VDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
@@ -24,7 +26,7 @@ Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4, without its voltage divide
 All devices are the kit's sg13_hv MOS, npn13G2 and cap_cmim. Each block is a hand-written
 SPICE subcircuit in circuits/, and nair_core.sp joins them. Every mirror branch is cascoded
 from a shared gate line (pcas). layout/nair_core.py draws the macro from the kit's PCells
-(151.1 x 229.6 um, 34,694 um2).
+(151.1 x 229.6 um, 34,694 um2, as `make layout` reports for the drawn GDS).
 
 ![nair_core layout](doc/layout.png)
 
@@ -108,7 +110,8 @@ The production procedure in nair/trim.py reads VREF at code 8 at 27 °C and 70 �
 difference to a code, applies it, and sweeps the trimmed part from 0 to 70 °C. The map is
 d(code) = d(8) + 4.067 mV · ln((code + 5.3)/(8 + 5.3)) with a target of -0.956 mV, the
 difference at which the ends of the 0 to 70 °C range are level on the typical curvature. It was
-fitted with `python3 -m nair.trim --characterise` at typical on the extracted layout. In
+fitted with `python3 -m nair.trim --characterise` at typical on the extracted layout of
+commit f38c70e. In
 signoff, the trim bench runs the procedure once for each of 30 mismatch samples at every
 corner.
 
@@ -119,6 +122,7 @@ corner.
 - doc/design_notes.md: cascode headroom, flattest code at every corner and crossing,
   self-heating and start-up
 - doc/characterization.md: TC of every trim code at the three corners, from `make characterize`
+  on the extracted layout
 - doc/crossings.md and doc/mismatch.md: the crossing and mismatch records
 - doc/startup.png, doc/loop_gain.png and doc/layout.png: the start-up waveforms, the follower's
   loop gain and the drawn macro

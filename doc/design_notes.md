@@ -8,13 +8,14 @@ build/extracted/nair_core.spice).
 ## Operating point
 
 The ISQ source runs four unit PMOS devices (1/10 um) in each of its three branches, about
-12 nA a unit at typical. The npn bias takes two units plus the trim code in units, and each of
+12 nA a unit at typical (the extracted supply current of 0.686 uA over the 57 units that run
+at code 8, `make characterize` at commit 5a2a42d). The npn bias takes two units plus the trim code in units, and each of
 the six PTAT stack legs takes half a unit (2/40 um), so one code is 0.2 of the npn current at
 code 0. The follower's tail takes 32 units. Every mirror branch has a PMOS cascode on pcas,
 and the weak-inversion drain of the ISQ core an NMOS cascode. pgate and pcas are decoupled to
 VDD, so a supply step leaves V_SG of the mirrors and cascodes alone.
 
-The operating points at code 8 are in the characterisation record (doc/characterization.md,
+The operating points at code 8 are in the characterisation record (nair characterisation,
 `make characterize` on the extracted layout).
 
 ## Cascode headroom
@@ -44,7 +45,8 @@ At tt and ff_hot the least margin is 159 mV (`op` on the schematic, same circuit
 ## Flat level and trim reach
 
 The flattest code is where V(70 °C) and V(0 °C) are level. It was interpolated from the trim
-procedure's sweeps at codes 0, 4, 8, 12 and 15, without mismatch.
+procedure's sweeps at codes 0, 4, 8, 12 and 15, without mismatch, on the extracted layout of
+commit f38c70e and on the schematic with wire loads of commit dc510d6.
 
 | Corner | Process, VDD, temperature, passives and HBT | Extracted layout | Schematic with wire loads (before the re-centring) |
 |---|---|---|---|
@@ -59,13 +61,13 @@ The first extraction read 2.2 codes higher than the schematic at every corner (9
 14.3 at ss_cold_bcs), so xl6 was narrowed from 5.1 to 4.2 um on the drawn macro, and the
 trim map was refitted on the extracted layout at typical. The schematic column is from the
 circuit before that change. The codes that 30 mismatch samples pick at each crossing are in
-the crossing record (doc/crossings.md).
+the crossing record (Crossings of the specification's ranges).
 
 ## Self-heating of npn13G2
 
 The schematic gives every npn13G2 selft=0, and the extracted netlist rebuilds each from nx
 alone, so the kit's selft=1 returns there. At code 8 each of the eight devices carries about
-10 nA at 0.56 V, so its heating is well below 1 mK. The start-up bench at ss_cold on the
+20 nA (13 units shared by eight) at 0.56 V, so its heating is well below 1 mK. The start-up bench at ss_cold on the
 extracted netlist ran first and started normally (`signoff sim signoff/nair.toml startup
 --corner ss_cold`: error 4e-6 % at 1 ms, no overshoot), so no copy of the extracted netlist
 with selft=0 is needed.
@@ -81,7 +83,9 @@ within 1 % well before the 1 ms of the specification (the settling times are pri
 
 ## Supply rejection
 
-With the cascodes, the supply-rejection bench reads 81.8 dB at tt and 72.4 dB at ff_hot on the
-schematic (`signoff sim signoff/nair.toml psrr`), and 75.1 to 80.4 dB at the three crossings
-(doc/crossings.md). The core's own rejection at vraw stays within 0.1 dB of the output, so the
-core still sets the figure.
+On the extracted layout the supply-rejection bench reads 68.3 dB at ss_cold and at most
+69.5 dB at tt and ff_hot (the CI run at commit d9e4d42), and 69.1 to 69.8 dB at the three
+crossings (the crossing record). The schematic with its wire loads read 81.8 dB at tt and
+72.4 dB at ff_hot (`signoff sim signoff/nair.toml psrr` on the circuits of commit f22244a).
+The core's own rejection at vraw (psrr_core_db in the crossing record) stays within 0.01 dB of
+the output, so the core still sets the figure.

@@ -14,8 +14,13 @@ PTAT stack. ngspice then falls back to its own transient operating point, which 
 
 ## Fix
 Every AC bench and the ripple bench set a power-up `optran` (now `optran 0 0 0 200n 3m 0`, see
-powerup_transient.md), so the operating point is
+the note Power-up transient stops on a time step), so the operating point is
 found by a 3 ms power-up transient from the zero state. The start-up bench shows that the
 reference settles well within that time at every corner, and the operating points now agree
 with the settled transients to 0.1 mV. Powering up also means that only the start-up can
 leave the dead state, which the planted fault on the supply-rejection bench relies on.
+
+## Runs
+Every figure here is from the schematic with its wire loads, in runs of the supply-rejection
+and start-up benches (`signoff sim signoff/nair.toml psrr` and `startup`) made while the
+circuits of commit d26d31c were designed. Those runs were not kept.

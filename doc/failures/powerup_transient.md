@@ -13,3 +13,8 @@ the gate lines so heavily that the solver could not follow that first edge at 1 
 ## Fix
 The power-up transient steps at 200 ns (`optran 0 0 0 200n 3m 0`). At ss_cold 100 ns, 200 ns,
 300 ns and 500 ns steps all gave VREF within 0.1 uV of one another.
+
+## Runs
+The figures are from the schematic with its wire loads, in runs of the psrr, stability and
+ripple benches (`signoff sim signoff/nair.toml BENCH --corner ss_cold`) made while the
+circuits of commit 4132992 were sized. Those runs were not kept.

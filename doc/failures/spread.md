@@ -21,7 +21,7 @@ thresholds, led by xm3 (1.0 mV) and the four PMOS units of the ISQ's pgate branc
 each). The mismatch record (`make mismatch`) gives the measured σ/mean with its confidence.
 
 ## Result
-The mismatch record (doc/mismatch.md, 300 samples a corner on the extracted netlist, tree at
+The mismatch record (Trim over mismatch, 300 samples a corner on the extracted netlist, tree at
 commit 78afa80) gives σ/mean after trim of 0.312 % at tt (95 % interval 0.289 to 0.339 %),
 0.314 % at ss_cold and 0.306 % at ff_hot. The specification's 1 % is met with a wide margin;
 the plan's 0.3 % budget is missed narrowly, and its interval includes 0.3 %. Three sizings
@@ -29,3 +29,9 @@ were run: the first circuit (0.63 %, 30 samples), the enlarged ISQ core and stac
 (about 0.38 %, 30 samples, on the schematic) and the sizes above (0.31 %, 300 samples,
 extracted). The remaining term is xm3 and the ISQ's PMOS units; halving it again would take
 about four times their gate area.
+
+## Runs
+The first 0.63 % is the row vref_spread of the CI run at commit bd2a78a (schematic with wire
+loads). The sensitivity figures and the 0.38 % (the 30-sample trim bench at tt) are from the
+schematic with wire loads, in runs made while the circuits of commit 4132992 were sized.
+Those runs were not kept. The 0.31 % figures are in the mismatch record named above.

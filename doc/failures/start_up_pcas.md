@@ -25,3 +25,9 @@ settled at 1.0599 V with no error against the end of the run, and the supply dre
 Without xkc, an earlier version of the bench at ss_cold left the supply at 66 uA: the planted
 case startup_without_pcas_pull removes xkc from the circuit and the layout and must fail
 pcas_start_idd.
+
+## Runs
+The symptom (1.0714 V against 1.0588 V) and the 66 uA are from the schematic with its wire
+loads, in `signoff sim signoff/nair.toml startup --corner ss_cold` and an earlier version of
+the pcas_start bench without xkc, in runs made while the circuits of commit 4132992 were
+designed. Those runs were not kept. The tt figures are from the extracted layout as stated.

@@ -13,3 +13,8 @@ The chain was cut to three devices of 0.5/40 um, and the disarm transistor was m
 (1/4 um). The chain now supplies 0.2 nA (ss_cold) to 14 nA (ff_hot) once the reference runs,
 within the 20 nA left to the start-up, and a power-up from zero starts the core at every
 corner.
+
+## Runs
+The figures are from the schematic with its wire loads, in `signoff sim signoff/nair.toml
+startup` at each corner, made while the circuits of commit 061cde1 were designed. Those runs
+were not kept.

@@ -20,3 +20,11 @@ A MIM capacitor holds vraw down: 18 x 18 um cured the first case, and 25 x 25 um
 1 pF) cures the second. The startup bench prints overshoot_pct, held to at most 5 % by a row
 of the project's own. On the schematic it reads below 1e-6 % at tt, ss_cold and ff_hot and
 at the three crossings (`signoff sim`, `make crossings`). The kick keeps its strength.
+
+## Runs
+The 43 % is from the start-up bench at typical on the first circuit's schematic (commit
+d26d31c). The 9.7 % is from the start-up bench at the crossing ss_cold_bcs on the schematic
+with 0.5 pF on vraw, in a run made while the circuits of commit 4132992 were sized and not
+kept. The schematic figures after the fix are from `signoff sim signoff/nair.toml startup` at each
+corner and the crossing record of commit 74323a3. On the extracted layout the row reads at
+most 8.9e-7 % at every corner (the CI run at commit d9e4d42).

@@ -17,4 +17,10 @@ got an NMOS cascode, biased a V_GS above the kick node. The line pcas is set by 
 diode on a sink of a quarter of the weak-inversion reference current and decoupled to VDD.
 With the cascodes the supply-rejection bench reads 81.8 dB at tt and 72.4 dB at ff_hot
 (`signoff sim signoff/nair.toml psrr`, schematic). The start-up had to pull pcas as well,
-because a ramp couples pcas to VDD and turns every cascode off (start_up_pcas.md).
+because a ramp couples pcas to VDD and turns every cascode off (see Start-up blocked by the cascode line).
+
+## Runs
+The 47 dB and 44.4 dB are from the first circuit's schematic with wire loads (the CI run at
+commit bd2a78a). The 81.8 dB and 72.4 dB are from the schematic with wire loads on the
+circuits of commit f22244a. On the extracted layout the row reads 68.3 dB at ss_cold and at
+most 69.5 dB at the other corners (the CI run at commit d9e4d42), above the 50 dB budget.

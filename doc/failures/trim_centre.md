@@ -26,3 +26,9 @@ devices as fingers. xl6 was narrowed from 5.1 to 4.2 um, and the trim map was re
 extracted layout. The flattest codes on the extracted layout are in the design notes, and
 the crossing record (`make crossings`) gives the codes that 30 mismatch samples pick at each
 crossing.
+
+## Runs
+The +43.8 ppm/°C and the codes 0 and 9 are from the trim bench at the crossings on the first
+circuit's schematic (commit d26d31c). The code 7.4 is from the trim procedure's sweeps on the
+schematic with wire loads (commit dc510d6), and the 2.2 codes and the operating-point
+differences from the same sweeps and `op` on the first extraction (commit 74323a3).

@@ -14,3 +14,7 @@ The main leg was cut to 8 units, the stack legs were halved (PMOS of 1/20 um), a
 devices of the SCM cells were resized so that the typical part is flattest at code 5 and
 code 8 reads warm. The reach from code 0 to code 15 at typical is now about 75 ppm/°C
 (`make characterize` on the schematic).
+
+## Runs
+The 46 ppm/°C is from the trim procedure's sweeps on the schematic of commit 061cde1. The
+75 ppm/°C is from `make characterize` on the schematic of commit d26d31c.
