@@ -438,9 +438,6 @@ class Tree:
 
 def tree_state():
     """Commit of the work tree, the files of the runs' inputs that differ from it, and a digest of circuits/."""
-    digest = hashlib.sha256()
-    for path in sorted((ROOT / "circuits").glob("*.sp")):
-        digest.update(path.name.encode() + b"\0" + path.read_bytes())
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -449,7 +446,7 @@ def tree_state():
     except (OSError, subprocess.CalledProcessError) as failure:
         raise RecordError(f"git can't name the commit of the tree: {failure}") from None
     changed = tuple(line[3:] for line in status.splitlines() if line.strip())
-    return Tree(commit, changed, digest.hexdigest()[:12])
+    return Tree(commit, changed, sim.circuits_digest())
 
 
 def netlist_digests(out):

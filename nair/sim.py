@@ -75,11 +75,16 @@ def spice_options(path=CONFIG):
     return options
 
 
-def circuit_revision():
-    """Commit of the work tree and a digest of the circuit files as they were read."""
+def circuits_digest():
+    """Start of the sha256 over the names and contents of the circuit files."""
     digest = hashlib.sha256()
     for path in sorted(SCHEMATIC.parent.glob("*.sp")):
         digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def circuit_revision():
+    """Commit of the work tree and a digest of the circuit files as they were read."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -87,7 +92,7 @@ def circuit_revision():
                                  text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, changed = "unknown", ""
-    return f"{commit}{' with circuits/ changed' if changed else ''}, circuits sha256 {digest.hexdigest()[:12]}"
+    return f"{commit}{' with circuits/ changed' if changed else ''}, circuits sha256 {circuits_digest()}"
 
 
 def pdk_root():
