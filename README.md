@@ -68,7 +68,7 @@ best-case). Each figure is the worst over the corners unless stated.
 | Model against transistors | at most 2 mV | not built | not built | |
 | Model TC, mean plus two sigma (stretch) | at most 20 ppm/°C | not built | not built | |
 
-With 300 samples a corner on the extracted netlist (the mismatch record, commit 78afa80) the
+With 300 samples a corner on the extracted netlist (the mismatch record, commit 1261dfa) the
 trimmed TC's mean plus two sigma is at most 16.1 ppm/°C and sigma/mean of VREF after trim is
 0.306 to 0.314 %, just above the plan's 0.3 % budget; that miss is on the list of open items.
 The crossing record runs the start-up, restart, supply-rejection, stability and trim benches

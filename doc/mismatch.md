@@ -3,8 +3,9 @@
 The production trim was run on 300 mismatch samples at each locked corner. Each sample is one draw of the kit's mismatch with signoff's fixed seed for its number, read at code 8, given the code of the trim map and swept from 0 to 70 °C.
 
 The figures come from `python3 -m nair.records mismatch --samples 300 --record doc/mismatch.md`, which ran `signoff sim signoff/nair.toml trim --corner CORNER --samples 300` at each corner.
-The tree was at commit 78afa80, circuits/ as committed (sha256 b052bd47e8a4) when the runs started, and unchanged when they ended.
+The tree was at commit 1261dfa, circuits/ as committed (sha256 b052bd47e8a4) when the runs started, and unchanged when they ended.
 signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice d6a03473561c).
+The first line of each netlist reads: nair_core.spice "nair_core, extracted by Magic".
 
 Every interval is a 95 % confidence interval. The mean uses Student's t, sigma the chi-square distribution of the sample variance, and sigma/mean the chi-square interval of sigma over the sample mean, whose own error is neglected. Mean plus 2 sigma uses a percentile bootstrap of 10000 resamples with seed 1. Sigma is taken with n - 1.
 
@@ -57,6 +58,6 @@ Per sample is the time of the run times its cores over its samples.
 
 | Bench | Corner | Exit | Rows signoff did not pass | Time (s) | Per sample (s) | Netlist | Command |
 |---|---|---|---|---|---|---|---|
-| trim | tt | 0 | none | 581.0 | 3.87 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner tt --samples 300 --out build/signoff/mismatch.tt.trim` |
-| trim | ss_cold | 0 | none | 627.6 | 4.18 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ss_cold --samples 300 --out build/signoff/mismatch.ss_cold.trim` |
-| trim | ff_hot | 0 | none | 616.6 | 4.11 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ff_hot --samples 300 --out build/signoff/mismatch.ff_hot.trim` |
+| trim | tt | 0 | none | 887.3 | 5.92 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner tt --samples 300 --out build/signoff/mismatch.tt.trim` |
+| trim | ss_cold | 0 | none | 986.2 | 6.57 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ss_cold --samples 300 --out build/signoff/mismatch.ss_cold.trim` |
+| trim | ff_hot | 0 | none | 960.1 | 6.40 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ff_hot --samples 300 --out build/signoff/mismatch.ff_hot.trim` |

@@ -22,7 +22,7 @@ each). The mismatch record (`make mismatch`) gives the measured σ/mean with its
 
 ## Result
 The mismatch record (Trim over mismatch, 300 samples a corner on the extracted netlist, tree at
-commit 78afa80) gives σ/mean after trim of 0.312 % at tt (95 % interval 0.289 to 0.339 %),
+commit 1261dfa) gives σ/mean after trim of 0.312 % at tt (95 % interval 0.289 to 0.339 %),
 0.314 % at ss_cold and 0.306 % at ff_hot. The specification's 1 % is met with a wide margin;
 the plan's 0.3 % budget is missed narrowly, and its interval includes 0.3 %. Three sizings
 were run: the first circuit (0.63 %, 30 samples), the enlarged ISQ core and stack legs
