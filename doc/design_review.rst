@@ -82,7 +82,7 @@ test or run that covers it. Runs named here are described in the design notes.
      - Core at most 2.2 mV/V and buffer at most 0.9 mV/V. The first circuit reached 44 dB at
        ff_hot on its schematic (CI run at commit bd2a78a). With the cascodes of finding 13
        the extracted layout reads at least 68.3 dB at every corner (CI run at commit
-       d9e4d42), so the 50 dB budget is met.
+       e1002b6), so the 50 dB budget is met.
      - Row ``psrr_100hz``. The supply-rejection bench prints the core's own rejection at vraw.
    * - R9
      - The CI time was counted without layout checks, and a fault on the trim row costs a whole

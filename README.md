@@ -1,7 +1,7 @@
 # nair
 
 nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.06 V
-(1.060 V at typical on the extracted layout, in the CI run at commit d9e4d42) from the 3.3 V
+(1.060 V at typical on the extracted layout, in the CI run at commit e1002b6) from the 3.3 V
 rail of an optical-link transceiver and feeds the monitor ADC and the laser-bias DACs, so it is
 built to stay flat and quiet under digital supply noise while drawing under 1 uA (0.686 uA at
 typical in the same run). A diode-connected npn13G2 biased by a current proportional to the
@@ -47,7 +47,7 @@ best-case). Each figure is the worst over the corners unless stated.
 - Schematic, first circuit: the CI run at commit bd2a78a, on the first circuit's SPICE
   netlists with estimated wire loads, before the repairs of the review (cascodes, trim leg,
   stack top, matching sizes, start-up on pcas).
-- Extracted: the CI run (`bash .ci/run` on a clean clone) at commit d9e4d42, on the netlist
+- Extracted: the CI run (`bash .ci/run` on a clean clone) at commit e1002b6, on the netlist
   that `signoff extract` takes from the drawn macro. It ended SIGNOFF OPEN, because the model
   rows are open.
 
@@ -100,8 +100,8 @@ failed is on the list of open items, signoff/pending.
 | `make mismatch` | runs the trim bench with 300 mismatch samples at each corner into doc/mismatch.md (outside CI) |
 
 CI runs `bash .ci/run`, which installs what it uses, prints the open items, draws the layout
-and runs `make test`. It prints its own run time at the end: 920 s on an 8-core machine, for the run
-of `bash .ci/run` on a clean clone at commit d9e4d42 that ended SIGNOFF OPEN with the extracted
+and runs `make test`. It prints its own run time at the end: 886 s on an 8-core machine, for the run
+of `bash .ci/run` on a clean clone at commit e1002b6 that ended SIGNOFF OPEN with the extracted
 figures above.
 
 ## Trim

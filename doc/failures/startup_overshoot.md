@@ -27,4 +27,4 @@ d26d31c). The 9.7 % is from the start-up bench at the crossing ss_cold_bcs on th
 with 0.5 pF on vraw, in a run made while the circuits of commit 4132992 were sized and not
 kept. The schematic figures after the fix are from `signoff sim signoff/nair.toml startup` at each
 corner and the crossing record of commit 74323a3. On the extracted layout the row reads at
-most 8.9e-7 % at every corner (the CI run at commit d9e4d42).
+most 8.9e-7 % at every corner (the CI run at commit e1002b6).

@@ -23,4 +23,4 @@ because a ramp couples pcas to VDD and turns every cascode off (see Start-up blo
 The 47 dB and 44.4 dB are from the first circuit's schematic with wire loads (the CI run at
 commit bd2a78a). The 81.8 dB and 72.4 dB are from the schematic with wire loads on the
 circuits of commit f22244a. On the extracted layout the row reads 68.3 dB at ss_cold and at
-most 69.5 dB at the other corners (the CI run at commit d9e4d42), above the 50 dB budget.
+most 69.5 dB at the other corners (the CI run at commit e1002b6), above the 50 dB budget.
