@@ -45,9 +45,12 @@ mismatch:
 # nair_core layout and its picture
 .PHONY: layout render
 
+# give the kit's PCell library a temporary folder of its own, because it writes
+# and deletes a fixed file name there and parallel builds race on it
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/nair_core.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/nair_core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 render: layout
 	klayout -zz -r layout/render.py
