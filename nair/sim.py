@@ -4,6 +4,7 @@ import dataclasses
 import hashlib
 import math
 import os
+import queue
 import re
 import subprocess
 import threading
@@ -12,11 +13,15 @@ from pathlib import Path
 
 import numpy as np
 
+from nair.boxtc import read_sweep, temperature_grid
+
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/nair.limits.toml"
 CONFIG = ROOT / "signoff/nair.toml"
 SCHEMATIC = ROOT / "circuits/nair_core.sp"
 KIT = "ihp-sg13g2"
+CODE_MAX = 15
+LOAD_FARADS = 2e-12
 
 # The machine is shared, so no more than two ngspice processes run at once.
 SLOTS = threading.BoundedSemaphore(2)
@@ -238,3 +243,149 @@ def printed_values(text, names):
         if not math.isfinite(values[name]):
             raise SimulationError(f"ngspice printed {name} = {found[0]}")
     return values
+
+
+def code_levels(code, vdd):
+    if not (isinstance(code, (int, np.integer)) and 0 <= code <= CODE_MAX):
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to {CODE_MAX}")
+    return [vdd * ((code >> bit) & 1) for bit in range(4)]
+
+
+class Simulator:
+    """One nair_core in one ngspice process, driven through its pipe mode.
+
+    The kit draws mismatch when ngspice parses the deck, so every reading of a part must come
+    from this one process: a second process would parse again and see another part.
+    """
+
+    def __init__(self, header, netlist, vdd, folder, code=8):
+        self.header, self.netlist = Path(header).resolve(), Path(netlist).resolve()
+        self.vdd, self.folder = float(vdd), Path(folder).resolve()
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        if not (0 < self.vdd < 10):
+            raise SimulationError(f"supply {vdd} V is out of range")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.commands = 0
+
+        # deck at the read code
+        levels = code_levels(code, self.vdd)
+        deck = self.folder / "nair_core.sp"
+        deck.write_text("\n".join([
+            "* nair_core driven through the pipe",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f"vsupply vdd 0 dc {self.vdd} ac 1",
+            *(f"vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(levels)),
+            "xdut vdd 0 vref vref trim0 trim1 trim2 trim3 nair_core",
+            f"cload vref 0 {LOAD_FARADS}",
+            ".end", ""]))
+
+        # ngspice with the kit's models
+        environment = dict(os.environ)
+        if not environment.get("SPICE_USERINIT_DIR"):
+            environment["SPICE_USERINIT_DIR"] = str(kit_init(self.folder / "spiceinit"))
+        self.transcript = open(self.folder / "ngspice.log", "w")
+        # Both streams are line buffered, so a message on stderr can't split the line that
+        # carries a marker.
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck)], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        try:
+            self.command("set num_threads=1")
+        except BaseException:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, *lines):
+        """Send commands, wait for them to finish, and return what ngspice printed."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice has exited with {self.process.returncode}; see {self.transcript.name}")
+        self.commands += 1
+        marker = f"trim-marker-{self.commands}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {marker}")))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice closed its input; see {self.transcript.name}") from None
+        # A hung ngspice is left to the bench's own time-out in signoff, because a wait in
+        # seconds misfires on a loaded machine. The line count bounds a run that never ends.
+        printed = []
+        for _ in range(1_000_000):
+            line = self.lines.get()
+            if line is None:
+                self.transcript.flush()
+                cause = first_error("".join(printed)) or f"during {lines[0]!r}"
+                raise SimulationError(f"ngspice stopped: {cause}; see {self.transcript.name}")
+            self.transcript.write(line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        else:
+            raise SimulationError(f"ngspice printed too much during {lines[0]!r}")
+        self.transcript.flush()
+        text = "".join(printed)
+        # ngspice's transient fallback runs 10 us, far short of this reference's start-up, and
+        # returns an unsettled VREF without an error, so it counts as a failure here.
+        if "Transient op started" in text:
+            raise SimulationError(f"the operating point needed ngspice's transient fallback; see {self.transcript.name}")
+        if cause := first_error(text):
+            raise SimulationError(f"ngspice: {cause}; see {self.transcript.name}")
+        return text
+
+    def measure(self, code, sweep=(0.0, 70.0, 1.0), vdd=None):
+        """VREF of the part at a code over a temperature sweep (first, last, step in C)."""
+        vdd = self.vdd if vdd is None else float(vdd)
+        temperatures = temperature_grid(*sweep)
+        path = self.folder / f"code{code}_{self.commands + 1}.txt"
+        path.unlink(missing_ok=True)
+        # Every sweep starts from the parsed deck (the kit keeps its mismatch draw across reset),
+        # so a reading never depends on the sweeps before it. Old plots are dropped, so a
+        # failed analysis can't hand back an earlier sweep.
+        self.command("destroy all", "reset", *self._setting(code, vdd),
+                     f"dc temp {sweep[0]:g} {sweep[1]:g} {sweep[2]:g}", f"wrdata {path.name} v(vref)")
+        return read_sweep(path, temperatures)
+
+    def supply_response(self, code, temperature, frequencies=(1.0, 1e9, 10), vdd=None):
+        """VREF over VDD in AC at the operating point, as frequencies and complex gains."""
+        vdd = self.vdd if vdd is None else float(vdd)
+        first, last, per_decade = frequencies
+        path = self.folder / f"ac{code}_{self.commands + 1}.txt"
+        path.unlink(missing_ok=True)
+        self.command("destroy all", "reset", *self._setting(code, vdd), f"set temp = {temperature:g}",
+                     f"option temp = {temperature:g}", f"ac dec {per_decade:d} {first:g} {last:g}",
+                     "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} real(v(vref)) imag(v(vref))",
+                     "unset wr_singlescale", "unset wr_vecnames")
+        columns = read_wrdata(path, ["real(v(vref))", "imag(v(vref))"])
+        frequency = columns["frequency"] if "frequency" in columns else next(iter(columns.values()))
+        return frequency, columns["real(v(vref))"] + 1j * columns["imag(v(vref))"]
+
+    def _setting(self, code, vdd):
+        if not (0 < vdd < 10):
+            raise SimulationError(f"supply {vdd} V is out of range")
+        return [f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=10)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.transcript.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()

@@ -4,23 +4,17 @@ import argparse
 import dataclasses
 import math
 import os
-import queue
-import subprocess
 import sys
-import threading
-from pathlib import Path
 
 import numpy as np
 
 from nair.boxtc import MeasurementError, box_tc_ppm, read_sweep, temperature_grid, value_at
-from nair.sim import SimulationError, first_error, kit_init
+from nair.sim import CODE_MAX, SimulationError, Simulator, code_levels  # noqa: F401 (code_levels is used by the benches)
 
 CODE_READ = 8
-CODE_MAX = 15
 READ_TEMPERATURES = (27.0, 70.0)
 SWEEP = (0.0, 70.0, 1.0)
 BOX_STEP = 5.0
-LOAD_FARADS = 2e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,134 +79,6 @@ def fit_map(codes, d_mv, ends_mv):
         raise MeasurementError(f"no code levels the ends ({ends_mv[0]:.3f} to {ends_mv[-1]:.3f} mV)")
     target = float(np.interp(0.0, ends_mv, d_mv))
     return TrimMap(slope_mv=round(float(slope), 3), offset_codes=round(float(offset), 2), target_mv=round(target, 3))
-
-
-def code_levels(code, vdd):
-    if not (isinstance(code, (int, np.integer)) and 0 <= code <= CODE_MAX):
-        raise ValueError(f"trim code {code!r} is not an integer from 0 to {CODE_MAX}")
-    return [vdd * ((code >> bit) & 1) for bit in range(4)]
-
-
-class Simulator:
-    """One nair_core in one ngspice process, driven through its pipe mode.
-
-    The kit draws mismatch when ngspice parses the deck, so every reading of a part must come
-    from this one process: a second process would parse again and see another part.
-    """
-
-    def __init__(self, header, netlist, vdd, folder):
-        self.header, self.netlist = Path(header).resolve(), Path(netlist).resolve()
-        self.vdd, self.folder = float(vdd), Path(folder).resolve()
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SimulationError(f"{path} does not exist")
-        if not (0 < self.vdd < 10):
-            raise SimulationError(f"supply {vdd} V is out of range")
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.commands = 0
-
-        # deck at the read code
-        levels = code_levels(CODE_READ, self.vdd)
-        deck = self.folder / "trim.sp"
-        deck.write_text("\n".join([
-            "* nair_core production trim",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            f"vsupply vdd 0 {self.vdd}",
-            *(f"vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(levels)),
-            "xdut vdd 0 vref vref trim0 trim1 trim2 trim3 nair_core",
-            f"cload vref 0 {LOAD_FARADS}",
-            ".end", ""]))
-
-        # ngspice with the kit's models
-        environment = dict(os.environ)
-        if not environment.get("SPICE_USERINIT_DIR"):
-            environment["SPICE_USERINIT_DIR"] = str(kit_init(self.folder / "spiceinit"))
-        self.transcript = open(self.folder / "ngspice.log", "w")
-        # Both streams are line buffered, so a message on stderr can't split the line that
-        # carries a marker.
-        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck)], cwd=self.folder, env=environment,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, bufsize=1)
-        self.lines = queue.Queue()
-        threading.Thread(target=self._read, daemon=True).start()
-        try:
-            self.command("set num_threads=1")
-        except BaseException:
-            self.close()
-            raise
-
-    def _read(self):
-        for line in self.process.stdout:
-            self.lines.put(line)
-        self.lines.put(None)
-
-    def command(self, *lines):
-        """Send commands, wait for them to finish, and return what ngspice printed."""
-        if self.process.poll() is not None:
-            raise SimulationError(f"ngspice has exited with {self.process.returncode}; see {self.transcript.name}")
-        self.commands += 1
-        marker = f"trim-marker-{self.commands}"
-        try:
-            self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {marker}")))
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError(f"ngspice closed its input; see {self.transcript.name}") from None
-        # A hung ngspice is left to the bench's own time-out in signoff, because a wait in
-        # seconds misfires on a loaded machine. The line count bounds a run that never ends.
-        printed = []
-        for _ in range(1_000_000):
-            line = self.lines.get()
-            if line is None:
-                self.transcript.flush()
-                cause = first_error("".join(printed)) or f"during {lines[0]!r}"
-                raise SimulationError(f"ngspice stopped: {cause}; see {self.transcript.name}")
-            self.transcript.write(line)
-            if line.strip() == marker:
-                break
-            printed.append(line)
-        else:
-            raise SimulationError(f"ngspice printed too much during {lines[0]!r}")
-        self.transcript.flush()
-        text = "".join(printed)
-        # ngspice's transient fallback runs 10 us, far short of this reference's start-up, and
-        # returns an unsettled VREF without an error, so it counts as a failure here.
-        if "Transient op started" in text:
-            raise SimulationError(f"the operating point needed ngspice's transient fallback; see {self.transcript.name}")
-        if cause := first_error(text):
-            raise SimulationError(f"ngspice: {cause}; see {self.transcript.name}")
-        return text
-
-    def measure(self, code):
-        """VREF of the part at a code from 0 to 70 C in 1 C steps."""
-        levels = code_levels(code, self.vdd)
-        temperatures = temperature_grid(*SWEEP)
-        path = self.folder / f"code{code}_{self.commands + 1}.txt"
-        path.unlink(missing_ok=True)
-        # Every sweep starts from the parsed deck (the kit keeps its mismatch draw across reset),
-        # so a reading never depends on the sweeps before it. Old plots are dropped, so a
-        # failed analysis can't hand back an earlier sweep.
-        self.command("destroy all", "reset",
-                     *(f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(levels)),
-                     f"dc temp {SWEEP[0]:g} {SWEEP[1]:g} {SWEEP[2]:g}", f"wrdata {path.name} v(vref)")
-        return read_sweep(path, temperatures)
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=10)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.transcript.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *_):
-        self.close()
 
 
 def progress(text):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nair import trim
+from nair import sim, trim
 from nair.boxtc import MeasurementError, box_tc_ppm, read_sweep, temperature_grid, value_at
 
 CASES = Path(__file__).parent / "cases"
@@ -85,10 +85,10 @@ def test_bad_sweep_raises(tmp_path, text):
 
 def test_ngspice_errors_are_found():
     log = "Doing analysis at TEMP = 0.000000\nNote: Starting dynamic gmin stepping\nNo. of Data Rows : 71\n"
-    assert trim.first_error(log) is None
-    assert trim.first_error(log + "  Error: no such vector v(vref)\nmore\n") == "Error: no such vector v(vref)"
-    assert trim.first_error("doAnalyses: TRAN:  Timestep too small; step = 1e-20\n").startswith("doAnalyses")
-    assert trim.first_error("Error on line 12 :\n  xdut vdd 0 vref nair_core\n") == "Error on line 12 :"
+    assert sim.first_error(log) is None
+    assert sim.first_error(log + "  Error: no such vector v(vref)\nmore\n") == "Error: no such vector v(vref)"
+    assert sim.first_error("doAnalyses: TRAN:  Timestep too small; step = 1e-20\n").startswith("doAnalyses")
+    assert sim.first_error("Error on line 12 :\n  xdut vdd 0 vref nair_core\n") == "Error on line 12 :"
 
 
 def test_reading_is_warm_minus_room_in_millivolts():

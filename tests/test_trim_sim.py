@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nair import trim
+from nair import sim, trim
 
 ROOT = Path(__file__).parents[1]
 NETLIST = ROOT / "circuits" / "nair_core.sp"
@@ -32,7 +32,7 @@ def kit_header(folder, seed, kit="ihp-sg13g2"):
 
 def test_one_process_keeps_one_part(tmp_path):
     # same draw at the same code
-    with trim.Simulator(kit_header(tmp_path, 3), NETLIST, 3.3, tmp_path / "seed3") as simulator:
+    with sim.Simulator(kit_header(tmp_path, 3), NETLIST, 3.3, tmp_path / "seed3") as simulator:
         temperatures, first = simulator.measure(8)
         _, other = simulator.measure(2)
         _, again = simulator.measure(8)
@@ -41,7 +41,7 @@ def test_one_process_keeps_one_part(tmp_path):
     assert abs(other[27] - first[27]) > 5e-3
 
     # another draw with another seed
-    with trim.Simulator(kit_header(tmp_path, 4), NETLIST, 3.3, tmp_path / "seed4") as simulator:
+    with sim.Simulator(kit_header(tmp_path, 4), NETLIST, 3.3, tmp_path / "seed4") as simulator:
         _, fourth = simulator.measure(8)
     print(f"seed 4: code 8 reads {fourth[27]:.7f} V")
     # One draw reads back bit for bit, so any offset far above the solver's noise is another draw
@@ -65,8 +65,8 @@ def test_command_prints_every_figure(tmp_path):
 
 def test_unknown_kit_fails(tmp_path):
     header = kit_header(tmp_path, 3, kit="nokit")
-    with pytest.raises(trim.SimulationError):
-        with trim.Simulator(header, NETLIST, 3.3, tmp_path / "nokit") as simulator:
+    with pytest.raises(sim.SimulationError):
+        with sim.Simulator(header, NETLIST, 3.3, tmp_path / "nokit") as simulator:
             simulator.measure(8)
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(NETLIST),
                        SIGNOFF_DIR=str(tmp_path / "command"), SIGNOFF_VDD="3.3")
@@ -79,6 +79,6 @@ def test_unknown_kit_fails(tmp_path):
 def test_netlist_without_the_cell_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
-    with pytest.raises(trim.SimulationError):
-        with trim.Simulator(kit_header(tmp_path, 3), netlist, 3.3, tmp_path / "empty") as simulator:
+    with pytest.raises(sim.SimulationError):
+        with sim.Simulator(kit_header(tmp_path, 3), netlist, 3.3, tmp_path / "empty") as simulator:
             simulator.measure(8)
