@@ -280,6 +280,7 @@ class Simulator:
             *(f"vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(levels)),
             "xdut vdd 0 vref vref trim0 trim1 trim2 trim3 nair_core",
             f"cload vref 0 {LOAD_FARADS}",
+            "iload vref 0 dc 0",
             ".end", ""]))
 
         # ngspice with the kit's models
@@ -368,10 +369,18 @@ class Simulator:
         frequency = columns["frequency"] if "frequency" in columns else next(iter(columns.values()))
         return frequency, columns["real(v(vref))"] + 1j * columns["imag(v(vref))"]
 
+    def probe(self, code, temperature, nodes=("vref",), load=0.0, vdd=None):
+        """Node voltages at the operating point, with a DC load current drawn from VREF."""
+        vdd = self.vdd if vdd is None else float(vdd)
+        printed = self.command("destroy all", "reset", *self._setting(code, vdd), f"alter iload dc = {load:g}",
+                               f"option temp = {temperature:g}", "op", *(f"print v({node})" for node in nodes))
+        values = printed_values(printed, [f"v({node})" for node in nodes])
+        return {node: values[f"v({node})"] for node in nodes}
+
     def _setting(self, code, vdd):
         if not (0 < vdd < 10):
             raise SimulationError(f"supply {vdd} V is out of range")
-        return [f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
+        return ["alter iload dc = 0", f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
 
     def close(self):
         if self.process.poll() is None:
