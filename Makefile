@@ -3,14 +3,14 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test pytest signoff characterize plots crossings mismatch
+.PHONY: typical test pytest signoff characterize plots crossings mismatch model
 
 # run the reference at typical from a supply ramp
 typical:
 	signoff sim signoff/nair.toml startup --corner tt
 	signoff sim signoff/nair.toml stability --corner tt
 
-test: layout pytest signoff
+test: layout model pytest signoff
 
 # pytest exits 5 when it collects nothing, which is not a failure here
 pytest:
@@ -54,3 +54,10 @@ layout:
 
 render: layout
 	klayout -zz -r layout/render.py
+
+# Verilog-A model of VREF, compiled for ngspice
+model: build/model/nair.osdi
+
+build/model/nair.osdi: model/nair.va
+	mkdir -p build/model
+	openvaf model/nair.va -o $@

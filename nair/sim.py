@@ -355,6 +355,22 @@ class Simulator:
                      f"dc temp {sweep[0]:g} {sweep[1]:g} {sweep[2]:g}", f"wrdata {path.name} v(vref)")
         return read_sweep(path, temperatures)
 
+    def sweep_nodes(self, code, sweep, nodes, vdd=None):
+        """Node voltages over a temperature sweep, as the temperatures and a column a node."""
+        vdd = self.vdd if vdd is None else float(vdd)
+        temperatures = temperature_grid(*sweep)
+        path = self.folder / f"nodes{code}_{self.commands + 1}.txt"
+        path.unlink(missing_ok=True)
+        vectors = [f"v({node})" for node in nodes]
+        self.command("destroy all", "reset", *self._setting(code, vdd), f"dc temp {sweep[0]:g} {sweep[1]:g} {sweep[2]:g}",
+                     "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} {' '.join(vectors)}",
+                     "unset wr_singlescale", "unset wr_vecnames")
+        columns = read_wrdata(path, vectors)
+        found = next(iter(columns.values()))
+        if found.shape != temperatures.shape or not np.allclose(found, temperatures, atol=1e-6):
+            raise SimulationError(f"{path} holds temperatures {found.tolist()}, not the sweep asked for")
+        return temperatures, {node: columns[vector] for node, vector in zip(nodes, vectors)}
+
     def supply_response(self, code, temperature, frequencies=(1.0, 1e9, 10), vdd=None):
         """VREF over VDD in AC at the operating point, as frequencies and complex gains."""
         vdd = self.vdd if vdd is None else float(vdd)
