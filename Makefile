@@ -42,6 +42,13 @@ mismatch: RECORD ?= doc/mismatch.md
 mismatch:
 	$(PYTHON) -m nair.records mismatch --samples $(SAMPLES) --record $(RECORD)
 
+# trim at the tester's stated errors, on the same samples as without them
+.PHONY: trim-tolerance
+trim-tolerance: SAMPLES ?= 30
+trim-tolerance: RECORD ?= doc/trim_tolerance.md
+trim-tolerance:
+	$(PYTHON) -m nair.records trim-tolerance --samples $(SAMPLES) --record $(RECORD)
+
 # nair_core layout and its picture
 .PHONY: layout render
 

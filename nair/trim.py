@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import os
+import shlex
 import sys
 
 import numpy as np
@@ -39,9 +40,24 @@ class TrimMap:
         errors = [abs(self.predicted_mv(d_read_mv, code) - self.target_mv) for code in range(CODE_MAX + 1)]
         return int(np.argmin(errors))
 
+    def solution(self, d_read_mv):
+        """The code, as a real number, whose predicted d is the target."""
+        if not math.isfinite(d_read_mv):
+            raise MeasurementError(f"the reading at code {CODE_READ} is {d_read_mv}")
+        try:
+            scale = math.exp((self.target_mv - d_read_mv) / self.slope_mv)
+        except OverflowError:
+            return math.inf
+        return (CODE_READ + self.offset_codes) * scale - self.offset_codes
 
-# Fitted to every code at the typical corner on the extracted layout, without mismatch
-# (python3 -m nair.trim --characterise on build/extracted/nair_core.spice)
+    def clipped(self, d_read_mv):
+        """Whether the reading asks for more than half a code past 0 or past 15."""
+        solution = self.solution(d_read_mv)
+        return solution < -0.5 or solution > CODE_MAX + 0.5
+
+
+# Fitted to every code at tt without mismatch, on the extracted layout of commit 63a2abd
+# (build/extracted/nair_core.spice, sha256 d6a03473561c), by python3 -m nair.trim --characterise
 DESIGN_MAP = TrimMap(slope_mv=4.067, offset_codes=5.3, target_mv=-0.956)
 
 
@@ -97,18 +113,52 @@ def box(temperatures, volts):
     return box_tc_ppm(grid, [value_at(temperatures, volts, temperature) for temperature in grid])
 
 
-def trim_part(simulator, trim_map=DESIGN_MAP, report=progress):
-    """Trim one part and return its figures."""
+def slope_uv(temperatures, volts, temperature):
+    """dVREF/dT in uV/C at a point of the sweep, one-sided at its ends."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    value_at(temperatures, volts, temperature)
+    if temperatures.size < 2 or np.any(np.diff(temperatures) <= 0):
+        raise MeasurementError("a slope needs a sweep of at least 2 rising temperatures")
+    index = int(np.flatnonzero(np.abs(temperatures - temperature) < 1e-6)[0])
+    return float(np.gradient(np.asarray(volts, dtype=float), temperatures)[index] * 1e6)
+
+
+def tester_reading(simulator, temperatures, volts, reading_error_mv=0.0, temperature_error_c=0.0):
+    """d at the read code as a tester with the given errors reads it.
+
+    The sweep at the read code gives d when the part sits at the set points. Otherwise the part
+    is read again at both set points plus temperature_error_c.
+    """
+    if not (math.isfinite(reading_error_mv) and math.isfinite(temperature_error_c)):
+        raise MeasurementError(f"the tester's errors are {reading_error_mv} mV and {temperature_error_c} C")
+    if temperature_error_c == 0:
+        _, d_mv = reading(temperatures, volts)
+    else:
+        room, warm = (temperature + temperature_error_c for temperature in READ_TEMPERATURES)
+        found, shifted = simulator.measure(CODE_READ, sweep=(room, warm, warm - room))
+        d_mv = (value_at(found, shifted, warm) - value_at(found, shifted, room)) * 1e3
+    return d_mv + reading_error_mv
+
+
+def trim_part(simulator, trim_map=DESIGN_MAP, report=progress, reading_error_mv=0.0, temperature_error_c=0.0):
+    """Trim one part and return its figures. d_code8_mv is d as the tester read it."""
 
     # read the untrimmed part
     temperatures, untrimmed = simulator.measure(CODE_READ)
-    vref_untrimmed, d_mv = reading(temperatures, untrimmed)
+    vref_untrimmed, d_true_mv = reading(temperatures, untrimmed)
     tc_untrimmed = box(temperatures, untrimmed)
-    report(f"code {CODE_READ} reads {vref_untrimmed:.5f} V at 27 C and {d_mv:+.3f} mV from 27 to 70 C")
+    report(f"code {CODE_READ} reads {vref_untrimmed:.5f} V at 27 C and {d_true_mv:+.3f} mV from 27 to 70 C")
+
+    # read d as the tester does
+    d_mv = tester_reading(simulator, temperatures, untrimmed, reading_error_mv, temperature_error_c)
+    if reading_error_mv or temperature_error_c:
+        report(f"the tester reads {d_mv:+.3f} mV, {reading_error_mv:+g} mV off and {temperature_error_c:+g} C off its set points")
 
     # apply the code
     code = trim_map.code(d_mv)
-    report(f"code {code} from the map, {trim_map.predicted_mv(d_mv, code):+.3f} mV expected")
+    clipped = trim_map.clipped(d_mv)
+    report(f"code {code} from the map, {trim_map.predicted_mv(d_mv, code):+.3f} mV expected"
+           + (f", clipped from code {trim_map.solution(d_mv):.2f}" if clipped else ""))
     temperatures, trimmed = (temperatures, untrimmed) if code == CODE_READ else simulator.measure(code)
 
     # judge the trimmed part
@@ -116,20 +166,28 @@ def trim_part(simulator, trim_map=DESIGN_MAP, report=progress):
     tc = box(temperatures, trimmed)
     report(f"code {code} reads {vref:.5f} V at 27 C and {d_trimmed_mv:+.3f} mV, box TC {tc:.2f} ppm/C ({tc_untrimmed:.2f} untrimmed)")
     return {"code": code, "d_code8_mv": d_mv, "vref_untrimmed_v": vref_untrimmed, "tc_untrimmed_ppm": tc_untrimmed,
-            "vref_v": vref, "tc_ppm": tc}
+            "vref_v": vref, "tc_ppm": tc, "clipped": int(clipped)}
+
+
+def characterisation(simulator, report=progress):
+    """Figures of every code, one dict a code."""
+    rows = []
+    for code in range(CODE_MAX + 1):
+        temperatures, volts = simulator.measure(code)
+        vref, d = reading(temperatures, volts)
+        row = {"code": code, "vref_v": vref, "d_mv": d, "ends_mv": (volts[-1] - volts[0]) * 1e3, "tc_ppm": box(temperatures, volts),
+               "slope_room_uv": slope_uv(temperatures, volts, READ_TEMPERATURES[0]),
+               "slope_warm_uv": slope_uv(temperatures, volts, READ_TEMPERATURES[1])}
+        rows.append(row)
+        report(f"code {code:2d} reads {vref:.5f} V at 27 C, {d:+.3f} mV from 27 to 70 C, "
+               f"{row['ends_mv']:+.3f} mV from 0 to 70 C, box TC {row['tc_ppm']:.2f} ppm/C")
+    return rows
 
 
 def characterise(simulator, report=progress):
     """Measure every code and fit a map to them."""
-    d_mv, ends_mv = [], []
-    for code in range(CODE_MAX + 1):
-        temperatures, volts = simulator.measure(code)
-        vref, d = reading(temperatures, volts)
-        d_mv.append(d)
-        ends_mv.append((volts[-1] - volts[0]) * 1e3)
-        report(f"code {code:2d} reads {vref:.5f} V at 27 C, {d:+.3f} mV from 27 to 70 C, "
-               f"{ends_mv[-1]:+.3f} mV from 0 to 70 C, box TC {box(temperatures, volts):.2f} ppm/C")
-    return fit_map(range(CODE_MAX + 1), d_mv, ends_mv)
+    rows = characterisation(simulator, report)
+    return fit_map([row["code"] for row in rows], [row["d_mv"] for row in rows], [row["ends_mv"] for row in rows])
 
 
 def setting(value, name):
@@ -140,6 +198,33 @@ def setting(value, name):
     return os.environ[name]
 
 
+def add_error_options(parser):
+    parser.add_argument("--reading-error-mv", type=float, default=0.0, help="added to d as the tester reads it")
+    # One offset on both readings stands for the tester's temperature error. At code 8 VREF
+    # still rises at 27 C and falls at 70 C, so an offset of one sign at both set points moves
+    # d the most, by the sum of both slopes, where opposite offsets partly cancel.
+    parser.add_argument("--temperature-error-c", type=float, default=0.0,
+                        help="the part sits this far above both set points (27 and 70 C) while it is read")
+
+
+def tester_errors(arguments):
+    """Reading and temperature errors that a trim command line gives, as (mV, C)."""
+    words = shlex.split(arguments) if isinstance(arguments, str) else list(arguments)
+    if words[:3] == ["python3", "-m", "nair.trim"]:
+        words = words[3:]
+    parser = argparse.ArgumentParser(add_help=False, allow_abbrev=False, exit_on_error=False)
+    add_error_options(parser)
+    try:
+        args, rest = parser.parse_known_args(words)
+    except argparse.ArgumentError as failure:
+        raise ValueError(f"{shlex.join(words)!r}: {failure}") from None
+    if rest:
+        raise ValueError(f"{shlex.join(words)!r} holds {shlex.join(rest)}, which is not a tester error")
+    if not (math.isfinite(args.reading_error_mv) and math.isfinite(args.temperature_error_c)):
+        raise ValueError(f"{shlex.join(words)!r} gives an error that is not finite")
+    return args.reading_error_mv, args.temperature_error_c
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nair.trim", description="Trim one nair_core and print its figures.")
     parser.add_argument("--header", help="models, corner and seed (default: $SIGNOFF_HEADER)")
@@ -147,7 +232,10 @@ def main(argv=None):
     parser.add_argument("--dir", help="working folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--characterise", action="store_true", help="sweep every code and fit the map instead")
+    add_error_options(parser)
     args = parser.parse_args(argv)
+    if args.characterise and (args.reading_error_mv or args.temperature_error_c):
+        parser.error("the characterisation takes no tester errors")
 
     try:
         header, netlist = setting(args.header, "SIGNOFF_HEADER"), setting(args.netlist, "SIGNOFF_NETLIST")
@@ -157,13 +245,13 @@ def main(argv=None):
                 fitted = characterise(simulator)
                 print(f"slope_mv = {fitted.slope_mv}\noffset_codes = {fitted.offset_codes}\ntarget_mv = {fitted.target_mv}")
                 return 0
-            figures = trim_part(simulator)
+            figures = trim_part(simulator, reading_error_mv=args.reading_error_mv, temperature_error_c=args.temperature_error_c)
     except (SimulationError, MeasurementError, OSError, ValueError) as failure:
         progress(f"failed, {failure}")
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.8g}")
+        print(f"{name} = {value}" if name in ("code", "clipped") else f"{name} = {value:.8g}")
     return 0
 
 
