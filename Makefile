@@ -31,6 +31,11 @@ characterize: $(EXTRACTED)
 plots: $(EXTRACTED)
 	$(PYTHON) -m nair.plots --netlist $(EXTRACTED)
 
+# VREF against DC load at every corner
+.PHONY: drive
+drive: $(EXTRACTED)
+	$(PYTHON) -m nair.drive --netlist $(EXTRACTED) --record doc/output_drive.md
+
 # a trial with fewer samples must write elsewhere, e.g. SAMPLES=3 RECORD=/tmp/crossings.md
 crossings: SAMPLES ?= 30
 crossings: RECORD ?= doc/crossings.md

@@ -164,14 +164,17 @@ review.
    * - 16
      - A 50 nA DC load moved VREF by 16.9 mV at typical.
      - moderate
-     - The datasheet will state the output resistance and the DC load that moves VREF by
-       0.1 %.
-     - Pending: the datasheet is not written yet.
+     - The datasheet states the output resistance (281 to 331 kOhm on the extracted layout)
+       and the DC load that moves VREF by 0.1 % (3.2 nA at ss_cold), with 2 pF as the only
+       specified load.
+     - The output drive record (`make drive`), quoted in the datasheet under Output.
    * - 17
      - The specification gives no tester accuracy for the production reading.
      - moderate
-     - The trim procedure will state the accuracy that it needs.
-     - Pending: the trim-tolerance record is not made yet.
+     - The trim procedure states the accuracy that it needs: d within 0.1 mV and the part
+       within 1 °C of both set points.
+     - The record Trim at the tester's accuracy (`make trim-tolerance`, 30 samples at tt with
+       each reading offset both ways): no part moved by more than one code.
    * - 18
      - A ramp couples pcas towards VDD, every cascode stays off, and the kick reaches no
        branch.

@@ -2,12 +2,15 @@
 
 import argparse
 import math
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from nair import sim
+from nair import records, sim
+from nair.boxtc import MeasurementError, read_sweep, temperature_grid
+from nair.trim import CODE_READ, SWEEP, box, reading
 
 BENCHES = sim.ROOT / "benches"
 DOC = sim.ROOT / "doc"
@@ -19,6 +22,12 @@ FIGURE_SIZE = (6, 4)
 DPI = 100
 STARTUP_SPAN_S = 1.5e-3
 AGREEMENT_DEG = 1.0
+TRIM_SAMPLES = 30
+PALETTE = 64
+# the trim prints VREF to 8 digits, so its sweep must give the same reading to well under 1 uV
+READING_AGREEMENT_V = 1e-6
+REJECTION_SWEEP = (1.0, 1e9, 10)
+REJECTION_MARKS_HZ = (100.0, 25e6)
 
 
 def progress(text):
@@ -100,11 +109,20 @@ def figure():
     return pyplot
 
 
-def save(pyplot, fig, path):
+def save(pyplot, fig, path, colours=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
     pyplot.close(fig)
-    progress(f"wrote {path.relative_to(sim.ROOT)} ({path.stat().st_size // 1024} kB)")
+
+    # Dense antialiased curves hold thousands of colours, so such a figure is cut down to a
+    # palette to keep the file small.
+    if colours:
+        from PIL import Image
+        with Image.open(path) as image:
+            reduced = image.convert("RGB").quantize(colours)
+        reduced.save(path, optimize=True)
+    shown = path.relative_to(sim.ROOT) if path.is_relative_to(sim.ROOT) else path
+    progress(f"wrote {shown} ({path.stat().st_size // 1024} kB)")
 
 
 def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup", path=DOC / "startup.png"):
@@ -179,18 +197,200 @@ def loop_gain(corner, netlist=None, label="schematic", folder=OUTPUT / "stabilit
     return {"ugf_hz": ugf_hz, "pm_deg": margin_deg, "dc_gain_db": float(gain_db[0])}
 
 
+def rejection_db(gain):
+    """Supply rejection in dB, -20 log10 |VREF/VDD|, from the complex gain."""
+    try:
+        gain = np.asarray(gain, dtype=complex)
+    except (TypeError, ValueError):
+        raise sim.SimulationError("the supply gain is not a row of numbers") from None
+    if gain.ndim != 1 or gain.size == 0:
+        raise sim.SimulationError("the supply gain must be a row of at least 1 point")
+    if not np.all(np.isfinite(gain)):
+        raise sim.SimulationError("the supply gain holds a value that is not finite")
+    if np.any(gain == 0):
+        raise sim.SimulationError("the supply gain is zero at some frequency, so the analysis did not reach VREF")
+    return -20.0 * np.log10(np.abs(gain))
+
+
+def value_at_frequency(frequency, values, target):
+    """A curve read at one frequency, interpolated linearly against log frequency."""
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 2:
+        raise sim.SimulationError("frequency and values must be equal rows of at least 2 points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise sim.SimulationError("the curve holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise sim.SimulationError("the frequencies are not positive and rising")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise sim.SimulationError(f"{target:g} Hz is outside the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(math.log10(target), np.log10(frequency), values))
+
+
+def frequency_text(hertz):
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if hertz >= scale:
+            return f"{hertz / scale:g} {unit}"
+    return f"{hertz:g} Hz"
+
+
+def draw_rejection(curves, title, path, extra=()):
+    """Supply rejection curves, transistor-level ones solid and extra ones (label, frequency, dB) dashed."""
+    pyplot = figure()
+    fig, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+
+    # draw transistor-level curves solid and the rest dashed
+    for name, (frequency, rejection) in curves.items():
+        axes.semilogx(frequency, rejection, label=name)
+    for name, frequency, rejection in extra:
+        axes.semilogx(frequency, rejection, linestyle="--", label=name)
+    for mark in REJECTION_MARKS_HZ:
+        axes.axvline(mark, color="gray", linestyle=":", linewidth=0.8)
+        axes.annotate(frequency_text(mark), xy=(mark, 1.0), xycoords=("data", "axes fraction"), xytext=(3, -12),
+                      textcoords="offset points", fontsize=8, color="gray")
+    axes.set_xlim(REJECTION_SWEEP[0], REJECTION_SWEEP[1])
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply rejection (dB)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    fig.tight_layout()
+    save(pyplot, fig, path)
+
+
+def supply_rejection(corners, netlist, label, folder=OUTPUT / "supply", path=DOC / "supply_rejection.png", extra=()):
+    """Supply rejection at the read code, each corner at its own temperature, with 2 pF on VREF."""
+    curves, figures = {}, {}
+    for corner in corners:
+        run_folder = Path(folder) / corner.name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        header = run_folder / "header.spice"
+        header.write_text(sim.header(corner) + "\n")
+        with sim.Simulator(header, netlist or sim.SCHEMATIC, corner.vdd, run_folder) as simulator:
+            frequency, gain = simulator.supply_response(CODE_READ, corner.temp, REJECTION_SWEEP)
+        rejection = rejection_db(gain)
+        curves[f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"] = (frequency, rejection)
+        for mark in REJECTION_MARKS_HZ:
+            figures[f"{corner.name}_{frequency_text(mark).replace(' ', '').lower()}_db"] = value_at_frequency(frequency, rejection, mark)
+        progress(f"supply rejection at {corner.name}: " +
+                 ", ".join(f"{value_at_frequency(frequency, rejection, mark):.1f} dB at {frequency_text(mark)}" for mark in REJECTION_MARKS_HZ))
+
+    draw_rejection(curves, f"Supply rejection, {label}, code {CODE_READ}, 2 pF load, commit {commit()}", path, extra)
+    return figures
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sim.ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise sim.SimulationError("git can't name the commit of the tree") from None
+
+
+def single_sweep(folder, code):
+    """The one temperature sweep that the trim wrote at a code in a sample's folder."""
+    found = sorted(Path(folder).glob(f"code{code}_*.txt"))
+    if len(found) != 1:
+        raise sim.SimulationError(f"{folder} holds {len(found)} sweeps at code {code}, not 1")
+    return read_sweep(found[0], temperature_grid(*SWEEP))
+
+
+def sample_sweeps(spec, corner, count):
+    """VREF over temperature of every trim sample, before and after its trim, checked against its printed figures."""
+    sweeps = []
+    for number, figures, error in records.read_samples(spec, corner.name, count, corner):
+        if figures is None:
+            raise sim.SimulationError(error)
+        folder = records.sample_folder(spec, corner.name, number)
+        temperatures, untrimmed = single_sweep(folder, CODE_READ)
+        _, trimmed = (temperatures, untrimmed) if figures["code"] == CODE_READ else single_sweep(folder, figures["code"])
+
+        # agree with the figures the sample printed
+        for volts, name in ((untrimmed, "vref_untrimmed_v"), (trimmed, "vref_v")):
+            room = reading(temperatures, volts)[0]
+            if abs(room - figures[name]) > READING_AGREEMENT_V:
+                raise sim.SimulationError(f"sample {number} printed {name} = {figures[name]:.7f} V, its sweep reads {room:.7f} V")
+        sweeps.append({"number": number, "code": figures["code"], "temperatures": temperatures,
+                       "untrimmed": untrimmed, "trimmed": trimmed})
+    return sweeps
+
+
+def trim_run(corner, samples, folder, schematic=False):
+    """Trim mismatch samples with signoff, as the trim row does, and return the run's spec folder and what it simulated."""
+    folder = Path(folder)
+    command = ["signoff", "sim", "-j", "2", str(sim.CONFIG), "trim", "--corner", corner.name, "--samples", str(samples),
+               "--out", str(folder)] + (["--schematic"] if schematic else [])
+    progress(f"{' '.join(command)}")
+    try:
+        done = subprocess.run(command, cwd=sim.ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise sim.SimulationError("signoff is not on the PATH") from None
+    if done.returncode != 0:
+        last = (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()[-1]
+        raise sim.SimulationError(f"signoff exited with {done.returncode}: {last}")
+    (folder / "signoff.stdout").write_text(done.stdout)
+    titles = records.netlist_titles(folder)
+    if "nair_core.spice" not in titles:
+        raise sim.SimulationError(f"signoff wrote no netlist of nair_core in {folder}")
+    label = "extracted layout" if "extracted" in titles["nair_core.spice"].lower() else "schematic"
+    return folder / "spec", label
+
+
+def draw_vref_temperature(sweeps, title, path):
+    """VREF and its change from 27 C over temperature, before and after trim."""
+    codes = sorted({sweep["code"] for sweep in sweeps})
+
+    # plot both sides of the trim
+    pyplot = figure()
+    fig, axes = pyplot.subplots(2, 2, sharex=True, sharey="row", figsize=(6, 4.8))
+    for column, (key, heading, colour) in enumerate((("untrimmed", f"code {CODE_READ}, before trim", "tab:red"),
+                                                     ("trimmed", f"after trim (codes {codes[0]} to {codes[-1]})", "tab:blue"))):
+        for sweep in sweeps:
+            temperatures, volts = sweep["temperatures"], sweep[key]
+            room = reading(temperatures, volts)[0]
+            axes[0, column].plot(temperatures, volts, color=colour, linewidth=0.6)
+            axes[1, column].plot(temperatures, (volts - room) * 1e3, color=colour, linewidth=0.6)
+        axes[0, column].set_title(heading, fontsize=9)
+        axes[1, column].set_xlabel("temperature (C)")
+    axes[0, 0].set_ylabel("VREF (V)")
+    axes[1, 0].set_ylabel("VREF less VREF(27 C) (mV)")
+    for row in axes:
+        for cell in row:
+            cell.set_xlim(SWEEP[0], SWEEP[1])
+            cell.grid(True, alpha=0.3)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    save(pyplot, fig, path, colours=PALETTE)
+
+
+def vref_temperature(corner, samples=TRIM_SAMPLES, folder=OUTPUT / "trim", path=DOC / "vref_temperature.png", schematic=False):
+    """VREF from 0 to 70 C of mismatch samples before and after the production trim."""
+    spec, label = trim_run(corner, samples, Path(folder) / corner.name, schematic)
+    sweeps = sample_sweeps(spec, corner, samples)
+    title = (f"VREF of {len(sweeps)} mismatch samples at {corner.name}, {label}\n"
+             f"signoff trim bench, commit {commit()}")
+    draw_vref_temperature(sweeps, title, path)
+    figures = {"samples": len(sweeps)}
+    for key in ("untrimmed", "trimmed"):
+        figures[f"{key}_worst_tc_ppm"] = max(box(sweep["temperatures"], sweep[key]) for sweep in sweeps)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nair.plots", description="Draw the datasheet figures.")
     parser.add_argument("--netlist", help="flat netlist of nair_core, such as the extracted one (default: the schematic)")
+    parser.add_argument("--out", default=str(OUTPUT), help=f"folder for the runs (default: {OUTPUT.relative_to(sim.ROOT)})")
     args = parser.parse_args(argv)
     label = "extracted layout" if args.netlist else "schematic"
     netlist = Path(args.netlist).resolve() if args.netlist else None
+    out = Path(args.out).resolve()
     try:
         corners = sim.corners()
         progress(f"{label} at {sim.circuit_revision()}")
-        figures = {"startup": startup([corners[name] for name in STARTUP_CORNERS], netlist, label),
-                   "loop_gain": loop_gain(corners[CORNER], netlist, label)}
-    except (sim.SimulationError, KeyError, OSError) as failure:
+        figures = {"startup": startup([corners[name] for name in STARTUP_CORNERS], netlist, label, out / "startup"),
+                   "loop_gain": loop_gain(corners[CORNER], netlist, label, out / "stability"),
+                   "supply_rejection": supply_rejection(list(corners.values()), netlist, label, out / "supply"),
+                   "vref_temperature": vref_temperature(corners[CORNER], TRIM_SAMPLES, out / "trim", schematic=netlist is None)}
+    except (sim.SimulationError, MeasurementError, records.RecordError, KeyError, OSError) as failure:
         progress(f"failed, {failure}")
         return 1
     for name, values in figures.items():

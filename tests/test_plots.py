@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nair import plots, sim
+from nair import plots, records, sim
+from nair.boxtc import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 LOOP = CASES / "characterize_loop_3rows.txt"
@@ -142,3 +143,115 @@ def test_bench_deck_keeps_the_bench_and_adds_lines(tmp_path, monkeypatch):
         plots.bench_deck(bench, corner, [])
     with pytest.raises(sim.SimulationError):
         plots.bench_deck(tmp_path / "none.sp", corner, [])
+
+
+# supply rejection
+
+def test_rejection_of_known_gains():
+    rejection = plots.rejection_db([0.1, 1e-3j, -1e-4, 3e-3 + 4e-3j])
+    assert rejection.tolist() == pytest.approx([20.0, 60.0, 80.0, 20 * math.log10(200)], rel=1e-12)
+
+
+@pytest.mark.parametrize("gain", [[], [0.1, 0.0], [0.1, math.nan], [[0.1, 0.2]], ["a", "b"]])
+def test_rejection_refuses_a_bad_gain(gain):
+    with pytest.raises(sim.SimulationError):
+        plots.rejection_db(gain)
+
+
+def test_value_at_a_frequency_is_log_interpolated():
+    frequency = np.array([10.0, 1e3, 1e5])
+    values = np.array([80.0, 60.0, 20.0])
+    assert plots.value_at_frequency(frequency, values, 100.0) == pytest.approx(70.0, rel=1e-12)
+    assert plots.value_at_frequency(frequency, values, 1e4) == pytest.approx(40.0, rel=1e-12)
+    assert plots.value_at_frequency(frequency, values, 10.0) == 80.0
+
+
+@pytest.mark.parametrize("frequency, values, target", [
+    ([10.0, 1e3], [80.0, 60.0], 1.0),
+    ([10.0, 1e3], [80.0, 60.0], 1e4),
+    ([1e3, 10.0], [80.0, 60.0], 100.0),
+    ([0.0, 1e3], [80.0, 60.0], 100.0),
+    ([10.0, 1e3], [80.0, math.nan], 100.0),
+    ([10.0, 1e3, 1e4], [80.0, 60.0], 100.0),
+])
+def test_value_at_a_frequency_refuses_a_bad_curve(frequency, values, target):
+    with pytest.raises(sim.SimulationError):
+        plots.value_at_frequency(frequency, values, target)
+
+
+def test_frequency_text():
+    assert [plots.frequency_text(value) for value in (1.0, 100.0, 2.5e3, 25e6, 1e9)] == ["1 Hz", "100 Hz", "2.5 kHz", "25 MHz", "1 GHz"]
+
+
+def test_rejection_draws_extra_curves_dashed(tmp_path, monkeypatch):
+    drawn = []
+    real = plots.save
+
+    def keep(pyplot, fig, path, colours=None):
+        drawn.extend((line.get_label(), line.get_linestyle()) for line in fig.axes[0].get_lines() if not line.get_label().startswith("_"))
+        real(pyplot, fig, path, colours)
+
+    monkeypatch.setattr(plots, "save", keep)
+    frequency = np.logspace(0, 9, 10)
+    curves = {"tt": (frequency, 60.0 - np.log10(frequency))}
+    plots.draw_rejection(curves, "test", tmp_path / "rejection.png", extra=[("model", frequency, 70.0 - np.log10(frequency))])
+    assert drawn == [("tt", "-"), ("model", "--")]
+    assert (tmp_path / "rejection.png").stat().st_size > 0
+
+
+# mismatch samples of the trim
+
+CORNER = sim.Corner("tt", "tt", 3.3, 27.0)
+GRID = np.arange(0.0, 71.0)
+
+
+def write_sample(spec, number, code, offset=0.0, printed=None):
+    folder = spec / "trim" / f"tt_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(
+        f"* tt sample {number}\n.lib m/cornerMOShv.lib mos_tt_mismatch\n.lib m/cornerRES.lib res_typ_mismatch\n"
+        ".lib m/cornerCAP.lib cap_typ_mismatch\n.lib m/cornerHBT.lib hbt_typ_mismatch\n.temp 27\n.param vdd=3.3\n")
+    untrimmed = 1.06 + offset + 1e-5 * (GRID - 27.0)
+    trimmed = untrimmed - 1e-3
+    (folder / "code8_2.txt").write_text("".join(f" {t:g} {v:.10f}\n" for t, v in zip(GRID, untrimmed)))
+    if code != 8:
+        (folder / f"code{code}_3.txt").write_text("".join(f" {t:g} {v:.10f}\n" for t, v in zip(GRID, trimmed)))
+    vref = printed if printed is not None else (1.06 + offset if code == 8 else 1.059 + offset)
+    (folder / "command.log").write_text(f"code = {code}\nd_code8_mv = 0.43\nvref_untrimmed_v = {1.06 + offset:.8f}\n"
+                                        f"tc_untrimmed_ppm = 13.5\nvref_v = {vref:.8f}\ntc_ppm = 13.5\n")
+    return folder
+
+
+def test_sample_sweeps_pair_each_part_with_its_code(tmp_path):
+    write_sample(tmp_path, 1, 7)
+    write_sample(tmp_path, 2, 8, offset=0.002)
+    sweeps = plots.sample_sweeps(tmp_path, CORNER, 2)
+    assert [(sweep["number"], sweep["code"]) for sweep in sweeps] == [(1, 7), (2, 8)]
+    assert sweeps[0]["trimmed"][27] == pytest.approx(1.059) and sweeps[0]["untrimmed"][27] == pytest.approx(1.06)
+    assert sweeps[1]["trimmed"][27] == pytest.approx(1.062) and sweeps[1]["untrimmed"][70] == pytest.approx(1.06243)
+
+
+def test_sample_sweeps_refuse_a_sweep_that_disagrees_with_its_figures(tmp_path):
+    write_sample(tmp_path, 1, 7, printed=1.0595)
+    with pytest.raises(sim.SimulationError):
+        plots.sample_sweeps(tmp_path, CORNER, 1)
+
+
+def test_sample_sweeps_refuse_a_missing_or_garbled_sample(tmp_path):
+    folder = write_sample(tmp_path, 1, 7)
+    (folder / "code7_3.txt").unlink()
+    with pytest.raises(sim.SimulationError):
+        plots.sample_sweeps(tmp_path, CORNER, 1)
+    with pytest.raises(sim.SimulationError):
+        plots.sample_sweeps(tmp_path, CORNER, 2)
+    write_sample(tmp_path, 2, 8)
+    (folder / "code7_3.txt").write_text("")
+    with pytest.raises(MeasurementError):
+        plots.sample_sweeps(tmp_path, CORNER, 2)
+
+
+def test_sample_sweeps_refuse_a_folder_past_the_count(tmp_path):
+    write_sample(tmp_path, 1, 7)
+    write_sample(tmp_path, 2, 7)
+    with pytest.raises(records.RecordError):
+        plots.sample_sweeps(tmp_path, CORNER, 1)

@@ -1,0 +1,218 @@
+# Output drive of nair_core
+
+import argparse
+import hashlib
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nair import sim
+from nair.boxtc import MeasurementError
+from nair.trim import CODE_READ
+
+NETLIST = sim.ROOT / "build/extracted/nair_core.spice"
+OUTPUT = sim.ROOT / "build/drive"
+TOLERANCE = 1e-3
+LIVE_WINDOW = (0.8, 1.4)
+STEPS_NA = (0.5, 1, 1.5, 2, 3, 4, 5, 7, 10, 15, 20, 30, 50, 70, 100, 150, 200)
+LOADS = tuple(sorted({0.0, *(sign * step * 1e-9 for step in STEPS_NA for sign in (-1, 1))}))
+SHOWN_NA = (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200)
+
+
+def progress(text):
+    sys.stderr.write(f"drive: {text}\n")
+    sys.stderr.flush()
+
+
+def load_curve(loads, volts):
+    """Loads in A (positive drawn out of VREF) and VREF, checked and sorted by load, with the index of zero load."""
+    try:
+        loads, volts = np.asarray(loads, dtype=float), np.asarray(volts, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the loads and voltages are not numbers") from None
+    if loads.ndim != 1 or loads.shape != volts.shape or loads.size < 3:
+        raise MeasurementError("loads and voltages must be equal rows of at least 3 points")
+    if not (np.all(np.isfinite(loads)) and np.all(np.isfinite(volts))):
+        raise MeasurementError("the load curve holds a value that is not finite")
+    order = np.argsort(loads)
+    loads, volts = loads[order], volts[order]
+    if np.any(np.diff(loads) == 0):
+        raise MeasurementError("the load curve holds one load twice")
+    zero = np.flatnonzero(loads == 0)
+    if zero.size != 1:
+        raise MeasurementError("the load curve has no point at zero load")
+    index = int(zero[0])
+    if index == 0 or index == loads.size - 1:
+        raise MeasurementError("the load curve has loads on one side of zero only")
+    if volts[index] <= 0:
+        raise MeasurementError(f"VREF is {volts[index]:g} V at zero load, so the reference is not running")
+    return loads, volts, index
+
+
+def output_resistance(loads, volts):
+    """-dVREF/dI at zero load in ohms, from the loads on either side of zero."""
+    loads, volts, zero = load_curve(loads, volts)
+    return float((volts[zero - 1] - volts[zero + 1]) / (loads[zero + 1] - loads[zero - 1]))
+
+
+def load_limit(loads, volts, direction, tolerance=TOLERANCE):
+    """Largest load in A, in one direction, up to which VREF stays within a fraction of its unloaded value.
+
+    direction is +1 for current drawn out of VREF (sourced) and -1 for current pushed into it
+    (sunk). The first step outward from zero that leaves the band ends the walk, and the limit is
+    interpolated linearly on that step. The limit comes back as a magnitude.
+    """
+    if direction not in (1, -1):
+        raise MeasurementError(f"direction {direction!r} is neither +1 nor -1")
+    if not 0 < tolerance < 1:
+        raise MeasurementError(f"tolerance {tolerance!r} is not a fraction")
+    loads, volts, zero = load_curve(loads, volts)
+    band = tolerance * volts[zero]
+    path = range(zero, loads.size) if direction > 0 else range(zero, -1, -1)
+    previous = zero
+    for index in path:
+        moved = abs(volts[index] - volts[zero])
+        if moved > band:
+            before = abs(volts[previous] - volts[zero])
+            fraction = (band - before) / (moved - before)
+            return float(abs(loads[previous] + fraction * (loads[index] - loads[previous])))
+        previous = index
+    side = "drawn out of" if direction > 0 else "pushed into"
+    raise MeasurementError(f"VREF stays within {tolerance:.2%} up to {abs(loads[previous]) * 1e9:g} nA {side} it, "
+                           "so the sweep does not reach the limit")
+
+
+def drive_figures(loads, volts, tolerance=TOLERANCE):
+    loads, volts, zero = load_curve(loads, volts)
+    return {"vref_v": float(volts[zero]), "resistance_ohm": output_resistance(loads, volts),
+            "source_a": load_limit(loads, volts, 1, tolerance), "sink_a": load_limit(loads, volts, -1, tolerance)}
+
+
+# runs
+
+def netlist_label(netlist):
+    """What the netlist is, from where it lies and its title line."""
+    netlist = Path(netlist).resolve()
+    try:
+        title = netlist.read_text(errors="replace").split("\n", 1)[0]
+    except FileNotFoundError:
+        raise sim.SimulationError(f"{netlist} does not exist") from None
+    if netlist == sim.SCHEMATIC.resolve():
+        return "schematic"
+    if "extracted" in title.lower():
+        return "extracted layout"
+    raise sim.SimulationError(f"{netlist} is neither the schematic nor an extracted netlist (title {title!r})")
+
+
+def measure_corner(corner, netlist, folder, loads=LOADS):
+    """VREF at the read code against DC load at one corner."""
+    folder = Path(folder) / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(sim.header(corner) + "\n")
+    volts = []
+    with sim.Simulator(header, netlist, corner.vdd, folder) as simulator:
+        for load in loads:
+            vref = simulator.probe(CODE_READ, corner.temp, ("vref",), load)["vref"]
+            if not LIVE_WINDOW[0] <= vref <= LIVE_WINDOW[1]:
+                raise MeasurementError(f"{corner.name}: VREF is {vref:.4f} V at {load * 1e9:+g} nA, outside "
+                                       f"{LIVE_WINDOW[0]:g} to {LIVE_WINDOW[1]:g} V")
+            volts.append(vref)
+    figures = drive_figures(loads, volts)
+    progress(f"{corner.name}: VREF {figures['vref_v']:.5f} V, {figures['resistance_ohm'] / 1e3:.0f} kOhm, "
+             f"source {figures['source_a'] * 1e9:.2f} nA, sink {figures['sink_a'] * 1e9:.2f} nA")
+    return np.asarray(loads, dtype=float), np.asarray(volts), figures
+
+
+def commit():
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sim.ROOT, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        raise sim.SimulationError("git can't name the commit of the tree") from None
+    return found.stdout.strip()
+
+
+# record
+
+def netlist_digest(netlist):
+    return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:12]
+
+
+def record(results, netlist, digest, label, revision, command):
+    shown = Path(netlist).relative_to(sim.ROOT) if Path(netlist).is_relative_to(sim.ROOT) else netlist
+    lines = [
+        "# Output drive", "",
+        "VREF is driven by a unity-gain follower, and a DC load current moves it by the current times the "
+        "closed-loop output resistance. The only load the design specifies is 2 pF on VREF. Any DC current taken "
+        "from VREF (leakage at the input of the load, or the average reference current of a converter) shifts "
+        "VREF by the amounts given here, and no other record includes it.", "",
+        f"The figures come from the {label} ({shown}, sha256 {digest}) at commit {revision}, at trim code "
+        f"{CODE_READ} with 2 pF on VREF and one operating point per load. You can repeat the run with `{command}`.", "",
+        "## Figures", "",
+        "A positive load is drawn out of VREF and is sourced by the reference. A negative load is pushed into "
+        "VREF and is sunk by it. The output resistance is the slope at zero load. The source and sink limits are "
+        f"the largest loads that move VREF by no more than {TOLERANCE * 100:g} % of its unloaded value, "
+        "interpolated linearly between the loads of the sweep.", "",
+        "| Corner | Conditions | VREF unloaded (V) | Output resistance (kOhm) | Source limit (nA) | Sink limit (nA) |",
+        "|---|---|---|---|---|---|"]
+    for corner, (_, _, figures) in results.items():
+        lines.append(f"| {corner.name} | {corner.describe()} | {figures['vref_v']:.5f} | {figures['resistance_ohm'] / 1e3:.0f} | "
+                     f"{figures['source_a'] * 1e9:.2f} | {figures['sink_a'] * 1e9:.2f} |")
+    lines.append("")
+
+    # per corner
+    for corner, (loads, volts, figures) in results.items():
+        lines += [f"## VREF against load at {corner.name}", "", "| Load (nA) | VREF (V) | Change (mV) | Change (%) |", "|---|---|---|---|"]
+        for load_na in SHOWN_NA:
+            index = int(np.argmin(np.abs(loads - load_na * 1e-9)))
+            change = volts[index] - figures["vref_v"]
+            lines.append(f"| {loads[index] * 1e9:+g} | {volts[index]:.5f} | {change * 1e3:+.3f} | {change / figures['vref_v'] * 100:+.3f} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nair.drive", description="Measure the output drive of nair_core.")
+    parser.add_argument("--netlist", default=str(NETLIST), help="flat netlist of nair_core (default: the extracted one)")
+    parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
+    parser.add_argument("--out", default=str(OUTPUT), help="folder for the runs")
+    parser.add_argument("--record", help="write the record here")
+    args = parser.parse_args(argv)
+
+    try:
+        netlist = Path(args.netlist).resolve()
+        label = netlist_label(netlist)
+        available = sim.corners()
+        names = args.corner or list(available)
+        unknown = [name for name in names if name not in available]
+        if unknown:
+            raise sim.SimulationError(f"no corner named {', '.join(unknown)} in {sim.LIMITS}")
+        revision, digest = commit(), netlist_digest(netlist)
+        progress(f"{label} {netlist} (sha256 {digest}) at commit {revision}")
+
+        # run the corners one after another
+        results = {}
+        for name in names:
+            progress(f"{name}: {available[name].describe()}, {len(LOADS)} loads")
+            results[available[name]] = measure_corner(available[name], netlist, Path(args.out).resolve())
+    except (sim.SimulationError, MeasurementError, OSError) as failure:
+        progress(f"failed, {failure}")
+        return 1
+
+    # Commits of other files may land during the run, but the netlist must stay as it was read.
+    if digest != netlist_digest(netlist):
+        progress(f"failed, {netlist} changed during the run")
+        return 1
+    command = "make drive" if not args.corner and netlist == NETLIST.resolve() else "python3 -m nair.drive " + " ".join(argv or sys.argv[1:])
+    text = record(results, netlist, digest, label, revision, command)
+    if args.record:
+        Path(args.record).write_text(text)
+        progress(f"wrote {args.record}")
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
