@@ -830,6 +830,8 @@ class Spread:
     tc_untrimmed: dict
     vref: Estimate
     vref_untrimmed: Estimate
+    level: dict
+    level_untrimmed: dict
     largest_tc: float
     largest_sample: int
     counts: list
@@ -841,6 +843,12 @@ def tc_figures(values):
     return {"mean": mean_estimate(values), "sigma": sigma_estimate(values), "mean_2sigma": mean_plus_two_sigma(values)}
 
 
+def level(values):
+    """Mean, least and greatest of VREF over the samples, in volts."""
+    values = np.asarray(values, dtype=float)
+    return {"mean": float(values.mean()), "least": float(values.min()), "greatest": float(values.max())}
+
+
 def spread(samples):
     """Statistics of one corner's trimmed samples, given as (number, figures) pairs."""
     if len(samples) < 2:
@@ -849,7 +857,7 @@ def spread(samples):
     largest = int(np.argmax(values["tc_ppm"]))
     return Spread(len(samples), tc_figures(values["tc_ppm"]), tc_figures(values["tc_untrimmed_ppm"]),
                   spread_estimate(values["vref_v"]), spread_estimate(values["vref_untrimmed_v"]),
-                  float(values["tc_ppm"][largest]), samples[largest][0], code_counts(values["code"]),
+                  level(values["vref_v"]), level(values["vref_untrimmed_v"]), float(values["tc_ppm"][largest]), samples[largest][0], code_counts(values["code"]),
                   [sample for sample, figures in samples if figures["code"] == 0],
                   [sample for sample, figures in samples if figures["code"] == CODE_MAX])
 
@@ -901,6 +909,13 @@ def mismatch_record(command, samples, runs, revision_before, revision_after, tc_
              for corner, result in spreads.items()]
     text += ["## VREF spread at 27 °C", "", "Figures are sigma/mean in percent.", ""]
     text += table(["Corner", "Samples", "After trim (vref_v)", "Before trim (vref_untrimmed_v)"], lines or [["none", "", "", ""]])
+
+    # VREF level
+    lines = [[corner, result.samples, label, *(f"{figures[key]:.5f}" for key in ("mean", "least", "greatest"))]
+             for corner, result in spreads.items()
+             for label, figures in (("after trim", result.level), ("before trim", result.level_untrimmed))]
+    text += ["## VREF at 27 °C", "", "Figures are in volts, over the samples of each corner.", ""]
+    text += table(["Corner", "Samples", "Code", "Mean", "Least", "Greatest"], lines or [["none"] + [""] * 5])
 
     # codes
     lines = [[corner, *result.counts, ", ".join(map(str, result.pinned_low)) or "none", ", ".join(map(str, result.pinned_high)) or "none"]

@@ -460,6 +460,8 @@ def test_mismatch_record():
     assert "| tt | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 1 | 2, 3 |" in text
     assert "| tt | 14.00 | 2 |" in text
     assert "| tt | 3 | after trim | 13.00 (" in text
+    assert "| tt | 3 | after trim | 1.08000 | 1.07000 | 1.09000 |" in text
+    assert "| tt | 3 | before trim | 1.07000 | 1.06000 | 1.08000 |" in text
     assert "ss_cold | 3 |" not in text
 
 
