@@ -3,7 +3,7 @@
 The production trim was run on 300 mismatch samples at each locked corner. Each sample is one draw of the kit's mismatch with signoff's fixed seed for its number, read at code 8, given the code of the trim map and swept from 0 to 70 °C.
 
 The figures come from `python3 -m nair.records mismatch --samples 300 --record doc/mismatch.md`, which ran `signoff sim signoff/nair.toml trim --corner CORNER --samples 300` at each corner.
-The tree was at commit 1261dfa, circuits/ as committed (sha256 b052bd47e8a4) when the runs started, and unchanged when they ended.
+The tree was at commit 337a197, circuits/ as committed (sha256 b052bd47e8a4) when the runs started, and unchanged when they ended.
 signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice d6a03473561c).
 The first line of each netlist reads: nair_core.spice "nair_core, extracted by Magic".
 
@@ -42,6 +42,19 @@ Figures are sigma/mean in percent.
 | ss_cold | 300 | 0.314 (0.291 to 0.342) | 0.275 (0.255 to 0.299) |
 | ff_hot | 300 | 0.306 (0.283 to 0.333) | 0.283 (0.262 to 0.307) |
 
+## VREF at 27 °C
+
+Figures are in volts, over the samples of each corner.
+
+| Corner | Samples | Code | Mean | Least | Greatest |
+|---|---|---|---|---|---|
+| tt | 300 | after trim | 1.05833 | 1.05015 | 1.06830 |
+| tt | 300 | before trim | 1.06010 | 1.05016 | 1.06830 |
+| ss_cold | 300 | after trim | 1.06013 | 1.05116 | 1.06987 |
+| ss_cold | 300 | before trim | 1.06895 | 1.05905 | 1.07709 |
+| ff_hot | 300 | after trim | 1.05667 | 1.04727 | 1.06553 |
+| ff_hot | 300 | before trim | 1.05329 | 1.04332 | 1.06155 |
+
 ## Trim codes
 
 Each cell counts the samples that the map gave that code.
@@ -58,6 +71,6 @@ Per sample is the time of the run times its cores over its samples.
 
 | Bench | Corner | Exit | Rows signoff did not pass | Time (s) | Per sample (s) | Netlist | Command |
 |---|---|---|---|---|---|---|---|
-| trim | tt | 0 | none | 887.3 | 5.92 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner tt --samples 300 --out build/signoff/mismatch.tt.trim` |
-| trim | ss_cold | 0 | none | 986.2 | 6.57 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ss_cold --samples 300 --out build/signoff/mismatch.ss_cold.trim` |
-| trim | ff_hot | 0 | none | 960.1 | 6.40 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ff_hot --samples 300 --out build/signoff/mismatch.ff_hot.trim` |
+| trim | tt | 0 | none | 1270.6 | 8.47 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner tt --samples 300 --out build/signoff/mismatch.tt.trim` |
+| trim | ss_cold | 0 | none | 1374.1 | 9.16 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ss_cold --samples 300 --out build/signoff/mismatch.ss_cold.trim` |
+| trim | ff_hot | 0 | none | 1352.4 | 9.02 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ff_hot --samples 300 --out build/signoff/mismatch.ff_hot.trim` |
