@@ -36,6 +36,11 @@ plots: $(EXTRACTED)
 drive: $(EXTRACTED)
 	$(PYTHON) -m nair.drive --netlist $(EXTRACTED) --record doc/output_drive.md
 
+# VREF noise density and integrated noise at every corner
+.PHONY: noise
+noise: $(EXTRACTED)
+	$(PYTHON) -m nair.noise --netlist $(EXTRACTED) --record doc/output_noise.md --plot doc/output_noise.png
+
 # a trial with fewer samples must write elsewhere, e.g. SAMPLES=3 RECORD=/tmp/crossings.md
 crossings: SAMPLES ?= 30
 crossings: RECORD ?= doc/crossings.md

@@ -385,6 +385,36 @@ class Simulator:
         frequency = columns["frequency"] if "frequency" in columns else next(iter(columns.values()))
         return frequency, columns["real(v(vref))"] + 1j * columns["imag(v(vref))"]
 
+    def output_noise(self, code, temperature, frequencies=(0.01, 1e7, 20), vdd=None, sources=None):
+        """Noise density of VREF in V/sqrt(Hz) at the operating point, with ngspice's integrated total.
+
+        Returns the frequencies, the densities and the total rms over the sweep. With sources (a
+        file name in the run folder), the spectrum plot with every device's noise sources is also
+        written there as a binary raw file.
+        """
+        vdd = self.vdd if vdd is None else float(vdd)
+        first, last, per_decade = frequencies
+        path = self.folder / f"noise{code}_{self.commands + 1}.txt"
+        path.unlink(missing_ok=True)
+        written = []
+        if sources:
+            (self.folder / sources).unlink(missing_ok=True)
+            written = ["set filetype=binary", f"write {sources}"]
+
+        # The analysis leaves its integrated plot current, so the spectrum is one plot back.
+        printed = self.command("destroy all", "reset", *self._setting(code, vdd), f"set temp = {temperature:g}",
+                               f"option temp = {temperature:g}",
+                               f"noise v(vref) vsupply dec {per_decade:d} {first:g} {last:g}{' 1' if sources else ''}",
+                               "print onoise_total", "setplot previous",
+                               "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} onoise_spectrum",
+                               "unset wr_singlescale", "unset wr_vecnames", *written)
+        total = printed_values(printed, ["onoise_total"])["onoise_total"]
+        columns = read_wrdata(path, ["onoise_spectrum"])
+        frequency = next(iter(columns.values()))
+        if not (math.isclose(frequency[0], first, rel_tol=1e-6) and math.isclose(frequency[-1], last, rel_tol=1e-6)):
+            raise SimulationError(f"{path} runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not {first:g} to {last:g} Hz")
+        return frequency, columns["onoise_spectrum"], total
+
     def probe(self, code, temperature, nodes=("vref",), load=0.0, vdd=None):
         """Node voltages at the operating point, with a DC load current drawn from VREF."""
         vdd = self.vdd if vdd is None else float(vdd)
