@@ -50,6 +50,17 @@ class TrimMap:
             return math.inf
         return (CODE_READ + self.offset_codes) * scale - self.offset_codes
 
+    def boundaries_mv(self):
+        """Readings of d at which the code steps, as (lower code, d) from code 0 to code 14.
+
+        At or above its boundary a reading gets the lower code, below it the next one, because
+        a higher code predicts a higher d.
+        """
+        ratio = CODE_READ + self.offset_codes
+        return [(code, self.target_mv - 0.5 * self.slope_mv * (math.log((code + self.offset_codes) / ratio)
+                                                               + math.log((code + 1 + self.offset_codes) / ratio)))
+                for code in range(CODE_MAX)]
+
     def clipped(self, d_read_mv):
         """Whether the reading asks for more than half a code past 0 or past 15."""
         solution = self.solution(d_read_mv)
@@ -225,6 +236,23 @@ def tester_errors(arguments):
     return args.reading_error_mv, args.temperature_error_c
 
 
+def code_table(trim_map=DESIGN_MAP):
+    """The code for each range of the reading, as lines of a table."""
+    boundaries = [d for _, d in trim_map.boundaries_mv()]
+    lines = ["| Code | d from (mV) | d below (mV) |", "|---|---|---|"]
+    for code in range(CODE_MAX + 1):
+        low = f"{boundaries[code]:+.3f}" if code < CODE_MAX else ""
+        high = f"{boundaries[code - 1]:+.3f}" if code > 0 else ""
+        lines.append(f"| {code} | {low} | {high} |")
+
+    # readings that ask for more than half a code past either end
+    ratio = CODE_READ + trim_map.offset_codes
+    above = trim_map.target_mv - trim_map.slope_mv * math.log((trim_map.offset_codes - 0.5) / ratio)
+    below = trim_map.target_mv - trim_map.slope_mv * math.log((CODE_MAX + 0.5 + trim_map.offset_codes) / ratio)
+    lines += ["", f"A reading above {above:+.3f} mV or below {below:+.3f} mV is clipped to the end code."]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nair.trim", description="Trim one nair_core and print its figures.")
     parser.add_argument("--header", help="models, corner and seed (default: $SIGNOFF_HEADER)")
@@ -232,10 +260,14 @@ def main(argv=None):
     parser.add_argument("--dir", help="working folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--characterise", action="store_true", help="sweep every code and fit the map instead")
+    parser.add_argument("--codes", action="store_true", help="print the code for each range of the reading and stop")
     add_error_options(parser)
     args = parser.parse_args(argv)
     if args.characterise and (args.reading_error_mv or args.temperature_error_c):
         parser.error("the characterisation takes no tester errors")
+    if args.codes:
+        print("\n".join(code_table()))
+        return 0
 
     try:
         header, netlist = setting(args.header, "SIGNOFF_HEADER"), setting(args.netlist, "SIGNOFF_NETLIST")

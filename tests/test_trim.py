@@ -1,6 +1,7 @@
 # Production trim, without a simulator
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -228,3 +229,37 @@ def test_command_fails_on_a_missing_header(tmp_path, capsys):
     arguments = ["--header", str(tmp_path / "none.spice"), "--netlist", str(netlist), "--dir", str(tmp_path), "--vdd", "3.3"]
     assert trim.main(arguments) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_code_boundaries_split_the_readings():
+    boundaries = trim.DESIGN_MAP.boundaries_mv()
+    assert [code for code, _ in boundaries] == list(range(trim.CODE_MAX))
+    for code, d_mv in boundaries:
+        assert trim.DESIGN_MAP.code(d_mv + 1e-6) == code
+        assert trim.DESIGN_MAP.code(d_mv - 1e-6) == code + 1
+    values = [d_mv for _, d_mv in boundaries]
+    assert all(later < earlier for earlier, later in zip(values, values[1:]))
+
+
+def test_code_boundary_by_hand():
+    # equidistant from the target: d + s*ln(12.3/13.3) - t = -(d + s*ln(13.3/13.3) - t)
+    d_mv = dict(trim.TrimMap(4.0, 5.3, -1.0).boundaries_mv())[7]
+    assert d_mv == pytest.approx(-1.0 - 2.0 * math.log(12.3 / 13.3), abs=1e-9)
+    assert d_mv == pytest.approx(-0.84367, abs=1e-5)
+
+
+def test_code_table_command(capsys):
+    assert trim.main(["--codes"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("| Code |") and len(lines) == trim.CODE_MAX + 5
+    assert lines[2].startswith("| 0 | ") and lines[2].endswith(" |  |")
+    assert lines[-3].startswith(f"| {trim.CODE_MAX} |  | ")
+    assert lines[-1].startswith("A reading above ")
+
+
+def test_code_table_clip_limits_match_the_map():
+    above, below = (float(word) for word in re.findall(r"[-+]\d+\.\d+", trim.code_table()[-1]))
+    assert above > below
+    assert trim.DESIGN_MAP.clipped(above + 0.01) and not trim.DESIGN_MAP.clipped(above - 0.01)
+    assert trim.DESIGN_MAP.clipped(below - 0.01) and not trim.DESIGN_MAP.clipped(below + 0.01)
+    assert trim.DESIGN_MAP.code(above + 0.01) == 0 and trim.DESIGN_MAP.code(below - 0.01) == trim.CODE_MAX
