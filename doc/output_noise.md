@@ -2,7 +2,7 @@
 
 VREF is the core voltage buffered by a unity-gain follower and filtered by the 6 pF cap_cmim on VREF and the 2 pF load. Its noise is the small-signal noise of the transistors and of the resistors in the kit's device models, at the operating point. The supply is taken as noiseless, so noise on VDD adds to these figures through the supply rejection.
 
-The figures come from the extracted layout (build/extracted/nair_core.spice, sha256 d6a03473561c) at commit eb2fbc3, at trim code 8 with 2 pF on VREF. Each corner is one ngspice-45 noise analysis of V(vref) with VSUPPLY as the input source, from 0.01 Hz to 10 MHz at 20 points a decade. You can repeat the run with `make noise`.
+The figures come from the extracted layout (build/extracted/nair_core.spice, sha256 d6a03473561c) at commit f2f9ebb, at trim code 8 with 2 pF on VREF. Each corner is one ngspice-45 noise analysis of V(vref) with VSUPPLY as the input source, from 0.01 Hz to 10 MHz at 20 points a decade. You can repeat the run with `make noise`.
 
 ## Figures
 
