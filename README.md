@@ -1,7 +1,7 @@
 # nair
 
 nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.06 V
-(1.060 V at typical on the extracted layout, in the CI run at commit e1002b6) from the 3.3 V
+(1.060 V at typical on the extracted layout, in the release run at commit 95c3f93) from the 3.3 V
 rail of an optical-link transceiver and feeds the monitor ADC and the laser-bias DACs, so it is
 built to stay flat and quiet under digital supply noise while drawing under 1 uA (0.686 uA at
 typical in the same run). A diode-connected npn13G2 biased by a current proportional to the
@@ -11,6 +11,10 @@ trimmed once in production through a 4-bit code on pins. The technique follows t
 "Single-Trimming Resistorless CMOS Sub-Bandgap Voltage References for High Precision
 Applications" (V. F. de Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4, without its
 voltage divider.
+
+The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, electrical
+characteristics before and after trim, the trim procedure with its tester accuracy, and how to
+use the Verilog-A model.
 
 ```
  VDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
@@ -47,9 +51,9 @@ best-case). Each figure is the worst over the corners unless stated.
 - Schematic, first circuit: the CI run at commit bd2a78a, on the first circuit's SPICE
   netlists with estimated wire loads, before the repairs of the review (cascodes, trim leg,
   stack top, matching sizes, start-up on pcas).
-- Extracted: the CI run (`bash .ci/run` on a clean clone) at commit e1002b6, on the netlist
-  that `signoff extract` takes from the drawn macro. It ended SIGNOFF OPEN, because the model
-  rows are open.
+- Extracted: `signoff run signoff/nair.toml --release` at commit 95c3f93, on the netlist that
+  `signoff extract` takes from the drawn macro (sha256 d6a03473561c). It ended SIGNOFF PASS,
+  and the datasheet quotes its output in full.
 
 | Row | Limit | Schematic, first circuit | Extracted | Where (extracted) |
 |---|---|---|---|---|
@@ -65,18 +69,24 @@ best-case). Each figure is the worst over the corners unless stated.
 | VREF at code 8, every corner | 1.02 to 1.14 V | 1.079 to 1.084 V | 1.052 to 1.067 V | all |
 | Follower phase margin, 2 pF load | at least 60° | 80.1° | 85.8° | ff_hot |
 | Restart error after 1 ms at 0 V | at most 1 % | below 1e-6 % | 4.1e-6 % | tt |
-| Model against transistors | at most 2 mV | not built | not built | |
-| Model TC, mean plus two sigma (stretch) | at most 20 ppm/°C | not built | not built | |
+| Model against transistors, 0 to 70 °C at the trimmed code | at most 2 mV | not built | 0.019 mV | tt |
+| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | not built | 16.5 ppm/°C (model) | ss_cold |
 
-With 300 samples a corner on the extracted netlist (the mismatch record, commit 1261dfa) the
+With 300 samples a corner on the extracted netlist (the mismatch record, commit 337a197) the
 trimmed TC's mean plus two sigma is at most 16.1 ppm/°C and sigma/mean of VREF after trim is
 0.306 to 0.314 %, just above the plan's 0.3 % budget; that miss is on the list of open items.
 The crossing record runs the start-up, restart, supply-rejection, stability and trim benches
 at the three crossings of the MOS corner with the passive and HBT corners, on the schematic
 with wire loads and again on the extracted netlist, and every row is met there.
 
-The layout configuration (`signoff run signoff/nair_core.toml`, same CI run) passes DRC, LVS,
-extraction and its planted layout fault; its area is 34,694 um2 against the plan's 40,000 um2.
+The Verilog-A model (model/nair.va, fitted at each corner by the model bench) stays within
+0.017 to 0.019 mV of the extracted transistors from 0 to 70 °C at the trimmed code, and gives
+68.2 to 69.0 dB of supply rejection at 100 Hz against the transistors' 68.1 to 68.9 dB in the
+same bench. Over 1000 model instances a corner, trimmed by the production procedure, its box
+TC after trim has a mean plus two sigma of 15.5 to 16.5 ppm/°C (release run, model).
+
+The layout configuration (`signoff run signoff/nair_core.toml`, in the CI run at commit
+e1002b6) passes DRC, LVS, extraction and its planted layout fault; its area is 34,694 um2 against the plan's 40,000 um2.
 Its two rows of the project's own rule measurement (latch-up tie distance and wide-metal
 spacing) are open, because signoff refuses a command bench that does not read the netlist;
 the same measurement runs in pytest on the drawn GDS and reads no violation.
@@ -95,14 +105,18 @@ failed is on the list of open items, signoff/pending.
 | `make layout` | draws build/gds/nair_core.gds with KLayout (`make render` also draws doc/layout.png) |
 | `make test` | draws the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make characterize` | sweeps every trim code over temperature at the three corners on the extracted layout and records the operating points (outside CI) |
-| `make plots` | draws the start-up waveforms and the loop gain into doc/, on the extracted layout |
+| `make model` | compiles the Verilog-A model model/nair.va with OpenVAF into build/model/nair.osdi |
+| `make plots` | draws the start-up waveforms, the loop gain, the supply rejection and VREF over temperature of 30 trimmed samples into doc/, on the extracted layout |
+| `make drive` | measures VREF against DC load at every corner into doc/output_drive.md (outside CI) |
+| `make noise` | runs a noise analysis of VREF at every corner into doc/output_noise.md and doc/output_noise.png (outside CI) |
+| `make trim-tolerance` | trims 30 samples at tt with the tester's stated errors in each direction into doc/trim_tolerance.md (outside CI) |
 | `make crossings` | runs the start-up, restart, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md (outside CI) |
 | `make mismatch` | runs the trim bench with 300 mismatch samples at each corner into doc/mismatch.md (outside CI) |
 
 CI runs `bash .ci/run`, which installs what it uses, prints the open items, draws the layout
 and runs `make test`. It prints its own run time at the end: 886 s on an 8-core machine, for the run
-of `bash .ci/run` on a clean clone at commit e1002b6 that ended SIGNOFF OPEN with the extracted
-figures above.
+of `bash .ci/run` on a clean clone at commit e1002b6, which ended SIGNOFF OPEN because the
+model and its rows were not built then.
 
 ## Trim
 
@@ -110,13 +124,15 @@ The production procedure in nair/trim.py reads VREF at code 8 at 27 °C and 70 �
 difference to a code, applies it, and sweeps the trimmed part from 0 to 70 °C. The map is
 d(code) = d(8) + 4.067 mV · ln((code + 5.3)/(8 + 5.3)) with a target of -0.956 mV, the
 difference at which the ends of the 0 to 70 °C range are level on the typical curvature. It was
-fitted with `python3 -m nair.trim --characterise` at typical on the extracted layout of
-commit f38c70e. In
+fitted with `python3 -m nair.trim --characterise` at typical on the extracted layout, and the
+refit in the trim tolerance record (commit 93ce5a5) gives the same numbers. The tester must
+read d within 0.1 mV and hold the part within 1 °C of both temperatures. In
 signoff, the trim bench runs the procedure once for each of 30 mismatch samples at every
 corner.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with the release run's output in its verification section
 - doc/design_review.rst: the reviews of the plan and of the first circuit, with the test or
   run that covers each finding
 - doc/design_notes.md: cascode headroom, flattest code at every corner and crossing,
@@ -124,6 +140,9 @@ corner.
 - doc/characterization.md: TC of every trim code at the three corners, from `make characterize`
   on the extracted layout
 - doc/crossings.md and doc/mismatch.md: the crossing and mismatch records
-- doc/startup.png, doc/loop_gain.png and doc/layout.png: the start-up waveforms, the follower's
-  loop gain and the drawn macro
+- doc/output_drive.md, doc/output_noise.md and doc/trim_tolerance.md: the output drive, the
+  output noise and the trim at the tester's accuracy
+- doc/startup.png, doc/loop_gain.png, doc/supply_rejection.png, doc/vref_temperature.png,
+  doc/output_noise.png and doc/layout.png: the datasheet's figures, drawn by `make plots`,
+  `make noise` and `make render`
 - doc/failures/: a short note on each design failure met, with its cause and fix

@@ -1,0 +1,483 @@
+# nair voltage reference
+
+nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.06 V from
+a 3.0 to 3.6 V supply, draws 0.56 to 0.87 uA, and holds its output to a box TC of about
+15 ppm/°C from 0 to 70 °C after a single production trim. It is made for the 3.3 V rail of an
+optical-link transceiver, where it feeds the monitor ADC and the laser-bias DACs, so it rejects
+supply noise by about 68 dB at 100 Hz and moves by under 2 mV peak-to-peak under a 100 mV
+square wave at 25 MHz on VDD.
+
+A diode-connected npn13G2 biased by a current proportional to the sheet specific current ISQ
+gives the CTAT term. A stack of six self-cascode MOSFET cells adds the PTAT term, and a
+five-transistor OTA in unity-gain follower buffers the sum to VREF. A 4-bit trim leg on pins
+adds npn bias current and so sets the TC. The technique follows the thesis "Single-Trimming
+Resistorless CMOS Sub-Bandgap Voltage References for High Precision Applications" (V. F. de
+Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the
+extracted layout or from the Verilog-A model. The runs are listed under Sources. No figure here
+comes from silicon.
+
+## Block diagram
+
+```
+ VDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
+      │              │                       │                  │                  │
+ ┌────┴────┐  kick ┌─┴──────────┐  pgate  ┌──┴─────────┐  vbe ┌──┴────────┐  vraw ┌──┴──────┐
+ │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──────▶│ buffer  │──▶ VREF
+ └─────────┘◀──────└────────────┘────┬───▶│ + trim leg │      │ 6 SCM     │       │ 5T OTA  │◀── VREF_S
+            pgate                    │    └──┬─────────┘      └───────────┘       └─────────┘
+                                     │       TRIM[3:0]            ▲     pgate          ▲ pgate
+                                     └────────────────────────────┴────────────────────┘
+```
+
+| Block | What it does |
+|---|---|
+| Start-up | pulls the ISQ source's gate line and the cascode gate line low while armed by a supply ramp, and disarms once the core carries current |
+| ISQ source | self-biased current source on a self-cascode pair in moderate inversion, whose current follows ISQ rather than a threshold voltage |
+| npn bias | cascoded PMOS mirror legs that feed eight diode-connected npn13G2 in parallel, a main leg of 2 units and trim legs of 1, 2, 4 and 8 units |
+| PTAT stack | six self-cascode cells in weak and moderate inversion stacked on V_BE, which add the PTAT voltage (vraw) |
+| Buffer | five-transistor OTA in unity-gain follower, compensated by cap_cmim, driving VREF |
+
+## Pins
+
+The pins are Metal2 shapes of 0.2 by 0.8 um on the top edge of the macro, at y = 228.21 um.
+
+| Pin | x (um) | Direction | Level | Description |
+|---|---|---|---|---|
+| VDD | 1.0 | supply | 3.0 to 3.6 V | supply, may carry digital noise |
+| VSS | 1.5 | supply | 0 V | ground, also the substrate |
+| VREF | 2.0 | output | about 1.06 V | reference output, drives 2 pF |
+| VREF_S | 2.5 | input | VREF | sense input of the follower, to be tied to VREF at the load |
+| TRIM0 | 3.0 | input | VSS or VDD | trim code bit 0 (least significant) |
+| TRIM1 | 3.5 | input | VSS or VDD | trim code bit 1 |
+| TRIM2 | 4.0 | input | VSS or VDD | trim code bit 2 |
+| TRIM3 | 4.5 | input | VSS or VDD | trim code bit 3 (most significant) |
+
+The trim pins are gates and draw no DC current. You must hold each at VSS or at VDD, for
+example from fuses or a register that is written once after power-up, because a pin left
+between the rails puts a leg half on.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Temperature | 0 | 27 | 70 | °C |
+| Load capacitance on VREF | | 2 | | pF |
+| DC load current from VREF (for 0.1 % of VREF) | | | 3.2 | nA |
+
+The 2 pF load is the only load that the design is verified with. VREF_S must be tied to VREF,
+and any DC current out of VREF moves it (see Output). The corners of every run in this
+datasheet are:
+
+| Corner | MOS process | VDD (V) | Temperature (°C) | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| tt | typical | 3.3 | 27 | typical |
+| ss_cold | slow | 3.0 | 0 | worst case |
+| ff_hot | fast | 3.6 | 70 | best case |
+
+A row swept over temperature runs from 0 to 70 °C at the corner's process and supply.
+
+## Electrical characteristics
+
+Min and max are the extremes over the three corners, and typ is the tt corner, unless the
+conditions say otherwise. Mismatch figures are over 300 samples a corner. Code 8 is the
+untrimmed part and "after trim" is the code that the production trim picks for each part.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| VREF | code 8, no mismatch, at the corner's temperature | 1.0517 | 1.0599 | 1.0671 | V | release run, extracted |
+| VREF at 27 °C, before trim | code 8, over mismatch | 1.0433 | 1.0601 | 1.0771 | V | mismatch record, extracted |
+| VREF at 27 °C, after trim | trimmed code, over mismatch | 1.0473 | 1.0583 | 1.0699 | V | mismatch record, extracted |
+| VREF spread at 27 °C, before trim | sigma/mean, code 8 | 0.275 | 0.279 | 0.283 | % | mismatch record, extracted |
+| VREF spread at 27 °C, after trim | sigma/mean, trimmed code | 0.306 | 0.312 | 0.314 | % | mismatch record, extracted |
+| Box TC before trim, mean | code 8, 0 to 70 °C | 16.50 | 16.50 | 30.36 | ppm/°C | mismatch record, extracted |
+| Box TC before trim, sigma | code 8, 0 to 70 °C | 1.89 | 1.89 | 2.78 | ppm/°C | mismatch record, extracted |
+| Box TC before trim, mean + 2 sigma | code 8, 0 to 70 °C | 20.29 | 20.29 | 35.93 | ppm/°C | mismatch record, extracted |
+| Box TC after trim, mean | 0 to 70 °C | 14.44 | 14.44 | 14.73 | ppm/°C | mismatch record, extracted |
+| Box TC after trim, sigma | 0 to 70 °C | 0.44 | 0.54 | 0.70 | ppm/°C | mismatch record, extracted |
+| Box TC after trim, mean + 2 sigma | 0 to 70 °C | 15.46 | 15.52 | 16.14 | ppm/°C | mismatch record, extracted |
+| Box TC after trim, largest sample | 0 to 70 °C, 300 samples | | 15.60 | 16.22 | ppm/°C | mismatch record, extracted |
+| Supply rejection | 100 Hz, code 8 | 68.3 | 69.5 | 69.5 | dB | release run, extracted |
+| Supply rejection | 25 MHz, code 8 | 43.4 | 44.2 | 44.9 | dB | supply rejection figure, extracted |
+| VREF disturbance | 100 mV pk-pk square on VDD at 25 MHz, 0.5 ns edges | 1.57 | 1.66 | 1.73 | mV pk-pk | release run, extracted |
+| Supply current | code 8 | 0.560 | 0.686 | 0.875 | uA | release run, extracted |
+| Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 120 | | 235 | us | characterisation record, extracted |
+| Start-up error | 1 ms after a 10 us supply ramp | | 3.5e-8 | 4.4e-8 | % | release run, extracted |
+| Start-up overshoot | above the settled VREF | | 7.6e-7 | 8.9e-7 | % | release run, extracted |
+| Restart error | 1 ms after VDD returns from 1 ms at 0 V | 1.1e-6 | 4.1e-6 | 4.1e-6 | % | release run, extracted |
+| Follower phase margin | 2 pF load | 85.8 | 86.2 | 86.6 | ° | release run, extracted |
+| Follower DC loop gain | tt, 2 pF load | | 64.2 | | dB | characterisation record, extracted |
+| Follower unity-gain frequency | tt, 2 pF load | | 59.2 | | kHz | characterisation record, extracted |
+| Output resistance | code 8, DC | 281 | 303 | 331 | kOhm | output drive record, extracted |
+| DC load that moves VREF by 0.1 % | code 8, sourced or sunk | 3.22 | 3.50 | 3.74 | nA | output drive record, extracted |
+| Trim range of VREF at 27 °C | code 0 to code 15, no mismatch | | 38.3 | | mV | trim tolerance record, extracted |
+| Output noise density | 1 kHz, code 8 | 867 | 867 | 875 | nV/sqrt(Hz) | output noise record, extracted |
+| Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 150 | 152 | 156 | uV pk-pk | output noise record, extracted |
+| Output noise, 10 Hz to 100 kHz | code 8, rms | 94 | 101 | 111 | uV rms | output noise record, extracted |
+| Area | 151.10 by 229.61 um | | 34,694 | | um2 | `make layout` |
+
+The box TC is (max - min) / (mean x 70 °C) of VREF on a 5 °C grid from 0 to 70 °C for the
+transistor runs. Where min and typ coincide, the least value over the corners is the tt one.
+For VREF over mismatch, typ is the mean at tt, and min and max are the least and greatest
+samples at any corner. The spread after trim is slightly larger than before it, because each
+code also moves VREF (by 1.4 to 5.2 mV a code at tt) and the trim picks the code for the TC,
+not for the level.
+
+## Temperature
+
+![VREF of 30 mismatch samples before and after trim](vref_temperature.png)
+
+The figure shows 30 mismatch samples at tt on the extracted layout, at code 8 and at the code
+that the production trim gave each. It was drawn by `make plots` at commit 93ce5a5 from
+`signoff sim -j 2 signoff/nair.toml trim --corner tt --samples 30`. VREF is a parabola that
+peaks near 35 to 40 °C, so about 14 ppm/°C of box TC is curvature that no code removes. The
+trim takes out the linear part, which varies from part to part.
+
+The box TC over 300 mismatch samples a corner, before trim at code 8 and after trim (mismatch
+record, extracted):
+
+| Corner | Before trim, mean | Before trim, sigma | Before trim, mean + 2 sigma | After trim, mean | After trim, sigma | After trim, mean + 2 sigma |
+|---|---|---|---|---|---|---|
+| tt | 16.50 | 1.89 | 20.29 | 14.44 | 0.54 | 15.52 |
+| ss_cold | 30.36 | 2.78 | 35.93 | 14.73 | 0.70 | 16.14 |
+| ff_hot | 19.52 | 2.23 | 23.99 | 14.58 | 0.44 | 15.46 |
+
+The codes that the trim gave the same samples:
+
+| Corner | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | | | | 26 | 191 | 79 | 4 | | | |
+| ss_cold | 3 | 162 | 133 | 2 | | | | | | |
+| ff_hot | | | | | | 8 | 96 | 167 | 28 | 1 |
+
+No sample needed code 0 to 2 or 13 to 15, so at least three codes of reach are left on each
+side at every corner.
+
+## Supply rejection
+
+![Supply rejection against frequency](supply_rejection.png)
+
+The figure was drawn by `make plots` at commit 93ce5a5 on the extracted layout, at code 8 with
+2 pF on VREF, each corner at its own supply and temperature.
+
+| Corner | 100 Hz (dB) | 25 MHz (dB) |
+|---|---|---|
+| tt | 68.9 | 44.2 |
+| ss_cold | 68.1 | 44.9 |
+| ff_hot | 68.4 | 43.4 |
+
+The rejection falls to a minimum of about 32 dB between 10 and 30 kHz, and levels off at 43
+to 45 dB above 1 MHz. The release run's psrr bench reads 68.3 to 69.5 dB at 100 Hz on the
+same netlist, up to 1 dB more than the figure's sweep at the same corner. Under a 100 mV
+peak-to-peak square wave at 25 MHz with 0.5 ns edges, VREF moves by 1.57 to 1.73 mV
+peak-to-peak (release run).
+
+## Start-up
+
+![VDD and VREF during a 10 us supply ramp](startup.png)
+
+The figure shows the first 100 us of the start-up bench at ss_cold and ff_hot (`make plots` at
+commit 93ce5a5, extracted). The start-up circuit fires between 4 and 5 us, while VDD is still
+ramping, and then turns off. VREF rises to its final value without passing it, and is within
+1 % of it from 235 us on at ss_cold and from 120 us on at ff_hot (characterisation record).
+After 1 ms the error is below 1e-7 % at every corner, and the highest VREF of the whole run
+lies below 1e-6 % above the settled value (release run).
+
+The reference also restarts after VDD drops to 0 V for 1 ms, with its supply current back
+within 2 % of the value before the dip. It also starts when the cascode gate line is held at
+VDD and then let go (release run, rows restart and pcas_start).
+
+## Noise
+
+![Output noise density at code 8](output_noise.png)
+
+The output noise comes from one ngspice noise analysis a corner on the extracted layout, at
+code 8 with 2 pF on VREF and a noiseless supply (output noise record, `make noise` at commit
+f2f9ebb). The density is flat at about 0.87 uV/sqrt(Hz) from a few hundred Hz to about 10 kHz
+and falls above that, and MOS flicker noise sets it below about 100 Hz.
+
+| Corner | 10 Hz (nV/sqrt(Hz)) | 1 kHz (nV/sqrt(Hz)) | 100 kHz (nV/sqrt(Hz)) | 0.1 to 10 Hz (uV pk-pk) | 10 Hz to 100 kHz (uV rms) |
+|---|---|---|---|---|---|
+| tt | 3122 | 867 | 79.1 | 152 | 101 |
+| ss_cold | 3085 | 875 | 66.6 | 150 | 94 |
+| ff_hot | 3203 | 874 | 96.0 | 156 | 111 |
+
+The MOS devices give nearly all of it. Their thermal noise sets the wideband figure and their
+flicker noise the 0.1 to 10 Hz figure, and the npn13G2 adds at most 6.2 uV rms from 10 Hz to
+100 kHz. A converter that takes VREF over a bandwidth of 100 kHz sees about 100 uV rms of it.
+Noise on VDD adds to these figures through the supply rejection.
+
+## Output
+
+![Loop gain of the follower at tt](loop_gain.png)
+
+The follower's loop gain at tt has 64.2 dB at DC, a unity-gain frequency of 59.2 kHz and a
+phase margin of 86.2° with the 2 pF load (figure from `make plots` at commit 93ce5a5,
+extracted). The phase margin at every corner is 85.8 to 86.6° (release run).
+
+The follower runs on a tail current of about 0.4 uA, so its closed-loop output resistance is
+about 300 kOhm. A DC current into or out of VREF moves VREF by that current times the output
+resistance, and no other figure in this datasheet includes it (output drive record,
+extracted, code 8):
+
+| Corner | VREF unloaded (V) | Output resistance (kOhm) | Load for 0.1 % (nA) | VREF change at 10 nA (mV) |
+|---|---|---|---|---|
+| tt | 1.05994 | 303 | 3.50 | 3.03 |
+| ss_cold | 1.06707 | 331 | 3.22 | 3.31 |
+| ff_hot | 1.05170 | 281 | 3.74 | 2.81 |
+
+Source and sink are the same to within the sweep's resolution. If your load draws DC current,
+for example the reference input of a switched-capacitor converter, you must buffer VREF
+or budget the shift from this table.
+
+## Trim
+
+Every part is trimmed once, at the tester, through the four trim pins. The procedure reads
+the untrimmed part at two temperatures and picks the code from the difference.
+
+1. Apply code 8 (TRIM3 high, TRIM2 to TRIM0 low) and VDD = 3.3 V, with 2 pF on VREF.
+2. Read VREF at 27 °C and at 70 °C, and form d = V(70 °C) - V(27 °C) in mV.
+3. Pick the code, from 0 to 15, whose predicted difference
+   d + 4.067 mV x ln((code + 5.3) / 13.3) lies nearest to -0.956 mV.
+4. Hold the trim pins at that code for the life of the part. A reading that asks for more than half a code past 0 or
+   15 gets the end code, and the part is reported as clipped.
+
+The same map as a table, printed by `python3 -m nair.trim --codes` at commit f2f9ebb: a part
+gets the code whose row holds its d, from the first value up to below the second.
+
+| Code | d from (mV) | d below (mV) |
+|---|---|---|
+| 0 | +2.434 |  |
+| 1 | +1.783 | +2.434 |
+| 2 | +1.223 | +1.783 |
+| 3 | +0.730 | +1.223 |
+| 4 | +0.291 | +0.730 |
+| 5 | -0.105 | +0.291 |
+| 6 | -0.466 | -0.105 |
+| 7 | -0.797 | -0.466 |
+| 8 | -1.103 | -0.797 |
+| 9 | -1.388 | -1.103 |
+| 10 | -1.654 | -1.388 |
+| 11 | -1.904 | -1.654 |
+| 12 | -2.140 | -1.904 |
+| 13 | -2.362 | -2.140 |
+| 14 | -2.573 | -2.362 |
+| 15 |  | -2.573 |
+
+A reading above +3.189 mV or below -2.775 mV is clipped. The nominal part reads -0.711 mV at
+tt and gets code 7.
+
+The map's constants were fitted to every code at tt without mismatch, on the extracted
+layout, with `python3 -m nair.trim --characterise`, and a refit at commit 93ce5a5 gave the same
+numbers (trim tolerance record). The target of -0.956 mV is not zero, because a level box on
+the parabola of VREF needs a slightly falling d. Each code adds the same npn current to a
+growing total, so the step of d shrinks from 0.70 mV (code 0 to 1) to 0.205 mV (code 14 to 15),
+and the code also moves VREF at 27 °C from 1.0334 V at code 0 to 1.0717 V at code 15 at tt.
+
+The tester must read d within ±0.1 mV and hold the part within ±1 °C of both set points. At
+code 8, VREF moves by +18.3 uV/°C at 27 °C and -49.7 uV/°C at 70 °C, so the worst sum of both
+errors is 0.168 mV, 82 % of the least step of d, and no part moves by more than one code. The
+trim tolerance record ran the trim of the same 30 samples at tt with each error applied in
+each direction (extracted):
+
+| Tester error | Codes moved (of 30) | Box TC after trim, mean + 2 sigma (ppm/°C) |
+|---|---|---|
+| none | 0 | 15.72 |
+| d read 0.1 mV high | 15 | 17.06 |
+| d read 0.1 mV low | 5 | 16.30 |
+| part 1 °C warm at both set points | 4 | 16.14 |
+| part 1 °C cold at both set points | 12 | 16.58 |
+
+Every move was by one code, no part was clipped, and the worst case stays far inside the
+specification's 40 ppm/°C.
+
+## Model
+
+model/nair.va is a Verilog-A model of the macro for system simulation. It gives VREF as a
+function of temperature, supply and trim code from the equations of the circuit:
+
+- V_BE of the npn13G2 from its saturation-current law at the leg current, which is
+  w + code units of a current that follows (T/T0)^m,
+- the PTAT voltage of the stack, with a small dependence on V_BE,
+- the follower's offset,
+- the supply rejection, a gain with two zeros and two poles on VDD - vnom,
+- the output through the follower's closed-loop resistance, a small capacitance from VDD to
+  VREF, and a constant supply current.
+
+Its parameters are fitted at each corner by the model bench (`signoff sim signoff/nair.toml
+model --corner CORNER`) to sweeps of the extracted transistors over every code from 0 to
+70 °C, at the supply's ends, under a DC load and in an AC analysis of VDD.
+
+### Using the model
+
+Build the model with `make model`, which compiles it with OpenVAF into build/model/nair.osdi.
+Load it in ngspice and instantiate it with the pins in the macro's order:
+
+```
+* nair model at tt
+.control
+pre_osdi build/model/nair.osdi
+.endc
+.model nair_tt nair tnom=27 xti=2.3 nf=1.024863655 eg=0.9194117787 log_ratio=18.58882815
++ m=-2.77925087 w=4.742065099 vptat0=0.5126989819 ptat_tc=-5.166003153e-05
++ ptat_offset=-0.02028517746 ptat_vbe=0.0134718487 vos0=-0.0002296613548
++ vos_tc=-7.312161741e-07 vnom=3.3 line=4.13301643e-05 fz1=11.83998994 fz2=81189.19253
++ fp1=14367.07 fp2=14367.03666 rout=303262.0125 cff=1.44250404e-14 idd=6.863129462e-07
+vsupply vdd 0 dc 3.3
+nref vdd 0 vref vref 0 vdd vdd 0 nair_tt
+cload vref 0 2p
+.control
+op
+print v(vref)
+.endc
+.end
+```
+
+The instance above is at code 6 (TRIM1 and TRIM2 high). Run with ngspice-45 on the model
+built at commit 337a197, this deck printed v(vref) = 1.055358 V, and the extracted transistors
+give 1.05536 V at code 6 at tt (trim tolerance record). The cards of the other corners, as the
+release run fitted them, differ in these parameters:
+
+| Parameter | tt | ss_cold | ff_hot | Meaning |
+|---|---|---|---|---|
+| nf | 1.024863655 | 1.024941014 | 1.024818225 | emission coefficient of V_BE |
+| eg | 0.9194117787 | 0.9204524919 | 0.9181777061 | effective band gap (V) |
+| log_ratio | 18.58882815 | 18.83902856 | 18.41149456 | ln of unit current over saturation current at tnom |
+| m | -2.77925087 | -2.725523565 | -2.837781934 | temperature exponent of the unit current |
+| w | 4.742065099 | 4.750773526 | 4.739875967 | main leg in trim units |
+| vptat0 | 0.5126989819 | 0.5125900871 | 0.5130122 | PTAT voltage at tnom (V) |
+| ptat_tc | -5.166003153e-05 | -5.007168613e-05 | -5.451053087e-05 | second-order term of the PTAT voltage (1/K) |
+| ptat_offset | -0.02028517746 | -0.018537258 | -0.022172439 | constant part of the PTAT voltage (V) |
+| ptat_vbe | 0.0134718487 | 0.01418452629 | 0.01274460964 | share of V_BE in the PTAT voltage |
+| vos0 | -0.0002296613548 | -0.000200932203 | -0.000263489652 | follower offset at tnom (V) |
+| vos_tc | -7.312161741e-07 | -6.737108705e-07 | -8.063482411e-07 | follower offset drift (V/K) |
+| vnom | 3.3 | 3 | 3.6 | supply at which the DC fit was made (V) |
+| line | 4.13301643e-05 | 3.185304155e-06 | 0.000205259026 | DC gain from VDD to VREF |
+| fz1 | 11.83998994 | 0.8202962454 | 65.78481453 | first zero of the supply path (Hz) |
+| fz2 | 81189.19253 | 74234.93939 | 88461.58973 | second zero (Hz) |
+| fp1 | 14367.07 | 12313.69907 | 16839.62452 | first pole (Hz) |
+| fp2 | 14367.03666 | 12313.72696 | 16839.62631 | second pole (Hz) |
+| rout | 303262.0125 | 331646.96 | 281196.2475 | output resistance (ohm) |
+| cff | 1.44250404e-14 | 1.337190381e-14 | 1.569232421e-14 | capacitance from VDD to VREF (F) |
+| idd | 6.863129462e-07 | 5.60053476e-07 | 8.745369929e-07 | supply current (A) |
+
+The instance parameters area, e_main, e_bit0 to e_bit3, d_ptat and offset describe one
+mismatched part (npn area, relative errors of the main and bit legs, PTAT error in thermal
+voltages, follower offset in V). They are zero for the nominal part.
+
+### Accuracy of the model
+
+At the code that the production trim picks for the nominal part, the model stays within
+0.019 mV of the extracted transistors from 0 to 70 °C at every corner, against the
+specification's 2 mV (release run):
+
+| Corner | Trimmed code | Largest difference at that code (mV) | Largest difference over every fitted sweep (mV) | Supply rejection at 100 Hz, transistors / model (dB) |
+|---|---|---|---|---|
+| tt | 7 | 0.019 | 0.052 | 68.92 / 69.01 |
+| ss_cold | 4 | 0.018 | 0.046 | 68.07 / 68.15 |
+| ff_hot | 10 | 0.017 | 0.089 | 68.42 / 68.50 |
+
+The model bench also draws 1000 model instances a corner (seed 1) whose errors come from the
+kit's mismatch coefficients and the extracted netlist's device sizes, with each npn13G2 drawn
+once per instance, and trims each with the production map (release run, model):
+
+| Corner | Box TC before trim, mean + 2 sigma (ppm/°C) | Box TC after trim, mean | Sigma | Mean + 2 sigma | Spread before / after trim (%) | Codes |
+|---|---|---|---|---|---|---|
+| tt | 20.96 | 14.58 | 0.68 | 15.94 | 0.265 / 0.249 | 5: 1, 6: 128, 7: 557, 8: 297, 9: 17 |
+| ss_cold | 36.94 | 14.66 | 0.90 | 16.45 | 0.263 / 0.253 | 3: 19, 4: 524, 5: 447, 6: 10 |
+| ff_hot | 24.51 | 14.56 | 0.47 | 15.51 | 0.267 / 0.245 | 8: 53, 9: 365, 10: 474, 11: 101, 12: 7 |
+
+The specification's stretch figure of 20 ppm/°C for the model's mean + 2 sigma after trim is
+met at every corner. The model's mean + 2 sigma after trim lies within 0.5 ppm/°C of the
+transistor mismatch record at each corner, and before trim within 1.1 ppm/°C. Its spreads of
+VREF are lower than the record's (0.25 against 0.31 % after trim). The model draws mismatch
+for the npn13G2, the leg mirrors, the stack and the follower's pair and mirror, but none for
+the ISQ source, the cascodes or the start-up, which the transistor samples include.
+
+### Limits of the model
+
+- It is fitted from 0 to 70 °C and from 3.0 to 3.6 V only. Over that range eg and m trade
+  against each other, so they are effective values and not the device's band gap and current
+  exponent.
+- It has no off state, so it shows no start-up, restart or overshoot. Use the transistors for
+  power sequencing.
+- The supply path is linear about vnom, and the output is a resistance, so large steps on VDD
+  or on the load are not modelled beyond that.
+- It models no noise.
+- A trim pin switches at half the supply with a soft edge of about 50 mV, so a pin between
+  the rails gives a fractional bit. Drive the pins to the rails, as in the circuit.
+
+## Caveats
+
+- npn13G2's model card states a V_BE range of 0.65 to 0.96 V. nair runs each device at about
+  20 nA at code 8, where V_BE lies between 0.45 and 0.62 V over every code, corner and
+  temperature (the release run's model bench sweeps, extracted). The kit states nothing for
+  the card below its range, so the absolute level of VREF and its curvature carry more model
+  risk than the figures above show. The trim corrects the linear part of the TC on every
+  part, and its reach of at least three codes on each side at every corner is the margin for
+  that risk.
+- The extracted netlist rebuilds each npn13G2 with the kit's self-heating switched on. At
+  about 20 nA and 0.56 V the heating of each device is well below 1 mK.
+- sigma/mean of VREF after trim is 0.306 to 0.314 % at the three corners, just above the
+  design plan's budget of 0.3 %. The specification's 1 % is met with a wide margin. This is the
+  one open design figure of the macro.
+- Only the three corners above and the three crossings of the crossing record were simulated.
+  The crossing record (slow and cold with best-case passives and HBT; fast and hot at 3.0 V
+  with worst-case and with best-case passives and HBT) meets every row at every crossing on
+  the extracted layout.
+
+## Layout
+
+![nair_core layout](layout.png)
+
+The macro measures 151.10 by 229.61 um (34,694 um2), as `make layout` reports for the GDS drawn
+by layout/nair_core.py. Each self-cascode cell is drawn as A B B A between dummies, the ISQ
+pair and the follower's mirror load are cross quads, every mirror leg of two or more units is
+centred on the unit array, and the eight npn13G2 sit in one row between dummies. The layout
+configuration `signoff run signoff/nair_core.toml` passed the kit's DRC and LVS in the CI run
+at commit e1002b6, and the layout has not changed since.
+
+## Sources
+
+| Name | Run | Netlist |
+|---|---|---|
+| release run | `signoff run signoff/nair.toml --release` at commit 95c3f93, quoted below | extracted, sha256 d6a03473561c |
+| mismatch record | Trim over mismatch, `make mismatch` at commit 337a197, 300 samples a corner | extracted, sha256 d6a03473561c |
+| output drive record | Output drive, `make drive` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
+| output noise record | Output noise, `make noise` at commit f2f9ebb | extracted, sha256 d6a03473561c |
+| trim tolerance record | Trim at the tester's accuracy, `make trim-tolerance` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
+| characterisation record | nair characterisation, `make characterize` and `make plots` at commit 5a2a42d | extracted, circuits sha256 b052bd47e8a4 |
+| figures | `make plots` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
+| crossing record | Crossings of the specification's ranges, `make crossings` at commit 6bdc210 | extracted, sha256 d6a03473561c |
+
+Every one of these runs simulated the same extracted netlist, except the characterisation
+record, which names the circuits' digest that the others also share.
+
+## Verification
+
+The release run, `signoff run signoff/nair.toml --release` at commit 95c3f93, took 15 min
+12 s on 8 cores. The work tree then also held the output drive and figure scripts of commit
+13c7ab1, which no bench of the run reads. It printed:
+
+```
+signoff 1.6c: nair (models, ihp-sg13g2); logs in build/signoff/nair
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
+N/A   rebuilt      no [[rebuilt]] view is listed
+PASS  lock         2 of 2 items passed, 0 s
+PASS  spec         25 of 25 items passed, 627 s
+        note: idd: the specification states the supply current at 3.3 V, 27 °C and the typical process only
+        note: stretch row tc_model, met: 16.4503 ppm/°C (at most 20) at ss_cold; 3 values from 15.506 to 16.45
+        note: vref_typical: the main function is held at the typical corner alone by this row and at every corner by vref
+        note: bench psrr: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+        note: bench ripple: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+        note: bench stability: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+        note: the project's own commands, whose figures are taken as printed: trim, model, pcas_start
+N/A   goals        no [[goal]] has a bound
+PASS  faults       4 of 4 items passed, 283 s
+SIGNOFF PASS nair: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
