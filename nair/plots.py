@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from nair import records, sim
+from nair.drive import commit
 from nair.boxtc import MeasurementError, read_sweep, temperature_grid
 from nair.trim import CODE_READ, SWEEP, box, reading
 
@@ -276,14 +277,6 @@ def supply_rejection(corners, netlist, label, folder=OUTPUT / "supply", path=DOC
 
     draw_rejection(curves, f"Supply rejection, {label}, code {CODE_READ}, 2 pF load, commit {commit()}", path, extra)
     return figures
-
-
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sim.ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise sim.SimulationError("git can't name the commit of the tree") from None
 
 
 def single_sweep(folder, code):
