@@ -12,9 +12,8 @@ typical:
 
 test: layout model pytest signoff
 
-# pytest exits 5 when it collects nothing, which is not a failure here
 pytest:
-	$(PYTHON) -m pytest -q tests || [ $$? -eq 5 ]
+	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
