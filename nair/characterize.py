@@ -83,13 +83,15 @@ def slope_at(temperatures, volts, temperature):
     return float((after - before) / (temperatures[index + 1] - temperatures[index - 1]))
 
 
-def check_live(volts, window=LIVE_WINDOW):
+def check_live(volts, window=LIVE_WINDOW, where=""):
+    """Refuse VREF outside the window of a running reference, where naming the run in the message."""
     volts = np.asarray(volts, dtype=float)
     if volts.size == 0 or not np.all(np.isfinite(volts)):
-        raise MeasurementError("the sweep is empty or holds a value that is not finite")
+        raise MeasurementError(f"{where}the sweep is empty or holds a value that is not finite")
     low, high = float(volts.min()), float(volts.max())
     if low < window[0] or high > window[1]:
-        raise MeasurementError(f"VREF runs from {low:.4f} to {high:.4f} V, outside {window[0]:g} to {window[1]:g} V")
+        span = f"is {low:.4f} V" if low == high else f"runs from {low:.4f} to {high:.4f} V"
+        raise MeasurementError(f"{where}VREF {span}, outside {window[0]:g} to {window[1]:g} V")
 
 
 # figures across codes
@@ -329,15 +331,10 @@ def main(argv=None):
     label = f"Extracted netlist {NETLIST.relative_to(sim.ROOT) if NETLIST.is_relative_to(sim.ROOT) else NETLIST}" if args.netlist else "Schematic"
 
     try:
-        available = sim.corners()
-        names = args.corner or list(available)
-        unknown = [name for name in names if name not in available]
-        if unknown:
-            raise sim.SimulationError(f"no corner named {', '.join(unknown)} in {sim.LIMITS}")
+        chosen = sim.chosen_corners(args.corner)
         OUTPUT.mkdir(parents=True, exist_ok=True)
 
         # run every code of every corner, two at a time
-        chosen = [available[name] for name in names]
         for corner in chosen:
             progress(f"{corner.name}: {corner.describe()}")
         revision = sim.circuit_revision()
@@ -358,7 +355,7 @@ def main(argv=None):
                 # drop the queued runs, so a failure ends the command promptly
                 pool.shutdown(cancel_futures=True)
                 raise
-        typical = flat_level(next(result for result in results if result["corner"] == "tt")) if "tt" in names else {}
+        typical = flat_level(next(result for result in results if result["corner"] == "tt")) if any(corner.name == "tt" for corner in chosen) else {}
     except (sim.SimulationError, MeasurementError, OSError) as failure:
         progress(f"failed, {failure}")
         return 1

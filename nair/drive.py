@@ -2,7 +2,6 @@
 
 import argparse
 import hashlib
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,12 +9,12 @@ import numpy as np
 
 from nair import sim
 from nair.boxtc import MeasurementError
+from nair.characterize import check_live
 from nair.trim import CODE_READ
 
 NETLIST = sim.ROOT / "build/extracted/nair_core.spice"
 OUTPUT = sim.ROOT / "build/drive"
 TOLERANCE = 1e-3
-LIVE_WINDOW = (0.8, 1.4)
 STEPS_NA = (0.5, 1, 1.5, 2, 3, 4, 5, 7, 10, 15, 20, 30, 50, 70, 100, 150, 200)
 LOADS = tuple(sorted({0.0, *(sign * step * 1e-9 for step in STEPS_NA for sign in (-1, 1))}))
 SHOWN_NA = (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200)
@@ -108,30 +107,16 @@ def netlist_label(netlist):
 
 def measure_corner(corner, netlist, folder, loads=LOADS):
     """VREF at the read code against DC load at one corner."""
-    folder = Path(folder) / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(sim.header(corner) + "\n")
     volts = []
-    with sim.Simulator(header, netlist, corner.vdd, folder) as simulator:
+    with sim.Simulator.at_corner(corner, netlist, Path(folder) / corner.name) as simulator:
         for load in loads:
             vref = simulator.probe(CODE_READ, corner.temp, ("vref",), load)["vref"]
-            if not LIVE_WINDOW[0] <= vref <= LIVE_WINDOW[1]:
-                raise MeasurementError(f"{corner.name}: VREF is {vref:.4f} V at {load * 1e9:+g} nA, outside "
-                                       f"{LIVE_WINDOW[0]:g} to {LIVE_WINDOW[1]:g} V")
+            check_live([vref], where=f"{corner.name} at {load * 1e9:+g} nA: ")
             volts.append(vref)
     figures = drive_figures(loads, volts)
     progress(f"{corner.name}: VREF {figures['vref_v']:.5f} V, {figures['resistance_ohm'] / 1e3:.0f} kOhm, "
              f"source {figures['source_a'] * 1e9:.2f} nA, sink {figures['sink_a'] * 1e9:.2f} nA")
     return np.asarray(loads, dtype=float), np.asarray(volts), figures
-
-
-def commit():
-    try:
-        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sim.ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        raise sim.SimulationError("git can't name the commit of the tree") from None
-    return found.stdout.strip()
 
 
 # record
@@ -184,19 +169,15 @@ def main(argv=None):
     try:
         netlist = Path(args.netlist).resolve()
         label = netlist_label(netlist)
-        available = sim.corners()
-        names = args.corner or list(available)
-        unknown = [name for name in names if name not in available]
-        if unknown:
-            raise sim.SimulationError(f"no corner named {', '.join(unknown)} in {sim.LIMITS}")
-        revision, digest = commit(), netlist_digest(netlist)
+        chosen = sim.chosen_corners(args.corner)
+        revision, digest = sim.commit(), netlist_digest(netlist)
         progress(f"{label} {netlist} (sha256 {digest}) at commit {revision}")
 
         # run the corners one after another
         results = {}
-        for name in names:
-            progress(f"{name}: {available[name].describe()}, {len(LOADS)} loads")
-            results[available[name]] = measure_corner(available[name], netlist, Path(args.out).resolve())
+        for corner in chosen:
+            progress(f"{corner.name}: {corner.describe()}, {len(LOADS)} loads")
+            results[corner] = measure_corner(corner, netlist, Path(args.out).resolve())
     except (sim.SimulationError, MeasurementError, OSError) as failure:
         progress(f"failed, {failure}")
         return 1

@@ -9,6 +9,7 @@ import numpy as np
 
 from nair import drive, plots, sim
 from nair.boxtc import MeasurementError
+from nair.characterize import check_live
 from nair.trim import CODE_READ
 
 NETLIST = drive.NETLIST
@@ -248,16 +249,11 @@ def group_label(group):
 def measure_corner(corner, netlist, folder):
     """VREF, noise figures and the noise of each group of sources at one corner."""
     folder = Path(folder) / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(sim.header(corner) + "\n")
 
     # run the operating point and the noise analysis in one process
-    with sim.Simulator(header, netlist, corner.vdd, folder) as simulator:
+    with sim.Simulator.at_corner(corner, netlist, folder) as simulator:
         vref = simulator.probe(CODE_READ, corner.temp, ("vref",))["vref"]
-        if not drive.LIVE_WINDOW[0] <= vref <= drive.LIVE_WINDOW[1]:
-            raise MeasurementError(f"{corner.name}: VREF is {vref:.4f} V, outside {drive.LIVE_WINDOW[0]:g} to "
-                                   f"{drive.LIVE_WINDOW[1]:g} V, so the reference is not running")
+        check_live([vref], where=f"{corner.name}: the reference is not running, ")
         frequency, density, total = simulator.output_noise(CODE_READ, corner.temp, SWEEP, sources=SOURCES)
     frequency, density = spectrum(frequency, density)
     if frequency.size < round(SWEEP[2] * math.log10(SWEEP[1] / SWEEP[0])) + 1:
@@ -377,19 +373,15 @@ def main(argv=None):
     try:
         netlist = Path(args.netlist).resolve()
         label = drive.netlist_label(netlist)
-        available = sim.corners()
-        names = args.corner or list(available)
-        unknown = [name for name in names if name not in available]
-        if unknown:
-            raise sim.SimulationError(f"no corner named {', '.join(unknown)} in {sim.LIMITS}")
-        revision, digest = drive.commit(), drive.netlist_digest(netlist)
+        chosen = sim.chosen_corners(args.corner)
+        revision, digest = sim.commit(), drive.netlist_digest(netlist)
         progress(f"{label} {netlist} (sha256 {digest}) at commit {revision}")
 
         # run the corners one after another
         results = {}
-        for name in names:
-            progress(f"{name}: {available[name].describe()}, {plots.frequency_text(SWEEP[0])} to {plots.frequency_text(SWEEP[1])}")
-            results[available[name]] = measure_corner(available[name], netlist, Path(args.out).resolve())
+        for corner in chosen:
+            progress(f"{corner.name}: {corner.describe()}, {plots.frequency_text(SWEEP[0])} to {plots.frequency_text(SWEEP[1])}")
+            results[corner] = measure_corner(corner, netlist, Path(args.out).resolve())
     except (sim.SimulationError, MeasurementError, OSError) as failure:
         progress(f"failed, {failure}")
         return 1

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from nair import records, sim
-from nair.drive import commit
 from nair.boxtc import MeasurementError, read_sweep, temperature_grid
 from nair.trim import CODE_READ, SWEEP, box, reading
 
@@ -262,11 +261,7 @@ def supply_rejection(corners, netlist, label, folder=OUTPUT / "supply", path=DOC
     """Supply rejection at the read code, each corner at its own temperature, with 2 pF on VREF."""
     curves, figures = {}, {}
     for corner in corners:
-        run_folder = Path(folder) / corner.name
-        run_folder.mkdir(parents=True, exist_ok=True)
-        header = run_folder / "header.spice"
-        header.write_text(sim.header(corner) + "\n")
-        with sim.Simulator(header, netlist or sim.SCHEMATIC, corner.vdd, run_folder) as simulator:
+        with sim.Simulator.at_corner(corner, netlist or sim.SCHEMATIC, Path(folder) / corner.name) as simulator:
             frequency, gain = simulator.supply_response(CODE_READ, corner.temp, REJECTION_SWEEP)
         rejection = rejection_db(gain)
         curves[f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"] = (frequency, rejection)
@@ -275,7 +270,7 @@ def supply_rejection(corners, netlist, label, folder=OUTPUT / "supply", path=DOC
         progress(f"supply rejection at {corner.name}: " +
                  ", ".join(f"{value_at_frequency(frequency, rejection, mark):.1f} dB at {frequency_text(mark)}" for mark in REJECTION_MARKS_HZ))
 
-    draw_rejection(curves, f"Supply rejection, {label}, code {CODE_READ}, 2 pF load, commit {commit()}", path, extra)
+    draw_rejection(curves, f"Supply rejection, {label}, code {CODE_READ}, 2 pF load, commit {sim.commit()}", path, extra)
     return figures
 
 
@@ -360,7 +355,7 @@ def vref_temperature(corner, samples=TRIM_SAMPLES, folder=OUTPUT / "trim", path=
     spec, label = trim_run(corner, samples, Path(folder) / corner.name, schematic)
     sweeps = sample_sweeps(spec, corner, samples)
     title = (f"VREF of {len(sweeps)} mismatch samples at {corner.name}, {label}\n"
-             f"signoff trim bench, commit {commit()}")
+             f"signoff trim bench, commit {sim.commit()}")
     draw_vref_temperature(sweeps, title, path)
     figures = {"samples": len(sweeps)}
     for key in ("untrimmed", "trimmed"):

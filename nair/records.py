@@ -453,12 +453,13 @@ class Tree:
 def tree_state():
     """Commit of the work tree, the files of the runs' inputs that differ from it, and a digest of circuits/."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
+        commit = sim.commit()
         status = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout
+    except sim.SimulationError as failure:
+        raise RecordError(str(failure)) from None
     except (OSError, subprocess.CalledProcessError) as failure:
-        raise RecordError(f"git can't name the commit of the tree: {failure}") from None
+        raise RecordError(f"git can't list the changed files of the tree: {failure}") from None
     changed = tuple(line[3:] for line in status.splitlines() if line.strip())
     return Tree(commit, changed, sim.circuits_digest())
 

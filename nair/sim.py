@@ -73,6 +73,16 @@ def corners(path=LIMITS):
     return found
 
 
+def chosen_corners(names=None, path=LIMITS):
+    """The corners named, in the order given, or every corner of the limits file."""
+    available = corners(path)
+    names = names or list(available)
+    unknown = [name for name in names if name not in available]
+    if unknown:
+        raise SimulationError(f"no corner named {', '.join(unknown)} in {path}")
+    return [available[name] for name in names]
+
+
 def spice_options(path=CONFIG):
     options = load_toml(path).get("spice", {}).get("options")
     if not options:
@@ -88,16 +98,24 @@ def circuits_digest():
     return digest.hexdigest()[:12]
 
 
+def commit():
+    """Short name of the work tree's commit."""
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise SimulationError("git can't name the commit of the tree") from None
+
+
 def circuit_revision():
     """Commit of the work tree and a digest of the circuit files as they were read."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
+        revision = commit()
         changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits"], cwd=ROOT, capture_output=True,
                                  text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, changed = "unknown", ""
-    return f"{commit}{' with circuits/ changed' if changed else ''}, circuits sha256 {circuits_digest()}"
+    except (SimulationError, OSError, subprocess.CalledProcessError):
+        revision, changed = "unknown", ""
+    return f"{revision}{' with circuits/ changed' if changed else ''}, circuits sha256 {circuits_digest()}"
 
 
 def pdk_root():
@@ -300,6 +318,15 @@ class Simulator:
         except BaseException:
             self.close()
             raise
+
+    @classmethod
+    def at_corner(cls, corner, netlist, folder):
+        """A simulator at the corner's models, temperature and supply, its header written into folder."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "header.spice"
+        path.write_text(header(corner) + "\n")
+        return cls(path, netlist, corner.vdd, folder)
 
     def _read(self):
         for line in self.process.stdout:

@@ -68,6 +68,10 @@ def test_live_window():
     for volts in ([1.08, 0.02, 1.08], [1.08, 3.3], [], [1.08, math.nan]):
         with pytest.raises(MeasurementError):
             ch.check_live(volts)
+    with pytest.raises(MeasurementError, match=r"^tt at \+5 nA: VREF is 0\.0200 V, outside"):
+        ch.check_live([0.02], where="tt at +5 nA: ")
+    with pytest.raises(MeasurementError, match=r"^VREF runs from 0\.0200 to 1\.0800 V"):
+        ch.check_live([1.08, 0.02])
 
 
 # figures across codes
@@ -200,3 +204,11 @@ def test_corners_come_from_the_limits_file(tmp_path):
         sim.corners(broken)
     with pytest.raises(sim.SimulationError):
         sim.corners(tmp_path / "none.toml")
+
+
+def test_corners_are_chosen_by_name():
+    assert [corner.name for corner in sim.chosen_corners()] == ["tt", "ss_cold", "ff_hot"]
+    assert [corner.name for corner in sim.chosen_corners(["ff_hot", "tt"])] == ["ff_hot", "tt"]
+    assert sim.chosen_corners(["ss_cold"])[0].vdd == 3.0
+    with pytest.raises(sim.SimulationError, match="no corner named slow_warm"):
+        sim.chosen_corners(["tt", "slow_warm"])
