@@ -56,10 +56,11 @@ class TrimMap:
         At or above its boundary a reading gets the lower code, below it the next one, because
         a higher code predicts a higher d.
         """
-        ratio = CODE_READ + self.offset_codes
-        return [(code, self.target_mv - 0.5 * self.slope_mv * (math.log((code + self.offset_codes) / ratio)
-                                                               + math.log((code + 1 + self.offset_codes) / ratio)))
-                for code in range(CODE_MAX)]
+        return [(code, (self.reading_mv(code) + self.reading_mv(code + 1)) / 2) for code in range(CODE_MAX)]
+
+    def reading_mv(self, code):
+        """The reading of d that the map sends exactly to code, which may be fractional."""
+        return self.target_mv - self.predicted_mv(0.0, code)
 
     def clipped(self, d_read_mv):
         """Whether the reading asks for more than half a code past 0 or past 15."""
@@ -246,9 +247,7 @@ def code_table(trim_map=DESIGN_MAP):
         lines.append(f"| {code} | {low} | {high} |")
 
     # readings that ask for more than half a code past either end
-    ratio = CODE_READ + trim_map.offset_codes
-    above = trim_map.target_mv - trim_map.slope_mv * math.log((trim_map.offset_codes - 0.5) / ratio)
-    below = trim_map.target_mv - trim_map.slope_mv * math.log((CODE_MAX + 0.5 + trim_map.offset_codes) / ratio)
+    above, below = trim_map.reading_mv(-0.5), trim_map.reading_mv(CODE_MAX + 0.5)
     lines += ["", f"A reading above {above:+.3f} mV or below {below:+.3f} mV is clipped to the end code."]
     return lines
 
