@@ -241,8 +241,8 @@ the untrimmed part at two temperatures and picks the code from the difference.
 2. Read VREF at 27 °C and at 70 °C, and form d = V(70 °C) - V(27 °C) in mV.
 3. Pick the code, from 0 to 15, whose predicted difference
    d + 4.067 mV x ln((code + 5.3) / 13.3) lies nearest to -0.956 mV.
-4. Hold the trim pins at that code for the life of the part. A reading that asks for more than half a code past 0 or
-   15 gets the end code, and the part is reported as clipped.
+4. Hold the trim pins at that code for the life of the part. A reading that asks for more
+   than half a code past 0 or 15 gets the end code, and the part is reported as clipped.
 
 The same map as a table, printed by `python3 -m nair.trim --codes` at commit f2f9ebb: a part
 gets the code whose row holds its d, from the first value up to below the second.
