@@ -1,0 +1,38 @@
+* nair tap core
+
+* The divider pair and its replica are gated at vraw, the flat top of the main stack, not at vbe.
+* At vbe/(n+1), about 0.25 V, an sg13_hv_nmos carries 4 pA per square at tt and 0.3 pA at
+* ss_cold, so a tap that settles within 1 ms would need thousands of squares. At vraw/(n+1)
+* the pair carries a few nA per square, and VREF2 keeps 1/(n+1) of VREF's trim.
+.subckt nair_tap vdd vss pcas vraw vtap
+* replica diode, two units
+xrm1 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
+xrm2 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
+xrc rp pcas rm vdd sg13_hv_pmos w=1u l=2u
+
+* replica pair, half the divider's width, so the divider runs at half the replica's density
+* and its upper device sits just below saturation
+xra rp vraw rx vss sg13_hv_nmos w=8u l=6u
+xrb rx rx vss vss sg13_hv_nmos w=8u l=6u
+
+* leg into the cell's upper diode, two units, so the divider carries the replica's current
+xm1 m1 rp vdd vdd sg13_hv_pmos w=1u l=10u
+xm2 m1 rp vdd vdd sg13_hv_pmos w=1u l=10u
+xc1 g1 pcas m1 vdd sg13_hv_pmos w=2u l=2u
+
+* divider pair, equal devices, 96 um2 each for 0.7 mV of threshold mismatch
+xmd vd vd vss vss sg13_hv_nmos w=16u l=6u
+xml n1 vraw vd vss sg13_hv_nmos w=16u l=6u
+
+* One self-cascode cell in moderate inversion. The divider drifts with n, which rises with
+* temperature by an amount that moves with the process, and this cell's step moves the same
+* way at these current densities, so the residual slope stays within 5 uV/K at every corner
+* and crossing. 54u over 24u sets that residual. L = 3u keeps 0.5 pF on g1, which its leg
+* charges within the 1 ms start-up at ss_cold.
+xl1 vtap g1 n1 vss sg13_hv_nmos w=24u l=3u
+xu1 g1 g1 vtap vss sg13_hv_nmos w=54u l=3u
+
+* Hold vtap down against the follower's input, which couples it to its tail during the ramp.
+* Nothing else sinks vtap until g1 has charged.
+xch vtap vss cap_cmim w=20u l=20u
+.ends nair_tap
