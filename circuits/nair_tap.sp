@@ -5,20 +5,29 @@
 * ss_cold, so a tap that settles within 1 ms would need thousands of squares. At vraw/(n+1)
 * the pair carries a few nA per square, and VREF2 keeps 1/(n+1) of VREF's trim.
 .subckt nair_tap vdd vss pcas vraw vtap
-* replica diode, two units
+* Replica diode, six units. The leg's current over the replica's sets the divider's density,
+* and VREF2's slope follows its log, so each side averages six units of the shared array.
 xrm1 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
 xrm2 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
-xrc rp pcas rm vdd sg13_hv_pmos w=1u l=2u
+xrm3 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
+xrm4 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
+xrm5 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
+xrm6 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
+xrc rp pcas rm vdd sg13_hv_pmos w=3u l=2u
 
 * replica pair, half the divider's width, so the divider runs at half the replica's density
 * and its upper device sits just below saturation
 xra rp vraw rx vss sg13_hv_nmos w=8u l=6u
 xrb rx rx vss vss sg13_hv_nmos w=8u l=6u
 
-* leg into the cell's upper diode, two units, so the divider carries the replica's current
+* leg into the cell's upper diode, six units, so the divider carries the replica's current
 xm1 m1 rp vdd vdd sg13_hv_pmos w=1u l=10u
 xm2 m1 rp vdd vdd sg13_hv_pmos w=1u l=10u
-xc1 g1 pcas m1 vdd sg13_hv_pmos w=2u l=2u
+xm3 m1 rp vdd vdd sg13_hv_pmos w=1u l=10u
+xm4 m1 rp vdd vdd sg13_hv_pmos w=1u l=10u
+xm5 m1 rp vdd vdd sg13_hv_pmos w=1u l=10u
+xm6 m1 rp vdd vdd sg13_hv_pmos w=1u l=10u
+xc1 g1 pcas m1 vdd sg13_hv_pmos w=3u l=2u
 
 * divider pair, equal devices, 96 um2 each for 0.7 mV of threshold mismatch
 xmd vd vd vss vss sg13_hv_nmos w=16u l=6u

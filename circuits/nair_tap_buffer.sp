@@ -3,10 +3,11 @@
 * Five-transistor OTA in unity-gain follower: vtap drives the non-inverting input, vsense the
 * inverting one. The output pole at vref2 dominates.
 .subckt nair_tap_buffer vdd vss pgate vtap vref2 vsense
-* tail, 12 units (about 0.15 uA)
-xtail tail pgate vdd vdd sg13_hv_pmos w=12u l=10u
+* tail, 6 units (about 65 nA)
+xtail tail pgate vdd vdd sg13_hv_pmos w=6u l=10u
 
-* pmos input pair in its own well at the tail; 72 um2 each for 0.5 mV of offset
+* pmos input pair in its own well at the tail, small so that it couples little of the tail
+* into vtap during the ramp (30 um2 each, 0.8 mV of offset)
 xinp mir vtap tail tail sg13_hv_pmos w=6u l=5u
 xinn vref2 vsense tail tail sg13_hv_pmos w=6u l=5u
 

@@ -207,3 +207,77 @@ review.
        re-centred on the extracted layout they ran again on the extracted netlist, as every
        later run outside CI does.
      - The crossing record names the netlist of its runs.
+
+Review of the tap plan
+----------------------
+
+The plan for the second tap (VREF2) and the integration views was reviewed against release 1's
+circuits, benches and records, with cases worked by hand from the kit's model cards and one
+DC sweep of a 10/10 um sg13_hv_nmos. Every finding was taken. Finding 29 came from the tap's
+first cut on the schematic and changed the tap's architecture, so the changed tap was reviewed
+again (findings 30 onward).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 23
+     - With the tap's legs forced from pgate, the divider node is set by the leg current and the
+       NMOS threshold alone. The pair's own current moves about 3.8 times each way at ss and ff
+       while the ISQ legs move by 0.8 to 1.3, so at ss the cell cannot sink its legs and VREF2
+       sits near 2 V in DC.
+     - serious
+     - A replica branch (PMOS diode over an NMOS on the divider's gate over an NMOS diode)
+       carries the pair's own current, and the tap's leg mirrors it.
+     - Rows ``vref2_typical``, ``vref2``, the VREF2 level rows and the VREF2 windows of every
+       bench. Planted fault ``tap_replica_diode_gated`` (the replica's diode gated at the
+       divider's gate) drives VREF2 to about 2.3 V.
+   * - 24
+     - With forced legs, vbe reaches VREF2 only through the first cell's V_DS, with the opposite
+       sign, so the shared code cannot trim VREF2.
+     - serious
+     - The replica bias restores the share. With the divider gated at vraw (finding 29) VREF2
+       receives VREF's trim divided by n + 1 directly.
+     - ``python3 -m nair.trim --authority`` at codes 0, 8 and 15 at every corner, recorded in
+       the design notes; row ``tc2`` on every sample.
+   * - 25
+     - During the kick the legs run several times their current, and a 1 us ramp or a brown-out
+       was named for the ceiling but run by no bench.
+     - medium
+     - The legs follow the replica. vtap has a hold-down and no leg of its own (failure note
+       VREF2 rode up to the supply at start-up). The fastramp bench ramps VDD in 1 us.
+     - Ceiling rows on ``vref2_peak_v`` in the startup, restart and fastramp benches at every
+       corner. The brown-out of the crossing record is not run yet (open item).
+   * - 26
+     - A copy of release 1's follower (6 pF and a 32-unit tail) and the tap's cells at release
+       1's sizes would not fit the 40,000 um2 area row.
+     - medium
+     - The tap follower has a 12-unit tail and 2 pF, and both tap MIMs sit over MOS rows.
+     - Area row of nair_core.toml.
+   * - 27
+     - The stock OpenROAD flow ties every instance pin named VDD to the 1.2 V core net and runs
+       TopMetal stripes across the macro.
+     - medium
+     - Supply pins AVDD and AVSS and a LEF with whole-outline obstructions, with the integration
+       views.
+     - Open item until the integration views are built.
+   * - 28
+     - The tap's TC budget left out half a trim step and the map error.
+     - low
+     - Budget re-split to about 27 ppm/°C, recorded against the tap's figures.
+     - Row ``tc2`` on every sample at every corner.
+   * - 29
+     - Gated at vbe, the divider works at V_GS near 0.25 V, where an sg13_hv_nmos carries 4 pA
+       per square at tt (L = 1 um) and about 0.3 pA at ss_cold. The first cut's vtap had not
+       settled after a 3 ms power-up at tt and sat at 0.18 V in DC at ss_cold.
+     - serious
+     - The divider pair and the replica are gated at vraw, which they load with gates only, and
+       one self-cascode cell in moderate inversion tracks the divider's drift with n. See the
+       failure notes Tap divider gated at vbe carries picoamperes and Residual slope of VREF2
+       moved with the process.
+     - Rows ``startup2``, ``tc2`` and the VREF2 windows at every corner.

@@ -89,3 +89,49 @@ crossings (the crossing record). The schematic with its wire loads read 81.8 dB 
 72.4 dB at ff_hot (`signoff sim signoff/nair.toml psrr` on the circuits of commit f22244a).
 The core's own rejection at vraw (psrr_core_db in the crossing record) stays within 0.01 dB of
 the output, so the core still sets the figure.
+
+## Second tap
+
+VREF2 is the divided top of the main stack plus one self-cascode step. The divider pair in
+nair_tap.sp (xmd, a diode from vd to VSS, and xml above it, gated at vraw) carries the current
+of the replica (xra gated at vraw over the diode xrb, under a two-unit PMOS diode), mirrored by
+one two-unit leg into the cell's upper diode g1. The pair runs at half the replica's density,
+so xml sits just below saturation and vd is about vraw/(n + 1). The cell (xl1 and xu1) adds a
+step that rises with temperature as n does, and the tap follower copies vtap to VREF2. Its gates
+load vraw with about 0.3 pF, beside the 1 pF hold-down there.
+
+The operating point at code 8 is from `dc temp` at each corner's own temperature on the
+schematic with the tap's estimated wire loads (circuits of commit 494192f). The last three
+columns give g_m U_T/I_D, which is 1/n in weak inversion (about 0.74 here) and falls in
+moderate inversion.
+
+| Corner | vraw (V) | vd (V) | vd/vraw | V_DS of xml (mV) | Cell step (mV) | I_nat (nA) | xmd | xl1 | xu1 | VREF2 (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.0576 | 0.4324 | 0.4089 | 6.3 | 29.8 | 12.3 | 0.72 | 0.77 | 0.78 | 0.4686 |
+| ss_cold | 1.0644 | 0.4364 | 0.4100 | 5.0 | 26.8 | 1.10 | 0.73 | 0.77 | 0.77 | 0.4684 |
+| ff_hot | 1.0500 | 0.4214 | 0.4014 | 11.3 | 35.8 | 124 | 0.64 | 0.70 | 0.76 | 0.4686 |
+| ss_cold_bcs | 1.0515 | 0.4306 | 0.4095 | 5.0 | 26.8 | 0.92 | 0.73 | 0.77 | 0.77 | 0.4626 |
+| ff_low_hot_wcs | 1.0663 | 0.4279 | 0.4013 | 11.7 | 36.0 | 142 | 0.63 | 0.69 | 0.76 | 0.4757 |
+| ff_low_hot_bcs | 1.0499 | 0.4212 | 0.4012 | 11.2 | 35.8 | 123 | 0.64 | 0.70 | 0.76 | 0.4682 |
+
+I_nat is the replica's current, and the divider carries the same. The tap core draws twice
+I_nat, 24.5 nA at tt, and the follower's tail 131 nA.
+
+The saturation margins of the tap follower (V_SD or V_DS less the V_DSsat that the PSP model
+reports) are least at the low supply. From the same runs:
+
+| Corner | Tail xtail (mV) | Input xinp (mV) | Input xinn (mV) | Output xmo (mV) |
+|---|---|---|---|---|
+| tt | 2047 | 402 | 549 | 335 |
+| ss_cold | 1686 | 429 | 633 | 348 |
+| ff_hot | 2419 | 364 | 440 | 316 |
+| ss_cold_bcs | 1692 | 424 | 633 | 342 |
+| ff_low_hot_wcs | 1812 | 371 | 439 | 323 |
+| ff_low_hot_bcs | 1820 | 364 | 439 | 315 |
+
+The cell's sizes were chosen on a grid at the three corners and the three crossings, each a
+`dc temp` from 70 to 0 °C at code 8 on the same schematic, judging VREF2 after its share of
+VREF's tilt is removed (the tilt that the code removes in VREF, divided as VREF2 is). That
+residual slope is within 5 uV/K at all six, and the box TC of the result is 17 to 20 ppm/°C.
+The failure note Residual slope of VREF2 moved with the process tells how the choice was
+reached.
