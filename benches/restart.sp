@@ -8,8 +8,9 @@ rt3 trimhi t3 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
-xdut vdd 0 vref vref t0 t1 t2 t3 nair_core
+xdut vdd 0 vref vref vref2 vref2 t0 t1 t2 t3 nair_core
 cload vref 0 2p
+cload2 vref2 0 2p
 
 .tran 1u 4.6m
 .meas tran vref_before avg v(vref) from=1.3m to=1.5m
@@ -19,4 +20,10 @@ cload vref 0 2p
 .meas tran idd_after avg i(vsup) from=4.3m to=4.5m
 .meas tran idd_ua param='-1e6*idd_after'
 .meas tran idd_ratio param='idd_after/idd_before'
+
+* VREF2 in the same windows, and its highest level over the whole run
+.meas tran vref2_before avg v(vref2) from=1.3m to=1.5m
+.meas tran vref2_v find v(vref2) at=4.5m
+.meas tran error2_pct param='100*abs(vref2_v-vref2_before)/vref2_before'
+.meas tran vref2_peak_v max v(vref2) from=0 to=4.6m
 .end

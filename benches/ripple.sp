@@ -8,8 +8,9 @@ rt3 trimhi t3 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
-xdut vdd 0 vref vref t0 t1 t2 t3 nair_core
+xdut vdd 0 vref vref vref2 vref2 t0 t1 t2 t3 nair_core
 cload vref 0 2p
+cload2 vref2 0 2p
 
 * power up to the operating point (see the psrr bench)
 .control
@@ -22,9 +23,12 @@ meas tran vref_pp pp v(vref) from=5u to=40u
 meas tran vref_quiet avg v(vref) from=5u to=10u
 meas tran vref_v avg v(vref) from=35u to=40u
 meas tran idd_avg avg i(vsup) from=35u to=40u
+meas tran vref2_pp pp v(vref2) from=5u to=40u
+meas tran vref2_v avg v(vref2) from=35u to=40u
 let vref_mvpp = 1e3*vref_pp
 let shift_mv = 1e3*(vref_v-vref_quiet)
 let idd_ua = -1e6*idd_avg
-print vref_mvpp shift_mv idd_ua
+let vref2_mvpp = 1e3*vref2_pp
+print vref_mvpp shift_mv idd_ua vref2_mvpp
 .endc
 .end

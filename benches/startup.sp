@@ -8,8 +8,9 @@ rt3 trimhi t3 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
-xdut vdd 0 vref vref t0 t1 t2 t3 nair_core
+xdut vdd 0 vref vref vref2 vref2 t0 t1 t2 t3 nair_core
 cload vref 0 2p
+cload2 vref2 0 2p
 
 .tran 1u 3m
 .meas tran vref_v avg v(vref) from=2.5m to=3m
@@ -19,4 +20,11 @@ cload vref 0 2p
 .meas tran idd_ua param='-1e6*idd_avg'
 .meas tran vref_peak max v(vref) from=0 to=3m
 .meas tran overshoot_pct param='100*(vref_peak-vref_v)/vref_v'
+
+* VREF2 in the same windows
+.meas tran vref2_v avg v(vref2) from=2.5m to=3m
+.meas tran vref2_at_1ms find v(vref2) at=1.01m
+.meas tran error2_pct param='100*abs(vref2_at_1ms-vref2_v)/vref2_v'
+.meas tran vref2_peak_v max v(vref2) from=0 to=3m
+.meas tran overshoot2_pct param='100*(vref2_peak_v-vref2_v)/vref2_v'
 .end
