@@ -14,7 +14,8 @@ HOLD_S = 20e-6
 READ_S = 1e-3
 SETTLED_FROM_S = 1.5e-3
 STOP_S = 2e-3
-FIGURES = ("pcas_held_v", "vdd_v", "hold_pct", "vref_at_1ms", "vref_v", "error_pct", "idd_ua")
+FIGURES = ("pcas_held_v", "vdd_v", "hold_pct", "vref_at_1ms", "vref_v", "error_pct", "vref2_at_1ms", "vref2_v", "error2_pct",
+           "idd_ua")
 
 
 def progress(text):
@@ -72,8 +73,9 @@ def deck(header, netlist, vdd):
         netlist,
         f"vsupply vdd 0 {vdd:g}",
         *(f"vtrim{bit} trim{bit} 0 {level:g}" for bit, level in enumerate(code_levels(CODE_READ, vdd))),
-        f"xdut vdd 0 vref vref trim0 trim1 trim2 trim3 {NET} {CELL}",
+        f"xdut vdd 0 vref vref vref2 vref2 trim0 trim1 trim2 trim3 {NET} {CELL}",
         "cload vref 0 2p",
+        "cload2 vref2 0 2p",
         "",
         "* hold pcas at vdd from the operating point on, then let go",
         f"vhold hold 0 pwl(0 1 {HOLD_S:g} 1 {HOLD_S + 0.1e-6:g} 0)",
@@ -89,12 +91,16 @@ def deck(header, netlist, vdd):
         f"meas tran vdd_v find v(vdd) at={0.9 * HOLD_S:g}",
         f"meas tran vref_at_1ms find v(vref) at={HOLD_S + READ_S:g}",
         f"meas tran vref_avg avg v(vref) from={SETTLED_FROM_S:g} to={STOP_S:g}",
+        f"meas tran vref2_at_1ms find v(vref2) at={HOLD_S + READ_S:g}",
+        f"meas tran vref2_avg avg v(vref2) from={SETTLED_FROM_S:g} to={STOP_S:g}",
         f"meas tran idd_avg avg i(vsupply) from={SETTLED_FROM_S:g} to={STOP_S:g}",
         "let vref_v = vref_avg",
         "let hold_pct = 100*(vdd_v-pcas_held_v)/vdd_v",
         "let error_pct = 100*abs(vref_at_1ms-vref_v)/vref_v",
+        "let vref2_v = vref2_avg",
+        "let error2_pct = 100*abs(vref2_at_1ms-vref2_v)/vref2_v",
         "let idd_ua = -1e6*idd_avg",
-        "print vref_v hold_pct error_pct idd_ua",
+        "print vref_v hold_pct error_pct vref2_v error2_pct idd_ua",
         ".endc",
         ".end",
         ""])

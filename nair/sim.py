@@ -296,8 +296,9 @@ class Simulator:
             f'.include "{self.netlist}"',
             f"vsupply vdd 0 dc {self.vdd} ac 1",
             *(f"vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(levels)),
-            "xdut vdd 0 vref vref trim0 trim1 trim2 trim3 nair_core",
+            "xdut vdd 0 vref vref vref2 vref2 trim0 trim1 trim2 trim3 nair_core",
             f"cload vref 0 {LOAD_FARADS}",
+            f"cload2 vref2 0 {LOAD_FARADS}",
             "iload vref 0 dc 0",
             ".end", ""]))
 

@@ -4,10 +4,11 @@ import pytest
 from nair import pcas_start, sim
 
 CELL = """* cell
-.subckt nair_core VDD VSS VREF VREF_S TRIM0 TRIM1 TRIM2 TRIM3
+.subckt nair_core VDD VSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3
 rpcas pcas VSS 1meg
 rload VDD VSS 3meg
 vout VREF VSS pwl(0 1.0 1.1m 1.0 1.2m 1.1)
+vout2 VREF2 VSS pwl(0 0.45 1.1m 0.45 1.2m 0.5)
 .ends nair_core
 """
 
@@ -16,7 +17,7 @@ vout VREF VSS pwl(0 1.0 1.1m 1.0 1.2m 1.1)
 
 def test_port_is_added_last():
     text = pcas_start.with_port(CELL)
-    assert ".subckt nair_core VDD VSS VREF VREF_S TRIM0 TRIM1 TRIM2 TRIM3 pcas\n" in text
+    assert ".subckt nair_core VDD VSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3 pcas\n" in text
     assert "rpcas pcas VSS 1meg" in text
 
 
@@ -69,6 +70,9 @@ def test_known_cell(tmp_path, capsys):
     assert values["vref_at_1ms"] == pytest.approx(1.0, abs=1e-6)
     assert values["vref_v"] == pytest.approx(1.1, abs=1e-6)
     assert values["error_pct"] == pytest.approx(100 * 0.1 / 1.1, rel=1e-4)
+    assert values["vref2_at_1ms"] == pytest.approx(0.45, abs=1e-6)
+    assert values["vref2_v"] == pytest.approx(0.5, abs=1e-6)
+    assert values["error2_pct"] == pytest.approx(100 * 0.05 / 0.5, rel=1e-4)
     assert values["idd_ua"] == pytest.approx(1.0, rel=1e-3)
 
 
