@@ -4,8 +4,11 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import shlex
 import sys
+
+from pathlib import Path
 
 import numpy as np
 
@@ -16,6 +19,11 @@ CODE_READ = 8
 READ_TEMPERATURES = (27.0, 70.0)
 SWEEP = (0.0, 70.0, 1.0)
 BOX_STEP = 5.0
+# Both outputs come from each sweep. The procedure reads VREF alone; VREF2 is judged at the
+# code that VREF's reading picks.
+OUTPUTS = ("vref", "vref2")
+TAP_FIGURES = ("vref2_untrimmed_v", "tc2_untrimmed_ppm", "vref2_v", "tc2_ppm")
+AUTHORITY_CODES = (0, CODE_READ, CODE_MAX)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -135,6 +143,12 @@ def slope_uv(temperatures, volts, temperature):
     return float(np.gradient(np.asarray(volts, dtype=float), temperatures)[index] * 1e6)
 
 
+def sweep_outputs(simulator, code):
+    """VREF and VREF2 of the part at a code from one temperature sweep."""
+    temperatures, volts = simulator.sweep_nodes(code, SWEEP, OUTPUTS)
+    return temperatures, volts["vref"], volts["vref2"]
+
+
 def tester_reading(simulator, temperatures, volts, reading_error_mv=0.0, temperature_error_c=0.0):
     """d at the read code as a tester with the given errors reads it.
 
@@ -156,10 +170,12 @@ def trim_part(simulator, trim_map=DESIGN_MAP, report=progress, reading_error_mv=
     """Trim one part and return its figures. d_code8_mv is d as the tester read it."""
 
     # read the untrimmed part
-    temperatures, untrimmed = simulator.measure(CODE_READ)
+    temperatures, untrimmed, untrimmed2 = sweep_outputs(simulator, CODE_READ)
     vref_untrimmed, d_true_mv = reading(temperatures, untrimmed)
     tc_untrimmed = box(temperatures, untrimmed)
-    report(f"code {CODE_READ} reads {vref_untrimmed:.5f} V at 27 C and {d_true_mv:+.3f} mV from 27 to 70 C")
+    vref2_untrimmed, tc2_untrimmed = reading(temperatures, untrimmed2)[0], box(temperatures, untrimmed2)
+    report(f"code {CODE_READ} reads {vref_untrimmed:.5f} V at 27 C and {d_true_mv:+.3f} mV from 27 to 70 C; "
+           f"VREF2 {vref2_untrimmed:.5f} V, box TC {tc2_untrimmed:.2f} ppm/C")
 
     # read d as the tester does
     d_mv = tester_reading(simulator, temperatures, untrimmed, reading_error_mv, temperature_error_c)
@@ -171,14 +187,20 @@ def trim_part(simulator, trim_map=DESIGN_MAP, report=progress, reading_error_mv=
     clipped = trim_map.clipped(d_mv)
     report(f"code {code} from the map, {trim_map.predicted_mv(d_mv, code):+.3f} mV expected"
            + (f", clipped from code {trim_map.solution(d_mv):.2f}" if clipped else ""))
-    temperatures, trimmed = (temperatures, untrimmed) if code == CODE_READ else simulator.measure(code)
+    if code == CODE_READ:
+        trimmed, trimmed2 = untrimmed, untrimmed2
+    else:
+        temperatures, trimmed, trimmed2 = sweep_outputs(simulator, code)
 
-    # judge the trimmed part
+    # judge the trimmed part, both outputs at VREF's code
     vref, d_trimmed_mv = reading(temperatures, trimmed)
     tc = box(temperatures, trimmed)
-    report(f"code {code} reads {vref:.5f} V at 27 C and {d_trimmed_mv:+.3f} mV, box TC {tc:.2f} ppm/C ({tc_untrimmed:.2f} untrimmed)")
+    vref2, tc2 = reading(temperatures, trimmed2)[0], box(temperatures, trimmed2)
+    report(f"code {code} reads {vref:.5f} V at 27 C and {d_trimmed_mv:+.3f} mV, box TC {tc:.2f} ppm/C ({tc_untrimmed:.2f} untrimmed); "
+           f"VREF2 {vref2:.5f} V, box TC {tc2:.2f} ppm/C ({tc2_untrimmed:.2f} untrimmed)")
     return {"code": code, "d_code8_mv": d_mv, "vref_untrimmed_v": vref_untrimmed, "tc_untrimmed_ppm": tc_untrimmed,
-            "vref_v": vref, "tc_ppm": tc, "clipped": int(clipped)}
+            "vref_v": vref, "tc_ppm": tc, "vref2_untrimmed_v": vref2_untrimmed, "tc2_untrimmed_ppm": tc2_untrimmed,
+            "vref2_v": vref2, "tc2_ppm": tc2, "clipped": int(clipped)}
 
 
 def characterisation(simulator, report=progress):
@@ -200,6 +222,56 @@ def characterise(simulator, report=progress):
     """Measure every code and fit a map to them."""
     rows = characterisation(simulator, report)
     return fit_map([row["code"] for row in rows], [row["d_mv"] for row in rows], [row["ends_mv"] for row in rows])
+
+
+# trim authority of VREF2
+
+def authority_figures(d_by_code):
+    """V(70 C) - V(27 C) of both outputs at each code, and the ratio of VREF2's change to VREF's.
+
+    d_by_code maps each of the codes 0, 8 and 15 to (d of VREF, d of VREF2) in mV. The ratio over
+    a span of codes is VREF2's change of d over VREF's, which is also the ratio per code.
+    """
+    missing = [code for code in AUTHORITY_CODES if code not in d_by_code]
+    if missing:
+        raise MeasurementError(f"no reading at code {', '.join(map(str, missing))}")
+    figures = {}
+    for code in AUTHORITY_CODES:
+        try:
+            d_mv, d2_mv = (float(value) for value in d_by_code[code])
+        except (TypeError, ValueError):
+            raise MeasurementError(f"the reading at code {code} is {d_by_code[code]!r}, not two numbers") from None
+        if not (math.isfinite(d_mv) and math.isfinite(d2_mv)):
+            raise MeasurementError(f"the reading at code {code} is {d_mv} and {d2_mv} mV")
+        figures[f"d_code{code}_mv"], figures[f"d2_code{code}_mv"] = d_mv, d2_mv
+    for low, high in zip(AUTHORITY_CODES, AUTHORITY_CODES[1:]):
+        change = figures[f"d_code{high}_mv"] - figures[f"d_code{low}_mv"]
+        change2 = figures[f"d2_code{high}_mv"] - figures[f"d2_code{low}_mv"]
+        # a trim that moves VREF's d by less than a microvolt over the span has no authority to compare with
+        if abs(change) < 1e-3:
+            raise MeasurementError(f"VREF's d moves {change * 1e3:.3g} uV from code {low} to {high}, so the ratio has no meaning")
+        figures[f"ratio2_{low}_{high}"] = change2 / change
+    return figures
+
+
+def authority(simulator, report=progress):
+    """Both outputs' d at codes 0, 8 and 15 and VREF2's share of VREF's trim."""
+    d_by_code = {}
+    for code in AUTHORITY_CODES:
+        temperatures, volts, volts2 = sweep_outputs(simulator, code)
+        d_by_code[code] = (reading(temperatures, volts)[1], reading(temperatures, volts2)[1])
+        report(f"code {code:2d}: VREF {d_by_code[code][0]:+.3f} mV and VREF2 {d_by_code[code][1]:+.3f} mV from 27 to 70 C")
+    return authority_figures(d_by_code)
+
+
+MISMATCH_SECTION = re.compile(r"(?im)^(\s*\.lib\s+\S+\s+\S+?)_mismatch(\s*)$")
+
+
+def nominal_header(text):
+    """The header with each library section that draws mismatch replaced by its nominal one."""
+    if not re.search(r"(?im)^\s*\.lib\s", text):
+        raise SimulationError("the header loads no model library")
+    return MISMATCH_SECTION.sub(r"\1\2", text)
 
 
 def setting(value, name):
@@ -260,10 +332,14 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--characterise", action="store_true", help="sweep every code and fit the map instead")
     parser.add_argument("--codes", action="store_true", help="print the code for each range of the reading and stop")
+    parser.add_argument("--authority", action="store_true",
+                        help="read both outputs at codes 0, 8 and 15 without mismatch, and print VREF2's share of VREF's trim")
     add_error_options(parser)
     args = parser.parse_args(argv)
-    if args.characterise and (args.reading_error_mv or args.temperature_error_c):
-        parser.error("the characterisation takes no tester errors")
+    if args.characterise and args.authority:
+        parser.error("--characterise and --authority are separate runs")
+    if (args.characterise or args.authority) and (args.reading_error_mv or args.temperature_error_c):
+        parser.error("the characterisation and the authority take no tester errors")
     if args.codes:
         print("\n".join(code_table()))
         return 0
@@ -271,6 +347,16 @@ def main(argv=None):
     try:
         header, netlist = setting(args.header, "SIGNOFF_HEADER"), setting(args.netlist, "SIGNOFF_NETLIST")
         folder, vdd = setting(args.dir, "SIGNOFF_DIR"), float(setting(args.vdd, "SIGNOFF_VDD"))
+        if args.authority:
+            # the corner's nominal models, whatever sample the header was written for
+            nominal = Path(folder, "header_nominal.spice")
+            nominal.parent.mkdir(parents=True, exist_ok=True)
+            nominal.write_text(nominal_header(Path(header).read_text()))
+            with Simulator(nominal, netlist, vdd, folder) as simulator:
+                figures = authority(simulator)
+            for name, value in figures.items():
+                print(f"{name} = {value:.8g}")
+            return 0
         with Simulator(header, netlist, vdd, folder) as simulator:
             if args.characterise:
                 fitted = characterise(simulator)

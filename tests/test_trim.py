@@ -181,17 +181,24 @@ def test_fit_refuses_bad_data():
 # procedure on a made-up part
 
 class LinearPart:
-    """VREF rises 1 mV a code, and its slope is (code - 3) uV/C about 27 C."""
+    """VREF rises 1 mV a code, and its slope is (code - 3) uV/C about 27 C.
 
-    def __init__(self, broken_code=None):
-        self.measured, self.broken_code = [], broken_code
+    VREF2 rises 0.4 mV a code from 0.45 V, and its slope is tap_slope(code) uV/C about 27 C.
+    """
 
-    def measure(self, code):
+    def __init__(self, broken_code=None, broken2_code=None, tap_slope=lambda code: 0.4 * (code - 3)):
+        self.measured, self.broken_code, self.broken2_code, self.tap_slope = [], broken_code, broken2_code, tap_slope
+
+    def sweep_nodes(self, code, sweep, nodes):
+        assert sweep == trim.SWEEP and tuple(nodes) == ("vref", "vref2")
         self.measured.append(code)
         volts = 1.0 + 1e-3 * code + 1e-6 * (code - 3) * (FINE - 27)
+        volts2 = 0.45 + 0.4e-3 * code + 1e-6 * self.tap_slope(code) * (FINE - 27)
         if code == self.broken_code:
             volts[40] = math.nan
-        return FINE, volts
+        if code == self.broken2_code:
+            volts2[40] = math.nan
+        return FINE, {"vref": volts, "vref2": volts2}
 
 
 def test_procedure_on_a_known_part():
@@ -208,11 +215,70 @@ def test_procedure_on_a_known_part():
     assert figures["vref_v"] == pytest.approx(1.005, rel=1e-12)
     assert figures["tc_ppm"] == pytest.approx(2 * 70 / (1.005 + 2e-6 * 8) / 70, rel=1e-9)
 
+    # VREF2 from the same sweeps, at VREF's code
+    assert figures["vref2_untrimmed_v"] == pytest.approx(0.4532, rel=1e-12)
+    assert figures["tc2_untrimmed_ppm"] == pytest.approx(2.0 / (0.4532 + 2e-6 * 8), rel=1e-9)
+    assert figures["vref2_v"] == pytest.approx(0.452, rel=1e-12)
+    assert figures["tc2_ppm"] == pytest.approx(0.8 / (0.452 + 0.8e-6 * 8), rel=1e-9)
 
-@pytest.mark.parametrize("broken_code", [8, 5])
-def test_procedure_stops_on_a_bad_sweep(broken_code):
+
+@pytest.mark.parametrize("slope_uv", [1.0, -1.0])
+def test_tap_box_is_the_worst_either_way(slope_uv):
+    # VREF2 rising or falling by the same amount gives the same box, about its own mean
+    figures = trim.trim_part(LinearPart(tap_slope=lambda code: slope_uv), report=lambda text: None)
+    mean = 0.452 + slope_uv * 1e-6 * 8
+    assert figures["tc2_ppm"] == pytest.approx(abs(slope_uv) / mean, rel=1e-9)
+    assert figures["vref2_v"] == pytest.approx(0.452, rel=1e-12)
+
+
+@pytest.mark.parametrize("broken_code, broken2_code", [(8, None), (5, None), (None, 8), (None, 5)])
+def test_procedure_stops_on_a_bad_sweep(broken_code, broken2_code):
     with pytest.raises(MeasurementError):
-        trim.trim_part(LinearPart(broken_code), report=lambda text: None)
+        trim.trim_part(LinearPart(broken_code, broken2_code), report=lambda text: None)
+
+
+# authority of the trim over VREF2
+
+def test_authority_known_answer():
+    figures = trim.authority_figures({0: (2.0, 1.0), 8: (-1.0, -0.2), 15: (-3.0, -1.0)})
+    assert figures["d_code0_mv"] == 2.0 and figures["d2_code15_mv"] == -1.0
+    assert figures["ratio2_0_8"] == pytest.approx(1.2 / 3.0, rel=1e-12)
+    assert figures["ratio2_8_15"] == pytest.approx(0.8 / 2.0, rel=1e-12)
+    assert list(figures) == ["d_code0_mv", "d2_code0_mv", "d_code8_mv", "d2_code8_mv", "d_code15_mv", "d2_code15_mv",
+                             "ratio2_0_8", "ratio2_8_15"]
+
+
+def test_authority_ignores_the_order_of_the_readings():
+    readings = {0: (2.0, 1.0), 8: (-1.0, -0.2), 15: (-3.0, -1.0)}
+    assert trim.authority_figures(dict(reversed(list(readings.items())))) == trim.authority_figures(readings)
+
+
+def test_authority_from_sweeps():
+    # d of VREF is 43 (code - 3) uV, of VREF2 43 * 0.4 (code - 3) uV, so the ratio is 0.4 on both spans
+    figures = trim.authority(LinearPart(), report=lambda text: None)
+    assert figures["d_code15_mv"] == pytest.approx(43 * 12e-3, rel=1e-9)
+    assert figures["ratio2_0_8"] == pytest.approx(0.4, rel=1e-9)
+    assert figures["ratio2_8_15"] == pytest.approx(0.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("readings", [
+    {0: (2.0, 1.0), 8: (-1.0, -0.2)},
+    {0: (2.0, 1.0), 8: (-1.0, math.nan), 15: (-3.0, -1.0)},
+    {0: (2.0, 1.0), 8: (-1.0,), 15: (-3.0, -1.0)},
+    {0: (2.0, 1.0), 8: ("x", -0.2), 15: (-3.0, -1.0)},
+    {0: (2.0, 1.0), 8: (2.0, -0.2), 15: (-3.0, -1.0)},
+])
+def test_authority_refuses_garbled_readings(readings):
+    with pytest.raises(MeasurementError):
+        trim.authority_figures(readings)
+
+
+def test_nominal_header_drops_mismatch():
+    text = (".lib /k/cornerMOShv.lib mos_ss_mismatch\n.lib /k/cornerHBT.lib hbt_wcs_mismatch\n"
+            ".lib /k/cornerDIO.lib dio_ss\n.option seed=3\n")
+    assert trim.nominal_header(text) == ".lib /k/cornerMOShv.lib mos_ss\n.lib /k/cornerHBT.lib hbt_wcs\n.lib /k/cornerDIO.lib dio_ss\n.option seed=3\n"
+    with pytest.raises(sim.SimulationError):
+        trim.nominal_header("* no models\n")
 
 
 # command line

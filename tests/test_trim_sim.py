@@ -56,12 +56,15 @@ def test_command_prints_every_figure(tmp_path):
     print(done.stderr)
     assert done.returncode == 0
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert list(figures) == ["code", "d_code8_mv", "vref_untrimmed_v", "tc_untrimmed_ppm", "vref_v", "tc_ppm", "clipped"]
+    assert list(figures) == ["code", "d_code8_mv", "vref_untrimmed_v", "tc_untrimmed_ppm", "vref_v", "tc_ppm",
+                             "vref2_untrimmed_v", "tc2_untrimmed_ppm", "vref2_v", "tc2_ppm", "clipped"]
     assert 0 <= int(figures["code"]) <= 15
     assert figures["clipped"] == str(int(trim.DESIGN_MAP.clipped(float(figures["d_code8_mv"]))))
     assert trim.DESIGN_MAP.code(float(figures["d_code8_mv"])) == int(figures["code"])
     assert 1.0 < float(figures["vref_v"]) < 1.2
     assert 0 < float(figures["tc_ppm"]) <= float(figures["tc_untrimmed_ppm"])
+    assert 0.43 < float(figures["vref2_v"]) < 0.51
+    assert 0 < float(figures["tc2_ppm"])
 
 
 def test_unknown_kit_fails(tmp_path):

@@ -72,6 +72,10 @@ class CurvedPart:
         temperatures = temperature_grid(*sweep)
         return temperatures, self.volts(temperatures)
 
+    def sweep_nodes(self, code, sweep, nodes):
+        temperatures, volts = self.measure(code, sweep)
+        return temperatures, {"vref": volts, "vref2": 0.45 * volts}
+
 
 def test_reading_error_is_added_to_d():
     part = CurvedPart()
@@ -125,6 +129,10 @@ class LinearPart:
         temperatures = temperature_grid(*sweep)
         return temperatures, 1.0 + 1e-3 * code + 1e-6 * (code - 3) * (temperatures - 27)
 
+    def sweep_nodes(self, code, sweep, nodes):
+        temperatures, volts = self.measure(code, sweep)
+        return temperatures, {"vref": volts, "vref2": 0.45 * volts}
+
 
 def test_reading_error_moves_the_code_the_right_way():
     quiet = lambda text: None
@@ -176,7 +184,7 @@ def test_command_prints_clipped_last(monkeypatch, capsys):
     arguments = ["--header", "h", "--netlist", "n", "--dir", "d", "--vdd", "3.3", "--reading-error-mv", "-10"]
     assert trim.main(arguments) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == [*records.TRIM_FIGURES, "clipped"]
+    assert [line.split(" = ")[0] for line in lines] == [*records.TRIM_FIGURES, *trim.TAP_FIGURES, "clipped"]
     assert lines[0] == "code = 15" and lines[-1] == "clipped = 1"
 
 
