@@ -5,9 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: typical test pytest signoff characterize plots crossings mismatch model
 
-# run the reference at typical from a supply ramp
-typical:
+# run the reference at typical from a supply ramp and from the fastest ramp; signoff sim
+# needs the drawn GDS, because signoff/nair.toml gives the cell its layout
+typical: layout
 	signoff sim signoff/nair.toml startup --corner tt
+	signoff sim signoff/nair.toml fastramp --corner tt
 	signoff sim signoff/nair.toml stability --corner tt
 
 test: layout model pytest signoff

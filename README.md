@@ -101,7 +101,7 @@ failed is on the list of open items, signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs the reference at typical from a supply ramp and prints VREF and the supply current, then the follower's loop gain and phase margin |
+| `make typical` | draws the layout, then runs the reference at typical from a 10 us and from a 1 us supply ramp and prints VREF, VREF2 and the supply current, then both followers' loop gain and phase margin |
 | `make layout` | draws build/gds/nair_core.gds with KLayout (`make render` also draws doc/layout.png) |
 | `make test` | draws the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make characterize` | sweeps every trim code over temperature at the three corners on the extracted layout and records the operating points (outside CI) |
