@@ -134,7 +134,7 @@ def record(results, netlist, digest, label, revision, command):
         "from VREF (leakage at the input of the load, or the average reference current of a converter) shifts "
         "VREF by the amounts given here, and no other record includes it.", "",
         f"The figures come from the {label} ({shown}, sha256 {digest}) at commit {revision}, at trim code "
-        f"{CODE_READ} with 2 pF on VREF and one operating point per load. You can repeat the run with `{command}`.", "",
+        f"{CODE_READ} with 2 pF on VREF and on VREF2 and one operating point per load. You can repeat the run with `{command}`.", "",
         "## Figures", "",
         "A positive load is drawn out of VREF and is sourced by the reference. A negative load is pushed into "
         "VREF and is sunk by it. The output resistance is the slope at zero load. The source and sink limits are "

@@ -296,7 +296,7 @@ def record(results, netlist, digest, label, revision, command):
         "device models, at the operating point. The supply is taken as noiseless, so noise on VDD adds to these "
         "figures through the supply rejection.", "",
         f"The figures come from the {label} ({shown}, sha256 {digest}) at commit {revision}, at trim code {CODE_READ} "
-        f"with 2 pF on VREF. Each corner is one {simulator} noise analysis of V(vref) with VSUPPLY as the input "
+        f"with 2 pF on VREF and on VREF2. Each corner is one {simulator} noise analysis of V(vref) with VSUPPLY as the input "
         f"source, from {sweep} at {SWEEP[2]} points a decade. You can repeat the run with `{command}`.", "",
         "## Figures", "",
         "The rms noise over a band is the square root of the integrated power density, which is taken as a power "

@@ -258,7 +258,7 @@ def draw_rejection(curves, title, path, extra=()):
 
 
 def supply_rejection(corners, netlist, label, folder=OUTPUT / "supply", path=DOC / "supply_rejection.png", extra=()):
-    """Supply rejection at the read code, each corner at its own temperature, with 2 pF on VREF."""
+    """Supply rejection at the read code, each corner at its own temperature, with 2 pF on VREF and on VREF2."""
     curves, figures = {}, {}
     for corner in corners:
         with sim.Simulator.at_corner(corner, netlist or sim.SCHEMATIC, Path(folder) / corner.name) as simulator:

@@ -146,7 +146,7 @@ def test_garbled_record_fails(tmp_path, garble):
 
 def flat_core():
     """A flat nair_core with one group of every device that the mismatch draw reads."""
-    lines = [".subckt nair_core VDD VSS VREF VREF_S TRIM0 TRIM1 TRIM2 TRIM3"]
+    lines = [".subckt nair_core VDD VSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3"]
     lines += [f"X{n} vbe vbe VSS VSS npn13g2 nx=1" for n in range(8)]
     lines += ["X20 VSS VSS VSS VSS npn13g2 nx=1"]
     lines += [f"X3{n} xbias_nb pgate VDD VDD sg13_hv_pmos w=1u l=10u" for n in range(2)]
@@ -162,7 +162,13 @@ def flat_core():
     lines += ["X90 xbuffer_mir vraw xbuffer_tail xbuffer_tail sg13_hv_pmos w=8u l=6u",
               "X91 VREF VREF_S xbuffer_tail xbuffer_tail sg13_hv_pmos w=8u l=6u",
               "X92 xbuffer_mir xbuffer_mir VSS VSS sg13_hv_nmos w=2u l=20u",
-              "X93 VREF xbuffer_mir VSS VSS sg13_hv_nmos w=2u l=20u", ".ends nair_core"]
+              "X93 VREF xbuffer_mir VSS VSS sg13_hv_nmos w=2u l=20u"]
+    # the tap and its follower, which the model of VREF leaves out
+    lines += ["X94 xtap_n1 vraw xtap_vd VSS sg13_hv_nmos w=16u l=6u",
+              "X95 xtapbuffer_mir vtap xtapbuffer_tail xtapbuffer_tail sg13_hv_pmos w=6u l=5u",
+              "X96 VREF2 VREF2_S xtapbuffer_tail xtapbuffer_tail sg13_hv_pmos w=6u l=5u",
+              "X97 xtapbuffer_mir xtapbuffer_mir VSS VSS sg13_hv_nmos w=4u l=20u",
+              "X98 VREF2 xtapbuffer_mir VSS VSS sg13_hv_nmos w=4u l=20u", ".ends nair_core"]
     return "\n".join(lines) + "\n"
 
 

@@ -113,10 +113,11 @@ failed is on the list of open items, signoff/pending.
 | `make crossings` | runs the start-up, restart, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md (outside CI) |
 | `make mismatch` | runs the trim bench with 300 mismatch samples at each corner into doc/mismatch.md (outside CI) |
 
-CI runs `bash .ci/run`, which installs what it uses, prints the open items, draws the layout
-and runs `make test`. It prints its own run time at the end: 886 s on an 8-core machine, for the run
-of `bash .ci/run` on a clean clone at commit e1002b6, which ended SIGNOFF OPEN because the
-model and its rows were not built then.
+CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
+CI fails whenever the first command would), prints the open items, draws the layout and runs
+`make test`. It prints its own run time at the end: 886 s on an 8-core machine, for the run of
+`bash .ci/run` on a clean clone at commit e1002b6, which ended SIGNOFF OPEN because the model
+and its rows were not built then.
 
 ## Trim
 
