@@ -40,6 +40,8 @@ from a shared gate line (pcas). layout/nair_core.py draws the macro from the kit
 | VSS | supply | 0 V | also the substrate |
 | VREF | output | about 1.06 V | drives 2 pF beside the internal 6 pF filter |
 | VREF_S | input | VREF | follower sense input, to be tied to VREF at the load |
+| VREF2 | output | about 0.469 V | tap of the PTAT stack for the 1.2 V core-domain ADC, drives 2 pF beside its internal 2 pF filter (schematic only until the tap is drawn) |
+| VREF2_S | input | VREF2 | tap follower's sense input, to be tied to VREF2 at the load |
 | TRIM3 to TRIM0 | input | VSS or VDD | static trim code, a high bit adds npn current; code 8 is the untrimmed reading code |
 
 ## Results
