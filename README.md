@@ -40,6 +40,8 @@ from a shared gate line (pcas). layout/nair_core.py draws the macro from the kit
 | VSS | supply | 0 V | also the substrate |
 | VREF | output | about 1.06 V | drives 2 pF beside the internal 6 pF filter |
 | VREF_S | input | VREF | follower sense input, to be tied to VREF at the load |
+| VREF2 | output | about 0.469 V | tap of the PTAT stack for the 1.2 V core-domain ADC, drives 2 pF beside its internal 2 pF filter (schematic only until the tap is drawn) |
+| VREF2_S | input | VREF2 | tap follower's sense input, to be tied to VREF2 at the load |
 | TRIM3 to TRIM0 | input | VSS or VDD | static trim code, a high bit adds npn current; code 8 is the untrimmed reading code |
 
 ## Results
@@ -101,7 +103,7 @@ failed is on the list of open items, signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs the reference at typical from a supply ramp and prints VREF and the supply current, then the follower's loop gain and phase margin |
+| `make typical` | draws the layout, then runs the reference at typical from a 10 us and from a 1 us supply ramp and prints VREF, VREF2 and the supply current, then both followers' loop gain and phase margin |
 | `make layout` | draws build/gds/nair_core.gds with KLayout (`make render` also draws doc/layout.png) |
 | `make test` | draws the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make characterize` | sweeps every trim code over temperature at the three corners on the extracted layout and records the operating points (outside CI) |
@@ -113,10 +115,11 @@ failed is on the list of open items, signoff/pending.
 | `make crossings` | runs the start-up, restart, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md (outside CI) |
 | `make mismatch` | runs the trim bench with 300 mismatch samples at each corner into doc/mismatch.md (outside CI) |
 
-CI runs `bash .ci/run`, which installs what it uses, prints the open items, draws the layout
-and runs `make test`. It prints its own run time at the end: 886 s on an 8-core machine, for the run
-of `bash .ci/run` on a clean clone at commit e1002b6, which ended SIGNOFF OPEN because the
-model and its rows were not built then.
+CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
+CI fails whenever the first command would), prints the open items, draws the layout and runs
+`make test`. It prints its own run time at the end: 886 s on an 8-core machine, for the run of
+`bash .ci/run` on a clean clone at commit e1002b6, which ended SIGNOFF OPEN because the model
+and its rows were not built then.
 
 ## Trim
 
