@@ -28,11 +28,19 @@ SCM_LOWER_W = [21, 17.6, 14, 10.4, 7, 4.2]
 SCM_LOWER_L = 20
 SCM_UPPER = (23, 5)
 NPN_COUNT = 8
+TAP_CASCODE = (2, 2)
+TAP_PAIR = (6, 5)
+TAP_MIRROR = (4, 20)
+DIVIDER = (16, 6)
+REPLICA = (8, 6)
+TAP_LOWER = (24, 3)
+TAP_UPPER = (54, 3)
 CAPS = {"xcq": (10, "pcas", "VDD"), "xcp": (10, "pgate", "VDD"),
-        "xcr": (25, "vraw", "VSS"), "xcf": (63, "VREF", "VSS")}
-PORTS = ["VDD", "VSS", "VREF", "VREF_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+        "xcr": (25, "vraw", "VSS"), "xcf": (63, "VREF", "VSS"),
+        "xch": (20, "vtap", "VSS"), "xcf2": (36, "VREF2", "VSS")}
+PORTS = ["VDD", "VSS", "VREF", "VREF_S", "VREF2", "VREF2_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
 
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.55
 COLUMN_PITCH = 0.5
 COLUMN_X0 = 1.0
 ITEM_GAP = 0.7
@@ -169,15 +177,37 @@ def isq_half(device):
     return nfet((ISQ_SCM[0] / 2, ISQ_SCM[1]), d, "kick", s)
 
 
-def mirror_half(d):
-    return mos("n", MIRROR[0] / 2, MIRROR[1], ["VSS", d], ["mir"])
+def mirror_half(d, gate="mir", size=MIRROR):
+    return mos("n", size[0] / 2, size[1], ["VSS", d], [gate])
+
+
+# Tap cell: xl1 and xu1 as A B B A between dummies, each half in fingers to keep the row low
+def tap_cell():
+    lower, upper = TAP_LOWER[0] / 4, TAP_UPPER[0] / 6
+    return [ndummy(lower),
+            mos("n", lower, TAP_LOWER[1], ["tap_n1", "vtap", "tap_n1"], ["tap_g1"] * 2),
+            mos("n", upper, TAP_UPPER[1], ["vtap", "tap_g1", "vtap", "tap_g1"], ["tap_g1"] * 3),
+            mos("n", upper, TAP_UPPER[1], ["tap_g1", "vtap", "tap_g1", "vtap"], ["tap_g1"] * 3),
+            mos("n", lower, TAP_LOWER[1], ["tap_n1", "vtap", "tap_n1"], ["tap_g1"] * 2),
+            ndummy(lower)]
+
+
+# Two devices in series as A B B A in one row between dummies, the inner B on the outer A's
+# drain, each given as drain, gate and source
+def common_centroid(size, inner, outer):
+    half = size[0] / 2
+    (di, gi, si), (do, go, so) = inner, outer
+    assert si == do
+    return [ndummy(half), mos("n", half, size[1], [so, do, di, do, so], [go, gi, gi, go]), ndummy(half)]
 
 
 # Drain and gate of every mirror leg: a, b and c the ISQ branches, n the npn main leg,
-# 0 to 3 the trim legs and t the buffer tail. A d is a dummy inside the array.
+# 0 to 3 the trim legs, t the buffer tail, f the tap follower's tail, r the tap's replica diode
+# and m its leg. A d is a dummy inside the array.
 LEGS = {"a": ("ka", "pgate"), "b": ("wa", "pgate"), "c": ("pa", "pgate"), "n": ("nb", "pgate"),
         "0": ("nb", "lg0"), "1": ("nb", "lg1"), "2": ("nb", "lg2"), "3": ("nb", "lg3"),
-        "t": ("tail", "pgate")}
+        "t": ("tail", "pgate"), "f": ("tail2", "pgate"), "r": ("tap_rm", "tap_rp"),
+        "m": ("tap_m1", "tap_rp")}
 
 
 def units(legs):
@@ -197,6 +227,10 @@ PMOS_PAIRS = [
          top=dict(items=units("cbatttntabc"))),
     dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("dd332d1233t")),
          top=dict(items=units("ttttttttttt"))),
+    # the tap's units, the replica and the leg crossed about the middle, and their cascodes
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("fffrdmfff") + [
+        pfet(LEG_CASCODE, "tap_rp", "pcas", "tap_rm")]),
+         top=dict(items=units("fffmdrfff") + [pfet(TAP_CASCODE, "tap_g1", "pcas", "tap_m1")])),
     # stack legs and their cascodes
     dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=[
         pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (1, 2, 3)], pdummy(LEG[0], 2),
@@ -205,7 +239,7 @@ PMOS_PAIRS = [
         pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (4, 5, 6)], pdummy(LEG[0], 2),
         *[pfet(LEG_CASCODE, f"g{k}", "pcas", f"c{k}") for k in (4, 5, 6)]])),
     # start-up chain, trim switches and the mirror cascodes, under the small capacitors
-    dict(shift=0.0, nets=["vraw", "VSS"], bottom=dict(tap=("ntap1", "VDD"), items=[
+    dict(shift=0.0, nets=["vraw", "VSS", "vtap"], bottom=dict(tap=("ntap1", "VDD"), items=[
         pfet(PCAS_DIODE, "pcas", "pcas", "VDD"), pfet(LEAK, "VDD", "l1", "l1")]),
          top=dict(tap=("ntap1", "VDD"), items=[
         pfet(LEAK, "l1", "l2", "l2"), pfet(LEAK, "l2", "arm", "arm"), pfet(ARM_CAP, "VDD", "arm", "VDD"),
@@ -234,7 +268,23 @@ M4_ROW = [ndummy(M4_FINGER),
 PAIR_BLOCK = [tap("ntap1", 4, "tail"),
               mos("p", PAIR[0] / 2, PAIR[1], ["mir", "tail", "VREF", "tail", "mir"],
                   ["vraw", "VREF_S", "VREF_S", "vraw"]),
-              tap("ntap1", 4, "tail"), gap(3.0)]
+              tap("ntap1", 4, "tail")]
+TAP_PAIR_BLOCK = [tap("ntap1", 4, "tail2"), mos("p", TAP_PAIR[0] / 2, 2, ["tail2"] * 2, ["tail2"]),
+                  mos("p", TAP_PAIR[0] / 2, TAP_PAIR[1], ["mir2", "tail2", "VREF2", "tail2", "mir2"],
+                      ["vtap", "VREF2_S", "VREF2_S", "vtap"]),
+                  mos("p", TAP_PAIR[0] / 2, 2, ["tail2"] * 2, ["tail2"]), tap("ntap1", 4, "tail2")]
+# both blocks as wide as the wider, and 3 um clear of m4, so that the m4 rows stay one above the other
+BLOCK_SPAN = max(span(PAIR_BLOCK), span(TAP_PAIR_BLOCK)) + 3.0
+for block in (PAIR_BLOCK, TAP_PAIR_BLOCK):
+    block.append(gap(BLOCK_SPAN - span(block)))
+
+# The tap's nmos: a row of the follower's mirror load, the divider pair and the replica pair
+def tap_mirror(*drains):
+    return [ndummy(2), *[mirror_half(d, "mir2", TAP_MIRROR) for d in drains], ndummy(2)]
+
+
+DIVIDER_BLOCK = common_centroid(DIVIDER, ("tap_n1", "vraw", "tap_vd"), ("tap_vd", "tap_vd", "VSS"))
+REPLICA_BLOCK = common_centroid(REPLICA, ("tap_rp", "vraw", "tap_rx"), ("tap_rx", "tap_rx", "VSS"))
 
 isq_dummy = ndummy(ISQ_SCM[0] / 2)
 NMOS_PAIRS = [
@@ -245,16 +295,25 @@ NMOS_PAIRS = [
          top=dict(tap=("ptap1", "VSS"), items=[
         ndummy(2), mirror_half("VREF"), mirror_half("mir"), ndummy(2), gap(3.0),
         isq_dummy, isq_half("m2"), isq_half("m1"), isq_dummy])),
-    # buffer input pair in its own well at the tail, beside m3 and m4
+    # the input pairs of the buffer and of the tap follower, each in its own well at its tail,
+    # beside m3 and m4
     dict(shift=0.0, bottom=dict(tap=("ptap1", "VSS", len(PAIR_BLOCK)), well=("tail", 0, 2),
                                 items=PAIR_BLOCK + M4_ROW),
-         top=dict(tap=("ptap1", "VSS"), items=[gap(span(PAIR_BLOCK))] + M4_ROW)),
-    # self-cascode cells 1 to 4, the right pair under the output filter
-    dict(shift=0.0, bottom=dict(items=scm_cell(1) + [gap(3.0)] + scm_cell(3)),
+         top=dict(tap=("ptap1", "VSS", len(TAP_PAIR_BLOCK)), well=("tail2", 0, 4),
+                  items=TAP_PAIR_BLOCK + M4_ROW)),
+    # self-cascode cells 1 to 4, the right pair under the output filter, tied below where the
+    # tap follower's well leaves the row beneath without a tie
+    dict(shift=0.0, bottom=dict(tap=("ptap1", "VSS"), items=scm_cell(1) + [gap(3.0)] + scm_cell(3)),
          top=dict(tap=("ptap1", "VSS"), items=scm_cell(2) + [gap(3.0)] + scm_cell(4))),
-    # cells 5 and 6, the small nmos on the right under the output filter
-    dict(shift=0.0, nets=["VREF"], bottom=dict(items=scm_cell(5) + [gap(3.0)] + STARTUP_NMOS),
+    # cells 5 and 6, the small nmos and the tap's replica pair on the right under the output filter
+    dict(shift=0.0, nets=["VREF"], bottom=dict(items=scm_cell(5) + [gap(3.0)] + STARTUP_NMOS
+                                                 + [gap(3.0)] + REPLICA_BLOCK),
          top=dict(tap=("ptap1", "VSS"), items=scm_cell(6) + [gap(3.0)] + TRIM_NMOS)),
+    # the tap: the follower's mirror load as a cross quad, the divider pair, and the tap cell
+    # under the follower's output filter on the right
+    dict(shift=0.45, bottom=dict(items=tap_mirror("mir2", "VREF2")),
+         top=dict(tap=("ptap1", "VSS"), items=tap_mirror("VREF2", "mir2") + [gap(3.0)] + DIVIDER_BLOCK
+                  + tap_cell())),
 ]
 
 # npn array, every device in parallel, so any order is common-centroid
@@ -442,12 +501,20 @@ middle = (startup["y_start"] + startup["y_end"]) / 2
 capacitor("xcr", 26.0, snap(middle - CAPS["xcr"][0] / 2), 1, startup)
 capacitor("xcp", 60.0, snap(middle - CAPS["xcp"][0] / 2), 1, startup)
 capacitor("xcq", 78.0, snap(middle - CAPS["xcq"][0] / 2), 1, startup)
+capacitor("xch", 96.0, snap(middle - CAPS["xch"][0] / 2), 1, startup)
 
 # Lay the output filter over the whole of cells 3 and 4, so that both devices of each cell see the
 # same metal above them.
 cells, small = NMOS_PAIRS[2], NMOS_PAIRS[3]
 cell3_x = cells["bottom"]["spans"][len(scm_cell(1)) + 1][0]
 capacitor("xcf", snap(cell3_x - 0.7), snap(cells["y_start"] - 0.6), 2, small)
+
+# The tap follower's filter, centred on the tap cell, over the empty right of the tap's lower row and
+# beside the npn array, clear of the output filter's tabs below it
+tap_pair = NMOS_PAIRS[4]
+cell = tap_pair["top"]["spans"][-6:]
+centre = (cell[1][0] + cell[-2][1]) / 2
+capacitor("xcf2", snap(centre - CAPS["xcf2"][0] / 2), snap(tap_pair["y_start"] - 4.0), 1, tap_pair)
 
 # Metal4 columns, one for every port and every net on more than one track
 unused = [net for net, ty, x1, x2 in tracks if x1 is None]
