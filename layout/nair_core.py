@@ -28,7 +28,7 @@ SCM_LOWER_W = [21, 17.6, 14, 10.4, 7, 4.2]
 SCM_LOWER_L = 20
 SCM_UPPER = (23, 5)
 NPN_COUNT = 8
-TAP_CASCODE = (2, 2)
+TAP_CASCODE = (3, 2)
 TAP_PAIR = (6, 5)
 TAP_MIRROR = (4, 20)
 DIVIDER = (16, 6)
@@ -227,10 +227,11 @@ PMOS_PAIRS = [
          top=dict(items=units("cbatttntabc"))),
     dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("dd332d1233t")),
          top=dict(items=units("ttttttttttt"))),
-    # the tap's units, the replica and the leg crossed about the middle, and their cascodes
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("fffrdmfff") + [
-        pfet(LEG_CASCODE, "tap_rp", "pcas", "tap_rm")]),
-         top=dict(items=units("fffmdrfff") + [pfet(TAP_CASCODE, "tap_g1", "pcas", "tap_m1")])),
+    # the tap's units, the replica and the leg crossed about the middle, and their cascodes in
+    # two fingers to keep the rows one unit high
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("frmrfdmrmf") + [
+        mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_rm", "tap_rp", "tap_rm"], ["pcas"] * 2)]),
+         top=dict(items=units("fmrmfdrmrf") + [mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_m1", "tap_g1", "tap_m1"], ["pcas"] * 2)])),
     # stack legs and their cascodes
     dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=[
         pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (1, 2, 3)], pdummy(LEG[0], 2),
