@@ -6,13 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: typical test pytest signoff characterize plots crossings mismatch model
 
 # run the reference at typical from a supply ramp and from the fastest ramp; signoff sim
-# needs the drawn GDS, because signoff/nair.toml gives the cell its layout
-typical: layout
+# needs the extracted netlist that signoff/nair.toml names for the cell
+typical: netlist
 	signoff sim signoff/nair.toml startup --corner tt
 	signoff sim signoff/nair.toml fastramp --corner tt
 	signoff sim signoff/nair.toml stability --corner tt
 
-test: layout model pytest signoff
+test: netlist model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -21,10 +21,9 @@ signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # records outside CI run on the extracted layout
-EXTRACTED := build/extracted/nair_core.spice
+EXTRACTED := build/extracted/nair_core_selft0.spice
 
-$(EXTRACTED): layout
-	signoff extract signoff/nair_core.toml nair_core
+$(EXTRACTED): netlist
 
 characterize: $(EXTRACTED)
 	$(PYTHON) -m nair.characterize --netlist $(EXTRACTED)
@@ -45,12 +44,12 @@ noise: $(EXTRACTED)
 # a trial with fewer samples must write elsewhere, e.g. SAMPLES=3 RECORD=/tmp/crossings.md
 crossings: SAMPLES ?= 30
 crossings: RECORD ?= doc/crossings.md
-crossings:
+crossings: netlist
 	$(PYTHON) -m nair.records crossings --samples $(SAMPLES) --record $(RECORD)
 
 mismatch: SAMPLES ?= 300
 mismatch: RECORD ?= doc/mismatch.md
-mismatch:
+mismatch: netlist
 	$(PYTHON) -m nair.records mismatch --samples $(SAMPLES) --record $(RECORD)
 
 # trim at the tester's stated errors, on the same samples as without them
@@ -61,7 +60,13 @@ trim-tolerance:
 	$(PYTHON) -m nair.records trim-tolerance --samples $(SAMPLES) --record $(RECORD)
 
 # nair_core layout and its picture
-.PHONY: layout render
+.PHONY: layout render netlist
+
+# The rows simulate the extracted netlist with selft=0 on every npn13G2, because the kit's
+# self-heating, which extraction brings back, stalls the start-up transient at tt.
+netlist: layout
+	signoff extract signoff/nair_core.toml nair_core
+	$(PYTHON) layout/selft_off.py build/extracted/nair_core.spice build/extracted/nair_core_selft0.spice
 
 # give the kit's PCell library a temporary folder of its own, because it writes
 # and deletes a fixed file name there and parallel builds race on it

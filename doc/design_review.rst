@@ -197,7 +197,9 @@ review.
    * - 21
      - On the extracted netlist each npn13G2 gets the kit's selft=1 back.
      - serious
-     - The start-up bench ran at ss_cold on the extracted netlist first (design notes).
+     - The start-up bench ran at ss_cold on the extracted netlist first (design notes). With
+       the tap drawn, the start-up at tt stalled there, so the rows simulate a copy of signoff's
+       netlist with selft=0 on every npn13G2 (``make netlist``).
      - Row ``startup`` at ss_cold on the extracted netlist.
    * - 22
      - Removing the wire loads leaves later schematic runs without them.
@@ -215,7 +217,10 @@ The plan for the second tap (VREF2) and the integration views was reviewed again
 circuits, benches and records, with cases worked by hand from the kit's model cards and one
 DC sweep of a 10/10 um sg13_hv_nmos. Every finding was taken. Finding 29 came from the tap's
 first cut on the schematic and changed the tap's architecture, so the changed tap was reviewed
-again (findings 30 onward).
+again, by simulation on copies of the schematic with the kit's mismatch (30 seeds at tt,
+ss_cold and ff_hot, every code from 0 to 70 °C), gate-offset sensitivities and operating
+points at the six corners and crossings (findings 30 to 33). That review ran on the tap with
+two-unit legs, before the change that finding 30 asked for.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +286,39 @@ again (findings 30 onward).
        failure notes Tap divider gated at vbe carries picoamperes and Residual slope of VREF2
        moved with the process.
      - Rows ``startup2``, ``tc2`` and the VREF2 windows at every corner.
+   * - 30
+     - With mismatch, VREF2's box TC after VREF's trim reached 43.2 ppm/°C at tt and 45.4 at
+       ss_cold (2 and 3 of 30 samples over 40). The replica diode and the leg, two 1/10 um
+       units each, set the divider's density, and xml works at a V_DS of 6 mV, so VREF2 moves by
+       0.45 mV per mV of a unit's threshold and that gain drifts with temperature (7.9 uV/K RSS).
+       Larger units slowed the start-up at ss_cold_bcs (63 % low at 1 ms with 8/20 um units).
+     - high
+     - Six units a side in the shared array. A gate-offset sensitivity run on the schematic gives
+       an end-to-end drift of 194 uV RSS from all twelve units (about 6 ppm/°C), against 552 uV
+       with two, and VREF2's error 1 ms after the ramp at ss_cold is 0.26 % on the extracted
+       layout.
+     - Row ``tc2`` on every sample at every corner; rows ``startup2`` and ``fastramp_error2``.
+   * - 31
+     - σ/mean of VREF2 is 0.70 to 0.74 % over 30 samples, against the plan's 0.5 % budget.
+       vraw's own spread (0.37 %) passes into VREF2, and the tap follower's 6/5 um pair, its
+       mirror and the divider pair add about 2.4 mV RSS.
+     - medium
+     - Not taken in this release: the 1 % row is met, and a larger input pair couples more of its
+       tail into vtap at the ramp (failure note VREF2 rode up to the supply at start-up). The
+       budget stays an open item with its figure.
+     - Row ``vref2_spread``; the open item ``vref2_spread_budget``.
+   * - 32
+     - At the fast and hot crossings the tap's current reaches 142 nA and the two-unit mirror
+       kept only 14 mV of saturation margin (ff_low_hot_wcs).
+     - low
+     - The six-unit sides of finding 30 lower each unit's current, and the margin is at least
+       117 mV at every corner and crossing (design notes, Second tap).
+     - The operating-point table of the design notes.
+   * - 33
+     - A return of VDD within 1 us after 1 ms at 0 V drives vraw to 1.36 to 1.41 V through the
+       kick, because vraw's 1 pF still holds 0.79 V. VREF rises 26 to 37 % and VREF2 24 to 31 %
+       above their final values for 20 to 90 us, at every corner. The 1.32 V ceiling holds.
+     - medium
+     - Not mended in this release. The mechanism is release 1's stack top and kick, and no bench
+       covers a fast return yet.
+     - The open item ``fast_return_overshoot``.

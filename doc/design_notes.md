@@ -67,10 +67,11 @@ the crossing record (Crossings of the specification's ranges).
 
 The schematic gives every npn13G2 selft=0, and the extracted netlist rebuilds each from nx
 alone, so the kit's selft=1 returns there. At code 8 each of the eight devices carries about
-20 nA (13 units shared by eight) at 0.56 V, so its heating is well below 1 mK. The start-up bench at ss_cold on the
-extracted netlist ran first and started normally (`signoff sim signoff/nair.toml startup
---corner ss_cold`: error 4e-6 % at 1 ms, no overshoot), so no copy of the extracted netlist
-with selft=0 is needed.
+20 nA (13 units shared by eight) at 0.56 V, so its heating is well below 1 mK. Release 1 started
+normally on signoff's own extraction. With the tap drawn, the start-up transient at tt stopped
+there with "Timestep too small" in an npn13G2, so the rows now simulate a copy of that netlist
+with selft=0 on every npn13G2, written by `make netlist` (failure note Start-up stalled on the
+extracted netlist with the tap).
 
 ## Start-up
 
