@@ -32,9 +32,11 @@ TOLERANCE_RECORD = Path("doc/trim_tolerance.md")
 BUILD = Path("build/signoff")
 INPUTS = ("circuits/", "benches/", "nair/", "signoff/", "records/")
 
-CROSSING_BENCHES = ("startup", "restart", "psrr", "stability", "trim")
+CROSSING_BENCHES = ("startup", "restart", "brownout", "fastramp", "psrr", "stability", "trim")
 TRIM_BENCH = "trim"
 TRIM_FIGURES = ("code", "d_code8_mv", "vref_untrimmed_v", "tc_untrimmed_ppm", "vref_v", "tc_ppm")
+TAP_TRIM_FIGURES = ("vref2_v", "tc2_ppm")
+RECORD_FIGURES = (*TRIM_FIGURES, *TAP_TRIM_FIGURES)
 TOLERANCE_FIGURES = (*TRIM_FIGURES, "clipped")
 CROSSING_SAMPLES = 30
 MISMATCH_SAMPLES = 300
@@ -760,7 +762,8 @@ def crossings_record(command, samples, corners, runs, rows, locked, benches, rev
 
     text += ["## Rows", "",
              "Each cell holds the worst value at the crossing and its verdict against the limit. A locked row "
-             f"comes from {LIMITS} and a project row from {PROJECT}. A row held at the typical corner alone, "
+             f"comes from {LIMITS}, a project row from {PROJECT} and a crossings row from {CROSSINGS_CONFIG}, "
+             "which adds the brown-out bench to these runs alone. A row held at the typical corner alone, "
              "or a stretch row, is judged for information and fails nothing.", ""]
     text += table(["Row", "File", "Figure", "Limit", "Held at"] + names, row_lines)
 
@@ -783,9 +786,10 @@ def crossings_record(command, samples, corners, runs, rows, locked, benches, rev
     # trim samples
     for corner in names:
         run = by_key.get((TRIM_BENCH, corner))
-        lines = [[sample] + ([number(figures[name]) for name in TRIM_FIGURES] if figures else [f"failed: {error}"] + [""] * 5)
+        lines = [[sample] + ([number(figures[name]) for name in RECORD_FIGURES] if figures
+                             else [f"failed: {error}"] + [""] * (len(RECORD_FIGURES) - 1))
                  for sample, figures, error in (run.sample_rows if run else [])]
-        text += [f"### trim at {corner}", ""] + table(["Sample", *TRIM_FIGURES], lines or [["none"] + ["failed"] * len(TRIM_FIGURES)])
+        text += [f"### trim at {corner}", ""] + table(["Sample", *RECORD_FIGURES], lines or [["none"] + ["failed"] * len(RECORD_FIGURES)])
 
     return runs_section(text, runs, "Crossing", failures)
 
@@ -801,12 +805,15 @@ def runs_section(text, runs, where, failures):
 def crossings(samples, record, command, report):
     corners = sim.corners(ROOT / CROSSINGS_CONFIG)
     locked = list(sim.corners(ROOT / LIMITS))
-    rows = load_rows(LIMITS, "locked") + load_rows(PROJECT, "project")
-    benches = {entry["name"] for entry in sim.load_toml(ROOT / PROJECT).get("bench", [])}
+    rows = load_rows(LIMITS, "locked") + load_rows(PROJECT, "project") + load_rows(CROSSINGS_CONFIG, "crossings")
+    benches = {entry["name"] for path in (PROJECT, CROSSINGS_CONFIG) for entry in sim.load_toml(ROOT / path).get("bench", [])}
+    missing = [bench for bench in CROSSING_BENCHES if bench not in benches]
+    if missing:
+        raise RecordError(f"{PROJECT} and {CROSSINGS_CONFIG} define no bench {', '.join(missing)}")
 
     # run the long trim runs first, so the short ones fill the other slot
     runs = [Run(CROSSINGS_CONFIG, bench, name, BUILD / f"crossings.{name}.{bench}", samples if bench == TRIM_BENCH else None,
-                conditions=corner)
+                conditions=corner, names=RECORD_FIGURES)
             for bench in (TRIM_BENCH, *[name for name in CROSSING_BENCHES if name != TRIM_BENCH]) for name, corner in corners.items()]
     revision_before = tree_state()
     report(f"{len(runs)} runs at {', '.join(corners)}, {SIMULATORS} at a time, on {revision_before.describe()}")
@@ -835,6 +842,11 @@ class Spread:
     level_untrimmed: dict
     largest_tc: float
     largest_sample: int
+    tc2: dict
+    vref2: Estimate
+    level2: dict
+    largest_tc2: float
+    largest_sample2: int
     counts: list
     pinned_low: list
     pinned_high: list
@@ -845,7 +857,7 @@ def tc_figures(values):
 
 
 def level(values):
-    """Mean, least and greatest of VREF over the samples, in volts."""
+    """Mean, least and greatest of an output over the samples, in volts."""
     values = np.asarray(values, dtype=float)
     return {"mean": float(values.mean()), "least": float(values.min()), "greatest": float(values.max())}
 
@@ -854,11 +866,17 @@ def spread(samples):
     """Statistics of one corner's trimmed samples, given as (number, figures) pairs."""
     if len(samples) < 2:
         raise RecordError(f"{len(samples)} samples, at least 2 are needed")
-    values = {name: [figures[name] for _, figures in samples] for name in TRIM_FIGURES}
+    try:
+        values = {name: [figures[name] for _, figures in samples] for name in RECORD_FIGURES}
+    except KeyError as missing:
+        raise RecordError(f"a sample has no {missing.args[0]}") from None
     largest = int(np.argmax(values["tc_ppm"]))
+    largest2 = int(np.argmax(values["tc2_ppm"]))
     return Spread(len(samples), tc_figures(values["tc_ppm"]), tc_figures(values["tc_untrimmed_ppm"]),
                   spread_estimate(values["vref_v"]), spread_estimate(values["vref_untrimmed_v"]),
-                  level(values["vref_v"]), level(values["vref_untrimmed_v"]), float(values["tc_ppm"][largest]), samples[largest][0], code_counts(values["code"]),
+                  level(values["vref_v"]), level(values["vref_untrimmed_v"]), float(values["tc_ppm"][largest]), samples[largest][0],
+                  tc_figures(values["tc2_ppm"]), spread_estimate(values["vref2_v"]), level(values["vref2_v"]),
+                  float(values["tc2_ppm"][largest2]), samples[largest2][0], code_counts(values["code"]),
                   [sample for sample, figures in samples if figures["code"] == 0],
                   [sample for sample, figures in samples if figures["code"] == CODE_MAX])
 
@@ -870,7 +888,7 @@ def corner_spread(run):
     return spread([(sample, figures) for sample, figures, _ in run.sample_rows])
 
 
-def mismatch_record(command, samples, runs, revision_before, revision_after, tc_limit):
+def mismatch_record(command, samples, runs, revision_before, revision_after, tc_limit, tc2_limit):
     failures = [f"trim at {run.corner} failed: {run.failure}" for run in runs if run.failure]
     failures += source_failures(runs, revision_before, revision_after)
     spreads = {}
@@ -884,7 +902,8 @@ def mismatch_record(command, samples, runs, revision_before, revision_after, tc_
     text = ["# Trim over mismatch", "",
             f"The production trim was run on {samples} mismatch samples at each locked corner. Each sample is "
             "one draw of the kit's mismatch with signoff's fixed seed for its number, read at code 8, given "
-            "the code of the trim map and swept from 0 to 70 °C.", "",
+            "the code of the trim map and swept from 0 to 70 °C. The trim reads VREF alone, and VREF2 is "
+            "judged at the code that VREF was given.", "",
             f"The figures come from `{command}`, which ran `signoff sim {PROJECT} trim --corner CORNER "
             f"--samples {samples}` at each corner.", *source_text(runs, revision_before, revision_after), "",
             "Every interval is a 95 % confidence interval. The mean uses Student's t, sigma the chi-square "
@@ -896,27 +915,34 @@ def mismatch_record(command, samples, runs, revision_before, revision_after, tc_
     # box TC
     lines = []
     for corner, result in spreads.items():
-        for label, figures in (("after trim", result.tc), ("before trim", result.tc_untrimmed)):
-            lines.append([corner, result.samples, label, estimate_text(figures["mean"], digits=2),
+        for output, label, figures in (("VREF", "after trim", result.tc), ("VREF", "before trim", result.tc_untrimmed),
+                                       ("VREF2", "after trim", result.tc2)):
+            lines.append([corner, result.samples, output, label, estimate_text(figures["mean"], digits=2),
                           estimate_text(figures["sigma"], digits=2), estimate_text(figures["mean_2sigma"], digits=2)])
     text += ["## Box TC from 0 to 70 °C", "", "Figures are in ppm/°C.", ""]
-    text += table(["Corner", "Samples", "Code", "Mean", "Sigma", "Mean + 2 sigma"], lines or [["none"] + [""] * 5])
-    lines = [[corner, f"{result.largest_tc:.2f}", result.largest_sample] for corner, result in spreads.items()]
-    text += [f"The row tc_trimmed holds every sample to at most {tc_limit:g} ppm/°C.", ""]
-    text += table(["Corner", "Largest TC after trim (ppm/°C)", "Sample"], lines or [["none", "", ""]])
-
-    # VREF spread
-    lines = [[corner, result.samples, estimate_text(result.vref, 100), estimate_text(result.vref_untrimmed, 100)]
+    text += table(["Corner", "Samples", "Output", "Code", "Mean", "Sigma", "Mean + 2 sigma"], lines or [["none"] + [""] * 6])
+    lines = [[corner, f"{result.largest_tc:.2f}", result.largest_sample, f"{result.largest_tc2:.2f}", result.largest_sample2]
              for corner, result in spreads.items()]
-    text += ["## VREF spread at 27 °C", "", "Figures are sigma/mean in percent.", ""]
-    text += table(["Corner", "Samples", "After trim (vref_v)", "Before trim (vref_untrimmed_v)"], lines or [["none", "", "", ""]])
+    text += [f"The row tc_trimmed holds every sample of VREF to at most {tc_limit:g} ppm/°C, and the row tc2 "
+             f"holds every sample of VREF2 to at most {tc2_limit:g} ppm/°C.", ""]
+    text += table(["Corner", "Largest TC of VREF after trim (ppm/°C)", "Sample", "Largest TC of VREF2 after trim (ppm/°C)", "Sample"],
+                  lines or [["none", "", "", "", ""]])
 
-    # VREF level
-    lines = [[corner, result.samples, label, *(f"{figures[key]:.5f}" for key in ("mean", "least", "greatest"))]
+    # spread
+    lines = [[corner, result.samples, estimate_text(result.vref, 100), estimate_text(result.vref_untrimmed, 100),
+              estimate_text(result.vref2, 100)]
+             for corner, result in spreads.items()]
+    text += ["## Spread at 27 °C", "", "Figures are sigma/mean in percent.", ""]
+    text += table(["Corner", "Samples", "VREF after trim (vref_v)", "VREF before trim (vref_untrimmed_v)", "VREF2 after trim (vref2_v)"],
+                  lines or [["none", "", "", "", ""]])
+
+    # levels
+    lines = [[corner, result.samples, output, label, *(f"{figures[key]:.5f}" for key in ("mean", "least", "greatest"))]
              for corner, result in spreads.items()
-             for label, figures in (("after trim", result.level), ("before trim", result.level_untrimmed))]
-    text += ["## VREF at 27 °C", "", "Figures are in volts, over the samples of each corner.", ""]
-    text += table(["Corner", "Samples", "Code", "Mean", "Least", "Greatest"], lines or [["none"] + [""] * 5])
+             for output, label, figures in (("VREF", "after trim", result.level), ("VREF", "before trim", result.level_untrimmed),
+                                            ("VREF2", "after trim", result.level2))]
+    text += ["## Levels at 27 °C", "", "Figures are in volts, over the samples of each corner.", ""]
+    text += table(["Corner", "Samples", "Output", "Code", "Mean", "Least", "Greatest"], lines or [["none"] + [""] * 6])
 
     # codes
     lines = [[corner, *result.counts, ", ".join(map(str, result.pinned_low)) or "none", ", ".join(map(str, result.pinned_high)) or "none"]
@@ -933,15 +959,20 @@ def mismatch(samples, record, command, report):
     limits = {row.name: row for row in load_rows(LIMITS, "locked")}
     if "tc_trimmed" not in limits or limits["tc_trimmed"].maximum is None:
         raise RecordError(f"{LIMITS} has no row tc_trimmed with a max")
+    project = {row.name: row for row in load_rows(PROJECT, "project")}
+    if "tc2" not in project or project["tc2"].maximum is None:
+        raise RecordError(f"{PROJECT} has no row tc2 with a max")
 
-    # every corner at once, each on two simulator slots
-    runs = [Run(PROJECT, TRIM_BENCH, name, BUILD / f"mismatch.{name}.trim", samples, cores=SIMULATORS, conditions=corner)
+    # one corner after another, each on both simulator slots
+    runs = [Run(PROJECT, TRIM_BENCH, name, BUILD / f"mismatch.{name}.trim", samples, cores=SIMULATORS, conditions=corner,
+                names=RECORD_FIGURES)
             for name, corner in corners.items()]
     revision_before = tree_state()
     report(f"{samples} samples at each of {', '.join(corners)}, on {revision_before.describe()}")
-    runs = run_all(runs, len(runs), report)
+    runs = run_all(runs, 1, report)
     revision_after = tree_state()
-    text, failures = mismatch_record(command, samples, runs, revision_before, revision_after, limits["tc_trimmed"].maximum)
+    text, failures = mismatch_record(command, samples, runs, revision_before, revision_after, limits["tc_trimmed"].maximum,
+                                     project["tc2"].maximum)
     write_record(record, text, report)
     for failure in failures:
         report(f"failure: {failure}")

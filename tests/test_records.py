@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -202,6 +203,31 @@ def test_deck_figures_at_full_precision():
     assert records.row_statuses(stdout)["restart_current_ratio"] == "met on the schematic"
 
 
+def test_brownout_figures_at_full_precision():
+    stdout = (CASES / "records_brownout_signoff.txt").read_text()
+    log = CASES / "records_brownout/spec/brownout/ff_low_hot_wcs/run.log"
+    figures = records.deck_figures(stdout, log, "brownout", "ff_low_hot_wcs")
+    assert list(figures) == ["vref_before", "vref_v", "error_pct", "vref2_before", "vref2_v", "error2_pct", "vref_peak_v", "vref2_peak_v"]
+    assert figures["vref2_peak_v"] == [0.4778468]
+    assert figures["vref_peak_v"] == [1.070761]
+    assert figures["error2_pct"] == [1.31327e-07]
+    assert records.row_statuses(stdout)["brownout_vref2_ceiling"] == "met"
+    records.check_conditions((CASES / "records_brownout/spec/brownout/ff_low_hot_wcs/run.sp").read_text(),
+                             records.sim.Corner("ff_low_hot_wcs", "ff", 3.0, 70.0, "wcs", "wcs", "wcs"), "the deck")
+
+
+def test_brownout_log_must_hold_the_peak(tmp_path):
+    stdout = (CASES / "records_brownout_signoff.txt").read_text()
+    text = (CASES / "records_brownout/spec/brownout/ff_low_hot_wcs/run.log").read_text()
+    for changed, match in ((text.replace("vref2_peak_v        =  4.778468e-01", "vref2_peak_v        =  4.878468e-01"), "vref2_peak_v"),
+                           (text.replace("vref2_peak_v        =  4.778468e-01", "vref2_peak_v        =  failed"), "not a number"),
+                           (text.replace("vref2_peak_v", "vref2_top_v"), "prints no vref2_peak_v")):
+        assert changed != text
+        (tmp_path / "run.log").write_text(changed)
+        with pytest.raises(RecordError, match=match):
+            records.deck_figures(stdout, tmp_path / "run.log", "brownout", "ff_low_hot_wcs")
+
+
 def test_deck_figures_must_match_the_summary():
     stdout = (CASES / "records_restart_signoff.txt").read_text().replace("vref_v=1.0764", "vref_v=1.0864")
     with pytest.raises(RecordError, match="vref_v"):
@@ -265,6 +291,35 @@ def test_garbled_sample_is_refused(change):
     assert change[0] in text
     with pytest.raises(RecordError):
         records.sample_figures(text.replace(*change))
+
+
+def tap_case(tmp_path, lines):
+    out = copy_case("records_trim", tmp_path)
+    for number, text in lines.items():
+        with open(out / f"spec/trim/tt_sample_{number}/command.log", "a") as log:
+            log.write(text)
+    return out
+
+
+def test_trim_samples_with_the_tap():
+    say("trim samples without the tap figures must fail")
+    samples = records.read_samples(CASES / "records_trim/spec", "tt", 3, names=records.RECORD_FIGURES)
+    assert all(figures is None and "prints vref2_v 0 times" in error for _, figures, error in samples)
+
+
+def test_trim_samples_read_the_tap(tmp_path):
+    out = tap_case(tmp_path, {number: f"vref2_v = 0.46{number}\ntc2_ppm = {10 * number}.5\n" for number in (1, 2, 3)})
+    samples = records.read_samples(out / "spec", "tt", 3, names=records.RECORD_FIGURES)
+    assert [(figures["vref2_v"], figures["tc2_ppm"]) for _, figures, _ in samples] == [(0.461, 10.5), (0.462, 20.5), (0.463, 30.5)]
+    assert samples[1][1]["tc_ppm"] == 15.008054
+
+
+@pytest.mark.parametrize("tap", ["vref2_v = 0.462\ntc2_ppm = 2o.5\n", "vref2_v = 0.462\n", "vref2_v = 0.462\nvref2_v = 0.462\ntc2_ppm = 20.5\n"])
+def test_garbled_tap_figures_are_refused(tmp_path, tap):
+    out = tap_case(tmp_path, {1: "vref2_v = 0.461\ntc2_ppm = 10.5\n", 2: tap, 3: "vref2_v = 0.463\ntc2_ppm = 30.5\n"})
+    samples = records.read_samples(out / "spec", "tt", 3, names=records.RECORD_FIGURES)
+    assert samples[0][2] is None and samples[2][2] is None
+    assert samples[1][1] is None and samples[1][2].startswith("sample 2 prints")
 
 
 def test_read_every_sample():
@@ -407,9 +462,11 @@ def deck(bench, corner, figures, statuses=None, failure=None):
 
 def test_crossings_record_names_every_failure():
     corners = {"hot": records.sim.Corner("hot", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")}
-    samples = [(1, {"code": 1, "d_code8_mv": 1.0, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 40.0, "vref_v": 1.07, "tc_ppm": 12.0}, None),
-               (2, {"code": 6, "d_code8_mv": 0.5, "vref_untrimmed_v": 1.09, "tc_untrimmed_ppm": 30.0, "vref_v": 1.08, "tc_ppm": 45.0}, None)]
-    trim = deck("trim", "hot", {name: [figures[name] for _, figures, _ in samples] for name in records.TRIM_FIGURES},
+    samples = [(1, {"code": 1, "d_code8_mv": 1.0, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 40.0, "vref_v": 1.07, "tc_ppm": 12.0,
+                    "vref2_v": 0.468, "tc2_ppm": 41.5}, None),
+               (2, {"code": 6, "d_code8_mv": 0.5, "vref_untrimmed_v": 1.09, "tc_untrimmed_ppm": 30.0, "vref_v": 1.08, "tc_ppm": 45.0,
+                    "vref2_v": 0.471, "tc2_ppm": 20.5}, None)]
+    trim = deck("trim", "hot", {name: [figures[name] for _, figures, _ in samples] for name in records.RECORD_FIGURES},
                 {"tc_trimmed": "missed on the schematic"})
     trim.samples, trim.sample_rows = 2, samples
     runs = [deck("startup", "hot", {"vref_v": [1.08], "error_pct": [1e-6]}, {"vref": "met on the schematic"}),
@@ -431,8 +488,75 @@ def test_crossings_record_names_every_failure():
     assert "not run (bench not in the crossings)" in text
     assert "### psrr\n\n| Figure | hot |\n|---|---|\n| none | no figures |" in text
     assert "| error_pct | 1e-06 |" in text
-    assert "| 2 | 6 | 0.5 | 1.09 | 30 | 1.08 | 45 |" in text
+    assert "| 2 | 6 | 0.5 | 1.09 | 30 | 1.08 | 45 | 0.471 | 20.5 |" in text
     assert "**Result: failed" in text
+
+
+def tap_crossing(startup=None, brownout=None, fastramp=None, trim_samples=None):
+    """A fake crossing record at one crossing, with the tap's rows of the three configurations."""
+    corners = {"hot": records.sim.Corner("hot", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")}
+    runs = []
+    for bench, figures in (("startup", startup), ("brownout", brownout), ("fastramp", fastramp)):
+        if figures is not None:
+            runs.append(deck(bench, "hot", figures))
+    if trim_samples is not None:
+        run = deck("trim", "hot", {name: [figures[name] for _, figures, _ in trim_samples] for name in records.RECORD_FIGURES})
+        run.samples, run.sample_rows = len(trim_samples), trim_samples
+        runs.append(run)
+    rows = [records.Row("vref2_level", "project", "startup.vref2_v", 0.4311, 0.5061, "V"),
+            records.Row("tc2", "project", "trim.tc2_ppm", maximum=40, samples=30, corners=tuple(LOCKED)),
+            records.Row("vref2_spread", "project", "trim.vref2_v", maximum=0.01, statistic="sigma/mean", samples=30, corners=("tt",)),
+            records.Row("fastramp_vref2_ceiling", "project", "fastramp.vref2_peak_v", maximum=1.32, unit="V"),
+            records.Row("ripple2", "project", "ripple.vref2_mvpp", maximum=10, unit="mV"),
+            records.Row("brownout_vref2_ceiling", "crossings", "brownout.vref2_peak_v", maximum=1.32, unit="V")]
+    return records.crossings_record("c", 2, corners, runs, rows, LOCKED, {"startup", "brownout", "fastramp", "trim", "ripple"},
+                                    fake_tree(), fake_tree())
+
+
+def tap_sample(number, code, vref2_v, tc2_ppm):
+    return (number, {"code": code, "d_code8_mv": 0.0, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 20.0, "vref_v": 1.08,
+                     "tc_ppm": 14.0, "vref2_v": vref2_v, "tc2_ppm": tc2_ppm}, None)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_crossings_judge_the_tap(order):
+    samples = [tap_sample(1, 4, 0.470, 12.0), tap_sample(2, 11, 0.466, 44.0)]
+    samples = [(number, samples[index][1], None) for number, index in zip((1, 2), order)]
+    worst = order.index(1) + 1
+    text, failures = tap_crossing({"vref2_v": [0.4686], "vref2_peak_v": [0.47]}, {"vref2_peak_v": [1.35], "vref2_v": [0.4686]},
+                                  {"vref2_peak_v": [0.48]}, samples)
+    say(f"tap rows with the worse sample at {worst}: {len(failures)} failures")
+    assert f"| tc2 | project | trim.tc2_ppm | at most 40 | every corner | 44 at sample {worst}, not met" in text
+    assert any(failure.startswith("row tc2 is not met at hot: 44") for failure in failures)
+    assert "| brownout_vref2_ceiling | crossings | brownout.vref2_peak_v | at most 1.32 V | every corner | 1.35, not met" in text
+    assert any(failure.startswith("row brownout_vref2_ceiling is not met at hot: 1.35") for failure in failures)
+    assert "| fastramp_vref2_ceiling | project | fastramp.vref2_peak_v | at most 1.32 V | every corner | 0.48, met" in text
+    assert "| vref2_level | project | startup.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.4686, met" in text
+    assert not any("vref2_spread" in failure or "ripple2" in failure for failure in failures)
+    spread = math.sqrt(8e-6) / 0.468
+    assert f"| vref2_spread | project | trim.vref2_v | sigma/mean at most 0.01 | tt only | {spread:.6g}, met" in text
+    assert "| ripple2 | project | ripple.vref2_mvpp | at most 10 mV | every corner | not run (bench not in the crossings) |" in text
+    assert "### brownout\n\n| Figure | hot |\n|---|---|\n| vref2_peak_v | 1.35 |\n| vref2_v | 0.4686 |" in text
+
+
+def test_crossings_fail_without_the_tap_figures():
+    _, failures = tap_crossing({"vref_v": [1.08]}, {"vref_peak_v": [1.1]}, {"vref2_peak_v": [0.48]})
+    assert any(failure.startswith("row vref2_level is not measured at hot: the bench printed no vref2_v") for failure in failures)
+    assert any(failure.startswith("row brownout_vref2_ceiling is not measured at hot: the bench printed no vref2_peak_v")
+               for failure in failures)
+    _, failures = tap_crossing({"vref2_v": [0.4686]}, None, {"vref2_peak_v": [0.48]})
+    assert "brownout at hot did not run" in failures
+    assert not any(failure.startswith("row brownout_vref2_ceiling is not measured") for failure in failures)
+
+
+def test_failed_brownout_fails_its_row():
+    corners = {"hot": records.sim.Corner("hot", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")}
+    runs = [deck("brownout", "hot", {}, failure="ngspice: timestep too small")]
+    rows = [records.Row("brownout_vref2_ceiling", "crossings", "brownout.vref2_peak_v", maximum=1.32, unit="V")]
+    text, failures = records.crossings_record("c", 2, corners, runs, rows, LOCKED, {"brownout"}, fake_tree(), fake_tree())
+    assert "brownout at hot failed: ngspice: timestep too small" in failures
+    assert "row brownout_vref2_ceiling is not measured at hot, because the brownout bench failed" in failures
+    assert "| brownout_vref2_ceiling | crossings | brownout.vref2_peak_v | at most 1.32 V | every corner | not measured |" in text
 
 
 def test_tree_names_its_changes():
@@ -449,20 +573,52 @@ def test_crossings_record_flags_a_changed_circuit():
 
 
 def test_mismatch_record():
-    samples = [(1, {"code": 0, "d_code8_mv": 1.4, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 40.0, "vref_v": 1.07, "tc_ppm": 12.0}, None),
-               (2, {"code": 15, "d_code8_mv": -2.0, "vref_untrimmed_v": 1.06, "tc_untrimmed_ppm": 30.0, "vref_v": 1.08, "tc_ppm": 14.0}, None),
-               (3, {"code": 15, "d_code8_mv": -2.1, "vref_untrimmed_v": 1.07, "tc_untrimmed_ppm": 20.0, "vref_v": 1.09, "tc_ppm": 13.0}, None)]
+    samples = [(1, {"code": 0, "d_code8_mv": 1.4, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 40.0, "vref_v": 1.07, "tc_ppm": 12.0,
+                    "vref2_v": 0.46, "tc2_ppm": 30.0}, None),
+               (2, {"code": 15, "d_code8_mv": -2.0, "vref_untrimmed_v": 1.06, "tc_untrimmed_ppm": 30.0, "vref_v": 1.08, "tc_ppm": 14.0,
+                    "vref2_v": 0.48, "tc2_ppm": 10.0}, None),
+               (3, {"code": 15, "d_code8_mv": -2.1, "vref_untrimmed_v": 1.07, "tc_untrimmed_ppm": 20.0, "vref_v": 1.09, "tc_ppm": 13.0,
+                    "vref2_v": 0.47, "tc2_ppm": 20.0}, None)]
     good = deck("trim", "tt", {})
     good.samples, good.sample_rows = 3, samples
     lost = deck("trim", "ss_cold", {}, failure="1 of 3 samples gave no figures")
-    text, failures = records.mismatch_record("python3 -m nair.records mismatch", 3, [good, lost], fake_tree(), fake_tree(), 40)
+    text, failures = records.mismatch_record("python3 -m nair.records mismatch", 3, [good, lost], fake_tree(), fake_tree(), 40, 35)
     assert failures == ["trim at ss_cold failed: 1 of 3 samples gave no figures"]
     assert "| tt | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 1 | 2, 3 |" in text
-    assert "| tt | 14.00 | 2 |" in text
-    assert "| tt | 3 | after trim | 13.00 (" in text
-    assert "| tt | 3 | after trim | 1.08000 | 1.07000 | 1.09000 |" in text
-    assert "| tt | 3 | before trim | 1.07000 | 1.06000 | 1.08000 |" in text
+    assert "| tt | 14.00 | 2 | 30.00 | 1 |" in text
+    assert "| tt | 3 | VREF | after trim | 13.00 (" in text
+    assert "| tt | 3 | VREF | after trim | 1.08000 | 1.07000 | 1.09000 |" in text
+    assert "| tt | 3 | VREF | before trim | 1.07000 | 1.06000 | 1.08000 |" in text
     assert "ss_cold | 3 |" not in text
+
+    # VREF2: mean 20 and sigma 10 ppm/°C, so mean + 2 sigma is 40, and sigma/mean is 0.01/0.47
+    tap = records.mismatch_record("c", 3, [good], fake_tree(), fake_tree(), 40, 35)[0]
+    say("VREF2 mean + 2 sigma of 10, 20 and 30 ppm/°C")
+    line = next(line for line in tap.splitlines() if line.startswith("| tt | 3 | VREF2 | after trim | 20.00 ("))
+    assert "| 10.00 (" in line and line.split(" | ")[-1].startswith("40.00 (")
+    spread = records.spread_estimate([0.46, 0.48, 0.47])
+    assert f"| {records.estimate_text(spread, 100)} |" in tap and f"{100 * 0.01 / 0.47:.3f} (" in tap
+    assert "| tt | 3 | VREF2 | after trim | 0.47000 | 0.46000 | 0.48000 |" in tap
+    assert "the row tc2 holds every sample of VREF2 to at most 35 ppm/°C" in tap
+
+
+@pytest.mark.parametrize("first, second, worst", [((1, 30.0), (2, 10.0), (30.0, 1)), ((1, 10.0), (2, 30.0), (30.0, 2))])
+def test_mismatch_largest_tap_tc_in_both_orders(first, second, worst):
+    samples = [tap_sample(first[0], 8, 0.47, first[1])[:2], tap_sample(second[0], 8, 0.48, second[1])[:2]]
+    result = records.spread(samples)
+    assert (result.largest_tc2, result.largest_sample2) == worst
+    assert result.tc2["mean_2sigma"].value == pytest.approx(20 + 2 * math.sqrt(200), rel=1e-12)
+    assert result.vref2.value == pytest.approx(math.sqrt(5e-5) / 0.475, rel=1e-12)
+
+
+def test_mismatch_refuses_a_sample_without_the_tap():
+    samples = [tap_sample(1, 8, 0.47, 12.0)[:2], tap_sample(2, 8, 0.48, 13.0)[:2]]
+    del samples[1][1]["tc2_ppm"]
+    with pytest.raises(RecordError, match="a sample has no tc2_ppm"):
+        records.spread(samples)
+    samples[1][1]["tc2_ppm"] = math.nan
+    with pytest.raises(RecordError, match="not finite"):
+        records.spread(samples)
 
 
 def test_short_trial_cannot_replace_the_record():
@@ -470,3 +626,44 @@ def test_short_trial_cannot_replace_the_record():
         records.main(["crossings", "--samples", "3"])
     with pytest.raises(SystemExit):
         records.main(["mismatch", "--samples", "1", "--record", "/tmp/unused.md"])
+
+
+# brown-out deck on a stand-in cell
+
+# The steps sit after the start-up ramp (armed) and between the return and the end window (late).
+STAND_IN = """
+.subckt nair_core vdd vss vref vref_s vref2 vref2_s t0 t1 t2 t3
+varmed armed vss pwl(0 0 1m 0 1.01m 1)
+vlate late vss pwl(0 0 2.2m 0 2.21m 1)
+bvref vref vss v={main}
+bvref2 vref2 vss v={tap}
+.ends
+"""
+
+
+def run_brownout(tmp_path, main, tap):
+    """The brown-out deck at 3.3 V on a behavioural nair_core, with its measures as ngspice printed them."""
+    deck_text = (records.ROOT / "benches/brownout.sp").read_text()
+    assert deck_text.startswith("nair brown-out")
+    body = deck_text.rsplit(".end", 1)[0]
+    path = tmp_path / "brownout.sp"
+    path.write_text(body + ".param vdd=3.3\n" + STAND_IN.format(main=main, tap=tap) + ".end\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr[-2000:]
+    names = ("vref_v", "vref2_v", "error_pct", "error2_pct", "vref_peak_v", "vref2_peak_v")
+    return {name: records.logged_values(done.stdout, name)[0] for name in names}
+
+
+@pytest.mark.parametrize("tap, settled, peak", [("0.24+0.2*(3.3-v(vdd))*v(armed)", 0.24, 0.6), ("0.2*v(vdd)", 0.66, 0.66)])
+def test_brownout_deck_known_answers(tmp_path, tap, settled, peak):
+    # VREF2 peaks in the dip (0.24 + 0.2 * 1.8 V) in one case and at the full supply (0.2 * 3.3 V) in the other
+    say(f"brown-out deck with VREF2 = {tap}")
+    figures = run_brownout(tmp_path, "1+0.02*v(late)", f"{tap}-0.012*v(late)")
+    assert figures["vref2_peak_v"] == pytest.approx(peak, rel=1e-4)
+    assert figures["vref2_v"] == pytest.approx(settled - 0.012, rel=1e-4)
+    assert figures["error2_pct"] == pytest.approx(100 * 0.012 / settled, rel=1e-3)
+
+    # VREF steps up by 2 % after the dip, so the error is 2 % of the level before it
+    assert figures["vref_v"] == pytest.approx(1.02, rel=1e-5)
+    assert figures["error_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["vref_peak_v"] == pytest.approx(1.02, rel=1e-5)
