@@ -18,6 +18,8 @@ OUTPUT = sim.ROOT / "build/plots"
 CORNER = "tt"
 STARTUP_CORNERS = ("ss_cold", "ff_hot")
 STARTUP_SHOWN_S = 100e-6
+STARTUP_TAP_SHOWN_S = 1.2e-3
+FIGURES = ("startup", "loop_gain", "supply_rejection", "vref_temperature")
 FIGURE_SIZE = (6, 4)
 DPI = 100
 STARTUP_SPAN_S = 1.5e-3
@@ -126,35 +128,41 @@ def save(pyplot, fig, path, colours=None):
 
 
 def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup", path=DOC / "startup.png"):
-    """VDD and VREF over the first 100 us of the start-up bench's supply ramp, one pair per corner."""
+    """VDD and VREF over the first 100 us of the start-up bench's supply ramp, and VREF2 over its
+    first 1.2 ms, one curve per corner."""
     records = {}
     for corner in corners:
         run_folder = folder / corner.name
-        extra = ["set wr_singlescale", "set wr_vecnames", "wrdata startup.txt v(vdd) v(vref)"]
+        extra = ["set wr_singlescale", "set wr_vecnames", "wrdata startup.txt v(vdd) v(vref) v(vref2)"]
         (run_folder / "startup.txt").unlink(missing_ok=True)
         sim.run_deck(bench_deck(BENCHES / "startup.sp", corner, extra, netlist), run_folder, "startup")
-        columns = sim.read_wrdata(run_folder / "startup.txt", ["v(vdd)", "v(vref)"])
+        columns = sim.read_wrdata(run_folder / "startup.txt", ["v(vdd)", "v(vref)", "v(vref2)"])
         if columns["time"][-1] < STARTUP_SPAN_S:
             raise sim.SimulationError(f"the start-up record at {corner.name} ends at {columns['time'][-1] * 1e3:.3f} ms, "
                                       f"before {STARTUP_SPAN_S * 1e3:g} ms")
         records[corner.name] = columns
 
-    # plot
+    # plot both outputs, VREF2 over its slower start
     pyplot = figure()
-    fig, axes = pyplot.subplots(figsize=FIGURE_SIZE)
+    fig, (axes, tap_axes) = pyplot.subplots(1, 2, figsize=(FIGURE_SIZE[0] * 1.6, FIGURE_SIZE[1]))
     figures = {}
     for name, columns in records.items():
         time = columns["time"]
         shown = time <= STARTUP_SHOWN_S
         line, = axes.plot(time[shown] * 1e6, columns["v(vref)"][shown], label=f"VREF, {name}")
         axes.plot(time[shown] * 1e6, columns["v(vdd)"][shown], color=line.get_color(), linestyle=":", label=f"VDD, {name}")
+        tap_shown = time <= STARTUP_TAP_SHOWN_S
+        tap_axes.plot(time[tap_shown] * 1e6, columns["v(vref2)"][tap_shown], color=line.get_color(), label=f"VREF2, {name}")
         figures.update({f"{name}_{key}": value for key, value in settling(time, columns["v(vref)"]).items()})
+        figures.update({f"{name}_vref2_{key}": value for key, value in settling(time, columns["v(vref2)"]).items()})
     axes.set_xlim(0, STARTUP_SHOWN_S * 1e6)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("voltage (V)")
-    axes.set_title(f"Start-up bench, {label}: 10 us supply ramp", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(loc="center right", fontsize=8)
+    tap_axes.set_xlim(0, STARTUP_TAP_SHOWN_S * 1e6)
+    for panel, title in ((axes, "10 us supply ramp"), (tap_axes, "VREF2 after the same ramp")):
+        panel.set_xlabel("time (us)")
+        panel.set_ylabel("voltage (V)")
+        panel.set_title(f"Start-up bench, {label}: {title}", fontsize=10)
+        panel.grid(True, alpha=0.3)
+        panel.legend(loc="center right", fontsize=8)
     fig.tight_layout()
     save(pyplot, fig, path)
     return figures
@@ -367,6 +375,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nair.plots", description="Draw the datasheet figures.")
     parser.add_argument("--netlist", help="flat netlist of nair_core, such as the extracted one (default: the schematic)")
     parser.add_argument("--out", default=str(OUTPUT), help=f"folder for the runs (default: {OUTPUT.relative_to(sim.ROOT)})")
+    parser.add_argument("--only", choices=FIGURES, action="append", help="draw only this figure (may be repeated)")
     args = parser.parse_args(argv)
     label = "extracted layout" if args.netlist else "schematic"
     netlist = Path(args.netlist).resolve() if args.netlist else None
@@ -374,10 +383,12 @@ def main(argv=None):
     try:
         corners = sim.corners()
         progress(f"{label} at {sim.circuit_revision()}")
-        figures = {"startup": startup([corners[name] for name in STARTUP_CORNERS], netlist, label, out / "startup"),
-                   "loop_gain": loop_gain(corners[CORNER], netlist, label, out / "stability"),
-                   "supply_rejection": supply_rejection(list(corners.values()), netlist, label, out / "supply"),
-                   "vref_temperature": vref_temperature(corners[CORNER], TRIM_SAMPLES, out / "trim", schematic=netlist is None)}
+        drawers = {"startup": lambda: startup([corners[name] for name in STARTUP_CORNERS], netlist, label, out / "startup"),
+                   "loop_gain": lambda: loop_gain(corners[CORNER], netlist, label, out / "stability"),
+                   "supply_rejection": lambda: supply_rejection(list(corners.values()), netlist, label, out / "supply"),
+                   "vref_temperature": lambda: vref_temperature(corners[CORNER], TRIM_SAMPLES, out / "trim",
+                                                                schematic=netlist is None)}
+        figures = {name: drawers[name]() for name in FIGURES if not args.only or name in args.only}
     except (sim.SimulationError, MeasurementError, records.RecordError, KeyError, OSError) as failure:
         progress(f"failed, {failure}")
         return 1

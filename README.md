@@ -1,16 +1,22 @@
 # nair
 
-nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.06 V
-(1.060 V at typical on the extracted layout, in the release run at commit 95c3f93) from the 3.3 V
-rail of an optical-link transceiver and feeds the monitor ADC and the laser-bias DACs, so it is
-built to stay flat and quiet under digital supply noise while drawing under 1 uA (0.686 uA at
-typical in the same run). A diode-connected npn13G2 biased by a current proportional to the
-sheet specific current ISQ gives the CTAT term, a stack of six self-cascode MOSFET cells gives
-the PTAT term, and a five-transistor OTA in unity-gain follower drives the output. The part is
-trimmed once in production through a 4-bit code on pins. The technique follows the thesis
-"Single-Trimming Resistorless CMOS Sub-Bandgap Voltage References for High Precision
-Applications" (V. F. de Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4, without its
-voltage divider.
+nair is a resistorless voltage reference hard macro for IHP SG13G2 with two buffered outputs.
+VREF, about 1.06 V, feeds the monitor ADC and the laser-bias DACs of an optical-link
+transceiver from its 3.3 V rail. VREF2, about 0.47 V, feeds the chip's 1.2 V core-domain ADC
+and stays far below the 1.32 V that the ADC may ever see. Both stay flat and quiet under
+digital supply noise while the macro draws 0.78 uA at typical (extracted layout, run named
+under Results).
+
+A diode-connected npn13G2 biased by a current proportional to the sheet specific current ISQ
+gives the CTAT term, a stack of six self-cascode MOSFET cells gives the PTAT term, and a
+five-transistor OTA in unity-gain follower drives VREF. The tap divides the flat top of the
+stack (vraw) by n + 1 with a replica-biased MOS pair, adds one self-cascode step that follows
+the pair's drift, and buffers the result to VREF2 through a second follower. The part is
+trimmed once in production through a 4-bit code on pins, and the code trims both outputs. The
+technique follows the thesis "Single-Trimming Resistorless CMOS Sub-Bandgap Voltage References
+for High Precision Applications" (V. F. de Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and
+4.4. VREF leaves out the thesis's voltage divider, and VREF2 takes its divider from vraw rather
+than from V_BE (design review, finding 29).
 
 The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, electrical
 characteristics before and after trim, the trim procedure with its tester accuracy, and how to
@@ -20,17 +26,20 @@ use the Verilog-A model.
  VDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
       │              │                       │                  │                  │
  ┌────┴────┐  kick ┌─┴──────────┐  pgate  ┌──┴─────────┐  vbe ┌──┴────────┐  vraw ┌──┴──────┐
- │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──────▶│ buffer  │──▶ VREF
- └─────────┘◀──────└────────────┘────┬───▶│ + trim leg │      │ 6 SCM     │       │ 5T OTA  │◀── VREF_S
-            pgate                    │    └──┬─────────┘      └───────────┘       └─────────┘
-                                     │       TRIM[3:0]            ▲     pgate          ▲ pgate
-                                     └────────────────────────────┴────────────────────┘
+ │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──┬───▶│ buffer  │──▶ VREF
+ └─────────┘◀──────└────────────┘────┬───▶│ + trim leg │      │ 6 SCM     │  │    │ 5T OTA  │◀── VREF_S
+            pgate                    │    └──┬─────────┘      └───────────┘  │    └─────────┘
+                                     │       TRIM[3:0]                       │ vraw
+                                     │ pcas                           ┌──────┴─────┐ vtap ┌─────────┐
+                                     └───────────────────────────────▶│  tap core  │─────▶│tap      │──▶ VREF2
+                                                                      │ divider+SCM│      │buffer   │◀── VREF2_S
+                                                                      └────────────┘      └─────────┘
 ```
 
 All devices are the kit's sg13_hv MOS, npn13G2 and cap_cmim. Each block is a hand-written
 SPICE subcircuit in circuits/, and nair_core.sp joins them. Every mirror branch is cascoded
 from a shared gate line (pcas). layout/nair_core.py draws the macro from the kit's PCells
-(151.1 x 229.6 um, 34,694 um2, as `make layout` reports for the drawn GDS).
+(151.1 x 261.7 um, 39,538 um2, as `make layout` reports for the drawn GDS).
 
 ![nair_core layout](doc/layout.png)
 
@@ -40,58 +49,78 @@ from a shared gate line (pcas). layout/nair_core.py draws the macro from the kit
 | VSS | supply | 0 V | also the substrate |
 | VREF | output | about 1.06 V | drives 2 pF beside the internal 6 pF filter |
 | VREF_S | input | VREF | follower sense input, to be tied to VREF at the load |
-| VREF2 | output | about 0.469 V | tap of the PTAT stack for the 1.2 V core-domain ADC, drives 2 pF beside its internal 2 pF filter (schematic only until the tap is drawn) |
+| VREF2 | output | about 0.47 V | for the 1.2 V core-domain ADC, drives 2 pF beside the internal 2 pF filter; the core domain must be powered whenever VREF2 is |
 | VREF2_S | input | VREF2 | tap follower's sense input, to be tied to VREF2 at the load |
 | TRIM3 to TRIM0 | input | VSS or VDD | static trim code, a high bit adds npn current; code 8 is the untrimmed reading code |
 
 ## Results
 
-Two runs of `signoff run signoff/nair.toml` give the figures below, at the corners tt (3.3 V,
+The figures below come from runs of `signoff run signoff/nair.toml` at the corners tt (3.3 V,
 27 °C), ss_cold (ss, 3.0 V, 0 °C, worst-case passives and HBT) and ff_hot (ff, 3.6 V, 70 °C,
-best-case). Each figure is the worst over the corners unless stated.
+best-case). Each figure is the worst over the corners unless stated, and every one comes from
+the extracted layout.
 
-- Schematic, first circuit: the CI run at commit bd2a78a, on the first circuit's SPICE
-  netlists with estimated wire loads, before the repairs of the review (cascodes, trim leg,
-  stack top, matching sizes, start-up on pcas).
-- Extracted: `signoff run signoff/nair.toml --release` at commit 95c3f93, on the netlist that
-  `signoff extract` takes from the drawn macro (sha256 d6a03473561c). It ended SIGNOFF PASS,
-  and the datasheet quotes its output in full.
+- Release 1: `signoff run signoff/nair.toml --release` at commit 95c3f93, on the netlist that
+  `signoff extract` took from the macro without the tap. It ended SIGNOFF PASS, and the
+  datasheet quotes its output.
+- Release 2: `signoff run signoff/nair.toml` on the tree of commit df9eac3, on signoff's
+  extraction of the macro with the tap, with selft=0 on every npn13G2 (`make netlist`). It
+  ended SIGNOFF PASS.
 
-| Row | Limit | Schematic, first circuit | Extracted | Where (extracted) |
+| Row | Limit | Release 1 | Release 2 | Where (release 2) |
 |---|---|---|---|---|
-| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 13.4 ppm/°C | 15.9 ppm/°C | ss_cold, sample 6 |
-| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.63 % | 0.377 % | tt |
-| Supply rejection at 100 Hz | at least 40 dB | 44.4 dB | 68.3 dB | ss_cold |
-| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.54 mV | 1.73 mV | ff_hot |
-| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-6 % | below 1e-7 % | every corner |
-| Start-up overshoot above the settled VREF | at most 5 % | 43 % at tt (found by the review, no row then) | below 1e-6 % | every corner |
-| Start from pcas held at VDD, error after 1 ms | at most 1 % | no bench then | 0 % | every corner |
-| Supply current | at most 3 uA | 0.70 uA | 0.686 uA | tt |
-| VREF at code 8, typical | 1.04 to 1.12 V | 1.082 V | 1.060 V | tt |
-| VREF at code 8, every corner | 1.02 to 1.14 V | 1.079 to 1.084 V | 1.052 to 1.067 V | all |
-| Follower phase margin, 2 pF load | at least 60° | 80.1° | 85.8° | ff_hot |
-| Restart error after 1 ms at 0 V | at most 1 % | below 1e-6 % | 4.1e-6 % | tt |
-| Model against transistors, 0 to 70 °C at the trimmed code | at most 2 mV | not built | 0.019 mV | tt |
-| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | not built | 16.5 ppm/°C (model) | ss_cold |
+| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.7 ppm/°C | ss_cold |
+| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.275 % | tt |
+| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 65.8 dB | ss_cold |
+| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 1.64 mV | tt |
+| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 0.0015 % | ss_cold |
+| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.32 % | tt |
+| Start from pcas held at VDD, error after 1 ms | at most 1 % | 0 % | 9.4e-5 % | ss_cold |
+| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | tt |
+| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | tt |
+| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
+| Follower phase margin, 2 pF load | at least 60° | 85.8° | 86.4° | ff_hot |
+| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 2.3e-6 % | ss_cold |
+| Model against transistors, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.023 mV | tt |
+| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | ss_cold |
+| VREF2 at code 8, typical | 0.40 to 0.65 V | | 0.470 V | tt |
+| VREF2 at code 8, every corner | 0.38 to 0.68 V | | 0.470 V | all |
+| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner | | +0.3 % | tt |
+| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C | | 28.7 ppm/°C | ff_hot |
+| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % | | 0.62 % | tt |
+| VREF2 supply rejection at 100 Hz | at least 40 dB | | 50.0 dB | ss_cold |
+| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | | 3.42 mV | ss_cold |
+| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % | | 0.26 % | ss_cold |
+| VREF2 overshoot above its settled value | at most 5 % | | 0.11 % | tt |
+| VREF2 restart error after 1 ms at 0 V | at most 1 % | | 0.0011 % | ss_cold |
+| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V | | 0.484 V | ss_cold, restart |
+| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % | | 0.0003 % and 0.056 % | ss_cold |
+| Tap follower phase margin, 2 pF load | at least 60° | | 86.2° | tt |
 
-With 300 samples a corner on the extracted netlist (the mismatch record, commit 337a197) the
-trimmed TC's mean plus two sigma is at most 16.1 ppm/°C and sigma/mean of VREF after trim is
-0.306 to 0.314 %, just above the plan's 0.3 % budget; that miss is on the list of open items.
-The crossing record runs the start-up, restart, supply-rejection, stability and trim benches
-at the three crossings of the MOS corner with the passive and HBT corners, on the schematic
-with wire loads and again on the extracted netlist, and every row is met there.
+The design notes list the release-1 figures that moved and what is known of each. The supply
+current grew by the tap (25 nA in the tap core and 65 nA in its follower at tt), and VREF's
+start-up overshoot and its error 1 ms after the ramp came with the tap core. The TC and spread
+rows use a new mismatch draw, because the kit draws mismatch instance by instance and the tap
+added instances.
 
-The Verilog-A model (model/nair.va, fitted at each corner by the model bench) stays within
-0.017 to 0.019 mV of the extracted transistors from 0 to 70 °C at the trimmed code, and gives
-68.2 to 69.0 dB of supply rejection at 100 Hz against the transistors' 68.1 to 68.9 dB in the
-same bench. Over 1000 model instances a corner, trimmed by the production procedure, its box
-TC after trim has a mean plus two sigma of 15.5 to 16.5 ppm/°C (release run, model).
+The plan's budgets of the tap are met for the TC after trim (at most 30 ppm/°C on every
+sample), supply rejection (at least 50 dB, met by 0.03 dB at ss_cold), phase margin (at least
+70°), the highest VREF2 (at most 1.2 V) and the supply current (at most 1.5 uA). Its budgets of
+0.5 % for the spread and 2 mV for the disturbance are missed (0.62 % and 3.42 mV), and both
+stand on the list of open items. With 300 samples a corner (the mismatch record, commit 337a197,
+release 1) sigma/mean of VREF after trim is 0.306 to 0.314 %, just above the plan's 0.3 %
+budget, which is also on that list.
 
-The layout configuration (`signoff run signoff/nair_core.toml`, in the CI run at commit
-e1002b6) passes DRC, LVS, extraction and its planted layout fault; its area is 34,694 um2 against the plan's 40,000 um2.
-Its two rows of the project's own rule measurement (latch-up tie distance and wide-metal
-spacing) are open, because signoff refuses a command bench that does not read the netlist;
-the same measurement runs in pytest on the drawn GDS and reads no violation.
+The Verilog-A model (model/nair.va, fitted at each corner by the model bench) gives VREF only.
+It stays within 0.020 to 0.023 mV of the extracted transistors from 0 to 70 °C at the trimmed
+code in the release-2 run.
+
+The layout configuration (`signoff run signoff/nair_core.toml` on the tree of commit f81858a)
+passes DRC, LVS, extraction and its planted layout fault, and its area is 39,538 um2 against
+the 40,000 um2 of its area row. Its two rows of the project's own rule measurement (latch-up
+tie distance and wide-metal spacing) are open, because signoff refuses a command bench that
+does not read the netlist. The same measurement runs in pytest on the drawn GDS and reads no
+violation.
 
 ## Use
 
@@ -103,9 +132,10 @@ failed is on the list of open items, signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make typical` | draws the layout, then runs the reference at typical from a 10 us and from a 1 us supply ramp and prints VREF, VREF2 and the supply current, then both followers' loop gain and phase margin |
+| `make typical` | draws and extracts the layout, then runs the reference at typical from a 10 us and from a 1 us supply ramp and prints VREF, VREF2 and the supply current, then both followers' loop gain and phase margin |
 | `make layout` | draws build/gds/nair_core.gds with KLayout (`make render` also draws doc/layout.png) |
-| `make test` | draws the layout, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make netlist` | extracts the drawn macro and writes the copy with selft=0 on every npn13G2 that the rows simulate |
+| `make test` | draws and extracts the layout (`make netlist`), runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make characterize` | sweeps every trim code over temperature at the three corners on the extracted layout and records the operating points (outside CI) |
 | `make model` | compiles the Verilog-A model model/nair.va with OpenVAF into build/model/nair.osdi |
 | `make plots` | draws the start-up waveforms, the loop gain, the supply rejection and VREF over temperature of 30 trimmed samples into doc/, on the extracted layout |

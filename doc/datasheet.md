@@ -1,22 +1,28 @@
 # nair voltage reference
 
-nair is a resistorless voltage reference hard macro for IHP SG13G2. It gives about 1.06 V from
-a 3.0 to 3.6 V supply, draws 0.56 to 0.87 uA, and holds its output to a box TC of about
-15 ppm/°C from 0 to 70 °C after a single production trim. It is made for the 3.3 V rail of an
-optical-link transceiver, where it feeds the monitor ADC and the laser-bias DACs, so it rejects
-supply noise by about 68 dB at 100 Hz and moves by under 2 mV peak-to-peak under a 100 mV
-square wave at 25 MHz on VDD.
+nair is a resistorless voltage reference hard macro for IHP SG13G2 with two buffered outputs.
+VREF gives about 1.06 V from a 3.0 to 3.6 V supply and holds a box TC of about 15 ppm/°C from
+0 to 70 °C after a single production trim. VREF2 gives about 0.47 V for a 1.2 V core-domain ADC
+and holds a box TC of at most 29 ppm/°C after the same trim. The macro draws 0.62 to 1.21 uA.
+It is made for the 3.3 V rail of an optical-link transceiver, where VREF feeds the monitor ADC
+and the laser-bias DACs, so it rejects supply noise by about 66 dB at 100 Hz and moves by under
+2 mV peak-to-peak under a 100 mV square wave at 25 MHz on VDD.
 
 A diode-connected npn13G2 biased by a current proportional to the sheet specific current ISQ
 gives the CTAT term. A stack of six self-cascode MOSFET cells adds the PTAT term, and a
-five-transistor OTA in unity-gain follower buffers the sum to VREF. A 4-bit trim leg on pins
-adds npn bias current and so sets the TC. The technique follows the thesis "Single-Trimming
-Resistorless CMOS Sub-Bandgap Voltage References for High Precision Applications" (V. F. de
-Lima, UFRGS, 2021), sections 3.2.1, 4.1, 4.2 and 4.4.
+five-transistor OTA in unity-gain follower buffers the sum to VREF. The tap divides the top of
+the stack by n + 1 with a replica-biased MOS pair, adds one self-cascode step, and buffers the
+result to VREF2. A 4-bit trim leg on pins adds npn bias current and so sets the TC of both
+outputs. The technique follows the thesis "Single-Trimming Resistorless CMOS Sub-Bandgap
+Voltage References for High Precision Applications" (V. F. de Lima, UFRGS, 2021), sections
+3.2.1, 4.1, 4.2 and 4.4.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the
 extracted layout or from the Verilog-A model. The runs are listed under Sources. No figure here
-comes from silicon.
+comes from silicon. The section Second output (VREF2) and the pin table are from the macro with
+the tap (release 2). The other VREF figures come from release 1, the same circuit without the
+tap, and the README gives the release-2 value of every row beside its release-1 value. They
+moved by little (supply current by the tap's 90 nA).
 
 ## Block diagram
 
@@ -24,11 +30,14 @@ comes from silicon.
  VDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
       │              │                       │                  │                  │
  ┌────┴────┐  kick ┌─┴──────────┐  pgate  ┌──┴─────────┐  vbe ┌──┴────────┐  vraw ┌──┴──────┐
- │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──────▶│ buffer  │──▶ VREF
- └─────────┘◀──────└────────────┘────┬───▶│ + trim leg │      │ 6 SCM     │       │ 5T OTA  │◀── VREF_S
-            pgate                    │    └──┬─────────┘      └───────────┘       └─────────┘
-                                     │       TRIM[3:0]            ▲     pgate          ▲ pgate
-                                     └────────────────────────────┴────────────────────┘
+ │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──┬───▶│ buffer  │──▶ VREF
+ └─────────┘◀──────└────────────┘────┬───▶│ + trim leg │      │ 6 SCM     │  │    │ 5T OTA  │◀── VREF_S
+            pgate                    │    └──┬─────────┘      └───────────┘  │    └─────────┘
+                                     │       TRIM[3:0]                       │ vraw
+                                     │ pcas                           ┌──────┴─────┐ vtap ┌─────────┐
+                                     └───────────────────────────────▶│  tap core  │─────▶│tap      │──▶ VREF2
+                                                                      │ divider+SCM│      │buffer   │◀── VREF2_S
+                                                                      └────────────┘      └─────────┘
 ```
 
 | Block | What it does |
@@ -38,10 +47,13 @@ comes from silicon.
 | npn bias | cascoded PMOS mirror legs that feed eight diode-connected npn13G2 in parallel, a main leg of 2 units and trim legs of 1, 2, 4 and 8 units |
 | PTAT stack | six self-cascode cells in weak and moderate inversion stacked on V_BE, which add the PTAT voltage (vraw) |
 | Buffer | five-transistor OTA in unity-gain follower, compensated by cap_cmim, driving VREF |
+| Tap core | replica branch gated at vraw whose current a cascoded leg copies into a divider pair, which sets vraw/(n + 1), and one self-cascode cell on top (vtap), held down by cap_cmim at start-up |
+| Tap buffer | five-transistor OTA in unity-gain follower of vtap, with a 6-unit tail and a 2 pF cap_cmim, driving VREF2 |
 
 ## Pins
 
-The pins are Metal2 shapes of 0.2 by 0.8 um on the top edge of the macro, at y = 228.21 um.
+The pins are Metal2 shapes of 0.2 by 0.8 um on the top edge of the macro, at y = 260.27 um
+(`make layout`, release 2).
 
 | Pin | x (um) | Direction | Level | Description |
 |---|---|---|---|---|
@@ -49,10 +61,16 @@ The pins are Metal2 shapes of 0.2 by 0.8 um on the top edge of the macro, at y =
 | VSS | 1.5 | supply | 0 V | ground, also the substrate |
 | VREF | 2.0 | output | about 1.06 V | reference output, drives 2 pF |
 | VREF_S | 2.5 | input | VREF | sense input of the follower, to be tied to VREF at the load |
-| TRIM0 | 3.0 | input | VSS or VDD | trim code bit 0 (least significant) |
-| TRIM1 | 3.5 | input | VSS or VDD | trim code bit 1 |
-| TRIM2 | 4.0 | input | VSS or VDD | trim code bit 2 |
-| TRIM3 | 4.5 | input | VSS or VDD | trim code bit 3 (most significant) |
+| VREF2 | 3.0 | output | about 0.47 V | core-domain reference output, drives 2 pF |
+| VREF2_S | 3.5 | input | VREF2 | sense input of the tap follower, to be tied to VREF2 at the load |
+| TRIM0 | 4.0 | input | VSS or VDD | trim code bit 0 (least significant) |
+| TRIM1 | 4.5 | input | VSS or VDD | trim code bit 1 |
+| TRIM2 | 5.0 | input | VSS or VDD | trim code bit 2 |
+| TRIM3 | 5.5 | input | VSS or VDD | trim code bit 3 (most significant) |
+
+The core domain that VREF2 feeds must be powered whenever VREF2 is, because an unpowered ADC
+input would clamp VREF2 through its protection diodes. VREF2 itself stays at or below 0.49 V in
+every start-up, restart and 1 us ramp of the release-2 run, far below the core domain's 1.32 V.
 
 The trim pins are gates and draw no DC current. You must hold each at VSS or at VDD, for
 example from fuses or a register that is written once after power-up, because a pin left
@@ -116,7 +134,7 @@ untrimmed part and "after trim" is the code that the production trim picks for e
 | Output noise density | 1 kHz, code 8 | 867 | 867 | 875 | nV/sqrt(Hz) | output noise record, extracted |
 | Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 150 | 152 | 156 | uV pk-pk | output noise record, extracted |
 | Output noise, 10 Hz to 100 kHz | code 8, rms | 94 | 101 | 111 | uV rms | output noise record, extracted |
-| Area | 151.10 by 229.61 um | | 34,694 | | um2 | `make layout` |
+| Area | 151.10 by 261.67 um, release 2 | | 39,538 | | um2 | `make layout` |
 
 The box TC is (max - min) / (mean x 70 °C) of VREF on a 5 °C grid from 0 to 70 °C for the
 transistor runs. Where min and typ coincide, the least value over the corners is the tt one.
@@ -124,6 +142,40 @@ For VREF over mismatch, typ is the mean at tt, and min and max are the least and
 samples at any corner. The spread after trim is slightly larger than before it, because each
 code also moves VREF (by 1.4 to 5.2 mV a code at tt) and the trim picks the code for the TC,
 not for the level.
+
+## Second output (VREF2)
+
+VREF2 is vraw, the flat top of the PTAT stack, divided by n + 1 and raised by one self-cascode
+step, and its follower drives it. It takes about 0.44 of every trim step that VREF takes, so the
+code that the production trim picks for VREF also flattens VREF2 (design notes, Trim
+authority). The figures are from the release-2 run (`signoff run signoff/nair.toml` on the tree
+of commit df9eac3, extracted layout) at the three corners, with 30 mismatch samples a corner
+where mismatch matters (the trim bench's samples). For VREF2 over mismatch, typ is the mean at
+tt, and min and max are the least and greatest samples at any corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| VREF2 | code 8, no mismatch, at the corner's temperature | 0.4699 | 0.4702 | 0.4702 | V |
+| VREF2 at 27 °C, after trim | trimmed code, over mismatch | 0.4616 | 0.4698 | 0.4765 | V |
+| VREF2 box TC before trim, mean | code 8, 0 to 70 °C | 21.7 | 21.7 | 27.9 | ppm/°C |
+| VREF2 box TC before trim, largest sample | code 8, 0 to 70 °C | | 31.0 | 35.7 | ppm/°C |
+| VREF2 box TC after trim, mean | VREF's trimmed code, 0 to 70 °C | 18.0 | 19.8 | 24.0 | ppm/°C |
+| VREF2 box TC after trim, largest sample | VREF's trimmed code, 0 to 70 °C | | 26.2 | 28.7 | ppm/°C |
+| VREF2 spread at 27 °C, before trim | sigma/mean, code 8 | 0.619 | 0.627 | 0.628 | % |
+| VREF2 spread at 27 °C, after trim | sigma/mean, trimmed code | 0.620 | 0.621 | 0.656 | % |
+| Supply rejection | 100 Hz, code 8 | 50.0 | 63.4 | 63.4 | dB |
+| VREF2 disturbance | 100 mV pk-pk square on VDD at 25 MHz, 0.5 ns edges | 1.35 | 2.45 | 3.42 | mV pk-pk |
+| Start-up error | 1 ms after a 10 us supply ramp | | 5e-7 | 0.26 | % |
+| Start-up error | 1 ms after a 1 us supply ramp | | 2e-7 | 0.056 | % |
+| Start-up overshoot | above the settled VREF2 | | 0.11 | 0.11 | % |
+| Restart error | 1 ms after VDD returns from 1 ms at 0 V | | 9e-7 | 0.0011 | % |
+| Highest VREF2 | start-up, restart and 1 us ramp benches | | 0.473 | 0.484 | V |
+| Tap follower phase margin | 2 pF load | 86.2 | 86.2 | 86.7 | ° |
+
+VREF2's disturbance at 25 MHz is larger than VREF's, because its filter is 2 pF rather than
+6 pF. A return of VDD within 1 us after it has been at 0 V for 1 ms lifts VREF2 by up to 31 %
+(and VREF by up to 37 %) for up to 90 us, a case that the design does not cover yet. The
+Verilog-A model gives VREF only.
 
 ## Temperature
 
@@ -432,18 +484,22 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
 
 ![nair_core layout](layout.png)
 
-The macro measures 151.10 by 229.61 um (34,694 um2), as `make layout` reports for the GDS drawn
+The macro measures 151.10 by 261.67 um (39,538 um2), as `make layout` reports for the GDS drawn
 by layout/nair_core.py. Each self-cascode cell is drawn as A B B A between dummies, the ISQ
-pair and the follower's mirror load are cross quads, every mirror leg of two or more units is
-centred on the unit array, and the eight npn13G2 sit in one row between dummies. The layout
-configuration `signoff run signoff/nair_core.toml` passed the kit's DRC and LVS in the CI run
-at commit e1002b6, and the layout has not changed since.
+pair and both followers' mirror loads are cross quads, every mirror leg of two or more units is
+centred on the unit array, and the eight npn13G2 sit in one row between dummies. The tap's
+divider pair, its replica pair and its self-cascode cell are common-centroid between dummies,
+and the replica and the leg of the tap are crossed about the middle of their own pair of unit
+rows. Both MIM filters of the outputs lie over MOS rows, never over the npn array. The layout
+configuration `signoff run signoff/nair_core.toml` passed the kit's DRC and LVS on the tree of
+commit f81858a.
 
 ## Sources
 
 | Name | Run | Netlist |
 |---|---|---|
-| release run | `signoff run signoff/nair.toml --release` at commit 95c3f93, quoted below | extracted, sha256 d6a03473561c |
+| release run | `signoff run signoff/nair.toml --release` at commit 95c3f93, quoted below (release 1, without the tap) | extracted, sha256 d6a03473561c |
+| release-2 run | `signoff run signoff/nair.toml` on the tree of commit df9eac3 (with the tap), SIGNOFF PASS | extracted with selft=0 on every npn13G2 (`make netlist`) |
 | mismatch record | Trim over mismatch, `make mismatch` at commit 337a197, 300 samples a corner | extracted, sha256 d6a03473561c |
 | output drive record | Output drive, `make drive` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
 | output noise record | Output noise, `make noise` at commit f2f9ebb | extracted, sha256 d6a03473561c |
@@ -452,8 +508,9 @@ at commit e1002b6, and the layout has not changed since.
 | figures | `make plots` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
 | crossing record | Crossings of the specification's ranges, `make crossings` at commit 6bdc210 | extracted, sha256 d6a03473561c |
 
-Every one of these runs simulated the same extracted netlist, except the characterisation
-record, which names the circuits' digest that the others also share.
+Every release-1 run simulated the same extracted netlist of the macro without the tap, except
+the characterisation record, which names the circuits' digest that the others also share. The
+release-2 run simulated the macro with the tap.
 
 ## Verification
 

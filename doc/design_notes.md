@@ -136,3 +136,67 @@ VREF's tilt is removed (the tilt that the code removes in VREF, divided as VREF2
 residual slope is within 5 uV/K at all six, and the box TC of the result is 17 to 20 ppm/°C.
 The failure note Residual slope of VREF2 moved with the process tells how the choice was
 reached.
+
+### Start-up of VREF2
+
+![Start-up of both outputs at ss_cold and ff_hot](startup.png)
+
+The figure is from `python3 -m nair.plots --netlist build/extracted/nair_core_selft0.spice
+--only startup` (extracted layout, tree of commit df9eac3). VREF2 waits for vraw, then for the
+replica's current to charge the leg's and the cell's gates, so it settles within 1 % at 917 us
+at ss_cold, where the replica carries about 1 nA, and at 157 us at ff_hot. It never passes its
+final value by more than 0.11 % (startup bench), because vtap has no leg of its own and its
+hold-down keeps the follower's input from coupling it up.
+
+### Trim authority
+
+The code moves V(70 °C) - V(27 °C) of VREF2 by a share of VREF's move, which the divider sets
+near 1/(n + 1). `python3 -m nair.trim --authority` swept codes 0, 8 and 15 without mismatch on
+the extracted layout (the netlist of `make netlist` at commit df9eac3).
+
+| Corner | VREF, codes 0 / 8 / 15 (mV) | VREF2, codes 0 / 8 / 15 (mV) | Share, 0 to 8 | Share, 8 to 15 |
+|---|---|---|---|---|
+| tt | -4.450 / -0.711 / +1.009 | -1.969 / -0.307 / +0.448 | 0.444 | 0.439 |
+| ss_cold | -3.438 / +0.308 / +2.031 | -1.693 / +0.021 / +0.808 | 0.458 | 0.457 |
+| ff_hot | -5.171 / -1.439 / +0.279 | -2.379 / -0.828 / -0.119 | 0.416 | 0.413 |
+
+The shared code therefore needs no trim of the tap's own. On 30 mismatch samples a corner,
+VREF2's box TC at VREF's trimmed code is at most 28.7 ppm/°C (release-2 run named in the
+README).
+
+### Floorplan
+
+The tap takes about 4,800 um2 above release 1's 34,694 um2, inside the 40,000 um2 of the area
+row. Its 18 PMOS units (six for the replica diode, six for the leg and six for the follower's
+tail) form a pair of rows right above release 1's unit array in the same VDD well, the
+replica and the leg crossed about the middle, with their two-finger cascodes at the right
+end. The follower's input pair sits in its own well at its tail, beside m3 and m4 in the upper
+row of the buffer's input pair. The replica pair lies at the right of the row of cells 5 and
+6, under VREF's 63 um filter. A new NMOS pair of rows just below the npn array holds the
+follower's mirror as a cross quad, the divider pair and the tap cell, each in common centroid
+between dummies. The follower's 36 um MIM lies over the tap cell and the empty area right of
+the npn array, never over the array, and the 20 um hold-down of vtap lies over the start-up
+rows beside xcq. Tracks run at 0.55 um instead of 0.6 um to make room, and cells 1 and 3 got
+a substrate tie strip below them for LU.b.
+
+### Release-1 figures with the tap
+
+Every release-1 row was run again on the extracted layout with the tap (README, Results). The
+runs are deterministic, so every change has a cause in the netlist, which also changed in
+three ways at once: the tap, the compacted release-1 rows, and selft=0 on every npn13G2.
+- The supply current at tt rose from 0.686 to 0.782 uA, the tap core's 25 nA and its
+  follower's 65 nA.
+- VREF's start-up overshoot rose from below 1e-6 % to 0.32 % at tt. On the schematic it is
+  1.12 % with the tap core alone and 0 % with the tap follower alone (runs of the review of the
+  tap, on copies of the schematic). Its mechanism was not examined further.
+- VREF's error 1 ms after the ramp at ss_cold rose from below 1e-7 % to 0.0015 %, and after
+  the pcas start from 0 to 9.4e-5 %. The tap's 0.2 pF of gates on vraw slows the stack top's
+  last approach. This was not run apart from the other changes.
+- Supply rejection at ss_cold fell from 68.3 to 65.8 dB, the VREF disturbance at 25 MHz from
+  1.73 to 1.64 mV, and the phase margin rose from 85.8° to 86.4°. None of these was traced to
+  one of the three changes.
+- The TC and spread after trim (15.9 to 15.7 ppm/°C, 0.377 to 0.275 %) come from a new
+  mismatch draw, because the kit draws mismatch instance by instance and the tap added
+  instances. With 30 samples the 95 % interval of a sigma is about ±25 %.
+
+Every one of these stays far inside its row.
