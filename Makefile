@@ -56,7 +56,7 @@ mismatch: netlist
 .PHONY: trim-tolerance
 trim-tolerance: SAMPLES ?= 30
 trim-tolerance: RECORD ?= doc/trim_tolerance.md
-trim-tolerance:
+trim-tolerance: netlist
 	$(PYTHON) -m nair.records trim-tolerance --samples $(SAMPLES) --record $(RECORD)
 
 # nair_core layout and its picture
