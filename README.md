@@ -104,12 +104,19 @@ rows use a new mismatch draw, because the kit draws mismatch instance by instanc
 added instances.
 
 The plan's budgets of the tap are met for the TC after trim (at most 30 ppm/°C on every
-sample), supply rejection (at least 50 dB, met by 0.03 dB at ss_cold), phase margin (at least
+sample), supply rejection (at least 50 dB at the three corners, met by 0.03 dB at ss_cold, and missed at the crossing ss_cold_bcs), phase margin (at least
 70°), the highest VREF2 (at most 1.2 V) and the supply current (at most 1.5 uA). Its budgets of
 0.5 % for the spread and 2 mV for the disturbance are missed (0.62 % and 3.42 mV), and both
 stand on the list of open items. With 300 samples a corner (the mismatch record, commit 337a197,
 release 1) sigma/mean of VREF after trim is 0.306 to 0.314 %, just above the plan's 0.3 %
 budget, which is also on that list.
+
+The crossing record (`make crossings` at commit 4c493ce, extracted layout with the tap) runs
+the start-up, restart, brown-out, 1 us ramp, supply-rejection, stability and trim benches at the
+three crossings of the MOS corner with the passive and HBT corners, and every row of both
+outputs is met there. VREF2's box TC after trim is at most 27.8 ppm/°C over 30 samples, its
+highest value is 0.493 V in the brown-out to 1.5 V, and its supply rejection at 100 Hz falls to
+48.7 dB at ss_cold_bcs, below the plan's 50 dB budget but far above the 40 dB row.
 
 The Verilog-A model (model/nair.va, fitted at each corner by the model bench) gives VREF only.
 It stays within 0.020 to 0.023 mV of the extracted transistors from 0 to 70 °C at the trimmed
@@ -151,9 +158,10 @@ run it with `make crossings` and CI does not.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
 CI fails whenever the first command would), prints the open items, draws the layout and runs
-`make test`. It prints its own run time at the end: 886 s on an 8-core machine, for the run of
-`bash .ci/run` on a clean clone at commit e1002b6, which ended SIGNOFF OPEN because the model
-and its rows were not built then.
+`make test`. It prints its own run time at the end: 968 s on an 8-core machine, for the run of
+`bash .ci/run` on a clean clone at commit 4c493ce with an empty HOME. That run ended SIGNOFF
+PASS for signoff/nair.toml and SIGNOFF OPEN for signoff/nair_core.toml, whose two open rows are
+the 'tool:' rows of the rule measurement, and pytest passed 467 tests.
 
 ## Trim
 

@@ -3,9 +3,9 @@
 The locked corners pair the slow process with the worst-case passives and HBT and the fast process with the highest supply. These runs cover the other pairings that the specification's ranges allow. Each block's shortest bench ran once at each crossing, and the trim bench ran 30 mismatch samples there.
 
 The figures come from `python3 -m nair.records crossings --samples 30 --record doc/crossings.md`, which ran each bench with `signoff sim records/crossings.toml BENCH --corner CROSSING`.
-The tree was at commit 6bdc210, circuits/ as committed (sha256 b052bd47e8a4) when the runs started, and unchanged when they ended.
-signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice d6a03473561c).
-The first line of each netlist reads: nair_core.spice "nair_core, extracted by Magic".
+The tree was at commit 4c493ce, circuits/ as committed (sha256 7138346cfa64) when the runs started, and unchanged when they ended.
+signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice 85651671bbee).
+The first line of each netlist reads: nair_core.spice "nair_core, extracted by the project".
 
 **Result: every row that holds at every corner is met, and so is the trim reach.**
 
@@ -17,36 +17,63 @@ The first line of each netlist reads: nair_core.spice "nair_core, extracted by M
 
 ## Rows
 
-Each cell holds the worst value at the crossing and its verdict against the limit. A locked row comes from signoff/nair.limits.toml and a project row from signoff/nair.toml. A row held at the typical corner alone, or a stretch row, is judged for information and fails nothing.
+Each cell holds the worst value at the crossing and its verdict against the limit. A locked row comes from signoff/nair.limits.toml, a project row from signoff/nair.toml and a crossings row from records/crossings.toml, which adds the brown-out bench to these runs alone. A row held at the typical corner alone, or a stretch row, is judged for information and fails nothing.
 
 | Row | File | Figure | Limit | Held at | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| tc_trimmed | locked | trim.tc_ppm | at most 40 ppm/°C | every corner | 14.8605 at sample 1, met | 16.4081 at sample 2, met | 15.369 at sample 11, met |
-| vref_spread | locked | trim.vref_v | sigma/mean at most 0.01 | tt only | 0.00355062, met | 0.00336363, met | 0.0034212, met |
-| psrr_100hz | locked | psrr.psrr_db | at least 40 dB | every corner | 69.8434, met | 69.0861, met | 69.1964, met |
+| tc_trimmed | locked | trim.tc_ppm | at most 40 ppm/°C | every corner | 14.7759 at sample 16, met | 16.2157 at sample 4, met | 15.4933 at sample 15, met |
+| vref_spread | locked | trim.vref_v | sigma/mean at most 0.01 | tt only | 0.00277182, met | 0.00335182, met | 0.00289091, met |
+| psrr_100hz | locked | psrr.psrr_db | at least 40 dB | every corner | 67.1149, met | 66.9636, met | 66.9748, met |
 | ripple | locked | ripple.vref_mvpp | at most 10 mV | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
-| startup | locked | startup.error_pct | at most 1 % | every corner | 1.95135e-07, met | 4.06425e-07, met | 3.64561e-06, met |
-| idd | locked | startup.idd_ua | at most 3 uA | tt only | 0.560061, met | 0.863535, met | 0.863547, met |
-| tc_model | locked | model.tc_m2s_ppm | at most 20 ppm/°C | stretch | not run (no such bench yet) | not run (no such bench yet) | not run (no such bench yet) |
+| startup | locked | startup.error_pct | at most 1 % | every corner | 0.00132069, met | 2.03211e-07, met | 1.3594e-07, met |
+| idd | locked | startup.idd_ua | at most 3 uA | tt only | 0.620497, met | 1.23445, met | 1.19753, met |
+| tc_model | locked | model.tc_m2s_ppm | at most 20 ppm/°C | stretch | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | vref_typical | locked | startup.vref_v | at least 1.04, at most 1.12 V | tt only | 1.05418, met | 1.06795, met | 1.05162, met |
 | vref | locked | startup.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
-| phase_margin | locked | stability.pm_deg | at least 60 deg | every corner | 85.9234, met | 86.424, met | 85.7596, met |
-| restart | locked | restart.error_pct | at most 1 % | every corner | 3.14233e-06, met | 2.2187e-06, met | 9.87762e-08, met |
-| model_agreement | locked | model.error_mv | at most 2 mV | every corner | not run (no such bench yet) | not run (no such bench yet) | not run (no such bench yet) |
+| phase_margin | locked | stability.pm_deg | at least 60 deg | every corner | 86.2232, met | 86.8327, met | 86.3813, met |
+| restart | locked | restart.error_pct | at most 1 % | every corner | 9.46891e-06, met | 3.77835e-07, met | 6.34099e-08, met |
+| model_agreement | locked | model.error_mv | at most 2 mV | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
+| vref2_typical | locked | startup.vref2_v | at least 0.4, at most 0.65 V | tt only | 0.464243, met | 0.476824, met | 0.469475, met |
+| vref2 | locked | startup.vref2_v | at least 0.38, at most 0.68 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
+| phase_margin2 | locked | stability.pm2_deg | at least 60 deg | every corner | 86.1954, met | 87.0196, met | 86.6901, met |
+| startup2 | locked | startup.error2_pct | at most 1 % | every corner | 0.276306, met | 7.32432e-08, met | 1.79635e-09, met |
+| restart2 | locked | restart.error2_pct | at most 1 % | every corner | 0.00184149, met | 1.56879e-07, met | 2.20491e-07, met |
 | psrr_operating_vref | project | psrr.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
-| psrr_operating_idd | project | psrr.idd_ua | at least 0.3, at most 3 uA | every corner | 0.56006, met | 0.863535, met | 0.863546, met |
+| psrr_operating_idd | project | psrr.idd_ua | at least 0.3, at most 3 uA | every corner | 0.620496, met | 1.23445, met | 1.19753, met |
 | ripple_window_vref | project | ripple.vref_v | at least 1.02, at most 1.14 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | ripple_window_idd | project | ripple.idd_ua | at least 0.3, at most 3 uA | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | stability_operating_vref | project | stability.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
-| stability_operating_idd | project | stability.idd_ua | at least 0.3, at most 3 uA | every corner | 0.56006, met | 0.863535, met | 0.863546, met |
+| stability_operating_idd | project | stability.idd_ua | at least 0.3, at most 3 uA | every corner | 0.620496, met | 1.23445, met | 1.19753, met |
 | restart_vref | project | restart.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
-| restart_idd | project | restart.idd_ua | at least 0.3, at most 3 uA | every corner | 0.560061, met | 0.863535, met | 0.863547, met |
+| restart_idd | project | restart.idd_ua | at least 0.3, at most 3 uA | every corner | 0.620497, met | 1.23445, met | 1.19753, met |
 | restart_current_ratio | project | restart.idd_ratio | at least 0.98, at most 1.02 | every corner | 1, met | 1, met | 1, met |
 | pcas_start | project | pcas_start.error_pct | at most 1 % | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | pcas_start_vref | project | pcas_start.vref_v | at least 1.02, at most 1.14 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | pcas_start_idd | project | pcas_start.idd_ua | at least 0.3, at most 3 uA | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | pcas_start_hold | project | pcas_start.hold_pct | at most 1 % | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
-| startup_overshoot | project | startup.overshoot_pct | at most 5 % | every corner | 4.73622e-06, met | 5.84586e-07, met | 3.73071e-06, met |
+| startup_overshoot | project | startup.overshoot_pct | at most 5 % | every corner | 0.234227, met | 5.73565e-07, met | 6.96174e-07, met |
+| fastramp_vref | project | fastramp.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
+| fastramp_idd | project | fastramp.idd_ua | at least 0.3, at most 3 uA | every corner | 0.620497, met | 1.23445, met | 1.19753, met |
+| fastramp_overshoot | project | fastramp.overshoot_pct | at most 5 % | every corner | 0.234204, met | 6.77839e-07, met | 6.1726e-07, met |
+| fastramp_error | project | fastramp.error_pct | at most 1 % | every corner | 0.000332949, met | 1.10942e-07, met | 1.74044e-07, met |
+| fastramp_error2 | project | fastramp.error2_pct | at most 1 % | every corner | 0.0695083, met | 2.19518e-08, met | 3.3724e-07, met |
+| tc2 | project | trim.tc2_ppm | at most 40 ppm/°C | every corner | 24.4625 at sample 5, met | 27.8394 at sample 24, met | 27.7601 at sample 27, met |
+| vref2_spread | project | trim.vref2_v | sigma/mean at most 0.01 | tt only | 0.00645539, met | 0.00644896, met | 0.00619461, met |
+| vref2_level_typical | project | startup.vref2_v | at least 0.4452, at most 0.492 V | tt only | 0.464243, met | 0.476824, met | 0.469475, met |
+| vref2_level | project | startup.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
+| psrr2 | project | psrr.psrr2_db | at least 40 dB | every corner | 48.6747, met | 66.1219, met | 66.2878, met |
+| ripple2 | project | ripple.vref2_mvpp | at most 10 mV | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
+| overshoot2 | project | startup.overshoot2_pct | at most 5 % | every corner | 9.74068e-05, met | 6.03405e-07, met | 6.11774e-07, met |
+| startup_vref2_ceiling | project | startup.vref2_peak_v | at most 1.32 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
+| restart_vref2_ceiling | project | restart.vref2_peak_v | at most 1.32 V | every corner | 0.479593, met | 0.477866, met | 0.470539, met |
+| fastramp_vref2_ceiling | project | fastramp.vref2_peak_v | at most 1.32 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
+| psrr_operating_vref2 | project | psrr.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
+| ripple_window_vref2 | project | ripple.vref2_v | at least 0.4311, at most 0.5061 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
+| stability_operating_vref2 | project | stability.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
+| restart_vref2 | project | restart.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
+| pcas_start_vref2 | project | pcas_start.vref2_v | at least 0.4311, at most 0.5061 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
+| fastramp_vref2 | project | fastramp.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
+| brownout_vref2_ceiling | crossings | brownout.vref2_peak_v | at most 1.32 V | every corner | 0.492706, met | 0.477841, met | 0.476392, met |
 
 ## Trim reach
 
@@ -54,9 +81,9 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 
 | Crossing | Samples | Least code | Largest code | Margin to 0 | Margin to 15 | Reach |
 |---|---|---|---|---|---|---|
-| ss_cold_bcs | 30 | 10 | 12 | 10 | 3 | met |
+| ss_cold_bcs | 30 | 10 | 13 | 10 | 2 | met |
 | ff_low_hot_wcs | 30 | 3 | 4 | 3 | 11 | met |
-| ff_low_hot_bcs | 30 | 8 | 11 | 8 | 4 | met |
+| ff_low_hot_bcs | 30 | 9 | 11 | 9 | 4 | met |
 
 ## Figures
 
@@ -65,151 +92,197 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 | Figure | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
 |---|---|---|---|
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
-| vref_at_1ms | 1.05418 | 1.06795 | 1.05162 |
-| error_pct | 1.95135e-07 | 4.06425e-07 | 3.64561e-06 |
-| idd_avg | -5.60061e-07 | -8.63535e-07 | -8.63546e-07 |
-| idd_ua | 0.560061 | 0.863535 | 0.863547 |
-| vref_peak | 1.05418 | 1.06795 | 1.05162 |
-| overshoot_pct | 4.73622e-06 | 5.84586e-07 | 3.73071e-06 |
+| vref_at_1ms | 1.0542 | 1.06795 | 1.05162 |
+| error_pct | 0.00132069 | 2.03211e-07 | 1.3594e-07 |
+| idd_avg | -6.20497e-07 | -1.23445e-06 | -1.19753e-06 |
+| idd_ua | 0.620497 | 1.23445 | 1.19753 |
+| vref_peak | 1.05665 | 1.06795 | 1.05162 |
+| overshoot_pct | 0.234227 | 5.73565e-07 | 6.96174e-07 |
+| vref2_v | 0.464243 | 0.476824 | 0.469475 |
+| vref2_at_1ms | 0.46296 | 0.476824 | 0.469475 |
+| error2_pct | 0.276306 | 7.32432e-08 | 1.79635e-09 |
+| vref2_peak_v | 0.464243 | 0.476824 | 0.469475 |
+| overshoot2_pct | 9.74068e-05 | 6.03405e-07 | 6.11774e-07 |
 
 ### restart
 
 | Figure | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
 |---|---|---|---|
 | vref_before | 1.05418 | 1.06795 | 1.05162 |
-| idd_before | -5.60061e-07 | -8.63535e-07 | -8.63546e-07 |
+| idd_before | -6.20497e-07 | -1.23445e-06 | -1.19753e-06 |
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
-| error_pct | 3.14233e-06 | 2.2187e-06 | 9.87762e-08 |
-| idd_after | -5.60061e-07 | -8.63535e-07 | -8.63547e-07 |
-| idd_ua | 0.560061 | 0.863535 | 0.863547 |
+| error_pct | 9.46891e-06 | 3.77835e-07 | 6.34099e-08 |
+| idd_after | -6.20497e-07 | -1.23445e-06 | -1.19753e-06 |
+| idd_ua | 0.620497 | 1.23445 | 1.19753 |
 | idd_ratio | 1 | 1 | 1 |
+| vref2_before | 0.464234 | 0.476824 | 0.469475 |
+| vref2_v | 0.464243 | 0.476824 | 0.469475 |
+| error2_pct | 0.00184149 | 1.56879e-07 | 2.20491e-07 |
+| vref2_peak_v | 0.479593 | 0.477866 | 0.470539 |
+
+### brownout
+
+| Figure | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
+|---|---|---|---|
+| vref_before | 1.05418 | 1.06795 | 1.05162 |
+| vref_v | 1.05418 | 1.06795 | 1.05162 |
+| error_pct | 9.74149e-06 | 1.20829e-07 | 3.89476e-08 |
+| vref2_before | 0.464234 | 0.476824 | 0.469475 |
+| vref2_v | 0.464243 | 0.476824 | 0.469475 |
+| error2_pct | 0.00185053 | 5.54035e-08 | 8.69337e-08 |
+| vref_peak_v | 1.05846 | 1.07075 | 1.05935 |
+| vref2_peak_v | 0.492706 | 0.477841 | 0.476392 |
+
+### fastramp
+
+| Figure | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
+|---|---|---|---|
+| vref_v | 1.05418 | 1.06795 | 1.05162 |
+| vref_at_1ms | 1.05419 | 1.06795 | 1.05162 |
+| error_pct | 0.000332949 | 1.10942e-07 | 1.74044e-07 |
+| vref_peak | 1.05665 | 1.06795 | 1.05162 |
+| overshoot_pct | 0.234204 | 6.77839e-07 | 6.1726e-07 |
+| idd_avg | -6.20497e-07 | -1.23445e-06 | -1.19753e-06 |
+| idd_ua | 0.620497 | 1.23445 | 1.19753 |
+| vref2_v | 0.464243 | 0.476824 | 0.469475 |
+| vref2_at_1ms | 0.46392 | 0.476824 | 0.469475 |
+| error2_pct | 0.0695083 | 2.19518e-08 | 3.3724e-07 |
+| vref2_peak_v | 0.464243 | 0.476824 | 0.469475 |
 
 ### psrr
 
 | Figure | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
 |---|---|---|---|
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
-| idd_ua | 0.56006 | 0.863535 | 0.863546 |
-| vref_db | -69.8434 | -69.0861 | -69.1964 |
-| vraw_db | -69.8481 | -69.0877 | -69.1982 |
-| psrr_db | 69.8434 | 69.0861 | 69.1964 |
-| psrr_core_db | 69.8481 | 69.0877 | 69.1982 |
+| vref2_v | 0.464243 | 0.476824 | 0.469475 |
+| idd_ua | 0.620496 | 1.23445 | 1.19753 |
+| vref_db | -67.1149 | -66.9636 | -66.9748 |
+| vraw_db | -67.1205 | -66.9665 | -66.9778 |
+| vref2_db | -48.6747 | -66.1219 | -66.2878 |
+| psrr_db | 67.1149 | 66.9636 | 66.9748 |
+| psrr_core_db | 67.1205 | 66.9665 | 66.9778 |
+| psrr2_db | 48.6747 | 66.1219 | 66.2878 |
 
 ### stability
 
 | Figure | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
 |---|---|---|---|
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
-| idd_ua | 0.56006 | 0.863535 | 0.863546 |
-| ugf_hz | 58290.6 | 59747.1 | 68177.5 |
-| phase_deg | -94.0766 | -93.576 | -94.2404 |
+| vref2_v | 0.464243 | 0.476824 | 0.469475 |
+| idd_ua | 0.620496 | 1.23445 | 1.19753 |
+| ugf2_hz | 26693.5 | 30084 | 33088.1 |
+| phase2_deg | -93.8046 | -92.9804 | -93.3099 |
+| dc_gain2_db | 61.1934 | 59.9765 | 59.8963 |
+| pm2_deg | 86.1954 | 87.0196 | 86.6901 |
+| ugf_hz | 58971.9 | 60464.2 | 69232.8 |
+| phase_deg | -93.7768 | -93.1673 | -93.6187 |
 | dc_gain_db | 64.92 | 62.9725 | 62.9057 |
-| pm_deg | 85.9234 | 86.424 | 85.7596 |
+| pm_deg | 86.2232 | 86.8327 | 86.3813 |
 
 ### trim at ss_cold_bcs
 
-| Sample | code | d_code8_mv | vref_untrimmed_v | tc_untrimmed_ppm | vref_v | tc_ppm |
-|---|---|---|---|---|---|---|
-| 1 | 11 | -1.90418 | 1.05341 | 26.2002 | 1.0591 | 14.8605 |
-| 2 | 11 | -1.81125 | 1.05247 | 24.7499 | 1.05803 | 13.776 |
-| 3 | 12 | -1.92399 | 1.05602 | 26.4396 | 1.06338 | 14.4217 |
-| 4 | 12 | -2.01178 | 1.05308 | 27.8928 | 1.06038 | 13.4723 |
-| 5 | 12 | -1.93766 | 1.05189 | 26.7779 | 1.05913 | 14.1994 |
-| 6 | 11 | -1.83545 | 1.04875 | 25.2398 | 1.05458 | 14.1765 |
-| 7 | 12 | -2.01461 | 1.05593 | 27.8884 | 1.06343 | 13.3184 |
-| 8 | 11 | -1.81035 | 1.05658 | 24.6461 | 1.06227 | 13.7552 |
-| 9 | 10 | -1.45743 | 1.0503 | 19.7666 | 1.05426 | 14.0566 |
-| 10 | 10 | -1.60033 | 1.05447 | 21.7141 | 1.05825 | 14.2988 |
-| 11 | 11 | -1.76284 | 1.05956 | 23.9029 | 1.06524 | 13.5749 |
-| 12 | 12 | -2.06712 | 1.05341 | 28.7637 | 1.06069 | 13.9158 |
-| 13 | 10 | -1.58538 | 1.05546 | 21.487 | 1.05943 | 14.154 |
-| 14 | 12 | -1.92827 | 1.06241 | 26.3454 | 1.06975 | 14.3306 |
-| 15 | 10 | -1.5343 | 1.05257 | 20.8144 | 1.05655 | 13.6626 |
-| 16 | 11 | -1.67323 | 1.05692 | 22.6945 | 1.0625 | 14.5574 |
-| 17 | 12 | -1.94566 | 1.05761 | 26.7493 | 1.06501 | 14.1166 |
-| 18 | 11 | -1.81223 | 1.05508 | 24.7064 | 1.06075 | 13.786 |
-| 19 | 10 | -1.645 | 1.05905 | 22.2455 | 1.06291 | 14.7643 |
-| 20 | 10 | -1.60042 | 1.05975 | 21.6024 | 1.06357 | 14.2768 |
-| 21 | 12 | -1.97414 | 1.05638 | 27.2295 | 1.06379 | 13.7494 |
-| 22 | 10 | -1.56634 | 1.05509 | 21.2184 | 1.059 | 13.9413 |
-| 23 | 10 | -1.6499 | 1.0573 | 22.3606 | 1.06113 | 14.8352 |
-| 24 | 12 | -2.06017 | 1.0561 | 28.5894 | 1.06342 | 13.86 |
-| 25 | 12 | -2.07383 | 1.05148 | 28.9543 | 1.05881 | 13.9756 |
-| 26 | 10 | -1.54464 | 1.05694 | 20.8716 | 1.06079 | 13.6575 |
-| 27 | 10 | -1.59747 | 1.05267 | 21.7148 | 1.05657 | 14.3253 |
-| 28 | 11 | -1.80559 | 1.04715 | 24.8038 | 1.0529 | 13.8823 |
-| 29 | 11 | -1.72005 | 1.05745 | 23.3462 | 1.06316 | 13.9596 |
-| 30 | 12 | -1.95665 | 1.05912 | 26.8941 | 1.0665 | 13.8988 |
+| Sample | code | d_code8_mv | vref_untrimmed_v | tc_untrimmed_ppm | vref_v | tc_ppm | vref2_v | tc2_ppm |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 11 | -1.67673 | 1.0528 | 22.8378 | 1.05835 | 14.4569 | 0.4639 | 18.9617 |
+| 2 | 11 | -1.68211 | 1.05753 | 22.8081 | 1.06321 | 14.3828 | 0.471886 | 17.3547 |
+| 3 | 12 | -2.03232 | 1.05102 | 28.2642 | 1.05838 | 13.6184 | 0.46168 | 15.106 |
+| 4 | 11 | -1.79879 | 1.05553 | 24.5071 | 1.06119 | 13.6207 | 0.466513 | 17.4366 |
+| 5 | 11 | -1.8869 | 1.0562 | 25.821 | 1.062 | 14.6527 | 0.467329 | 24.4625 |
+| 6 | 12 | -1.94886 | 1.05542 | 26.8437 | 1.06283 | 14.1276 | 0.470777 | 14.4743 |
+| 7 | 11 | -1.8682 | 1.05818 | 25.5235 | 1.06395 | 14.3849 | 0.465998 | 14.2234 |
+| 8 | 13 | -2.15506 | 1.05511 | 30.1017 | 1.06404 | 14.2746 | 0.470445 | 14.3522 |
+| 9 | 12 | -2.10727 | 1.05226 | 29.4396 | 1.05962 | 14.3664 | 0.462068 | 14.7852 |
+| 10 | 11 | -1.82179 | 1.05648 | 24.8261 | 1.06215 | 13.8803 | 0.465731 | 17.1011 |
+| 11 | 10 | -1.59866 | 1.05459 | 21.6896 | 1.05836 | 14.2979 | 0.461493 | 14.5929 |
+| 12 | 11 | -1.75296 | 1.05375 | 23.9003 | 1.05939 | 13.5249 | 0.468641 | 19.2199 |
+| 13 | 11 | -1.73419 | 1.05527 | 23.5937 | 1.06086 | 13.8432 | 0.46623 | 17.6227 |
+| 14 | 11 | -1.85194 | 1.05155 | 25.4491 | 1.05725 | 14.296 | 0.467013 | 19.3656 |
+| 15 | 11 | -1.76702 | 1.05414 | 24.081 | 1.05978 | 13.6845 | 0.467612 | 18.3835 |
+| 16 | 11 | -1.90066 | 1.05687 | 26.0544 | 1.06269 | 14.7759 | 0.470177 | 17.2365 |
+| 17 | 12 | -1.93561 | 1.05625 | 26.6155 | 1.06345 | 14.2756 | 0.462248 | 14.472 |
+| 18 | 11 | -1.76485 | 1.05608 | 24.0173 | 1.06176 | 13.2955 | 0.47022 | 17.8297 |
+| 19 | 11 | -1.86977 | 1.0508 | 25.7213 | 1.05658 | 14.513 | 0.466775 | 22.0666 |
+| 20 | 11 | -1.67312 | 1.05413 | 22.7544 | 1.05977 | 14.487 | 0.469832 | 17.225 |
+| 21 | 11 | -1.86495 | 1.0589 | 25.4328 | 1.0646 | 14.3032 | 0.46838 | 16.1078 |
+| 22 | 10 | -1.61338 | 1.05363 | 21.9152 | 1.05751 | 14.521 | 0.465589 | 22.0707 |
+| 23 | 12 | -2.00629 | 1.05607 | 27.764 | 1.06329 | 13.3155 | 0.468877 | 16.7621 |
+| 24 | 11 | -1.73137 | 1.05101 | 23.6496 | 1.05662 | 13.9457 | 0.464836 | 20.9292 |
+| 25 | 12 | -1.92853 | 1.06219 | 26.3512 | 1.06963 | 14.2393 | 0.471443 | 17.0502 |
+| 26 | 12 | -1.98671 | 1.0564 | 27.4212 | 1.06373 | 13.6876 | 0.470274 | 16.7871 |
+| 27 | 11 | -1.88402 | 1.0572 | 25.7911 | 1.0628 | 14.527 | 0.470611 | 23.6934 |
+| 28 | 11 | -1.71976 | 1.05506 | 23.393 | 1.06069 | 14.0993 | 0.468532 | 20.691 |
+| 29 | 11 | -1.68824 | 1.05317 | 22.9828 | 1.05892 | 14.4961 | 0.46708 | 17.9281 |
+| 30 | 11 | -1.87977 | 1.05909 | 25.6372 | 1.06477 | 14.5121 | 0.470313 | 19.2703 |
 
 ### trim at ff_low_hot_wcs
 
-| Sample | code | d_code8_mv | vref_untrimmed_v | tc_untrimmed_ppm | vref_v | tc_ppm |
-|---|---|---|---|---|---|---|
-| 1 | 4 | 0.60746 | 1.06604 | 36.0114 | 1.05544 | 15.3623 |
-| 2 | 4 | 0.699879 | 1.06515 | 37.79 | 1.05501 | 16.4081 |
-| 3 | 4 | 0.577721 | 1.06876 | 35.3949 | 1.05877 | 14.7945 |
-| 4 | 4 | 0.492828 | 1.06578 | 34.1035 | 1.05569 | 13.8848 |
-| 5 | 4 | 0.572142 | 1.06453 | 35.3413 | 1.0542 | 14.8493 |
-| 6 | 4 | 0.6773 | 1.06135 | 37.3309 | 1.05126 | 15.9002 |
-| 7 | 4 | 0.493188 | 1.06864 | 33.8189 | 1.05877 | 13.7057 |
-| 8 | 4 | 0.700293 | 1.06929 | 37.5431 | 1.05932 | 16.0267 |
-| 9 | 3 | 1.06434 | 1.06288 | 44.6954 | 1.04953 | 15.1609 |
-| 10 | 3 | 0.913682 | 1.06713 | 41.6085 | 1.0532 | 13.9671 |
-| 11 | 3 | 0.742289 | 1.07232 | 38.2972 | 1.05887 | 16.0119 |
-| 12 | 4 | 0.431179 | 1.06614 | 32.9851 | 1.05581 | 14.384 |
-| 13 | 3 | 0.914498 | 1.06817 | 41.5196 | 1.0548 | 14.1369 |
-| 14 | 4 | 0.568058 | 1.07523 | 34.9938 | 1.06519 | 14.5673 |
-| 15 | 3 | 0.978624 | 1.06519 | 42.9634 | 1.0521 | 14.1895 |
-| 16 | 3 | 0.8305 | 1.06966 | 39.9845 | 1.05596 | 15.1294 |
-| 17 | 4 | 0.54876 | 1.07037 | 34.7842 | 1.06065 | 14.3064 |
-| 18 | 4 | 0.693039 | 1.06779 | 37.4931 | 1.05777 | 16.0516 |
-| 19 | 3 | 0.859721 | 1.07177 | 40.5924 | 1.05842 | 14.7369 |
-| 20 | 3 | 0.904239 | 1.07248 | 41.3839 | 1.05904 | 14.2747 |
-| 21 | 4 | 0.527535 | 1.06913 | 34.4378 | 1.05918 | 14.1549 |
-| 22 | 3 | 0.943899 | 1.06777 | 42.2397 | 1.05416 | 14.0808 |
-| 23 | 3 | 0.85947 | 1.07002 | 40.3948 | 1.05666 | 14.8734 |
-| 24 | 4 | 0.445255 | 1.06886 | 33.0693 | 1.05869 | 14.2762 |
-| 25 | 4 | 0.431181 | 1.06414 | 32.8497 | 1.05412 | 14.3074 |
-| 26 | 3 | 0.970194 | 1.06963 | 42.6711 | 1.0562 | 14.4025 |
-| 27 | 3 | 0.905851 | 1.06535 | 41.4603 | 1.05194 | 14.2746 |
-| 28 | 4 | 0.71284 | 1.05972 | 38.0366 | 1.04977 | 16.3077 |
-| 29 | 3 | 0.791207 | 1.07014 | 39.2661 | 1.05689 | 15.4639 |
-| 30 | 4 | 0.537194 | 1.07192 | 34.4815 | 1.06198 | 14.1305 |
+| Sample | code | d_code8_mv | vref_untrimmed_v | tc_untrimmed_ppm | vref_v | tc_ppm | vref2_v | tc2_ppm |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 3 | 0.837199 | 1.06542 | 40.1981 | 1.05174 | 14.9093 | 0.467324 | 24.9849 |
+| 2 | 3 | 0.827982 | 1.07024 | 39.8733 | 1.05702 | 15.0271 | 0.475693 | 25.0233 |
+| 3 | 4 | 0.483507 | 1.06367 | 34.0579 | 1.05377 | 13.9052 | 0.466461 | 24.9622 |
+| 4 | 4 | 0.712969 | 1.06822 | 37.7464 | 1.05827 | 16.2157 | 0.471907 | 23.7885 |
+| 5 | 4 | 0.620176 | 1.06893 | 36.3104 | 1.05908 | 15.354 | 0.472334 | 26.1225 |
+| 6 | 4 | 0.551762 | 1.06816 | 35.0199 | 1.05823 | 14.6164 | 0.475434 | 23.6161 |
+| 7 | 4 | 0.63496 | 1.07092 | 36.18 | 1.06079 | 15.3992 | 0.471484 | 27.7963 |
+| 8 | 4 | 0.348681 | 1.06784 | 31.4948 | 1.05783 | 15.3555 | 0.474437 | 22.4732 |
+| 9 | 4 | 0.404752 | 1.06492 | 32.4736 | 1.0548 | 14.5942 | 0.466833 | 25.4642 |
+| 10 | 4 | 0.685624 | 1.06919 | 37.2473 | 1.05896 | 15.8817 | 0.471036 | 24.1406 |
+| 11 | 3 | 0.908471 | 1.06725 | 41.4815 | 1.05354 | 14.1295 | 0.46626 | 26.7458 |
+| 12 | 3 | 0.761381 | 1.06642 | 38.6928 | 1.05303 | 15.9066 | 0.472199 | 25.4217 |
+| 13 | 3 | 0.772084 | 1.06797 | 38.9658 | 1.0546 | 15.8097 | 0.470019 | 24.5143 |
+| 14 | 4 | 0.659667 | 1.0642 | 36.7374 | 1.05386 | 15.625 | 0.472087 | 21.4139 |
+| 15 | 3 | 0.738844 | 1.06684 | 38.4896 | 1.05344 | 16.144 | 0.471233 | 25.2034 |
+| 16 | 4 | 0.612233 | 1.06957 | 35.9552 | 1.0597 | 15.0182 | 0.475596 | 23.5497 |
+| 17 | 4 | 0.576949 | 1.06896 | 35.3636 | 1.05857 | 14.8695 | 0.466766 | 24.9005 |
+| 18 | 3 | 0.74717 | 1.06877 | 38.3148 | 1.05537 | 16.1019 | 0.473835 | 25.1729 |
+| 19 | 4 | 0.634611 | 1.06348 | 36.5045 | 1.05384 | 15.3166 | 0.471936 | 23.8277 |
+| 20 | 3 | 0.842719 | 1.06678 | 40.2705 | 1.05323 | 14.9589 | 0.473478 | 23.8382 |
+| 21 | 4 | 0.636999 | 1.07167 | 36.3449 | 1.06132 | 15.5539 | 0.473843 | 25.712 |
+| 22 | 3 | 0.892903 | 1.0663 | 41.3621 | 1.05321 | 14.5366 | 0.47008 | 26.484 |
+| 23 | 4 | 0.50091 | 1.06878 | 33.879 | 1.05838 | 13.8873 | 0.473343 | 21.9045 |
+| 24 | 3 | 0.785252 | 1.06365 | 39.3625 | 1.05007 | 15.6273 | 0.468234 | 27.8394 |
+| 25 | 4 | 0.57542 | 1.07497 | 35.1804 | 1.06501 | 14.6652 | 0.475981 | 22.8318 |
+| 26 | 4 | 0.519837 | 1.06912 | 34.3648 | 1.059 | 14.2281 | 0.474665 | 21.2927 |
+| 27 | 4 | 0.616372 | 1.06993 | 35.9546 | 1.05988 | 15.2357 | 0.475682 | 26.3441 |
+| 28 | 3 | 0.791095 | 1.06774 | 39.3993 | 1.0544 | 15.5087 | 0.472145 | 27.8262 |
+| 29 | 3 | 0.821101 | 1.06582 | 40.1607 | 1.0526 | 15.3664 | 0.470806 | 24.1355 |
+| 30 | 4 | 0.623033 | 1.07184 | 36.2758 | 1.06182 | 15.413 | 0.475551 | 21.0418 |
 
 ### trim at ff_low_hot_bcs
 
-| Sample | code | d_code8_mv | vref_untrimmed_v | tc_untrimmed_ppm | vref_v | tc_ppm |
-|---|---|---|---|---|---|---|
-| 1 | 10 | -1.52723 | 1.05184 | 20.7027 | 1.05573 | 13.9202 |
-| 2 | 10 | -1.4349 | 1.05095 | 19.5031 | 1.05483 | 15.0294 |
-| 3 | 10 | -1.55761 | 1.05456 | 21.0829 | 1.05846 | 13.9237 |
-| 4 | 10 | -1.64197 | 1.05158 | 22.34 | 1.05552 | 14.9874 |
-| 5 | 10 | -1.56211 | 1.05033 | 21.2347 | 1.05418 | 14.0455 |
-| 6 | 10 | -1.45661 | 1.04716 | 19.8404 | 1.05116 | 14.5972 |
-| 7 | 10 | -1.64222 | 1.05444 | 22.2895 | 1.05836 | 14.8515 |
-| 8 | 10 | -1.43538 | 1.05508 | 19.4248 | 1.05902 | 14.8357 |
-| 9 | 8 | -1.07026 | 1.04868 | 15.0137 | 1.04868 | 15.0137 |
-| 10 | 9 | -1.22125 | 1.05293 | 16.7612 | 1.05486 | 14.3122 |
-| 11 | 10 | -1.39331 | 1.05812 | 18.8449 | 1.062 | 15.369 |
-| 12 | 11 | -1.70346 | 1.05195 | 23.2079 | 1.05764 | 14.7701 |
-| 13 | 9 | -1.22044 | 1.05397 | 16.7323 | 1.05597 | 14.195 |
-| 14 | 10 | -1.56815 | 1.06103 | 21.1051 | 1.065 | 14.0123 |
-| 15 | 9 | -1.15579 | 1.05099 | 15.9691 | 1.05303 | 15.0596 |
-| 16 | 9 | -1.30486 | 1.05546 | 17.7735 | 1.05745 | 14.2297 |
-| 17 | 10 | -1.5862 | 1.05617 | 21.4584 | 1.06004 | 14.2101 |
-| 18 | 10 | -1.44218 | 1.05359 | 19.5398 | 1.0575 | 14.8189 |
-| 19 | 9 | -1.27571 | 1.05757 | 17.3804 | 1.05965 | 13.8986 |
-| 20 | 9 | -1.23121 | 1.05828 | 16.8097 | 1.06027 | 14.2599 |
-| 21 | 10 | -1.60782 | 1.05493 | 21.7904 | 1.0588 | 14.5732 |
-| 22 | 9 | -1.19158 | 1.05357 | 16.3832 | 1.05556 | 14.6811 |
-| 23 | 9 | -1.27606 | 1.05582 | 17.3992 | 1.05786 | 13.8844 |
-| 24 | 11 | -1.69056 | 1.05466 | 22.9687 | 1.06039 | 14.796 |
-| 25 | 11 | -1.70316 | 1.04994 | 23.2557 | 1.05552 | 14.5938 |
-| 26 | 9 | -1.16527 | 1.05543 | 16.0222 | 1.05754 | 14.9518 |
-| 27 | 9 | -1.22837 | 1.05115 | 16.8752 | 1.05319 | 14.1381 |
-| 28 | 10 | -1.42074 | 1.04553 | 19.4163 | 1.04947 | 15.0156 |
-| 29 | 9 | -1.34479 | 1.05594 | 18.2729 | 1.05797 | 14.6226 |
-| 30 | 10 | -1.59846 | 1.05772 | 21.6026 | 1.06161 | 14.2743 |
+| Sample | code | d_code8_mv | vref_untrimmed_v | tc_untrimmed_ppm | vref_v | tc_ppm | vref2_v | tc2_ppm |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 9 | -1.29737 | 1.05122 | 17.7521 | 1.05321 | 14.1791 | 0.467993 | 24.3483 |
+| 2 | 9 | -1.30744 | 1.05604 | 17.7977 | 1.05806 | 14.2555 | 0.476168 | 24.3856 |
+| 3 | 10 | -1.65142 | 1.04947 | 22.5166 | 1.05338 | 15.0904 | 0.466283 | 23.6314 |
+| 4 | 10 | -1.4223 | 1.05402 | 19.2781 | 1.05793 | 14.9559 | 0.471756 | 22.5164 |
+| 5 | 10 | -1.51532 | 1.05473 | 20.4713 | 1.05869 | 14.1681 | 0.472158 | 27.4281 |
+| 6 | 10 | -1.5834 | 1.05396 | 21.4582 | 1.05799 | 14.276 | 0.475323 | 22.2757 |
+| 7 | 10 | -1.50033 | 1.05672 | 20.2333 | 1.06071 | 14.003 | 0.471447 | 26.1685 |
+| 8 | 11 | -1.78633 | 1.05364 | 24.3498 | 1.05941 | 13.7335 | 0.475156 | 22.4301 |
+| 9 | 11 | -1.7297 | 1.05072 | 23.6117 | 1.05654 | 14.3242 | 0.467631 | 26.9264 |
+| 10 | 10 | -1.44968 | 1.05499 | 19.6074 | 1.05888 | 14.6551 | 0.470997 | 22.8304 |
+| 11 | 9 | -1.22632 | 1.05306 | 16.8242 | 1.05507 | 14.1619 | 0.466959 | 27.3579 |
+| 12 | 9 | -1.37361 | 1.05222 | 18.6964 | 1.05417 | 15.012 | 0.472716 | 24.5926 |
+| 13 | 9 | -1.36295 | 1.05377 | 18.5376 | 1.05574 | 14.896 | 0.470539 | 23.7604 |
+| 14 | 10 | -1.47479 | 1.05 | 20.0086 | 1.05399 | 14.2057 | 0.472146 | 21.8675 |
+| 15 | 10 | -1.39581 | 1.05264 | 18.9773 | 1.05651 | 15.4933 | 0.472631 | 21.6278 |
+| 16 | 10 | -1.52332 | 1.05536 | 20.5782 | 1.05938 | 13.8585 | 0.47545 | 22.3946 |
+| 17 | 10 | -1.55859 | 1.05476 | 21.091 | 1.0588 | 14.065 | 0.46687 | 23.2174 |
+| 18 | 9 | -1.38815 | 1.05456 | 18.8357 | 1.05659 | 15.1817 | 0.474388 | 24.4063 |
+| 19 | 10 | -1.4996 | 1.04928 | 20.3632 | 1.05329 | 14.159 | 0.471685 | 25.0144 |
+| 20 | 9 | -1.29268 | 1.05258 | 17.669 | 1.05463 | 14.1424 | 0.474114 | 23.1986 |
+| 21 | 10 | -1.4988 | 1.05747 | 20.1907 | 1.06138 | 14.2061 | 0.473871 | 24.141 |
+| 22 | 9 | -1.24176 | 1.05211 | 17.0406 | 1.05415 | 14.136 | 0.470507 | 25.5302 |
+| 23 | 10 | -1.63456 | 1.05458 | 22.1808 | 1.05838 | 14.7272 | 0.473345 | 23.1123 |
+| 24 | 9 | -1.34977 | 1.04945 | 18.448 | 1.05145 | 14.8239 | 0.46886 | 27.0989 |
+| 25 | 10 | -1.56062 | 1.06077 | 20.9997 | 1.06477 | 13.9296 | 0.475872 | 24.0304 |
+| 26 | 10 | -1.61561 | 1.05492 | 21.8974 | 1.05879 | 14.5822 | 0.47457 | 22.5465 |
+| 27 | 10 | -1.51894 | 1.05573 | 20.5124 | 1.05959 | 13.9287 | 0.475552 | 27.7601 |
+| 28 | 9 | -1.34377 | 1.05354 | 18.3049 | 1.05558 | 14.6964 | 0.472681 | 27.0574 |
+| 29 | 9 | -1.31332 | 1.05163 | 17.9604 | 1.05375 | 14.4028 | 0.47133 | 23.313 |
+| 30 | 10 | -1.51258 | 1.05764 | 20.3754 | 1.06151 | 14.1932 | 0.47541 | 22.2219 |
 
 ## Runs
 
@@ -217,18 +290,24 @@ Per sample is the time of the run times its cores over its samples.
 
 | Bench | Crossing | Exit | Rows signoff did not pass | Time (s) | Per sample (s) | Netlist | Command |
 |---|---|---|---|---|---|---|---|
-| startup | ss_cold_bcs | 0 | none | 17.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.startup` |
-| startup | ff_low_hot_wcs | 0 | none | 17.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.startup` |
-| startup | ff_low_hot_bcs | 0 | none | 18.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.startup` |
-| restart | ss_cold_bcs | 0 | none | 25.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.restart` |
-| restart | ff_low_hot_wcs | 0 | none | 26.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.restart` |
-| restart | ff_low_hot_bcs | 0 | none | 24.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.restart` |
-| psrr | ss_cold_bcs | 0 | none | 117.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.psrr` |
-| psrr | ff_low_hot_wcs | 0 | none | 111.5 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.psrr` |
-| psrr | ff_low_hot_bcs | 0 | none | 112.8 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.psrr` |
-| stability | ss_cold_bcs | 0 | none | 108.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.stability` |
-| stability | ff_low_hot_wcs | 0 | none | 105.8 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.stability` |
-| stability | ff_low_hot_bcs | 0 | none | 100.5 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.stability` |
-| trim | ss_cold_bcs | 0 | none | 234.2 | 7.81 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ss_cold_bcs --samples 30 --out build/signoff/crossings.ss_cold_bcs.trim` |
-| trim | ff_low_hot_wcs | 0 | none | 216.7 | 7.22 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_wcs --samples 30 --out build/signoff/crossings.ff_low_hot_wcs.trim` |
-| trim | ff_low_hot_bcs | 0 | none | 208.9 | 6.96 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_bcs --samples 30 --out build/signoff/crossings.ff_low_hot_bcs.trim` |
+| startup | ss_cold_bcs | 0 | none | 12.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.startup` |
+| startup | ff_low_hot_wcs | 0 | none | 10.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.startup` |
+| startup | ff_low_hot_bcs | 0 | none | 11.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.startup` |
+| restart | ss_cold_bcs | 0 | none | 19.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.restart` |
+| restart | ff_low_hot_wcs | 0 | none | 18.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.restart` |
+| restart | ff_low_hot_bcs | 0 | none | 16.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.restart` |
+| brownout | ss_cold_bcs | 0 | none | 13.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.brownout` |
+| brownout | ff_low_hot_wcs | 0 | none | 11.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.brownout` |
+| brownout | ff_low_hot_bcs | 0 | none | 11.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.brownout` |
+| fastramp | ss_cold_bcs | 0 | none | 9.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.fastramp` |
+| fastramp | ff_low_hot_wcs | 0 | none | 10.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.fastramp` |
+| fastramp | ff_low_hot_bcs | 0 | none | 11.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.fastramp` |
+| psrr | ss_cold_bcs | 0 | none | 96.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.psrr` |
+| psrr | ff_low_hot_wcs | 0 | none | 93.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.psrr` |
+| psrr | ff_low_hot_bcs | 0 | none | 86.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.psrr` |
+| stability | ss_cold_bcs | 0 | none | 126.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.stability` |
+| stability | ff_low_hot_wcs | 0 | none | 122.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.stability` |
+| stability | ff_low_hot_bcs | 0 | none | 113.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.stability` |
+| trim | ss_cold_bcs | 0 | none | 158.2 | 5.27 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ss_cold_bcs --samples 30 --out build/signoff/crossings.ss_cold_bcs.trim` |
+| trim | ff_low_hot_wcs | 0 | none | 150.0 | 5.00 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_wcs --samples 30 --out build/signoff/crossings.ff_low_hot_wcs.trim` |
+| trim | ff_low_hot_bcs | 0 | none | 150.8 | 5.03 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_bcs --samples 30 --out build/signoff/crossings.ff_low_hot_bcs.trim` |

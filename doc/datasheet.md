@@ -470,15 +470,19 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
   risk than the figures above show. The trim corrects the linear part of the TC on every
   part, and its reach of at least three codes on each side at every corner is the margin for
   that risk.
-- The extracted netlist rebuilds each npn13G2 with the kit's self-heating switched on. At
-  about 20 nA and 0.56 V the heating of each device is well below 1 mK.
-- sigma/mean of VREF after trim is 0.306 to 0.314 % at the three corners, just above the
-  design plan's budget of 0.3 %. The specification's 1 % is met with a wide margin. This is the
-  one open design figure of the macro.
+- signoff's extraction rebuilds each npn13G2 with the kit's self-heating switched on, and the
+  release-2 figures come from a copy of it with selft=0 on every npn13G2, because the
+  self-heating stalled the start-up transient at tt. At about 20 nA and 0.56 V the heating of
+  each device is well below 1 mK.
+- sigma/mean of VREF after trim is 0.306 to 0.314 % at the three corners (release 1, 300
+  samples), just above the design plan's budget of 0.3 %. VREF2 misses three budgets of the
+  plan: its spread after trim is 0.62 % against 0.5 %, its disturbance at 25 MHz 3.42 mV
+  against 2 mV, and its supply rejection at the crossing ss_cold_bcs 48.7 dB against 50 dB.
+  The specification's limits and the project's rows are met with a wide margin in each case.
 - Only the three corners above and the three crossings of the crossing record were simulated.
   The crossing record (slow and cold with best-case passives and HBT; fast and hot at 3.0 V
-  with worst-case and with best-case passives and HBT) meets every row at every crossing on
-  the extracted layout.
+  with worst-case and with best-case passives and HBT) meets every row of both outputs at
+  every crossing on the extracted layout with the tap, and so does its brown-out to 1.5 V.
 
 ## Layout
 
@@ -506,7 +510,7 @@ commit f81858a.
 | trim tolerance record | Trim at the tester's accuracy, `make trim-tolerance` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
 | characterisation record | nair characterisation, `make characterize` and `make plots` at commit 5a2a42d | extracted, circuits sha256 b052bd47e8a4 |
 | figures | `make plots` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
-| crossing record | Crossings of the specification's ranges, `make crossings` at commit 6bdc210 | extracted, sha256 d6a03473561c |
+| crossing record | Crossings of the specification's ranges, `make crossings` at commit 4c493ce (with the tap) | extracted with selft=0 on every npn13G2, sha256 85651671bbee |
 
 Every release-1 run simulated the same extracted netlist of the macro without the tap, except
 the characterisation record, which names the circuits' digest that the others also share. The

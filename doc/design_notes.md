@@ -84,12 +84,13 @@ within 1 % well before the 1 ms of the specification (the settling times are pri
 
 ## Supply rejection
 
-On the extracted layout the supply-rejection bench reads 68.3 dB at ss_cold and at most
-69.5 dB at tt and ff_hot (the CI run at commit e1002b6), and 69.1 to 69.8 dB at the three
-crossings (the crossing record). The schematic with its wire loads read 81.8 dB at tt and
+On the extracted layout of release 1 the supply-rejection bench read 68.3 dB at ss_cold and at
+most 69.5 dB at tt and ff_hot (the CI run at commit e1002b6). With the tap it reads 65.8 dB at
+ss_cold (the release-2 run named in the README) and 67.0 to 67.1 dB at the three crossings (the
+crossing record at commit 4c493ce). The schematic with its wire loads read 81.8 dB at tt and
 72.4 dB at ff_hot (`signoff sim signoff/nair.toml psrr` on the circuits of commit f22244a).
-The core's own rejection at vraw (psrr_core_db in the crossing record) stays within 0.01 dB of
-the output, so the core still sets the figure.
+The core's own rejection at vraw (psrr_core_db, printed by the bench) stayed within 0.01 dB of
+the output in release 1's crossing record, so the core set the figure.
 
 ## Second tap
 
