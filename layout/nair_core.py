@@ -513,7 +513,7 @@ capacitor("xcf", snap(cell3_x - 0.7), snap(cells["y_start"] - 0.6), 2, small)
 # The tap follower's filter, centred on the tap cell, over the empty right of the tap's lower row and
 # beside the npn array, clear of the output filter's tabs below it
 tap_pair = NMOS_PAIRS[4]
-cell = tap_pair["top"]["spans"][-6:]
+cell = tap_pair["top"]["spans"][-len(tap_cell()):]
 centre = (cell[1][0] + cell[-2][1]) / 2
 capacitor("xcf2", snap(centre - CAPS["xcf2"][0] / 2), snap(tap_pair["y_start"] - 4.0), 1, tap_pair)
 
