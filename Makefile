@@ -41,23 +41,26 @@ drive: $(EXTRACTED)
 noise: $(EXTRACTED)
 	$(PYTHON) -m nair.noise --netlist $(EXTRACTED) --record doc/output_noise.md --plot doc/output_noise.png
 
-# a trial with fewer samples must write elsewhere, e.g. SAMPLES=3 RECORD=/tmp/crossings.md
+# a trial with fewer samples must write elsewhere, e.g. SAMPLES=3 RECORD=/tmp/crossings.md;
+# CORES sets the simulator processes at once, one thread each
+CORES ?= 2
+
 crossings: SAMPLES ?= 30
 crossings: RECORD ?= doc/crossings.md
 crossings: netlist
-	$(PYTHON) -m nair.records crossings --samples $(SAMPLES) --record $(RECORD)
+	$(PYTHON) -m nair.records crossings --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
 
 mismatch: SAMPLES ?= 300
 mismatch: RECORD ?= doc/mismatch.md
 mismatch: netlist
-	$(PYTHON) -m nair.records mismatch --samples $(SAMPLES) --record $(RECORD)
+	$(PYTHON) -m nair.records mismatch --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
 
 # trim at the tester's stated errors, on the same samples as without them
 .PHONY: trim-tolerance
 trim-tolerance: SAMPLES ?= 30
 trim-tolerance: RECORD ?= doc/trim_tolerance.md
 trim-tolerance: netlist
-	$(PYTHON) -m nair.records trim-tolerance --samples $(SAMPLES) --record $(RECORD)
+	$(PYTHON) -m nair.records trim-tolerance --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
 
 # nair_core layout and its picture
 .PHONY: layout render netlist

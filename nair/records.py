@@ -48,7 +48,7 @@ CONFIDENCE = 0.95
 BOOTSTRAP_RESAMPLES = 10000
 BOOTSTRAP_SEED = 1
 
-# Two simulator processes at most, shared between the runs in flight.
+# Two simulator processes at most by default, shared between the runs in flight.
 SIMULATORS = 2
 POLL_SECONDS = 10
 POLLS = 4320
@@ -802,7 +802,7 @@ def runs_section(text, runs, where, failures):
     return "\n".join(text), failures
 
 
-def crossings(samples, record, command, report):
+def crossings(samples, record, command, report, cores=SIMULATORS):
     corners = sim.corners(ROOT / CROSSINGS_CONFIG)
     locked = list(sim.corners(ROOT / LIMITS))
     rows = load_rows(LIMITS, "locked") + load_rows(PROJECT, "project") + load_rows(CROSSINGS_CONFIG, "crossings")
@@ -816,8 +816,8 @@ def crossings(samples, record, command, report):
                 conditions=corner, names=RECORD_FIGURES)
             for bench in (TRIM_BENCH, *[name for name in CROSSING_BENCHES if name != TRIM_BENCH]) for name, corner in corners.items()]
     revision_before = tree_state()
-    report(f"{len(runs)} runs at {', '.join(corners)}, {SIMULATORS} at a time, on {revision_before.describe()}")
-    runs = run_all(runs, SIMULATORS, report)
+    report(f"{len(runs)} runs at {', '.join(corners)}, {cores} at a time, on {revision_before.describe()}")
+    runs = run_all(runs, cores, report)
     revision_after = tree_state()
 
     # order the runs as the benches and crossings are listed
@@ -954,7 +954,7 @@ def mismatch_record(command, samples, runs, revision_before, revision_after, tc_
     return runs_section(text, runs, "Corner", failures)
 
 
-def mismatch(samples, record, command, report):
+def mismatch(samples, record, command, report, cores=SIMULATORS):
     corners = sim.corners(ROOT / LIMITS)
     limits = {row.name: row for row in load_rows(LIMITS, "locked")}
     if "tc_trimmed" not in limits or limits["tc_trimmed"].maximum is None:
@@ -963,8 +963,8 @@ def mismatch(samples, record, command, report):
     if "tc2" not in project or project["tc2"].maximum is None:
         raise RecordError(f"{PROJECT} has no row tc2 with a max")
 
-    # one corner after another, each on both simulator slots
-    runs = [Run(PROJECT, TRIM_BENCH, name, BUILD / f"mismatch.{name}.trim", samples, cores=SIMULATORS, conditions=corner,
+    # one corner after another, each on every simulator slot
+    runs = [Run(PROJECT, TRIM_BENCH, name, BUILD / f"mismatch.{name}.trim", samples, cores=cores, conditions=corner,
                 names=RECORD_FIGURES)
             for name, corner in corners.items()]
     revision_before = tree_state()
@@ -1269,7 +1269,7 @@ def tolerance_record(command, samples, corner, runs, errors, rows, characterisat
     return runs_section(text, runs, "Corner", failures)
 
 
-def trim_tolerance(samples, record, command, report):
+def trim_tolerance(samples, record, command, report, cores=SIMULATORS):
     corner = sim.corners(ROOT / LIMITS)[TYPICAL]
     limits = {row.name: row for row in load_rows(LIMITS, "locked")}
     if "tc_trimmed" not in limits or limits["tc_trimmed"].maximum is None:
@@ -1296,8 +1296,8 @@ def trim_tolerance(samples, record, command, report):
     runs = [Run(TOLERANCE_CONFIG, bench, TYPICAL, BUILD / f"tolerance.{TYPICAL}.{bench}", samples, conditions=corner,
                 names=TOLERANCE_FIGURES) for bench in errors]
     revision_before = tree_state()
-    report(f"{len(runs)} runs of {samples} samples at {TYPICAL}, {SIMULATORS} at a time, on {revision_before.describe()}")
-    runs = run_all(runs, SIMULATORS, report)
+    report(f"{len(runs)} runs of {samples} samples at {TYPICAL}, {cores} at a time, on {revision_before.describe()}")
+    runs = run_all(runs, cores, report)
     rows, characterisation_failure, netlist = None, None, None
     try:
         netlist = run_netlist(runs[0])
@@ -1336,6 +1336,8 @@ def main(argv=None):
                         ", ".join(f"{samples} for {kind}" for kind, (samples, _) in defaults.items()) + ")")
     parser.add_argument("--record", type=Path, help="where to write the record (default: " +
                         ", ".join(str(path) for _, path in defaults.values()) + ")")
+    parser.add_argument("--cores", type=int, default=SIMULATORS,
+                        help=f"simulator processes at once, one thread each (default: {SIMULATORS})")
     args = parser.parse_args(argv)
     full, default = defaults[args.record_kind]
     samples = full if args.samples is None else args.samples
@@ -1345,6 +1347,8 @@ def main(argv=None):
     # A short trial must not replace the committed record.
     if samples < 2:
         parser.error("--samples must be at least 2")
+    if args.cores < 1 or args.cores > (os.cpu_count() or 1):
+        parser.error(f"--cores must be from 1 to the {os.cpu_count()} cores of this machine")
     if samples != full and (ROOT / record).resolve() == (ROOT / default).resolve():
         parser.error(f"{default} holds the run with {full} samples; give --record for a trial with {samples}")
 
@@ -1354,10 +1358,10 @@ def main(argv=None):
     signal.signal(signal.SIGTERM, lambda *_: sys.exit(128 + signal.SIGTERM))
     try:
         if args.record_kind == "crossings":
-            return crossings(samples, record, command, report)
+            return crossings(samples, record, command, report, args.cores)
         if args.record_kind == "trim-tolerance":
-            return trim_tolerance(samples, record, command, report)
-        return mismatch(samples, record, command, report)
+            return trim_tolerance(samples, record, command, report, args.cores)
+        return mismatch(samples, record, command, report, args.cores)
     except (RecordError, sim.SimulationError, OSError) as failure:
         report(f"failed, {failure}")
         return 1

@@ -1,6 +1,7 @@
 # Crossing and mismatch records, without a simulator
 
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -626,6 +627,12 @@ def test_short_trial_cannot_replace_the_record():
         records.main(["crossings", "--samples", "3"])
     with pytest.raises(SystemExit):
         records.main(["mismatch", "--samples", "1", "--record", "/tmp/unused.md"])
+
+
+def test_cores_must_fit_the_machine():
+    for cores in ("0", "-1", str((os.cpu_count() or 1) + 1), "two"):
+        with pytest.raises(SystemExit):
+            records.main(["mismatch", "--samples", "2", "--record", "/tmp/unused.md", "--cores", cores])
 
 
 # brown-out deck on a stand-in cell

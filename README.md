@@ -150,7 +150,7 @@ failed is on the list of open items, signoff/pending.
 | `make noise` | runs a noise analysis of VREF at every corner into doc/output_noise.md and doc/output_noise.png (outside CI) |
 | `make trim-tolerance` | trims 30 samples at tt with the tester's stated errors in each direction into doc/trim_tolerance.md (outside CI) |
 | `make crossings` | runs the start-up, restart, brown-out, 1 us ramp, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md, judging the rows of both outputs (outside CI) |
-| `make mismatch` | runs the trim bench with 300 mismatch samples at each corner, one corner after another, into doc/mismatch.md with the TC and spread of VREF and VREF2 (outside CI) |
+| `make mismatch` | runs the trim bench with 300 mismatch samples at each corner, one corner after another on CORES simulator processes (2 unless set, as in `make mismatch CORES=4`), into doc/mismatch.md with the TC and spread of VREF and VREF2 (outside CI) |
 
 The brown-out bench (benches/brownout.sp) takes VDD down to 1.5 V for 200 us with 1 us edges. It is
 defined in records/crossings.toml alone, with its row that holds VREF2 to at most 1.32 V, so you
