@@ -39,6 +39,8 @@ CAPS = {"xcq": (10, "pcas", "VDD"), "xcp": (10, "pgate", "VDD"),
         "xcr": (25, "vraw", "VSS"), "xcf": (63, "VREF", "VSS"),
         "xch": (20, "vtap", "VSS"), "xcf2": (36, "VREF2", "VSS")}
 PORTS = ["VDD", "VSS", "VREF", "VREF_S", "VREF2", "VREF2_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+QUIET_LAST = ["vtap", "tap_g1"]
+SHIELD = "shield"
 
 TRACK_PITCH = 0.55
 COLUMN_PITCH = 0.5
@@ -239,8 +241,9 @@ PMOS_PAIRS = [
          top=dict(items=[
         pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (4, 5, 6)], pdummy(LEG[0], 2),
         *[pfet(LEG_CASCODE, f"g{k}", "pcas", f"c{k}") for k in (4, 5, 6)]])),
-    # start-up chain, trim switches and the mirror cascodes, under the small capacitors
-    dict(shift=0.0, nets=["vraw", "VSS", "vtap"], bottom=dict(tap=("ntap1", "VDD"), items=[
+    # start-up chain, trim switches and the mirror cascodes, under the small capacitors, with the
+    # track of vtap's hold-down between vraw and VSS, clear of the start-up's nets
+    dict(shift=0.0, nets=["vraw", "vtap", "VSS"], bottom=dict(tap=("ntap1", "VDD"), items=[
         pfet(PCAS_DIODE, "pcas", "pcas", "VDD"), pfet(LEAK, "VDD", "l1", "l1")]),
          top=dict(tap=("ntap1", "VDD"), items=[
         pfet(LEAK, "l1", "l2", "l2"), pfet(LEAK, "l2", "arm", "arm"), pfet(ARM_CAP, "VDD", "arm", "VDD"),
@@ -524,11 +527,26 @@ if unused:
 track_count = {}
 for net, *_ in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-columns = PORTS + [net for net in track_count if track_count[net] > 1 and net not in PORTS]
+# The tap's high-impedance nets go last, beside each other and the quiet n4, and a VSS column
+# takes each of their old places, so that neither the supply-borne nets (pcas, arm) nor their
+# release-1 neighbours (g1, vraw) couple into them along the columns' length.
+columns = [net for net in track_count if track_count[net] > 1 and net not in PORTS]
+for net in QUIET_LAST:
+    columns[columns.index(net)] = SHIELD
+columns = PORTS + columns + QUIET_LAST
 y_pins = snap(y + 1.0)
+track_x = {net: COLUMN_X0 + index * COLUMN_PITCH for index, net in enumerate(columns) if net != SHIELD}
 for index, net in enumerate(columns):
     cx = COLUMN_X0 + index * COLUMN_PITCH
     ys = []
+    if net == SHIELD:
+        # a VSS column as long as its neighbours, tied to every VSS track that reaches it
+        spans = [ty for track_net, ty, *_ in tracks if track_net in (columns[index - 1], columns[index + 1])]
+        box("Metal4", cx - 0.1, min(spans), cx + 0.1, max(spans))
+        for track_net, ty, x1, x2 in tracks:
+            if track_net == "VSS" and min(x1, track_x["VSS"]) <= cx <= x2 and min(spans) <= ty <= max(spans):
+                via("m3m4", cx, ty)
+        continue
     for track_net, ty, x1, x2 in tracks:
         if track_net == net:
             via("m3m4", cx, ty)
@@ -547,7 +565,7 @@ for index, net in enumerate(columns):
 # Metal3 tracks, each run out to its column
 for net, ty, x1, x2 in tracks:
     if net in columns:
-        cx = COLUMN_X0 + columns.index(net) * COLUMN_PITCH
+        cx = track_x[net]
         x1, x2 = min(x1, cx), max(x2, cx)
     box("Metal3", x1 - 0.1, ty - 0.145, x2 + 0.1, ty + 0.145)
 
