@@ -13,7 +13,10 @@ cload vref 0 2p
 cload2 vref2 0 2p
 
 * before the dip, and 1 ms after VDD is back
-.tran 1u 2.8m
+* The step is held to 0.2 us for the whole run: near 0.38 V of the 10 us ramp the step control
+* of the extracted npn13G2 can collapse at tt with the default step of 1 us (design failure
+* note "Start-up stopped by the step control").
+.tran 1u 2.8m 0 0.2u
 .meas tran vref_before avg v(vref) from=1.3m to=1.5m
 .meas tran vref_v avg v(vref) from=2.6m to=2.8m
 .meas tran error_pct param='100*abs(vref_v-vref_before)/vref_before'

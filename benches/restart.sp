@@ -12,7 +12,10 @@ xdut vdd 0 vref vref vref2 vref2 t0 t1 t2 t3 nair_core
 cload vref 0 2p
 cload2 vref2 0 2p
 
-.tran 1u 4.6m
+* The step is held to 0.2 us for the whole run: near 0.38 V of the 10 us ramp the step control
+* of the extracted npn13G2 can collapse at tt with the default step of 1 us (design failure
+* note "Start-up stopped by the step control").
+.tran 1u 4.6m 0 0.2u
 .meas tran vref_before avg v(vref) from=1.3m to=1.5m
 .meas tran idd_before avg i(vsup) from=1.3m to=1.5m
 .meas tran vref_v find v(vref) at=4.5m

@@ -12,7 +12,10 @@ xdut vdd 0 vref vref vref2 vref2 t0 t1 t2 t3 nair_core
 cload vref 0 2p
 cload2 vref2 0 2p
 
-.tran 1u 3m
+* The step is held to 0.2 us for the whole run: near 0.38 V of the 10 us ramp the step control
+* of the extracted npn13G2 can collapse at tt with the default step of 1 us (design failure
+* note "Start-up stopped by the step control").
+.tran 1u 3m 0 0.2u
 .meas tran vref_v avg v(vref) from=2.5m to=3m
 .meas tran vref_at_1ms find v(vref) at=1.01m
 .meas tran error_pct param='100*abs(vref_at_1ms-vref_v)/vref_v'
