@@ -2,9 +2,9 @@
 
 The locked corners pair the slow process with the worst-case passives and HBT and the fast process with the highest supply. These runs cover the other pairings that the specification's ranges allow. Each block's shortest bench ran once at each crossing, and the trim bench ran 30 mismatch samples there.
 
-The figures come from `python3 -m nair.records crossings --samples 30 --record doc/crossings.md`, which ran each bench with `signoff sim records/crossings.toml BENCH --corner CROSSING`.
-The tree was at commit 4c493ce, circuits/ as committed (sha256 7138346cfa64) when the runs started, and unchanged when they ended.
-signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice 85651671bbee).
+The figures come from `python3 -m nair.records crossings --samples 30 --record doc/crossings.md --cores 2`, which ran each bench with `signoff sim records/crossings.toml BENCH --corner CROSSING`.
+The tree was at commit 6a820db, circuits/ as committed (sha256 7138346cfa64) when the runs started, and unchanged when they ended.
+signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice 2a407a457609).
 The first line of each netlist reads: nair_core.spice "nair_core, extracted by the project".
 
 **Result: every row that holds at every corner is met, and so is the trim reach.**
@@ -21,23 +21,23 @@ Each cell holds the worst value at the crossing and its verdict against the limi
 
 | Row | File | Figure | Limit | Held at | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| tc_trimmed | locked | trim.tc_ppm | at most 40 ppm/°C | every corner | 14.7759 at sample 16, met | 16.2157 at sample 4, met | 15.4933 at sample 15, met |
-| vref_spread | locked | trim.vref_v | sigma/mean at most 0.01 | tt only | 0.00277182, met | 0.00335182, met | 0.00289091, met |
-| psrr_100hz | locked | psrr.psrr_db | at least 40 dB | every corner | 67.1149, met | 66.9636, met | 66.9748, met |
+| tc_trimmed | locked | trim.tc_ppm | at most 40 ppm/°C | every corner | 14.7759 at sample 16, met | 16.2151 at sample 4, met | 15.4932 at sample 15, met |
+| vref_spread | locked | trim.vref_v | sigma/mean at most 0.01 | tt only | 0.00277182, met | 0.0033518, met | 0.00289091, met |
+| psrr_100hz | locked | psrr.psrr_db | at least 40 dB | every corner | 65.9869, met | 67.1392, met | 66.9491, met |
 | ripple | locked | ripple.vref_mvpp | at most 10 mV | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
-| startup | locked | startup.error_pct | at most 1 % | every corner | 0.00132069, met | 2.03211e-07, met | 1.3594e-07, met |
+| startup | locked | startup.error_pct | at most 1 % | every corner | 0.00161514, met | 3.71662e-07, met | 2.84327e-07, met |
 | idd | locked | startup.idd_ua | at most 3 uA | tt only | 0.620497, met | 1.23445, met | 1.19753, met |
 | tc_model | locked | model.tc_m2s_ppm | at most 20 ppm/°C | stretch | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | vref_typical | locked | startup.vref_v | at least 1.04, at most 1.12 V | tt only | 1.05418, met | 1.06795, met | 1.05162, met |
 | vref | locked | startup.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
-| phase_margin | locked | stability.pm_deg | at least 60 deg | every corner | 86.2232, met | 86.8327, met | 86.3813, met |
-| restart | locked | restart.error_pct | at most 1 % | every corner | 9.46891e-06, met | 3.77835e-07, met | 6.34099e-08, met |
+| phase_margin | locked | stability.pm_deg | at least 60 deg | every corner | 86.2084, met | 86.8409, met | 86.3847, met |
+| restart | locked | restart.error_pct | at most 1 % | every corner | 8.98124e-06, met | 2.82422e-08, met | 2.54616e-07, met |
 | model_agreement | locked | model.error_mv | at most 2 mV | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | vref2_typical | locked | startup.vref2_v | at least 0.4, at most 0.65 V | tt only | 0.464243, met | 0.476824, met | 0.469475, met |
 | vref2 | locked | startup.vref2_v | at least 0.38, at most 0.68 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
-| phase_margin2 | locked | stability.pm2_deg | at least 60 deg | every corner | 86.1954, met | 87.0196, met | 86.6901, met |
-| startup2 | locked | startup.error2_pct | at most 1 % | every corner | 0.276306, met | 7.32432e-08, met | 1.79635e-09, met |
-| restart2 | locked | restart.error2_pct | at most 1 % | every corner | 0.00184149, met | 1.56879e-07, met | 2.20491e-07, met |
+| phase_margin2 | locked | stability.pm2_deg | at least 60 deg | every corner | 86.1498, met | 86.9818, met | 86.6454, met |
+| startup2 | locked | startup.error2_pct | at most 1 % | every corner | 0.441977, met | 4.53912e-07, met | 2.61078e-07, met |
+| restart2 | locked | restart.error2_pct | at most 1 % | every corner | 0.00188632, met | 8.02668e-08, met | 2.73865e-07, met |
 | psrr_operating_vref | project | psrr.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
 | psrr_operating_idd | project | psrr.idd_ua | at least 0.3, at most 3 uA | every corner | 0.620496, met | 1.23445, met | 1.19753, met |
 | ripple_window_vref | project | ripple.vref_v | at least 1.02, at most 1.14 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
@@ -51,21 +51,21 @@ Each cell holds the worst value at the crossing and its verdict against the limi
 | pcas_start_vref | project | pcas_start.vref_v | at least 1.02, at most 1.14 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | pcas_start_idd | project | pcas_start.idd_ua | at least 0.3, at most 3 uA | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | pcas_start_hold | project | pcas_start.hold_pct | at most 1 % | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
-| startup_overshoot | project | startup.overshoot_pct | at most 5 % | every corner | 0.234227, met | 5.73565e-07, met | 6.96174e-07, met |
+| startup_overshoot | project | startup.overshoot_pct | at most 5 % | every corner | 0.238863, met | 7.80476e-07, met | 8.33635e-07, met |
 | fastramp_vref | project | fastramp.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
 | fastramp_idd | project | fastramp.idd_ua | at least 0.3, at most 3 uA | every corner | 0.620497, met | 1.23445, met | 1.19753, met |
-| fastramp_overshoot | project | fastramp.overshoot_pct | at most 5 % | every corner | 0.234204, met | 6.77839e-07, met | 6.1726e-07, met |
-| fastramp_error | project | fastramp.error_pct | at most 1 % | every corner | 0.000332949, met | 1.10942e-07, met | 1.74044e-07, met |
-| fastramp_error2 | project | fastramp.error2_pct | at most 1 % | every corner | 0.0695083, met | 2.19518e-08, met | 3.3724e-07, met |
-| tc2 | project | trim.tc2_ppm | at most 40 ppm/°C | every corner | 24.4625 at sample 5, met | 27.8394 at sample 24, met | 27.7601 at sample 27, met |
-| vref2_spread | project | trim.vref2_v | sigma/mean at most 0.01 | tt only | 0.00645539, met | 0.00644896, met | 0.00619461, met |
+| fastramp_overshoot | project | fastramp.overshoot_pct | at most 5 % | every corner | 0.238822, met | 4.58343e-07, met | 6.84416e-07, met |
+| fastramp_error | project | fastramp.error_pct | at most 1 % | every corner | 0.000343648, met | 3.59689e-07, met | 9.19125e-09, met |
+| fastramp_error2 | project | fastramp.error2_pct | at most 1 % | every corner | 0.0947722, met | 8.20905e-08, met | 9.51093e-08, met |
+| tc2 | project | trim.tc2_ppm | at most 40 ppm/°C | every corner | 24.4625 at sample 5, met | 27.8397 at sample 24, met | 27.7612 at sample 27, met |
+| vref2_spread | project | trim.vref2_v | sigma/mean at most 0.01 | tt only | 0.00645539, met | 0.00644896, met | 0.0061946, met |
 | vref2_level_typical | project | startup.vref2_v | at least 0.4452, at most 0.492 V | tt only | 0.464243, met | 0.476824, met | 0.469475, met |
 | vref2_level | project | startup.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
-| psrr2 | project | psrr.psrr2_db | at least 40 dB | every corner | 48.6747, met | 66.1219, met | 66.2878, met |
+| psrr2 | project | psrr.psrr2_db | at least 40 dB | every corner | 51.2821, met | 66.2024, met | 66.3835, met |
 | ripple2 | project | ripple.vref2_mvpp | at most 10 mV | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
-| overshoot2 | project | startup.overshoot2_pct | at most 5 % | every corner | 9.74068e-05, met | 6.03405e-07, met | 6.11774e-07, met |
+| overshoot2 | project | startup.overshoot2_pct | at most 5 % | every corner | 8.91593e-05, met | 8.58222e-07, met | 9.37632e-07, met |
 | startup_vref2_ceiling | project | startup.vref2_peak_v | at most 1.32 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
-| restart_vref2_ceiling | project | restart.vref2_peak_v | at most 1.32 V | every corner | 0.479593, met | 0.477866, met | 0.470539, met |
+| restart_vref2_ceiling | project | restart.vref2_peak_v | at most 1.32 V | every corner | 0.474562, met | 0.477818, met | 0.470485, met |
 | fastramp_vref2_ceiling | project | fastramp.vref2_peak_v | at most 1.32 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
 | psrr_operating_vref2 | project | psrr.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
 | ripple_window_vref2 | project | ripple.vref2_v | at least 0.4311, at most 0.5061 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
@@ -73,7 +73,7 @@ Each cell holds the worst value at the crossing and its verdict against the limi
 | restart_vref2 | project | restart.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
 | pcas_start_vref2 | project | pcas_start.vref2_v | at least 0.4311, at most 0.5061 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | fastramp_vref2 | project | fastramp.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464243, met | 0.476824, met | 0.469475, met |
-| brownout_vref2_ceiling | crossings | brownout.vref2_peak_v | at most 1.32 V | every corner | 0.492706, met | 0.477841, met | 0.476392, met |
+| brownout_vref2_ceiling | crossings | brownout.vref2_peak_v | at most 1.32 V | every corner | 0.483818, met | 0.477788, met | 0.472106, met |
 
 ## Trim reach
 
@@ -93,16 +93,16 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 |---|---|---|---|
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
 | vref_at_1ms | 1.0542 | 1.06795 | 1.05162 |
-| error_pct | 0.00132069 | 2.03211e-07 | 1.3594e-07 |
+| error_pct | 0.00161514 | 3.71662e-07 | 2.84327e-07 |
 | idd_avg | -6.20497e-07 | -1.23445e-06 | -1.19753e-06 |
 | idd_ua | 0.620497 | 1.23445 | 1.19753 |
-| vref_peak | 1.05665 | 1.06795 | 1.05162 |
-| overshoot_pct | 0.234227 | 5.73565e-07 | 6.96174e-07 |
+| vref_peak | 1.0567 | 1.06795 | 1.05162 |
+| overshoot_pct | 0.238863 | 7.80476e-07 | 8.33635e-07 |
 | vref2_v | 0.464243 | 0.476824 | 0.469475 |
-| vref2_at_1ms | 0.46296 | 0.476824 | 0.469475 |
-| error2_pct | 0.276306 | 7.32432e-08 | 1.79635e-09 |
+| vref2_at_1ms | 0.462191 | 0.476824 | 0.469475 |
+| error2_pct | 0.441977 | 4.53912e-07 | 2.61078e-07 |
 | vref2_peak_v | 0.464243 | 0.476824 | 0.469475 |
-| overshoot2_pct | 9.74068e-05 | 6.03405e-07 | 6.11774e-07 |
+| overshoot2_pct | 8.91593e-05 | 8.58222e-07 | 9.37632e-07 |
 
 ### restart
 
@@ -111,14 +111,14 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 | vref_before | 1.05418 | 1.06795 | 1.05162 |
 | idd_before | -6.20497e-07 | -1.23445e-06 | -1.19753e-06 |
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
-| error_pct | 9.46891e-06 | 3.77835e-07 | 6.34099e-08 |
+| error_pct | 8.98124e-06 | 2.82422e-08 | 2.54616e-07 |
 | idd_after | -6.20497e-07 | -1.23445e-06 | -1.19753e-06 |
 | idd_ua | 0.620497 | 1.23445 | 1.19753 |
 | idd_ratio | 1 | 1 | 1 |
 | vref2_before | 0.464234 | 0.476824 | 0.469475 |
 | vref2_v | 0.464243 | 0.476824 | 0.469475 |
-| error2_pct | 0.00184149 | 1.56879e-07 | 2.20491e-07 |
-| vref2_peak_v | 0.479593 | 0.477866 | 0.470539 |
+| error2_pct | 0.00188632 | 8.02668e-08 | 2.73865e-07 |
+| vref2_peak_v | 0.474562 | 0.477818 | 0.470485 |
 
 ### brownout
 
@@ -126,12 +126,12 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 |---|---|---|---|
 | vref_before | 1.05418 | 1.06795 | 1.05162 |
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
-| error_pct | 9.74149e-06 | 1.20829e-07 | 3.89476e-08 |
+| error_pct | 8.95772e-06 | 1.80216e-07 | 2.87063e-09 |
 | vref2_before | 0.464234 | 0.476824 | 0.469475 |
 | vref2_v | 0.464243 | 0.476824 | 0.469475 |
-| error2_pct | 0.00185053 | 5.54035e-08 | 8.69337e-08 |
-| vref_peak_v | 1.05846 | 1.07075 | 1.05935 |
-| vref2_peak_v | 0.492706 | 0.477841 | 0.476392 |
+| error2_pct | 0.00187846 | 1.49432e-07 | 4.8933e-08 |
+| vref_peak_v | 1.059 | 1.07072 | 1.05932 |
+| vref2_peak_v | 0.483818 | 0.477788 | 0.472106 |
 
 ### fastramp
 
@@ -139,14 +139,14 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 |---|---|---|---|
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
 | vref_at_1ms | 1.05419 | 1.06795 | 1.05162 |
-| error_pct | 0.000332949 | 1.10942e-07 | 1.74044e-07 |
-| vref_peak | 1.05665 | 1.06795 | 1.05162 |
-| overshoot_pct | 0.234204 | 6.77839e-07 | 6.1726e-07 |
+| error_pct | 0.000343648 | 3.59689e-07 | 9.19125e-09 |
+| vref_peak | 1.0567 | 1.06795 | 1.05162 |
+| overshoot_pct | 0.238822 | 4.58343e-07 | 6.84416e-07 |
 | idd_avg | -6.20497e-07 | -1.23445e-06 | -1.19753e-06 |
 | idd_ua | 0.620497 | 1.23445 | 1.19753 |
 | vref2_v | 0.464243 | 0.476824 | 0.469475 |
-| vref2_at_1ms | 0.46392 | 0.476824 | 0.469475 |
-| error2_pct | 0.0695083 | 2.19518e-08 | 3.3724e-07 |
+| vref2_at_1ms | 0.463803 | 0.476824 | 0.469475 |
+| error2_pct | 0.0947722 | 8.20905e-08 | 9.51093e-08 |
 | vref2_peak_v | 0.464243 | 0.476824 | 0.469475 |
 
 ### psrr
@@ -156,12 +156,12 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
 | vref2_v | 0.464243 | 0.476824 | 0.469475 |
 | idd_ua | 0.620496 | 1.23445 | 1.19753 |
-| vref_db | -67.1149 | -66.9636 | -66.9748 |
-| vraw_db | -67.1205 | -66.9665 | -66.9778 |
-| vref2_db | -48.6747 | -66.1219 | -66.2878 |
-| psrr_db | 67.1149 | 66.9636 | 66.9748 |
-| psrr_core_db | 67.1205 | 66.9665 | 66.9778 |
-| psrr2_db | 48.6747 | 66.1219 | 66.2878 |
+| vref_db | -65.9869 | -67.1392 | -66.9491 |
+| vraw_db | -65.9912 | -67.1423 | -66.952 |
+| vref2_db | -51.2821 | -66.2024 | -66.3835 |
+| psrr_db | 65.9869 | 67.1392 | 66.9491 |
+| psrr_core_db | 65.9912 | 67.1423 | 66.952 |
+| psrr2_db | 51.2821 | 66.2024 | 66.3835 |
 
 ### stability
 
@@ -170,14 +170,14 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 | vref_v | 1.05418 | 1.06795 | 1.05162 |
 | vref2_v | 0.464243 | 0.476824 | 0.469475 |
 | idd_ua | 0.620496 | 1.23445 | 1.19753 |
-| ugf2_hz | 26693.5 | 30084 | 33088.1 |
-| phase2_deg | -93.8046 | -92.9804 | -93.3099 |
+| ugf2_hz | 26557.4 | 30080.1 | 33083 |
+| phase2_deg | -93.8502 | -93.0182 | -93.3546 |
 | dc_gain2_db | 61.1934 | 59.9765 | 59.8963 |
-| pm2_deg | 86.1954 | 87.0196 | 86.6901 |
-| ugf_hz | 58971.9 | 60464.2 | 69232.8 |
-| phase_deg | -93.7768 | -93.1673 | -93.6187 |
+| pm2_deg | 86.1498 | 86.9818 | 86.6454 |
+| ugf_hz | 58966.4 | 60478.8 | 69255 |
+| phase_deg | -93.7916 | -93.1591 | -93.6153 |
 | dc_gain_db | 64.92 | 62.9725 | 62.9057 |
-| pm_deg | 86.2232 | 86.8327 | 86.3813 |
+| pm_deg | 86.2084 | 86.8409 | 86.3847 |
 
 ### trim at ss_cold_bcs
 
@@ -218,71 +218,71 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 
 | Sample | code | d_code8_mv | vref_untrimmed_v | tc_untrimmed_ppm | vref_v | tc_ppm | vref2_v | tc2_ppm |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 3 | 0.837199 | 1.06542 | 40.1981 | 1.05174 | 14.9093 | 0.467324 | 24.9849 |
-| 2 | 3 | 0.827982 | 1.07024 | 39.8733 | 1.05702 | 15.0271 | 0.475693 | 25.0233 |
-| 3 | 4 | 0.483507 | 1.06367 | 34.0579 | 1.05377 | 13.9052 | 0.466461 | 24.9622 |
-| 4 | 4 | 0.712969 | 1.06822 | 37.7464 | 1.05827 | 16.2157 | 0.471907 | 23.7885 |
-| 5 | 4 | 0.620176 | 1.06893 | 36.3104 | 1.05908 | 15.354 | 0.472334 | 26.1225 |
-| 6 | 4 | 0.551762 | 1.06816 | 35.0199 | 1.05823 | 14.6164 | 0.475434 | 23.6161 |
-| 7 | 4 | 0.63496 | 1.07092 | 36.18 | 1.06079 | 15.3992 | 0.471484 | 27.7963 |
-| 8 | 4 | 0.348681 | 1.06784 | 31.4948 | 1.05783 | 15.3555 | 0.474437 | 22.4732 |
-| 9 | 4 | 0.404752 | 1.06492 | 32.4736 | 1.0548 | 14.5942 | 0.466833 | 25.4642 |
-| 10 | 4 | 0.685624 | 1.06919 | 37.2473 | 1.05896 | 15.8817 | 0.471036 | 24.1406 |
-| 11 | 3 | 0.908471 | 1.06725 | 41.4815 | 1.05354 | 14.1295 | 0.46626 | 26.7458 |
-| 12 | 3 | 0.761381 | 1.06642 | 38.6928 | 1.05303 | 15.9066 | 0.472199 | 25.4217 |
-| 13 | 3 | 0.772084 | 1.06797 | 38.9658 | 1.0546 | 15.8097 | 0.470019 | 24.5143 |
-| 14 | 4 | 0.659667 | 1.0642 | 36.7374 | 1.05386 | 15.625 | 0.472087 | 21.4139 |
-| 15 | 3 | 0.738844 | 1.06684 | 38.4896 | 1.05344 | 16.144 | 0.471233 | 25.2034 |
-| 16 | 4 | 0.612233 | 1.06957 | 35.9552 | 1.0597 | 15.0182 | 0.475596 | 23.5497 |
-| 17 | 4 | 0.576949 | 1.06896 | 35.3636 | 1.05857 | 14.8695 | 0.466766 | 24.9005 |
-| 18 | 3 | 0.74717 | 1.06877 | 38.3148 | 1.05537 | 16.1019 | 0.473835 | 25.1729 |
-| 19 | 4 | 0.634611 | 1.06348 | 36.5045 | 1.05384 | 15.3166 | 0.471936 | 23.8277 |
-| 20 | 3 | 0.842719 | 1.06678 | 40.2705 | 1.05323 | 14.9589 | 0.473478 | 23.8382 |
-| 21 | 4 | 0.636999 | 1.07167 | 36.3449 | 1.06132 | 15.5539 | 0.473843 | 25.712 |
-| 22 | 3 | 0.892903 | 1.0663 | 41.3621 | 1.05321 | 14.5366 | 0.47008 | 26.484 |
-| 23 | 4 | 0.50091 | 1.06878 | 33.879 | 1.05838 | 13.8873 | 0.473343 | 21.9045 |
-| 24 | 3 | 0.785252 | 1.06365 | 39.3625 | 1.05007 | 15.6273 | 0.468234 | 27.8394 |
-| 25 | 4 | 0.57542 | 1.07497 | 35.1804 | 1.06501 | 14.6652 | 0.475981 | 22.8318 |
-| 26 | 4 | 0.519837 | 1.06912 | 34.3648 | 1.059 | 14.2281 | 0.474665 | 21.2927 |
-| 27 | 4 | 0.616372 | 1.06993 | 35.9546 | 1.05988 | 15.2357 | 0.475682 | 26.3441 |
-| 28 | 3 | 0.791095 | 1.06774 | 39.3993 | 1.0544 | 15.5087 | 0.472145 | 27.8262 |
-| 29 | 3 | 0.821101 | 1.06582 | 40.1607 | 1.0526 | 15.3664 | 0.470806 | 24.1355 |
-| 30 | 4 | 0.623033 | 1.07184 | 36.2758 | 1.06182 | 15.413 | 0.475551 | 21.0418 |
+| 1 | 3 | 0.837193 | 1.06542 | 40.1991 | 1.05174 | 14.9093 | 0.467324 | 24.9857 |
+| 2 | 3 | 0.828028 | 1.07024 | 39.8734 | 1.05702 | 15.0278 | 0.475693 | 25.0236 |
+| 3 | 4 | 0.483516 | 1.06367 | 34.0574 | 1.05377 | 13.9069 | 0.466461 | 24.9623 |
+| 4 | 4 | 0.712985 | 1.06822 | 37.7479 | 1.05827 | 16.2151 | 0.471907 | 23.7882 |
+| 5 | 4 | 0.620216 | 1.06893 | 36.3104 | 1.05908 | 15.3523 | 0.472334 | 26.1229 |
+| 6 | 4 | 0.551783 | 1.06816 | 35.0198 | 1.05823 | 14.6155 | 0.475434 | 23.6154 |
+| 7 | 4 | 0.635059 | 1.07092 | 36.1798 | 1.06079 | 15.3991 | 0.471484 | 27.7951 |
+| 8 | 4 | 0.348632 | 1.06784 | 31.4943 | 1.05783 | 15.3566 | 0.474437 | 22.4742 |
+| 9 | 4 | 0.404826 | 1.06492 | 32.4746 | 1.0548 | 14.5931 | 0.466833 | 25.4641 |
+| 10 | 4 | 0.685544 | 1.06919 | 37.2476 | 1.05896 | 15.882 | 0.471036 | 24.142 |
+| 11 | 3 | 0.908413 | 1.06725 | 41.482 | 1.05354 | 14.1297 | 0.46626 | 26.7447 |
+| 12 | 3 | 0.761484 | 1.06642 | 38.691 | 1.05303 | 15.9072 | 0.472199 | 25.4224 |
+| 13 | 3 | 0.772177 | 1.06797 | 38.9667 | 1.0546 | 15.8092 | 0.470019 | 24.5137 |
+| 14 | 4 | 0.659724 | 1.0642 | 36.7367 | 1.05386 | 15.6248 | 0.472087 | 21.4138 |
+| 15 | 3 | 0.73889 | 1.06684 | 38.4896 | 1.05344 | 16.1437 | 0.471233 | 25.2031 |
+| 16 | 4 | 0.612316 | 1.06957 | 35.9555 | 1.0597 | 15.017 | 0.475596 | 23.5485 |
+| 17 | 4 | 0.576946 | 1.06896 | 35.3627 | 1.05857 | 14.8693 | 0.466766 | 24.9001 |
+| 18 | 3 | 0.747174 | 1.06877 | 38.3141 | 1.05537 | 16.1014 | 0.473835 | 25.1723 |
+| 19 | 4 | 0.634675 | 1.06348 | 36.5064 | 1.05384 | 15.3167 | 0.471936 | 23.8263 |
+| 20 | 3 | 0.842548 | 1.06678 | 40.2725 | 1.05323 | 14.9602 | 0.473478 | 23.8394 |
+| 21 | 4 | 0.637057 | 1.07167 | 36.3437 | 1.06132 | 15.5536 | 0.473843 | 25.7122 |
+| 22 | 3 | 0.892913 | 1.0663 | 41.3616 | 1.05321 | 14.5369 | 0.47008 | 26.4843 |
+| 23 | 4 | 0.500946 | 1.06878 | 33.8784 | 1.05838 | 13.8889 | 0.473343 | 21.9057 |
+| 24 | 3 | 0.78521 | 1.06365 | 39.3627 | 1.05007 | 15.6278 | 0.468234 | 27.8397 |
+| 25 | 4 | 0.57545 | 1.07497 | 35.1802 | 1.06501 | 14.6648 | 0.475981 | 22.8315 |
+| 26 | 4 | 0.519885 | 1.06912 | 34.3662 | 1.059 | 14.2279 | 0.474665 | 21.2932 |
+| 27 | 4 | 0.616389 | 1.06993 | 35.9551 | 1.05988 | 15.235 | 0.475682 | 26.3452 |
+| 28 | 3 | 0.791092 | 1.06774 | 39.3993 | 1.0544 | 15.5082 | 0.472145 | 27.8261 |
+| 29 | 3 | 0.821094 | 1.06582 | 40.16 | 1.0526 | 15.3664 | 0.470806 | 24.1354 |
+| 30 | 4 | 0.623016 | 1.07184 | 36.2753 | 1.06182 | 15.4129 | 0.475551 | 21.043 |
 
 ### trim at ff_low_hot_bcs
 
 | Sample | code | d_code8_mv | vref_untrimmed_v | tc_untrimmed_ppm | vref_v | tc_ppm | vref2_v | tc2_ppm |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 9 | -1.29737 | 1.05122 | 17.7521 | 1.05321 | 14.1791 | 0.467993 | 24.3483 |
-| 2 | 9 | -1.30744 | 1.05604 | 17.7977 | 1.05806 | 14.2555 | 0.476168 | 24.3856 |
-| 3 | 10 | -1.65142 | 1.04947 | 22.5166 | 1.05338 | 15.0904 | 0.466283 | 23.6314 |
-| 4 | 10 | -1.4223 | 1.05402 | 19.2781 | 1.05793 | 14.9559 | 0.471756 | 22.5164 |
-| 5 | 10 | -1.51532 | 1.05473 | 20.4713 | 1.05869 | 14.1681 | 0.472158 | 27.4281 |
-| 6 | 10 | -1.5834 | 1.05396 | 21.4582 | 1.05799 | 14.276 | 0.475323 | 22.2757 |
-| 7 | 10 | -1.50033 | 1.05672 | 20.2333 | 1.06071 | 14.003 | 0.471447 | 26.1685 |
-| 8 | 11 | -1.78633 | 1.05364 | 24.3498 | 1.05941 | 13.7335 | 0.475156 | 22.4301 |
-| 9 | 11 | -1.7297 | 1.05072 | 23.6117 | 1.05654 | 14.3242 | 0.467631 | 26.9264 |
-| 10 | 10 | -1.44968 | 1.05499 | 19.6074 | 1.05888 | 14.6551 | 0.470997 | 22.8304 |
-| 11 | 9 | -1.22632 | 1.05306 | 16.8242 | 1.05507 | 14.1619 | 0.466959 | 27.3579 |
-| 12 | 9 | -1.37361 | 1.05222 | 18.6964 | 1.05417 | 15.012 | 0.472716 | 24.5926 |
-| 13 | 9 | -1.36295 | 1.05377 | 18.5376 | 1.05574 | 14.896 | 0.470539 | 23.7604 |
-| 14 | 10 | -1.47479 | 1.05 | 20.0086 | 1.05399 | 14.2057 | 0.472146 | 21.8675 |
-| 15 | 10 | -1.39581 | 1.05264 | 18.9773 | 1.05651 | 15.4933 | 0.472631 | 21.6278 |
-| 16 | 10 | -1.52332 | 1.05536 | 20.5782 | 1.05938 | 13.8585 | 0.47545 | 22.3946 |
-| 17 | 10 | -1.55859 | 1.05476 | 21.091 | 1.0588 | 14.065 | 0.46687 | 23.2174 |
-| 18 | 9 | -1.38815 | 1.05456 | 18.8357 | 1.05659 | 15.1817 | 0.474388 | 24.4063 |
-| 19 | 10 | -1.4996 | 1.04928 | 20.3632 | 1.05329 | 14.159 | 0.471685 | 25.0144 |
-| 20 | 9 | -1.29268 | 1.05258 | 17.669 | 1.05463 | 14.1424 | 0.474114 | 23.1986 |
-| 21 | 10 | -1.4988 | 1.05747 | 20.1907 | 1.06138 | 14.2061 | 0.473871 | 24.141 |
-| 22 | 9 | -1.24176 | 1.05211 | 17.0406 | 1.05415 | 14.136 | 0.470507 | 25.5302 |
-| 23 | 10 | -1.63456 | 1.05458 | 22.1808 | 1.05838 | 14.7272 | 0.473345 | 23.1123 |
-| 24 | 9 | -1.34977 | 1.04945 | 18.448 | 1.05145 | 14.8239 | 0.46886 | 27.0989 |
-| 25 | 10 | -1.56062 | 1.06077 | 20.9997 | 1.06477 | 13.9296 | 0.475872 | 24.0304 |
-| 26 | 10 | -1.61561 | 1.05492 | 21.8974 | 1.05879 | 14.5822 | 0.47457 | 22.5465 |
-| 27 | 10 | -1.51894 | 1.05573 | 20.5124 | 1.05959 | 13.9287 | 0.475552 | 27.7601 |
-| 28 | 9 | -1.34377 | 1.05354 | 18.3049 | 1.05558 | 14.6964 | 0.472681 | 27.0574 |
-| 29 | 9 | -1.31332 | 1.05163 | 17.9604 | 1.05375 | 14.4028 | 0.47133 | 23.313 |
-| 30 | 10 | -1.51258 | 1.05764 | 20.3754 | 1.06151 | 14.1932 | 0.47541 | 22.2219 |
+| 1 | 9 | -1.29735 | 1.05122 | 17.7525 | 1.05321 | 14.179 | 0.467993 | 24.348 |
+| 2 | 9 | -1.30744 | 1.05604 | 17.7976 | 1.05806 | 14.2554 | 0.476168 | 24.3853 |
+| 3 | 10 | -1.65138 | 1.04947 | 22.5153 | 1.05338 | 15.0919 | 0.466283 | 23.6328 |
+| 4 | 10 | -1.42227 | 1.05402 | 19.2783 | 1.05793 | 14.9562 | 0.471755 | 22.5164 |
+| 5 | 10 | -1.51533 | 1.05473 | 20.4727 | 1.05869 | 14.1668 | 0.472158 | 27.4282 |
+| 6 | 10 | -1.58334 | 1.05396 | 21.4578 | 1.05799 | 14.277 | 0.475323 | 22.2758 |
+| 7 | 10 | -1.50036 | 1.05672 | 20.2341 | 1.06071 | 14.0027 | 0.471447 | 26.1687 |
+| 8 | 11 | -1.78644 | 1.05364 | 24.3497 | 1.05941 | 13.7341 | 0.475156 | 22.4307 |
+| 9 | 11 | -1.72965 | 1.05072 | 23.6119 | 1.05654 | 14.3248 | 0.467631 | 26.927 |
+| 10 | 10 | -1.44959 | 1.05499 | 19.6078 | 1.05888 | 14.6547 | 0.470997 | 22.8299 |
+| 11 | 9 | -1.22631 | 1.05306 | 16.8239 | 1.05507 | 14.1619 | 0.466959 | 27.3581 |
+| 12 | 9 | -1.37366 | 1.05222 | 18.6972 | 1.05417 | 15.013 | 0.472716 | 24.5926 |
+| 13 | 9 | -1.36296 | 1.05377 | 18.5381 | 1.05574 | 14.8951 | 0.470539 | 23.7596 |
+| 14 | 10 | -1.4747 | 1.05 | 20.0075 | 1.05399 | 14.2066 | 0.472146 | 21.8683 |
+| 15 | 10 | -1.39587 | 1.05264 | 18.9787 | 1.05651 | 15.4932 | 0.472631 | 21.6275 |
+| 16 | 10 | -1.52332 | 1.05536 | 20.5781 | 1.05938 | 13.8578 | 0.47545 | 22.3941 |
+| 17 | 10 | -1.55857 | 1.05476 | 21.0926 | 1.0588 | 14.0651 | 0.46687 | 23.2174 |
+| 18 | 9 | -1.38818 | 1.05456 | 18.8357 | 1.05659 | 15.1831 | 0.474388 | 24.4076 |
+| 19 | 10 | -1.49957 | 1.04928 | 20.364 | 1.05329 | 14.16 | 0.471685 | 25.0145 |
+| 20 | 9 | -1.29259 | 1.05258 | 17.6687 | 1.05463 | 14.1419 | 0.474114 | 23.1981 |
+| 21 | 10 | -1.49876 | 1.05747 | 20.1905 | 1.06138 | 14.2056 | 0.473871 | 24.14 |
+| 22 | 9 | -1.24172 | 1.05211 | 17.0406 | 1.05415 | 14.1343 | 0.470507 | 25.5298 |
+| 23 | 10 | -1.63458 | 1.05458 | 22.1806 | 1.05838 | 14.7265 | 0.473345 | 23.1116 |
+| 24 | 9 | -1.34967 | 1.04945 | 18.4464 | 1.05145 | 14.8238 | 0.46886 | 27.0978 |
+| 25 | 10 | -1.56062 | 1.06077 | 20.9997 | 1.06477 | 13.9293 | 0.475872 | 24.0301 |
+| 26 | 10 | -1.61559 | 1.05492 | 21.8977 | 1.05879 | 14.5811 | 0.47457 | 22.5452 |
+| 27 | 10 | -1.51891 | 1.05573 | 20.5128 | 1.05959 | 13.9283 | 0.475552 | 27.7612 |
+| 28 | 9 | -1.3438 | 1.05354 | 18.3046 | 1.05558 | 14.6968 | 0.472681 | 27.0564 |
+| 29 | 9 | -1.31329 | 1.05163 | 17.9604 | 1.05375 | 14.404 | 0.47133 | 23.3142 |
+| 30 | 10 | -1.51255 | 1.05764 | 20.3754 | 1.06151 | 14.1928 | 0.47541 | 22.2226 |
 
 ## Runs
 
@@ -290,24 +290,24 @@ Per sample is the time of the run times its cores over its samples.
 
 | Bench | Crossing | Exit | Rows signoff did not pass | Time (s) | Per sample (s) | Netlist | Command |
 |---|---|---|---|---|---|---|---|
-| startup | ss_cold_bcs | 0 | none | 12.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.startup` |
-| startup | ff_low_hot_wcs | 0 | none | 10.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.startup` |
-| startup | ff_low_hot_bcs | 0 | none | 11.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.startup` |
-| restart | ss_cold_bcs | 0 | none | 19.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.restart` |
-| restart | ff_low_hot_wcs | 0 | none | 18.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.restart` |
-| restart | ff_low_hot_bcs | 0 | none | 16.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.restart` |
-| brownout | ss_cold_bcs | 0 | none | 13.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.brownout` |
-| brownout | ff_low_hot_wcs | 0 | none | 11.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.brownout` |
-| brownout | ff_low_hot_bcs | 0 | none | 11.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.brownout` |
-| fastramp | ss_cold_bcs | 0 | none | 9.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.fastramp` |
-| fastramp | ff_low_hot_wcs | 0 | none | 10.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.fastramp` |
-| fastramp | ff_low_hot_bcs | 0 | none | 11.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.fastramp` |
-| psrr | ss_cold_bcs | 0 | none | 96.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.psrr` |
-| psrr | ff_low_hot_wcs | 0 | none | 93.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.psrr` |
-| psrr | ff_low_hot_bcs | 0 | none | 86.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.psrr` |
-| stability | ss_cold_bcs | 0 | none | 126.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.stability` |
-| stability | ff_low_hot_wcs | 0 | none | 122.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.stability` |
-| stability | ff_low_hot_bcs | 0 | none | 113.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.stability` |
-| trim | ss_cold_bcs | 0 | none | 158.2 | 5.27 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ss_cold_bcs --samples 30 --out build/signoff/crossings.ss_cold_bcs.trim` |
-| trim | ff_low_hot_wcs | 0 | none | 150.0 | 5.00 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_wcs --samples 30 --out build/signoff/crossings.ff_low_hot_wcs.trim` |
-| trim | ff_low_hot_bcs | 0 | none | 150.8 | 5.03 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_bcs --samples 30 --out build/signoff/crossings.ff_low_hot_bcs.trim` |
+| startup | ss_cold_bcs | 0 | none | 13.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.startup` |
+| startup | ff_low_hot_wcs | 0 | none | 13.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.startup` |
+| startup | ff_low_hot_bcs | 0 | none | 13.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.startup` |
+| restart | ss_cold_bcs | 0 | none | 19.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.restart` |
+| restart | ff_low_hot_wcs | 0 | none | 19.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.restart` |
+| restart | ff_low_hot_bcs | 0 | none | 18.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.restart` |
+| brownout | ss_cold_bcs | 0 | none | 13.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.brownout` |
+| brownout | ff_low_hot_wcs | 0 | none | 12.5 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.brownout` |
+| brownout | ff_low_hot_bcs | 0 | none | 13.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.brownout` |
+| fastramp | ss_cold_bcs | 0 | none | 9.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.fastramp` |
+| fastramp | ff_low_hot_wcs | 0 | none | 10.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.fastramp` |
+| fastramp | ff_low_hot_bcs | 0 | none | 10.5 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.fastramp` |
+| psrr | ss_cold_bcs | 0 | none | 83.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.psrr` |
+| psrr | ff_low_hot_wcs | 0 | none | 83.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.psrr` |
+| psrr | ff_low_hot_bcs | 0 | none | 90.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.psrr` |
+| stability | ss_cold_bcs | 0 | none | 143.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.stability` |
+| stability | ff_low_hot_wcs | 0 | none | 151.5 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.stability` |
+| stability | ff_low_hot_bcs | 0 | none | 138.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.stability` |
+| trim | ss_cold_bcs | 0 | none | 175.0 | 5.83 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ss_cold_bcs --samples 30 --out build/signoff/crossings.ss_cold_bcs.trim` |
+| trim | ff_low_hot_wcs | 0 | none | 162.4 | 5.41 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_wcs --samples 30 --out build/signoff/crossings.ff_low_hot_wcs.trim` |
+| trim | ff_low_hot_bcs | 0 | none | 169.3 | 5.64 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_bcs --samples 30 --out build/signoff/crossings.ff_low_hot_bcs.trim` |
