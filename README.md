@@ -63,71 +63,85 @@ the extracted layout.
 - Release 1: `signoff run signoff/nair.toml --release` at commit 95c3f93, on the netlist that
   `signoff extract` took from the macro without the tap. It ended SIGNOFF PASS, and the
   datasheet quotes its output.
-- Release 2: `signoff run signoff/nair.toml` on the tree of commit df9eac3, on signoff's
-  extraction of the macro with the tap, with selft=0 on every npn13G2 (`make netlist`). It
-  ended SIGNOFF PASS.
+- Release 2, first drawing: `signoff run signoff/nair.toml` on the tree of commit df9eac3,
+  on signoff's extraction of the macro with the tap, with selft=0 on every npn13G2 (`make
+  netlist`). It ended SIGNOFF PASS.
+- Release 2, now: `signoff run signoff/nair.toml` on the tree of commit 66089b7, the same
+  extraction of the macro after the tap's columns were moved and shielded (design failure note
+  "VREF2's supply disturbance in the drawn macro") and with the start-up, restart and brown-out
+  benches held to a 0.2 us step (design failure note "Start-up stopped by the step control").
+  It ended SIGNOFF PASS with 51 of 51 rows and 5 of 5 planted faults. That working copy had no
+  lock file beside it, so signoff compared no lock in that run; CI compares it.
 
-| Row | Limit | Release 1 | Release 2 | Where (release 2) |
-|---|---|---|---|---|
-| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.7 ppm/°C | ss_cold |
-| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.275 % | tt |
-| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 65.8 dB | ss_cold |
-| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 1.64 mV | tt |
-| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 0.0015 % | ss_cold |
-| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.32 % | tt |
-| Start from pcas held at VDD, error after 1 ms | at most 1 % | 0 % | 9.4e-5 % | ss_cold |
-| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | tt |
-| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | tt |
-| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
-| Follower phase margin, 2 pF load | at least 60° | 85.8° | 86.4° | ff_hot |
-| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 2.3e-6 % | ss_cold |
-| Model against transistors, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.023 mV | tt |
-| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | ss_cold |
-| VREF2 at code 8, typical | 0.40 to 0.65 V | | 0.470 V | tt |
-| VREF2 at code 8, every corner | 0.38 to 0.68 V | | 0.470 V | all |
-| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner | | +0.3 % | tt |
-| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C | | 28.7 ppm/°C | ff_hot |
-| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % | | 0.62 % | tt |
-| VREF2 supply rejection at 100 Hz | at least 40 dB | | 50.0 dB | ss_cold |
-| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | | 3.42 mV | ss_cold |
-| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % | | 0.26 % | ss_cold |
-| VREF2 overshoot above its settled value | at most 5 % | | 0.11 % | tt |
-| VREF2 restart error after 1 ms at 0 V | at most 1 % | | 0.0011 % | ss_cold |
-| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V | | 0.484 V | ss_cold, restart |
-| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % | | 0.0003 % and 0.056 % | ss_cold |
-| Tap follower phase margin, 2 pF load | at least 60° | | 86.2° | tt |
+| Row | Limit | Release 1 | Release 2, first drawing | Release 2, now | Where (now) |
+|---|---|---|---|---|---|
+| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.7 ppm/°C | 15.7 ppm/°C | ss_cold |
+| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.275 % | 0.275 % | tt |
+| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 65.8 dB | 66.2 dB | ss_cold |
+| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 1.64 mV | 1.61 mV | tt |
+| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 0.0015 % | 0.0017 % | ss_cold |
+| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.32 % | 0.53 % | tt |
+| Start from pcas held at VDD, error after 1 ms | at most 1 % | 0 % | 9.4e-5 % | 9.4e-5 % | ss_cold |
+| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | 0.782 uA | tt |
+| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | 1.060 V | tt |
+| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
+| Follower phase margin, 2 pF load | at least 60° | 85.8° | 86.4° | 86.4° | ff_hot |
+| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 2.3e-6 % | 6.4e-6 % | ss_cold |
+| Model against transistors, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.023 mV | 0.024 mV | tt |
+| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | ss_cold |
+| VREF2 at code 8, typical | 0.40 to 0.65 V | | 0.470 V | 0.470 V | tt |
+| VREF2 at code 8, every corner | 0.38 to 0.68 V | | 0.470 V | 0.470 V | all |
+| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner | | +0.3 % | +0.3 % | tt |
+| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C | | 28.7 ppm/°C | 28.7 ppm/°C | ff_hot |
+| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % | | 0.62 % | 0.62 % | tt |
+| VREF2 supply rejection at 100 Hz | at least 40 dB | | 50.0 dB | 52.7 dB | ss_cold |
+| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | | 3.42 mV | 2.49 mV | ss_cold |
+| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % | | 0.26 % | 0.39 % | ss_cold |
+| VREF2 overshoot above its settled value | at most 5 % | | 0.11 % | 0.19 % | tt |
+| VREF2 restart error after 1 ms at 0 V | at most 1 % | | 0.0011 % | 0.0011 % | ss_cold |
+| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V | | 0.484 V | 0.480 V | ss_cold, restart |
+| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % | | 0.0003 % and 0.056 % | 0.0003 % and 0.073 % | ss_cold |
+| Tap follower phase margin, 2 pF load | at least 60° | | 86.2° | 86.1° | tt |
 
 The design notes list the release-1 figures that moved and what is known of each. The supply
 current grew by the tap (25 nA in the tap core and 65 nA in its follower at tt), and VREF's
 start-up overshoot and its error 1 ms after the ramp came with the tap core. The TC and spread
 rows use a new mismatch draw, because the kit draws mismatch instance by instance and the tap
-added instances.
+added instances. Between the first drawing and now, the moved columns took couplings off vtap
+and g1, which raised VREF2's supply rejection and lowered its disturbance, and VREF2's start-up
+at ss_cold became slower; the design notes say what moved with the bench's finer step.
 
-The plan's budgets of the tap are met for the TC after trim (at most 30 ppm/°C on every
-sample), supply rejection (at least 50 dB at the three corners, met by 0.03 dB at ss_cold, and missed at the crossing ss_cold_bcs), phase margin (at least
-70°), the highest VREF2 (at most 1.2 V) and the supply current (at most 1.5 uA). Its budgets of
-0.5 % for the spread and 2 mV for the disturbance are missed (0.62 % and 3.42 mV), and both
-stand on the list of open items. With 300 samples a corner (the mismatch record, commit 337a197,
-release 1) sigma/mean of VREF after trim is 0.306 to 0.314 %, just above the plan's 0.3 %
-budget, which is also on that list.
+The plan's budgets of the tap are met for supply rejection (at least 50 dB: 52.7 dB at the
+worst corner and 51.3 dB at the crossing ss_cold_bcs), phase margin (at least 70°), the
+highest VREF2 (at most 1.2 V) and the supply current (at most 1.5 uA). Three are missed after
+three recorded attempts each, and stand on the list of open items with their best figures:
+the spread after trim (0.5 %; 0.60 % over 300 samples a corner), the TC after trim on every
+sample (30 ppm/°C; 31.4 ppm/°C at the worst of 300 samples at ff_hot) and the disturbance
+(2 mV; 2.49 mV at ss_cold). The design failure notes "VREF2's spread and TC after trim against
+the plan's budgets" and "VREF2's supply disturbance in the drawn macro" give the attempts.
 
-The crossing record (`make crossings` at commit 4c493ce, extracted layout with the tap) runs
+The mismatch record (`make mismatch` at commit 6a820db, 300 samples a corner, extracted
+layout with the tap) gives sigma/mean after trim of 0.295 to 0.306 % for VREF, against the
+plan's 0.3 % budget, which is also on the list, and 0.596 to 0.608 % for VREF2. Mean plus two
+sigma of the TC after trim is at most 15.9 ppm/°C for VREF and 28.7 ppm/°C for VREF2.
+
+The crossing record (`make crossings` at commit 6a820db, extracted layout with the tap) runs
 the start-up, restart, brown-out, 1 us ramp, supply-rejection, stability and trim benches at the
 three crossings of the MOS corner with the passive and HBT corners, and every row of both
 outputs is met there. VREF2's box TC after trim is at most 27.8 ppm/°C over 30 samples, its
-highest value is 0.493 V in the brown-out to 1.5 V, and its supply rejection at 100 Hz falls to
-48.7 dB at ss_cold_bcs, below the plan's 50 dB budget but far above the 40 dB row.
+highest value is 0.484 V in the brown-out to 1.5 V, and its supply rejection at 100 Hz is at
+least 51.3 dB (ss_cold_bcs).
 
 The Verilog-A model (model/nair.va, fitted at each corner by the model bench) gives VREF only.
-It stays within 0.020 to 0.023 mV of the extracted transistors from 0 to 70 °C at the trimmed
+It stays within 0.020 to 0.024 mV of the extracted transistors from 0 to 70 °C at the trimmed
 code in the release-2 run.
 
-The layout configuration (`signoff run signoff/nair_core.toml` on the tree of commit f81858a)
-passes DRC, LVS, extraction and its planted layout fault, and its area is 39,538 um2 against
-the 40,000 um2 of its area row. Its two rows of the project's own rule measurement (latch-up
-tie distance and wide-metal spacing) are open, because signoff refuses a command bench that
-does not read the netlist. The same measurement runs in pytest on the drawn GDS and reads no
-violation.
+The layout configuration (`signoff run signoff/nair_core.toml` on the working copy that became
+commit 6a820db, with the same layout script) passes DRC, LVS, extraction and its planted layout fault, and
+its area is 39,538 um2 against the 40,000 um2 of its area row. Its two rows of the project's
+own rule measurement (latch-up tie distance and wide-metal spacing) are open, because signoff
+refuses a command bench that does not read the netlist. The same measurement runs in pytest on
+the drawn GDS and reads no violation.
 
 ## Use
 

@@ -149,9 +149,12 @@ VREF2 is vraw, the flat top of the PTAT stack, divided by n + 1 and raised by on
 step, and its follower drives it. It takes about 0.44 of every trim step that VREF takes, so the
 code that the production trim picks for VREF also flattens VREF2 (design notes, Trim
 authority). The figures are from the release-2 run (`signoff run signoff/nair.toml` on the tree
-of commit df9eac3, extracted layout) at the three corners, with 30 mismatch samples a corner
-where mismatch matters (the trim bench's samples). For VREF2 over mismatch, typ is the mean at
-tt, and min and max are the least and greatest samples at any corner.
+of commit 66089b7, extracted layout) at the three corners, with 30 mismatch samples a corner
+where mismatch matters (the trim bench's samples), and the rows marked 300 samples from the
+release-2 mismatch record (Trim over mismatch, `make mismatch` at commit 6a820db, the same
+extracted netlist). For VREF2 over mismatch, typ is the mean at tt, and min and max are the least and
+greatest samples at any corner; a sigma/mean row gives the least, the tt and the greatest
+corner figure.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
@@ -163,14 +166,19 @@ tt, and min and max are the least and greatest samples at any corner.
 | VREF2 box TC after trim, largest sample | VREF's trimmed code, 0 to 70 °C | | 26.2 | 28.7 | ppm/°C |
 | VREF2 spread at 27 °C, before trim | sigma/mean, code 8 | 0.619 | 0.627 | 0.628 | % |
 | VREF2 spread at 27 °C, after trim | sigma/mean, trimmed code | 0.620 | 0.621 | 0.656 | % |
-| Supply rejection | 100 Hz, code 8 | 50.0 | 63.4 | 63.4 | dB |
-| VREF2 disturbance | 100 mV pk-pk square on VDD at 25 MHz, 0.5 ns edges | 1.35 | 2.45 | 3.42 | mV pk-pk |
-| Start-up error | 1 ms after a 10 us supply ramp | | 5e-7 | 0.26 | % |
-| Start-up error | 1 ms after a 1 us supply ramp | | 2e-7 | 0.056 | % |
-| Start-up overshoot | above the settled VREF2 | | 0.11 | 0.11 | % |
-| Restart error | 1 ms after VDD returns from 1 ms at 0 V | | 9e-7 | 0.0011 | % |
-| Highest VREF2 | start-up, restart and 1 us ramp benches | | 0.473 | 0.484 | V |
-| Tap follower phase margin | 2 pF load | 86.2 | 86.2 | 86.7 | ° |
+| VREF2 at 27 °C, after trim, 300 samples | trimmed code, over mismatch | 0.4589 | 0.4693 | 0.4789 | V |
+| VREF2 box TC after trim, 300 samples, mean | VREF's trimmed code, 0 to 70 °C | 18.0 | 20.1 | 24.2 | ppm/°C |
+| VREF2 box TC after trim, 300 samples, mean plus 2 sigma | VREF's trimmed code, 0 to 70 °C | 23.7 | 25.2 | 28.7 | ppm/°C |
+| VREF2 box TC after trim, 300 samples, largest sample | VREF's trimmed code, 0 to 70 °C | | 28.3 | 31.4 | ppm/°C |
+| VREF2 spread at 27 °C, after trim, 300 samples | sigma/mean, trimmed code | 0.596 | 0.596 | 0.608 | % |
+| Supply rejection | 100 Hz, code 8 | 52.7 | 64.0 | 64.0 | dB |
+| VREF2 disturbance | 100 mV pk-pk square on VDD at 25 MHz, 0.5 ns edges | 1.09 | 1.84 | 2.49 | mV pk-pk |
+| Start-up error | 1 ms after a 10 us supply ramp | | 1.1e-6 | 0.39 | % |
+| Start-up error | 1 ms after a 1 us supply ramp | | 3e-7 | 0.073 | % |
+| Start-up overshoot | above the settled VREF2 | | 0.19 | 0.19 | % |
+| Restart error | 1 ms after VDD returns from 1 ms at 0 V | | 8e-6 | 0.0011 | % |
+| Highest VREF2 | start-up, restart and 1 us ramp benches | | 0.472 | 0.480 | V |
+| Tap follower phase margin | 2 pF load | 86.1 | 86.1 | 86.6 | ° |
 
 VREF2's disturbance at 25 MHz is larger than VREF's, because its filter is 2 pF rather than
 6 pF. A return of VDD within 1 us after it has been at 0 V for 1 ms lifts VREF2 by up to 31 %
@@ -475,10 +483,12 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
   self-heating stalled the start-up transient at tt. At about 20 nA and 0.56 V the heating of
   each device is well below 1 mK.
 - sigma/mean of VREF after trim is 0.306 to 0.314 % at the three corners (release 1, 300
-  samples), just above the design plan's budget of 0.3 %. VREF2 misses three budgets of the
-  plan: its spread after trim is 0.62 % against 0.5 %, its disturbance at 25 MHz 3.42 mV
-  against 2 mV, and its supply rejection at the crossing ss_cold_bcs 48.7 dB against 50 dB.
-  The specification's limits and the project's rows are met with a wide margin in each case.
+  samples) and 0.295 to 0.306 % with the tap (release 2, 300 samples), just above the design
+  plan's budget of 0.3 % at two corners. VREF2 misses three budgets of the plan (300 samples
+  a corner and the release-2 run): its spread after trim is 0.60 % against 0.5 %, its box TC
+  after trim reaches 31.4 ppm/°C on one sample at ff_hot against 30 ppm/°C, and its
+  disturbance at 25 MHz is 2.49 mV against 2 mV. The specification's limits and the project's
+  rows are met with a wide margin in each case.
 - Only the three corners above and the three crossings of the crossing record were simulated.
   The crossing record (slow and cold with best-case passives and HBT; fast and hot at 3.0 V
   with worst-case and with best-case passives and HBT) meets every row of both outputs at
@@ -494,23 +504,26 @@ pair and both followers' mirror loads are cross quads, every mirror leg of two o
 centred on the unit array, and the eight npn13G2 sit in one row between dummies. The tap's
 divider pair, its replica pair and its self-cascode cell are common-centroid between dummies,
 and the replica and the leg of the tap are crossed about the middle of their own pair of unit
-rows. Both MIM filters of the outputs lie over MOS rows, never over the npn array. The layout
-configuration `signoff run signoff/nair_core.toml` passed the kit's DRC and LVS on the tree of
-commit f81858a.
+rows. Both MIM filters of the outputs lie over MOS rows, never over the npn array. The tap's
+high-impedance nets vtap and g1 take the last two Metal4 columns of the bank at the left edge,
+with VSS columns in their first places, away from the start-up's nets. The layout
+configuration `signoff run signoff/nair_core.toml` passed the kit's DRC and LVS on the working
+copy that became commit 6a820db.
 
 ## Sources
 
 | Name | Run | Netlist |
 |---|---|---|
 | release run | `signoff run signoff/nair.toml --release` at commit 95c3f93, quoted below (release 1, without the tap) | extracted, sha256 d6a03473561c |
-| release-2 run | `signoff run signoff/nair.toml` on the tree of commit df9eac3 (with the tap), SIGNOFF PASS | extracted with selft=0 on every npn13G2 (`make netlist`) |
-| mismatch record | Trim over mismatch, `make mismatch` at commit 337a197, 300 samples a corner | extracted, sha256 d6a03473561c |
+| release-2 run | `signoff run signoff/nair.toml` on the tree of commit 66089b7 (with the tap), SIGNOFF PASS | extracted with selft=0 on every npn13G2 (`make netlist`) |
+| mismatch record | Trim over mismatch, `make mismatch` at commit 337a197, 300 samples a corner (release 1; the record as it stood at that commit) | extracted, sha256 d6a03473561c |
+| release-2 mismatch record | Trim over mismatch, `make mismatch` at commit 6a820db, 300 samples a corner, both outputs | extracted with selft=0 on every npn13G2, sha256 2a407a457609 |
 | output drive record | Output drive, `make drive` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
 | output noise record | Output noise, `make noise` at commit f2f9ebb | extracted, sha256 d6a03473561c |
 | trim tolerance record | Trim at the tester's accuracy, `make trim-tolerance` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
 | characterisation record | nair characterisation, `make characterize` and `make plots` at commit 5a2a42d | extracted, circuits sha256 b052bd47e8a4 |
 | figures | `make plots` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
-| crossing record | Crossings of the specification's ranges, `make crossings` at commit 4c493ce (with the tap) | extracted with selft=0 on every npn13G2, sha256 85651671bbee |
+| crossing record | Crossings of the specification's ranges, `make crossings` at commit 6a820db (with the tap) | extracted with selft=0 on every npn13G2, sha256 2a407a457609 |
 
 Every release-1 run simulated the same extracted netlist of the macro without the tap, except
 the characterisation record, which names the circuits' digest that the others also share. The

@@ -85,9 +85,10 @@ within 1 % well before the 1 ms of the specification (the settling times are pri
 ## Supply rejection
 
 On the extracted layout of release 1 the supply-rejection bench read 68.3 dB at ss_cold and at
-most 69.5 dB at tt and ff_hot (the CI run at commit e1002b6). With the tap it reads 65.8 dB at
-ss_cold (the release-2 run named in the README) and 67.0 to 67.1 dB at the three crossings (the
-crossing record at commit 4c493ce). The schematic with its wire loads read 81.8 dB at tt and
+most 69.5 dB at tt and ff_hot (the CI run at commit e1002b6). With the tap it read 65.8 dB at
+ss_cold on the first drawing (the release-2 run at commit df9eac3), and with the tap's columns
+moved it reads 66.2 dB at ss_cold (the release-2 run at commit 66089b7) and 66.0 to 67.1 dB at
+the three crossings (the crossing record at commit 6a820db). The schematic with its wire loads read 81.8 dB at tt and
 72.4 dB at ff_hot (`signoff sim signoff/nair.toml psrr` on the circuits of commit f22244a).
 The core's own rejection at vraw (psrr_core_db, printed by the bench) stayed within 0.01 dB of
 the output in release 1's crossing record, so the core set the figure.
@@ -96,8 +97,8 @@ the output in release 1's crossing record, so the core set the figure.
 
 VREF2 is the divided top of the main stack plus one self-cascode step. The divider pair in
 nair_tap.sp (xmd, a diode from vd to VSS, and xml above it, gated at vraw) carries the current
-of the replica (xra gated at vraw over the diode xrb, under a two-unit PMOS diode), mirrored by
-one two-unit leg into the cell's upper diode g1. The pair runs at half the replica's density,
+of the replica (xra gated at vraw over the diode xrb, under a six-unit PMOS diode), mirrored by
+one six-unit leg into the cell's upper diode g1. The pair runs at half the replica's density,
 so xml sits just below saturation and vd is about vraw/(n + 1). The cell (xl1 and xu1) adds a
 step that rises with temperature as n does, and the tap follower copies vtap to VREF2. Its gates
 load vraw with about 0.3 pF, beside the 1 pF hold-down there.
@@ -180,6 +181,14 @@ the npn array, never over the array, and the 20 um hold-down of vtap lies over t
 rows beside xcq. Tracks run at 0.55 um instead of 0.6 um to make room, and cells 1 and 3 got
 a substrate tie strip below them for LU.b.
 
+The Metal4 columns that join the pairs' channels run in one bank at the macro's left edge, pins
+first. The tap's two high-impedance nets, vtap and g1, take the last two columns, beside each
+other and beside n4, a quiet node of the stack; each of their first places in the bank holds a
+VSS column as long as its neighbours, tied to every VSS track it crosses. In the start-up's
+channel vtap's track runs between vraw and VSS. This is attempt 1 of the failure note "VREF2's
+supply disturbance in the drawn macro" (commit 6a820db): it took the start-up's arm and l2 off
+vtap and halved pcas to g1, with the area unchanged.
+
 ### Release-1 figures with the tap
 
 Every release-1 row was run again on the extracted layout with the tap (README, Results). The
@@ -201,3 +210,25 @@ three ways at once: the tap, the compacted release-1 rows, and selft=0 on every 
   instances. With 30 samples the 95 % interval of a sigma is about ±25 %.
 
 Every one of these stays far inside its row.
+
+### Figures after the tap's columns moved
+
+The release-2 run at commit 66089b7 (README, Results) has the tap's columns moved and shielded,
+and the start-up, restart and brown-out benches held to a 0.2 us step. To tell the two changes
+apart, the start-up bench with the 0.2 us step was also run on the first drawing (a working
+copy of commit b0180ad with only benches/startup.sp changed, `signoff sim signoff/nair.toml
+startup -j 1` at tt and ss_cold):
+
+| Start-up figure | First drawing, old bench | First drawing, 0.2 us step | Moved columns, 0.2 us step |
+|---|---|---|---|
+| VREF overshoot at tt | 0.32 % | 0.30 % | 0.53 % |
+| VREF2 overshoot at tt | 0.11 % | 0.096 % | 0.19 % |
+| VREF2 error 1 ms after the ramp at ss_cold | 0.26 % | 0.26 % | 0.39 % |
+
+The step changes these figures little; the moved columns raise both overshoots at tt and slow
+VREF2's start-up at ss_cold. A what-if run on a copy of the moved layout's extracted netlist
+with the coupling from pcas to g1 set to 1 aF slowed VREF2 further (0.49 % at ss_cold, on the
+old bench), so the coupling that remains helps the start-up a little. Why VREF's overshoot
+rose was not traced; it is the same overshoot whose cause was not examined on the first
+drawing. Every figure stays far inside its row. The supply rejection of VREF2 rose from 50.0
+to 52.7 dB and its disturbance fell from 3.42 to 2.49 mV at ss_cold, the purpose of the move.
