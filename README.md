@@ -172,10 +172,11 @@ run it with `make crossings` and CI does not.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
 CI fails whenever the first command would), prints the open items, draws the layout and runs
-`make test`. It prints its own run time at the end: 968 s on an 8-core machine, for the run of
-`bash .ci/run` on a clean clone at commit 4c493ce with an empty HOME. That run ended SIGNOFF
-PASS for signoff/nair.toml and SIGNOFF OPEN for signoff/nair_core.toml, whose two open rows are
-the 'tool:' rows of the rule measurement, and pytest passed 467 tests.
+`make test`. It prints its own run time at the end: 975 s on an 8-core machine, for the run of
+`bash .ci/run` on a clean clone at commit 47e59a4 with an empty HOME. That run ended SIGNOFF
+PASS for signoff/nair.toml (51 of 51 rows, 5 of 5 planted faults) and SIGNOFF OPEN for
+signoff/nair_core.toml, whose two open rows are the 'tool:' rows of the rule measurement, and
+pytest passed 468 tests.
 
 ## Trim
 
