@@ -1,9 +1,17 @@
-nair brown-out of the supply to 1.5 V
+nair brown-outs of the supply: a dip to 1.5 V and a dip to 1.2 V, where the ISQ loop has collapsed
 
-* settle, dip VDD to 1.5 V in 1 us, hold 200 us, return in 1 us, settle, code 8
-vsup sup 0 pwl(0 0 10u {vdd} 1.5m {vdd} 1.501m 1.5 1.701m 1.5 1.702m {vdd})
+* Settle, then two dips of 200 us with 1 us edges, each followed by its return; code 8, its
+* high bit on the supply. On the schematic the ISQ loop leaves its settled current below about
+* 1.6 V at ss_cold, 1.5 V at tt and 1.35 V at ff_hot (slow fall of the supply), and at 1.2 V it
+* has collapsed at every corner, so the second dip is to 1.2 V (design notes, "Supply events").
+*   first:  to 1.5 V at 1.500 ms, back 1.702 ms
+*   second: to 1.2 V at 2.202 ms, back 2.404 ms, run ends 3.604 ms
+.param t1=1.5m t2=2.202m
+vsup sup 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 1.5 {t1+201u} 1.5 {t1+202u} {vdd}
++ {t2} {vdd} {t2+1u} 1.2 {t2+201u} 1.2 {t2+202u} {vdd})
 rsup sup vdd 10
-vtrim trimhi 0 pwl(0 0 10u {vdd} 1.5m {vdd} 1.501m 1.5 1.701m 1.5 1.702m {vdd})
+vtrim trimhi 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 1.5 {t1+201u} 1.5 {t1+202u} {vdd}
++ {t2} {vdd} {t2+1u} 1.2 {t2+201u} 1.2 {t2+202u} {vdd})
 rt3 trimhi t3 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
@@ -12,19 +20,36 @@ xdut vdd 0 vref vref vref2 vref2 t0 t1 t2 t3 nair_core
 cload vref 0 2p
 cload2 vref2 0 2p
 
-* before the dip, and 1 ms after VDD is back
-* The step is held to 0.2 us for the whole run: near 0.38 V of the 10 us ramp the step control
+* The step is held to 0.2 us for the whole run: near 0.38 V of a supply ramp the step control
 * of the extracted npn13G2 can collapse at tt with the default step of 1 us (design failure
 * note "Start-up stopped by the step control").
-.tran 1u 2.8m 0 0.2u
+.tran 1u 3.604m 0 0.2u
+
+* the levels held before the first dip, against which every figure is taken
 .meas tran vref_before avg v(vref) from=1.3m to=1.5m
-.meas tran vref_v avg v(vref) from=2.6m to=2.8m
-.meas tran error_pct param='100*abs(vref_v-vref_before)/vref_before'
 .meas tran vref2_before avg v(vref2) from=1.3m to=1.5m
-.meas tran vref2_v avg v(vref2) from=2.6m to=2.8m
-.meas tran error2_pct param='100*abs(vref2_v-vref2_before)/vref2_before'
+
+* highest level from the start of each dip to the next dip or the end, the dip included
+.meas tran vref_peak1 max v(vref) from=1.5m to=2.202m
+.meas tran vref_peak2 max v(vref) from=2.202m to=3.604m
+.meas tran overshoot_pct param='100*(max(vref_peak1,vref_peak2)-vref_before)/vref_before'
+.meas tran vref2_peak1 max v(vref2) from=1.5m to=2.202m
+.meas tran vref2_peak2 max v(vref2) from=2.202m to=3.604m
+.meas tran overshoot2_pct param='100*(max(vref2_peak1,vref2_peak2)-vref2_before)/vref2_before'
+
+* errors 1 ms after the last return, against the same levels
+.meas tran vref_at_1ms find v(vref) at=3.404m
+.meas tran error_pct param='100*abs(vref_at_1ms-vref_before)/vref_before'
+.meas tran vref2_at_1ms find v(vref2) at=3.404m
+.meas tran error2_pct param='100*abs(vref2_at_1ms-vref2_before)/vref2_before'
 
 * highest level of each output over the whole run
-.meas tran vref_peak_v max v(vref) from=0 to=2.8m
-.meas tran vref2_peak_v max v(vref2) from=0 to=2.8m
+.meas tran vref_peak_v max v(vref) from=0 to=3.604m
+.meas tran vref2_peak_v max v(vref2) from=0 to=3.604m
+
+* windows at the end of the run, so a dead reference fails here as well
+.meas tran vref_v avg v(vref) from=3.404m to=3.604m
+.meas tran vref2_v avg v(vref2) from=3.404m to=3.604m
+.meas tran idd_avg avg i(vsup) from=3.404m to=3.604m
+.meas tran idd_ua param='-1e6*idd_avg'
 .end

@@ -29,4 +29,10 @@ cload2 vref2 0 2p
 .meas tran vref2_v find v(vref2) at=4.5m
 .meas tran error2_pct param='100*abs(vref2_v-vref2_before)/vref2_before'
 .meas tran vref2_peak_v max v(vref2) from=0 to=4.6m
+
+* highest level of each output from the drop-out to the end, above the level held before it
+.meas tran vref_peak max v(vref) from=1.5m to=4.6m
+.meas tran overshoot_pct param='100*(vref_peak-vref_before)/vref_before'
+.meas tran vref2_peak max v(vref2) from=1.5m to=4.6m
+.meas tran overshoot2_pct param='100*(vref2_peak-vref2_before)/vref2_before'
 .end

@@ -30,4 +30,8 @@ cload2 vref2 0 2p
 .meas tran error2_pct param='100*abs(vref2_at_1ms-vref2_v)/vref2_v'
 .meas tran vref2_peak_v max v(vref2) from=0 to=3m
 .meas tran overshoot2_pct param='100*(vref2_peak_v-vref2_v)/vref2_v'
+
+* the tap's start-up margin: VREF2's error 0.5 ms after the ramp
+.meas tran vref2_at_500us find v(vref2) at=0.51m
+.meas tran error2_500us_pct param='100*abs(vref2_at_500us-vref2_v)/vref2_v'
 .end

@@ -9,7 +9,7 @@
 .include nair_tap_buffer.sp
 
 .subckt nair_core VDD VSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3
-xstartup VDD VSS pgate pcas kick nair_startup
+xstartup VDD VSS pgate pcas kick vraw vtap nair_startup
 xisq VDD VSS kick pgate pcas nair_isq
 xbias VDD VSS pgate pcas vbe TRIM0 TRIM1 TRIM2 TRIM3 nair_bias
 xptat VDD VSS pgate pcas vbe vraw nair_ptat

@@ -1,6 +1,6 @@
 * nair start-up
 
-.subckt nair_startup vdd vss pgate pcas kick
+.subckt nair_startup vdd vss pgate pcas kick vraw vtap
 * leak chain, 0.2 nA at ss_cold to 14 nA at ff_hot once arm is pulled down
 xl1 vdd l1 l1 vdd sg13_hv_pmos w=0.5u l=40u
 xl2 l1 l2 l2 vdd sg13_hv_pmos w=0.5u l=40u
@@ -16,4 +16,10 @@ xd arm kick vss vss sg13_hv_nmos w=1u l=4u
 * a kick on pgate alone reaches no branch
 xk pgate arm vss vss sg13_hv_nmos w=1u l=2u
 xkc pcas arm vss vss sg13_hv_nmos w=1u l=2u
+
+* Clear the stack top and the tap while armed, so every start begins from empty nodes. After a
+* drop-out vraw's 1 pF still holds about 0.8 V, and the kick would lift it past its flat level.
+* Long devices keep their leakage, with arm held near 0 V, far under a picoampere.
+xdr vraw arm vss vss sg13_hv_nmos w=1u l=10u
+xdt vtap arm vss vss sg13_hv_nmos w=1u l=10u
 .ends nair_startup

@@ -14,8 +14,8 @@ HOLD_S = 20e-6
 READ_S = 1e-3
 SETTLED_FROM_S = 1.5e-3
 STOP_S = 2e-3
-FIGURES = ("pcas_held_v", "vdd_v", "hold_pct", "vref_at_1ms", "vref_v", "error_pct", "vref2_at_1ms", "vref2_v", "error2_pct",
-           "idd_ua")
+FIGURES = ("pcas_held_v", "vdd_v", "hold_pct", "vref_at_1ms", "vref_v", "error_pct", "overshoot_pct", "vref2_at_1ms", "vref2_v",
+           "error2_pct", "overshoot2_pct", "idd_ua")
 
 
 def progress(text):
@@ -94,13 +94,18 @@ def deck(header, netlist, vdd):
         f"meas tran vref2_at_1ms find v(vref2) at={HOLD_S + READ_S:g}",
         f"meas tran vref2_avg avg v(vref2) from={SETTLED_FROM_S:g} to={STOP_S:g}",
         f"meas tran idd_avg avg i(vsupply) from={SETTLED_FROM_S:g} to={STOP_S:g}",
+        "* highest level of each output from the release of pcas to the end",
+        f"meas tran vref_peak max v(vref) from={HOLD_S:g} to={STOP_S:g}",
+        f"meas tran vref2_peak max v(vref2) from={HOLD_S:g} to={STOP_S:g}",
         "let vref_v = vref_avg",
         "let hold_pct = 100*(vdd_v-pcas_held_v)/vdd_v",
         "let error_pct = 100*abs(vref_at_1ms-vref_v)/vref_v",
         "let vref2_v = vref2_avg",
         "let error2_pct = 100*abs(vref2_at_1ms-vref2_v)/vref2_v",
+        "let overshoot_pct = 100*(vref_peak-vref_v)/vref_v",
+        "let overshoot2_pct = 100*(vref2_peak-vref2_v)/vref2_v",
         "let idd_ua = -1e6*idd_avg",
-        "print vref_v hold_pct error_pct vref2_v error2_pct idd_ua",
+        "print vref_v hold_pct error_pct overshoot_pct vref2_v error2_pct overshoot2_pct idd_ua",
         ".endc",
         ".end",
         ""])
