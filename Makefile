@@ -55,6 +55,14 @@ mismatch: RECORD ?= doc/mismatch.md
 mismatch: netlist
 	$(PYTHON) -m nair.records mismatch --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
 
+# the ripple bench's square wave held for SQUARE_US at every corner and crossing; a trial, e.g.
+# SQUARE_US=40 RECORD=/tmp/ripple.md, must write elsewhere
+.PHONY: ripple-record
+ripple-record: SQUARE_US ?= 200
+ripple-record: RECORD ?= doc/ripple_record.md
+ripple-record: netlist
+	$(PYTHON) -m nair.ripple_record --square-us $(SQUARE_US) --record $(RECORD) --cores $(CORES)
+
 # trim at the tester's stated errors, on the same samples as without them
 .PHONY: trim-tolerance
 trim-tolerance: SAMPLES ?= 30

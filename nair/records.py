@@ -32,7 +32,7 @@ TOLERANCE_RECORD = Path("doc/trim_tolerance.md")
 BUILD = Path("build/signoff")
 INPUTS = ("circuits/", "benches/", "nair/", "signoff/", "records/")
 
-CROSSING_BENCHES = ("startup", "restart", "brownout", "fastramp", "psrr", "stability", "trim")
+CROSSING_BENCHES = ("startup", "restart", "dropout", "brownout", "fastramp", "pcas_start", "psrr", "stability", "trim")
 TRIM_BENCH = "trim"
 TRIM_FIGURES = ("code", "d_code8_mv", "vref_untrimmed_v", "tc_untrimmed_ppm", "vref_v", "tc_ppm")
 TAP_TRIM_FIGURES = ("vref2_v", "tc2_ppm")
@@ -269,7 +269,7 @@ def row_verdict(row, figures):
 
 # signoff output
 
-SUMMARY = re.compile(r"^(?P<bench>\S+) (?P<corner>[^\s:]+)(?: mismatch)?: (?P<text>.*)$", re.M)
+SUMMARY = re.compile(r"^(?P<bench>\S+) (?P<corner>[^\s:]+)(?P<at>(?: [^\s:=]+=[^\s:]+)*)(?: mismatch)?: (?P<text>.*)$", re.M)
 ITEM = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
 ROW_LINE = re.compile(r"^row (?P<name>[^,\s]+), (?P<status>[^:\n]+)", re.M)
 NETLIST_LINE = re.compile(r"^Not a sign-off\. (?P<netlist>[^;\n]+); runs in", re.M)
@@ -287,8 +287,11 @@ def row_statuses(stdout):
     return {name: status.strip() for name, status in ROW_LINE.findall(stdout)}
 
 
-def summaries(stdout, bench, corner):
-    return [found["text"].strip() for found in SUMMARY.finditer(stdout) if found["bench"] == bench and found["corner"] == corner]
+def summaries(stdout, bench, corner, at=()):
+    """Summaries of a bench at a corner, with the --at settings of the run after the corner."""
+    settings = "".join(f" {setting}" for setting in at)
+    return [found["text"].strip() for found in SUMMARY.finditer(stdout)
+            if found["bench"] == bench and found["corner"] == corner and found["at"] == settings]
 
 
 def summary_line(stdout, bench, corner):
@@ -296,14 +299,15 @@ def summary_line(stdout, bench, corner):
     return lines[0] if len(lines) == 1 else ""
 
 
-def summary_figures(stdout, bench, corner):
+def summary_figures(stdout, bench, corner, at=()):
     """The figures signoff read from a run, by name, as it printed them.
 
     When the run gave no figure, signoff prints the reason in their place, and that reason is raised.
     """
-    lines = summaries(stdout, bench, corner)
+    lines = summaries(stdout, bench, corner, at)
     if len(lines) != 1:
-        raise RecordError(f"signoff printed {len(lines)} summaries of {bench} at {corner}, not one")
+        where = " ".join([corner, *at])
+        raise RecordError(f"signoff printed {len(lines)} summaries of {bench} at {where}, not one")
     items = [ITEM.match(item) for item in lines[0].split(", ")]
     if not all(items):
         raise RecordError(lines[0])
@@ -336,9 +340,9 @@ def agrees(printed, values):
     return False
 
 
-def deck_figures(stdout, log_path, bench, corner):
+def deck_figures(stdout, log_path, bench, corner, at=()):
     """Figures of one deck run at full precision, by name."""
-    printed = summary_figures(stdout, bench, corner)
+    printed = summary_figures(stdout, bench, corner, at)
     try:
         text = Path(log_path).read_text(errors="replace")
     except FileNotFoundError:
@@ -503,12 +507,24 @@ class Run:
     titles: dict = dataclasses.field(default_factory=dict)
     failure: str | None = None
     names: tuple = TRIM_FIGURES
+    kind: str = "deck"
+    at: tuple = ()
+    schematic: bool = False
 
     def command(self):
         words = ["signoff", "sim", "-j", str(self.cores), str(self.config), self.bench, "--corner", self.corner]
         if self.samples is not None:
             words += ["--samples", str(self.samples)]
+        for setting in self.at:
+            words += ["--at", setting]
+        if self.schematic:
+            words.append("--schematic")
         return words + ["--out", str(self.out)]
+
+    def folder(self):
+        """Where signoff leaves the run's deck and log: the corner, with each --at setting as _NAME_VALUE."""
+        name = self.corner + "".join(f"_{setting.replace('=', '_')}" for setting in self.at)
+        return ROOT / self.out / "spec" / self.bench / name
 
     def seconds_per_sample(self):
         return self.seconds * self.cores / self.samples if self.samples else None
@@ -586,10 +602,12 @@ def analyse(run):
                 raise RecordError(f"{len(lost)} of {run.samples} samples gave no figures ({lost[0]})" + (f"; signoff: {said}" if said else ""))
             run.figures = {name: [figures[name] for _, figures, _ in run.sample_rows] for name in run.names}
         else:
-            folder = out / "spec" / run.bench / run.corner
+            # a command bench prints its figures into command.log beside the header it was given
+            setup, log, what = ("header.spice", "command.log", "the header") if run.kind == "command" else ("run.sp", "run.log", "the deck")
+            folder = run.folder()
             if run.conditions is not None:
-                check_conditions((folder / "run.sp").read_text(errors="replace"), run.conditions, "the deck")
-            run.figures = deck_figures(run.stdout, folder / "run.log", run.bench, run.corner)
+                check_conditions((folder / setup).read_text(errors="replace"), run.conditions, what)
+            run.figures = deck_figures(run.stdout, folder / log, run.bench, run.corner, run.at)
         if not run.digests:
             raise RecordError("signoff wrote no netlist for the run")
     except RecordError as failure:
@@ -763,7 +781,7 @@ def crossings_record(command, samples, corners, runs, rows, locked, benches, rev
     text += ["## Rows", "",
              "Each cell holds the worst value at the crossing and its verdict against the limit. A locked row "
              f"comes from {LIMITS}, a project row from {PROJECT} and a crossings row from {CROSSINGS_CONFIG}, "
-             "which adds the brown-out bench to these runs alone. A row held at the typical corner alone, "
+             "which adds the brown-out row to these runs alone. A row held at the typical corner alone, "
              "or a stretch row, is judged for information and fails nothing.", ""]
     text += table(["Row", "File", "Figure", "Limit", "Held at"] + names, row_lines)
 
@@ -802,18 +820,27 @@ def runs_section(text, runs, where, failures):
     return "\n".join(text), failures
 
 
+def bench_kind(entry):
+    """Whether a bench of a configuration runs a deck or a command."""
+    kinds = [kind for kind in ("deck", "command") if kind in entry]
+    if len(kinds) != 1:
+        raise RecordError(f"bench {entry.get('name')!r} names {' and '.join(kinds) or 'neither a deck nor a command'}")
+    return kinds[0]
+
+
 def crossings(samples, record, command, report, cores=SIMULATORS):
     corners = sim.corners(ROOT / CROSSINGS_CONFIG)
     locked = list(sim.corners(ROOT / LIMITS))
     rows = load_rows(LIMITS, "locked") + load_rows(PROJECT, "project") + load_rows(CROSSINGS_CONFIG, "crossings")
-    benches = {entry["name"] for path in (PROJECT, CROSSINGS_CONFIG) for entry in sim.load_toml(ROOT / path).get("bench", [])}
+    entries = {entry["name"]: entry for path in (PROJECT, CROSSINGS_CONFIG) for entry in sim.load_toml(ROOT / path).get("bench", [])}
+    benches = set(entries)
     missing = [bench for bench in CROSSING_BENCHES if bench not in benches]
     if missing:
         raise RecordError(f"{PROJECT} and {CROSSINGS_CONFIG} define no bench {', '.join(missing)}")
 
     # run the long trim runs first, so the short ones fill the other slot
     runs = [Run(CROSSINGS_CONFIG, bench, name, BUILD / f"crossings.{name}.{bench}", samples if bench == TRIM_BENCH else None,
-                conditions=corner, names=RECORD_FIGURES)
+                conditions=corner, names=RECORD_FIGURES, kind=bench_kind(entries[bench]))
             for bench in (TRIM_BENCH, *[name for name in CROSSING_BENCHES if name != TRIM_BENCH]) for name, corner in corners.items()]
     revision_before = tree_state()
     report(f"{len(runs)} runs at {', '.join(corners)}, {cores} at a time, on {revision_before.describe()}")
@@ -1326,6 +1353,11 @@ def write_record(path, text, report):
     report(f"wrote {path}")
 
 
+def check_cores(parser, cores):
+    if cores < 1 or cores > (os.cpu_count() or 1):
+        parser.error(f"--cores must be from 1 to the {os.cpu_count()} cores of this machine")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     defaults = {"crossings": (CROSSING_SAMPLES, CROSSINGS_RECORD), "mismatch": (MISMATCH_SAMPLES, MISMATCH_RECORD),
@@ -1347,8 +1379,7 @@ def main(argv=None):
     # A short trial must not replace the committed record.
     if samples < 2:
         parser.error("--samples must be at least 2")
-    if args.cores < 1 or args.cores > (os.cpu_count() or 1):
-        parser.error(f"--cores must be from 1 to the {os.cpu_count()} cores of this machine")
+    check_cores(parser, args.cores)
     if samples != full and (ROOT / record).resolve() == (ROOT / default).resolve():
         parser.error(f"{default} holds the run with {full} samples; give --record for a trial with {samples}")
 

@@ -26,7 +26,7 @@ LOAD_FARADS = 2e-12
 # The machine is shared, so no more than two ngspice processes run at once.
 SLOTS = threading.BoundedSemaphore(2)
 
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|no such vector|timestep too small|"
+ERROR = re.compile(r"(?im)^[ \t]*(error|fatal)\b|error:|simulation\(s\) aborted|no such vector|timestep too small|"
                    r"unable to open|could not find|unknown (model|subckt|device)|is not a valid|^\s*undefined|too (few|many) parameters")
 
 

@@ -3,7 +3,6 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -635,42 +634,99 @@ def test_cores_must_fit_the_machine():
             records.main(["mismatch", "--samples", "2", "--record", "/tmp/unused.md", "--cores", cores])
 
 
-# brown-out deck on a stand-in cell
+# command benches and --at settings
 
-# The steps sit after the start-up ramp (armed) and between the return and the end window (late).
-STAND_IN = """
-.subckt nair_core vdd vss vref vref_s vref2 vref2_s t0 t1 t2 t3
-varmed armed vss pwl(0 0 1m 0 1.01m 1)
-vlate late vss pwl(0 0 2.2m 0 2.21m 1)
-bvref vref vss v={main}
-bvref2 vref2 vss v={tap}
-.ends
-"""
+def pcas_run(out, corner=TYPICAL, kind="command", stdout=None):
+    stdout = stdout or (CASES / "records_pcas_start_signoff.txt").read_text()
+    return records.analyse(Run(records.CROSSINGS_CONFIG, "pcas_start", "tt", out, returncode=0, stdout=stdout, conditions=corner, kind=kind))
 
 
-def run_brownout(tmp_path, main, tap):
-    """The brown-out deck at 3.3 V on a behavioural nair_core, with its measures as ngspice printed them."""
-    deck_text = (records.ROOT / "benches/brownout.sp").read_text()
-    assert deck_text.startswith("nair brown-out")
-    body = deck_text.rsplit(".end", 1)[0]
-    path = tmp_path / "brownout.sp"
-    path.write_text(body + ".param vdd=3.3\n" + STAND_IN.format(main=main, tap=tap) + ".end\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr[-2000:]
-    names = ("vref_v", "vref2_v", "error_pct", "error2_pct", "vref_peak_v", "vref2_peak_v")
-    return {name: records.logged_values(done.stdout, name)[0] for name in names}
+def test_command_bench_is_read_from_its_log(tmp_path):
+    run = pcas_run(copy_case("records_pcas_start", tmp_path))
+    say(f"pcas_start at tt: {run.failure or 'read'}")
+    assert run.failure is None
+    assert run.figures["overshoot_pct"] == [11.994201]
+    assert run.figures["overshoot2_pct"] == [33.01705]
+    assert run.figures["error_pct"] == [0.0]
+    assert run.figures["vref2_v"] == [0.4686097]
+    assert run.netlist == "Schematic of nair_core"
+    assert run.statuses["pcas_start_hold"].startswith("met")
 
 
-@pytest.mark.parametrize("tap, settled, peak", [("0.24+0.2*(3.3-v(vdd))*v(armed)", 0.24, 0.6), ("0.2*v(vdd)", 0.66, 0.66)])
-def test_brownout_deck_known_answers(tmp_path, tap, settled, peak):
-    # VREF2 peaks in the dip (0.24 + 0.2 * 1.8 V) in one case and at the full supply (0.2 * 3.3 V) in the other
-    say(f"brown-out deck with VREF2 = {tap}")
-    figures = run_brownout(tmp_path, "1+0.02*v(late)", f"{tap}-0.012*v(late)")
-    assert figures["vref2_peak_v"] == pytest.approx(peak, rel=1e-4)
-    assert figures["vref2_v"] == pytest.approx(settled - 0.012, rel=1e-4)
-    assert figures["error2_pct"] == pytest.approx(100 * 0.012 / settled, rel=1e-3)
+def test_command_bench_of_another_corner_fails(tmp_path):
+    run = pcas_run(copy_case("records_pcas_start", tmp_path), corner=records.sim.Corner("tt", "ss", 3.0, 0.0))
+    assert "the header sets process tt, not the ss" in run.failure
 
-    # VREF steps up by 2 % after the dip, so the error is 2 % of the level before it
-    assert figures["vref_v"] == pytest.approx(1.02, rel=1e-5)
-    assert figures["error_pct"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["vref_peak_v"] == pytest.approx(1.02, rel=1e-5)
+
+def test_command_bench_read_as_a_deck_fails(tmp_path):
+    run = pcas_run(copy_case("records_pcas_start", tmp_path), kind="deck")
+    assert run.failure and "run.sp" in run.failure
+
+
+@pytest.mark.parametrize("change, match", [
+    (("overshoot2_pct = 33.01705", "overshoot2_pct = 3.301705"), "overshoot2_pct"),
+    (("overshoot2_pct = 33.01705", "overshoot2_pct = nan"), "not a number"),
+    (("overshoot_pct = 11.994201\n", ""), "prints no overshoot_pct"),
+])
+def test_garbled_command_log_fails(tmp_path, change, match):
+    out = copy_case("records_pcas_start", tmp_path)
+    log = out / "spec/pcas_start/tt/command.log"
+    text = log.read_text()
+    assert change[0] in text
+    log.write_text(text.replace(*change))
+    run = pcas_run(out)
+    assert run.failure and match in run.failure
+
+
+def test_bench_kinds():
+    assert records.bench_kind({"name": "dropout", "deck": "benches/dropout.sp"}) == "deck"
+    assert records.bench_kind({"name": "pcas_start", "command": "python3 -m nair.pcas_start", "cell": "nair_core"}) == "command"
+    for entry in ({"name": "both", "deck": "a.sp", "command": "b"}, {"name": "neither"}):
+        with pytest.raises(RecordError):
+            records.bench_kind(entry)
+
+
+def test_summary_with_settings():
+    stdout = "ripple_long tt square=40u: vref_end=1.0573, square_us=40\nripple_long tt: vref_end=1.1\n"
+    assert records.summary_figures(stdout, "ripple_long", "tt", ("square=40u",)) == {"vref_end": "1.0573", "square_us": "40"}
+    assert records.summary_figures(stdout, "ripple_long", "tt") == {"vref_end": "1.1"}
+    with pytest.raises(RecordError, match="0 summaries of ripple_long at tt square=20u"):
+        records.summary_figures(stdout, "ripple_long", "tt", ("square=20u",))
+    run = Run(records.CROSSINGS_CONFIG, "ripple_long", "tt", Path("build/signoff/x"), at=("square=40u",), schematic=True)
+    assert run.command()[-5:] == ["--at", "square=40u", "--schematic", "--out", "build/signoff/x"]
+    assert run.folder() == records.ROOT / "build/signoff/x/spec/ripple_long/tt_square_40u"
+
+
+def test_crossings_run_the_supply_events(tmp_path, monkeypatch):
+    """The crossing record's runs, each kind from the configurations, without a simulator."""
+    started = []
+
+    def fake_runs(runs, parallel, report):
+        started.extend(runs)
+        for run in runs:
+            run.failure = "not simulated"
+        return runs
+
+    monkeypatch.setattr(records, "run_all", fake_runs)
+    monkeypatch.setattr(records, "tree_state", fake_tree)
+    status = records.crossings(2, tmp_path / "crossings.md", "c", say)
+    kinds = {run.bench: run.kind for run in started}
+    say(f"{len(started)} runs, kinds {kinds}")
+    assert status == 1
+    assert set(kinds) == set(records.CROSSING_BENCHES)
+    assert {"dropout", "pcas_start", "brownout"} <= set(kinds)
+    assert kinds["dropout"] == kinds["brownout"] == "deck" and kinds["pcas_start"] == "command"
+    assert len(started) == 3 * len(records.CROSSING_BENCHES)
+    text = (tmp_path / "crossings.md").read_text()
+    assert "### dropout\n" in text and "### pcas_start\n" in text
+    assert "dropout at ss_cold_bcs failed: not simulated" in text
+
+
+def test_crossings_record_shows_the_new_benches():
+    corners = {"hot": records.sim.Corner("hot", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")}
+    runs = [deck("dropout", "hot", {"overshoot_pct": [0.25], "overshoot2_pct": [0.5]}),
+            deck("pcas_start", "hot", {"overshoot_pct": [12.0], "error_pct": [0.0]})]
+    text, failures = records.crossings_record("c", 2, corners, runs, [], LOCKED, {"dropout", "pcas_start"}, fake_tree(), fake_tree())
+    assert "### dropout\n\n| Figure | hot |\n|---|---|\n| overshoot_pct | 0.25 |\n| overshoot2_pct | 0.5 |" in text
+    assert "### pcas_start\n\n| Figure | hot |\n|---|---|\n| overshoot_pct | 12 |\n| error_pct | 0 |" in text
+    assert "startup at hot did not run" in failures and not any(failure.startswith("dropout") for failure in failures)

@@ -91,6 +91,9 @@ def test_ngspice_errors_are_found():
     assert sim.first_error("doAnalyses: TRAN:  Timestep too small; step = 1e-20\n").startswith("doAnalyses")
     assert sim.first_error("Error on line 12 :\n  xdut vdd 0 vref nair_core\n") == "Error on line 12 :"
 
+    # an error line after a blank line is named, not an empty line
+    assert sim.first_error(log + "\nError: measure  vref_end  find(AT) : out of interval\n") == "Error: measure  vref_end  find(AT) : out of interval"
+
 
 def test_reading_is_warm_minus_room_in_millivolts():
     volts = np.where(FINE == 70, 1.0005, np.where(FINE == 27, 1.0, 0.9))

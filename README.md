@@ -163,12 +163,13 @@ failed is on the list of open items, signoff/pending.
 | `make drive` | measures VREF against DC load at every corner into doc/output_drive.md (outside CI) |
 | `make noise` | runs a noise analysis of VREF at every corner into doc/output_noise.md and doc/output_noise.png (outside CI) |
 | `make trim-tolerance` | trims 30 samples at tt with the tester's stated errors in each direction into doc/trim_tolerance.md (outside CI) |
-| `make crossings` | runs the start-up, restart, brown-out, 1 us ramp, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md, judging the rows of both outputs (outside CI) |
+| `make crossings` | runs the start-up, restart, drop-out, brown-out, 1 us ramp, start from pcas held at VDD, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md, judging the rows of both outputs (outside CI) |
+| `make ripple-record` | holds the ripple bench's square wave for 200 us at every corner and crossing, and writes the settled shift, pk-pk ripple and settling of VREF and VREF2 into doc/ripple_record.md (outside CI; a trial such as `make ripple-record SQUARE_US=40 RECORD=/tmp/ripple.md` must write elsewhere) |
 | `make mismatch` | runs the trim bench with 300 mismatch samples at each corner, one corner after another on CORES simulator processes (2 unless set, as in `make mismatch CORES=4`), into doc/mismatch.md with the TC and spread of VREF and VREF2 (outside CI) |
 
-The brown-out bench (benches/brownout.sp) takes VDD down to 1.5 V for 200 us with 1 us edges. It is
-defined in records/crossings.toml alone, with its row that holds VREF2 to at most 1.32 V, so you
-run it with `make crossings` and CI does not.
+The brown-out bench (benches/brownout.sp) takes VDD down to 1.5 V and then to 1.2 V, for 200 us
+each with 1 us edges. Its row, which holds VREF2 to at most 1.32 V, is defined in
+records/crossings.toml alone, so you run it with `make crossings`.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
 CI fails whenever the first command would), prints the open items, draws the layout and runs
