@@ -14,8 +14,13 @@ xd arm kick vss vss sg13_hv_nmos w=1u l=4u
 
 * kick both gate lines while armed: a ramp couples pcas up to vdd, and with every cascode off
 * a kick on pgate alone reaches no branch
-xk pgate arm vss vss sg13_hv_nmos w=1u l=2u
 xkc pcas arm vss vss sg13_hv_nmos w=1u l=2u
+
+* Kick pgate only once pcas is down. While pcas is held at vdd no branch can start, and a kick
+* on pgate alone would drive every leg and both follower tails far past their current, which
+* lifts both outputs and, on release, vraw past its flat level.
+xkp pgate pcas kx vdd sg13_hv_pmos w=1u l=2u
+xk kx arm vss vss sg13_hv_nmos w=1u l=2u
 
 * Clear the stack top and the tap while armed, so every start begins from empty nodes. After a
 * drop-out vraw's 1 pF still holds about 0.8 V, and the kick would lift it past its flat level.

@@ -22,6 +22,7 @@ M3 = (20, 10)
 M4 = (300, 10)
 CASCODE_DIODE = (4, 2)
 CASCODE_SINK = (2.5, 5)
+CLEAR = (1, 10)
 PAIR = (16, 6)
 MIRROR = (4, 20)
 SCM_LOWER_W = [21, 17.6, 14, 10.4, 7, 4.2]
@@ -313,9 +314,11 @@ NMOS_PAIRS = [
     dict(shift=0.0, nets=["VREF"], bottom=dict(items=scm_cell(5) + [gap(3.0)] + STARTUP_NMOS
                                                  + [gap(3.0)] + REPLICA_BLOCK),
          top=dict(tap=("ptap1", "VSS"), items=scm_cell(6) + [gap(3.0)] + TRIM_NMOS)),
-    # the tap: the follower's mirror load as a cross quad, the divider pair, and the tap cell
-    # under the follower's output filter on the right
-    dict(shift=0.45, bottom=dict(items=tap_mirror("mir2", "VREF2")),
+    # the tap: the follower's mirror load as a cross quad and the start-up's clearing devices,
+    # under the divider pair and the tap cell, with the follower's output filter on the right;
+    # arm takes the lowest track, below VSS, so that it runs beside no net of the tap
+    dict(shift=0.45, first=["arm", "VSS"], bottom=dict(items=tap_mirror("mir2", "VREF2") + [
+        gap(1.5), nfet(CLEAR, "vraw", "arm", "VSS"), nfet(CLEAR, "vtap", "arm", "VSS")]),
          top=dict(tap=("ptap1", "VSS"), items=tap_mirror("VREF2", "mir2") + [gap(3.0)] + DIVIDER_BLOCK
                   + tap_cell())),
 ]
@@ -401,6 +404,7 @@ def draw_pair(pair, y):
     row_nets = [[t[2] for item in row["items"] for t in item["terms"]] if row else [] for row in (bottom, upper)]
     nets = list(dict.fromkeys(row_nets[0] + row_nets[1] + pair.get("nets", [])))
     nets.sort(key=lambda net: (net in row_nets[1]) - (net in row_nets[0]))
+    nets = pair.get("first", []) + [net for net in nets if net not in pair.get("first", [])]
     y_channel = snap(y0 + row_height(bottom) + 1.0)
     track_y = {net: snap(y_channel + i * TRACK_PITCH) for i, net in enumerate(nets)}
     y_last = y_channel + (len(nets) - 1) * TRACK_PITCH
