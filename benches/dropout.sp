@@ -46,6 +46,12 @@ cload2 vref2 0 2p
 .meas tran vref2_at_1ms find v(vref2) at=4.726m
 .meas tran error2_pct param='100*abs(vref2_at_1ms-vref2_before)/vref2_before'
 
+* VREF2's error 0.5 ms after each return; the first two are read 1 us before the next fall
+.meas tran vref2_500us1 find v(vref2) at=2.021m
+.meas tran vref2_500us2 find v(vref2) at=2.723m
+.meas tran vref2_500us3 find v(vref2) at=4.226m
+.meas tran error2_500us_pct param='100*max(max(abs(vref2_500us1-vref2_before),abs(vref2_500us2-vref2_before)),abs(vref2_500us3-vref2_before))/vref2_before'
+
 * VREF2's highest level over the whole run, against the core domain's 1.32 V
 .meas tran vref2_peak_v max v(vref2) from=0 to=4.926m
 

@@ -10,10 +10,10 @@
 
 .subckt nair_core VDD VSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3
 xstartup VDD VSS pgate pcas kick vraw vtap nair_startup
-xisq VDD VSS kick pgate pcas nair_isq
+xisq VDD VSS kick pgate pcas kb nair_isq
 xbias VDD VSS pgate pcas vbe TRIM0 TRIM1 TRIM2 TRIM3 nair_bias
 xptat VDD VSS pgate pcas vbe vraw nair_ptat
 xbuffer VDD VSS pgate vraw VREF VREF_S nair_buffer
-xtap VDD VSS pcas vraw vtap nair_tap
+xtap VDD VSS pcas vraw vtap kb VREF nair_tap
 xtapbuffer VDD VSS pgate vtap VREF2 VREF2_S nair_tap_buffer
 .ends nair_core

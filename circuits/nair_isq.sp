@@ -1,6 +1,6 @@
 * nair ISQ current source
 
-.subckt nair_isq vdd vss kick pgate pcas
+.subckt nair_isq vdd vss kick pgate pcas kb
 * pmos mirror, four unit devices a branch (unit: w=1u l=10u, about 12 nA, moderate inversion)
 xpa1 ka pgate vdd vdd sg13_hv_pmos w=1u l=10u
 xpa2 ka pgate vdd vdd sg13_hv_pmos w=1u l=10u
@@ -37,6 +37,7 @@ xm4 m4d wgate mid vss sg13_hv_nmos w=300u l=10u
 
 * Cascode the weak-inversion drain, which would otherwise follow vdd with pgate. A diode on
 * top of the kick branch lifts the cascode gate a V_GS above kick, so m4 keeps its V_DS.
+* kb, two gate drops above VSS, also gates the tap's start-up lift.
 xm2b kb kb kick vss sg13_hv_nmos w=4u l=2u
 xm4c pgate kb m4d vss sg13_hv_nmos w=4u l=2u
 

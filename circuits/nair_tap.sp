@@ -4,7 +4,7 @@
 * At vbe/(n+1), about 0.25 V, an sg13_hv_nmos carries 4 pA per square at tt and 0.3 pA at
 * ss_cold, so a tap that settles within 1 ms would need thousands of squares. At vraw/(n+1)
 * the pair carries a few nA per square, and VREF2 keeps 1/(n+1) of VREF's trim.
-.subckt nair_tap vdd vss pcas vraw vtap
+.subckt nair_tap vdd vss pcas vraw vtap kb vref
 * Replica diode, six units. The leg's current over the replica's sets the divider's density,
 * and VREF2's slope follows its log, so each side averages six units of the shared array.
 xrm1 rm rp vdd vdd sg13_hv_pmos w=1u l=10u
@@ -41,7 +41,10 @@ xml n1 vraw vd vss sg13_hv_nmos w=16u l=6u
 xl1 vtap g1 n1 vss sg13_hv_nmos w=24u l=3u
 xu1 g1 g1 vtap vss sg13_hv_nmos w=54u l=3u
 
-* Hold vtap down against the follower's input, which couples it to its tail during the ramp.
-* Nothing else sinks vtap until g1 has charged.
-xch vtap vss cap_cmim w=20u l=20u
+* Lift g1 at start-up. The leg's 1 nA at ss_cold needs some 400 us for g1's gate charge, so a
+* follower from VREF, gated at the ISQ's kb two NMOS gate drops up, carries g1 to within 0.2 V
+* of its level. Its drain on VREF keeps g1 below vraw while the stack rises, so the cell can't
+* run ahead of its divider. Once g1 has settled, kb is only 0.34 to 0.58 V above it with the
+* source 1 V up, and L = 4u holds the leak under a picoampere (VREF2 0.02 mV up at ss_cold).
+xlift vref kb g1 vss sg13_hv_nmos w=1u l=4u
 .ends nair_tap

@@ -143,12 +143,35 @@ reached.
 
 ![Start-up of both outputs at ss_cold and ff_hot](startup.png)
 
-The figure is from `python3 -m nair.plots --netlist build/extracted/nair_core_selft0.spice
---only startup` (extracted layout, tree of commit df9eac3). VREF2 waits for vraw, then for the
-replica's current to charge the leg's and the cell's gates, so it settles within 1 % at 917 us
-at ss_cold, where the replica carries about 1 nA, and at 157 us at ff_hot. It never passes its
-final value by more than 0.11 % (startup bench), because vtap has no leg of its own and its
-hold-down keeps the follower's input from coupling it up.
+VREF2 can follow only once vraw is close to its level, because the replica's current, which
+the leg feeds into g1, grows with vraw and is negligible until then. At ss_cold vraw arrives
+about 400 us after the 10 us ramp, and the replica's 0.92 to 1.1 nA could not charge the
+cell's gate g1 (about 0.5 pF to 1.0 V) in the time left before 0.5 ms. The lift xlift in
+nair_tap.sp supplies that charge. It is an NMOS follower from VREF onto g1 with its gate at the
+ISQ's kb, two NMOS gate drops above VSS. Its drain on VREF keeps g1 below vraw while the stack
+rises, so the cell stays behind its divider, and it stops about 0.15 V short of g1's level,
+where it passes under a picoampere. The start-up clears vtap while armed (xdt), which also
+holds it against the tap follower's tail during the ramp, so vtap carries no capacitor.
+
+The startup bench on the schematic, and its node waveforms, give:
+
+| Corner | VREF2 within 1 % after the 10 us ramp | Error at 0.5 ms | Highest VREF2 above its level | VREF2 shift from the lift |
+|---|---|---|---|---|
+| tt | 269 us | 0.000 % | 0.000 % | +0.0015 mV |
+| ss_cold | 483 us | 0.31 % | 0.000 % | +0.019 mV |
+| ss_cold, best-case passives | 466 us | 0.20 % | 0.000 % | |
+| ff_hot | 194 us | 0.000 % | 0.000 % | +0.0004 mV |
+
+At tt and ff_hot VREF2 settles within 10 us of VREF. At ss_cold it trails VREF by 130 us, the
+time the leg takes for the last 0.15 V of g1. After each return in the drop-out bench VREF2 is
+back within 1 % in at most 213 us (ss_cold), and the bench prints its largest error 0.5 ms
+after a return as error2_500us_pct.
+
+The design failure note VREF2 settled late from an empty tap gives the budget and the
+attempts. The figure is from `python3 -m nair.plots --netlist
+build/extracted/nair_core_selft0.spice --only startup` on the extracted layout of commit
+df9eac3, which still had the hold-down capacitor on vtap and no lift, and settled within 1 %
+at 917 us at ss_cold.
 
 ### Trim authority
 
