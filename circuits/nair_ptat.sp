@@ -49,9 +49,10 @@ xl6 vraw g6 n5 vss sg13_hv_nmos w=4.2u l=20u
 xu6 g6 g6 vraw vss sg13_hv_nmos w=23u l=5u
 
 * Hold vraw down at start-up. The follower's input gate couples it to the tail, which the kick
-* drives far up. The legs also run several times their current for some 30 us after the kick,
-* which lifts n5 above vraw, and xl6 then charges vraw backwards until the stack relaxes. About
-* 1 pF keeps vraw under its final value through both (9.7 % overshoot with 0.5 pF at ss, 3.0 V,
-* 0 C with best-case passives and HBT).
-xcr vraw vss cap_cmim w=25u l=25u
+* drives up, and the legs run several times their current for some microseconds after the kick.
+* The start-up clears vraw while armed, so every start charges vraw from 0 V at the top leg's
+* current, and this capacitor sets that time (about 200 us at ss_cold). 0.5 pF holds vraw under
+* its final value at every corner and crossing with the gentler kick of pgate; the release-1
+* stack, without the clearing, needed 1 pF (9.7 % overshoot with 0.5 pF at ss_cold_bcs).
+xcr vraw vss cap_cmim w=17.7u l=17.7u
 .ends nair_ptat
