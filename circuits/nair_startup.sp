@@ -24,8 +24,8 @@ xk kx arm vss vss sg13_hv_nmos w=1u l=2u
 
 * Clear the stack top and the tap while armed, so every start begins from empty nodes. After a
 * drop-out vraw's 1 pF still holds about 0.8 V, and the kick would lift it past its flat level.
-* Long devices keep their leakage, with arm held near 0 V, far under a picoampere. vtap has no
-* capacitor of its own, so xdt also holds it against the tap follower's tail during the ramp.
+* Long devices keep their leakage, with arm held near 0 V, far under a picoampere. xdt also holds
+* vtap against the tap follower's tail during the ramp.
 xdr vraw arm vss vss sg13_hv_nmos w=1u l=10u
 xdt vtap arm vss vss sg13_hv_nmos w=1u l=10u
 .ends nair_startup

@@ -23,6 +23,8 @@ M4 = (300, 10)
 CASCODE_DIODE = (4, 2)
 CASCODE_SINK = (2.5, 5)
 CLEAR = (1, 10)
+KICK_GATE = (1, 2)
+LIFT = (1, 4)
 PAIR = (16, 6)
 MIRROR = (4, 20)
 SCM_LOWER_W = [21, 17.6, 14, 10.4, 7, 4.2]
@@ -37,8 +39,8 @@ REPLICA = (8, 6)
 TAP_LOWER = (24, 3)
 TAP_UPPER = (54, 3)
 CAPS = {"xcq": (10, "pcas", "VDD"), "xcp": (10, "pgate", "VDD"),
-        "xcr": (25, "vraw", "VSS"), "xcf": (63, "VREF", "VSS"),
-        "xch": (20, "vtap", "VSS"), "xcf2": (36, "VREF2", "VSS")}
+        "xcr": (17.7, "vraw", "VSS"), "xcf": (63, "VREF", "VSS"),
+        "xcf2": (36, "VREF2", "VSS"), "xch": (14, "vtap", "VSS")}
 PORTS = ["VDD", "VSS", "VREF", "VREF_S", "VREF2", "VREF2_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
 QUIET_LAST = ["vtap", "tap_g1"]
 SHIELD = "shield"
@@ -231,8 +233,9 @@ PMOS_PAIRS = [
     dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("dd332d1233t")),
          top=dict(items=units("ttttttttttt"))),
     # the tap's units, the replica and the leg crossed about the middle, and their cascodes in
-    # two fingers to keep the rows one unit high
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("frmrfdmrmf") + [
+    # two fingers to keep the rows one unit high; g1 takes the top track with a VSS shield below
+    # it, because every other net of this channel moves with the supply
+    dict(shift=0.45, shield=("VSS", "tap_g1"), bottom=dict(tap=("ntap1", "VDD"), items=units("frmrfdmrmf") + [
         mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_rm", "tap_rp", "tap_rm"], ["pcas"] * 2)]),
          top=dict(items=units("fmrmfdrmrf") + [mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_m1", "tap_g1", "tap_m1"], ["pcas"] * 2)])),
     # stack legs and their cascodes
@@ -242,9 +245,9 @@ PMOS_PAIRS = [
          top=dict(items=[
         pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (4, 5, 6)], pdummy(LEG[0], 2),
         *[pfet(LEG_CASCODE, f"g{k}", "pcas", f"c{k}") for k in (4, 5, 6)]])),
-    # start-up chain, trim switches and the mirror cascodes, under the small capacitors, with the
-    # track of vtap's hold-down between vraw and VSS, clear of the start-up's nets
-    dict(shift=0.0, nets=["vraw", "vtap", "VSS"], bottom=dict(tap=("ntap1", "VDD"), items=[
+    # start-up chain, trim switches, the mirror cascodes and the pgate kick's gate, under the small
+    # capacitors, with the plate tracks of vraw's hold-down beside each other
+    dict(shift=0.0, nets=["vraw", "VSS"], bottom=dict(tap=("ntap1", "VDD"), items=[
         pfet(PCAS_DIODE, "pcas", "pcas", "VDD"), pfet(LEAK, "VDD", "l1", "l1")]),
          top=dict(tap=("ntap1", "VDD"), items=[
         pfet(LEAK, "l1", "l2", "l2"), pfet(LEAK, "l2", "arm", "arm"), pfet(ARM_CAP, "VDD", "arm", "VDD"),
@@ -254,11 +257,12 @@ PMOS_PAIRS = [
         mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["ka", "kb", "ka"], ["pcas"] * 2),
         mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["wa", "wgate", "wa"], ["pcas"] * 2),
         mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["pa", "pgate", "pa"], ["pcas"] * 2),
-        mos("p", BIAS_CASCODE[0] / 4, BIAS_CASCODE[1], ["nb", "vbe", "nb", "vbe", "nb"], ["pcas"] * 4)])),
+        mos("p", BIAS_CASCODE[0] / 4, BIAS_CASCODE[1], ["nb", "vbe", "nb", "vbe", "nb"], ["pcas"] * 4),
+        gap(1.0), pfet(KICK_GATE, "kx", "pcas", "pgate")])),
 ]
 
 # Small nmos of the start-up, the ISQ cascode and the trim inverters, none of them matched
-STARTUP_NMOS = [nfet((1, 4), "arm", "kick", "VSS"), nfet((1, 2), "pgate", "arm", "VSS"),
+STARTUP_NMOS = [nfet((1, 4), "arm", "kick", "VSS"), nfet((1, 2), "kx", "arm", "VSS"),
                 nfet((1, 2), "pcas", "arm", "VSS"), nfet(CASCODE_DIODE, "kb", "kb", "kick"),
                 nfet(CASCODE_DIODE, "pgate", "kb", "m4d"), nfet(CASCODE_SINK, "pcas", "wgate", "VSS")]
 TRIM_NMOS = [nfet(INVERTER, f"tn{k}", f"TRIM{k}", "VSS") for k in range(4)]
@@ -310,15 +314,17 @@ NMOS_PAIRS = [
     # tap follower's well leaves the row beneath without a tie
     dict(shift=0.0, bottom=dict(tap=("ptap1", "VSS"), items=scm_cell(1) + [gap(3.0)] + scm_cell(3)),
          top=dict(tap=("ptap1", "VSS"), items=scm_cell(2) + [gap(3.0)] + scm_cell(4))),
-    # cells 5 and 6, the small nmos and the tap's replica pair on the right under the output filter
-    dict(shift=0.0, nets=["VREF"], bottom=dict(items=scm_cell(5) + [gap(3.0)] + STARTUP_NMOS
+    # cells 5 and 6, the small nmos and the tap's replica pair on the right under the output filter;
+    # the replica's gate line rp, a PMOS gate that must follow the supply, runs beside pgate, not VSS
+    dict(shift=0.0, nets=["VREF"], after={"tap_rp": "pgate"}, bottom=dict(items=scm_cell(5) + [gap(3.0)] + STARTUP_NMOS
                                                  + [gap(3.0)] + REPLICA_BLOCK),
          top=dict(tap=("ptap1", "VSS"), items=scm_cell(6) + [gap(3.0)] + TRIM_NMOS)),
     # the tap: the follower's mirror load as a cross quad and the start-up's clearing devices,
     # under the divider pair and the tap cell, with the follower's output filter on the right;
     # arm takes the lowest track, below VSS, so that it runs beside no net of the tap
-    dict(shift=0.45, first=["arm", "VSS"], bottom=dict(items=tap_mirror("mir2", "VREF2") + [
-        gap(1.5), nfet(CLEAR, "vraw", "arm", "VSS"), nfet(CLEAR, "vtap", "arm", "VSS")]),
+    dict(shift=0.45, first=["arm", "VSS", "kb", "VREF"], bottom=dict(items=tap_mirror("mir2", "VREF2") + [
+        gap(1.5), nfet(CLEAR, "vraw", "arm", "VSS"), nfet(CLEAR, "vtap", "arm", "VSS"),
+        nfet(LIFT, "VREF", "kb", "tap_g1")]),
          top=dict(tap=("ptap1", "VSS"), items=tap_mirror("VREF2", "mir2") + [gap(3.0)] + DIVIDER_BLOCK
                   + tap_cell())),
 ]
@@ -405,6 +411,14 @@ def draw_pair(pair, y):
     nets = list(dict.fromkeys(row_nets[0] + row_nets[1] + pair.get("nets", [])))
     nets.sort(key=lambda net: (net in row_nets[1]) - (net in row_nets[0]))
     nets = pair.get("first", []) + [net for net in nets if net not in pair.get("first", [])]
+    for net, before in pair.get("after", {}).items():
+        nets.remove(net)
+        nets.insert(nets.index(before) + 1, net)
+
+    # A shield track of its own net runs just below the net that it guards, as far as that net runs.
+    shield, guarded = pair.get("shield", (None, None))
+    if shield:
+        nets.insert(nets.index(guarded), shield)
     y_channel = snap(y0 + row_height(bottom) + 1.0)
     track_y = {net: snap(y_channel + i * TRACK_PITCH) for i, net in enumerate(nets)}
     y_last = y_channel + (len(nets) - 1) * TRACK_PITCH
@@ -450,6 +464,8 @@ def draw_pair(pair, y):
         xs = [t[0] for t in terms if t[2] == net]
         pair["tracks"][net] = [net, track_y[net], min(xs, default=None), max(xs, default=None)]
         tracks.append(pair["tracks"][net])
+    if shield:
+        pair["tracks"][shield][2:] = pair["tracks"][guarded][2:]
 
     # own well of a row
     for row, (ya, yb) in ((bottom, (y0, y0 + row_height(bottom))),
@@ -509,7 +525,6 @@ middle = (startup["y_start"] + startup["y_end"]) / 2
 capacitor("xcr", 26.0, snap(middle - CAPS["xcr"][0] / 2), 1, startup)
 capacitor("xcp", 60.0, snap(middle - CAPS["xcp"][0] / 2), 1, startup)
 capacitor("xcq", 78.0, snap(middle - CAPS["xcq"][0] / 2), 1, startup)
-capacitor("xch", 96.0, snap(middle - CAPS["xch"][0] / 2), 1, startup)
 
 # Lay the output filter over the whole of cells 3 and 4, so that both devices of each cell see the
 # same metal above them.
@@ -523,6 +538,9 @@ tap_pair = NMOS_PAIRS[4]
 cell = tap_pair["top"]["spans"][-len(tap_cell()):]
 centre = (cell[1][0] + cell[-2][1]) / 2
 capacitor("xcf2", snap(centre - CAPS["xcf2"][0] / 2), snap(tap_pair["y_start"] - 4.0), 1, tap_pair)
+
+# vtap's hold-down over the clearing devices and the divider's left end, left of the follower's filter
+capacitor("xch", 50.0, snap(tap_pair["y_start"] + 3.0), 1, tap_pair)
 
 # Metal4 columns, one for every port and every net on more than one track
 unused = [net for net, ty, x1, x2 in tracks if x1 is None]
@@ -538,6 +556,10 @@ columns = [net for net in track_count if track_count[net] > 1 and net not in POR
 for net in QUIET_LAST:
     columns[columns.index(net)] = SHIELD
 columns = PORTS + columns + QUIET_LAST
+
+# The start-up's arm follows the supply through xca, so a VSS column stands between it and the
+# stack top beside it.
+columns.insert(columns.index("arm"), SHIELD)
 y_pins = snap(y + 1.0)
 track_x = {net: COLUMN_X0 + index * COLUMN_PITCH for index, net in enumerate(columns) if net != SHIELD}
 for index, net in enumerate(columns):

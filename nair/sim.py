@@ -241,6 +241,20 @@ def read_wrdata(path, names):
     return {name: data[:, column] for column, name in enumerate([found[0], *names])}
 
 
+# Where Newton, gmin and source stepping all fail, the operating point comes from a 3 ms power-up
+# at a 200 ns step, as in the supply-rejection bench. ngspice's own fallback runs only 10 us, far
+# short of this reference's start-up, and returns an unsettled VREF without an error.
+POWERUP_FALLBACK = "optran 1 1 1 200n 3m 0"
+
+
+def fallback_problem(text):
+    """Why the transient operating point in a transcript can't be used, or None."""
+    started = text.count("Transient op started")
+    if started and text.count("Transient op finished successfully") != started:
+        return "the power-up that stands in for the operating point did not finish"
+    return None
+
+
 PRINTED = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$", re.M)
 
 
@@ -362,10 +376,8 @@ class Simulator:
             raise SimulationError(f"ngspice printed too much during {lines[0]!r}")
         self.transcript.flush()
         text = "".join(printed)
-        # ngspice's transient fallback runs 10 us, far short of this reference's start-up, and
-        # returns an unsettled VREF without an error, so it counts as a failure here.
-        if "Transient op started" in text:
-            raise SimulationError(f"the operating point needed ngspice's transient fallback; see {self.transcript.name}")
+        if problem := fallback_problem(text):
+            raise SimulationError(f"{problem}; see {self.transcript.name}")
         if cause := first_error(text):
             raise SimulationError(f"ngspice: {cause}; see {self.transcript.name}")
         return text
@@ -454,7 +466,7 @@ class Simulator:
     def _setting(self, code, vdd):
         if not (0 < vdd < 10):
             raise SimulationError(f"supply {vdd} V is out of range")
-        return ["alter iload dc = 0", f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
+        return [POWERUP_FALLBACK, "alter iload dc = 0", f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
 
     def close(self):
         if self.process.poll() is None:

@@ -95,6 +95,23 @@ def test_ngspice_errors_are_found():
     assert sim.first_error(log + "\nError: measure  vref_end  find(AT) : out of interval\n") == "Error: measure  vref_end  find(AT) : out of interval"
 
 
+def test_power_up_stands_in_only_when_it_finished():
+    classical = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert sim.fallback_problem(classical) is None
+    powered = ("Warning: source stepping failed\nNote: Transient op started\n"
+               "Note: Transient op finished successfully\n")
+    assert sim.fallback_problem(powered) is None
+    assert sim.fallback_problem(powered + powered) is None
+    cut = "Warning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small\n"
+    assert "did not finish" in sim.fallback_problem(cut)
+    assert "did not finish" in sim.fallback_problem(powered + cut)
+
+
+def test_every_setting_carries_the_power_up():
+    assert sim.POWERUP_FALLBACK.split()[:4] == ["optran", "1", "1", "1"]
+    assert sim.POWERUP_FALLBACK.split()[5] == "3m"
+
+
 def test_reading_is_warm_minus_room_in_millivolts():
     volts = np.where(FINE == 70, 1.0005, np.where(FINE == 27, 1.0, 0.9))
     assert trim.reading(FINE, volts) == pytest.approx((1.0, 0.5), rel=1e-9)

@@ -32,8 +32,11 @@ at commit 3aff840 the drop-out overshoot fell to 1.35 % (VREF) and 0.42 % (VREF2
 0.01 % at ss_cold and zero at ff_hot, and the brown-out's to 0.56 % and 0.01 % at ss_cold.
 
 Clearing vtap has a cost: the tap then restarts from 0 V on the replica's current alone, and at
-ss_cold VREF2 was 6.3 % off 1 ms after the 10 us ramp. The tap's start-up aid (design notes,
-"Supply events") closes that.
+ss_cold VREF2 was 6.3 % off 1 ms after the 10 us ramp. The tap's lift (design failure note "VREF2
+settled late from an empty tap") closes that. Two further changes followed from the same
+clearing: the pgate kick waits for pcas (design failure note "Both outputs rose while pcas was
+held at VDD"), and vraw's hold-down is halved to 0.5 pF, since every start now charges vraw from
+0 V and the clearing, not the capacitor, keeps the kick from carrying it past its level.
 
 ## Runs
 `signoff sim signoff/nair.toml dropout --corner C --schematic` and the same for brownout, at

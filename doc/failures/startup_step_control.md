@@ -25,3 +25,14 @@ kept, because it leaves the integration method of every other bench alone. The d
 The failing runs are `signoff run signoff/nair.toml` on a working copy of commit 6a820db. The
 trial decks were copies of its startup run folder at tt, run with ngspice directly with
 SPICE_USERINIT_DIR set to that run's spice folder.
+
+## Later
+The same collapse came back with the supply-event changes (commit 321b7c7 and the halved hold-down
+of vraw): on the schematic, at ff_low_hot_bcs the startup, restart, brown-out and drop-out
+benches stopped at 7.4 us of the ramp, the pcas start at ss_cold_bcs at 20.8 us, and the ripple
+bench's power-up at ss_cold in its first step, each in an npn13G2 of the bias array. A step of
+0.1 us or 0.05 us, method=trap, rshunt=1e12 or abstol=1e-15 with chgtol=1e-17 each let the
+failing decks run, and a different step (50 ns) made the ripple bench fail where 100 ns passed,
+so the step limit alone was luck. The sign-off configurations now set abstol=1e-15 and
+chgtol=1e-17, tolerances that fit a circuit whose branches carry picoamperes to nanoamperes;
+rshunt was not taken, because it adds a picoampere to every node.
