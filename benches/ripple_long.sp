@@ -21,6 +21,9 @@ optran 0 0 0 200n 3m 0
 let stop = 10u+square
 let last = stop-20u
 let previous = stop-40u
+
+* Keep only what the figures read: every node over 200 us at a 4 ns step fills some 8 GB.
+save v(vref) v(vref2) i(vsup)
 tran 0.1n $&stop 0 4n
 
 * Read VREF at the very end first: ngspice takes a window that lies past the end of a run

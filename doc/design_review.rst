@@ -318,7 +318,110 @@ two-unit legs, before the change that finding 30 asked for.
      - A return of VDD within 1 us after 1 ms at 0 V drives vraw to 1.36 to 1.41 V through the
        kick, because vraw's 1 pF still holds 0.79 V. VREF rises 26 to 37 % and VREF2 24 to 31 %
        above their final values for 20 to 90 us, at every corner. The 1.32 V ceiling holds.
+     - serious
+     - The start-up clears vraw and vtap while it is armed (xdr, xdt), so every start begins from
+       empty nodes, and the pgate kick waits until pcas is down. Failure notes VREF rose a quarter
+       above its level after a drop-out, and Both outputs rose while pcas was held at VDD.
+     - The drop-out bench in CI at every corner, rows ``dropout_overshoot`` and
+       ``dropout_overshoot2`` at most 5 %, errors at most 1 % 1 ms after the last return; the
+       planted fault ``startup_clears_output``.
+
+Review of the tap as built and of the supply-event plan
+-------------------------------------------------------
+
+The tap's first landing was reviewed on its extracted netlist, with runs on copies of that
+netlist in which one coupling capacitor at a time was removed, and the plan for supply events
+was then read against the circuits, benches and records. Every finding was taken. The runs
+named in the last column are described in the design notes, section Supply events.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 34
+     - Under the 25 MHz square wave VREF2 moved 3.42 mV at ss_cold on the extracted layout and
+       0.2 mV on the schematic. Most of it was a lasting shift of the level, rectified on vtap
+       and g1, which the wiring coupled to the start-up's arm, to l2 and, through g1, to pcas.
+     - serious
+     - The tap's columns moved beside quiet nets (failure note VREF2's supply disturbance in the
+       drawn macro). In the supply-event drawing g1 runs under a VSS shield beside pcas, vraw's
+       column has a VSS column between it and arm, and vtap has a 0.3 pF hold-down again.
+     - The ripple bench prints ``shift2_mv`` and ``settle2_mv`` beside ``shift_mv`` and
+       ``settle_mv`` at every corner; the long ripple record; the open item
+       ``ripple2_budget`` while the 2 mV budget is missed.
+   * - 35
+     - VREF2 reached 1 % of its level 917 us after the 10 us ramp at ss_cold, with 8 % of the
+       locked 1 ms to spare.
      - medium
-     - Not mended in this release. The mechanism is release 1's stack top and kick, and no bench
-       covers a fast return yet.
-     - The open item ``fast_return_overshoot``.
+     - A lift (xlift) carries g1 up from VREF while the stack rises, gated at the ISQ's kb, and
+       switches itself off short of g1's level (failure note VREF2 settled late from an empty
+       tap). The design target is 1 % by 0.5 ms.
+     - ``error2_500us_pct`` printed by the startup and fastramp benches at every corner and by
+       ``make crossings``; rows ``startup2`` and ``fastramp_error2``.
+   * - 36
+     - VREF's start-up overshoot rose from below 1e-6 % to 0.32 % at tt with the tap, and its
+       mechanism was not known.
+     - low
+     - Node waveforms show the tap's divider and replica, both gated at vraw, returning gate
+       charge into vraw when the tap charges after vraw has settled; a copy with the tap gated at
+       a buffered copy of vraw had no overshoot. The lift lets the tap rise with vraw (failure
+       note VREF lifted by the tap's gate charge).
+     - Rows ``startup_overshoot`` and ``fastramp_overshoot``.
+   * - 37
+     - Each 0.1 pF on vtap costs about 45 us of VREF2's start-up at ss_cold, so a hold-down
+       sized for the disturbance alone would use up the start-up margin.
+     - serious
+     - One charge budget: the lift delivers g1's charge, and vtap's hold-down is 0.3 pF, the
+       size that holds the brown-out and still leaves 1 % by 0.5 ms (failure note VREF2 rose in
+       a brown-out on the drawn macro).
+     - Rows ``startup2`` and ``fastramp_error2``; ``error2_500us_pct`` at every corner and
+       crossing.
+   * - 38
+     - The 30 us ripple record ends before vtap and g1 settle, so a change that slows them lowers
+       the figure without lowering the lasting shift.
+     - serious
+     - A record of 200 us of square wave at every corner and crossing, and a settling figure
+       (35 to 40 us against 25 to 30 us) beside each output's shift in CI.
+     - ``make ripple-record`` (the ripple record); ``settle_mv`` and ``settle2_mv`` in CI.
+   * - 39
+     - A brown-out to 1.5 V lifted VREF2 6.1 % at ss_cold_bcs, the tap's own bump, and no row
+       held it.
+     - serious
+     - The brown-out bench runs in CI with two dips of 200 us, to 1.5 V and to 1.2 V, where the
+       ISQ loop has collapsed at every corner. The clearing of vraw and vtap, the shielding of g1
+       and vtap's hold-down hold both outputs.
+     - Rows ``brownout_overshoot``, ``brownout_overshoot2``, ``brownout_error``,
+       ``brownout_error2`` and ``brownout_vref2_ceiling`` at every corner.
+   * - 40
+     - VREF2's overshoot was held on the 10 us ramp alone.
+     - serious
+     - Both outputs' overshoot is printed by every bench that starts the reference.
+     - Rows ``fastramp_overshoot2``, ``restart_overshoot``, ``restart_overshoot2``,
+       ``pcas_start_overshoot``, ``pcas_start_overshoot2``, ``dropout_overshoot2`` and
+       ``brownout_overshoot2`` at every corner.
+   * - 41
+     - New devices and tracks added after the layout was mended would move the couplings just
+       traced, and records taken before the last drawing would not describe the part.
+     - serious
+     - The schematic changes were frozen before one layout pass, and every record was run
+       afterwards on the extracted netlist of one commit.
+     - Each record names its commit.
+   * - 42
+     - 462 um2 were left under the 40,000 um2 area row, while a new track across the macro costs
+       about 83 um2.
+     - medium
+     - A floorplan before drawing: the new devices sit at spare row ends, the hold-down MIM over
+       them, and four new tracks and one shield track take the room (design notes, Supply events).
+     - The area row of nair_core.toml.
+   * - 43
+     - A drop-out bench that took its reference after the last return would read errors low
+       while VREF2 is still settling.
+     - low
+     - Overshoot and errors are taken against the level held before the first event, and the
+       run ends 1.2 ms after the last return.
+     - The drop-out and brown-out measurement tests.

@@ -781,7 +781,7 @@ def crossings_record(command, samples, corners, runs, rows, locked, benches, rev
     text += ["## Rows", "",
              "Each cell holds the worst value at the crossing and its verdict against the limit. A locked row "
              f"comes from {LIMITS}, a project row from {PROJECT} and a crossings row from {CROSSINGS_CONFIG}, "
-             "which adds the brown-out row to these runs alone. A row held at the typical corner alone, "
+             "which may add rows to these runs alone. A row held at the typical corner alone, "
              "or a stretch row, is judged for information and fails nothing.", ""]
     text += table(["Row", "File", "Figure", "Limit", "Held at"] + names, row_lines)
 

@@ -151,9 +151,11 @@ nair_tap.sp supplies that charge. It is an NMOS follower from VREF onto g1 with 
 ISQ's kb, two NMOS gate drops above VSS. Its drain on VREF keeps g1 below vraw while the stack
 rises, so the cell stays behind its divider, and it stops about 0.15 V short of g1's level,
 where it passes under a picoampere. The start-up clears vtap while armed (xdt), which also
-holds it against the tap follower's tail during the ramp, so vtap carries no capacitor.
+holds it against the tap follower's tail during the ramp. vtap's hold-down was first removed
+and then, at 0.3 pF, restored for the brown-out on the drawn macro (section Supply events).
 
-The startup bench on the schematic, and its node waveforms, give:
+The startup bench on the schematic without vtap's hold-down, with the direct pgate kick and
+vraw's 1 pF, and its node waveforms, gave:
 
 | Corner | VREF2 within 1 % after the 10 us ramp | Error at 0.5 ms | Highest VREF2 above its level | VREF2 shift from the lift |
 |---|---|---|---|---|
@@ -162,10 +164,11 @@ The startup bench on the schematic, and its node waveforms, give:
 | ss_cold, best-case passives | 466 us | 0.20 % | 0.000 % | |
 | ff_hot | 194 us | 0.000 % | 0.000 % | +0.0004 mV |
 
-At tt and ff_hot VREF2 settles within 10 us of VREF. At ss_cold it trails VREF by 130 us, the
-time the leg takes for the last 0.15 V of g1. After each return in the drop-out bench VREF2 is
-back within 1 % in at most 213 us (ss_cold), and the bench prints its largest error 0.5 ms
-after a return as error2_500us_pct.
+At tt and ff_hot VREF2 settled within 10 us of VREF. At ss_cold it trailed VREF by 130 us,
+the time the leg takes for the last 0.15 V of g1. After each return in the drop-out bench
+VREF2 was back within 1 % in at most 213 us (ss_cold), and the bench prints its largest error
+0.5 ms after a return as error2_500us_pct. The final circuit's figures on the extracted layout
+are in section Supply events.
 
 The design failure note VREF2 settled late from an empty tap gives the budget and the
 attempts. The figure is from `python3 -m nair.plots --netlist
@@ -200,15 +203,16 @@ row of the buffer's input pair. The replica pair lies at the right of the row of
 6, under VREF's 63 um filter. A new NMOS pair of rows just below the npn array holds the
 follower's mirror as a cross quad, the divider pair and the tap cell, each in common centroid
 between dummies. The follower's 36 um MIM lies over the tap cell and the empty area right of
-the npn array, never over the array, and the 20 um hold-down of vtap lies over the start-up
-rows beside xcq. Tracks run at 0.55 um instead of 0.6 um to make room, and cells 1 and 3 got
+the npn array, never over the array. vtap's hold-down lay over the start-up rows beside xcq
+until the supply-event drawing, which moved it, at 14 um, over the tap's lower row (section
+Supply events). Tracks run at 0.55 um instead of 0.6 um to make room, and cells 1 and 3 got
 a substrate tie strip below them for LU.b.
 
 The Metal4 columns that join the pairs' channels run in one bank at the macro's left edge, pins
 first. The tap's two high-impedance nets, vtap and g1, take the last two columns, beside each
 other and beside n4, a quiet node of the stack; each of their first places in the bank holds a
 VSS column as long as its neighbours, tied to every VSS track it crosses. In the start-up's
-channel vtap's track runs between vraw and VSS. This is attempt 1 of the failure note "VREF2's
+channel vtap's track ran between vraw and VSS while the hold-down lay there. This is attempt 1 of the failure note "VREF2's
 supply disturbance in the drawn macro" (commit 6a820db): it took the start-up's arm and l2 off
 vtap and halved pcas to g1, with the area unchanged.
 

@@ -80,3 +80,12 @@ and the runs at ss_cold with best-case passives were made with ngspice directly 
 those run folders' decks, with SPICE_USERINIT_DIR set to the run's spice folder and the
 circuits folder swapped, and the pcas_start figures without the lift with `python3 -m
 nair.pcas_start` on the same swapped circuits. None of these runs were kept.
+
+## Later
+Two later changes moved this balance. The pgate kick now waits for pcas (design failure note
+"Both outputs rose while pcas was held at VDD"), which slowed the stack at ss_cold, and vraw's
+hold-down was halved to 0.5 pF to win that back. On the drawn macro a brown-out then showed
+that vtap needs a hold-down after all (design failure note "VREF2 rose in a brown-out on the
+drawn macro"), and 0.3 pF was chosen, the size that keeps VREF2 within 1 % 0.5 ms after the ramp
+at ss_cold on the extracted layout. The figures of the final circuit are in the design notes,
+section Supply events.

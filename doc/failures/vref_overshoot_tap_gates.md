@@ -23,3 +23,7 @@ drop-out benches, and at most 0.35 % at any corner of any supply-event bench.
 `signoff sim signoff/nair.toml` startup, fastramp and dropout at tt on the schematic, and the
 node waveforms of the drop-out bench at tt from ngspice on a copy of that run's deck, before
 and after the lift. Not kept.
+
+The figures above are from the schematic without vtap's hold-down. The final circuit, with the
+0.3 pF hold-down restored, is measured on the extracted layout in the release run that the
+README names.
