@@ -181,9 +181,9 @@ corner figure.
 | Tap follower phase margin | 2 pF load | 86.1 | 86.1 | 86.6 | ° |
 
 VREF2's disturbance at 25 MHz is larger than VREF's, because its filter is 2 pF rather than
-6 pF. A return of VDD within 1 us after it has been at 0 V for 1 ms lifts VREF2 by up to 31 %
-(and VREF by up to 37 %) for up to 90 us, a case that the design does not cover yet. The
-Verilog-A model gives VREF only.
+6 pF. The figures above are from the release-2 run before the supply-event changes; section
+Supply events gives both outputs after drop-outs, brown-outs and fast returns on the final
+drawing. The Verilog-A model gives VREF only.
 
 ## Temperature
 
@@ -248,6 +248,56 @@ lies below 1e-6 % above the settled value (release run).
 The reference also restarts after VDD drops to 0 V for 1 ms, with its supply current back
 within 2 % of the value before the dip. It also starts when the cascode gate line is held at
 VDD and then let go (release run, rows restart and pcas_start).
+
+## Supply events
+
+The 3.3 V rail of a transceiver drops out, returns within microseconds and sags in brown-outs.
+nair returns from each of these events to its level without rising more than a few percent
+above the level that it held before, and VREF2 stays far below the 1.32 V that the core-domain
+ADC may see. While the start-up is armed it clears the stack top and the tap, so every return
+is a fresh start, and it kicks the PMOS gate line only once the cascode line is down.
+
+The table gives the worst figure of each event at each corner (release-2 supply-event run,
+`signoff run signoff/nair.toml` on the tree of commit 49e0b47, extracted layout). An overshoot
+is the highest level after the event above the level held before it, and for a start from
+0 V above the settled level. The drop-out bench takes the supply to 0 V with 1 us edges for
+20 us, 200 us and 1 ms; the brown-out bench dips it for 200 us to 1.5 V and to 1.2 V, where the
+ISQ loop has collapsed at every corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Drop-out, VREF overshoot (%) | < 0.001 | 0.0748 | < 0.001 |
+| Drop-out, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| Drop-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
+| Drop-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
+| Drop-out, VREF2 error 0.5 ms after a return, worst of three (%) | < 0.001 | 1.01 | < 0.001 |
+| Drop-out, highest VREF2 (V) | 0.4702 | 0.4701 | 0.4699 |
+| Brown-out, VREF overshoot (%) | 1.24 | 0.319 | 3.23 |
+| Brown-out, VREF2 overshoot (%) | 2.52 | 0.743 | 2.7 |
+| Brown-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
+| Brown-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
+| Brown-out, highest VREF2 (V) | 0.4821 | 0.4736 | 0.4826 |
+| 10 us ramp, VREF overshoot (%) | < 0.001 | 0.0677 | < 0.001 |
+| 10 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| 10 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.749 | < 0.001 |
+| 1 us ramp, VREF overshoot (%) | < 0.001 | 0.0748 | < 0.001 |
+| 1 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| 1 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.86 | < 0.001 |
+| 1 us ramp, VREF and VREF2 errors at 1 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
+| Restart after 1 ms at 0 V, VREF overshoot (%) | 0.212 | 0.0455 | 0.208 |
+| Restart, VREF2 overshoot (%) | 0.344 | < 0.001 | 0.226 |
+| Start from pcas held at VDD, VREF overshoot (%) | < 0.001 | 0.0751 | < 0.001 |
+| Start from pcas held at VDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+
+The benches ramp the supply in 1 us and 10 us from 0 V, and the restart bench returns it over
+1 ms. Slower ramps, up to the 10 ms of a slow supply, were not simulated. At the three crossings of the crossing record
+(commit 49e0b47) the overshoots are at most 1.74 % for VREF and 1.37 % for VREF2 (brown-out at
+ff_low_hot_bcs), and VREF2 is within 0.92 % of its level 0.5 ms after every start.
+
+The brown-out can lift VREF by up to 3.2 % and VREF2 by up to 2.7 % for some tens of
+microseconds after the supply returns (ff_hot and tt), and during the dip to 1.2 V the
+outputs are not regulated. A system that must hold the laser bias through a brown-out should
+gate the DACs on a supply monitor, as it would for any reference.
 
 ## Noise
 
@@ -483,12 +533,13 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
   self-heating stalled the start-up transient at tt. At about 20 nA and 0.56 V the heating of
   each device is well below 1 mK.
 - sigma/mean of VREF after trim is 0.306 to 0.314 % at the three corners (release 1, 300
-  samples) and 0.295 to 0.306 % with the tap (release 2, 300 samples), just above the design
-  plan's budget of 0.3 % at two corners. VREF2 misses three budgets of the plan (300 samples
-  a corner and the release-2 run): its spread after trim is 0.60 % against 0.5 %, its box TC
-  after trim reaches 31.4 ppm/°C on one sample at ff_hot against 30 ppm/°C, and its
-  disturbance at 25 MHz is 2.49 mV against 2 mV. The specification's limits and the project's
-  rows are met with a wide margin in each case.
+  samples) and 0.293 to 0.302 % on the final drawing of release 2 (300 samples, commit
+  49e0b47), just above the design plan's budget of 0.3 % at two corners. VREF2 misses two
+  budgets of the plan over the same 300 samples: its spread after trim is 0.58 to 0.59 %
+  against 0.5 %, and its box TC after trim reaches 31.5 ppm/°C on one sample at ff_hot against
+  30 ppm/°C. In a brown-out VREF2 rises up to 2.7 % and VREF up to 3.2 % against the plan's
+  2 %, and after a drop-out at ss_cold VREF2 is 1.01 % off 0.5 ms after the return against the
+  plan's 1 %. The specification's limits and the project's rows are met in each case.
 - Only the three corners above and the three crossings of the crossing record were simulated.
   The crossing record (slow and cold with best-case passives and HBT; fast and hot at 3.0 V
   with worst-case and with best-case passives and HBT) meets every row of both outputs at
@@ -498,7 +549,7 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
 
 ![nair_core layout](layout.png)
 
-The macro measures 151.10 by 261.67 um (39,538 um2), as `make layout` reports for the GDS drawn
+The macro measures 151.10 by 264.42 um (39,954 um2), as `make layout` reports for the GDS drawn
 by layout/nair_core.py. Each self-cascode cell is drawn as A B B A between dummies, the ISQ
 pair and both followers' mirror loads are cross quads, every mirror leg of two or more units is
 centred on the unit array, and the eight npn13G2 sit in one row between dummies. The tap's
@@ -506,9 +557,11 @@ divider pair, its replica pair and its self-cascode cell are common-centroid bet
 and the replica and the leg of the tap are crossed about the middle of their own pair of unit
 rows. Both MIM filters of the outputs lie over MOS rows, never over the npn array. The tap's
 high-impedance nets vtap and g1 take the last two Metal4 columns of the bank at the left edge,
-with VSS columns in their first places, away from the start-up's nets. The layout
-configuration `signoff run signoff/nair_core.toml` passed the kit's DRC and LVS on the working
-copy that became commit 6a820db.
+with VSS columns in their first places, away from the start-up's nets. g1's track beside the
+supply-borne nets of the tap's units runs above a VSS shield track, and a VSS column stands
+between the columns of vraw and the start-up's arm. The layout configuration `signoff run
+signoff/nair_core.toml` passed the kit's DRC and LVS on the working copy that became commit
+49e0b47.
 
 ## Sources
 
@@ -523,13 +576,22 @@ copy that became commit 6a820db.
 | trim tolerance record | Trim at the tester's accuracy, `make trim-tolerance` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
 | characterisation record | nair characterisation, `make characterize` and `make plots` at commit 5a2a42d | extracted, circuits sha256 b052bd47e8a4 |
 | figures | `make plots` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
-| crossing record | Crossings of the specification's ranges, `make crossings` at commit 6a820db (with the tap) | extracted with selft=0 on every npn13G2, sha256 2a407a457609 |
+| crossing record | Crossings of the specification's ranges, `make crossings` at commit 49e0b47 (with the supply-event changes) | extracted with selft=0 on every npn13G2, sha256 c41f815f5469 |
+| release-2 supply-event run | `signoff run signoff/nair.toml` on the tree of commit 49e0b47 | extracted with selft=0 on every npn13G2, sha256 c41f815f5469 |
+| release-2 final mismatch record | Trim over mismatch, `make mismatch` at commit 49e0b47, 300 samples a corner, both outputs | extracted with selft=0 on every npn13G2 |
+| ripple record | Long ripple record, `make ripple-record` at commit 6231f96 (the netlist of commit 49e0b47), 200 us of square wave at every corner and crossing | extracted with selft=0 on every npn13G2 |
 
 Every release-1 run simulated the same extracted netlist of the macro without the tap, except
 the characterisation record, which names the circuits' digest that the others also share. The
 release-2 run simulated the macro with the tap.
 
 ## Verification
+
+The release-2 supply-event run, `signoff run signoff/nair.toml -j 2` on the tree of commit
+49e0b47 with the specification's lock beside it, ended SIGNOFF PASS: lock 2 of 2, spec 72 of 72
+rows in 2836 s, faults 6 of 6 in 1034 s. The `--release` run of release 2 has not been made;
+the list of open items (signoff/pending) names what it would still find open.
+
 
 The release run, `signoff run signoff/nair.toml --release` at commit 95c3f93, took 15 min
 12 s on 8 cores. The work tree then also held the output drive and figure scripts of commit

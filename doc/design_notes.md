@@ -259,3 +259,114 @@ old bench), so the coupling that remains helps the start-up a little. Why VREF's
 rose was not traced; it is the same overshoot whose cause was not examined on the first
 drawing. Every figure stays far inside its row. The supply rejection of VREF2 rose from 50.0
 to 52.7 dB and its disturbance fell from 3.42 to 2.49 mV at ss_cold, the purpose of the move.
+
+## Supply events
+
+### Mechanisms
+
+VREF sets the laser-bias DACs, so after a drop-out, a brown-out or a fast return of the supply
+both outputs must come back to their level without rising above it. On the schematic of
+release 2's first tap (commit bfe68c0, with the new benches) a return from 0 V lifted VREF 26
+to 31 % and VREF2 18 to 27 % at the three corners, and a return from a dip to 1.2 V lifted them
+11.5 % and 8.1 % at ss_cold. Node waveforms of the drop-out bench at tt gave the cause. While
+the supply is away nothing empties vraw's hold-down, so vraw still held 0.79 V after 20 us and
+0.77 V after 1 ms at 0 V. On the return xca lifts arm, the kick pulls pgate and pcas low as in a
+cold start, and the legs' surge, which from 0 V leaves vraw under its level, carried it to
+1.36 V. VREF2 also rose on its own, because the kicked pgate drove the tap follower's tail up
+and its input device coupled vtap from 0.36 to 0.52 V.
+
+A slow fall of the supply on the schematic shows where the ISQ loop leaves its current: its
+kick node holds its level down to about 1.6 V at ss_cold, 1.5 V at tt and 1.35 V at ff_hot, and
+at 1.2 V it has fallen 75 to 200 mV at every corner. The brown-out bench therefore dips to
+1.5 V, where the loop still runs, and to 1.2 V, where it has collapsed at every corner.
+
+### Protection
+
+| Device | Where | Purpose |
+|---|---|---|
+| xdr, xdt (1/10 um NMOS) | start-up | clear vraw and vtap while the start-up is armed, so every start begins from empty nodes |
+| xkp (1/2 um PMOS) | start-up, in series with xk | kick pgate only once pcas is down, so a held pcas does not drive every leg and both follower tails |
+| xlift (1/4 um NMOS) | tap | carry g1 up from VREF while the stack rises, gated at the ISQ's kb |
+| xcr halved to 0.5 pF | stack top | every start now charges vraw from 0 V, so its hold-down sets the start-up time |
+| xch, 0.3 pF | vtap | hold vtap against the supply's steps that the wiring couples into g1 and vtap |
+
+Every added device is sg13_hv and is off at the operating point: arm sits near 1 mV, pgate is
+0.3 V above pcas, and xlift stops about 0.15 V short of g1's level. On the schematic the
+supply current is unchanged to the last printed digit at tt, ss_cold and ff_hot, and the lift
+moves VREF2 by at most 0.02 mV. The design failure notes "VREF rose a quarter above its level
+after a drop-out", "Both outputs rose while pcas was held at VDD", "VREF2 settled late from an
+empty tap", "VREF lifted by the tap's gate charge" and "VREF2 rose in a brown-out on the drawn
+macro" give the attempts.
+
+VREF's start-up overshoot with the tap (0.32 % at tt on the first drawing, 0.53 % after the
+columns moved) came from the tap, not from the stack. The divider pair xml and the replica's xra
+are gated at vraw; when the tap charged after vraw had settled, their sources rose under a
+fixed gate and returned their gate charge into vraw. On a copy of the schematic with the tap
+gated at a buffered copy of vraw, VREF's start-up overshoot at tt fell from 1.42 % to 0. The
+lift lets the tap rise with vraw, which hides that charge in vraw's own rise.
+
+### Charge budget of the tap
+
+The replica's least current is 0.92 nA (ss_cold with best-case passives). g1 needs about 0.5 pF
+to 1.0 V and vtap 0.3 pF plus the follower's input to 0.47 V, about 0.65 pC, which that current
+alone delivers in about 0.7 ms after vraw has arrived. The lift supplies g1's charge while the
+stack rises, and the leg finishes the last 0.15 V. The hold-down was set by the brown-out on
+the extracted layout, not by the start-up: 0.6 pF left VREF2 2.0 % off 0.5 ms after the ramp at
+ss_cold, 0.3 pF left it 0.65 % off and held the brown-out to 2.5 % at tt.
+
+### Floorplan
+
+Room under the area row came from spare row ends and from MIM space over rows, and only new
+tracks widened the macro. The 462 um2 left at the first tap drawing were spent as follows.
+
+| Item | Place | Area |
+|---|---|---|
+| xdr, xdt, xlift | right end of the tap's lower NMOS row, which ended at 49 um of 141 | none |
+| xkp | end of the start-up's upper PMOS row | none |
+| xch (14 um MIM) | over the clearing devices and the divider's left end, left of VREF2's filter | none |
+| xcr (17.7 um MIM) | its old place over the start-up rows | none |
+| arm, kb and VREF tracks in the tap's channel, arm lowest with VSS above it | tap pair | 2 x 83 um2 |
+| kx tracks in the start-up's PMOS channel and the small NMOS channel | two pairs | 2 x 83 um2 |
+| VSS shield track under g1 in the tap units' channel | tap unit pair | 83 um2 |
+| VSS column between the columns of vraw and arm | column bank over the rows | none |
+
+The vtap track of the old hold-down left the start-up's channel, which gave back 83 um2. The
+macro is 39,954 um2 (46 um2 left). The integration views still need room for pins at the
+edge; a track pitch of 0.55 um and the spare ends of the small NMOS rows are what remains.
+
+### Figures on the extracted layout
+
+The release-2 supply-event run (`signoff run signoff/nair.toml` on the tree of commit 49e0b47)
+gives, for each event at each corner:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Drop-out, VREF overshoot (%) | < 0.001 | 0.0748 | < 0.001 |
+| Drop-out, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| Drop-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
+| Drop-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
+| Drop-out, VREF2 error 0.5 ms after a return, worst of three (%) | < 0.001 | 1.01 | < 0.001 |
+| Drop-out, highest VREF2 (V) | 0.4702 | 0.4701 | 0.4699 |
+| Brown-out, VREF overshoot (%) | 1.24 | 0.319 | 3.23 |
+| Brown-out, VREF2 overshoot (%) | 2.52 | 0.743 | 2.7 |
+| Brown-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
+| Brown-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
+| Brown-out, highest VREF2 (V) | 0.4821 | 0.4736 | 0.4826 |
+| 10 us ramp, VREF overshoot (%) | < 0.001 | 0.0677 | < 0.001 |
+| 10 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| 10 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.749 | < 0.001 |
+| 1 us ramp, VREF overshoot (%) | < 0.001 | 0.0748 | < 0.001 |
+| 1 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| 1 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.86 | < 0.001 |
+| 1 us ramp, VREF and VREF2 errors at 1 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
+| Restart after 1 ms at 0 V, VREF overshoot (%) | 0.212 | 0.0455 | 0.208 |
+| Restart, VREF2 overshoot (%) | 0.344 | < 0.001 | 0.226 |
+| Start from pcas held at VDD, VREF overshoot (%) | < 0.001 | 0.0751 | < 0.001 |
+| Start from pcas held at VDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+
+At the crossings (crossing record of commit 49e0b47) the largest overshoot is the brown-out's
+at ff_low_hot_bcs, 1.74 % for VREF and 1.37 % for VREF2, and VREF2's largest error 0.5 ms after
+a start is 0.92 % (drop-out, ss_cold_bcs). The settled shift of both outputs under the 25 MHz
+square wave comes from the long ripple record (`make ripple-record` at commit 6231f96), which
+was still running when this section was written.
+
