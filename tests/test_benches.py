@@ -76,6 +76,26 @@ DROPOUT_FIGURES = ("vref_before", "vref2_before", "vref_peak1", "vref_peak2", "v
                    "vref2_peak_v", "vref_v", "vref2_v", "idd_ua")
 
 
+@pytest.mark.parametrize("errors", [(0.004, -0.009, 0.002), (-0.009, 0.004, 0.002), (0.002, 0.004, -0.009)])
+def test_dropout_error_half_a_millisecond_after_each_return(tmp_path, errors):
+    # the largest of the three errors counts, by its size and whatever its sign
+    parameters = {"level": LEVEL, "level2": LEVEL2, **{f"err{number}": error for number, error in enumerate(errors, 1)}}
+    text = run_bench(tmp_path, "dropout", "benches_dropout_settle_cell.sp", parameters)
+    assert sim.first_error(text) is None
+    for number, error in enumerate(errors, 1):
+        assert figure(text, f"vref2_500us{number}") == pytest.approx(LEVEL2 * (1 + error), rel=1e-6)
+    assert figure(text, "error2_500us_pct") == pytest.approx(0.9, abs=1e-4)
+    assert figure(text, "error2_pct") == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dropout_error_half_a_millisecond_after_a_return_needs_the_reads(tmp_path):
+    # a run cut short before the last return has no third read
+    parameters = {"level": LEVEL, "level2": LEVEL2, "err1": 0.004, "err2": 0.001, "err3": 0.002}
+    text = run_bench(tmp_path, "dropout", "benches_dropout_settle_cell.sp", parameters,
+                     change=(".tran 1u 4.926m 0 0.2u", ".tran 1u 3.9m 0 0.2u"))
+    assert failed(text, "error2_500us_pct")
+
+
 def dropout(bumps, bumps2, level2=LEVEL2, late=-0.004, late2=0.003, early=0.1, early2=0.08):
     return {"level": LEVEL, "level2": level2, "early": early, "early2": early2, "late": late, "late2": late2,
             **{f"bump{number}": bump for number, bump in enumerate(bumps, 1)},

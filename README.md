@@ -143,8 +143,8 @@ The plan's budgets of the tap are met for supply rejection (at least 50 dB: 57.0
 worst corner), phase margin (at least 70°), the highest VREF2 (at most 1.2 V), the supply
 current (at most 1.5 uA) and, in CI's 30 us record, the disturbance (at most 2 mV: 1.62 mV at
 ss_cold), which the plan judges on the settled value of the long ripple record; that record (`make
-ripple-record` at commit 6231f96) was still running when this was written, so the budget stays
-on the list of open items until it is read. The spread after trim (0.5 %; 0.59 % over 300 samples a corner) and the TC
+ripple-record` at commit 6231f96) was stopped unfinished, to leave the machine to CI, so the
+budget stays on the list of open items until the record is run to its end. The spread after trim (0.5 %; 0.59 % over 300 samples a corner) and the TC
 after trim on every sample (30 ppm/°C; 31.5 ppm/°C at the worst of 300 samples at ff_hot) are
 missed after three recorded attempts each and stand on the list of open items. The design
 failure notes "VREF2's spread and TC after trim against the plan's budgets" and "VREF2's supply
@@ -231,8 +231,8 @@ corner.
   self-heating, start-up, the second tap and supply events
 - doc/characterization.md: TC of every trim code at the three corners, from `make characterize`
   on the extracted layout
-- doc/crossings.md, doc/mismatch.md and doc/ripple_record.md: the crossing, mismatch and long
-  ripple records
+- doc/crossings.md and doc/mismatch.md: the crossing and mismatch records (the long ripple
+  record, doc/ripple_record.md from `make ripple-record`, has not yet been run to its end)
 - doc/output_drive.md, doc/output_noise.md and doc/trim_tolerance.md: the output drive, the
   output noise and the trim at the tester's accuracy
 - doc/startup.png, doc/loop_gain.png, doc/supply_rejection.png, doc/vref_temperature.png,

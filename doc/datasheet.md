@@ -579,7 +579,6 @@ signoff/nair_core.toml` passed the kit's DRC and LVS on the working copy that be
 | crossing record | Crossings of the specification's ranges, `make crossings` at commit 49e0b47 (with the supply-event changes) | extracted with selft=0 on every npn13G2, sha256 c41f815f5469 |
 | release-2 supply-event run | `signoff run signoff/nair.toml` on the tree of commit 49e0b47 | extracted with selft=0 on every npn13G2, sha256 c41f815f5469 |
 | release-2 final mismatch record | Trim over mismatch, `make mismatch` at commit 49e0b47, 300 samples a corner, both outputs | extracted with selft=0 on every npn13G2 |
-| ripple record | Long ripple record, `make ripple-record` at commit 6231f96 (the netlist of commit 49e0b47), 200 us of square wave at every corner and crossing | extracted with selft=0 on every npn13G2 |
 
 Every release-1 run simulated the same extracted netlist of the macro without the tap, except
 the characterisation record, which names the circuits' digest that the others also share. The

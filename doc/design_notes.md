@@ -325,7 +325,7 @@ tracks widened the macro. The 462 um2 left at the first tap drawing were spent a
 | xkp | end of the start-up's upper PMOS row | none |
 | xch (14 um MIM) | over the clearing devices and the divider's left end, left of VREF2's filter | none |
 | xcr (17.7 um MIM) | its old place over the start-up rows | none |
-| arm, kb and VREF tracks in the tap's channel, arm lowest with VSS above it | tap pair | 2 x 83 um2 |
+| arm, kb and VREF tracks in the tap's channel, arm lowest with VSS above it | tap pair | 3 x 83 um2 |
 | kx tracks in the start-up's PMOS channel and the small NMOS channel | two pairs | 2 x 83 um2 |
 | VSS shield track under g1 in the tap units' channel | tap unit pair | 83 um2 |
 | VSS column between the columns of vraw and arm | column bank over the rows | none |
@@ -367,6 +367,7 @@ gives, for each event at each corner:
 At the crossings (crossing record of commit 49e0b47) the largest overshoot is the brown-out's
 at ff_low_hot_bcs, 1.74 % for VREF and 1.37 % for VREF2, and VREF2's largest error 0.5 ms after
 a start is 0.92 % (drop-out, ss_cold_bcs). The settled shift of both outputs under the 25 MHz
-square wave comes from the long ripple record (`make ripple-record` at commit 6231f96), which
-was still running when this section was written.
+square wave is the figure of the long ripple record (`make ripple-record`). Its runs at commit 6231f96
+took more than 50 minutes each for 200 us of square wave on the extracted netlist and were
+stopped unfinished, so that figure does not exist yet.
 
