@@ -38,10 +38,10 @@ DIVIDER = (16, 6)
 REPLICA = (8, 6)
 TAP_LOWER = (24, 3)
 TAP_UPPER = (54, 3)
-CAPS = {"xcq": (10, "pcas", "VDD"), "xcp": (10, "pgate", "VDD"),
-        "xcr": (17.7, "vraw", "VSS"), "xcf": (63, "VREF", "VSS"),
-        "xcf2": (36, "VREF2", "VSS"), "xch": (14, "vtap", "VSS")}
-PORTS = ["VDD", "VSS", "VREF", "VREF_S", "VREF2", "VREF2_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+CAPS = {"xcq": (10, "pcas", "AVDD"), "xcp": (10, "pgate", "AVDD"),
+        "xcr": (17.7, "vraw", "AVSS"), "xcf": (63, "VREF", "AVSS"),
+        "xcf2": (36, "VREF2", "AVSS"), "xch": (14, "vtap", "AVSS")}
+PORTS = ["AVDD", "AVSS", "VREF", "VREF_S", "VREF2", "VREF2_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
 QUIET_LAST = ["vtap", "tap_g1"]
 SHIELD = "shield"
 
@@ -131,11 +131,11 @@ def nfet(size, d, g, s):
 
 
 def pdummy(w=1, l=10):
-    return mos("p", w, l, ["VDD", "VDD"], ["VDD"])
+    return mos("p", w, l, ["AVDD", "AVDD"], ["AVDD"])
 
 
 def ndummy(w, l=2):
-    return mos("n", w, l, ["VSS", "VSS"], ["VSS"])
+    return mos("n", w, l, ["AVSS", "AVSS"], ["AVSS"])
 
 
 def tap(kind, height, net):
@@ -178,12 +178,12 @@ def scm_cell(k):
 
 # Halves of the ISQ pair, m2 on top of m1
 def isq_half(device):
-    d, s = {"m1": ("mid", "VSS"), "m2": ("kick", "mid")}[device]
+    d, s = {"m1": ("mid", "AVSS"), "m2": ("kick", "mid")}[device]
     return nfet((ISQ_SCM[0] / 2, ISQ_SCM[1]), d, "kick", s)
 
 
 def mirror_half(d, gate="mir", size=MIRROR):
-    return mos("n", size[0] / 2, size[1], ["VSS", d], [gate])
+    return mos("n", size[0] / 2, size[1], ["AVSS", d], [gate])
 
 
 # Tap cell: xl1 and xu1 as A B B A between dummies, each half in fingers to keep the row low
@@ -216,7 +216,7 @@ LEGS = {"a": ("ka", "pgate"), "b": ("wa", "pgate"), "c": ("pa", "pgate"), "n": (
 
 
 def units(legs):
-    row = [pdummy(*UNIT) if leg == "d" else pfet(UNIT, *LEGS[leg], "VDD") for leg in legs]
+    row = [pdummy(*UNIT) if leg == "d" else pfet(UNIT, *LEGS[leg], "AVDD") for leg in legs]
     return [pdummy(*UNIT)] + row + [pdummy(*UNIT)]
 
 
@@ -226,34 +226,34 @@ def units(legs):
 # in that row, from the item numbered by the tap's third entry.
 PMOS_PAIRS = [
     # unit array, every leg of two or more units centred on the middle of the array
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("ttttttttttt")),
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=units("ttttttttttt")),
          top=dict(items=units("t3321t233dd"))),
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("abctn0ttcba")),
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=units("abctn0ttcba")),
          top=dict(items=units("cbatttntabc"))),
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=units("dd332d1233t")),
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=units("dd332d1233t")),
          top=dict(items=units("ttttttttttt"))),
     # the tap's units, the replica and the leg crossed about the middle, and their cascodes in
-    # two fingers to keep the rows one unit high; g1 takes the top track with a VSS shield below
+    # two fingers to keep the rows one unit high; g1 takes the top track with a AVSS shield below
     # it, because every other net of this channel moves with the supply
-    dict(shift=0.45, shield=("VSS", "tap_g1"), bottom=dict(tap=("ntap1", "VDD"), items=units("frmrfdmrmf") + [
+    dict(shift=0.45, shield=("AVSS", "tap_g1"), bottom=dict(tap=("ntap1", "AVDD"), items=units("frmrfdmrmf") + [
         mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_rm", "tap_rp", "tap_rm"], ["pcas"] * 2)]),
          top=dict(items=units("fmrmfdrmrf") + [mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_m1", "tap_g1", "tap_m1"], ["pcas"] * 2)])),
     # stack legs and their cascodes
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "VDD"), items=[
-        pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (1, 2, 3)], pdummy(LEG[0], 2),
+    dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=[
+        pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "AVDD") for k in (1, 2, 3)], pdummy(LEG[0], 2),
         *[pfet(LEG_CASCODE, f"g{k}", "pcas", f"c{k}") for k in (1, 2, 3)]]),
          top=dict(items=[
-        pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "VDD") for k in (4, 5, 6)], pdummy(LEG[0], 2),
+        pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "AVDD") for k in (4, 5, 6)], pdummy(LEG[0], 2),
         *[pfet(LEG_CASCODE, f"g{k}", "pcas", f"c{k}") for k in (4, 5, 6)]])),
     # start-up chain, trim switches, the mirror cascodes and the pgate kick's gate, under the small
     # capacitors, with the plate tracks of vraw's hold-down beside each other
-    dict(shift=0.0, nets=["vraw", "VSS"], bottom=dict(tap=("ntap1", "VDD"), items=[
-        pfet(PCAS_DIODE, "pcas", "pcas", "VDD"), pfet(LEAK, "VDD", "l1", "l1")]),
-         top=dict(tap=("ntap1", "VDD"), items=[
-        pfet(LEAK, "l1", "l2", "l2"), pfet(LEAK, "l2", "arm", "arm"), pfet(ARM_CAP, "VDD", "arm", "VDD"),
+    dict(shift=0.0, nets=["vraw", "AVSS"], bottom=dict(tap=("ntap1", "AVDD"), items=[
+        pfet(PCAS_DIODE, "pcas", "pcas", "AVDD"), pfet(LEAK, "AVDD", "l1", "l1")]),
+         top=dict(tap=("ntap1", "AVDD"), items=[
+        pfet(LEAK, "l1", "l2", "l2"), pfet(LEAK, "l2", "arm", "arm"), pfet(ARM_CAP, "AVDD", "arm", "AVDD"),
         *[dev for k in range(4) for dev in (
-            pfet(SWITCH, f"lg{k}", f"tn{k}", "pgate"), pfet(SWITCH, f"lg{k}", f"TRIM{k}", "VDD"),
-            pfet(INVERTER, f"tn{k}", f"TRIM{k}", "VDD"))],
+            pfet(SWITCH, f"lg{k}", f"tn{k}", "pgate"), pfet(SWITCH, f"lg{k}", f"TRIM{k}", "AVDD"),
+            pfet(INVERTER, f"tn{k}", f"TRIM{k}", "AVDD"))],
         mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["ka", "kb", "ka"], ["pcas"] * 2),
         mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["wa", "wgate", "wa"], ["pcas"] * 2),
         mos("p", ISQ_CASCODE[0] / 2, ISQ_CASCODE[1], ["pa", "pgate", "pa"], ["pcas"] * 2),
@@ -262,16 +262,16 @@ PMOS_PAIRS = [
 ]
 
 # Small nmos of the start-up, the ISQ cascode and the trim inverters, none of them matched
-STARTUP_NMOS = [nfet((1, 4), "arm", "kick", "VSS"), nfet((1, 2), "kx", "arm", "VSS"),
-                nfet((1, 2), "pcas", "arm", "VSS"), nfet(CASCODE_DIODE, "kb", "kb", "kick"),
-                nfet(CASCODE_DIODE, "pgate", "kb", "m4d"), nfet(CASCODE_SINK, "pcas", "wgate", "VSS")]
-TRIM_NMOS = [nfet(INVERTER, f"tn{k}", f"TRIM{k}", "VSS") for k in range(4)]
+STARTUP_NMOS = [nfet((1, 4), "arm", "kick", "AVSS"), nfet((1, 2), "kx", "arm", "AVSS"),
+                nfet((1, 2), "pcas", "arm", "AVSS"), nfet(CASCODE_DIODE, "kb", "kb", "kick"),
+                nfet(CASCODE_DIODE, "pgate", "kb", "m4d"), nfet(CASCODE_SINK, "pcas", "wgate", "AVSS")]
+TRIM_NMOS = [nfet(INVERTER, f"tn{k}", f"TRIM{k}", "AVSS") for k in range(4)]
 
 # m4 in four groups of four fingers over two rows, one m3 finger at the centre of each row
 M4_FINGER = M4[0] / 16
 M4_ROW = [ndummy(M4_FINGER),
           mos("n", M4_FINGER, M4[1], ["mid", "m4d"] * 2 + ["mid"], ["wgate"] * 4),
-          nfet((M3[0] / 2, M3[1]), "wgate", "wgate", "VSS"),
+          nfet((M3[0] / 2, M3[1]), "wgate", "wgate", "AVSS"),
           mos("n", M4_FINGER, M4[1], ["mid", "m4d"] * 2 + ["mid"], ["wgate"] * 4),
           ndummy(M4_FINGER)]
 PAIR_BLOCK = [tap("ntap1", 4, "tail"),
@@ -292,8 +292,8 @@ def tap_mirror(*drains):
     return [ndummy(2), *[mirror_half(d, "mir2", TAP_MIRROR) for d in drains], ndummy(2)]
 
 
-DIVIDER_BLOCK = common_centroid(DIVIDER, ("tap_n1", "vraw", "tap_vd"), ("tap_vd", "tap_vd", "VSS"))
-REPLICA_BLOCK = common_centroid(REPLICA, ("tap_rp", "vraw", "tap_rx"), ("tap_rx", "tap_rx", "VSS"))
+DIVIDER_BLOCK = common_centroid(DIVIDER, ("tap_n1", "vraw", "tap_vd"), ("tap_vd", "tap_vd", "AVSS"))
+REPLICA_BLOCK = common_centroid(REPLICA, ("tap_rp", "vraw", "tap_rx"), ("tap_rx", "tap_rx", "AVSS"))
 
 isq_dummy = ndummy(ISQ_SCM[0] / 2)
 NMOS_PAIRS = [
@@ -301,37 +301,37 @@ NMOS_PAIRS = [
     dict(gap=2.0, shift=0.45, bottom=dict(items=[
         ndummy(2), mirror_half("mir"), mirror_half("VREF"), ndummy(2), gap(3.0),
         isq_dummy, isq_half("m1"), isq_half("m2"), isq_dummy]),
-         top=dict(tap=("ptap1", "VSS"), items=[
+         top=dict(tap=("ptap1", "AVSS"), items=[
         ndummy(2), mirror_half("VREF"), mirror_half("mir"), ndummy(2), gap(3.0),
         isq_dummy, isq_half("m2"), isq_half("m1"), isq_dummy])),
     # the input pairs of the buffer and of the tap follower, each in its own well at its tail,
     # beside m3 and m4
-    dict(shift=0.0, bottom=dict(tap=("ptap1", "VSS", len(PAIR_BLOCK)), well=("tail", 0, 2),
+    dict(shift=0.0, bottom=dict(tap=("ptap1", "AVSS", len(PAIR_BLOCK)), well=("tail", 0, 2),
                                 items=PAIR_BLOCK + M4_ROW),
-         top=dict(tap=("ptap1", "VSS", len(TAP_PAIR_BLOCK)), well=("tail2", 0, 4),
+         top=dict(tap=("ptap1", "AVSS", len(TAP_PAIR_BLOCK)), well=("tail2", 0, 4),
                   items=TAP_PAIR_BLOCK + M4_ROW)),
     # self-cascode cells 1 to 4, the right pair under the output filter, tied below where the
     # tap follower's well leaves the row beneath without a tie
-    dict(shift=0.0, bottom=dict(tap=("ptap1", "VSS"), items=scm_cell(1) + [gap(3.0)] + scm_cell(3)),
-         top=dict(tap=("ptap1", "VSS"), items=scm_cell(2) + [gap(3.0)] + scm_cell(4))),
+    dict(shift=0.0, bottom=dict(tap=("ptap1", "AVSS"), items=scm_cell(1) + [gap(3.0)] + scm_cell(3)),
+         top=dict(tap=("ptap1", "AVSS"), items=scm_cell(2) + [gap(3.0)] + scm_cell(4))),
     # cells 5 and 6, the small nmos and the tap's replica pair on the right under the output filter;
-    # the replica's gate line rp, a PMOS gate that must follow the supply, runs beside pgate, not VSS
+    # the replica's gate line rp, a PMOS gate that must follow the supply, runs beside pgate, not AVSS
     dict(shift=0.0, nets=["VREF"], after={"tap_rp": "pgate"}, bottom=dict(items=scm_cell(5) + [gap(3.0)] + STARTUP_NMOS
                                                  + [gap(3.0)] + REPLICA_BLOCK),
-         top=dict(tap=("ptap1", "VSS"), items=scm_cell(6) + [gap(3.0)] + TRIM_NMOS)),
+         top=dict(tap=("ptap1", "AVSS"), items=scm_cell(6) + [gap(3.0)] + TRIM_NMOS)),
     # the tap: the follower's mirror load as a cross quad and the start-up's clearing devices,
     # under the divider pair and the tap cell, with the follower's output filter on the right;
-    # arm takes the lowest track, below VSS, so that it runs beside no net of the tap
-    dict(shift=0.45, first=["arm", "VSS", "kb", "VREF"], bottom=dict(items=tap_mirror("mir2", "VREF2") + [
-        gap(1.5), nfet(CLEAR, "vraw", "arm", "VSS"), nfet(CLEAR, "vtap", "arm", "VSS"),
+    # arm takes the lowest track, below AVSS, so that it runs beside no net of the tap
+    dict(shift=0.45, first=["arm", "AVSS", "kb", "VREF"], bottom=dict(items=tap_mirror("mir2", "VREF2") + [
+        gap(1.5), nfet(CLEAR, "vraw", "arm", "AVSS"), nfet(CLEAR, "vtap", "arm", "AVSS"),
         nfet(LIFT, "VREF", "kb", "tap_g1")]),
-         top=dict(tap=("ptap1", "VSS"), items=tap_mirror("VREF2", "mir2") + [gap(3.0)] + DIVIDER_BLOCK
+         top=dict(tap=("ptap1", "AVSS"), items=tap_mirror("VREF2", "mir2") + [gap(3.0)] + DIVIDER_BLOCK
                   + tap_cell())),
 ]
 
 # npn array, every device in parallel, so any order is common-centroid
-NPN_PAIR = dict(gap=2.0, ring=True, bottom=dict(items=[npn("VSS", "VSS")] + [npn("vbe", "VSS")] * NPN_COUNT
-                                                 + [npn("VSS", "VSS")]), top=None)
+NPN_PAIR = dict(gap=2.0, ring=True, bottom=dict(items=[npn("AVSS", "AVSS")] + [npn("vbe", "AVSS")] * NPN_COUNT
+                                                 + [npn("AVSS", "AVSS")]), top=None)
 
 
 def row_height(row):
@@ -441,7 +441,7 @@ def draw_pair(pair, y):
         for rx in (x1, x2):
             place(pcell("ptap1", {"w": "0.78u", "l": um(snap(y_end - y_start - 0.98))}), rx, y_start + 1.18)
             box("Metal1", rx + 0.23, y_start + 0.3, rx + 0.55, y_end + 1.1)
-        terms.append((x1 + 0.39, snap(y_end + 0.99), "VSS", "m1m2", 1))
+        terms.append((x1 + 0.39, snap(y_end + 0.99), "AVSS", "m1m2", 1))
         y_end += 1.6
         x_end = x2 + 0.78
 
@@ -549,7 +549,7 @@ if unused:
 track_count = {}
 for net, *_ in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-# The tap's high-impedance nets go last, beside each other and the quiet n4, and a VSS column
+# The tap's high-impedance nets go last, beside each other and the quiet n4, and a AVSS column
 # takes each of their old places, so that neither the supply-borne nets (pcas, arm) nor their
 # release-1 neighbours (g1, vraw) couple into them along the columns' length.
 columns = [net for net in track_count if track_count[net] > 1 and net not in PORTS]
@@ -557,7 +557,7 @@ for net in QUIET_LAST:
     columns[columns.index(net)] = SHIELD
 columns = PORTS + columns + QUIET_LAST
 
-# The start-up's arm follows the supply through xca, so a VSS column stands between it and the
+# The start-up's arm follows the supply through xca, so a AVSS column stands between it and the
 # stack top beside it.
 columns.insert(columns.index("arm"), SHIELD)
 y_pins = snap(y + 1.0)
@@ -566,11 +566,11 @@ for index, net in enumerate(columns):
     cx = COLUMN_X0 + index * COLUMN_PITCH
     ys = []
     if net == SHIELD:
-        # a VSS column as long as its neighbours, tied to every VSS track that reaches it
+        # a AVSS column as long as its neighbours, tied to every AVSS track that reaches it
         spans = [ty for track_net, ty, *_ in tracks if track_net in (columns[index - 1], columns[index + 1])]
         box("Metal4", cx - 0.1, min(spans), cx + 0.1, max(spans))
         for track_net, ty, x1, x2 in tracks:
-            if track_net == "VSS" and min(x1, track_x["VSS"]) <= cx <= x2 and min(spans) <= ty <= max(spans):
+            if track_net == "AVSS" and min(x1, track_x["AVSS"]) <= cx <= x2 and min(spans) <= ty <= max(spans):
                 via("m3m4", cx, ty)
         continue
     for track_net, ty, x1, x2 in tracks:

@@ -351,12 +351,12 @@ def groups(devices):
         if device.model == "npn13g2":
             if device.drain == device.gate == "vbe":
                 found["npn"].append(device)
-        elif device.model == "sg13_hv_pmos" and channel == {"xbias_nb", "vdd"}:
+        elif device.model == "sg13_hv_pmos" and channel == {"xbias_nb", "avdd"}:
             if device.gate == "pgate":
                 found["main"].append(device)
             elif match := re.fullmatch(r"xbias_lg([0-3])", device.gate):
                 found[f"bit{match.group(1)}"].append(device)
-        elif device.model == "sg13_hv_pmos" and device.gate == "pgate" and (match := re.fullmatch(r"xptat_c([1-6])", device.drain if device.source == "vdd" else device.source)) and "vdd" in channel:
+        elif device.model == "sg13_hv_pmos" and device.gate == "pgate" and (match := re.fullmatch(r"xptat_c([1-6])", device.drain if device.source == "avdd" else device.source)) and "avdd" in channel:
             found[f"leg{match.group(1)}"].append(device)
         elif device.model == "sg13_hv_nmos" and (match := re.fullmatch(r"xptat_g([1-6])", device.gate)):
             found[f"{'upper' if device.gate in channel else 'lower'}{match.group(1)}"].append(device)

@@ -146,29 +146,29 @@ def test_garbled_record_fails(tmp_path, garble):
 
 def flat_core():
     """A flat nair_core with one group of every device that the mismatch draw reads."""
-    lines = [".subckt nair_core VDD VSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3"]
-    lines += [f"X{n} vbe vbe VSS VSS npn13g2 nx=1" for n in range(8)]
-    lines += ["X20 VSS VSS VSS VSS npn13g2 nx=1"]
-    lines += [f"X3{n} xbias_nb pgate VDD VDD sg13_hv_pmos w=1u l=10u" for n in range(2)]
+    lines = [".subckt nair_core AVDD AVSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3"]
+    lines += [f"X{n} vbe vbe AVSS AVSS npn13g2 nx=1" for n in range(8)]
+    lines += ["X20 AVSS AVSS AVSS AVSS npn13g2 nx=1"]
+    lines += [f"X3{n} xbias_nb pgate AVDD AVDD sg13_hv_pmos w=1u l=10u" for n in range(2)]
     for bit in range(4):
-        lines += [f"X4{bit}{n} VDD xbias_lg{bit} xbias_nb VDD sg13_hv_pmos w=1u l=10u" for n in range(2**bit)]
+        lines += [f"X4{bit}{n} AVDD xbias_lg{bit} xbias_nb AVDD sg13_hv_pmos w=1u l=10u" for n in range(2**bit)]
     for cell in range(1, 7):
         below = "vbe" if cell == 1 else f"xptat_n{cell - 1}"
         above = "vraw" if cell == 6 else f"xptat_n{cell}"
-        lines += [f"X5{cell} xptat_c{cell} pgate VDD VDD sg13_hv_pmos w=2u l=40u",
-                  f"X6{cell} {above} xptat_g{cell} {below} VSS sg13_hv_nmos w=10u l=20u",
-                  f"X7{cell} {above} xptat_g{cell} xptat_g{cell} VSS sg13_hv_nmos w=11.5u l=5u",
-                  f"X8{cell} xptat_g{cell} xptat_g{cell} {above} VSS sg13_hv_nmos w=11.5u l=5u"]
+        lines += [f"X5{cell} xptat_c{cell} pgate AVDD AVDD sg13_hv_pmos w=2u l=40u",
+                  f"X6{cell} {above} xptat_g{cell} {below} AVSS sg13_hv_nmos w=10u l=20u",
+                  f"X7{cell} {above} xptat_g{cell} xptat_g{cell} AVSS sg13_hv_nmos w=11.5u l=5u",
+                  f"X8{cell} xptat_g{cell} xptat_g{cell} {above} AVSS sg13_hv_nmos w=11.5u l=5u"]
     lines += ["X90 xbuffer_mir vraw xbuffer_tail xbuffer_tail sg13_hv_pmos w=8u l=6u",
               "X91 VREF VREF_S xbuffer_tail xbuffer_tail sg13_hv_pmos w=8u l=6u",
-              "X92 xbuffer_mir xbuffer_mir VSS VSS sg13_hv_nmos w=2u l=20u",
-              "X93 VREF xbuffer_mir VSS VSS sg13_hv_nmos w=2u l=20u"]
+              "X92 xbuffer_mir xbuffer_mir AVSS AVSS sg13_hv_nmos w=2u l=20u",
+              "X93 VREF xbuffer_mir AVSS AVSS sg13_hv_nmos w=2u l=20u"]
     # the tap and its follower, which the model of VREF leaves out
-    lines += ["X94 xtap_n1 vraw xtap_vd VSS sg13_hv_nmos w=16u l=6u",
+    lines += ["X94 xtap_n1 vraw xtap_vd AVSS sg13_hv_nmos w=16u l=6u",
               "X95 xtapbuffer_mir vtap xtapbuffer_tail xtapbuffer_tail sg13_hv_pmos w=6u l=5u",
               "X96 VREF2 VREF2_S xtapbuffer_tail xtapbuffer_tail sg13_hv_pmos w=6u l=5u",
-              "X97 xtapbuffer_mir xtapbuffer_mir VSS VSS sg13_hv_nmos w=4u l=20u",
-              "X98 VREF2 xtapbuffer_mir VSS VSS sg13_hv_nmos w=4u l=20u", ".ends nair_core"]
+              "X97 xtapbuffer_mir xtapbuffer_mir AVSS AVSS sg13_hv_nmos w=4u l=20u",
+              "X98 VREF2 xtapbuffer_mir AVSS AVSS sg13_hv_nmos w=4u l=20u", ".ends nair_core"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,4 +1,4 @@
-# Tests of the start from pcas held at VDD
+# Tests of the start from pcas held at AVDD
 from pathlib import Path
 
 import pytest
@@ -8,11 +8,11 @@ from nair import pcas_start, records, sim
 CASES = Path(__file__).parent / "cases"
 
 CELL = """* cell
-.subckt nair_core VDD VSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3
-rpcas pcas VSS 1meg
-rload VDD VSS 3meg
-vout VREF VSS pwl(0 1.0 1.1m 1.0 1.2m 1.1)
-vout2 VREF2 VSS pwl(0 0.45 1.1m 0.45 1.2m 0.5)
+.subckt nair_core AVDD AVSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3
+rpcas pcas AVSS 1meg
+rload AVDD AVSS 3meg
+vout VREF AVSS pwl(0 1.0 1.1m 1.0 1.2m 1.1)
+vout2 VREF2 AVSS pwl(0 0.45 1.1m 0.45 1.2m 0.5)
 .ends nair_core
 """
 
@@ -21,8 +21,8 @@ vout2 VREF2 VSS pwl(0 0.45 1.1m 0.45 1.2m 0.5)
 
 def test_port_is_added_last():
     text = pcas_start.with_port(CELL)
-    assert ".subckt nair_core VDD VSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3 pcas\n" in text
-    assert "rpcas pcas VSS 1meg" in text
+    assert ".subckt nair_core AVDD AVSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3 pcas\n" in text
+    assert "rpcas pcas AVSS 1meg" in text
 
 
 def test_port_follows_continued_lines():
@@ -35,7 +35,7 @@ def test_port_follows_continued_lines():
     CELL + CELL,
     CELL.replace(".ends nair_core\n", ""),
     CELL.replace("TRIM3\n", "TRIM3 pcas\n", 1),
-    CELL.replace("rpcas pcas VSS 1meg", "rpcas pcasx VSS 1meg\n* pcas"),
+    CELL.replace("rpcas pcas AVSS 1meg", "rpcas pcasx AVSS 1meg\n* pcas"),
 ])
 def test_port_refuses_a_bad_netlist(text):
     with pytest.raises(sim.SimulationError):
@@ -139,7 +139,7 @@ def test_garbled_log_fails(change):
 
 
 def test_cell_without_pcas_fails(tmp_path, capsys):
-    status, _ = run(tmp_path, CELL.replace("rpcas pcas VSS 1meg\n", ""), capsys)
+    status, _ = run(tmp_path, CELL.replace("rpcas pcas AVSS 1meg\n", ""), capsys)
     assert status == 1
 
 
