@@ -85,6 +85,8 @@ layout:
 	mkdir -p build/gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	  klayout -zz -r layout/nair_core.py; status=$$?; rm -rf $$tmp; exit $$status
+	mkdir -p build/lef
+	$(PYTHON) layout/lef.py build/gds/nair_core.gds build/lef/nair_core.lef
 
 render: layout
 	klayout -zz -r layout/render.py

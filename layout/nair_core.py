@@ -42,12 +42,20 @@ CAPS = {"xcq": (10, "pcas", "AVDD"), "xcp": (10, "pgate", "AVDD"),
         "xcr": (17.7, "vraw", "AVSS"), "xcf": (63, "VREF", "AVSS"),
         "xcf2": (36, "VREF2", "AVSS"), "xch": (14, "vtap", "AVSS")}
 PORTS = ["AVDD", "AVSS", "VREF", "VREF_S", "VREF2", "VREF2_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+SUPPLIES = ["AVDD", "AVSS"]
 QUIET_LAST = ["vtap", "tap_g1"]
 SHIELD = "shield"
 
 TRACK_PITCH = 0.55
 COLUMN_PITCH = 0.5
-COLUMN_X0 = 1.0
+# Pins at the top edge on Metal4, each centred on one of the top level's Metal4 tracks
+# (pitch 0.48 um from the macro's left edge): the supplies 2.88 um wide, the signals three
+# tracks apart, each output beside its sense line
+M4_TRACK = 0.48
+PIN_TRACK = {"AVDD": 4, "AVSS": 11, "VREF": 17, "VREF_S": 20, "VREF2": 24, "VREF2_S": 27,
+             "TRIM0": 31, "TRIM1": 34, "TRIM2": 37, "TRIM3": 40}
+SUPPLY_PIN = (2.88, 2.0)
+SIGNAL_PIN = (0.3, 1.0)
 ITEM_GAP = 0.7
 STUB_SPACE = 0.41
 GRID = 0.005
@@ -57,8 +65,8 @@ ly.technology_name = "sg13g2"
 ly.dbu = 0.001
 top = ly.create_cell("nair_core")
 LAYER = {name: ly.layer(*spec) for name, spec in {
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}.items()}
 
 
@@ -233,7 +241,7 @@ PMOS_PAIRS = [
     dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=units("dd332d1233t")),
          top=dict(items=units("ttttttttttt"))),
     # the tap's units, the replica and the leg crossed about the middle, and their cascodes in
-    # two fingers to keep the rows one unit high; g1 takes the top track with a AVSS shield below
+    # two fingers to keep the rows one unit high; g1 takes the top track with an AVSS shield below
     # it, because every other net of this channel moves with the supply
     dict(shift=0.45, shield=("AVSS", "tap_g1"), bottom=dict(tap=("ntap1", "AVDD"), items=units("frmrfdmrmf") + [
         mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_rm", "tap_rp", "tap_rm"], ["pcas"] * 2)]),
@@ -549,7 +557,7 @@ if unused:
 track_count = {}
 for net, *_ in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-# The tap's high-impedance nets go last, beside each other and the quiet n4, and a AVSS column
+# The tap's high-impedance nets go last, beside each other and the quiet n4, and an AVSS column
 # takes each of their old places, so that neither the supply-borne nets (pcas, arm) nor their
 # release-1 neighbours (g1, vraw) couple into them along the columns' length.
 columns = [net for net in track_count if track_count[net] > 1 and net not in PORTS]
@@ -557,16 +565,21 @@ for net in QUIET_LAST:
     columns[columns.index(net)] = SHIELD
 columns = PORTS + columns + QUIET_LAST
 
-# The start-up's arm follows the supply through xca, so a AVSS column stands between it and the
+# The start-up's arm follows the supply through xca, so an AVSS column stands between it and the
 # stack top beside it.
 columns.insert(columns.index("arm"), SHIELD)
-y_pins = snap(y + 1.0)
-track_x = {net: COLUMN_X0 + index * COLUMN_PITCH for index, net in enumerate(columns) if net != SHIELD}
-for index, net in enumerate(columns):
-    cx = COLUMN_X0 + index * COLUMN_PITCH
+
+# Port columns on the pins' tracks, the others packed to their right
+left = top.dbbox().left
+y_top = snap(y + 1.4)
+column_x = [snap(left + PIN_TRACK[net] * M4_TRACK) for net in PORTS]
+for net in columns[len(PORTS):]:
+    column_x.append(snap(column_x[-1] + (2 * COLUMN_PITCH if len(column_x) == len(PORTS) else COLUMN_PITCH)))
+track_x = {net: cx for net, cx in zip(columns, column_x) if net != SHIELD}
+for index, (net, cx) in enumerate(zip(columns, column_x)):
     ys = []
     if net == SHIELD:
-        # a AVSS column as long as its neighbours, tied to every AVSS track that reaches it
+        # an AVSS column as long as its neighbours, tied to every AVSS track that reaches it
         spans = [ty for track_net, ty, *_ in tracks if track_net in (columns[index - 1], columns[index + 1])]
         box("Metal4", cx - 0.1, min(spans), cx + 0.1, max(spans))
         for track_net, ty, x1, x2 in tracks:
@@ -578,14 +591,13 @@ for index, net in enumerate(columns):
             via("m3m4", cx, ty)
             ys.append(ty)
 
-    # pin and label on Metal2 at the top edge
+    # pin and label at the top edge
     if net in PORTS:
-        via("m2m4", cx, y_pins)
-        box("Metal2", cx - 0.1, y_pins - 0.4, cx + 0.1, y_pins + 0.4)
-        box("Metal3", cx - 0.1, y_pins - 0.4, cx + 0.1, y_pins + 0.4)
-        box("Metal2.pin", cx - 0.1, y_pins - 0.4, cx + 0.1, y_pins + 0.4)
-        top.shapes(LAYER["Metal2.text"]).insert(pya.DText(net, pya.DTrans(cx, y_pins)))
-        ys.append(y_pins)
+        width, depth = SUPPLY_PIN if net in SUPPLIES else SIGNAL_PIN
+        for layer in ("Metal4", "Metal4.pin"):
+            box(layer, cx - width / 2, y_top - depth, cx + width / 2, y_top)
+        top.shapes(LAYER["Metal4.text"]).insert(pya.DText(net, pya.DTrans(cx, y_top - depth / 2)))
+        ys.append(y_top)
     box("Metal4", cx - 0.1, min(ys), cx + 0.1, max(ys))
 
 # Metal3 tracks, each run out to its column
@@ -595,7 +607,11 @@ for net, ty, x1, x2 in tracks:
         x1, x2 = min(x1, cx), max(x2, cx)
     box("Metal3", x1 - 0.1, ty - 0.145, x2 + 0.1, ty + 0.145)
 
+# Put the macro's lower left corner at the origin, where its LEF has it
+bbox = top.dbbox()
+top.transform(pya.DTrans(-bbox.left, -bbox.bottom))
+bbox = top.dbbox()
+
 os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
 ly.write(GDS)
-bbox = top.dbbox()
 print(f"wrote {GDS}: {bbox.width():.2f} x {bbox.height():.2f} um = {bbox.area():.0f} um2")

@@ -371,3 +371,39 @@ square wave is the figure of the long ripple record (`make ripple-record`). Its 
 took more than 50 minutes each for 200 us of square wave on the extracted netlist and were
 stopped unfinished, so that figure does not exist yet.
 
+
+## Integration views
+
+### Pins
+
+The macro is placed by the digital flow of the chip's top level, whose stock power grid ties
+every instance pin named VDD to the 1.2 V core net and runs TopMetal1 and TopMetal2 stripes
+across the die. The supply pins are therefore named AVDD and AVSS, and the LEF obstructs the
+whole outline on Metal1 to TopMetal2 apart from the pin shapes.
+
+Every pin lies on Metal4 at the top edge, above the npn array, in the order below. Each pin is
+centred on a Metal4 track of the top level (pitch 0.48 um from the macro's left edge), so a
+vertical Metal4 wire of the top level lands on it from outside the outline.
+
+| Pin | Track | Width (um) | Depth (um) |
+|---|---|---|---|
+| AVDD | 4 | 2.88 | 2.0 |
+| AVSS | 11 | 2.88 | 2.0 |
+| VREF | 17 | 0.3 | 1.0 |
+| VREF_S | 20 | 0.3 | 1.0 |
+| VREF2 | 24 | 0.3 | 1.0 |
+| VREF2_S | 27 | 0.3 | 1.0 |
+| TRIM0 to TRIM3 | 31, 34, 37, 40 | 0.3 | 1.0 |
+
+The room comes from the column bank at the left edge and from the margin above the npn
+array's substrate ring, so the outline and the area (39,954 um2) stay as they were. Each
+pin is the top of its own Metal4 column. The ten port columns, which ran at 0.5 um in the
+bank's first 4.5 um, now run on their pins' tracks over the first 19 um of the rows, where
+Metal4 carries nothing else, and the other columns follow them in the same order at the same
+pitch. So every column keeps its neighbours: AVSS runs between AVDD and VREF, each output
+beside its sense line, and the trim lines, which are static, between VREF2_S and the first
+column of an inner net. The tap's high-impedance nets (vtap and g1) keep the last two columns,
+far from every pin. The npn array's Metal3 tracks cross the output columns at the top, which
+adds some crossings of 0.06 um2 each to vbe and AVSS.
+
+The GDS is drawn with the outline's lower left corner at the origin, where the LEF has it.
