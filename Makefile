@@ -48,12 +48,12 @@ CORES ?= 2
 crossings: SAMPLES ?= 30
 crossings: RECORD ?= doc/crossings.md
 crossings: netlist
-	$(PYTHON) -m nair.records crossings --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
+	$(PYTHON) -m nair.crossings --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
 
 mismatch: SAMPLES ?= 300
 mismatch: RECORD ?= doc/mismatch.md
 mismatch: netlist
-	$(PYTHON) -m nair.records mismatch --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
+	$(PYTHON) -m nair.mismatch --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
 
 # the ripple bench's square wave held for SQUARE_US at every corner and crossing; a trial, e.g.
 # SQUARE_US=40 RECORD=/tmp/ripple.md, must write elsewhere
@@ -68,7 +68,7 @@ ripple-record: netlist
 trim-tolerance: SAMPLES ?= 30
 trim-tolerance: RECORD ?= doc/trim_tolerance.md
 trim-tolerance: netlist
-	$(PYTHON) -m nair.records trim-tolerance --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
+	$(PYTHON) -m nair.trim_tolerance --samples $(SAMPLES) --record $(RECORD) --cores $(CORES)
 
 # nair_core layout and its picture
 .PHONY: layout render netlist

@@ -1,4 +1,4 @@
-# Crossing and mismatch records
+# What the records share
 
 import argparse
 import concurrent.futures
@@ -18,30 +18,19 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from nair import sim, trim
+from nair import sim
 from nair.trim import CODE_MAX
 
 ROOT = sim.ROOT
 LIMITS = Path("signoff/nair.limits.toml")
 PROJECT = Path("signoff/nair.toml")
-CROSSINGS_CONFIG = Path("records/crossings.toml")
-CROSSINGS_RECORD = Path("doc/crossings.md")
-MISMATCH_RECORD = Path("doc/mismatch.md")
-TOLERANCE_CONFIG = Path("records/trim_tolerance.toml")
-TOLERANCE_RECORD = Path("doc/trim_tolerance.md")
 BUILD = Path("build/signoff")
 INPUTS = ("circuits/", "benches/", "nair/", "signoff/", "records/")
 
-CROSSING_BENCHES = ("startup", "restart", "dropout", "brownout", "fastramp", "pcas_start", "psrr", "stability", "trim")
 TRIM_BENCH = "trim"
 TRIM_FIGURES = ("code", "d_code8_mv", "vref_untrimmed_v", "tc_untrimmed_ppm", "vref_v", "tc_ppm")
 TAP_TRIM_FIGURES = ("vref2_v", "tc2_ppm")
 RECORD_FIGURES = (*TRIM_FIGURES, *TAP_TRIM_FIGURES)
-TOLERANCE_FIGURES = (*TRIM_FIGURES, "clipped")
-CROSSING_SAMPLES = 30
-MISMATCH_SAMPLES = 300
-TOLERANCE_SAMPLES = 30
-REACH_CODES = 2
 TYPICAL = "tt"
 
 CONFIDENCE = 0.95
@@ -138,6 +127,12 @@ def statistic(values, kind):
     raise RecordError(f"the statistic {kind!r} is not handled here")
 
 
+def tc_figures(values):
+    return {"mean": mean_estimate(values), "sigma": sigma_estimate(values), "mean_2sigma": mean_plus_two_sigma(values)}
+
+
+# trim codes
+
 def trim_code(value):
     try:
         number = float(value)
@@ -146,35 +141,6 @@ def trim_code(value):
     if not (math.isfinite(number) and number == int(number) and 0 <= number <= CODE_MAX):
         raise RecordError(f"trim code {value!r} is not an integer from 0 to {CODE_MAX}")
     return int(number)
-
-
-def code_counts(codes):
-    """Number of samples at each code from 0 to 15."""
-    if len(codes) == 0:
-        raise RecordError("there are no trim codes")
-    counts = [0] * (CODE_MAX + 1)
-    for code in codes:
-        counts[trim_code(code)] += 1
-    return counts
-
-
-@dataclasses.dataclass(frozen=True)
-class Reach:
-    least: int
-    largest: int
-    margin_low: int
-    margin_high: int
-    met: bool
-
-
-def trim_reach(codes, margin=REACH_CODES):
-    """Least and largest code and their distances to 0 and 15."""
-    if len(codes) == 0:
-        raise RecordError("there are no trim codes")
-    chosen = [trim_code(code) for code in codes]
-    least, largest = min(chosen), max(chosen)
-    low, high = least, CODE_MAX - largest
-    return Reach(least, largest, low, high, low >= margin and high >= margin)
 
 
 # rows
@@ -687,131 +653,6 @@ def failure_lines(failures):
     return ["## Failures", ""] + [f"- {failure}" for failure in failures] + [""]
 
 
-# crossings
-
-def crossing_cells(row, by_key, corners, locked):
-    """A row's cell at each crossing, with its failures where the row holds at every corner."""
-    cells, failures = [], []
-    held = row.held_at(locked)
-    for corner in corners:
-        run = by_key.get((row.bench, corner))
-        if run is None:
-            cells.append("not run")
-            continue
-        if run.failure:
-            cells.append("not measured")
-            if held == "every corner":
-                failures.append(f"row {row.name} is not measured at {corner}, because the {row.bench} bench failed")
-            continue
-        try:
-            verdict = row_verdict(row, run.figures)
-        except RecordError as failure:
-            cells.append(f"not measured ({failure})")
-            if held == "every corner":
-                failures.append(f"row {row.name} is not measured at {corner}: {failure}")
-            continue
-        where = f" at sample {verdict.index + 1}" if run.samples and not row.statistic else ""
-        text = f"{number(verdict.worst)}{where}, {'met' if verdict.met else 'not met'}"
-        status = run.statuses.get(row.name)
-        if status is None:
-            text += ", no signoff verdict"
-        elif status.startswith("met") != verdict.met:
-            text += f", signoff: {status}"
-            failures.append(f"row {row.name} at {corner}: this record says {'met' if verdict.met else 'not met'}, signoff says {status}")
-        if not verdict.met and held == "every corner":
-            failures.append(f"row {row.name} is not met at {corner}: {number(verdict.worst)} against {row.limit()}")
-        cells.append(text)
-    return cells, failures
-
-
-def figure_cell(run, name):
-    if run is None:
-        return "not run"
-    if run.failure:
-        return "failed"
-    return ", ".join(number(value) for value in run.figures.get(name, [])) or "not printed"
-
-
-def crossings_record(command, samples, corners, runs, rows, locked, benches, revision_before, revision_after):
-    names = list(corners)
-    by_key = {(run.bench, run.corner): run for run in runs}
-    failures = [f"{run.bench} at {run.corner} failed: {run.failure}" for run in runs if run.failure]
-    failures += [f"{bench} at {corner} did not run" for bench in CROSSING_BENCHES for corner in names if (bench, corner) not in by_key]
-    failures += source_failures(runs, revision_before, revision_after)
-
-    # rows
-    row_lines = []
-    for row in rows:
-        if row.bench not in CROSSING_BENCHES:
-            why = "bench not in the crossings" if row.bench in benches else "no such bench yet"
-            row_lines.append([row.name, row.source, row.figure, row.limit(), row.held_at(locked)] + [f"not run ({why})"] * len(names))
-            continue
-        cells, found = crossing_cells(row, by_key, names, locked)
-        failures += found
-        row_lines.append([row.name, row.source, row.figure, row.limit(), row.held_at(locked)] + cells)
-
-    # trim reach
-    reach_lines = []
-    for corner in names:
-        run = by_key.get((TRIM_BENCH, corner))
-        codes = [figures["code"] for _, figures, _ in run.sample_rows if figures is not None] if run else []
-        if not codes:
-            reach_lines.append([corner, 0, "-", "-", "-", "-", "not measured"])
-            failures.append(f"the trim reach at {corner} is not measured")
-            continue
-        reach = trim_reach(codes)
-        partial = "" if len(codes) == run.samples else f" (of {run.samples})"
-        reach_lines.append([corner, f"{len(codes)}{partial}", reach.least, reach.largest, reach.margin_low, reach.margin_high,
-                            "met" if reach.met and not partial else "not met" if not reach.met else "incomplete"])
-        if not reach.met:
-            failures.append(f"the trim reach at {corner} is not met: codes {reach.least} to {reach.largest}")
-
-    text = ["# Crossings of the specification's ranges", "",
-            "The locked corners pair the slow process with the worst-case passives and HBT and the fast "
-            "process with the highest supply. These runs cover the other pairings that the specification's "
-            "ranges allow. Each block's shortest bench ran once at each crossing, and the trim bench ran "
-            f"{samples} mismatch samples there.", "",
-            f"The figures come from `{command}`, which ran each bench with `signoff sim {CROSSINGS_CONFIG} BENCH "
-            "--corner CROSSING`.", *source_text(runs, revision_before, revision_after), "",
-            f"**Result: {'failed, see the failures below' if failures else 'every row that holds at every corner is met, and so is the trim reach'}.**", ""]
-    text += table(["Crossing", "Process", "VDD (V)", "Temperature (°C)", "Resistors", "Capacitors", "HBT"],
-                  [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", corner.res, corner.cap, corner.hbt]
-                   for corner in corners.values()])
-
-    text += ["## Rows", "",
-             "Each cell holds the worst value at the crossing and its verdict against the limit. A locked row "
-             f"comes from {LIMITS}, a project row from {PROJECT} and a crossings row from {CROSSINGS_CONFIG}, "
-             "which may add rows to these runs alone. A row held at the typical corner alone, "
-             "or a stretch row, is judged for information and fails nothing.", ""]
-    text += table(["Row", "File", "Figure", "Limit", "Held at"] + names, row_lines)
-
-    text += ["## Trim reach", "",
-             f"The reach is met when every sample's code stays at least {REACH_CODES} codes inside 0 to {CODE_MAX}.", ""]
-    text += table(["Crossing", "Samples", "Least code", "Largest code", "Margin to 0", f"Margin to {CODE_MAX}", "Reach"], reach_lines)
-
-    # figures of the deck benches
-    text += ["## Figures", ""]
-    for bench in CROSSING_BENCHES:
-        if bench == TRIM_BENCH:
-            continue
-        bench_runs = [by_key.get((bench, corner)) for corner in names]
-        quantities = []
-        for run in filter(None, bench_runs):
-            quantities += [name for name in run.figures if name not in quantities]
-        lines = [[name] + [figure_cell(run, name) for run in bench_runs] for name in quantities]
-        text += [f"### {bench}", ""] + table(["Figure"] + names, lines or [["none"] + ["no figures"] * len(names)])
-
-    # trim samples
-    for corner in names:
-        run = by_key.get((TRIM_BENCH, corner))
-        lines = [[sample] + ([number(figures[name]) for name in RECORD_FIGURES] if figures
-                             else [f"failed: {error}"] + [""] * (len(RECORD_FIGURES) - 1))
-                 for sample, figures, error in (run.sample_rows if run else [])]
-        text += [f"### trim at {corner}", ""] + table(["Sample", *RECORD_FIGURES], lines or [["none"] + ["failed"] * len(RECORD_FIGURES)])
-
-    return runs_section(text, runs, "Crossing", failures)
-
-
 def runs_section(text, runs, where, failures):
     """Close a record with its table of runs and its failures."""
     text = text + ["## Runs", "", "Per sample is the time of the run times its cores over its samples.", ""]
@@ -820,583 +661,54 @@ def runs_section(text, runs, where, failures):
     return "\n".join(text), failures
 
 
-def bench_kind(entry):
-    """Whether a bench of a configuration runs a deck or a command."""
-    kinds = [kind for kind in ("deck", "command") if kind in entry]
-    if len(kinds) != 1:
-        raise RecordError(f"bench {entry.get('name')!r} names {' and '.join(kinds) or 'neither a deck nor a command'}")
-    return kinds[0]
-
-
-def crossings(samples, record, command, report, cores=SIMULATORS):
-    corners = sim.corners(ROOT / CROSSINGS_CONFIG)
-    locked = list(sim.corners(ROOT / LIMITS))
-    rows = load_rows(LIMITS, "locked") + load_rows(PROJECT, "project") + load_rows(CROSSINGS_CONFIG, "crossings")
-    entries = {entry["name"]: entry for path in (PROJECT, CROSSINGS_CONFIG) for entry in sim.load_toml(ROOT / path).get("bench", [])}
-    benches = set(entries)
-    missing = [bench for bench in CROSSING_BENCHES if bench not in benches]
-    if missing:
-        raise RecordError(f"{PROJECT} and {CROSSINGS_CONFIG} define no bench {', '.join(missing)}")
-
-    # run the long trim runs first, so the short ones fill the other slot
-    runs = [Run(CROSSINGS_CONFIG, bench, name, BUILD / f"crossings.{name}.{bench}", samples if bench == TRIM_BENCH else None,
-                conditions=corner, names=RECORD_FIGURES, kind=bench_kind(entries[bench]))
-            for bench in (TRIM_BENCH, *[name for name in CROSSING_BENCHES if name != TRIM_BENCH]) for name, corner in corners.items()]
-    revision_before = tree_state()
-    report(f"{len(runs)} runs at {', '.join(corners)}, {cores} at a time, on {revision_before.describe()}")
-    runs = run_all(runs, cores, report)
-    revision_after = tree_state()
-
-    # order the runs as the benches and crossings are listed
-    runs.sort(key=lambda run: (CROSSING_BENCHES.index(run.bench), list(corners).index(run.corner)))
-    text, failures = crossings_record(command, samples, corners, runs, rows, locked, benches, revision_before, revision_after)
-    write_record(record, text, report)
-    for failure in failures:
-        report(f"failure: {failure}")
-    return 1 if failures else 0
-
-
-# mismatch
-
-@dataclasses.dataclass(frozen=True)
-class Spread:
-    samples: int
-    tc: dict
-    tc_untrimmed: dict
-    vref: Estimate
-    vref_untrimmed: Estimate
-    level: dict
-    level_untrimmed: dict
-    largest_tc: float
-    largest_sample: int
-    tc2: dict
-    vref2: Estimate
-    level2: dict
-    largest_tc2: float
-    largest_sample2: int
-    counts: list
-    pinned_low: list
-    pinned_high: list
-
-
-def tc_figures(values):
-    return {"mean": mean_estimate(values), "sigma": sigma_estimate(values), "mean_2sigma": mean_plus_two_sigma(values)}
-
-
-def level(values):
-    """Mean, least and greatest of an output over the samples, in volts."""
-    values = np.asarray(values, dtype=float)
-    return {"mean": float(values.mean()), "least": float(values.min()), "greatest": float(values.max())}
-
-
-def spread(samples):
-    """Statistics of one corner's trimmed samples, given as (number, figures) pairs."""
-    if len(samples) < 2:
-        raise RecordError(f"{len(samples)} samples, at least 2 are needed")
-    try:
-        values = {name: [figures[name] for _, figures in samples] for name in RECORD_FIGURES}
-    except KeyError as missing:
-        raise RecordError(f"a sample has no {missing.args[0]}") from None
-    largest = int(np.argmax(values["tc_ppm"]))
-    largest2 = int(np.argmax(values["tc2_ppm"]))
-    return Spread(len(samples), tc_figures(values["tc_ppm"]), tc_figures(values["tc_untrimmed_ppm"]),
-                  spread_estimate(values["vref_v"]), spread_estimate(values["vref_untrimmed_v"]),
-                  level(values["vref_v"]), level(values["vref_untrimmed_v"]), float(values["tc_ppm"][largest]), samples[largest][0],
-                  tc_figures(values["tc2_ppm"]), spread_estimate(values["vref2_v"]), level(values["vref2_v"]),
-                  float(values["tc2_ppm"][largest2]), samples[largest2][0], code_counts(values["code"]),
-                  [sample for sample, figures in samples if figures["code"] == 0],
-                  [sample for sample, figures in samples if figures["code"] == CODE_MAX])
-
-
-def corner_spread(run):
-    """A corner's statistics, or the reason there are none. A lost sample voids the corner."""
-    if run.failure:
-        raise RecordError(run.failure)
-    return spread([(sample, figures) for sample, figures, _ in run.sample_rows])
-
-
-def mismatch_record(command, samples, runs, revision_before, revision_after, tc_limit, tc2_limit):
-    failures = [f"trim at {run.corner} failed: {run.failure}" for run in runs if run.failure]
-    failures += source_failures(runs, revision_before, revision_after)
-    spreads = {}
-    for run in runs:
-        try:
-            spreads[run.corner] = corner_spread(run)
-        except RecordError as failure:
-            if not run.failure:
-                failures.append(f"trim at {run.corner}: {failure}")
-
-    text = ["# Trim over mismatch", "",
-            f"The production trim was run on {samples} mismatch samples at each locked corner. Each sample is "
-            "one draw of the kit's mismatch with signoff's fixed seed for its number, read at code 8, given "
-            "the code of the trim map and swept from 0 to 70 °C. The trim reads VREF alone, and VREF2 is "
-            "judged at the code that VREF was given.", "",
-            f"The figures come from `{command}`, which ran `signoff sim {PROJECT} trim --corner CORNER "
-            f"--samples {samples}` at each corner.", *source_text(runs, revision_before, revision_after), "",
-            "Every interval is a 95 % confidence interval. The mean uses Student's t, sigma the chi-square "
-            "distribution of the sample variance, and sigma/mean the chi-square interval of sigma over the "
-            "sample mean, whose own error is neglected. Mean plus 2 sigma uses a percentile bootstrap of "
-            f"{BOOTSTRAP_RESAMPLES} resamples with seed {BOOTSTRAP_SEED}. Sigma is taken with n - 1.", "",
-            f"**Result: {'failed, see the failures below' if failures else 'every sample of every corner was read'}.**", ""]
-
-    # box TC
-    lines = []
-    for corner, result in spreads.items():
-        for output, label, figures in (("VREF", "after trim", result.tc), ("VREF", "before trim", result.tc_untrimmed),
-                                       ("VREF2", "after trim", result.tc2)):
-            lines.append([corner, result.samples, output, label, estimate_text(figures["mean"], digits=2),
-                          estimate_text(figures["sigma"], digits=2), estimate_text(figures["mean_2sigma"], digits=2)])
-    text += ["## Box TC from 0 to 70 °C", "", "Figures are in ppm/°C.", ""]
-    text += table(["Corner", "Samples", "Output", "Code", "Mean", "Sigma", "Mean + 2 sigma"], lines or [["none"] + [""] * 6])
-    lines = [[corner, f"{result.largest_tc:.2f}", result.largest_sample, f"{result.largest_tc2:.2f}", result.largest_sample2]
-             for corner, result in spreads.items()]
-    text += [f"The row tc_trimmed holds every sample of VREF to at most {tc_limit:g} ppm/°C, and the row tc2 "
-             f"holds every sample of VREF2 to at most {tc2_limit:g} ppm/°C.", ""]
-    text += table(["Corner", "Largest TC of VREF after trim (ppm/°C)", "Sample", "Largest TC of VREF2 after trim (ppm/°C)", "Sample"],
-                  lines or [["none", "", "", "", ""]])
-
-    # spread
-    lines = [[corner, result.samples, estimate_text(result.vref, 100), estimate_text(result.vref_untrimmed, 100),
-              estimate_text(result.vref2, 100)]
-             for corner, result in spreads.items()]
-    text += ["## Spread at 27 °C", "", "Figures are sigma/mean in percent.", ""]
-    text += table(["Corner", "Samples", "VREF after trim (vref_v)", "VREF before trim (vref_untrimmed_v)", "VREF2 after trim (vref2_v)"],
-                  lines or [["none", "", "", "", ""]])
-
-    # levels
-    lines = [[corner, result.samples, output, label, *(f"{figures[key]:.5f}" for key in ("mean", "least", "greatest"))]
-             for corner, result in spreads.items()
-             for output, label, figures in (("VREF", "after trim", result.level), ("VREF", "before trim", result.level_untrimmed),
-                                            ("VREF2", "after trim", result.level2))]
-    text += ["## Levels at 27 °C", "", "Figures are in volts, over the samples of each corner.", ""]
-    text += table(["Corner", "Samples", "Output", "Code", "Mean", "Least", "Greatest"], lines or [["none"] + [""] * 6])
-
-    # codes
-    lines = [[corner, *result.counts, ", ".join(map(str, result.pinned_low)) or "none", ", ".join(map(str, result.pinned_high)) or "none"]
-             for corner, result in spreads.items()]
-    text += ["## Trim codes", "", "Each cell counts the samples that the map gave that code.", ""]
-    text += table(["Corner", *map(str, range(CODE_MAX + 1)), "Samples at 0", f"Samples at {CODE_MAX}"],
-                  lines or [["none"] + [""] * (CODE_MAX + 3)])
-
-    return runs_section(text, runs, "Corner", failures)
-
-
-def mismatch(samples, record, command, report, cores=SIMULATORS):
-    corners = sim.corners(ROOT / LIMITS)
-    limits = {row.name: row for row in load_rows(LIMITS, "locked")}
-    if "tc_trimmed" not in limits or limits["tc_trimmed"].maximum is None:
-        raise RecordError(f"{LIMITS} has no row tc_trimmed with a max")
-    project = {row.name: row for row in load_rows(PROJECT, "project")}
-    if "tc2" not in project or project["tc2"].maximum is None:
-        raise RecordError(f"{PROJECT} has no row tc2 with a max")
-
-    # one corner after another, each on every simulator slot
-    runs = [Run(PROJECT, TRIM_BENCH, name, BUILD / f"mismatch.{name}.trim", samples, cores=cores, conditions=corner,
-                names=RECORD_FIGURES)
-            for name, corner in corners.items()]
-    revision_before = tree_state()
-    report(f"{samples} samples at each of {', '.join(corners)}, on {revision_before.describe()}")
-    runs = run_all(runs, 1, report)
-    revision_after = tree_state()
-    text, failures = mismatch_record(command, samples, runs, revision_before, revision_after, limits["tc_trimmed"].maximum,
-                                     project["tc2"].maximum)
-    write_record(record, text, report)
-    for failure in failures:
-        report(f"failure: {failure}")
-    return 1 if failures else 0
-
-
-# trim at the tester's errors
-
-CHARACTERISATION_KEYS = ("vref_v", "d_mv", "ends_mv", "tc_ppm", "slope_room_uv", "slope_warm_uv")
-
-
-@dataclasses.dataclass(frozen=True)
-class Budget:
-    step_mv: float
-    step_codes: tuple
-    slope_room_uv: float
-    slope_warm_uv: float
-    reading_error_mv: float
-    temperature_error_c: float
-
-    @property
-    def d_per_c_mv(self):
-        """Shift of d when the part sits one degree above both set points."""
-        return (self.slope_warm_uv - self.slope_room_uv) * 1e-3
-
-    @property
-    def worst_per_c_mv(self):
-        """Largest shift of d for one degree off at each set point, in any direction."""
-        return (abs(self.slope_room_uv) + abs(self.slope_warm_uv)) * 1e-3
-
-    @property
-    def error_mv(self):
-        return abs(self.reading_error_mv) + abs(self.temperature_error_c) * self.worst_per_c_mv
-
-    @property
-    def met(self):
-        return self.error_mv < self.step_mv
-
-
-def code_steps(rows):
-    """Step of d from each code to the next, from a characterisation of every code."""
-    if [row.get("code") for row in rows] != list(range(CODE_MAX + 1)):
-        raise RecordError(f"the characterisation does not hold codes 0 to {CODE_MAX} in order")
-    for row in rows:
-        for key in CHARACTERISATION_KEYS:
-            value = row.get(key)
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise RecordError(f"the characterisation gives code {row['code']} {key} = {value!r}")
-    steps = np.diff([row["d_mv"] for row in rows])
-    if np.any(steps <= 0):
-        raise RecordError("d does not rise with code in the characterisation")
-    return steps
-
-
-def reading_budget(rows, reading_error_mv, temperature_error_c):
-    """The stated errors against the least step of d between neighbouring codes."""
-    steps = code_steps(rows)
-    least = int(np.argmin(steps))
-    read = rows[trim.CODE_READ]
-    return Budget(float(steps[least]), (least, least + 1), read["slope_room_uv"], read["slope_warm_uv"],
-                  abs(reading_error_mv), abs(temperature_error_c))
-
-
-def code_penalty(rows):
-    """The code of least box TC, its worse neighbour, and the TC that the neighbour adds."""
-    code_steps(rows)
-    tc = [row["tc_ppm"] for row in rows]
-    best = int(np.argmin(tc))
-    worse = max((code for code in (best - 1, best + 1) if 0 <= code <= CODE_MAX), key=lambda code: tc[code])
-    return best, worse, tc[worse] - tc[best]
-
-
-def bench_errors(command):
-    """Tester errors of a trim bench, from its command."""
-    if not isinstance(command, str) or shlex.split(command)[:3] != ["python3", "-m", "nair.trim"]:
-        raise RecordError(f"the command {command!r} does not run python3 -m nair.trim")
-    try:
-        return trim.tester_errors(command)
-    except ValueError as failure:
-        raise RecordError(str(failure)) from None
-
-
-def move_direction(reading_error_mv, temperature_error_c, d_per_c_mv):
-    """Sign of the code move that an error can cause. The map lowers the code as d rises."""
-    return -int(np.sign(reading_error_mv + temperature_error_c * d_per_c_mv))
-
-
-@dataclasses.dataclass(frozen=True)
-class Shift:
-    moved: list
-    far: list
-    wrong_way: list
-    clipped: list
-    other_parts: list
-
-
-def compare_samples(base, samples, reading_error_mv, temperature_error_c, direction):
-    """Codes of a run against the error-free run, with samples given as (number, figures) pairs.
-
-    A sample whose untrimmed figures differ from the error-free run's is another part, and so is
-    one whose d is not shifted by exactly the reading error when the temperatures are right.
-    """
-    reference = dict(base)
-    if sorted(reference) != sorted(number for number, _ in samples) or len(reference) != len(samples):
-        raise RecordError("the run does not hold the same samples as the error-free run")
-    moved, far, wrong_way, clipped, other_parts = [], [], [], [], []
-    for number, figures in samples:
-        before = reference[number]
-        same = all(math.isclose(figures[name], before[name], rel_tol=1e-7) for name in ("vref_untrimmed_v", "tc_untrimmed_ppm"))
-        if temperature_error_c == 0:
-            same = same and abs(figures["d_code8_mv"] - before["d_code8_mv"] - reading_error_mv) < 1e-5
-        if not same:
-            other_parts.append(number)
-        move = figures["code"] - before["code"]
-        if move:
-            moved.append((number, before["code"], figures["code"]))
-        if abs(move) > 1:
-            far.append(number)
-        if move and direction is not None and int(np.sign(move)) != direction:
-            wrong_way.append(number)
-        if figures.get("clipped"):
-            clipped.append(number)
-    return Shift(moved, far, wrong_way, clipped, other_parts)
-
-
-def signed(value):
-    return f"{value:+g}" if value else "0"
-
-
-def sample_list(numbers):
-    return ", ".join(map(str, numbers)) or "none"
-
-
-def characterise_netlist(netlist, corner, folder, report):
-    """Every code at the corner without mismatch, on one netlist."""
-    folder = (ROOT / folder).resolve()
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    header = folder / "header.spice"
-    header.write_text(sim.header(corner) + "\n")
-    with sim.Simulator(header, netlist, corner.vdd, folder / "ngspice") as simulator:
-        return trim.characterisation(simulator, report=lambda text: report(f"characterisation: {text}"))
-
-
-def run_netlist(run):
-    found = sorted((ROOT / run.out / "netlists").glob("*.spice"))
-    if len(found) != 1:
-        raise RecordError(f"the {run.bench} run left {len(found)} netlists, not one")
-    return found[0]
-
-
-def tolerance_record(command, samples, corner, runs, errors, rows, characterisation_failure, netlist,
-                     revision_before, revision_after, tc_limit):
-    failures = [f"{run.bench} failed: {run.failure}" for run in runs if run.failure]
-    failures += source_failures(runs, revision_before, revision_after)
-    base = runs[0]
-    reading_error = max(abs(errors[run.bench][0]) for run in runs)
-    temperature_error = max(abs(errors[run.bench][1]) for run in runs)
-
-    # characterisation and budget
-    budget = penalty = fitted = None
-    if characterisation_failure:
-        failures.append(f"the characterisation failed: {characterisation_failure}")
-    else:
-        try:
-            budget = reading_budget(rows, reading_error, temperature_error)
-            penalty = code_penalty(rows)
-            fitted = trim.fit_map([row["code"] for row in rows], [row["d_mv"] for row in rows], [row["ends_mv"] for row in rows])
-        except (RecordError, trim.MeasurementError) as failure:
-            failures.append(f"the characterisation can't be used: {failure}")
-    if budget and not budget.met:
-        failures.append(f"the stated errors move d by up to {budget.error_mv:.3f} mV, not less than the least step of {budget.step_mv:.3f} mV")
-    if fitted and fitted != trim.DESIGN_MAP:
-        failures.append(f"the characterisation fits {fitted}, but the trim uses {trim.DESIGN_MAP}")
-
-    # each run against the error-free one
-    shifts, spreads = {}, {}
-    for run in runs:
-        if run.failure:
-            continue
-        pairs = [(number, figures) for number, figures, _ in run.sample_rows]
-        spreads[run.bench] = tc_figures([figures["tc_ppm"] for _, figures in pairs])
-        if spreads[run.bench]["mean_2sigma"].value > tc_limit:
-            failures.append(f"{run.bench}: mean + 2 sigma of the trimmed TC is {spreads[run.bench]['mean_2sigma'].value:.2f} ppm/°C, over {tc_limit:g}")
-        if base.failure:
-            continue
-        reading_mv, temperature_c = errors[run.bench]
-        direction = None if temperature_c and budget is None else move_direction(reading_mv, temperature_c, budget.d_per_c_mv if budget else 0.0)
-        try:
-            shift = compare_samples([(number, figures) for number, figures, _ in base.sample_rows], pairs, reading_mv, temperature_c, direction)
-        except RecordError as failure:
-            failures.append(f"{run.bench}: {failure}")
-            continue
-        shifts[run.bench] = shift
-        for samples_found, what in ((shift.far, "moved by more than one code"), (shift.wrong_way, "moved against the error"),
-                                    (shift.other_parts, "are not the parts of the error-free run")):
-            if samples_found:
-                failures.append(f"{run.bench}: samples {sample_list(samples_found)} {what}")
-
-    text = ["# Trim at the tester's accuracy", "",
-            "The production trim reads d = V(70 °C) - V(27 °C) at code 8, maps it to a code and applies it. A tester "
-            "that reads d wrong, or holds the part at other temperatures than the set points, can pick another code. "
-            f"The same {samples} mismatch samples at {corner.name} were trimmed once with an exact tester and once "
-            "with each stated error in each direction.", "",
-            f"The figures come from `{command}`, which ran `signoff sim {TOLERANCE_CONFIG} BENCH --corner {corner.name} "
-            f"--samples {samples}` for each bench below and then characterised every code at {corner.name} without "
-            f"mismatch on the netlist of the error-free run ({netlist or 'none, see the failures'}), with the trim's own "
-            "characterisation.", *source_text(runs, revision_before, revision_after), "",
-            f"**Result: {'failed, see the failures below' if failures else 'every part stayed within one code of its error-free code, and mean + 2 sigma of the trimmed TC stayed within the limit in every run'}.**", ""]
-
-    # stated accuracy
-    text += ["## The production reading", "",
-             "You must read d and hold both set points within these bounds:", ""]
-    text += table(["Quantity", "Stated error"],
-                  [["d at code 8", f"±{reading_error:g} mV"],
-                   ["Temperature of the part at 27 °C and at 70 °C", f"±{temperature_error:g} °C"]])
-    if budget:
-        room, warm = budget.slope_room_uv, budget.slope_warm_uv
-        cancel = "the same figure here, because the two slopes have opposite signs" if room * warm < 0 else \
-            "more than a common offset gives, because the two slopes have the same sign"
-        text += [
-            "The map picks the code whose predicted d lies nearest to its target, so an error in d below the least "
-            f"step of d between neighbouring codes moves the code by one at most. The least step is {budget.step_mv:.3f} mV "
-            f"(code {budget.step_codes[0]} to {budget.step_codes[1]}).", "",
-            f"At code 8, VREF moves by {room:+.1f} µV/°C at 27 °C and {warm:+.1f} µV/°C at 70 °C. A part that sits 1 °C "
-            f"above both set points is read with d off by {budget.d_per_c_mv * 1e3:+.1f} µV. Errors of up to 1 °C at each set "
-            f"point, in any direction, move d by at most {budget.worst_per_c_mv * 1e3:.1f} µV, {cancel}.", "",
-            f"Alone, the reading of d may be off by {budget.step_mv:.3f} mV, or each temperature by "
-            f"{budget.step_mv / budget.worst_per_c_mv:.1f} °C. With both stated errors at once, d is off by at most "
-            f"{abs(budget.reading_error_mv):g} + {abs(budget.temperature_error_c):g} × {budget.worst_per_c_mv:.3f} = "
-            f"{budget.error_mv:.3f} mV, which is {100 * budget.error_mv / budget.step_mv:.0f} % of the least step.", ""]
-    if penalty:
-        best, worse, added = penalty
-        text += [f"One code away from the code of least box TC (code {best}) adds at most {added:.2f} ppm/°C (code {worse}) "
-                 f"on the typical part, far inside the {tc_limit:g} ppm/°C of row tc_trimmed.", ""]
-    if rows and budget:
-        steps = code_steps(rows)
-        lines = [[row["code"], f"{row['vref_v']:.5f}", f"{row['d_mv']:+.3f}", f"{steps[row['code']]:.3f}" if row["code"] < CODE_MAX else "",
-                  f"{row['ends_mv']:+.3f}", f"{row['tc_ppm']:.2f}", f"{row['slope_room_uv']:+.1f}", f"{row['slope_warm_uv']:+.1f}"]
-                 for row in rows]
-        text += ["### Characterisation", "",
-                 f"Every code at {corner.name} without mismatch, on the netlist named above.", ""]
-        text += table(["Code", "VREF at 27 °C (V)", "d (mV)", "Step to the next code (mV)", "V(70 °C) - V(0 °C) (mV)",
-                       "Box TC (ppm/°C)", "dVREF/dT at 27 °C (µV/°C)", "dVREF/dT at 70 °C (µV/°C)"], lines)
-    if fitted:
-        design = trim.DESIGN_MAP
-        text += ["The map fitted to these codes and the map that the trim uses:", ""]
-        text += table(["Map", "slope_mv", "offset_codes", "target_mv"],
-                      [["fitted", f"{fitted.slope_mv:g}", f"{fitted.offset_codes:g}", f"{fitted.target_mv:g}"],
-                       ["DESIGN_MAP", f"{design.slope_mv:g}", f"{design.offset_codes:g}", f"{design.target_mv:g}"]])
-
-    # runs
-    lines = []
-    for run in runs:
-        reading_mv, temperature_c = errors[run.bench]
-        shift, spread_figures = shifts.get(run.bench), spreads.get(run.bench)
-        if run.failure:
-            lines.append([run.bench, signed(reading_mv), signed(temperature_c), "failed", "", "", "", "", "", ""])
-            continue
-        clipped = [number for number, figures, _ in run.sample_rows if figures["clipped"]]
-        lines.append([run.bench, signed(reading_mv), signed(temperature_c),
-                      len(shift.moved) if shift else "not compared", sample_list(shift.far) if shift else "",
-                      sample_list(shift.wrong_way) if shift else "", sample_list(clipped),
-                      estimate_text(spread_figures["mean"], digits=2), estimate_text(spread_figures["sigma"], digits=2),
-                      estimate_text(spread_figures["mean_2sigma"], digits=2)])
-    text += ["## Runs at the stated errors", "",
-             "A positive temperature error puts the part above both set points. Codes moved counts the samples whose "
-             "code differs from the error-free run. A clipped sample asked for more than half a code past 0 or past 15 "
-             "and was given the end code. TC figures are the box TC after trim from 0 to 70 °C in ppm/°C, with 95 % "
-             "intervals as in the mismatch record.", ""]
-    text += table(["Bench", "Reading error (mV)", "Temperature error (°C)", "Codes moved", "Moved more than one code",
-                   "Moved against the error", "Clipped", "Mean TC", "Sigma", "Mean + 2 sigma"], lines)
-    moved_lines = [[bench, ", ".join(f"{number} ({old} to {new})" for number, old, new in shift.moved) or "none"]
-                   for bench, shift in shifts.items() if bench != base.bench]
-    text += ["Samples whose code moved, with the code without and with the error:", ""]
-    text += table(["Bench", "Samples"], moved_lines or [["none", "no run was compared"]])
-
-    # samples
-    if not base.failure:
-        header = ["Sample", "d without error (mV)"] + [run.bench for run in runs]
-        lines = []
-        for index, (number, figures, _) in enumerate(base.sample_rows):
-            cells = [number, f"{figures['d_code8_mv']:+.3f}"]
-            for run in runs:
-                if run.failure:
-                    cells.append("failed")
-                    continue
-                found = run.sample_rows[index][1]
-                cells.append(f"{found['code']}, {found['tc_ppm']:.2f}" + (", clipped" if found["clipped"] else ""))
-            lines.append(cells)
-        text += ["## Samples", "", "Each cell holds the code and the box TC after trim (ppm/°C).", ""]
-        text += table(header, lines)
-
-    return runs_section(text, runs, "Corner", failures)
-
-
-def trim_tolerance(samples, record, command, report, cores=SIMULATORS):
-    corner = sim.corners(ROOT / LIMITS)[TYPICAL]
-    limits = {row.name: row for row in load_rows(LIMITS, "locked")}
-    if "tc_trimmed" not in limits or limits["tc_trimmed"].maximum is None:
-        raise RecordError(f"{LIMITS} has no row tc_trimmed with a max")
-
-    # benches and their errors
-    project = {entry.get("name"): entry for entry in sim.load_toml(ROOT / PROJECT).get("bench", [])}
-    if TRIM_BENCH not in project:
-        raise RecordError(f"{PROJECT} has no bench {TRIM_BENCH}")
-    errors = {TRIM_BENCH: bench_errors(project[TRIM_BENCH].get("command"))}
-    if errors[TRIM_BENCH] != (0.0, 0.0):
-        raise RecordError(f"the {TRIM_BENCH} bench of {PROJECT} carries tester errors")
-    for entry in sim.load_toml(ROOT / TOLERANCE_CONFIG).get("bench", []):
-        name = entry.get("name", "")
-        if not is_trim(name) or name in errors:
-            raise RecordError(f"{TOLERANCE_CONFIG}: bench {name!r} is not a new trim_NAME bench")
-        errors[name] = bench_errors(entry.get("command"))
-        if errors[name] == (0.0, 0.0):
-            raise RecordError(f"{TOLERANCE_CONFIG}: bench {name} carries no tester error")
-    if len(errors) < 2:
-        raise RecordError(f"{TOLERANCE_CONFIG} adds no trim bench with tester errors")
-
-    # the runs, then the characterisation on the error-free run's netlist
-    runs = [Run(TOLERANCE_CONFIG, bench, TYPICAL, BUILD / f"tolerance.{TYPICAL}.{bench}", samples, conditions=corner,
-                names=TOLERANCE_FIGURES) for bench in errors]
-    revision_before = tree_state()
-    report(f"{len(runs)} runs of {samples} samples at {TYPICAL}, {cores} at a time, on {revision_before.describe()}")
-    runs = run_all(runs, cores, report)
-    rows, characterisation_failure, netlist = None, None, None
-    try:
-        netlist = run_netlist(runs[0])
-        rows = characterise_netlist(netlist, corner, BUILD / "tolerance.characterise", report)
-    except (RecordError, sim.SimulationError, trim.MeasurementError, OSError) as failure:
-        characterisation_failure = str(failure)
-    revision_after = tree_state()
-    if revision_after != revision_before:
-        raise RecordError(f"the inputs changed while the runs went on (from {revision_before.describe()} "
-                          f"to {revision_after.describe()}), so no record is written")
-
-    shown = netlist.relative_to(ROOT) if netlist else None
-    text, failures = tolerance_record(command, samples, corner, runs, errors, rows, characterisation_failure, shown,
-                                      revision_before, revision_after, limits["tc_trimmed"].maximum)
-    write_record(record, text, report)
-    for failure in failures:
-        report(f"failure: {failure}")
-    return 1 if failures else 0
-
-
-def write_record(path, text, report):
+def write_record(path, text, failures, report):
+    """Write a record and report its failures. The exit status is 1 when there are any."""
     path = Path(path)
     path = path if path.is_absolute() else ROOT / path
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     report(f"wrote {path}")
+    for failure in failures:
+        report(f"failure: {failure}")
+    return 1 if failures else 0
 
+
+# command line
 
 def check_cores(parser, cores):
     if cores < 1 or cores > (os.cpu_count() or 1):
         parser.error(f"--cores must be from 1 to the {os.cpu_count()} cores of this machine")
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    defaults = {"crossings": (CROSSING_SAMPLES, CROSSINGS_RECORD), "mismatch": (MISMATCH_SAMPLES, MISMATCH_RECORD),
-                "trim-tolerance": (TOLERANCE_SAMPLES, TOLERANCE_RECORD)}
-    parser = argparse.ArgumentParser(prog="python3 -m nair.records", description="Write a crossing, mismatch or trim-tolerance record of nair.")
-    parser.add_argument("record_kind", choices=tuple(defaults))
-    parser.add_argument("--samples", type=int, help="mismatch samples (default: " +
-                        ", ".join(f"{samples} for {kind}" for kind, (samples, _) in defaults.items()) + ")")
-    parser.add_argument("--record", type=Path, help="where to write the record (default: " +
-                        ", ".join(str(path) for _, path in defaults.values()) + ")")
-    parser.add_argument("--cores", type=int, default=SIMULATORS,
-                        help=f"simulator processes at once, one thread each (default: {SIMULATORS})")
-    args = parser.parse_args(argv)
-    full, default = defaults[args.record_kind]
-    samples = full if args.samples is None else args.samples
-    record = args.record or default
-    report = lambda text: progress(args.record_kind, text)
-
-    # A short trial must not replace the committed record.
-    if samples < 2:
-        parser.error("--samples must be at least 2")
-    check_cores(parser, args.cores)
-    if samples != full and (ROOT / record).resolve() == (ROOT / default).resolve():
-        parser.error(f"{default} holds the run with {full} samples; give --record for a trial with {samples}")
-
-    command = shlex.join(["python3", "-m", "nair.records", *argv])
-
+def run_record(write, report):
+    """Write a record, and report the reason when it can't be written."""
     # end on SIGTERM through the same path as an interrupt, so the runs in flight are stopped
     signal.signal(signal.SIGTERM, lambda *_: sys.exit(128 + signal.SIGTERM))
     try:
-        if args.record_kind == "crossings":
-            return crossings(samples, record, command, report, args.cores)
-        if args.record_kind == "trim-tolerance":
-            return trim_tolerance(samples, record, command, report, args.cores)
-        return mismatch(samples, record, command, report, args.cores)
+        return write()
     except (RecordError, sim.SimulationError, OSError) as failure:
         report(f"failed, {failure}")
         return 1
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def record_command(argv, kind, description, write, full, default):
+    """Read the command line of a record over mismatch samples, then run write(samples, record, command, report, cores)."""
+    argv = sys.argv[1:] if argv is None else argv
+    module = f"nair.{kind.replace('-', '_')}"
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("--samples", type=int, default=full, help=f"mismatch samples (default: {full})")
+    parser.add_argument("--record", type=Path, default=default, help=f"where to write the record (default: {default})")
+    parser.add_argument("--cores", type=int, default=SIMULATORS,
+                        help=f"simulator processes at once, one thread each (default: {SIMULATORS})")
+    args = parser.parse_args(argv)
+    report = lambda text: progress(kind, text)
+
+    # A short trial must not replace the committed record.
+    if args.samples < 2:
+        parser.error("--samples must be at least 2")
+    check_cores(parser, args.cores)
+    if args.samples != full and (ROOT / args.record).resolve() == (ROOT / default).resolve():
+        parser.error(f"{default} holds the run with {full} samples; give --record for a trial with {args.samples}")
+
+    command = shlex.join(["python3", "-m", module, *argv])
+    return run_record(lambda: write(args.samples, args.record, command, report, args.cores), report)

@@ -3,11 +3,11 @@
 import argparse
 import math
 import shlex
-import signal
 import sys
 from pathlib import Path
 
 from nair import records, sim
+from nair.crossings import CROSSINGS_CONFIG
 from nair.records import RecordError, Run
 
 CONFIG = Path("records/ripple.toml")
@@ -22,7 +22,7 @@ PRINTED = ("square_us", "vref_end", "idd_ua", *(f"{output}_{window}" for output 
 def record_corners():
     """The locked corners, then the crossings of the crossing record."""
     locked = sim.corners(records.ROOT / records.LIMITS)
-    crossings = sim.corners(records.ROOT / records.CROSSINGS_CONFIG)
+    crossings = sim.corners(records.ROOT / CROSSINGS_CONFIG)
     shared = sorted(set(locked) & set(crossings))
     if shared:
         raise RecordError(f"{', '.join(shared)} is both a locked corner and a crossing")
@@ -90,7 +90,7 @@ def ripple_record(command, square_us, corners, runs, revision_before, revision_a
     text = ["# Ripple over a long square wave", "",
             f"The ripple bench's 100 mV pk-pk square wave at 25 MHz is held on VDD for {square_us:g} us here, against "
             "30 us in the bench that signoff runs, so a slow drift of VREF or VREF2 under the ripple shows at the end. "
-            f"The runs cover each corner of {records.LIMITS} and each crossing of {records.CROSSINGS_CONFIG}.", "",
+            f"The runs cover each corner of {records.LIMITS} and each crossing of {CROSSINGS_CONFIG}.", "",
             f"The figures come from `{command}`, which ran `signoff sim {CONFIG} {BENCH} --corner CORNER "
             f"--at square={square_us:g}u{' --schematic' if any(run.schematic for run in runs) else ''}` at each corner.", *records.source_text(runs, revision_before, revision_after), "",
             f"**Result: {'failed, see the failures below' if failures else 'every corner gave its figures'}.**", ""]
@@ -128,10 +128,7 @@ def ripple(square_us, names, schematic, record, command, report, cores):
     revision_after = records.tree_state()
 
     text, failures = ripple_record(command, square_us, corners, runs, revision_before, revision_after)
-    records.write_record(record, text, report)
-    for failure in failures:
-        report(f"failure: {failure}")
-    return 1 if failures else 0
+    return records.write_record(record, text, failures, report)
 
 
 def main(argv=None):
@@ -157,14 +154,7 @@ def main(argv=None):
 
     command = shlex.join(["python3", "-m", "nair.ripple_record", *argv])
     report = lambda text: records.progress("ripple", text)
-
-    # end on SIGTERM through the same path as an interrupt, so the runs in flight are stopped
-    signal.signal(signal.SIGTERM, lambda *_: sys.exit(128 + signal.SIGTERM))
-    try:
-        return ripple(args.square_us, names, args.schematic, args.record, command, report, args.cores)
-    except (RecordError, sim.SimulationError, OSError) as failure:
-        report(f"failed, {failure}")
-        return 1
+    return records.run_record(lambda: ripple(args.square_us, names, args.schematic, args.record, command, report, args.cores), report)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
-# Crossing and mismatch records, without a simulator
+# What the records share, without a simulator
 
 import math
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -10,23 +9,13 @@ import numpy as np
 import pytest
 
 from nair import records
+from nair.crossings import CROSSINGS_CONFIG
 from nair.records import RecordError, Run
-
-CASES = Path(__file__).parent / "cases"
-LOCKED = ["tt", "ss_cold", "ff_hot"]
+from record_fakes import CASES, LOCKED, TYPICAL, copy_case, deck, fake_tree, trim_run
 
 
 def say(text):
     print(f"test_records: {text}", file=sys.stderr)
-
-
-def copy_case(name, tmp_path):
-    """A case folder with the netlist that signoff would have written beside it."""
-    out = tmp_path / name
-    shutil.copytree(CASES / name, out)
-    (out / "netlists").mkdir()
-    (out / "netlists/nair_core.schematic.spice").write_text("* stand-in netlist\n")
-    return out
 
 
 # statistics with known answers
@@ -91,38 +80,6 @@ def test_row_statistics():
     assert records.statistic([1, 3], "sigma/mean") == pytest.approx(math.sqrt(2) / 2, rel=1e-12)
     with pytest.raises(RecordError):
         records.statistic([1, 3], "3sigma")
-
-
-# trim codes
-
-def test_code_counts():
-    counts = records.code_counts([0, 15, 15, 7, 7.0])
-    assert len(counts) == 16 and sum(counts) == 5
-    assert (counts[0], counts[7], counts[15]) == (1, 2, 2)
-
-
-@pytest.mark.parametrize("codes", [[], [16], [-1], [3.5], [math.nan], ["seven"]])
-def test_code_counts_refuse_bad_codes(codes):
-    with pytest.raises(RecordError):
-        records.code_counts(codes)
-
-
-@pytest.mark.parametrize("codes, least, largest, met", [
-    ([3, 12], 3, 12, True),
-    ([12, 3], 3, 12, True),
-    ([2, 13], 2, 13, True),
-    ([1, 8], 1, 8, False),
-    ([8, 14], 8, 14, False),
-    ([0, 15], 0, 15, False),
-])
-def test_trim_reach(codes, least, largest, met):
-    reach = records.trim_reach(codes)
-    assert (reach.least, reach.largest, reach.margin_low, reach.margin_high, reach.met) == (least, largest, least, 15 - largest, met)
-
-
-def test_trim_reach_refuses_no_codes():
-    with pytest.raises(RecordError):
-        records.trim_reach([])
 
 
 # rows
@@ -347,7 +304,6 @@ def test_samples_past_the_count_or_no_folder_fail(tmp_path):
 
 # corner of a run
 
-TYPICAL = records.sim.Corner("tt", "tt", 3.3, 27.0)
 HOT_LOW = records.sim.Corner("ff_low_hot_bcs", "ff", 3.0, 70.0, "bcs", "bcs", "bcs")
 
 
@@ -377,27 +333,12 @@ def test_header_without_a_temperature_is_refused():
 
 # runs
 
-def trim_run(out, corner="tt", samples=3, returncode=1, conditions=TYPICAL):
-    run = Run(records.PROJECT, "trim", corner, out, samples, returncode=returncode, conditions=conditions,
-              stdout=(CASES / "records_trim_signoff.txt").read_text())
-    return records.analyse(run)
-
-
 def test_trim_run_is_read(tmp_path):
     run = trim_run(copy_case("records_trim", tmp_path))
     assert run.failure is None
     assert run.figures["code"] == [5, 10, 9]
     assert run.netlist == "Schematic of nair_core"
     assert run.statuses["vref_spread"].startswith("missed")
-
-
-def test_trim_run_with_a_lost_sample_fails(tmp_path):
-    out = copy_case("records_trim", tmp_path)
-    (out / "spec/trim/tt_sample_1/command.log").write_text("trim: failed, ngspice stopped\n")
-    run = trim_run(out)
-    assert run.failure and "1 of 3 samples" in run.failure
-    with pytest.raises(RecordError):
-        records.corner_spread(run)
 
 
 def test_trim_run_of_another_corner_fails(tmp_path):
@@ -431,12 +372,12 @@ def test_run_without_netlist_fails():
 def test_unexplained_exit_fails(tmp_path):
     stdout = (CASES / "records_restart_signoff.txt").read_text()
     out = copy_case("records_restart", tmp_path)
-    run = records.analyse(Run(records.CROSSINGS_CONFIG, "restart", "ff_low_hot_bcs", out, returncode=0, stdout=stdout, conditions=HOT_LOW))
+    run = records.analyse(Run(CROSSINGS_CONFIG, "restart", "ff_low_hot_bcs", out, returncode=0, stdout=stdout, conditions=HOT_LOW))
     assert run.failure is None and run.figures["idd_ratio"] == [1.0]
-    run = records.analyse(Run(records.CROSSINGS_CONFIG, "restart", "ff_low_hot_bcs", out, returncode=1, stdout=stdout, conditions=HOT_LOW))
+    run = records.analyse(Run(CROSSINGS_CONFIG, "restart", "ff_low_hot_bcs", out, returncode=1, stdout=stdout, conditions=HOT_LOW))
     assert run.failure.startswith("signoff exited with 1")
     wrong = records.sim.Corner("ff_low_hot_bcs", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")
-    run = records.analyse(Run(records.CROSSINGS_CONFIG, "restart", "ff_low_hot_bcs", out, returncode=0, stdout=stdout, conditions=wrong))
+    run = records.analyse(Run(CROSSINGS_CONFIG, "restart", "ff_low_hot_bcs", out, returncode=0, stdout=stdout, conditions=wrong))
     assert "sets res bcs, not the wcs" in run.failure
 
 
@@ -444,119 +385,9 @@ def test_broken_deck_run_fails_with_its_reason(tmp_path):
     out = tmp_path / "broken"
     (out / "netlists").mkdir(parents=True)
     (out / "netlists/nair_core.schematic.spice").write_text("* stand-in netlist\n")
-    run = records.analyse(Run(records.CROSSINGS_CONFIG, "broken", "tt", out, returncode=1,
+    run = records.analyse(Run(CROSSINGS_CONFIG, "broken", "tt", out, returncode=1,
                               stdout=(CASES / "records_broken_signoff.txt").read_text()))
     assert "vector nosuchnode" in run.failure
-
-
-# records
-
-def fake_tree():
-    return records.Tree("abc1234", (), "0123456789ab")
-
-
-def deck(bench, corner, figures, statuses=None, failure=None):
-    return Run(records.CROSSINGS_CONFIG, bench, corner, Path(f"build/signoff/crossings.{corner}.{bench}"), returncode=0,
-               figures=figures, statuses=statuses or {}, netlist="Schematic of nair_core", digests={"n.spice": "aa"}, failure=failure)
-
-
-def test_crossings_record_names_every_failure():
-    corners = {"hot": records.sim.Corner("hot", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")}
-    samples = [(1, {"code": 1, "d_code8_mv": 1.0, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 40.0, "vref_v": 1.07, "tc_ppm": 12.0,
-                    "vref2_v": 0.468, "tc2_ppm": 41.5}, None),
-               (2, {"code": 6, "d_code8_mv": 0.5, "vref_untrimmed_v": 1.09, "tc_untrimmed_ppm": 30.0, "vref_v": 1.08, "tc_ppm": 45.0,
-                    "vref2_v": 0.471, "tc2_ppm": 20.5}, None)]
-    trim = deck("trim", "hot", {name: [figures[name] for _, figures, _ in samples] for name in records.RECORD_FIGURES},
-                {"tc_trimmed": "missed on the schematic"})
-    trim.samples, trim.sample_rows = 2, samples
-    runs = [deck("startup", "hot", {"vref_v": [1.08], "error_pct": [1e-6]}, {"vref": "met on the schematic"}),
-            deck("psrr", "hot", {}, failure="ngspice: timestep too small"), trim]
-    rows = [records.Row("vref", "locked", "startup.vref_v", 1.02, 1.14, "V"), records.Row("psrr_100hz", "locked", "psrr.psrr_db", 40),
-            records.Row("tc_trimmed", "locked", "trim.tc_ppm", maximum=40, samples=30, corners=tuple(LOCKED)),
-            records.Row("idd", "locked", "startup.idd_ua", maximum=3, corners=("tt",)), records.Row("ripple", "locked", "ripple.vref_mvpp", maximum=10)]
-    text, failures = records.crossings_record("python3 -m nair.records crossings", 2, corners, runs, rows, LOCKED,
-                                              {"startup", "psrr", "trim", "ripple"}, fake_tree(), fake_tree())
-    say(f"{len(failures)} failures in the fake record")
-    assert "psrr at hot failed: ngspice: timestep too small" in failures
-    assert any(failure.startswith("row psrr_100hz is not measured") for failure in failures)
-    assert any(failure.startswith("row tc_trimmed is not met at hot: 45") for failure in failures)
-    assert any("trim reach at hot is not met: codes 1 to 6" in failure for failure in failures)
-    assert not any("idd" in failure or "ripple" in failure for failure in failures)
-    assert "| vref | locked | startup.vref_v | at least 1.02, at most 1.14 V | every corner | 1.08, met |" in text
-    assert "| tc_trimmed | locked | trim.tc_ppm | at most 40 | every corner | 45 at sample 2, not met |" in text
-    assert "| hot | 2 | 1 | 6 | 1 | 9 | not met |" in text
-    assert "not run (bench not in the crossings)" in text
-    assert "### psrr\n\n| Figure | hot |\n|---|---|\n| none | no figures |" in text
-    assert "| error_pct | 1e-06 |" in text
-    assert "| 2 | 6 | 0.5 | 1.09 | 30 | 1.08 | 45 | 0.471 | 20.5 |" in text
-    assert "**Result: failed" in text
-
-
-def tap_crossing(startup=None, brownout=None, fastramp=None, trim_samples=None):
-    """A fake crossing record at one crossing, with the tap's rows of the three configurations."""
-    corners = {"hot": records.sim.Corner("hot", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")}
-    runs = []
-    for bench, figures in (("startup", startup), ("brownout", brownout), ("fastramp", fastramp)):
-        if figures is not None:
-            runs.append(deck(bench, "hot", figures))
-    if trim_samples is not None:
-        run = deck("trim", "hot", {name: [figures[name] for _, figures, _ in trim_samples] for name in records.RECORD_FIGURES})
-        run.samples, run.sample_rows = len(trim_samples), trim_samples
-        runs.append(run)
-    rows = [records.Row("vref2_level", "project", "startup.vref2_v", 0.4311, 0.5061, "V"),
-            records.Row("tc2", "project", "trim.tc2_ppm", maximum=40, samples=30, corners=tuple(LOCKED)),
-            records.Row("vref2_spread", "project", "trim.vref2_v", maximum=0.01, statistic="sigma/mean", samples=30, corners=("tt",)),
-            records.Row("fastramp_vref2_ceiling", "project", "fastramp.vref2_peak_v", maximum=1.32, unit="V"),
-            records.Row("ripple2", "project", "ripple.vref2_mvpp", maximum=10, unit="mV"),
-            records.Row("brownout_vref2_ceiling", "crossings", "brownout.vref2_peak_v", maximum=1.32, unit="V")]
-    return records.crossings_record("c", 2, corners, runs, rows, LOCKED, {"startup", "brownout", "fastramp", "trim", "ripple"},
-                                    fake_tree(), fake_tree())
-
-
-def tap_sample(number, code, vref2_v, tc2_ppm):
-    return (number, {"code": code, "d_code8_mv": 0.0, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 20.0, "vref_v": 1.08,
-                     "tc_ppm": 14.0, "vref2_v": vref2_v, "tc2_ppm": tc2_ppm}, None)
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_crossings_judge_the_tap(order):
-    samples = [tap_sample(1, 4, 0.470, 12.0), tap_sample(2, 11, 0.466, 44.0)]
-    samples = [(number, samples[index][1], None) for number, index in zip((1, 2), order)]
-    worst = order.index(1) + 1
-    text, failures = tap_crossing({"vref2_v": [0.4686], "vref2_peak_v": [0.47]}, {"vref2_peak_v": [1.35], "vref2_v": [0.4686]},
-                                  {"vref2_peak_v": [0.48]}, samples)
-    say(f"tap rows with the worse sample at {worst}: {len(failures)} failures")
-    assert f"| tc2 | project | trim.tc2_ppm | at most 40 | every corner | 44 at sample {worst}, not met" in text
-    assert any(failure.startswith("row tc2 is not met at hot: 44") for failure in failures)
-    assert "| brownout_vref2_ceiling | crossings | brownout.vref2_peak_v | at most 1.32 V | every corner | 1.35, not met" in text
-    assert any(failure.startswith("row brownout_vref2_ceiling is not met at hot: 1.35") for failure in failures)
-    assert "| fastramp_vref2_ceiling | project | fastramp.vref2_peak_v | at most 1.32 V | every corner | 0.48, met" in text
-    assert "| vref2_level | project | startup.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.4686, met" in text
-    assert not any("vref2_spread" in failure or "ripple2" in failure for failure in failures)
-    spread = math.sqrt(8e-6) / 0.468
-    assert f"| vref2_spread | project | trim.vref2_v | sigma/mean at most 0.01 | tt only | {spread:.6g}, met" in text
-    assert "| ripple2 | project | ripple.vref2_mvpp | at most 10 mV | every corner | not run (bench not in the crossings) |" in text
-    assert "### brownout\n\n| Figure | hot |\n|---|---|\n| vref2_peak_v | 1.35 |\n| vref2_v | 0.4686 |" in text
-
-
-def test_crossings_fail_without_the_tap_figures():
-    _, failures = tap_crossing({"vref_v": [1.08]}, {"vref_peak_v": [1.1]}, {"vref2_peak_v": [0.48]})
-    assert any(failure.startswith("row vref2_level is not measured at hot: the bench printed no vref2_v") for failure in failures)
-    assert any(failure.startswith("row brownout_vref2_ceiling is not measured at hot: the bench printed no vref2_peak_v")
-               for failure in failures)
-    _, failures = tap_crossing({"vref2_v": [0.4686]}, None, {"vref2_peak_v": [0.48]})
-    assert "brownout at hot did not run" in failures
-    assert not any(failure.startswith("row brownout_vref2_ceiling is not measured") for failure in failures)
-
-
-def test_failed_brownout_fails_its_row():
-    corners = {"hot": records.sim.Corner("hot", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")}
-    runs = [deck("brownout", "hot", {}, failure="ngspice: timestep too small")]
-    rows = [records.Row("brownout_vref2_ceiling", "crossings", "brownout.vref2_peak_v", maximum=1.32, unit="V")]
-    text, failures = records.crossings_record("c", 2, corners, runs, rows, LOCKED, {"brownout"}, fake_tree(), fake_tree())
-    assert "brownout at hot failed: ngspice: timestep too small" in failures
-    assert "row brownout_vref2_ceiling is not measured at hot, because the brownout bench failed" in failures
-    assert "| brownout_vref2_ceiling | crossings | brownout.vref2_peak_v | at most 1.32 V | every corner | not measured |" in text
 
 
 def test_tree_names_its_changes():
@@ -565,80 +396,11 @@ def test_tree_names_its_changes():
     assert changed == "commit abc1234, circuits/ with uncommitted changes (sha256 0123) and uncommitted changes in nair/trim.py"
 
 
-def test_crossings_record_flags_a_changed_circuit():
-    changed = records.Tree("abc1234", ("circuits/nair_ptat.sp",), "ba9876543210")
-    runs = [deck("startup", "hot", {"vref_v": [1.08]})]
-    _, failures = records.crossings_record("c", 2, {}, runs, [], LOCKED, set(), fake_tree(), changed)
-    assert any("changed while the runs went on" in failure for failure in failures)
-
-
-def test_mismatch_record():
-    samples = [(1, {"code": 0, "d_code8_mv": 1.4, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 40.0, "vref_v": 1.07, "tc_ppm": 12.0,
-                    "vref2_v": 0.46, "tc2_ppm": 30.0}, None),
-               (2, {"code": 15, "d_code8_mv": -2.0, "vref_untrimmed_v": 1.06, "tc_untrimmed_ppm": 30.0, "vref_v": 1.08, "tc_ppm": 14.0,
-                    "vref2_v": 0.48, "tc2_ppm": 10.0}, None),
-               (3, {"code": 15, "d_code8_mv": -2.1, "vref_untrimmed_v": 1.07, "tc_untrimmed_ppm": 20.0, "vref_v": 1.09, "tc_ppm": 13.0,
-                    "vref2_v": 0.47, "tc2_ppm": 20.0}, None)]
-    good = deck("trim", "tt", {})
-    good.samples, good.sample_rows = 3, samples
-    lost = deck("trim", "ss_cold", {}, failure="1 of 3 samples gave no figures")
-    text, failures = records.mismatch_record("python3 -m nair.records mismatch", 3, [good, lost], fake_tree(), fake_tree(), 40, 35)
-    assert failures == ["trim at ss_cold failed: 1 of 3 samples gave no figures"]
-    assert "| tt | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 1 | 2, 3 |" in text
-    assert "| tt | 14.00 | 2 | 30.00 | 1 |" in text
-    assert "| tt | 3 | VREF | after trim | 13.00 (" in text
-    assert "| tt | 3 | VREF | after trim | 1.08000 | 1.07000 | 1.09000 |" in text
-    assert "| tt | 3 | VREF | before trim | 1.07000 | 1.06000 | 1.08000 |" in text
-    assert "ss_cold | 3 |" not in text
-
-    # VREF2: mean 20 and sigma 10 ppm/°C, so mean + 2 sigma is 40, and sigma/mean is 0.01/0.47
-    tap = records.mismatch_record("c", 3, [good], fake_tree(), fake_tree(), 40, 35)[0]
-    say("VREF2 mean + 2 sigma of 10, 20 and 30 ppm/°C")
-    line = next(line for line in tap.splitlines() if line.startswith("| tt | 3 | VREF2 | after trim | 20.00 ("))
-    assert "| 10.00 (" in line and line.split(" | ")[-1].startswith("40.00 (")
-    spread = records.spread_estimate([0.46, 0.48, 0.47])
-    assert f"| {records.estimate_text(spread, 100)} |" in tap and f"{100 * 0.01 / 0.47:.3f} (" in tap
-    assert "| tt | 3 | VREF2 | after trim | 0.47000 | 0.46000 | 0.48000 |" in tap
-    assert "the row tc2 holds every sample of VREF2 to at most 35 ppm/°C" in tap
-
-
-@pytest.mark.parametrize("first, second, worst", [((1, 30.0), (2, 10.0), (30.0, 1)), ((1, 10.0), (2, 30.0), (30.0, 2))])
-def test_mismatch_largest_tap_tc_in_both_orders(first, second, worst):
-    samples = [tap_sample(first[0], 8, 0.47, first[1])[:2], tap_sample(second[0], 8, 0.48, second[1])[:2]]
-    result = records.spread(samples)
-    assert (result.largest_tc2, result.largest_sample2) == worst
-    assert result.tc2["mean_2sigma"].value == pytest.approx(20 + 2 * math.sqrt(200), rel=1e-12)
-    assert result.vref2.value == pytest.approx(math.sqrt(5e-5) / 0.475, rel=1e-12)
-
-
-def test_mismatch_refuses_a_sample_without_the_tap():
-    samples = [tap_sample(1, 8, 0.47, 12.0)[:2], tap_sample(2, 8, 0.48, 13.0)[:2]]
-    del samples[1][1]["tc2_ppm"]
-    with pytest.raises(RecordError, match="a sample has no tc2_ppm"):
-        records.spread(samples)
-    samples[1][1]["tc2_ppm"] = math.nan
-    with pytest.raises(RecordError, match="not finite"):
-        records.spread(samples)
-
-
-def test_short_trial_cannot_replace_the_record():
-    with pytest.raises(SystemExit):
-        records.main(["crossings", "--samples", "3"])
-    with pytest.raises(SystemExit):
-        records.main(["mismatch", "--samples", "1", "--record", "/tmp/unused.md"])
-
-
-def test_cores_must_fit_the_machine():
-    for cores in ("0", "-1", str((os.cpu_count() or 1) + 1), "two"):
-        with pytest.raises(SystemExit):
-            records.main(["mismatch", "--samples", "2", "--record", "/tmp/unused.md", "--cores", cores])
-
-
 # command benches and --at settings
 
 def pcas_run(out, corner=TYPICAL, kind="command", stdout=None):
     stdout = stdout or (CASES / "records_pcas_start_signoff.txt").read_text()
-    return records.analyse(Run(records.CROSSINGS_CONFIG, "pcas_start", "tt", out, returncode=0, stdout=stdout, conditions=corner, kind=kind))
+    return records.analyse(Run(CROSSINGS_CONFIG, "pcas_start", "tt", out, returncode=0, stdout=stdout, conditions=corner, kind=kind))
 
 
 def test_command_bench_is_read_from_its_log(tmp_path):
@@ -678,55 +440,12 @@ def test_garbled_command_log_fails(tmp_path, change, match):
     assert run.failure and match in run.failure
 
 
-def test_bench_kinds():
-    assert records.bench_kind({"name": "dropout", "deck": "benches/dropout.sp"}) == "deck"
-    assert records.bench_kind({"name": "pcas_start", "command": "python3 -m nair.pcas_start", "cell": "nair_core"}) == "command"
-    for entry in ({"name": "both", "deck": "a.sp", "command": "b"}, {"name": "neither"}):
-        with pytest.raises(RecordError):
-            records.bench_kind(entry)
-
-
 def test_summary_with_settings():
     stdout = "ripple_long tt square=40u: vref_end=1.0573, square_us=40\nripple_long tt: vref_end=1.1\n"
     assert records.summary_figures(stdout, "ripple_long", "tt", ("square=40u",)) == {"vref_end": "1.0573", "square_us": "40"}
     assert records.summary_figures(stdout, "ripple_long", "tt") == {"vref_end": "1.1"}
     with pytest.raises(RecordError, match="0 summaries of ripple_long at tt square=20u"):
         records.summary_figures(stdout, "ripple_long", "tt", ("square=20u",))
-    run = Run(records.CROSSINGS_CONFIG, "ripple_long", "tt", Path("build/signoff/x"), at=("square=40u",), schematic=True)
+    run = Run(CROSSINGS_CONFIG, "ripple_long", "tt", Path("build/signoff/x"), at=("square=40u",), schematic=True)
     assert run.command()[-5:] == ["--at", "square=40u", "--schematic", "--out", "build/signoff/x"]
     assert run.folder() == records.ROOT / "build/signoff/x/spec/ripple_long/tt_square_40u"
-
-
-def test_crossings_run_the_supply_events(tmp_path, monkeypatch):
-    """The crossing record's runs, each kind from the configurations, without a simulator."""
-    started = []
-
-    def fake_runs(runs, parallel, report):
-        started.extend(runs)
-        for run in runs:
-            run.failure = "not simulated"
-        return runs
-
-    monkeypatch.setattr(records, "run_all", fake_runs)
-    monkeypatch.setattr(records, "tree_state", fake_tree)
-    status = records.crossings(2, tmp_path / "crossings.md", "c", say)
-    kinds = {run.bench: run.kind for run in started}
-    say(f"{len(started)} runs, kinds {kinds}")
-    assert status == 1
-    assert set(kinds) == set(records.CROSSING_BENCHES)
-    assert {"dropout", "pcas_start", "brownout"} <= set(kinds)
-    assert kinds["dropout"] == kinds["brownout"] == "deck" and kinds["pcas_start"] == "command"
-    assert len(started) == 3 * len(records.CROSSING_BENCHES)
-    text = (tmp_path / "crossings.md").read_text()
-    assert "### dropout\n" in text and "### pcas_start\n" in text
-    assert "dropout at ss_cold_bcs failed: not simulated" in text
-
-
-def test_crossings_record_shows_the_new_benches():
-    corners = {"hot": records.sim.Corner("hot", "ff", 3.0, 70.0, "wcs", "wcs", "wcs")}
-    runs = [deck("dropout", "hot", {"overshoot_pct": [0.25], "overshoot2_pct": [0.5]}),
-            deck("pcas_start", "hot", {"overshoot_pct": [12.0], "error_pct": [0.0]})]
-    text, failures = records.crossings_record("c", 2, corners, runs, [], LOCKED, {"dropout", "pcas_start"}, fake_tree(), fake_tree())
-    assert "### dropout\n\n| Figure | hot |\n|---|---|\n| overshoot_pct | 0.25 |\n| overshoot2_pct | 0.5 |" in text
-    assert "### pcas_start\n\n| Figure | hot |\n|---|---|\n| overshoot_pct | 12 |\n| error_pct | 0 |" in text
-    assert "startup at hot did not run" in failures and not any(failure.startswith("dropout") for failure in failures)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nair import records, trim
+from nair import records, trim, trim_tolerance
 from nair.boxtc import MeasurementError, temperature_grid
 from nair.records import RecordError, Run
 
@@ -208,14 +208,14 @@ def test_garbled_errors_are_refused(command):
     with pytest.raises(ValueError):
         trim.tester_errors(command)
     with pytest.raises(RecordError):
-        records.bench_errors(command)
+        trim_tolerance.bench_errors(command)
 
 
 def test_bench_must_run_the_trim():
     for command in (None, "python3 -m nair.characterize --reading-error-mv 0.1", "--reading-error-mv 0.1"):
         with pytest.raises(RecordError):
-            records.bench_errors(command)
-    assert records.bench_errors("python3 -m nair.trim --temperature-error-c 1") == (0.0, 1.0)
+            trim_tolerance.bench_errors(command)
+    assert trim_tolerance.bench_errors("python3 -m nair.trim --temperature-error-c 1") == (0.0, 1.0)
 
 
 def test_characterisation_takes_no_errors():
@@ -237,17 +237,17 @@ def fake_rows(steps=None, room=18.0, warm=-50.0):
 def test_budget_against_the_least_step():
     steps = [0.3] * 15
     steps[13] = 0.2
-    budget = records.reading_budget(fake_rows(steps), 0.1, 1.0)
+    budget = trim_tolerance.reading_budget(fake_rows(steps), 0.1, 1.0)
     assert budget.step_mv == pytest.approx(0.2) and budget.step_codes == (13, 14)
     assert budget.d_per_c_mv == pytest.approx(-0.068)
     assert budget.worst_per_c_mv == pytest.approx(0.068)
     assert budget.error_mv == pytest.approx(0.168)
     assert budget.met
-    assert not records.reading_budget(fake_rows(steps), 0.1, 2.0).met
-    assert not records.reading_budget(fake_rows(steps), -0.2, 0.0).met
+    assert not trim_tolerance.reading_budget(fake_rows(steps), 0.1, 2.0).met
+    assert not trim_tolerance.reading_budget(fake_rows(steps), -0.2, 0.0).met
 
     # slopes of one sign: a common offset partly cancels, one of each sign does not
-    budget = records.reading_budget(fake_rows(room=-10.0, warm=-50.0), 0.0, -1.0)
+    budget = trim_tolerance.reading_budget(fake_rows(room=-10.0, warm=-50.0), 0.0, -1.0)
     assert budget.d_per_c_mv == pytest.approx(-0.04)
     assert budget.error_mv == pytest.approx(0.06)
 
@@ -256,28 +256,28 @@ def test_broken_characterisation_is_refused():
     rows = fake_rows()
     rows[4]["d_mv"] = rows[5]["d_mv"] + 0.01
     with pytest.raises(RecordError, match="does not rise"):
-        records.reading_budget(rows, 0.1, 1.0)
+        trim_tolerance.reading_budget(rows, 0.1, 1.0)
     with pytest.raises(RecordError, match="codes 0 to 15"):
-        records.reading_budget(fake_rows()[:-1], 0.1, 1.0)
+        trim_tolerance.reading_budget(fake_rows()[:-1], 0.1, 1.0)
     rows = fake_rows()
     rows[8]["slope_warm_uv"] = math.nan
     with pytest.raises(RecordError, match="slope_warm_uv"):
-        records.reading_budget(rows, 0.1, 1.0)
+        trim_tolerance.reading_budget(rows, 0.1, 1.0)
     rows = fake_rows()
     del rows[3]["tc_ppm"]
     with pytest.raises(RecordError):
-        records.code_penalty(rows)
+        trim_tolerance.code_penalty(rows)
 
 
 def test_penalty_takes_the_worse_neighbour():
-    assert records.code_penalty(fake_rows()) == (7, 8, pytest.approx(3.0))
+    assert trim_tolerance.code_penalty(fake_rows()) == (7, 8, pytest.approx(3.0))
     rows = fake_rows()
     rows[6]["tc_ppm"] = 20.0
-    assert records.code_penalty(rows) == (7, 6, pytest.approx(6.0))
+    assert trim_tolerance.code_penalty(rows) == (7, 6, pytest.approx(6.0))
     rows = fake_rows()
     for row in rows:
         row["tc_ppm"] = 10.0 + row["code"]
-    assert records.code_penalty(rows) == (0, 1, pytest.approx(1.0))
+    assert trim_tolerance.code_penalty(rows) == (0, 1, pytest.approx(1.0))
 
 
 # runs against the error-free run
@@ -288,42 +288,42 @@ def part(code, d_mv=-0.7, clipped=0, vref=1.06, tc=14.0):
 
 
 def test_directions():
-    assert records.move_direction(0.1, 0.0, -0.068) == -1
-    assert records.move_direction(-0.1, 0.0, -0.068) == 1
-    assert records.move_direction(0.0, 1.0, -0.068) == 1
-    assert records.move_direction(0.0, -1.0, -0.068) == -1
-    assert records.move_direction(0.0, 1.0, 0.068) == -1
-    assert records.move_direction(0.0, 0.0, -0.068) == 0
+    assert trim_tolerance.move_direction(0.1, 0.0, -0.068) == -1
+    assert trim_tolerance.move_direction(-0.1, 0.0, -0.068) == 1
+    assert trim_tolerance.move_direction(0.0, 1.0, -0.068) == 1
+    assert trim_tolerance.move_direction(0.0, -1.0, -0.068) == -1
+    assert trim_tolerance.move_direction(0.0, 1.0, 0.068) == -1
+    assert trim_tolerance.move_direction(0.0, 0.0, -0.068) == 0
 
 
 def test_compare_samples():
     base = [(1, part(7, -0.78)), (2, part(7, -0.69)), (3, part(9, -0.4)), (4, part(15, -3.0))]
     run = [(1, part(8, -0.88)), (2, part(7, -0.79)), (3, part(11, -0.5)), (4, part(15, -3.1, clipped=1))]
-    shift = records.compare_samples(base, run, -0.1, 0.0, 1)
+    shift = trim_tolerance.compare_samples(base, run, -0.1, 0.0, 1)
     assert shift.moved == [(1, 7, 8), (3, 9, 11)]
     assert shift.far == [3]
     assert shift.wrong_way == [] and shift.other_parts == [] and shift.clipped == [4]
-    assert records.compare_samples(base, run, -0.1, 0.0, -1).wrong_way == [1, 3]
+    assert trim_tolerance.compare_samples(base, run, -0.1, 0.0, -1).wrong_way == [1, 3]
 
     # the reading must shift d by exactly the error, and the untrimmed part must be the same
-    assert records.compare_samples(base, run, 0.1, 0.0, 1).other_parts == [1, 2, 3, 4]
-    assert records.compare_samples(base, run, 0.0, 1.0, 1).other_parts == []
+    assert trim_tolerance.compare_samples(base, run, 0.1, 0.0, 1).other_parts == [1, 2, 3, 4]
+    assert trim_tolerance.compare_samples(base, run, 0.0, 1.0, 1).other_parts == []
     changed = [(1, part(8, -0.88, vref=1.061))] + run[1:]
-    assert records.compare_samples(base, changed, -0.1, 0.0, 1).other_parts == [1]
+    assert trim_tolerance.compare_samples(base, changed, -0.1, 0.0, 1).other_parts == [1]
     with pytest.raises(RecordError):
-        records.compare_samples(base, run[:3], -0.1, 0.0, 1)
+        trim_tolerance.compare_samples(base, run[:3], -0.1, 0.0, 1)
     with pytest.raises(RecordError):
-        records.compare_samples(base, [(5, part(7))] + run[1:], -0.1, 0.0, 1)
+        trim_tolerance.compare_samples(base, [(5, part(7))] + run[1:], -0.1, 0.0, 1)
 
 
 def test_sample_figures_with_clipping():
     text = "\n".join(f"{name} = {value}" for name, value in part(15, clipped=1).items())
-    assert records.sample_figures(text, names=records.TOLERANCE_FIGURES)["clipped"] == 1
+    assert records.sample_figures(text, names=trim_tolerance.TOLERANCE_FIGURES)["clipped"] == 1
     assert "clipped" not in records.sample_figures(text)
     for changed in (text.replace("clipped = 1", "clipped = 2"), text.replace("clipped = 1", "clipped = yes"),
                     text.replace("clipped = 1", "")):
         with pytest.raises(RecordError):
-            records.sample_figures(changed, names=records.TOLERANCE_FIGURES)
+            records.sample_figures(changed, names=trim_tolerance.TOLERANCE_FIGURES)
 
 
 def test_samples_of_a_named_bench(tmp_path):
@@ -332,7 +332,7 @@ def test_samples_of_a_named_bench(tmp_path):
     for number in (1, 2, 3):
         with open(spec / f"trim_reading_high/tt_sample_{number}/command.log", "a") as log:
             log.write(f"clipped = {int(number == 2)}\n")
-    samples = records.read_samples(spec, "tt", 3, bench="trim_reading_high", names=records.TOLERANCE_FIGURES)
+    samples = records.read_samples(spec, "tt", 3, bench="trim_reading_high", names=trim_tolerance.TOLERANCE_FIGURES)
     assert [figures["clipped"] for _, figures, _ in samples] == [0, 1, 0]
     assert records.finished_samples(spec, "tt", 3, "trim_reading_high") == 3
     with pytest.raises(RecordError, match="does not exist"):
@@ -348,8 +348,8 @@ ERRORS = {"trim": (0.0, 0.0), "trim_reading_high": (0.1, 0.0), "trim_part_warm":
 
 def tolerance_runs(codes_high=(7, 7), codes_warm=(8, 8)):
     def run(bench, codes, d_shift):
-        found = Run(records.TOLERANCE_CONFIG, bench, "tt", Path(f"build/signoff/tolerance.tt.{bench}"), 2, returncode=0,
-                    netlist="Configured netlists", digests={"nair_core.spice": "aa"}, names=records.TOLERANCE_FIGURES)
+        found = Run(trim_tolerance.TOLERANCE_CONFIG, bench, "tt", Path(f"build/signoff/tolerance.tt.{bench}"), 2, returncode=0,
+                    netlist="Configured netlists", digests={"nair_core.spice": "aa"}, names=trim_tolerance.TOLERANCE_FIGURES)
         found.sample_rows = [(number, part(code, d_mv + d_shift, tc=14.0 + code / 10), None)
                              for number, code, d_mv in zip((1, 2), codes, (-0.78, -0.69))]
         return found
@@ -358,7 +358,7 @@ def tolerance_runs(codes_high=(7, 7), codes_warm=(8, 8)):
 
 def tolerance_text(runs, rows=None, failure=None):
     tree = records.Tree("abc1234", (), "0123456789ab")
-    return records.tolerance_record("python3 -m nair.records trim-tolerance", 2, records.sim.Corner("tt", "tt", 3.3, 27.0),
+    return trim_tolerance.tolerance_record("python3 -m nair.trim_tolerance", 2, records.sim.Corner("tt", "tt", 3.3, 27.0),
                                     runs, ERRORS, rows, failure, Path("n.spice"), tree, tree, 40)
 
 
@@ -414,4 +414,4 @@ def test_tolerance_record_names_every_failure():
 
 def test_short_trial_cannot_replace_the_tolerance_record():
     with pytest.raises(SystemExit):
-        records.main(["trim-tolerance", "--samples", "3"])
+        trim_tolerance.main(["--samples", "3"])
