@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -29,8 +28,7 @@ OUTPUT = sim.ROOT / "build/characterize"
 # last resort, because the 3 ms power-up alone stops on "timestep too small" at code 0 and 0 C.
 # A sweep whose first point is not a true DC solution carries that error to its last point, so
 # every code is checked against fresh op solves along the sweep.
-SWEEP_OPTRAN = "optran 1 1 1 10u 5m 0"
-POWERUP_OPTRAN = "optran 0 0 0 200n 3m 0"
+SWEEP_OPTRAN = sim.optran("10u", "5m", fallback=True)
 
 
 def progress(text):
@@ -201,32 +199,17 @@ def sweep_code(corner, code, output=OUTPUT):
     return (temperatures, volts), checks
 
 
-ROUTES = (("dynamic gmin stepping completed", "gmin stepping"), ("true gmin stepping completed", "gmin stepping"),
-          ("source stepping completed", "source stepping"), ("transient op finished successfully", "power-up transient"))
-
-
-def op_route(log):
-    """How ngspice reached its operating point, from the notes it printed."""
-    text = log.lower()
-    for note, route in ROUTES:
-        if note in text:
-            return route
-    if re.search(r"gmin stepping|source stepping|transient op", text):
-        return "failed"
-    return "Newton"
-
-
 def operating_point(corner, folder, powerup):
     """VREF, supply current and internal nodes at code 8, from a power-up or from a plain op."""
     names = ["v(vref)", "i(vsupply)", *NODES]
-    control = ([POWERUP_OPTRAN] if powerup else []) + ["op", "print " + " ".join(names)]
+    control = ([sim.POWERUP] if powerup else []) + ["op", "print " + " ".join(names)]
     name = "op_powerup" if powerup else "op_plain"
     log = sim.run_deck(testbench(corner, CODE_UNTRIMMED, control), folder, name, check=powerup)
     error = sim.first_error(log)
     if error:
-        return {"converged": False, "route": op_route(log), "error": error}
+        return {"converged": False, "route": sim.op_route(log), "error": error}
     values = sim.printed_values(log, names)
-    result = {"converged": True, "route": op_route(log), "vref_v": values["v(vref)"], "idd_ua": -1e6 * values["i(vsupply)"]}
+    result = {"converged": True, "route": sim.op_route(log), "vref_v": values["v(vref)"], "idd_ua": -1e6 * values["i(vsupply)"]}
     result.update({name: values[name] for name in NODES})
     return result
 

@@ -85,7 +85,7 @@ def deck(header, netlist, vdd):
         ".control",
         "set num_threads=1",
         "* reach the held state by a power-up transient, as the other benches do",
-        "optran 0 0 0 200n 3m 0",
+        sim.POWERUP,
         f"tran 0.1u {STOP_S:g}",
         f"meas tran pcas_held_v find v({NET}) at={0.9 * HOLD_S:g}",
         f"meas tran vdd_v find v(vdd) at={0.9 * HOLD_S:g}",

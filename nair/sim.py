@@ -241,16 +241,41 @@ def read_wrdata(path, names):
     return {name: data[:, column] for column, name in enumerate([found[0], *names])}
 
 
+# power-up operating point
+
+def optran(step, stop, fallback=False):
+    """The optran line of a power-up ramp, which with fallback runs only where Newton, gmin and source stepping fail."""
+    first = int(fallback)
+    return f"optran {first} {first} {first} {step} {stop} 0"
+
+
 # Where Newton, gmin and source stepping all fail, the operating point comes from a 3 ms power-up
 # at a 200 ns step, as in the supply-rejection bench. ngspice's own fallback runs only 10 us, far
 # short of this reference's start-up, and returns an unsettled VREF without an error.
-POWERUP_FALLBACK = "optran 1 1 1 200n 3m 0"
+POWERUP = optran("200n", "3m")
+POWERUP_FALLBACK = optran("200n", "3m", fallback=True)
+
+POWERUP_STARTED = "Transient op started"
+POWERUP_FINISHED = "Transient op finished successfully"
+OP_ROUTES = (("dynamic gmin stepping completed", "gmin stepping"), ("true gmin stepping completed", "gmin stepping"),
+             ("source stepping completed", "source stepping"), (POWERUP_FINISHED.lower(), "power-up transient"))
+
+
+def op_route(text):
+    """How ngspice reached its operating point, from the notes it printed."""
+    lowered = text.lower()
+    for note, route in OP_ROUTES:
+        if note in lowered:
+            return route
+    if re.search(r"gmin stepping|source stepping|transient op", lowered):
+        return "failed"
+    return "Newton"
 
 
 def fallback_problem(text):
     """Why the transient operating point in a transcript can't be used, or None."""
-    started = text.count("Transient op started")
-    if started and text.count("Transient op finished successfully") != started:
+    started = text.count(POWERUP_STARTED)
+    if started and text.count(POWERUP_FINISHED) != started:
         return "the power-up that stands in for the operating point did not finish"
     return None
 

@@ -161,11 +161,11 @@ def test_printed_values():
 
 
 def test_op_route():
-    assert ch.op_route("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") == "gmin stepping"
-    assert ch.op_route("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n") \
+    assert sim.op_route("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") == "gmin stepping"
+    assert sim.op_route("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n") \
         == "power-up transient"
-    assert ch.op_route("Note: Transient op started\nError: Transient op failed, timestep too small\n") == "failed"
-    assert ch.op_route("No. of Data Rows : 1\n") == "Newton"
+    assert sim.op_route("Note: Transient op started\nError: Transient op failed, timestep too small\n") == "failed"
+    assert sim.op_route("No. of Data Rows : 1\n") == "Newton"
 
 
 # decks

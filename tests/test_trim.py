@@ -112,6 +112,11 @@ def test_every_setting_carries_the_power_up():
     assert sim.POWERUP_FALLBACK.split()[5] == "3m"
 
 
+def test_power_up_lines():
+    assert sim.POWERUP == "optran 0 0 0 200n 3m 0"
+    assert sim.optran("10u", "5m", fallback=True) == "optran 1 1 1 10u 5m 0"
+
+
 def test_reading_is_warm_minus_room_in_millivolts():
     volts = np.where(FINE == 70, 1.0005, np.where(FINE == 27, 1.0, 0.9))
     assert trim.reading(FINE, volts) == pytest.approx((1.0, 0.5), rel=1e-9)
