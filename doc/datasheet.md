@@ -52,27 +52,43 @@ moved by little (supply current by the tap's 90 nA).
 
 ## Pins
 
-The pins are Metal2 shapes of 0.2 by 0.8 um on the top edge of the macro, at y = 260.27 um
-(`make layout`, release 2).
+Every pin is a Metal4 rectangle on the top edge of the macro, which measures 151.1 by 264.42 um
+with its origin at the lower left corner. The positions below are those of the LEF that `make
+layout` writes (build/lef/nair_core.lef, from layout/lef.py and the GDS of release 2). Each
+pin is centred on a Metal4 track of the top level's grid (pitch 0.48 um), and the LEF
+obstructs the rest of the outline on Metal1 to TopMetal2, so you connect each pin with a
+vertical Metal4 wire from above the macro's top edge and route nothing across the macro.
 
-| Pin | x (um) | Direction | Level | Description |
-|---|---|---|---|---|
-| VDD | 1.0 | supply | 3.0 to 3.6 V | supply, may carry digital noise |
-| VSS | 1.5 | supply | 0 V | ground, also the substrate |
-| VREF | 2.0 | output | about 1.06 V | reference output, drives 2 pF |
-| VREF_S | 2.5 | input | VREF | sense input of the follower, to be tied to VREF at the load |
-| VREF2 | 3.0 | output | about 0.47 V | core-domain reference output, drives 2 pF |
-| VREF2_S | 3.5 | input | VREF2 | sense input of the tap follower, to be tied to VREF2 at the load |
-| TRIM0 | 4.0 | input | VSS or VDD | trim code bit 0 (least significant) |
-| TRIM1 | 4.5 | input | VSS or VDD | trim code bit 1 |
-| TRIM2 | 5.0 | input | VSS or VDD | trim code bit 2 |
-| TRIM3 | 5.5 | input | VSS or VDD | trim code bit 3 (most significant) |
+| Pin | Layer | Width (um) | x (um) | y (um) | Direction | Level | Description |
+|---|---|---|---|---|---|---|---|
+| AVDD | Metal4 | 2.88 | 0.48 to 3.36 | 262.42 to 264.42 | power | 3.0 to 3.6 V | analog supply, may carry digital noise |
+| AVSS | Metal4 | 2.88 | 3.84 to 6.72 | 262.42 to 264.42 | ground | 0 V | ground, also the substrate |
+| VREF | Metal4 | 0.3 | 8.01 to 8.31 | 263.42 to 264.42 | output | about 1.06 V | reference output, drives 2 pF |
+| VREF_S | Metal4 | 0.3 | 9.45 to 9.75 | 263.42 to 264.42 | input | VREF | sense input of the follower, to be tied to VREF at the load |
+| VREF2 | Metal4 | 0.3 | 11.37 to 11.67 | 263.42 to 264.42 | output | about 0.47 V | core-domain reference output, drives 2 pF |
+| VREF2_S | Metal4 | 0.3 | 12.81 to 13.11 | 263.42 to 264.42 | input | VREF2 | sense input of the tap follower, to be tied to VREF2 at the load |
+| TRIM0 | Metal4 | 0.3 | 14.73 to 15.03 | 263.42 to 264.42 | input | AVSS or AVDD | trim code bit 0 (least significant) |
+| TRIM1 | Metal4 | 0.3 | 16.17 to 16.47 | 263.42 to 264.42 | input | AVSS or AVDD | trim code bit 1 |
+| TRIM2 | Metal4 | 0.3 | 17.61 to 17.91 | 263.42 to 264.42 | input | AVSS or AVDD | trim code bit 2 |
+| TRIM3 | Metal4 | 0.3 | 19.05 to 19.35 | 263.42 to 264.42 | input | AVSS or AVDD | trim code bit 3 (most significant) |
+
+### Supply connection
+
+AVDD must be wired to the chip's 3.3 V analog rail by your own connection, because the kit's
+stock OpenROAD flow connects only instance pins named VDD and VSS to the 1.2 V core grid, and
+the follower alone needs about 2 V. In that flow, add a `global_connect` of the instance's AVDD
+pin to the 3.3 V net (and AVSS to the ground net), and draw a Metal4 strap, or a Metal5 strap
+with a via stack onto the pin, from the 3.3 V supply to the AVDD pin. Keep the strap away from
+the VREF and VREF2 wires, because every disturbance on AVDD reaches the outputs only through
+the macro's own supply rejection as long as it is not coupled into the output wires outside.
+The LEF keeps the grid's TopMetal1 and TopMetal2 stripes off the macro. AVSS is also the
+substrate, so it must be the chip's ground.
 
 The core domain that VREF2 feeds must be powered whenever VREF2 is, because an unpowered ADC
 input would clamp VREF2 through its protection diodes. VREF2 itself stays at or below 0.49 V in
 every start-up, restart and 1 us ramp of the release-2 run, far below the core domain's 1.32 V.
 
-The trim pins are gates and draw no DC current. You must hold each at VSS or at VDD, for
+The trim pins are gates and draw no DC current. You must hold each at AVSS or at AVDD, for
 example from fuses or a register that is written once after power-up, because a pin left
 between the rails puts a leg half on.
 
