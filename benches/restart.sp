@@ -1,6 +1,6 @@
 nair restart after the supply has been at 0 V
 
-* settle, drop VDD to 0 V in 1 us, hold 1 ms, return over 1 ms, code 8
+* settle, drop AVDD to 0 V in 1 us, hold 1 ms, return over 1 ms, code 8
 vsup sup 0 pwl(0 0 10u {vdd} 1.5m {vdd} 1.501m 0 2.501m 0 3.501m {vdd})
 rsup sup vdd 10
 vtrim trimhi 0 pwl(0 0 10u {vdd} 1.5m {vdd} 1.501m 0 2.501m 0 3.501m {vdd})

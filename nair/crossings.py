@@ -121,7 +121,7 @@ def crossings_record(command, samples, corners, runs, rows, locked, benches, rev
             f"The figures come from `{command}`, which ran each bench with `signoff sim {CROSSINGS_CONFIG} BENCH "
             "--corner CROSSING`.", *source_text(runs, revision_before, revision_after), "",
             f"**Result: {'failed, see the failures below' if failures else 'every row that holds at every corner is met, and so is the trim reach'}.**", ""]
-    text += table(["Crossing", "Process", "VDD (V)", "Temperature (°C)", "Resistors", "Capacitors", "HBT"],
+    text += table(["Crossing", "Process", "AVDD (V)", "Temperature (°C)", "Resistors", "Capacitors", "HBT"],
                   [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", corner.res, corner.cap, corner.hbt]
                    for corner in corners.values()])
 

@@ -1,4 +1,4 @@
-# Start from the cascode line held at VDD
+# Start from the cascode line held at AVDD
 
 import argparse
 import re
@@ -113,7 +113,7 @@ def deck(header, netlist, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nair.pcas_start",
-                                     description="Start nair_core with pcas held at VDD for 20 us, and print its figures.")
+                                     description="Start nair_core with pcas held at AVDD for 20 us, and print its figures.")
     parser.add_argument("--header", help="models, corner and seed (default: $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--dir", help="working folder (default: $SIGNOFF_DIR)")

@@ -88,13 +88,13 @@ def ripple_record(command, square_us, corners, runs, revision_before, revision_a
         lines.append([run.corner, *cells, f"{figures['idd_ua']:.3f}"])
 
     text = ["# Ripple over a long square wave", "",
-            f"The ripple bench's 100 mV pk-pk square wave at 25 MHz is held on VDD for {square_us:g} us here, against "
+            f"The ripple bench's 100 mV pk-pk square wave at 25 MHz is held on AVDD for {square_us:g} us here, against "
             "30 us in the bench that signoff runs, so a slow drift of VREF or VREF2 under the ripple shows at the end. "
             f"The runs cover each corner of {records.LIMITS} and each crossing of {CROSSINGS_CONFIG}.", "",
             f"The figures come from `{command}`, which ran `signoff sim {CONFIG} {BENCH} --corner CORNER "
             f"--at square={square_us:g}u{' --schematic' if any(run.schematic for run in runs) else ''}` at each corner.", *records.source_text(runs, revision_before, revision_after), "",
             f"**Result: {'failed, see the failures below' if failures else 'every corner gave its figures'}.**", ""]
-    text += records.table(["Corner", "Process", "VDD (V)", "Temperature (°C)", "Resistors", "Capacitors", "HBT"],
+    text += records.table(["Corner", "Process", "AVDD (V)", "Temperature (°C)", "Resistors", "Capacitors", "HBT"],
                           [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", corner.res, corner.cap, corner.hbt]
                            for corner in corners.values()])
 

@@ -437,7 +437,7 @@ class Simulator:
         return temperatures, {node: columns[vector] for node, vector in zip(nodes, vectors)}
 
     def supply_response(self, code, temperature, frequencies=(1.0, 1e9, 10), vdd=None):
-        """VREF over VDD in AC at the operating point, as frequencies and complex gains."""
+        """VREF over AVDD in AC at the operating point, as frequencies and complex gains."""
         vdd = self.vdd if vdd is None else float(vdd)
         first, last, per_decade = frequencies
         path = self.folder / f"ac{code}_{self.commands + 1}.txt"
