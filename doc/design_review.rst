@@ -51,7 +51,7 @@ test or run that covers it. Runs named here are described in the design notes.
      - A short dip to 0.8 V cannot show a start-up that fails to re-arm, because the output
        capacitors hold VREF through it.
      - serious
-     - The restart bench holds VDD at 0 V for 1 ms and returns it over 1 ms. The error is taken
+     - The restart bench holds AVDD at 0 V for 1 ms and returns it over 1 ms. The error is taken
        against VREF before the dip, and the current ratio is printed.
      - Rows ``restart`` and ``restart_current_ratio``. Planted fault ``startup_kick_ramp`` on
        the start-up bench.
@@ -107,7 +107,7 @@ test or run that covers it. Runs named here are described in the design notes.
        supply noise, or a disturbance at each burst's onset, would pass.
      - moderate
      - The ripple record starts in a quiet interval, before the square wave, and runs to the
-       settled end. The PMOS gate line is decoupled to VDD rather than to VSS, so the mirrors'
+       settled end. The PMOS gate line is decoupled to AVDD rather than to AVSS, so the mirrors'
        V_SG does not swing with the supply.
      - Row ``ripple`` on that record. The bench also prints the lasting shift
        (``shift_mv``).
@@ -176,12 +176,12 @@ review.
      - The record Trim at the tester's accuracy (`make trim-tolerance`, 30 samples at tt with
        each reading offset both ways): no part moved by more than one code.
    * - 18
-     - A ramp couples pcas towards VDD, every cascode stays off, and the kick reaches no
+     - A ramp couples pcas towards AVDD, every cascode stays off, and the kick reaches no
        branch.
      - serious
      - The start-up pulls pcas down from the same arm as pgate. See the failure note Start-up blocked by the cascode line.
      - Startup and restart rows at every corner and crossing. The start from pcas held at
-       VDD runs as the bench pcas_start, with a switch in place of ``.ic`` (which ngspice
+       AVDD runs as the bench pcas_start, with a switch in place of ``.ic`` (which ngspice
        did not hold), in rows pcas_start to pcas_start_hold at every corner. The planted
        case startup_without_pcas_pull must fail pcas_start_idd.
    * - 19
@@ -255,7 +255,7 @@ two-unit legs, before the change that finding 30 asked for.
        was named for the ceiling but run by no bench.
      - medium
      - The legs follow the replica. vtap has a hold-down and no leg of its own (failure note
-       VREF2 rode up to the supply at start-up). The fastramp bench ramps VDD in 1 us.
+       VREF2 rode up to the supply at start-up). The fastramp bench ramps AVDD in 1 us.
      - Ceiling rows on ``vref2_peak_v`` in the startup, restart and fastramp benches at every
        corner. The brown-out of the crossing record is not run yet (open item).
    * - 26
@@ -268,9 +268,10 @@ two-unit legs, before the change that finding 30 asked for.
      - The stock OpenROAD flow ties every instance pin named VDD to the 1.2 V core net and runs
        TopMetal stripes across the macro.
      - medium
-     - Supply pins AVDD and AVSS and a LEF with whole-outline obstructions, with the integration
-       views.
-     - Open item until the integration views are built.
+     - Supply pins AVDD and AVSS, and a LEF with whole-outline obstructions on Metal1 to
+       TopMetal2 apart from the pins, which sit on Metal4 at the top edge.
+     - signoff's lef check in nair_core.toml on build/lef/nair_core.lef, and the project's test
+       that the obstructions cover the outline on TopMetal1 and TopMetal2 (tests/test_lef.py).
    * - 28
      - The tap's TC budget left out half a trim step and the map error.
      - low
@@ -315,13 +316,13 @@ two-unit legs, before the change that finding 30 asked for.
        117 mV at every corner and crossing (design notes, Second tap).
      - The operating-point table of the design notes.
    * - 33
-     - A return of VDD within 1 us after 1 ms at 0 V drives vraw to 1.36 to 1.41 V through the
+     - A return of AVDD within 1 us after 1 ms at 0 V drives vraw to 1.36 to 1.41 V through the
        kick, because vraw's 1 pF still holds 0.79 V. VREF rises 26 to 37 % and VREF2 24 to 31 %
        above their final values for 20 to 90 us, at every corner. The 1.32 V ceiling holds.
      - serious
      - The start-up clears vraw and vtap while it is armed (xdr, xdt), so every start begins from
        empty nodes, and the pgate kick waits until pcas is down. Failure notes VREF rose a quarter
-       above its level after a drop-out, and Both outputs rose while pcas was held at VDD.
+       above its level after a drop-out, and Both outputs rose while pcas was held at AVDD.
      - The drop-out bench in CI at every corner, rows ``dropout_overshoot`` and
        ``dropout_overshoot2`` at most 5 %, errors at most 1 % 1 ms after the last return; the
        planted fault ``startup_clears_output``.
@@ -349,8 +350,8 @@ named in the last column are described in the design notes, section Supply event
        and g1, which the wiring coupled to the start-up's arm, to l2 and, through g1, to pcas.
      - serious
      - The tap's columns moved beside quiet nets (failure note VREF2's supply disturbance in the
-       drawn macro). In the supply-event drawing g1 runs under a VSS shield beside pcas, vraw's
-       column has a VSS column between it and arm, and vtap has a 0.3 pF hold-down again.
+       drawn macro). In the supply-event drawing g1 runs under a AVSS shield beside pcas, vraw's
+       column has a AVSS column between it and arm, and vtap has a 0.3 pF hold-down again.
      - The ripple bench prints ``shift2_mv`` and ``settle2_mv`` beside ``shift_mv`` and
        ``settle_mv`` at every corner; the long ripple record; the open item
        ``ripple2_budget`` while the 2 mV budget is missed.

@@ -23,7 +23,7 @@ characteristics before and after trim, the trim procedure with its tester accura
 use the Verilog-A model.
 
 ```
- VDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
+AVDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
       │              │                       │                  │                  │
  ┌────┴────┐  kick ┌─┴──────────┐  pgate  ┌──┴─────────┐  vbe ┌──┴────────┐  vraw ┌──┴──────┐
  │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──┬───▶│ buffer  │──▶ VREF
@@ -45,13 +45,13 @@ from a shared gate line (pcas). layout/nair_core.py draws the macro from the kit
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
-| VDD | supply | 3.0 to 3.6 V | shared with digital noise |
-| VSS | supply | 0 V | also the substrate |
+| AVDD | supply | 3.0 to 3.6 V | shared with digital noise |
+| AVSS | supply | 0 V | also the substrate |
 | VREF | output | about 1.06 V | drives 2 pF beside the internal 6 pF filter |
 | VREF_S | input | VREF | follower sense input, to be tied to VREF at the load |
 | VREF2 | output | about 0.47 V | for the 1.2 V core-domain ADC, drives 2 pF beside the internal 2 pF filter; the core domain must be powered whenever VREF2 is |
 | VREF2_S | input | VREF2 | tap follower's sense input, to be tied to VREF2 at the load |
-| TRIM3 to TRIM0 | input | VSS or VDD | static trim code, a high bit adds npn current; code 8 is the untrimmed reading code |
+| TRIM3 to TRIM0 | input | AVSS or AVDD | static trim code, a high bit adds npn current; code 8 is the untrimmed reading code |
 
 ## Results
 
@@ -87,7 +87,7 @@ the extracted layout.
 | VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 1.64 mV | 1.61 mV | 2.23 mV | tt |
 | Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 0.0015 % | 0.0017 % | 7.5e-5 % | ff_hot |
 | Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.32 % | 0.53 % | 0.068 % | ss_cold |
-| Start from pcas held at VDD, error after 1 ms | at most 1 % | 0 % | 9.4e-5 % | 9.4e-5 % | 9.5e-5 % | ff_hot |
+| Start from pcas held at AVDD, error after 1 ms | at most 1 % | 0 % | 9.4e-5 % | 9.4e-5 % | 9.5e-5 % | ff_hot |
 | Supply current | at most 3 uA | 0.686 uA | 0.782 uA | 0.782 uA | 0.782 uA | tt |
 | VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | 1.060 V | 1.060 V | tt |
 | VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
@@ -131,7 +131,7 @@ overshoot fell from 0.53 to 0.068 %, because the tap now rises with vraw. The TC
 rows moved with a new mismatch draw, since the new devices changed the kit's instance order.
 
 Supply events: both outputs come back from drop-outs, brown-outs, fast ramps, the restart and
-the start from pcas held at VDD without rising more than 3.3 % above the level held before,
+the start from pcas held at AVDD without rising more than 3.3 % above the level held before,
 and VREF2 stays below 0.49 V throughout (datasheet, Supply events). The plan's budgets for
 these events are met for the drop-out (overshoot at most 2 %), the errors 1 ms after the
 last return (at most 0.1 %), the highest VREF2 (at most 1.2 V) and the overshoot of every
@@ -193,11 +193,11 @@ failed is on the list of open items, signoff/pending.
 | `make drive` | measures VREF against DC load at every corner into doc/output_drive.md (outside CI) |
 | `make noise` | runs a noise analysis of VREF at every corner into doc/output_noise.md and doc/output_noise.png (outside CI) |
 | `make trim-tolerance` | trims 30 samples at tt with the tester's stated errors in each direction into doc/trim_tolerance.md (outside CI) |
-| `make crossings` | runs the start-up, restart, drop-out, brown-out, 1 us ramp, start from pcas held at VDD, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md, judging the rows of both outputs (outside CI) |
+| `make crossings` | runs the start-up, restart, drop-out, brown-out, 1 us ramp, start from pcas held at AVDD, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md, judging the rows of both outputs (outside CI) |
 | `make ripple-record` | holds the ripple bench's square wave for 200 us at every corner and crossing, and writes the settled shift, pk-pk ripple and settling of VREF and VREF2 into doc/ripple_record.md (outside CI; a trial such as `make ripple-record SQUARE_US=40 RECORD=/tmp/ripple.md` must write elsewhere) |
 | `make mismatch` | runs the trim bench with 300 mismatch samples at each corner, one corner after another on CORES simulator processes (2 unless set, as in `make mismatch CORES=4`), into doc/mismatch.md with the TC and spread of VREF and VREF2 (outside CI) |
 
-The drop-out bench (benches/dropout.sp) takes VDD to 0 V three times, for 20 us, 200 us and
+The drop-out bench (benches/dropout.sp) takes AVDD to 0 V three times, for 20 us, 200 us and
 1 ms with 1 us edges, and the brown-out bench (benches/brownout.sp) takes it down to 1.5 V and
 then to 1.2 V, for 200 us each. Both run in CI at every corner, with rows on the overshoot of
 both outputs, their errors 1 ms after the last return, VREF2's ceiling of 1.32 V and the

@@ -18,10 +18,10 @@ its capacitor:
   was the same.
 
 ## Fix
-- A VSS track between pcas and g1 in that channel, as long as g1's own track. This took the
+- A AVSS track between pcas and g1 in that channel, as long as g1's own track. This took the
   tt figure from 13.5 to 7.4 % and ss_cold from 8.3 to 6.7 %.
 - The replica's gate line rp, a PMOS gate that must follow the supply, runs beside pgate in the
-  replica's channel instead of beside VSS (21 fF), and a VSS column stands between the columns
+  replica's channel instead of beside AVSS (21 fF), and a AVSS column stands between the columns
   of arm and vraw (27 fF). Together 7.0 and 6.8 %.
 - vtap gets a hold-down again, 0.3 pF (14 um cap_cmim over the clearing devices). In copies of
   the extracted netlist, 0.3 pF gave 2.5 % at tt and 0.9 % at ss_cold with VREF2 0.65 % off

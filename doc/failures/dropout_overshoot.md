@@ -14,7 +14,7 @@ The brown-out bench showed the same on the return from its dip to 1.2 V (VREF +1
 +8.1 % at ss_cold, +4.8 % and +2.9 % at tt), and nothing on the return from 1.5 V.
 
 ## Cause
-Nothing empties the stack top while the supply is away. Every path from vraw to VSS is a
+Nothing empties the stack top while the supply is away. Every path from vraw to AVSS is a
 weak-inversion NMOS whose gate falls with the supply, so vraw's 1 pF still held 0.79 V after
 20 us at 0 V and 0.77 V after 1 ms (node waveforms of the tt run). On the return, xca lifts arm
 and the kick pulls pgate and pcas low as in a cold start, and every leg runs several times its
@@ -26,7 +26,7 @@ gate, and the follower drove VREF2 after it.
 
 ## Fix
 The start-up clears vraw and vtap while it is armed (xdr and xdt, one long NMOS each from the node
-to VSS, gated by arm). Every start then begins from empty nodes, as the cold start does. arm sits
+to AVSS, gated by arm). Every start then begins from empty nodes, as the cold start does. arm sits
 near 1 mV in operation, so the two devices leak far under a picoampere there. On the schematic
 at commit 3aff840 the drop-out overshoot fell to 1.35 % (VREF) and 0.42 % (VREF2) at tt, 0.31 and
 0.01 % at ss_cold and zero at ff_hot, and the brown-out's to 0.56 % and 0.01 % at ss_cold.
@@ -35,7 +35,7 @@ Clearing vtap has a cost: the tap then restarts from 0 V on the replica's curren
 ss_cold VREF2 was 6.3 % off 1 ms after the 10 us ramp. The tap's lift (design failure note "VREF2
 settled late from an empty tap") closes that. Two further changes followed from the same
 clearing: the pgate kick waits for pcas (design failure note "Both outputs rose while pcas was
-held at VDD"), and vraw's hold-down is halved to 0.5 pF, since every start now charges vraw from
+held at AVDD"), and vraw's hold-down is halved to 0.5 pF, since every start now charges vraw from
 0 V and the clearing, not the capacitor, keeps the kick from carrying it past its level.
 
 ## Runs

@@ -1,7 +1,7 @@
-# Both outputs rose while pcas was held at VDD
+# Both outputs rose while pcas was held at AVDD
 
 ## Symptom
-The pcas-start bench holds pcas at VDD for 20 us from the operating point and then lets it go.
+The pcas-start bench holds pcas at AVDD for 20 us from the operating point and then lets it go.
 Once it printed the highest level of each output from the release on, it read on the schematic
 of commit 3aff840 a VREF overshoot of 12.0 % and a VREF2 overshoot of 33.0 % at tt (25.6 % and
 40.4 % on the circuits of commit bfe68c0, before the start-up cleared vraw and vtap), and 31.9 %
@@ -17,7 +17,7 @@ sources, and the outputs stood at 1.18 V and 0.62 V although vraw and vtap had b
 
 ## Fix
 The start-up kicks pgate only once pcas is down: a PMOS (xkp, gate on pcas) now lies in series
-with xk. While pcas is held at VDD no branch could start anyway, and pgate is left alone, so the
+with xk. While pcas is held at AVDD no branch could start anyway, and pgate is left alone, so the
 followers keep their working tails and follow their cleared inputs to 0 V. When pcas is let go,
 xkc pulls it down and the pgate kick follows. The pcas start then read 0 % at tt and ff_hot and
 0.08 % at ss_cold for VREF, 0 % for VREF2 (schematic, commit 321b7c7 with the later tap lift).

@@ -2,7 +2,7 @@
 
 ## Symptom
 With the tap's columns moved (commit 6a820db), the startup and restart benches stopped at tt on
-the extracted netlist with "Timestep too small" at 1.139 us of the 10 us supply ramp (VDD at
+the extracted netlist with "Timestep too small" at 1.139 us of the 10 us supply ramp (AVDD at
 0.38 V), in the VBIC model of an npn13G2 of the bias array. ss_cold and ff_hot ran. Every npn13G2
 of that netlist already had selft=0.
 

@@ -9,8 +9,8 @@ settled VREF2 stood 0.26 mV high at ss_cold.
 
 ## Cause
 The mirror's diode node has no current of its own once the sense device turns off, so it
-recovers towards VDD only by the diode's own falling current, which decays as 1/t. The node
-was still creeping 3 ms after the ramp (2.38 V at 10 us, 2.65 V at 3 ms, with VDD at 3 V), and
+recovers towards AVDD only by the diode's own falling current, which decays as 1/t. The node
+was still creeping 3 ms after the ramp (2.38 V at 10 us, 2.65 V at 3 ms, with AVDD at 3 V), and
 the output device, short and with 2 V across it, kept feeding g1 far beyond the sensed current.
 Before vraw has risen nothing sinks vtap, so g1 and vtap rode up to about 1.6 V and 1.06 V.
 

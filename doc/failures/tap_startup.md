@@ -9,7 +9,7 @@ settled 1 ms after the ramp.
 Three mechanisms, found one after another:
 - A leg fed vtap directly. It charged vtap far faster than its twin charged the cell's gate g1,
   which carries about 1 pF of gate, and the cell's lower device stayed off until g1 had risen,
-  so vtap rode up to the leg's compliance and then to VDD.
+  so vtap rode up to the leg's compliance and then to AVDD.
 - With that leg gone, the follower's input coupled vtap up to 1.4 V during the ramp through
   its gate capacitance to the tail, and nothing sinks vtap until g1 has charged.
 - With a hold-down, g1 charged too slowly at ss_cold (0.5 nA into about 2 pF of gate with

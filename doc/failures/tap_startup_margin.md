@@ -27,7 +27,7 @@ Two changes, taken as one charge budget:
 - A lift, xlift in nair_tap.sp, carries g1 up while vraw rises. It is a 1/4 um sg13_hv_nmos
   follower with its drain on VREF, its gate on the ISQ's kb and its source on g1. Its drain on
   VREF holds g1 below vraw, so the cell cannot run ahead of its divider. Its gate sits two
-  NMOS gate drops above VSS, so it stops about 0.15 V short of g1's level, where its source
+  NMOS gate drops above AVSS, so it stops about 0.15 V short of g1's level, where its source
   has risen 1 V and it passes under a picoampere. kb became a port of nair_isq, and kb and
   VREF became ports of nair_tap.
 
@@ -55,7 +55,7 @@ ss_cold, on copies of the circuits without xch. Figures are the largest of those
 | xch removed, no aid | 94.3 % | 0 % | 0 | fails the margin |
 | vtap sensed by an NMOS gated at kick, a PMOS mirror into g1 | 0.22 % | 275 % | +0.26 mV | see "A start-up aid through a PMOS mirror kept running" |
 | current drawn from the replica diode rp into vtap, gated at kick | 55 % | 76 % | | see "A start-up aid into vtap ran ahead of g1" |
-| follower from VDD onto g1, gated at kb, 1/1 um | 0.18 % | 142 % | | see "A lift from VDD overcharged g1 during the kick" |
+| follower from AVDD onto g1, gated at kb, 1/1 um | 0.18 % | 142 % | | see "A lift from AVDD overcharged g1 during the kick" |
 | follower from VREF onto g1, gated at kb, 1/1 um | 0.23 % | 0 % | +0.052 mV | met |
 | as above, 1/2 um | 0.27 % | 0 % | +0.032 mV | met |
 | as above, 1/4 um (kept) | 0.31 % | 0 % | +0.019 mV | met |
@@ -67,7 +67,7 @@ The row is 10 mV. On the drawn macro, xch no longer filters the couplings into v
 design failure note "VREF2's supply disturbance in the drawn macro" lists, so the drawing
 must be judged again on its extracted netlist.
 
-In the start from pcas held at VDD (pcas_start bench) VREF itself overshoots by 11.7 % at tt
+In the start from pcas held at AVDD (pcas_start bench) VREF itself overshoots by 11.7 % at tt
 and 31.5 % at ff_hot (12.0 and 31.9 % without the lift), and the lift lets g1 follow it. VREF2's
 overshoot there rose from 33.0 to 35.6 % at tt, 13.1 to 13.7 % at ss_cold and 55.9 to 64.4 %
 at ff_hot, where it peaks at 0.77 V. That bench holds no overshoot row, and the ceiling of
@@ -83,7 +83,7 @@ nair.pcas_start` on the same swapped circuits. None of these runs were kept.
 
 ## Later
 Two later changes moved this balance. The pgate kick now waits for pcas (design failure note
-"Both outputs rose while pcas was held at VDD"), which slowed the stack at ss_cold, and vraw's
+"Both outputs rose while pcas was held at AVDD"), which slowed the stack at ss_cold, and vraw's
 hold-down was halved to 0.5 pF to win that back. On the drawn macro a brown-out then showed
 that vtap needs a hold-down after all (design failure note "VREF2 rose in a brown-out on the
 drawn macro"), and 0.3 pF was chosen, the size that keeps VREF2 within 1 % 0.5 ms after the ramp
