@@ -33,7 +33,8 @@ SUPPLY_RANGE = (3.0, 3.6)
 AC_FREQUENCIES = (1.0, 1e9, 10)
 PSRR_HZ = 100.0
 LOADS = (-20e-9, 0.0, 20e-9)
-NODES = ("xdut.vbe", "xdut.vraw", "vref")
+NODES = ("xdut.vbe", "xdut.vraw", "xdut.vtap", "vref", "vref2")
+RECORDED = ("vbe", "vraw", "vtap", "vref", "vref2")
 
 INSTANCES = 1000
 INSTANCE_SEED = 1
@@ -81,6 +82,20 @@ class Parameters:
     rout: float = 3e5
     cff: float = 1e-14
     idd: float = 7e-7
+    tap_div: float = 0.45
+    tap_div_tc: float = 0.0
+    tap_step0: float = 0.01
+    tap_curve: float = 0.0
+    tap_offset: float = 0.0
+    tap_vos0: float = 0.0
+    tap_vos_tc: float = 0.0
+    tap_line: float = 5e-4
+    tap_fz1: float = 100.0
+    tap_fz2: float = 1e5
+    tap_fp1: float = 1e4
+    tap_fp2: float = 1e4
+    tap_rout: float = 3e5
+    tap_cff: float = 1e-14
 
     def card(self, name=MODULE + "_fitted"):
         values = " ".join(f"{key}={value:.10g}" for key, value in dataclasses.asdict(self).items())
@@ -119,19 +134,51 @@ def vfollow(params, temp_c, errors=None):
     return params.vos0 + params.vos_tc * (np.asarray(temp_c, dtype=float) - TNOM) + errors.get("offset", 0.0)
 
 
+def vraw(params, temp_c, code, errors=None):
+    base = vbe(params, temp_c, code, errors)
+    return base + vptat(params, temp_c, base, errors)
+
+
 def vref(params, temp_c, code, vdd=None, errors=None):
     vdd = params.vnom if vdd is None else vdd
-    base = vbe(params, temp_c, code, errors)
-    return base + vptat(params, temp_c, base, errors) + vfollow(params, temp_c, errors) \
+    return vraw(params, temp_c, code, errors) + vfollow(params, temp_c, errors) \
         + params.line * (np.asarray(vdd, dtype=float) - params.vnom)
+
+
+def vtap(params, temp_c, top):
+    kelvin = np.asarray(temp_c, dtype=float) + KELVIN
+    t0 = TNOM + KELVIN
+    return params.tap_div * (1 + params.tap_div_tc * (kelvin - t0)) * top + params.tap_step0 * kelvin / t0 \
+        + params.tap_curve * (kelvin - t0) ** 2 + params.tap_offset
+
+
+def vfollow2(params, temp_c):
+    return params.tap_vos0 + params.tap_vos_tc * (np.asarray(temp_c, dtype=float) - TNOM)
+
+
+def vref2(params, temp_c, code, vdd=None, errors=None):
+    vdd = params.vnom if vdd is None else vdd
+    return vtap(params, temp_c, vraw(params, temp_c, code, errors)) + vfollow2(params, temp_c) \
+        + params.tap_line * (np.asarray(vdd, dtype=float) - params.vnom)
+
+
+def path_gain(frequency, line, fz1, fz2, fp1, fp2, rout, cff, load):
+    """An output over VDD: the filtered supply through rout, and cff, into the load."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    filtered = line * (1 + s / (2 * math.pi * fz1)) * (1 + s / (2 * math.pi * fz2)) \
+        / ((1 + s / (2 * math.pi * fp1)) * (1 + s / (2 * math.pi * fp2)))
+    return (filtered / rout + s * cff) / (1 / rout + s * (cff + load))
 
 
 def supply_gain(params, frequency, load=sim.LOAD_FARADS):
     """VREF over VDD of the model with its load, as the AC of model/nair.va gives it."""
-    s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    filtered = params.line * (1 + s / (2 * math.pi * params.fz1)) * (1 + s / (2 * math.pi * params.fz2)) \
-        / ((1 + s / (2 * math.pi * params.fp1)) * (1 + s / (2 * math.pi * params.fp2)))
-    return (filtered / params.rout + s * params.cff) / (1 / params.rout + s * (params.cff + load))
+    return path_gain(frequency, params.line, params.fz1, params.fz2, params.fp1, params.fp2, params.rout, params.cff, load)
+
+
+def tap_supply_gain(params, frequency, load=sim.LOAD_FARADS):
+    """VREF2 over VDD of the model with its load."""
+    return path_gain(frequency, params.tap_line, params.tap_fz1, params.tap_fz2, params.tap_fp1, params.tap_fp2,
+                     params.tap_rout, params.tap_cff, load)
 
 
 # transistor record
@@ -169,17 +216,18 @@ def read_record(path):
             if not (isinstance(code, int) and 0 <= code <= sim.CODE_MAX):
                 raise ModelError(f"{where} has code {code!r}")
             sweeps.append({"code": code, "vdd": float(sweep["vdd"]), "temperatures": temperatures,
-                           **{node: check_array(sweep[node], f"{where} {node}", temperatures.size) for node in ("vbe", "vraw", "vref")}})
+                           **{node: check_array(sweep[node], f"{where} {node}", temperatures.size) for node in RECORDED}})
         supply = record["supply"]
         frequency = check_array(supply["frequency"], f"{path}: supply frequency")
-        gain = check_array(supply["real"], f"{path}: supply real", frequency.size) \
-            + 1j * check_array(supply["imag"], f"{path}: supply imag", frequency.size)
+        gain, gain2 = (check_array(supply[f"real{suffix}"], f"{path}: supply real{suffix}", frequency.size)
+                       + 1j * check_array(supply[f"imag{suffix}"], f"{path}: supply imag{suffix}", frequency.size) for suffix in ("", "2"))
         loads = check_array(record["load"]["current"], f"{path}: load current")
-        loaded = check_array(record["load"]["vref"], f"{path}: load vref", loads.size)
+        loaded, loaded2 = (check_array(record["load"][output], f"{path}: load {output}", loads.size) for output in ("vref", "vref2"))
         idd = float(record["idd"])
         trimmed = record["trimmed"]
-        trimmed = {"code": int(trimmed["code"]), "temperatures": check_array(trimmed["temperatures"], f"{path}: trimmed temperatures"),
-                   "vref": check_array(trimmed["vref"], f"{path}: trimmed vref", len(trimmed["temperatures"]))}
+        trimmed_temperatures = check_array(trimmed["temperatures"], f"{path}: trimmed temperatures")
+        trimmed = {"code": int(trimmed["code"]), "temperatures": trimmed_temperatures,
+                   **{output: check_array(trimmed[output], f"{path}: trimmed {output}", trimmed_temperatures.size) for output in ("vref", "vref2")}}
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"{path} lacks or garbles {error}") from None
     nominal = {sweep["code"] for sweep in sweeps if math.isclose(sweep["vdd"], vdd)}
@@ -187,8 +235,8 @@ def read_record(path):
         raise ModelError(f"{path} has sweeps at {vdd:g} V for codes {sorted(nominal)}, not every code")
     if not (math.isfinite(idd) and idd > 0):
         raise ModelError(f"{path} has a supply current of {idd}")
-    return {"vdd": vdd, "temperature": temperature, "sweeps": sweeps, "frequency": frequency, "gain": gain,
-            "loads": loads, "loaded": loaded, "idd": idd, "trimmed": trimmed}
+    return {"vdd": vdd, "temperature": temperature, "sweeps": sweeps, "frequency": frequency, "gain": gain, "gain2": gain2,
+            "loads": loads, "loaded": loaded, "loaded2": loaded2, "idd": idd, "trimmed": trimmed}
 
 
 # fit
@@ -197,7 +245,7 @@ def stacked(sweeps, vdd):
     rows = [sweep for sweep in sweeps if math.isclose(sweep["vdd"], vdd)]
     join = lambda key: np.concatenate([np.asarray(sweep[key], dtype=float) if key != "code" else
                                        np.full(sweep["temperatures"].size, sweep["code"]) for sweep in rows])
-    return {key: join(key) for key in ("code", "temperatures", "vbe", "vraw", "vref")}
+    return {key: join(key) for key in ("code", "temperatures", *RECORDED)}
 
 
 def fit_vbe(temp_c, code, volts, start=None):
@@ -237,13 +285,30 @@ def fit_follower(temp_c, volts):
     return dict(vos0=vos0, vos_tc=vos_tc)
 
 
-def fit_rout(loads, volts):
-    """Output resistance from VREF against the DC current drawn out of it."""
+def fit_tap(temp_c, top, volts):
+    """Divider and cell step of the tap from vtap over temperature and the stack top it divides."""
+    kelvin = np.asarray(temp_c, dtype=float) + KELVIN
+    t0 = TNOM + KELVIN
+    basis = np.column_stack([top, top * (kelvin - t0), kelvin / t0, (kelvin - t0) ** 2, np.ones_like(kelvin)])
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise ModelError("the tap's sweeps do not separate temperature from the stack top")
+    (ratio, drift, step, curve, offset), *_ = np.linalg.lstsq(basis, volts, rcond=None)
+    if not 0 < ratio < 1:
+        raise ModelError(f"the tap divides the stack top by {ratio:g}, so the record is wrong")
+    return dict(tap_div=ratio, tap_div_tc=drift / ratio, tap_step0=step, tap_curve=curve, tap_offset=offset)
+
+
+def fit_tap_follower(temp_c, volts):
+    return {f"tap_{key}": value for key, value in fit_follower(temp_c, volts).items()}
+
+
+def fit_rout(loads, volts, output="VREF"):
+    """Output resistance from an output's voltage against the DC current drawn out of it."""
     if loads.size < 2 or np.ptp(loads) <= 0:
         raise ModelError("the load record needs at least two different currents")
     slope = np.polyfit(loads, volts, 1)[0]
     if not slope < 0:
-        raise ModelError(f"VREF rises by {slope:g} V/A with the current drawn, so the record is wrong")
+        raise ModelError(f"{output} rises by {slope:g} V/A with the current drawn, so the record is wrong")
     return -slope
 
 
@@ -282,7 +347,15 @@ def fit(record):
     params = dataclasses.replace(params, **fit_ptat(data["temperatures"], data["vbe"], data["vraw"] - data["vbe"]))
     params = dataclasses.replace(params, **fit_follower(data["temperatures"], data["vref"] - data["vraw"]))
     params = dataclasses.replace(params, rout=fit_rout(record["loads"], record["loaded"]))
-    return dataclasses.replace(params, **fit_supply(record["frequency"], record["gain"], params.rout))
+    params = dataclasses.replace(params, **fit_supply(record["frequency"], record["gain"], params.rout))
+
+    # VREF2 on the model's own stack top, so that the tap takes up what the stack's fit leaves
+    top = vraw(params, data["temperatures"], data["code"])
+    params = dataclasses.replace(params, **fit_tap(data["temperatures"], top, data["vtap"]))
+    params = dataclasses.replace(params, **fit_tap_follower(data["temperatures"], data["vref2"] - data["vtap"]))
+    params = dataclasses.replace(params, tap_rout=fit_rout(record["loads"], record["loaded2"], "VREF2"))
+    tap = fit_supply(record["frequency"], record["gain2"], params.tap_rout)
+    return dataclasses.replace(params, **{f"tap_{key}": value for key, value in tap.items()})
 
 
 def psrr_db(frequency, gain, at=PSRR_HZ):
@@ -447,17 +520,19 @@ def trim_nets(code, high="vhigh"):
 
 def model_deck(binary, params, parts, codes, vdd, analyses):
     lines = ["* nair model in ngspice", ".control", f"pre_osdi {Path(binary).resolve()}", ".endc",
-             f"vsupply vdd 0 dc {vdd:g} ac 1", f"vhigh vhigh 0 dc {vdd:g}", params.card()]
+             f"vsupply avdd 0 dc {vdd:g} ac 1", f"vhigh vhigh 0 dc {vdd:g}", params.card()]
     for number, (errors, code) in enumerate(zip(parts, codes)):
         settings = " ".join(f"{key}={value:.10g}" for key, value in errors.items())
-        lines.append(f"nref{number} vdd 0 vref{number} vref{number} {' '.join(trim_nets(code))} {MODULE}_fitted {settings}")
-        lines.append(f"cload{number} vref{number} 0 {sim.LOAD_FARADS}")
+        lines.append(f"nref{number} avdd 0 vref_{number} vref_{number} vref2_{number} vref2_{number} "
+                     f"{' '.join(trim_nets(code))} {MODULE}_fitted {settings}")
+        lines.append(f"cload{number} vref_{number} 0 {sim.LOAD_FARADS}")
+        lines.append(f"cload2_{number} vref2_{number} 0 {sim.LOAD_FARADS}")
     return "\n".join(lines + [".control", *analyses, ".endc", ".end", ""])
 
 
-def run_model_sweep(binary, params, parts, codes, vdd, sweep, folder, name):
-    """VREF of every model instance over temperature, one row a temperature."""
-    vectors = [f"v(vref{number})" for number in range(len(parts))]
+def run_model_sweep(binary, params, parts, codes, vdd, sweep, folder, name, output="vref"):
+    """One output of every model instance over temperature, one row a temperature."""
+    vectors = [f"v({output}_{number})" for number in range(len(parts))]
     analyses = [f"dc temp {sweep[0]:g} {sweep[1]:g} {sweep[2]:g}", "set wr_singlescale", "set wr_vecnames"]
     for first in range(0, len(vectors), 100):
         analyses.append(f"wrdata {name}_{first}.txt {' '.join(vectors[first:first + 100])}")
@@ -474,12 +549,15 @@ def run_model_sweep(binary, params, parts, codes, vdd, sweep, folder, name):
 
 
 def run_model_ac(binary, params, code, vdd, temperature, folder, frequencies=AC_FREQUENCIES):
+    """Both outputs of the model over VDD, as frequencies and complex gains by output."""
     first, last, per_decade = frequencies
+    vectors = [f"{part}(v({output}_0))" for output in ("vref", "vref2") for part in ("real", "imag")]
     analyses = [f"option temp = {temperature:g}", f"ac dec {per_decade:d} {first:g} {last:g}", "set wr_singlescale",
-                "set wr_vecnames", "wrdata model_ac.txt real(v(vref0)) imag(v(vref0))"]
+                "set wr_vecnames", f"wrdata model_ac.txt {' '.join(vectors)}"]
     sim.run_deck(model_deck(binary, params, [{}], [code], vdd, analyses), folder, "model_ac")
-    data = sim.read_wrdata(Path(folder) / "model_ac.txt", ["real(v(vref0))", "imag(v(vref0))"])
-    return next(iter(data.values())), data["real(v(vref0))"] + 1j * data["imag(v(vref0))"]
+    data = sim.read_wrdata(Path(folder) / "model_ac.txt", vectors)
+    return next(iter(data.values())), {output: data[f"real(v({output}_0))"] + 1j * data[f"imag(v({output}_0))"]
+                                       for output in ("vref", "vref2")}
 
 
 def trim_instances(binary, params, parts, vdd, folder, trim_map=trim.DESIGN_MAP):
@@ -522,29 +600,35 @@ def simulate(simulator, temperature, report=progress):
     for code in CODES:
         temperatures, nodes = simulator.sweep_nodes(code, FIT_SWEEP, NODES)
         sweeps.append({"code": code, "vdd": simulator.vdd, "temperatures": temperatures.tolist(),
-                       **{key: nodes[node].tolist() for key, node in zip(("vbe", "vraw", "vref"), NODES)}})
-        report(f"code {code:2d}: VREF {nodes['vref'][0]:.5f} to {nodes['vref'][-1]:.5f} V from 0 to 70 C")
+                       **{key: nodes[node].tolist() for key, node in zip(RECORDED, NODES)}})
+        report(f"code {code:2d}: VREF {nodes['vref'][0]:.5f} to {nodes['vref'][-1]:.5f} V, "
+               f"VREF2 {nodes['vref2'][0]:.5f} to {nodes['vref2'][-1]:.5f} V from 0 to 70 C")
     for vdd in SUPPLY_RANGE:
         if not math.isclose(vdd, simulator.vdd):
             temperatures, nodes = simulator.sweep_nodes(trim.CODE_READ, FIT_SWEEP, NODES, vdd=vdd)
             sweeps.append({"code": trim.CODE_READ, "vdd": vdd, "temperatures": temperatures.tolist(),
-                           **{key: nodes[node].tolist() for key, node in zip(("vbe", "vraw", "vref"), NODES)}})
-            report(f"code {trim.CODE_READ} at {vdd:g} V: VREF {nodes['vref'][0]:.5f} to {nodes['vref'][-1]:.5f} V")
+                           **{key: nodes[node].tolist() for key, node in zip(RECORDED, NODES)}})
+            report(f"code {trim.CODE_READ} at {vdd:g} V: VREF {nodes['vref'][0]:.5f} to {nodes['vref'][-1]:.5f} V, "
+                   f"VREF2 {nodes['vref2'][0]:.5f} to {nodes['vref2'][-1]:.5f} V")
 
-    # production trim of this part
+    # production trim of this part, both outputs at its code
     figures = trim.trim_part(simulator, report=lambda text: report(f"trim, {text}"))
-    temperatures, volts = simulator.measure(figures["code"], FINE_SWEEP)
+    temperatures, volts = simulator.sweep_nodes(figures["code"], FINE_SWEEP, ("vref", "vref2"))
 
-    # supply path, load and supply current
-    frequency, gain = simulator.supply_response(trim.CODE_READ, temperature, AC_FREQUENCIES)
-    loaded = [simulator.probe(trim.CODE_READ, temperature, ("vref",), load)["vref"] for load in LOADS]
+    # supply path, loads and supply current
+    frequency, gains = simulator.supply_responses(trim.CODE_READ, temperature, AC_FREQUENCIES, ("vref", "vref2"))
+    loaded = [simulator.probe(trim.CODE_READ, temperature, ("vref",), load=load)["vref"] for load in LOADS]
+    loaded2 = [simulator.probe(trim.CODE_READ, temperature, ("vref2",), load2=load)["vref2"] for load in LOADS]
     simulator.probe(trim.CODE_READ, temperature, ("vref",))
     idd = -sim.printed_values(simulator.command("print i(vsupply)"), ["i(vsupply)"])["i(vsupply)"]
-    report(f"supply rejection {psrr_db(frequency, gain):.2f} dB at {PSRR_HZ:g} Hz, supply current {idd * 1e6:.3f} uA")
+    report(f"supply rejection {psrr_db(frequency, gains['vref']):.2f} dB (VREF2 {psrr_db(frequency, gains['vref2']):.2f} dB) "
+           f"at {PSRR_HZ:g} Hz, supply current {idd * 1e6:.3f} uA")
     return {"vdd": simulator.vdd, "temperature": temperature, "sweeps": sweeps,
-            "supply": {"frequency": frequency.tolist(), "real": gain.real.tolist(), "imag": gain.imag.tolist()},
-            "load": {"current": list(LOADS), "vref": loaded}, "idd": idd,
-            "trimmed": {"code": figures["code"], "temperatures": temperatures.tolist(), "vref": volts.tolist()}}
+            "supply": {"frequency": frequency.tolist(), "real": gains["vref"].real.tolist(), "imag": gains["vref"].imag.tolist(),
+                       "real2": gains["vref2"].real.tolist(), "imag2": gains["vref2"].imag.tolist()},
+            "load": {"current": list(LOADS), "vref": loaded, "vref2": loaded2}, "idd": idd,
+            "trimmed": {"code": figures["code"], "temperatures": temperatures.tolist(), "vref": volts["vref"].tolist(),
+                        "vref2": volts["vref2"].tolist()}}
 
 
 def judge(record, params, binary, netlist_text, folder, instances, report=progress):
@@ -553,23 +637,31 @@ def judge(record, params, binary, netlist_text, folder, instances, report=progre
     trimmed = record["trimmed"]
     code = trimmed["code"]
 
-    # agreement at the trimmed code
-    temperatures, model_volts = run_model_sweep(binary, params, [{}], [code], record["vdd"], FINE_SWEEP, folder / "agreement", "model_trimmed")
-    if not np.allclose(temperatures, trimmed["temperatures"], atol=1e-6):
-        raise ModelError("the trimmed sweep of the record is not on the 1 C grid from 0 to 70 C")
-    error_mv = largest_difference_mv(model_volts[:, 0], trimmed["vref"])
+    # agreement of both outputs at the trimmed code
+    errors = {}
+    for output in ("vref", "vref2"):
+        temperatures, model_volts = run_model_sweep(binary, params, [{}], [code], record["vdd"], FINE_SWEEP, folder / "agreement",
+                                                    f"model_trimmed_{output}", output)
+        if not np.allclose(temperatures, trimmed["temperatures"], atol=1e-6):
+            raise ModelError("the trimmed sweep of the record is not on the 1 C grid from 0 to 70 C")
+        errors[output] = largest_difference_mv(model_volts[:, 0], trimmed[output])
 
     # agreement over every code and supply of the fit
-    fit_error_mv = 0.0
+    fit_error_mv = fit_error2_mv = 0.0
     for sweep in record["sweeps"]:
         predicted = vref(params, sweep["temperatures"], sweep["code"], sweep["vdd"])
         fit_error_mv = max(fit_error_mv, largest_difference_mv(predicted, sweep["vref"]))
+        predicted = vref2(params, sweep["temperatures"], sweep["code"], sweep["vdd"])
+        fit_error2_mv = max(fit_error2_mv, largest_difference_mv(predicted, sweep["vref2"]))
 
     # supply rejection of both
-    frequency, gain = run_model_ac(binary, params, trim.CODE_READ, record["vdd"], record["temperature"], folder / "agreement")
-    figures = {"error_mv": error_mv, "fit_error_mv": fit_error_mv, "code": code,
-               "psrr_transistors_db": psrr_db(record["frequency"], record["gain"]), "psrr_model_db": psrr_db(frequency, gain)}
-    report(f"model against transistors: {error_mv:.3f} mV at code {code}, {fit_error_mv:.3f} mV over every fitted sweep")
+    frequency, gains = run_model_ac(binary, params, trim.CODE_READ, record["vdd"], record["temperature"], folder / "agreement")
+    figures = {"error_mv": errors["vref"], "fit_error_mv": fit_error_mv, "error2_mv": errors["vref2"], "fit_error2_mv": fit_error2_mv,
+               "code": code, "psrr_transistors_db": psrr_db(record["frequency"], record["gain"]),
+               "psrr_model_db": psrr_db(frequency, gains["vref"]), "psrr2_transistors_db": psrr_db(record["frequency"], record["gain2"]),
+               "psrr2_model_db": psrr_db(frequency, gains["vref2"])}
+    report(f"model against transistors: VREF {errors['vref']:.3f} mV at code {code}, {fit_error_mv:.3f} mV over every fitted sweep; "
+           f"VREF2 {errors['vref2']:.3f} mV, {fit_error2_mv:.3f} mV")
 
     # mismatch instances
     parts = draw_parts(netlist_text, instances)

@@ -314,6 +314,7 @@ class Simulator:
             f"cload vref 0 {LOAD_FARADS}",
             f"cload2 vref2 0 {LOAD_FARADS}",
             "iload vref 0 dc 0",
+            "iload2 vref2 0 dc 0",
             ".end", ""]))
 
         # ngspice with the kit's models
@@ -413,17 +414,23 @@ class Simulator:
 
     def supply_response(self, code, temperature, frequencies=(1.0, 1e9, 10), vdd=None):
         """VREF over VDD in AC at the operating point, as frequencies and complex gains."""
+        frequency, gains = self.supply_responses(code, temperature, frequencies, ("vref",), vdd)
+        return frequency, gains["vref"]
+
+    def supply_responses(self, code, temperature, frequencies=(1.0, 1e9, 10), nodes=("vref", "vref2"), vdd=None):
+        """Nodes over VDD from one AC analysis at the operating point, as frequencies and complex gains by node."""
         vdd = self.vdd if vdd is None else float(vdd)
         first, last, per_decade = frequencies
         path = self.folder / f"ac{code}_{self.commands + 1}.txt"
         path.unlink(missing_ok=True)
+        vectors = [f"{part}(v({node}))" for node in nodes for part in ("real", "imag")]
         self.command("destroy all", "reset", *self._setting(code, vdd), f"set temp = {temperature:g}",
                      f"option temp = {temperature:g}", f"ac dec {per_decade:d} {first:g} {last:g}",
-                     "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} real(v(vref)) imag(v(vref))",
+                     "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} {' '.join(vectors)}",
                      "unset wr_singlescale", "unset wr_vecnames")
-        columns = read_wrdata(path, ["real(v(vref))", "imag(v(vref))"])
+        columns = read_wrdata(path, vectors)
         frequency = columns["frequency"] if "frequency" in columns else next(iter(columns.values()))
-        return frequency, columns["real(v(vref))"] + 1j * columns["imag(v(vref))"]
+        return frequency, {node: columns[f"real(v({node}))"] + 1j * columns[f"imag(v({node}))"] for node in nodes}
 
     def output_noise(self, code, temperature, frequencies=(0.01, 1e7, 20), vdd=None, sources=None):
         """Noise density of VREF in V/sqrt(Hz) at the operating point, with ngspice's integrated total.
@@ -455,10 +462,11 @@ class Simulator:
             raise SimulationError(f"{path} runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not {first:g} to {last:g} Hz")
         return frequency, columns["onoise_spectrum"], total
 
-    def probe(self, code, temperature, nodes=("vref",), load=0.0, vdd=None):
-        """Node voltages at the operating point, with a DC load current drawn from VREF."""
+    def probe(self, code, temperature, nodes=("vref",), load=0.0, vdd=None, load2=0.0):
+        """Node voltages at the operating point, with DC load currents drawn from VREF and VREF2."""
         vdd = self.vdd if vdd is None else float(vdd)
         printed = self.command("destroy all", "reset", *self._setting(code, vdd), f"alter iload dc = {load:g}",
+                               f"alter iload2 dc = {load2:g}",
                                f"option temp = {temperature:g}", "op", *(f"print v({node})" for node in nodes))
         values = printed_values(printed, [f"v({node})" for node in nodes])
         return {node: values[f"v({node})"] for node in nodes}
@@ -466,7 +474,7 @@ class Simulator:
     def _setting(self, code, vdd):
         if not (0 < vdd < 10):
             raise SimulationError(f"supply {vdd} V is out of range")
-        return [POWERUP_FALLBACK, "alter iload dc = 0", f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
+        return [POWERUP_FALLBACK, "alter iload dc = 0", "alter iload2 dc = 0", f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
 
     def close(self):
         if self.process.poll() is None:

@@ -13,7 +13,10 @@ from nair import model, sim
 # near the fit at tt on the extracted layout, with the poles split so that each is found
 KNOWN = model.Parameters(nf=1.025, eg=0.919, log_ratio=18.59, m=-2.78, w=4.74, vptat0=0.5127, ptat_tc=-5.2e-5,
                          ptat_offset=-0.0203, ptat_vbe=0.0135, vos0=-2.3e-4, vos_tc=-7.3e-7, vnom=3.3, line=4.1e-5,
-                         fz1=11.8, fz2=8.1e4, fp1=1.2e4, fp2=1.8e4, rout=3.03e5, cff=1.44e-14, idd=6.86e-7)
+                         fz1=11.8, fz2=8.1e4, fp1=1.2e4, fp2=1.8e4, rout=3.03e5, cff=1.44e-14, idd=6.86e-7,
+                         tap_div=0.4538, tap_div_tc=-3.18e-5, tap_step0=5.75e-3, tap_curve=-7.25e-8, tap_offset=-0.01673,
+                         tap_vos0=9.92e-5, tap_vos_tc=-4.79e-7, tap_line=4.78e-4, tap_fz1=155.0, tap_fz2=2.05e5,
+                         tap_fp1=1.08e4, tap_fp2=3.36e4, tap_rout=1.38e6, tap_cff=1.26e-14)
 TEMPERATURES = np.arange(0.0, 75.0, 5.0)
 FREQUENCIES = np.logspace(0, 9, 91)
 
@@ -24,15 +27,20 @@ def synthetic_record(params=KNOWN):
     for code in model.CODES:
         base = model.vbe(params, TEMPERATURES, code)
         raw = base + model.vptat(params, TEMPERATURES, base)
+        tap = model.vtap(params, TEMPERATURES, raw)
         sweeps.append({"code": code, "vdd": params.vnom, "temperatures": TEMPERATURES.tolist(), "vbe": base.tolist(),
-                       "vraw": raw.tolist(), "vref": (raw + model.vfollow(params, TEMPERATURES)).tolist()})
-    gain = model.supply_gain(params, FREQUENCIES)
+                       "vraw": raw.tolist(), "vtap": tap.tolist(), "vref": (raw + model.vfollow(params, TEMPERATURES)).tolist(),
+                       "vref2": (tap + model.vfollow2(params, TEMPERATURES)).tolist()})
+    gain, gain2 = model.supply_gain(params, FREQUENCIES), model.tap_supply_gain(params, FREQUENCIES)
     loads = np.array([-2e-8, 0.0, 2e-8])
     fine = np.arange(0.0, 71.0, 1.0)
     return {"vdd": params.vnom, "temperature": 27.0, "sweeps": sweeps,
-            "supply": {"frequency": FREQUENCIES.tolist(), "real": gain.real.tolist(), "imag": gain.imag.tolist()},
-            "load": {"current": loads.tolist(), "vref": (1.06 - params.rout * loads).tolist()}, "idd": params.idd,
-            "trimmed": {"code": 7, "temperatures": fine.tolist(), "vref": model.vref(params, fine, 7).tolist()}}
+            "supply": {"frequency": FREQUENCIES.tolist(), "real": gain.real.tolist(), "imag": gain.imag.tolist(),
+                       "real2": gain2.real.tolist(), "imag2": gain2.imag.tolist()},
+            "load": {"current": loads.tolist(), "vref": (1.06 - params.rout * loads).tolist(),
+                     "vref2": (0.47 - params.tap_rout * loads).tolist()}, "idd": params.idd,
+            "trimmed": {"code": 7, "temperatures": fine.tolist(), "vref": model.vref(params, fine, 7).tolist(),
+                        "vref2": model.vref2(params, fine, 7).tolist()}}
 
 
 def write_record(path, record):
@@ -70,10 +78,57 @@ def test_ptat_and_follower_fits_recover_known_parameters():
     assert fitted["vos_tc"] == pytest.approx(KNOWN.vos_tc, rel=1e-6)
 
 
+def test_tap_fits_recover_known_parameters():
+    print("fitting the tap and its follower on the model's own stack top")
+    temperatures = np.tile(TEMPERATURES, 16)
+    top = model.vraw(KNOWN, temperatures, np.repeat(np.arange(16), TEMPERATURES.size))
+    fitted = model.fit_tap(temperatures, top, model.vtap(KNOWN, temperatures, top))
+    for name in ("tap_div", "tap_div_tc", "tap_step0", "tap_curve", "tap_offset"):
+        assert fitted[name] == pytest.approx(getattr(KNOWN, name), rel=1e-6), name
+    fitted = model.fit_tap_follower(TEMPERATURES, model.vfollow2(KNOWN, TEMPERATURES))
+    assert fitted == pytest.approx({"tap_vos0": KNOWN.tap_vos0, "tap_vos_tc": KNOWN.tap_vos_tc}, rel=1e-6)
+
+
+def test_tap_fit_needs_more_than_one_code_and_a_divider():
+    top = np.full(TEMPERATURES.size, 1.06)
+    with pytest.raises(model.ModelError):
+        model.fit_tap(TEMPERATURES, top, model.vtap(KNOWN, TEMPERATURES, top))
+
+    # a tap that falls as the stack top rises is no divider
+    temperatures = np.tile(TEMPERATURES, 2)
+    top = model.vraw(KNOWN, temperatures, np.repeat([0, 15], TEMPERATURES.size))
+    with pytest.raises(model.ModelError, match="divides"):
+        model.fit_tap(temperatures, top, 0.9 - model.vtap(KNOWN, temperatures, top))
+
+
+def test_vref2_takes_the_divided_share_of_a_code_step():
+    # one code step moves VREF2 by tap_div (1 + tap_div_tc (T - T0)) of the stack top's step, at 70 C too
+    for temperature in (27.0, 70.0):
+        step_top = model.vraw(KNOWN, temperature, 9) - model.vraw(KNOWN, temperature, 8)
+        share = KNOWN.tap_div * (1 + KNOWN.tap_div_tc * (temperature - model.TNOM))
+        step = model.vref2(KNOWN, temperature, 9) - model.vref2(KNOWN, temperature, 8)
+        assert step == pytest.approx(share * step_top, rel=1e-9)
+        assert 0.4 * step_top < step < 0.5 * step_top
+
+    # the supply moves VREF2 by its own line, not VREF's
+    lifted = model.vref2(KNOWN, 27.0, 8, KNOWN.vnom + 0.3) - model.vref2(KNOWN, 27.0, 8)
+    assert lifted == pytest.approx(0.3 * KNOWN.tap_line, rel=1e-9)
+
+
 def test_ptat_fit_needs_more_than_one_code():
     base = model.vbe(KNOWN, TEMPERATURES, 8)
     with pytest.raises(model.ModelError):
         model.fit_ptat(TEMPERATURES, np.full_like(TEMPERATURES, 0.56), model.vptat(KNOWN, TEMPERATURES, base))
+
+
+@pytest.mark.parametrize("line", [4.78e-4, -4.78e-4])
+def test_tap_supply_fit_recovers_poles_zeros_and_sign(line):
+    known = dataclasses.replace(KNOWN, tap_line=line)
+    fitted = model.fit_supply(FREQUENCIES, model.tap_supply_gain(known, FREQUENCIES), known.tap_rout)
+    assert fitted["line"] == pytest.approx(line, rel=1e-3)
+    assert sorted([fitted["fz1"], fitted["fz2"]]) == pytest.approx([known.tap_fz1, known.tap_fz2], rel=1e-3)
+    assert sorted([fitted["fp1"], fitted["fp2"]]) == pytest.approx([known.tap_fp1, known.tap_fp2], rel=1e-3)
+    assert fitted["cff"] == pytest.approx(known.tap_cff, rel=1e-3)
 
 
 def test_output_resistance_and_its_sign():
@@ -84,6 +139,8 @@ def test_output_resistance_and_its_sign():
         model.fit_rout(loads, 1.06 + 3e5 * loads)
     with pytest.raises(model.ModelError):
         model.fit_rout(np.zeros(3), np.ones(3))
+    with pytest.raises(model.ModelError, match="VREF2"):
+        model.fit_rout(loads, 0.47 + 1.4e6 * loads, "VREF2")
 
 
 @pytest.mark.parametrize("line", [4e-5, -4e-5])
@@ -110,10 +167,11 @@ def test_fit_of_a_whole_record(tmp_path):
     print("fitting a whole record made by the model's equations")
     fitted = model.fit(model.read_record(write_record(tmp_path / "record.json", synthetic_record())))
     for name, value in dataclasses.asdict(KNOWN).items():
-        if name in ("fp1", "fp2"):
+        if name in ("fp1", "fp2", "tap_fp1", "tap_fp2"):
             continue
         assert getattr(fitted, name) == pytest.approx(value, rel=2e-3), name
     assert sorted([fitted.fp1, fitted.fp2]) == pytest.approx([KNOWN.fp1, KNOWN.fp2], rel=2e-3)
+    assert sorted([fitted.tap_fp1, fitted.tap_fp2]) == pytest.approx([KNOWN.tap_fp1, KNOWN.tap_fp2], rel=2e-3)
 
 
 def test_missing_record_fails(tmp_path):
@@ -121,7 +179,8 @@ def test_missing_record_fails(tmp_path):
         model.read_record(tmp_path / "absent.json")
 
 
-@pytest.mark.parametrize("garble", ["truncated", "no_supply", "nan", "short", "missing_code", "bad_code", "not_object"])
+@pytest.mark.parametrize("garble", ["truncated", "no_supply", "nan", "short", "missing_code", "bad_code", "not_object",
+                                    "no_vtap", "nan_vref2", "no_supply2", "no_load2", "short_trimmed2"])
 def test_garbled_record_fails(tmp_path, garble):
     record = synthetic_record()
     if garble == "truncated":
@@ -139,6 +198,16 @@ def test_garbled_record_fails(tmp_path, garble):
             record["sweeps"][5]["code"] = 16
         elif garble == "not_object":
             record = [record]
+        elif garble == "no_vtap":
+            del record["sweeps"][4]["vtap"]
+        elif garble == "nan_vref2":
+            record["sweeps"][9]["vref2"][0] = float("nan")
+        elif garble == "no_supply2":
+            del record["supply"]["imag2"]
+        elif garble == "no_load2":
+            del record["load"]["vref2"]
+        elif garble == "short_trimmed2":
+            record["trimmed"]["vref2"] = record["trimmed"]["vref2"][1:]
         write_record(tmp_path / "record.json", record)
     with pytest.raises(model.ModelError):
         model.read_record(tmp_path / "record.json")
@@ -248,11 +317,15 @@ def test_compiled_model_follows_the_equations(tmp_path):
     temperatures, volts = model.run_model_sweep(binary, KNOWN, [{}, errors], [5, 11], 3.0, (0.0, 70.0, 10.0), tmp_path, "check")
     assert volts[:, 0] == pytest.approx(model.vref(KNOWN, temperatures, 5, 3.0), abs=1e-7)
     assert volts[:, 1] == pytest.approx(model.vref(KNOWN, temperatures, 11, 3.0, errors), abs=1e-7)
+    temperatures, volts = model.run_model_sweep(binary, KNOWN, [{}, errors], [5, 11], 3.0, (0.0, 70.0, 10.0), tmp_path, "check2",
+                                                "vref2")
+    assert volts[:, 0] == pytest.approx(model.vref2(KNOWN, temperatures, 5, 3.0), abs=1e-7)
+    assert volts[:, 1] == pytest.approx(model.vref2(KNOWN, temperatures, 11, 3.0, errors), abs=1e-7)
 
-    # AC with the 2 pF load
-    frequency, gain = model.run_model_ac(binary, KNOWN, 8, 3.3, 27.0, tmp_path)
-    expected = model.supply_gain(KNOWN, frequency)
-    assert 20 * np.log10(np.abs(gain)) == pytest.approx(20 * np.log10(np.abs(expected)), abs=0.01)
+    # AC of both outputs with the 2 pF loads
+    frequency, gains = model.run_model_ac(binary, KNOWN, 8, 3.3, 27.0, tmp_path)
+    for output, expected in (("vref", model.supply_gain(KNOWN, frequency)), ("vref2", model.tap_supply_gain(KNOWN, frequency))):
+        assert 20 * np.log10(np.abs(gains[output])) == pytest.approx(20 * np.log10(np.abs(expected)), abs=0.01), output
 
 
 def test_model_bench_fails_without_the_compiled_model(tmp_path):
@@ -273,6 +346,24 @@ def test_model_bench_on_a_record(tmp_path, capsys):
                        "--osdi", str(binary), "--instances", "50"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["error_mv"]) < 0.01
+    assert float(printed["error2_mv"]) < 0.01
     assert float(printed["psrr_model_db"]) == pytest.approx(float(printed["psrr_transistors_db"]), abs=0.05)
+    assert float(printed["psrr2_model_db"]) == pytest.approx(float(printed["psrr2_transistors_db"]), abs=0.05)
     assert int(printed["instances"]) == 50
     assert 10 < float(printed["tc_mean_ppm"]) < float(printed["tc_m2s_ppm"]) < 25
+
+
+@pytest.mark.parametrize("bumps", [(0.7, -0.4), (-0.4, 0.7)])
+def test_model_bench_error2_is_the_largest_vref2_difference(tmp_path, capsys, bumps):
+    print(f"running the model bench on a record with VREF2 moved by {bumps[0]:+g} mV at 10 C and {bumps[1]:+g} mV at 60 C")
+    binary = model.compile_model(binary=tmp_path / "nair.osdi")
+    record = synthetic_record()
+    record["trimmed"]["vref2"][10] += bumps[0] * 1e-3
+    record["trimmed"]["vref2"][60] += bumps[1] * 1e-3
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(flat_core())
+    assert model.main(["--record", str(write_record(tmp_path / "record.json", record)), "--netlist", str(netlist),
+                       "--dir", str(tmp_path / "run"), "--osdi", str(binary), "--instances", "2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["error2_mv"]) == pytest.approx(0.7, abs=1e-4)
+    assert float(printed["error_mv"]) < 1e-4
