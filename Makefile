@@ -89,7 +89,7 @@ layout:
 render: layout
 	klayout -zz -r layout/render.py
 
-# Verilog-A model of VREF, compiled for ngspice
+# Verilog-A model of both outputs, compiled for ngspice
 model: build/model/nair.osdi
 
 build/model/nair.osdi: model/nair.va

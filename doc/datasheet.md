@@ -405,104 +405,145 @@ specification's 40 ppm/°C.
 
 ## Model
 
-model/nair.va is a Verilog-A model of the macro for system simulation. It gives VREF as a
-function of temperature, supply and trim code from the equations of the circuit:
+model/nair.va is a Verilog-A model of the macro for system simulation. It gives VREF and VREF2
+as functions of temperature, supply and trim code from the equations of the circuit:
 
 - V_BE of the npn13G2 from its saturation-current law at the leg current, which is
   w + code units of a current that follows (T/T0)^m,
-- the PTAT voltage of the stack, with a small dependence on V_BE,
-- the follower's offset,
-- the supply rejection, a gain with two zeros and two poles on VDD - vnom,
-- the output through the follower's closed-loop resistance, a small capacitance from VDD to
-  VREF, and a constant supply current.
+- the PTAT voltage of the stack, with a small dependence on V_BE, which together with V_BE
+  gives vraw, the flat top of the stack,
+- VREF as vraw plus the follower's offset,
+- the tap as vraw times a divider ratio that drifts linearly with temperature, as n does, plus a
+  PTAT term for the cell's step, a second-order term and a constant,
+- VREF2 as the tap plus the tap follower's offset, so the trim code moves VREF2 by the divided
+  share of every step of vraw,
+- the supply rejection of each output, a gain with two zeros and two poles on VDD - vnom,
+- each output through its follower's closed-loop resistance, with a small capacitance from
+  VDD to the output, and a constant supply current.
 
 Its parameters are fitted at each corner by the model bench (`signoff sim signoff/nair.toml
 model --corner CORNER`) to sweeps of the extracted transistors over every code from 0 to
-70 °C, at the supply's ends, under a DC load and in an AC analysis of VDD.
+70 °C, at the supply's ends, under a DC load on each output and in an AC analysis of VDD. The
+tap is fitted to vtap against the model's own vraw, so it also takes up what the stack's fit
+leaves.
 
 ### Using the model
 
 Build the model with `make model`, which compiles it with OpenVAF into build/model/nair.osdi.
-Load it in ngspice and instantiate it with the pins in the macro's order:
+Load it in ngspice and instantiate it with the pins in the macro's order (AVDD, AVSS, VREF,
+VREF_S, VREF2, VREF2_S, TRIM0 to TRIM3). Tie each sense pin to its output at the load, as on the
+macro.
 
 ```
 * nair model at tt
 .control
 pre_osdi build/model/nair.osdi
 .endc
-.model nair_tt nair tnom=27 xti=2.3 nf=1.024863655 eg=0.9194117787 log_ratio=18.58882815
-+ m=-2.77925087 w=4.742065099 vptat0=0.5126989819 ptat_tc=-5.166003153e-05
-+ ptat_offset=-0.02028517746 ptat_vbe=0.0134718487 vos0=-0.0002296613548
-+ vos_tc=-7.312161741e-07 vnom=3.3 line=4.13301643e-05 fz1=11.83998994 fz2=81189.19253
-+ fp1=14367.07 fp2=14367.03666 rout=303262.0125 cff=1.44250404e-14 idd=6.863129462e-07
-vsupply vdd 0 dc 3.3
-nref vdd 0 vref vref 0 vdd vdd 0 nair_tt
+.model nair_tt nair tnom=27 xti=2.3 nf=1.024865024 eg=0.9199922357 log_ratio=18.5888273
++ m=-2.758777514 w=4.742102726 vptat0=0.5127862684 ptat_tc=-5.218473137e-05
++ ptat_offset=-0.02037268539 ptat_vbe=0.01347204433 vos0=-0.0002298815501
++ vos_tc=-7.410823884e-07 vnom=3.3 line=4.133549824e-05 fz1=9.377134524 fz2=89554.77081
++ fp1=15128.4655 fp2=15128.48928 rout=303262.34 cff=1.646275696e-14 idd=7.822003115e-07
++ tap_div=0.4538023609 tap_div_tc=-3.175872892e-05 tap_step0=0.005751191443
++ tap_curve=-7.249814079e-08 tap_offset=-0.0167264033 tap_vos0=9.917592205e-05
++ tap_vos_tc=-4.792649027e-07 tap_line=0.000478118726 tap_fz1=154.8353211 tap_fz2=204996.0888
++ tap_fp1=10810.61358 tap_fp2=33562.6915 tap_rout=1380633.174 tap_cff=1.257041649e-14
+vsupply avdd 0 dc 3.3
+nref avdd 0 vref vref vref2 vref2 0 avdd avdd 0 nair_tt
 cload vref 0 2p
+cload2 vref2 0 2p
 .control
 op
-print v(vref)
+print v(vref) v(vref2)
 .endc
 .end
 ```
 
-The instance above is at code 6 (TRIM1 and TRIM2 high). Run with ngspice-45 on the model
-built at commit 337a197, this deck printed v(vref) = 1.055358 V, and the extracted transistors
-give 1.05536 V at code 6 at tt (trim tolerance record). The cards of the other corners, as the
-release run fitted them, differ in these parameters:
+The instance above is at code 6 (TRIM1 and TRIM2 high), with 2 pF on each output. Run with
+ngspice-45 on the model built at commit 49bf249, this deck printed v(vref) = 1.055358 V and
+v(vref2) = 0.4681524 V. An operating point of the extracted transistors at code 6 and 27 °C at
+tt (the same netlist as the runs below, run once through the bench's simulator for this
+comparison) gave 1.055362 V and 0.468145 V. The cards of the three corners were fitted by the
+runs named under Accuracy of the model:
 
 | Parameter | tt | ss_cold | ff_hot | Meaning |
 |---|---|---|---|---|
-| nf | 1.024863655 | 1.024941014 | 1.024818225 | emission coefficient of V_BE |
-| eg | 0.9194117787 | 0.9204524919 | 0.9181777061 | effective band gap (V) |
-| log_ratio | 18.58882815 | 18.83902856 | 18.41149456 | ln of unit current over saturation current at tnom |
-| m | -2.77925087 | -2.725523565 | -2.837781934 | temperature exponent of the unit current |
-| w | 4.742065099 | 4.750773526 | 4.739875967 | main leg in trim units |
-| vptat0 | 0.5126989819 | 0.5125900871 | 0.5130122 | PTAT voltage at tnom (V) |
-| ptat_tc | -5.166003153e-05 | -5.007168613e-05 | -5.451053087e-05 | second-order term of the PTAT voltage (1/K) |
-| ptat_offset | -0.02028517746 | -0.018537258 | -0.022172439 | constant part of the PTAT voltage (V) |
-| ptat_vbe | 0.0134718487 | 0.01418452629 | 0.01274460964 | share of V_BE in the PTAT voltage |
-| vos0 | -0.0002296613548 | -0.000200932203 | -0.000263489652 | follower offset at tnom (V) |
-| vos_tc | -7.312161741e-07 | -6.737108705e-07 | -8.063482411e-07 | follower offset drift (V/K) |
+| nf | 1.024865024 | 1.024916351 | 1.024829355 | emission coefficient of V_BE |
+| eg | 0.9199922357 | 0.9198984313 | 0.918165096 | effective band gap (V) |
+| log_ratio | 18.5888273 | 18.83978869 | 18.4112748 | ln of unit current over saturation current at tnom |
+| m | -2.758777514 | -2.747945694 | -2.838223363 | temperature exponent of the unit current |
+| w | 4.742102726 | 4.750863117 | 4.739889855 | main leg in trim units |
+| vptat0 | 0.5127862684 | 0.5125307641 | 0.5130744669 | PTAT voltage at tnom (V) |
+| ptat_tc | -5.218473137e-05 | -4.964216061e-05 | -5.493887842e-05 | second-order term of the PTAT voltage (1/K) |
+| ptat_offset | -0.02037268539 | -0.01848038034 | -0.02223484287 | constant part of the PTAT voltage (V) |
+| ptat_vbe | 0.01347204433 | 0.01418562567 | 0.01274477051 | share of V_BE in the PTAT voltage |
+| vos0 | -0.0002298815501 | -0.000201725045 | -0.0002635479806 | follower offset at tnom (V) |
+| vos_tc | -7.410823884e-07 | -7.028866116e-07 | -8.095575804e-07 | follower offset drift (V/K) |
 | vnom | 3.3 | 3 | 3.6 | supply at which the DC fit was made (V) |
-| line | 4.13301643e-05 | 3.185304155e-06 | 0.000205259026 | DC gain from VDD to VREF |
-| fz1 | 11.83998994 | 0.8202962454 | 65.78481453 | first zero of the supply path (Hz) |
-| fz2 | 81189.19253 | 74234.93939 | 88461.58973 | second zero (Hz) |
-| fp1 | 14367.07 | 12313.69907 | 16839.62452 | first pole (Hz) |
-| fp2 | 14367.03666 | 12313.72696 | 16839.62631 | second pole (Hz) |
-| rout | 303262.0125 | 331646.96 | 281196.2475 | output resistance (ohm) |
-| cff | 1.44250404e-14 | 1.337190381e-14 | 1.569232421e-14 | capacitance from VDD to VREF (F) |
-| idd | 6.863129462e-07 | 5.60053476e-07 | 8.745369929e-07 | supply current (A) |
+| line | 4.133549824e-05 | 3.209936818e-06 | 0.0001890767198 | DC gain from VDD to VREF |
+| fz1 | 9.377134524 | 0.6499358545 | 51.01179916 | first zero of VREF's supply path (Hz) |
+| fz2 | 89554.77081 | 79495.92416 | 78524.609 | second zero (Hz) |
+| fp1 | 15128.4655 | 12917.65018 | 16592.45843 | first pole (Hz) |
+| fp2 | 15128.48928 | 12917.65683 | 16592.4574 | second pole (Hz) |
+| rout | 303262.34 | 331645.985 | 279574.885 | output resistance of VREF (ohm) |
+| cff | 1.646275696e-14 | 1.530959151e-14 | 1.76337759e-14 | capacitance from VDD to VREF (F) |
+| idd | 7.822003115e-07 | 6.208525098e-07 | 1.220618267e-06 | supply current (A) |
+| tap_div | 0.4538023609 | 0.4494103982 | 0.4554928472 | share of vraw in the tap at tnom |
+| tap_div_tc | -3.175872892e-05 | 6.669821955e-05 | -0.0002320340431 | drift of that share (1/K) |
+| tap_step0 | 0.005751191443 | -0.01006958247 | 0.03470278033 | PTAT term of the tap at tnom (V) |
+| tap_curve | -7.249814079e-08 | -2.548968228e-08 | -1.874156819e-07 | second-order term of the tap (V/K²) |
+| tap_offset | -0.0167264033 | 0.0003416890405 | -0.04388016566 | constant part of the tap (V) |
+| tap_vos0 | 9.917592205e-05 | 0.0001319487669 | 6.132289601e-05 | tap follower offset at tnom (V) |
+| tap_vos_tc | -4.792649027e-07 | -4.081919058e-07 | -5.637456679e-07 | tap follower offset drift (V/K) |
+| tap_line | 0.000478118726 | 0.0003510771114 | 0.0008829134872 | DC gain from VDD to VREF2 |
+| tap_fz1 | 154.8353211 | 25.1913018 | 479.4590538 | first zero of VREF2's supply path (Hz) |
+| tap_fz2 | 204996.0888 | 233462.5841 | 27087.96371 | second zero (Hz) |
+| tap_fp1 | 10810.61358 | 3765.487074 | 12962.88976 | first pole (Hz) |
+| tap_fp2 | 33562.6915 | 3765.479145 | 12962.88631 | second pole (Hz) |
+| tap_rout | 1380633.174 | 1535858.089 | 1254570.089 | output resistance of VREF2 (ohm) |
+| tap_cff | 1.257041649e-14 | 1.374353619e-14 | 1.306021027e-14 | capacitance from VDD to VREF2 (F) |
 
 The instance parameters area, e_main, e_bit0 to e_bit3, d_ptat and offset describe one
 mismatched part (npn area, relative errors of the main and bit legs, PTAT error in thermal
-voltages, follower offset in V). They are zero for the nominal part.
+voltages, follower offset in V). They are zero for the nominal part. VREF2 takes the errors of
+the stack through vraw, and offset moves VREF alone.
 
 ### Accuracy of the model
 
 At the code that the production trim picks for the nominal part, the model stays within
-0.019 mV of the extracted transistors from 0 to 70 °C at every corner, against the
-specification's 2 mV (release run):
+0.020 mV of the extracted transistors in VREF and within 0.026 mV in VREF2 from 0 to 70 °C at
+every corner, against the specification's 2 mV for each. The runs are `signoff sim
+signoff/nair.toml model --corner CORNER -j 1` on the tree of commit 49bf249, with the extracted
+layout of `make netlist` at that commit (run folders tt_5, ss_cold_2 and ff_hot_2). The
+largest difference over every fitted sweep also covers every code and both supply ends.
 
-| Corner | Trimmed code | Largest difference at that code (mV) | Largest difference over every fitted sweep (mV) | Supply rejection at 100 Hz, transistors / model (dB) |
-|---|---|---|---|---|
-| tt | 7 | 0.019 | 0.052 | 68.92 / 69.01 |
-| ss_cold | 4 | 0.018 | 0.046 | 68.07 / 68.15 |
-| ff_hot | 10 | 0.017 | 0.089 | 68.42 / 68.50 |
+| Corner | Trimmed code | Output | Largest difference at that code (mV) | Largest difference over every fitted sweep (mV) | Supply rejection at 100 Hz, transistors / model (dB) |
+|---|---|---|---|---|---|
+| tt | 7 | VREF | 0.020 | 0.058 | 66.99 / 67.02 |
+| tt | 7 | VREF2 | 0.026 | 0.058 | 64.77 / 64.81 |
+| ss_cold | 4 | VREF | 0.014 | 0.054 | 66.11 / 66.07 |
+| ss_cold | 4 | VREF2 | 0.016 | 0.089 | 56.91 / 56.78 |
+| ff_hot | 10 | VREF | 0.017 | 0.080 | 67.54 / 67.56 |
+| ff_hot | 10 | VREF2 | 0.023 | 0.229 | 60.86 / 60.88 |
+
+VREF2's largest fitted difference at ff_hot is at the 3.0 V end of the supply, 0.6 V from that
+corner's vnom, where the tap's line sensitivity is no longer linear.
 
 The model bench also draws 1000 model instances a corner (seed 1) whose errors come from the
 kit's mismatch coefficients and the extracted netlist's device sizes, with each npn13G2 drawn
-once per instance, and trims each with the production map (release run, model):
+once per instance, and trims each with the production map. These are VREF's figures from the
+same runs:
 
 | Corner | Box TC before trim, mean + 2 sigma (ppm/°C) | Box TC after trim, mean | Sigma | Mean + 2 sigma | Spread before / after trim (%) | Codes |
 |---|---|---|---|---|---|---|
-| tt | 20.96 | 14.58 | 0.68 | 15.94 | 0.265 / 0.249 | 5: 1, 6: 128, 7: 557, 8: 297, 9: 17 |
-| ss_cold | 36.94 | 14.66 | 0.90 | 16.45 | 0.263 / 0.253 | 3: 19, 4: 524, 5: 447, 6: 10 |
-| ff_hot | 24.51 | 14.56 | 0.47 | 15.51 | 0.267 / 0.245 | 8: 53, 9: 365, 10: 474, 11: 101, 12: 7 |
+| tt | 20.87 | 14.54 | 0.68 | 15.91 | 0.265 / 0.249 | 5: 1, 6: 128, 7: 553, 8: 301, 9: 17 |
+| ss_cold | 36.84 | 14.68 | 0.88 | 16.44 | 0.263 / 0.252 | 3: 16, 4: 509, 5: 463, 6: 12 |
+| ff_hot | 24.54 | 14.57 | 0.47 | 15.52 | 0.267 / 0.243 | 8: 49, 9: 366, 10: 474, 11: 104, 12: 7 |
 
 The specification's stretch figure of 20 ppm/°C for the model's mean + 2 sigma after trim is
-met at every corner. The model's mean + 2 sigma after trim lies within 0.5 ppm/°C of the
-transistor mismatch record at each corner, and before trim within 1.1 ppm/°C. Its spreads of
-VREF are lower than the record's (0.25 against 0.31 % after trim). The model draws mismatch
+met at every corner. The model's mean + 2 sigma after trim lies within 0.6 ppm/°C of the
+transistor mismatch record at each corner, and before trim within 1.2 ppm/°C. Its spreads of
+VREF are lower than the record's (0.25 against 0.30 % after trim). The model draws mismatch
 for the npn13G2, the leg mirrors, the stack and the follower's pair and mirror, but none for
 the ISQ source, the cascodes or the start-up, which the transistor samples include.
 
@@ -510,11 +551,16 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
 
 - It is fitted from 0 to 70 °C and from 3.0 to 3.6 V only. Over that range eg and m trade
   against each other, so they are effective values and not the device's band gap and current
-  exponent.
+  exponent. Because vraw is nearly flat over temperature, tap_div_tc and tap_step0 also trade
+  against each other and against tap_offset, and only the spread of vraw over the codes tells
+  them apart, so tap_step0 is not the cell's step (its sign differs between corners).
+- It draws no mismatch for the tap's divider, its cell or the tap follower, so a model instance
+  does not show VREF2's own spread or its TC after trim. Use the transistors (section Second
+  output (VREF2)) for those.
 - It has no off state, so it shows no start-up, restart or overshoot. Use the transistors for
   power sequencing.
-- The supply path is linear about vnom, and the output is a resistance, so large steps on VDD
-  or on the load are not modelled beyond that.
+- The supply paths are linear about vnom, and the outputs are resistances, so large steps on
+  VDD or on a load are not modelled beyond that.
 - It models no noise.
 - A trim pin switches at half the supply with a soft edge of about 50 mV, so a pin between
   the rails gives a fractional bit. Drive the pins to the rails, as in the circuit.
