@@ -619,11 +619,13 @@ divider pair, its replica pair and its self-cascode cell are common-centroid bet
 and the replica and the leg of the tap are crossed about the middle of their own pair of unit
 rows. Both MIM filters of the outputs lie over MOS rows, never over the npn array. The tap's
 high-impedance nets vtap and g1 take the last two Metal4 columns of the bank at the left edge,
-with VSS columns in their first places, away from the start-up's nets. g1's track beside the
-supply-borne nets of the tap's units runs above a VSS shield track, and a VSS column stands
-between the columns of vraw and the start-up's arm. The layout configuration `signoff run
-signoff/nair_core.toml` passed the kit's DRC and LVS on the working copy that became commit
-49e0b47.
+with AVSS columns in their first places, away from the start-up's nets. g1's track beside the
+supply-borne nets of the tap's units runs above an AVSS shield track, and an AVSS column stands
+between the columns of vraw and the start-up's arm. Every pin is the top of its own Metal4
+column at the top edge (section Pins), and the obstructions of the LEF cover the rest of the
+outline on every metal. The layout configuration `signoff run signoff/nair_core.toml` passed
+the kit's DRC, LVS, extraction and signoff's lef check on the working copy that became commit
+bc50bde, which drew the pins.
 
 ## Sources
 
