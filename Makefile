@@ -31,12 +31,12 @@ characterize: $(EXTRACTED)
 plots: $(EXTRACTED)
 	$(PYTHON) -m nair.plots --netlist $(EXTRACTED)
 
-# VREF against DC load at every corner
+# VREF and VREF2 against DC load at every corner
 .PHONY: drive
 drive: $(EXTRACTED)
 	$(PYTHON) -m nair.drive --netlist $(EXTRACTED) --record doc/output_drive.md
 
-# VREF noise density and integrated noise at every corner
+# noise density and integrated noise of VREF and VREF2 at every corner
 .PHONY: noise
 noise: $(EXTRACTED)
 	$(PYTHON) -m nair.noise --netlist $(EXTRACTED) --record doc/output_noise.md --plot doc/output_noise.png

@@ -83,15 +83,15 @@ def slope_at(temperatures, volts, temperature):
     return float((after - before) / (temperatures[index + 1] - temperatures[index - 1]))
 
 
-def check_live(volts, window=LIVE_WINDOW, where=""):
-    """Refuse VREF outside the window of a running reference, where naming the run in the message."""
+def check_live(volts, window=LIVE_WINDOW, where="", name="VREF"):
+    """Refuse an output outside the window of a running reference, where naming the run in the message."""
     volts = np.asarray(volts, dtype=float)
     if volts.size == 0 or not np.all(np.isfinite(volts)):
         raise MeasurementError(f"{where}the sweep is empty or holds a value that is not finite")
     low, high = float(volts.min()), float(volts.max())
     if low < window[0] or high > window[1]:
         span = f"is {low:.4f} V" if low == high else f"runs from {low:.4f} to {high:.4f} V"
-        raise MeasurementError(f"{where}VREF {span}, outside {window[0]:g} to {window[1]:g} V")
+        raise MeasurementError(f"{where}{name} {span}, outside {window[0]:g} to {window[1]:g} V")
 
 
 # figures across codes

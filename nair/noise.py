@@ -7,19 +7,19 @@ from pathlib import Path
 
 import numpy as np
 
-from nair import drive, plots, sim
+from nair import sim
 from nair.boxtc import MeasurementError
 from nair.characterize import check_live
 from nair.trim import CODE_READ
 
-NETLIST = drive.NETLIST
+NETLIST = sim.EXTRACTED
 OUTPUT = sim.ROOT / "build/noise"
 SWEEP = (0.01, 1e7, 20)
 SPOTS_HZ = (10.0, 1e3, 1e5)
 LOW_BAND = (0.1, 10.0)
 WIDE_BAND = (10.0, 1e5)
 PEAK_TO_PEAK = 6.6
-SOURCES = "sources.raw"
+OUTPUTS = ("vref", "vref2")
 SPECTRUM_PLOT = "Noise Spectral Density Curves"
 PALETTE = 32
 
@@ -246,83 +246,111 @@ def group_label(group):
 
 # runs
 
-def measure_corner(corner, netlist, folder):
-    """VREF, noise figures and the noise of each group of sources at one corner."""
-    folder = Path(folder) / corner.name
+def measure_output(simulator, corner, folder, output):
+    """Level, noise figures and the noise of each group of sources of one output."""
+    name = sim.OUTPUT_NAMES[output]
+    sources = f"sources_{output}.raw"
 
-    # run the operating point and the noise analysis in one process
-    with sim.Simulator.at_corner(corner, netlist, folder) as simulator:
-        vref = simulator.probe(CODE_READ, corner.temp, ("vref",))["vref"]
-        check_live([vref], where=f"{corner.name}: the reference is not running, ")
-        frequency, density, total = simulator.output_noise(CODE_READ, corner.temp, SWEEP, sources=SOURCES)
+    # run the operating point and the noise analysis in the corner's process
+    level = simulator.probe(CODE_READ, corner.temp, (output,))[output]
+    check_live([level], sim.LIVE_WINDOWS[output], f"{corner.name}: the reference is not running, ", name)
+    frequency, density, total = simulator.output_noise(CODE_READ, corner.temp, SWEEP, sources=sources, node=output)
     frequency, density = spectrum(frequency, density)
     if frequency.size < round(SWEEP[2] * math.log10(SWEEP[1] / SWEEP[0])) + 1:
-        raise MeasurementError(f"{corner.name}: the sweep has {frequency.size} points, fewer than {SWEEP[2]} a decade")
+        raise MeasurementError(f"{corner.name}: the sweep of {name} has {frequency.size} points, fewer than {SWEEP[2]} a decade")
 
     # agree with ngspice's own total
     own = integrated(frequency, density, SWEEP[:2])
     if abs(own - total) > TOTAL_AGREEMENT * total:
-        raise MeasurementError(f"{corner.name}: the density integrates to {own:.6g} V, ngspice gives {total:.6g} V")
+        raise MeasurementError(f"{corner.name}: the density of {name} integrates to {own:.6g} V, ngspice gives {total:.6g} V")
 
     # split by source
-    fields, names, data = read_raw(folder / SOURCES, SPECTRUM_PLOT)
-    sources = {group: {band: integrated(frequency, values, band) for band in (LOW_BAND, WIDE_BAND)}
-               for group, values in source_spectra(names, data, frequency, density).items()}
+    fields, names, data = read_raw(Path(folder) / sources, SPECTRUM_PLOT)
+    groups = {group: {band: integrated(frequency, values, band) for band in (LOW_BAND, WIDE_BAND)}
+              for group, values in source_spectra(names, data, frequency, density).items()}
 
     figures = noise_figures(frequency, density)
-    progress(f"{corner.name}: VREF {vref:.5f} V, " +
-             ", ".join(f"{value * 1e9:.1f} nV/sqrt(Hz) at {plots.frequency_text(spot)}" for spot, value in figures["density"].items()) +
+    progress(f"{corner.name}: {name} {level:.5f} V, " +
+             ", ".join(f"{value * 1e9:.1f} nV/sqrt(Hz) at {sim.frequency_text(spot)}" for spot, value in figures["density"].items()) +
              f", {PEAK_TO_PEAK * figures['rms'][LOW_BAND] * 1e6:.2f} uV p-p in 0.1 to 10 Hz, "
              f"{figures['rms'][WIDE_BAND] * 1e6:.2f} uV rms in 10 Hz to 100 kHz")
-    return {"vref_v": vref, "frequency": frequency, "density": density, "total_v": total, "figures": figures,
-            "sources": sources, "simulator": fields.get("command", "").split(",")[0]}
+    return {"level_v": level, "frequency": frequency, "density": density, "total_v": total, "figures": figures,
+            "sources": groups, "simulator": fields.get("command", "").split(",")[0]}
+
+
+def measure_corner(corner, netlist, folder):
+    """Both outputs at one corner, from one ngspice process."""
+    folder = Path(folder) / corner.name
+    with sim.Simulator.at_corner(corner, netlist, folder) as simulator:
+        return {output: measure_output(simulator, corner, folder, output) for output in OUTPUTS}
 
 
 # record
 
 def band_text(band):
-    return f"{plots.frequency_text(band[0])} to {plots.frequency_text(band[1])}"
+    return f"{sim.frequency_text(band[0])} to {sim.frequency_text(band[1])}"
 
 
-def record(results, netlist, digest, label, revision, command):
-    shown = Path(netlist).relative_to(sim.ROOT) if Path(netlist).is_relative_to(sim.ROOT) else netlist
-    simulators = sorted({result["simulator"] for result in results.values()} - {""})
-    simulator = ", ".join(simulators) or "ngspice"
-    sweep = f"{plots.frequency_text(SWEEP[0])} to {plots.frequency_text(SWEEP[1])}"
+FIGURE_COLUMNS = [("density", spot, 1e9, places) for spot, places in zip(SPOTS_HZ, (0, 0, 1))] + [
+    ("rms", LOW_BAND, 1e6, 2), ("pp", LOW_BAND, PEAK_TO_PEAK * 1e6, 1), ("rms", WIDE_BAND, 1e6, 2)]
+
+
+def figure_table(results, output):
+    """Spot densities and band noise of one output, a row a corner and the worst of each column."""
+    name = sim.OUTPUT_NAMES[output]
+    lines = [f"| Corner | Conditions | {name} (V) | " +
+             " | ".join(f"Density at {sim.frequency_text(spot)} (nV/sqrt(Hz))" for spot in SPOTS_HZ) +
+             f" | {band_text(LOW_BAND)} (uV rms) | {band_text(LOW_BAND)} (uV p-p) | {band_text(WIDE_BAND)} (uV rms) |",
+             "|---|---|---|" + "---|" * (len(SPOTS_HZ) + 3)]
+
+    # per corner and worst
+    for corner, outputs in results.items():
+        figures = outputs[output]["figures"]
+        cells = [f"{figures['rms' if kind == 'pp' else kind][key] * scale:.{places}f}" for kind, key, scale, places in FIGURE_COLUMNS]
+        lines.append(f"| {corner.name} | {corner.describe()} | {outputs[output]['level_v']:.5f} | " + " | ".join(cells) + " |")
+    if len(results) > 1:
+        cells = []
+        for kind, key, scale, places in FIGURE_COLUMNS:
+            worst_name, value = worst({corner.name: outputs[output]["figures"]["rms" if kind == "pp" else kind][key]
+                                       for corner, outputs in results.items()})
+            cells.append(f"{value * scale:.{places}f} ({worst_name})")
+        lines.append("| Worst | | | " + " | ".join(cells) + " |")
+    return lines
+
+
+def source_table(results, output):
+    """Band noise of each group of sources of one output, a column a corner and band."""
+    lines = ["| Source | " + " | ".join(f"{corner.name}, {band_text(band)} (uV rms)" for corner in results for band in (LOW_BAND, WIDE_BAND)) + " |",
+             "|---|" + "---|" * (2 * len(results))]
+    for group in GROUPS:
+        cells = [f"{outputs[output]['sources'][group][band] * 1e6:.3g}" for outputs in results.values() for band in (LOW_BAND, WIDE_BAND)]
+        lines.append(f"| {group_label(group)} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def record(results, netlist, digest, label, revision, state, command):
+    every = [outputs[output] for outputs in results.values() for output in OUTPUTS]
+    simulator = ", ".join(sorted({result["simulator"] for result in every} - {""})) or "ngspice"
+    sweep = f"{sim.frequency_text(SWEEP[0])} to {sim.frequency_text(SWEEP[1])}"
     lines = [
         "# Output noise", "",
         "VREF is the core voltage buffered by a unity-gain follower and filtered by the 6 pF cap_cmim on VREF and "
-        "the 2 pF load. Its noise is the small-signal noise of the transistors and of the resistors in the kit's "
-        "device models, at the operating point. The supply is taken as noiseless, so noise on VDD adds to these "
-        "figures through the supply rejection.", "",
-        f"The figures come from the {label} ({shown}, sha256 {digest}) at commit {revision}, at trim code {CODE_READ} "
-        f"with 2 pF on VREF and on VREF2. Each corner is one {simulator} noise analysis of V(vref) with VSUPPLY as the input "
-        f"source, from {sweep} at {SWEEP[2]} points a decade. You can repeat the run with `{command}`.", "",
+        "the 2 pF load. VREF2 is the tap's voltage buffered by its own follower and filtered by a 2 pF cap_cmim and "
+        "its 2 pF load. The noise of each is the small-signal noise of the transistors and of the resistors in the "
+        "kit's device models, at the operating point. The supply is taken as noiseless, so noise on VDD adds to "
+        "these figures through the supply rejection.", "",
+        f"The figures come from the {label} ({sim.shown_path(netlist)}, sha256 {digest}) at commit {revision} ({state}), "
+        f"at trim code {CODE_READ} with 2 pF on VREF and on VREF2. Each corner is one {simulator} noise analysis of "
+        f"V(vref) and one of V(vref2), both with VSUPPLY as the input source, from {sweep} at {SWEEP[2]} points a "
+        f"decade. You can repeat the run with `{command}`.", "",
         "## Figures", "",
         "The rms noise over a band is the square root of the integrated power density, which is taken as a power "
         f"law of frequency between the points of the sweep. The peak-to-peak noise from {band_text(LOW_BAND)} is "
         f"given as {PEAK_TO_PEAK:g} times its rms. This is the usual convention for Gaussian noise, which stays within "
         f"±{PEAK_TO_PEAK / 2:g} times its rms for all but about 0.1 % of the time. The run also checks that the density "
         f"integrated over the whole sweep agrees with the total that ngspice gives, within {TOTAL_AGREEMENT * 100:g} %.", "",
-        "| Corner | Conditions | VREF (V) | " +
-        " | ".join(f"Density at {plots.frequency_text(spot)} (nV/sqrt(Hz))" for spot in SPOTS_HZ) +
-        f" | {band_text(LOW_BAND)} (uV rms) | {band_text(LOW_BAND)} (uV p-p) | {band_text(WIDE_BAND)} (uV rms) |",
-        "|---|---|---|" + "---|" * (len(SPOTS_HZ) + 3)]
-
-    # per corner and worst
-    columns = [("density", spot, 1e9, places) for spot, places in zip(SPOTS_HZ, (0, 0, 1))] + [
-        ("rms", LOW_BAND, 1e6, 2), ("pp", LOW_BAND, PEAK_TO_PEAK * 1e6, 1), ("rms", WIDE_BAND, 1e6, 2)]
-    for corner, result in results.items():
-        figures = result["figures"]
-        cells = [f"{figures['rms' if kind == 'pp' else kind][key] * scale:.{places}f}" for kind, key, scale, places in columns]
-        lines.append(f"| {corner.name} | {corner.describe()} | {result['vref_v']:.5f} | " + " | ".join(cells) + " |")
-    if len(results) > 1:
-        cells = []
-        for kind, key, scale, places in columns:
-            name, value = worst({corner.name: result["figures"]["rms" if kind == "pp" else kind][key] for corner, result in results.items()})
-            cells.append(f"{value * scale:.{places}f} ({name})")
-        lines.append("| Worst | | | " + " | ".join(cells) + " |")
-    lines += ["", f"![VREF output noise density, {label}](output_noise.png)", ""]
+        *figure_table(results, "vref"), "", *figure_table(results, "vref2"), "",
+        f"![Output noise density of VREF and VREF2, {label}](output_noise.png)", ""]
 
     # sources
     lines += [
@@ -332,33 +360,34 @@ def record(results, netlist, digest, label, revision, command):
         "(PSP splits the channel thermal noise into a part of its own and a part correlated with the induced gate "
         "noise, and both are counted here). The HBTs give base flicker noise and the shot and resistance noise of "
         "VBIC. The resistors are those inside the kit's subcircuits, the series resistance of cap_cmim and the "
-        "substrate and thermal-network resistors of npn13G2. The capacitors give no noise.", "",
-        "| Source | " + " | ".join(f"{corner.name}, {band_text(band)} (uV rms)" for corner in results for band in (LOW_BAND, WIDE_BAND)) + " |",
-        "|---|" + "---|" * (2 * len(results))]
-    for group in GROUPS:
-        cells = [f"{result['sources'][group][band] * 1e6:.3g}" for result in results.values() for band in (LOW_BAND, WIDE_BAND)]
-        lines.append(f"| {group_label(group)} | " + " | ".join(cells) + " |")
+        "substrate and thermal-network resistors of npn13G2. The capacitors give no noise.", ""]
+    for output in OUTPUTS:
+        lines += [f"### {sim.OUTPUT_NAMES[output]}", "", *source_table(results, output), ""]
     silent = [DEVICES[kind] for kind in DEVICES
-              if all(result["sources"][(kind, flicker)][band] == 0 for result in results.values()
+              if all(result["sources"][(kind, flicker)][band] == 0 for result in every
                      for flicker in (True, False) for band in (LOW_BAND, WIDE_BAND))]
-    lines += ["", (f"{' and '.join(silent)} devices give no noise at any corner in {simulator}, so their noise is missing from "
-                   "these figures." if silent else f"Every device class gives noise in {simulator}."), ""]
+    lines += [(f"{' and '.join(silent)} devices give no noise at any corner in {simulator}, so their noise is missing from "
+               "these figures." if silent else f"Every device class gives noise in {simulator}."), ""]
     return "\n".join(lines)
 
 
 def draw(results, title, path):
-    pyplot = plots.figure()
-    fig, axes = pyplot.subplots(figsize=plots.FIGURE_SIZE)
-    for corner, result in results.items():
-        axes.loglog(result["frequency"], result["density"], label=f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)")
+    pyplot = sim.figure()
+    fig, axes = pyplot.subplots(figsize=sim.FIGURE_SIZE)
+    for corner, outputs in results.items():
+        line, = axes.loglog(outputs["vref"]["frequency"], outputs["vref"]["density"],
+                            label=f"VREF, {corner.name} ({corner.vdd:g} V, {corner.temp:g} C)")
+        axes.loglog(outputs["vref2"]["frequency"], outputs["vref2"]["density"], color=line.get_color(), linestyle="--",
+                    label=f"VREF2, {corner.name}")
     axes.set_xlim(SWEEP[0], SWEEP[1])
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("VREF noise density (V/sqrt(Hz))")
-    axes.set_title(title, fontsize=9)
+    axes.set_ylabel("output noise density (V/sqrt(Hz))")
+    axes.set_title(title, fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    axes.legend(loc="lower left", fontsize=7)
     fig.tight_layout()
-    plots.save(pyplot, fig, Path(path), PALETTE)
+    size = sim.save(pyplot, fig, Path(path), PALETTE)
+    progress(f"wrote {sim.shown_path(path)} ({size // 1024} kB)")
 
 
 def main(argv=None):
@@ -372,29 +401,29 @@ def main(argv=None):
 
     try:
         netlist = Path(args.netlist).resolve()
-        label = drive.netlist_label(netlist)
+        label = sim.netlist_label(netlist)
         chosen = sim.chosen_corners(args.corner)
-        revision, digest = sim.commit(), drive.netlist_digest(netlist)
-        progress(f"{label} {netlist} (sha256 {digest}) at commit {revision}")
+        revision, state, digest = sim.commit(), sim.tree_state(), sim.netlist_digest(netlist)
+        progress(f"{label} {netlist} (sha256 {digest}) at commit {revision}, {state}")
 
         # run the corners one after another
         results = {}
         for corner in chosen:
-            progress(f"{corner.name}: {corner.describe()}, {plots.frequency_text(SWEEP[0])} to {plots.frequency_text(SWEEP[1])}")
+            progress(f"{corner.name}: {corner.describe()}, {sim.frequency_text(SWEEP[0])} to {sim.frequency_text(SWEEP[1])}")
             results[corner] = measure_corner(corner, netlist, Path(args.out).resolve())
     except (sim.SimulationError, MeasurementError, OSError) as failure:
         progress(f"failed, {failure}")
         return 1
 
     # Commits of other files may land during the run, but the netlist must stay as it was read.
-    if digest != drive.netlist_digest(netlist):
+    if digest != sim.netlist_digest(netlist):
         progress(f"failed, {netlist} changed during the run")
         return 1
     command = "make noise" if not args.corner and netlist == NETLIST.resolve() else "python3 -m nair.noise " + " ".join(argv or sys.argv[1:])
-    text = record(results, netlist, digest, label, revision, command)
+    text = record(results, netlist, digest, label, revision, state, command)
     if args.plot:
-        draw(results, f"VREF output noise, {label}, code {CODE_READ}, 2 pF load\n{command}, commit {revision}, "
-                      f"netlist sha256 {digest}", args.plot)
+        draw(results, f"Output noise of VREF and VREF2, code {CODE_READ}, 2 pF on each output\n"
+                      f"{sim.run_name(label, revision, state, digest)}\n{command}", args.plot)
     if args.record:
         Path(args.record).write_text(text)
         progress(f"wrote {args.record}")

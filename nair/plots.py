@@ -20,8 +20,7 @@ STARTUP_CORNERS = ("ss_cold", "ff_hot")
 STARTUP_SHOWN_S = 100e-6
 STARTUP_TAP_SHOWN_S = 1.2e-3
 FIGURES = ("startup", "loop_gain", "supply_rejection", "vref_temperature")
-FIGURE_SIZE = (6, 4)
-DPI = 100
+FIGURE_SIZE = sim.FIGURE_SIZE
 STARTUP_SPAN_S = 1.5e-3
 AGREEMENT_DEG = 1.0
 TRIM_SAMPLES = 30
@@ -30,6 +29,7 @@ PALETTE = 64
 READING_AGREEMENT_V = 1e-6
 REJECTION_SWEEP = (1.0, 1e9, 10)
 REJECTION_MARKS_HZ = (100.0, 25e6)
+OUTPUT_STYLES = {"vref": "-", "vref2": "--"}
 
 
 def progress(text):
@@ -105,29 +105,15 @@ def settling(time, volts, tolerance=0.01):
 
 
 def figure():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-    return pyplot
+    return sim.figure()
 
 
 def save(pyplot, fig, path, colours=None):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
-    pyplot.close(fig)
-
-    # Dense antialiased curves hold thousands of colours, so such a figure is cut down to a
-    # palette to keep the file small.
-    if colours:
-        from PIL import Image
-        with Image.open(path) as image:
-            reduced = image.convert("RGB").quantize(colours)
-        reduced.save(path, optimize=True)
-    shown = path.relative_to(sim.ROOT) if path.is_relative_to(sim.ROOT) else path
-    progress(f"wrote {shown} ({path.stat().st_size // 1024} kB)")
+    size = sim.save(pyplot, fig, path, colours)
+    progress(f"wrote {sim.shown_path(path)} ({size // 1024} kB)")
 
 
-def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup", path=DOC / "startup.png"):
+def startup(corners, netlist=None, run="schematic", folder=OUTPUT / "startup", path=DOC / "startup.png"):
     """VDD and VREF over the first 100 us of the start-up bench's supply ramp, and VREF2 over its
     first 1.2 ms, one curve per corner."""
     records = {}
@@ -157,10 +143,11 @@ def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup",
         figures.update({f"{name}_vref2_{key}": value for key, value in settling(time, columns["v(vref2)"]).items()})
     axes.set_xlim(0, STARTUP_SHOWN_S * 1e6)
     tap_axes.set_xlim(0, STARTUP_TAP_SHOWN_S * 1e6)
+    fig.suptitle(run, fontsize=9)
     for panel, title in ((axes, "10 us supply ramp"), (tap_axes, "VREF2 after the same ramp")):
         panel.set_xlabel("time (us)")
         panel.set_ylabel("voltage (V)")
-        panel.set_title(f"Start-up bench, {label}: {title}", fontsize=10)
+        panel.set_title(f"Start-up bench: {title}", fontsize=10)
         panel.grid(True, alpha=0.3)
         panel.legend(loc="center right", fontsize=8)
     fig.tight_layout()
@@ -168,7 +155,7 @@ def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup",
     return figures
 
 
-def loop_gain(corner, netlist=None, label="schematic", folder=OUTPUT / "stability", path=DOC / "loop_gain.png"):
+def loop_gain(corner, netlist=None, run="schematic", folder=OUTPUT / "stability", path=DOC / "loop_gain.png"):
     """Loop gain of the follower from the stability bench's injection."""
     extra = ["set wr_singlescale", "set wr_vecnames", "wrdata loop.txt loop_db loop_deg"]
     (folder / "loop.txt").unlink(missing_ok=True)
@@ -199,7 +186,7 @@ def loop_gain(corner, netlist=None, label="schematic", folder=OUTPUT / "stabilit
     lower.plot([ugf_hz], [margin_deg - 180.0], "o", color="tab:red", markersize=4)
     lower.annotate(f"UGF {ugf_hz / 1e3:.1f} kHz\nPM {margin_deg:.1f} deg", xy=(ugf_hz, margin_deg - 180.0),
                    xytext=(-80, -30), textcoords="offset points", fontsize=9, color="tab:red")
-    upper.set_title(f"Loop gain, stability bench, {corner.name} corner, {label}", fontsize=10)
+    upper.set_title(f"Loop gain, stability bench, {corner.name} corner\n{run}", fontsize=8)
     fig.tight_layout()
     save(pyplot, fig, path)
     return {"ugf_hz": ugf_hz, "pm_deg": margin_deg, "dc_gain_db": float(gain_db[0])}
@@ -234,23 +221,28 @@ def value_at_frequency(frequency, values, target):
     return float(np.interp(math.log10(target), np.log10(frequency), values))
 
 
-def frequency_text(hertz):
-    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
-        if hertz >= scale:
-            return f"{hertz / scale:g} {unit}"
-    return f"{hertz:g} Hz"
+frequency_text = sim.frequency_text
 
 
 def draw_rejection(curves, title, path, extra=()):
-    """Supply rejection curves, transistor-level ones solid and extra ones (label, frequency, dB) dashed."""
+    """Supply rejection curves by corner and output, VREF solid and VREF2 dashed in the corner's colour, and extra
+    ones (label, frequency, dB) dotted."""
     pyplot = figure()
     fig, axes = pyplot.subplots(figsize=FIGURE_SIZE)
 
-    # draw transistor-level curves solid and the rest dashed
-    for name, (frequency, rejection) in curves.items():
-        axes.semilogx(frequency, rejection, label=name)
+    # draw each corner in one colour
+    for name, outputs in curves.items():
+        colour = None
+        for output, (frequency, rejection) in outputs.items():
+            if output not in OUTPUT_STYLES:
+                raise sim.SimulationError(f"{output!r} is not an output of nair_core")
+            line, = axes.semilogx(frequency, rejection, color=colour, linestyle=OUTPUT_STYLES[output],
+                                  label=f"{sim.OUTPUT_NAMES[output]}, {name}")
+            colour = line.get_color()
     for name, frequency, rejection in extra:
-        axes.semilogx(frequency, rejection, linestyle="--", label=name)
+        axes.semilogx(frequency, rejection, linestyle=":", label=name)
+
+    # mark the frequencies of the rows
     for mark in REJECTION_MARKS_HZ:
         axes.axvline(mark, color="gray", linestyle=":", linewidth=0.8)
         axes.annotate(frequency_text(mark), xy=(mark, 1.0), xycoords=("data", "axes fraction"), xytext=(3, -12),
@@ -258,27 +250,40 @@ def draw_rejection(curves, title, path, extra=()):
     axes.set_xlim(REJECTION_SWEEP[0], REJECTION_SWEEP[1])
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("supply rejection (dB)")
-    axes.set_title(title, fontsize=10)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    axes.legend(loc="lower left", fontsize=7)
     fig.tight_layout()
     save(pyplot, fig, path)
 
 
-def supply_rejection(corners, netlist, label, folder=OUTPUT / "supply", path=DOC / "supply_rejection.png", extra=()):
-    """Supply rejection at the read code, each corner at its own temperature, with 2 pF on VREF and on VREF2."""
+def rejection_figures(corner, frequency, gains):
+    """Rejection curves of each output and their readings at the marked frequencies, keyed as main prints them."""
+    curves, figures = {}, {}
+    for output, gain in gains.items():
+        rejection = rejection_db(gain)
+        curves[output] = (frequency, rejection)
+        prefix = corner.name if output == "vref" else f"{corner.name}_{output}"
+        for mark in REJECTION_MARKS_HZ:
+            figures[f"{prefix}_{frequency_text(mark).replace(' ', '').lower()}_db"] = value_at_frequency(frequency, rejection, mark)
+    return curves, figures
+
+
+def supply_rejection(corners, netlist, run, folder=OUTPUT / "supply", path=DOC / "supply_rejection.png", extra=()):
+    """Supply rejection of both outputs at the read code, each corner at its own temperature, with 2 pF on VREF and on VREF2."""
     curves, figures = {}, {}
     for corner in corners:
         with sim.Simulator.at_corner(corner, netlist or sim.SCHEMATIC, Path(folder) / corner.name) as simulator:
-            frequency, gain = simulator.supply_response(CODE_READ, corner.temp, REJECTION_SWEEP)
-        rejection = rejection_db(gain)
-        curves[f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"] = (frequency, rejection)
-        for mark in REJECTION_MARKS_HZ:
-            figures[f"{corner.name}_{frequency_text(mark).replace(' ', '').lower()}_db"] = value_at_frequency(frequency, rejection, mark)
-        progress(f"supply rejection at {corner.name}: " +
-                 ", ".join(f"{value_at_frequency(frequency, rejection, mark):.1f} dB at {frequency_text(mark)}" for mark in REJECTION_MARKS_HZ))
+            frequency, gains = simulator.supply_responses(CODE_READ, corner.temp, REJECTION_SWEEP, tuple(OUTPUT_STYLES))
+        corner_curves, corner_figures = rejection_figures(corner, frequency, gains)
+        curves[f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"] = corner_curves
+        figures.update(corner_figures)
+        for output, (_, rejection) in corner_curves.items():
+            progress(f"supply rejection of {sim.OUTPUT_NAMES[output]} at {corner.name}: " +
+                     ", ".join(f"{value_at_frequency(frequency, rejection, mark):.1f} dB at {frequency_text(mark)}"
+                               for mark in REJECTION_MARKS_HZ))
 
-    draw_rejection(curves, f"Supply rejection, {label}, code {CODE_READ}, 2 pF load, commit {sim.commit()}", path, extra)
+    draw_rejection(curves, f"Supply rejection, code {CODE_READ}, 2 pF on each output\n{run}", path, extra)
     return figures
 
 
@@ -358,12 +363,13 @@ def draw_vref_temperature(sweeps, title, path):
     save(pyplot, fig, path, colours=PALETTE)
 
 
-def vref_temperature(corner, samples=TRIM_SAMPLES, folder=OUTPUT / "trim", path=DOC / "vref_temperature.png", schematic=False):
+def vref_temperature(corner, samples=TRIM_SAMPLES, folder=OUTPUT / "trim", path=DOC / "vref_temperature.png", schematic=False,
+                     revision=None):
     """VREF from 0 to 70 C of mismatch samples before and after the production trim."""
     spec, label = trim_run(corner, samples, Path(folder) / corner.name, schematic)
     sweeps = sample_sweeps(spec, corner, samples)
     title = (f"VREF of {len(sweeps)} mismatch samples at {corner.name}, {label}\n"
-             f"signoff trim bench, commit {sim.commit()}")
+             f"signoff trim bench, {revision or 'commit ' + sim.commit()}")
     draw_vref_temperature(sweeps, title, path)
     figures = {"samples": len(sweeps)}
     for key in ("untrimmed", "trimmed"):
@@ -377,17 +383,20 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUTPUT), help=f"folder for the runs (default: {OUTPUT.relative_to(sim.ROOT)})")
     parser.add_argument("--only", choices=FIGURES, action="append", help="draw only this figure (may be repeated)")
     args = parser.parse_args(argv)
-    label = "extracted layout" if args.netlist else "schematic"
     netlist = Path(args.netlist).resolve() if args.netlist else None
     out = Path(args.out).resolve()
     try:
         corners = sim.corners()
-        progress(f"{label} at {sim.circuit_revision()}")
-        drawers = {"startup": lambda: startup([corners[name] for name in STARTUP_CORNERS], netlist, label, out / "startup"),
-                   "loop_gain": lambda: loop_gain(corners[CORNER], netlist, label, out / "stability"),
-                   "supply_rejection": lambda: supply_rejection(list(corners.values()), netlist, label, out / "supply"),
+        label = sim.netlist_label(netlist or sim.SCHEMATIC)
+        revision, state = sim.commit(), sim.tree_state()
+        digest = sim.netlist_digest(netlist) if netlist else f"of circuits {sim.circuits_digest()}"
+        run = sim.run_name(label, revision, state, digest)
+        progress(f"{run}, {sim.circuit_revision()}")
+        drawers = {"startup": lambda: startup([corners[name] for name in STARTUP_CORNERS], netlist, run, out / "startup"),
+                   "loop_gain": lambda: loop_gain(corners[CORNER], netlist, run, out / "stability"),
+                   "supply_rejection": lambda: supply_rejection(list(corners.values()), netlist, run, out / "supply"),
                    "vref_temperature": lambda: vref_temperature(corners[CORNER], TRIM_SAMPLES, out / "trim",
-                                                                schematic=netlist is None)}
+                                                                schematic=netlist is None, revision=f"commit {revision}, {state}")}
         figures = {name: drawers[name]() for name in FIGURES if not args.only or name in args.only}
     except (sim.SimulationError, MeasurementError, records.RecordError, KeyError, OSError) as failure:
         progress(f"failed, {failure}")

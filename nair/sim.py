@@ -19,9 +19,21 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/nair.limits.toml"
 CONFIG = ROOT / "signoff/nair.toml"
 SCHEMATIC = ROOT / "circuits/nair_core.sp"
+EXTRACTED = ROOT / "build/extracted/nair_core_selft0.spice"
 KIT = "ihp-sg13g2"
 CODE_MAX = 15
 LOAD_FARADS = 2e-12
+
+# load current source of each output in the pipe deck
+LOAD_SOURCES = {"vref": "iload", "vref2": "iload2"}
+OUTPUT_NAMES = {"vref": "VREF", "vref2": "VREF2"}
+
+# window of each output in which the reference is taken as running
+LIVE_WINDOWS = {"vref": (0.8, 1.4), "vref2": (0.3, 0.7)}
+
+# figures of the records
+FIGURE_SIZE = (6, 4)
+DPI = 100
 
 # The machine is shared, so no more than two ngspice processes run at once.
 SLOTS = threading.BoundedSemaphore(2)
@@ -116,6 +128,79 @@ def circuit_revision():
     except (SimulationError, OSError, subprocess.CalledProcessError):
         revision, changed = "unknown", ""
     return f"{revision}{' with circuits/ changed' if changed else ''}, circuits sha256 {circuits_digest()}"
+
+
+def tree_state():
+    """'clean tree' when git sees no change to tracked or untracked files, else what it sees."""
+    try:
+        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.splitlines()
+    except (OSError, subprocess.CalledProcessError):
+        raise SimulationError("git can't tell whether the tree is clean") from None
+    if not changed:
+        return "clean tree"
+    return f"tree with {len(changed)} uncommitted change{'s' if len(changed) > 1 else ''}"
+
+
+def netlist_label(netlist):
+    """What the netlist is, from where it lies and its title line."""
+    netlist = Path(netlist).resolve()
+    try:
+        title = netlist.read_text(errors="replace").split("\n", 1)[0]
+    except FileNotFoundError:
+        raise SimulationError(f"{netlist} does not exist") from None
+    if netlist == SCHEMATIC.resolve():
+        return "schematic"
+    if "extracted" in title.lower():
+        return "extracted layout"
+    raise SimulationError(f"{netlist} is neither the schematic nor an extracted netlist (title {title!r})")
+
+
+def netlist_digest(netlist):
+    try:
+        return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:12]
+    except FileNotFoundError:
+        raise SimulationError(f"{netlist} does not exist") from None
+
+
+def shown_path(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def run_name(label, revision, state, digest):
+    """The run as a figure's title names it."""
+    return f"{label}, netlist sha256 {digest}, commit {revision}, {state}"
+
+
+def frequency_text(hertz):
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if hertz >= scale:
+            return f"{hertz / scale:g} {unit}"
+    return f"{hertz:g} Hz"
+
+
+def figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    return pyplot
+
+
+def save(pyplot, fig, path, colours=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
+    pyplot.close(fig)
+
+    # Dense antialiased curves hold thousands of colours, so such a figure is cut down to a
+    # palette to keep the file small.
+    if colours:
+        from PIL import Image
+        with Image.open(path) as image:
+            reduced = image.convert("RGB").quantize(colours)
+        reduced.save(path, optimize=True)
+    return path.stat().st_size
 
 
 def pdk_root():
@@ -241,6 +326,17 @@ def read_wrdata(path, names):
     return {name: data[:, column] for column, name in enumerate([found[0], *names])}
 
 
+def supply_gains(path, nodes):
+    """Frequencies and complex gains by node from a wrdata file of real and imaginary parts."""
+    if not nodes:
+        raise SimulationError("no node to read")
+    columns = read_wrdata(path, [f"{part}(v({node}))" for node in nodes for part in ("real", "imag")])
+    frequency = next(iter(columns.values()))
+    if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise SimulationError(f"{path} holds frequencies that are not positive and rising")
+    return frequency, {node: columns[f"real(v({node}))"] + 1j * columns[f"imag(v({node}))"] for node in nodes}
+
+
 # Where Newton, gmin and source stepping all fail, the operating point comes from a 3 ms power-up
 # at a 200 ns step, as in the supply-rejection bench. ngspice's own fallback runs only 10 us, far
 # short of this reference's start-up, and returns an unsettled VREF without an error.
@@ -314,6 +410,7 @@ class Simulator:
             f"cload vref 0 {LOAD_FARADS}",
             f"cload2 vref2 0 {LOAD_FARADS}",
             "iload vref 0 dc 0",
+            "iload2 vref2 0 dc 0",
             ".end", ""]))
 
         # ngspice with the kit's models
@@ -413,28 +510,34 @@ class Simulator:
 
     def supply_response(self, code, temperature, frequencies=(1.0, 1e9, 10), vdd=None):
         """VREF over VDD in AC at the operating point, as frequencies and complex gains."""
+        frequency, gains = self.supply_responses(code, temperature, frequencies, ("vref",), vdd)
+        return frequency, gains["vref"]
+
+    def supply_responses(self, code, temperature, frequencies=(1.0, 1e9, 10), nodes=("vref", "vref2"), vdd=None):
+        """Node voltages over VDD in AC at the operating point, as frequencies and complex gains by node."""
         vdd = self.vdd if vdd is None else float(vdd)
         first, last, per_decade = frequencies
         path = self.folder / f"ac{code}_{self.commands + 1}.txt"
         path.unlink(missing_ok=True)
+        vectors = [f"{part}(v({node}))" for node in nodes for part in ("real", "imag")]
         self.command("destroy all", "reset", *self._setting(code, vdd), f"set temp = {temperature:g}",
                      f"option temp = {temperature:g}", f"ac dec {per_decade:d} {first:g} {last:g}",
-                     "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} real(v(vref)) imag(v(vref))",
+                     "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} {' '.join(vectors)}",
                      "unset wr_singlescale", "unset wr_vecnames")
-        columns = read_wrdata(path, ["real(v(vref))", "imag(v(vref))"])
-        frequency = columns["frequency"] if "frequency" in columns else next(iter(columns.values()))
-        return frequency, columns["real(v(vref))"] + 1j * columns["imag(v(vref))"]
+        return supply_gains(path, nodes)
 
-    def output_noise(self, code, temperature, frequencies=(0.01, 1e7, 20), vdd=None, sources=None):
-        """Noise density of VREF in V/sqrt(Hz) at the operating point, with ngspice's integrated total.
+    def output_noise(self, code, temperature, frequencies=(0.01, 1e7, 20), vdd=None, sources=None, node="vref"):
+        """Noise density of an output in V/sqrt(Hz) at the operating point, with ngspice's integrated total.
 
         Returns the frequencies, the densities and the total rms over the sweep. With sources (a
         file name in the run folder), the spectrum plot with every device's noise sources is also
         written there as a binary raw file.
         """
+        if node not in LOAD_SOURCES:
+            raise SimulationError(f"{node!r} is not an output of nair_core")
         vdd = self.vdd if vdd is None else float(vdd)
         first, last, per_decade = frequencies
-        path = self.folder / f"noise{code}_{self.commands + 1}.txt"
+        path = self.folder / f"noise{code}_{node}_{self.commands + 1}.txt"
         path.unlink(missing_ok=True)
         written = []
         if sources:
@@ -444,7 +547,7 @@ class Simulator:
         # The analysis leaves its integrated plot current, so the spectrum is one plot back.
         printed = self.command("destroy all", "reset", *self._setting(code, vdd), f"set temp = {temperature:g}",
                                f"option temp = {temperature:g}",
-                               f"noise v(vref) vsupply dec {per_decade:d} {first:g} {last:g}{' 1' if sources else ''}",
+                               f"noise v({node}) vsupply dec {per_decade:d} {first:g} {last:g}{' 1' if sources else ''}",
                                "print onoise_total", "setplot previous",
                                "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} onoise_spectrum",
                                "unset wr_singlescale", "unset wr_vecnames", *written)
@@ -455,10 +558,12 @@ class Simulator:
             raise SimulationError(f"{path} runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not {first:g} to {last:g} Hz")
         return frequency, columns["onoise_spectrum"], total
 
-    def probe(self, code, temperature, nodes=("vref",), load=0.0, vdd=None):
-        """Node voltages at the operating point, with a DC load current drawn from VREF."""
+    def probe(self, code, temperature, nodes=("vref",), load=0.0, vdd=None, output="vref"):
+        """Node voltages at the operating point, with a DC load current drawn from one output."""
+        if output not in LOAD_SOURCES:
+            raise SimulationError(f"{output!r} is not an output of nair_core")
         vdd = self.vdd if vdd is None else float(vdd)
-        printed = self.command("destroy all", "reset", *self._setting(code, vdd), f"alter iload dc = {load:g}",
+        printed = self.command("destroy all", "reset", *self._setting(code, vdd), f"alter {LOAD_SOURCES[output]} dc = {load:g}",
                                f"option temp = {temperature:g}", "op", *(f"print v({node})" for node in nodes))
         values = printed_values(printed, [f"v({node})" for node in nodes])
         return {node: values[f"v({node})"] for node in nodes}
@@ -466,7 +571,7 @@ class Simulator:
     def _setting(self, code, vdd):
         if not (0 < vdd < 10):
             raise SimulationError(f"supply {vdd} V is out of range")
-        return [POWERUP_FALLBACK, "alter iload dc = 0", f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
+        return [POWERUP_FALLBACK, *(f"alter {source} dc = 0" for source in LOAD_SOURCES.values()), f"alter vsupply dc = {vdd:g}", *(f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(code_levels(code, vdd)))]
 
     def close(self):
         if self.process.poll() is None:

@@ -76,7 +76,7 @@ def test_limit_stops_at_the_first_step_out_of_the_band():
 def test_figures_name_source_and_sink():
     loads, volts = bent(200e3, 400e3)
     figures = drive.drive_figures(loads, volts)
-    assert figures["vref_v"] == 1.0
+    assert figures["unloaded_v"] == 1.0
     assert figures["source_a"] == pytest.approx(5 * NANO)
     assert figures["sink_a"] == pytest.approx(2.5 * NANO)
     assert figures["resistance_ohm"] == pytest.approx(300e3)
@@ -118,25 +118,112 @@ def test_a_bad_direction_or_tolerance_fails(direction, tolerance):
 def test_netlist_label(tmp_path):
     extracted = tmp_path / "core.spice"
     extracted.write_text("* nair_core, extracted by Magic\n.subckt nair_core\n.ends\n")
-    assert drive.netlist_label(extracted) == "extracted layout"
-    assert drive.netlist_label(sim.SCHEMATIC) == "schematic"
+    assert sim.netlist_label(extracted) == "extracted layout"
+    assert sim.netlist_label(sim.SCHEMATIC) == "schematic"
     other = tmp_path / "other.spice"
     other.write_text("* something else\n")
     with pytest.raises(sim.SimulationError):
-        drive.netlist_label(other)
+        sim.netlist_label(other)
     with pytest.raises(sim.SimulationError):
-        drive.netlist_label(tmp_path / "none.spice")
+        sim.netlist_label(tmp_path / "none.spice")
+    with pytest.raises(sim.SimulationError):
+        sim.netlist_digest(tmp_path / "none.spice")
 
+
+# both outputs against a stand-in simulator
+
+class Outputs:
+    """Stand-in for the pipe simulator: each output falls by its own resistance times the load drawn from it."""
+
+    def __init__(self, resistances, levels=None, collapse=None):
+        self.resistances, self.levels = resistances, levels or {"vref": 1.06, "vref2": 0.47}
+        self.collapse = collapse
+        self.calls = []
+
+    def __call__(self, corner, netlist, folder):
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        pass
+
+    def probe(self, code, temperature, nodes=("vref",), load=0.0, vdd=None, output="vref"):
+        self.calls.append((output, load))
+        values = {node: self.levels[node] - (self.resistances[node] * load if node == output else 0.0) for node in nodes}
+        if self.collapse and output == self.collapse[0] and load == self.collapse[1]:
+            values[self.collapse[2]] = 0.0
+        return values
+
+
+CORNER = sim.Corner("tt", "tt", 3.3, 27)
+
+
+def measure(monkeypatch, tmp_path, stand_in):
+    monkeypatch.setattr(sim.Simulator, "at_corner", stand_in)
+    loads = tuple(step * NANO for step in (-50, -20, -5, -2, 0, 2, 5, 20, 50))
+    return drive.measure_corner(CORNER, tmp_path / "core.spice", tmp_path, loads)
+
+
+def test_each_output_is_loaded_on_its_own(monkeypatch, tmp_path):
+    stand_in = Outputs({"vref": 300e3, "vref2": 120e3})
+    results = measure(monkeypatch, tmp_path, stand_in)
+    assert list(results) == ["vref", "vref2"]
+    assert results["vref"][2]["resistance_ohm"] == pytest.approx(300e3, rel=1e-9)
+    assert results["vref2"][2]["resistance_ohm"] == pytest.approx(120e3, rel=1e-9)
+    assert results["vref2"][2]["unloaded_v"] == 0.47
+    # 0.1 % of 0.47 V is 0.47 mV, which 120 kOhm reaches at 3.917 nA
+    assert results["vref2"][2]["source_a"] == pytest.approx(0.47e-3 / 120e3, rel=1e-9)
+    assert results["vref2"][2]["sink_a"] == pytest.approx(0.47e-3 / 120e3, rel=1e-9)
+    assert {output for output, _ in stand_in.calls} == {"vref", "vref2"}
+
+
+def test_outputs_are_not_swapped(monkeypatch, tmp_path):
+    results = measure(monkeypatch, tmp_path, Outputs({"vref": 120e3, "vref2": 300e3}))
+    assert results["vref"][2]["resistance_ohm"] == pytest.approx(120e3, rel=1e-9)
+    assert results["vref2"][2]["resistance_ohm"] == pytest.approx(300e3, rel=1e-9)
+
+
+def test_a_loaded_output_may_leave_its_window(monkeypatch, tmp_path):
+    # 20 MOhm pushes VREF2 from 0.47 to 1.47 V at 50 nA sunk, as a follower that can't sink does
+    results = measure(monkeypatch, tmp_path, Outputs({"vref": 300e3, "vref2": 20e6}))
+    assert results["vref2"][1].max() == pytest.approx(1.47)
+    assert results["vref2"][2]["sink_a"] == pytest.approx(0.47e-3 / 20e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("collapse", [("vref", 0.0, "vref"), ("vref2", 0.0, "vref2"), ("vref2", 20 * NANO, "vref"),
+                                      ("vref", -5 * NANO, "vref2")])
+def test_a_dead_output_fails(monkeypatch, tmp_path, collapse):
+    with pytest.raises(MeasurementError):
+        measure(monkeypatch, tmp_path, Outputs({"vref": 300e3, "vref2": 120e3}, collapse=collapse))
+
+
+def test_probe_refuses_an_unknown_output():
+    simulator = object.__new__(sim.Simulator)
+    with pytest.raises(sim.SimulationError):
+        sim.Simulator.probe(simulator, 8, 27.0, ("vref",), 1e-9, output="vtap")
+
+
+# record
 
 def test_record_names_the_run(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text("* nair_core, extracted by Magic\n")
-    corner = sim.Corner("tt", "tt", 3.3, 27)
     loads, volts = linear(300e3, vref=1.06, loads_na=drive.SHOWN_NA)
-    text = drive.record({corner: (loads, volts, drive.drive_figures(loads, volts))}, netlist, drive.netlist_digest(netlist),
-                        "extracted layout", "abc1234", "make drive")
+    tap_loads, tap_volts = linear(150e3, vref=0.47, loads_na=drive.SHOWN_NA)
+    results = {CORNER: {"vref": (loads, volts, drive.drive_figures(loads, volts)),
+                        "vref2": (tap_loads, tap_volts, drive.drive_figures(tap_loads, tap_volts))}}
+    text = drive.record(results, netlist, sim.netlist_digest(netlist), "extracted layout", "abc1234", "clean tree", "make drive")
     assert text.startswith("# Output drive\n")
-    assert "extracted layout" in text and "commit abc1234" in text and "`make drive`" in text
-    assert f"sha256 {drive.netlist_digest(netlist)}" in text
+    assert "extracted layout" in text and "commit abc1234 (clean tree)" in text and "`make drive`" in text
+    assert f"sha256 {sim.netlist_digest(netlist)}" in text
     assert "| tt | tt, 3.3 V, 27 C, res typ, cap typ, hbt typ | 1.06000 | 300 | 3.53 | 3.53 |" in text
     assert "| +50 | 1.04500 | -15.000 | -1.415 |" in text
+
+    # VREF2 has its own tables, after those of VREF
+    assert "| Corner | Conditions | VREF2 unloaded (V) |" in text
+    assert "| tt | tt, 3.3 V, 27 C, res typ, cap typ, hbt typ | 0.47000 | 150 | 3.13 | 3.13 |" in text
+    assert "## VREF2 against load at tt" in text
+    assert "| +50 | 0.46250 | -7.500 | -1.596 |" in text
+    assert text.index("## VREF against load at tt") < text.index("## VREF2 against load at tt")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nair import drive, noise, sim
+from nair import noise, sim
 from nair.boxtc import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -308,14 +308,80 @@ def test_a_plot_without_sources_raises():
         noise.source_group(["frequency", "inoise_spectrum", "onoise_spectrum"])
 
 
+# both outputs against a stand-in simulator
+
+class Outputs:
+    """Stand-in for the pipe simulator: each output has its own level and white noise, with its sources file."""
+
+    def __init__(self, folder, levels=None, densities=None):
+        self.folder, self.levels = folder, levels or {"vref": 1.06, "vref2": 0.47}
+        self.densities = densities or {"vref": 1e-6, "vref2": 3e-6}
+
+    def probe(self, code, temperature, nodes=("vref",), load=0.0, vdd=None, output="vref"):
+        return {node: self.levels[node] for node in nodes}
+
+    def output_noise(self, code, temperature, frequencies, vdd=None, sources=None, node="vref"):
+        frequency, density = white(self.densities[node])
+        data = source_data(frequency, channel=0.0, edge=0.0, thermal=self.densities[node], base=0.0, collector=0.0, resistor=0.0)
+        write_raw(self.folder / sources, SOURCE_NAMES, data)
+        return frequency, density, self.densities[node] * math.sqrt(1e7 - 0.01)
+
+
+TT = sim.Corner("tt", "tt", 3.3, 27)
+
+
+def test_each_output_gets_its_own_noise(tmp_path):
+    simulator = Outputs(tmp_path)
+    found = {output: noise.measure_output(simulator, TT, tmp_path, output) for output in noise.OUTPUTS}
+    assert found["vref"]["level_v"] == 1.06 and found["vref2"]["level_v"] == 0.47
+    assert found["vref"]["figures"]["density"][1e3] == pytest.approx(1e-6, rel=1e-9)
+    assert found["vref2"]["figures"]["density"][1e3] == pytest.approx(3e-6, rel=1e-9)
+    assert found["vref2"]["figures"]["rms"][noise.WIDE_BAND] == pytest.approx(3e-6 * math.sqrt(1e5 - 10), rel=1e-9)
+    assert found["vref2"]["sources"][("n", False)][noise.WIDE_BAND] == pytest.approx(3e-6 * math.sqrt(1e5 - 10), rel=1e-9)
+    assert sorted(path.name for path in tmp_path.glob("*.raw")) == ["sources_vref.raw", "sources_vref2.raw"]
+
+
+@pytest.mark.parametrize("levels", [{"vref": 1.06, "vref2": 0.0}, {"vref": 1.06, "vref2": 1.06}, {"vref": 0.47, "vref2": 0.47}])
+def test_an_output_outside_its_window_fails(tmp_path, levels):
+    simulator = Outputs(tmp_path, levels=levels)
+    with pytest.raises(MeasurementError):
+        for output in noise.OUTPUTS:
+            noise.measure_output(simulator, TT, tmp_path, output)
+
+
+def test_a_missing_sources_file_fails(tmp_path):
+    simulator = Outputs(tmp_path)
+    simulator.output_noise = lambda *args, **kwargs: (*white(1e-6), 1e-6 * math.sqrt(1e7 - 0.01))
+    with pytest.raises(sim.SimulationError):
+        noise.measure_output(simulator, TT, tmp_path, "vref2")
+
+
+def test_a_total_that_disagrees_fails(tmp_path):
+    simulator = Outputs(tmp_path)
+    real = simulator.output_noise
+    simulator.output_noise = lambda *args, **kwargs: (*real(*args, **kwargs)[:2], 2e-6 * math.sqrt(1e7))
+    with pytest.raises(MeasurementError):
+        noise.measure_output(simulator, TT, tmp_path, "vref")
+
+
+def test_output_noise_refuses_an_unknown_output():
+    simulator = object.__new__(sim.Simulator)
+    with pytest.raises(sim.SimulationError):
+        sim.Simulator.output_noise(simulator, 8, 27.0, node="vtap")
+
+
 # record
 
-def result(level, sources=None):
+def result(level, sources=None, volts=1.06):
     frequency, density = white(level)
     groups = {group: {band: 0.0 for band in (noise.LOW_BAND, noise.WIDE_BAND)} for group in noise.GROUPS}
     groups.update(sources or {})
-    return {"vref_v": 1.06, "frequency": frequency, "density": density, "total_v": level * math.sqrt(1e7),
+    return {"level_v": volts, "frequency": frequency, "density": density, "total_v": level * math.sqrt(1e7),
             "figures": noise.noise_figures(frequency, density), "sources": groups, "simulator": "ngspice-45"}
+
+
+def both(level, tap_level, sources=None, tap_sources=None):
+    return {"vref": result(level, sources), "vref2": result(tap_level, tap_sources, volts=0.47)}
 
 
 def some_noise(value):
@@ -327,15 +393,23 @@ def test_record_names_the_run(tmp_path):
     netlist.write_text("* nair_core, extracted by Magic\n")
     tt, hot = sim.Corner("tt", "tt", 3.3, 27), sim.Corner("ff_hot", "ff", 3.6, 70)
     sources = {group: some_noise(1e-6) for group in noise.GROUPS}
-    text = noise.record({tt: result(1e-6, sources), hot: result(2e-6, sources)}, netlist, drive.netlist_digest(netlist),
-                        "extracted layout", "abc1234", "make noise")
+    tap_sources = {group: some_noise(2e-6) for group in noise.GROUPS}
+    # VREF2 is worst at tt and VREF at ff_hot, so each table picks its own worst
+    results = {tt: both(1e-6, 3e-6, sources, tap_sources), hot: both(2e-6, 1e-6, sources, tap_sources)}
+    text = noise.record(results, netlist, sim.netlist_digest(netlist), "extracted layout", "abc1234", "clean tree", "make noise")
     assert text.startswith("# Output noise\n")
-    assert "extracted layout" in text and "commit abc1234" in text and "`make noise`" in text
-    assert f"sha256 {drive.netlist_digest(netlist)}" in text
+    assert "extracted layout" in text and "commit abc1234 (clean tree)" in text and "`make noise`" in text
+    assert f"sha256 {sim.netlist_digest(netlist)}" in text
     assert "6.6 times its rms" in text and "usual convention" in text
     # 1 uV/sqrt(Hz) white gives 3.15 uV rms over 0.1 to 10 Hz and 316.21 uV rms over 10 Hz to 100 kHz, twice that at ff_hot
     assert "| tt | tt, 3.3 V, 27 C, res typ, cap typ, hbt typ | 1.06000 | 1000 | 1000 | 1000.0 | 3.15 | 20.8 | 316.21 |" in text
     assert "| Worst | | | 2000 (ff_hot) | 2000 (ff_hot) | 2000.0 (ff_hot) | 6.29 (ff_hot) | 41.5 (ff_hot) | 632.42 (ff_hot) |" in text
+    assert "| Corner | Conditions | VREF2 (V) |" in text
+    assert "| tt | tt, 3.3 V, 27 C, res typ, cap typ, hbt typ | 0.47000 | 3000 | 3000 | 3000.0 | 9.44 | 62.3 | 948.64 |" in text
+    assert "| Worst | | | 3000 (tt) | 3000 (tt) | 3000.0 (tt) | 9.44 (tt) | 62.3 (tt) | 948.64 (tt) |" in text
+    assert text.index("VREF2 (V)") > text.index("| Worst | | | 2000 (ff_hot)")
+    assert "### VREF\n" in text and "### VREF2\n" in text
+    assert text.split("### VREF2\n")[1].count("| 2 | 2 | 2 | 2 |") == 6
     assert "Every device class gives noise in ngspice-45." in text
 
 
@@ -343,7 +417,17 @@ def test_record_says_which_devices_give_no_noise(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text("* nair_core, extracted by Magic\n")
     sources = {("n", True): some_noise(1e-6), ("n", False): some_noise(1e-6), ("r", False): some_noise(1e-9)}
-    text = noise.record({sim.Corner("tt", "tt", 3.3, 27): result(1e-6, sources)}, netlist, drive.netlist_digest(netlist),
-                        "extracted layout", "abc1234", "make noise")
+    text = noise.record({TT: both(1e-6, 1e-6, sources, sources)}, netlist, sim.netlist_digest(netlist),
+                        "extracted layout", "abc1234", "clean tree", "make noise")
     assert "HBT (VBIC) devices give no noise at any corner in ngspice-45" in text
     assert "Worst" not in text
+
+
+def test_a_device_silent_at_one_output_only_is_not_called_silent(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* nair_core, extracted by Magic\n")
+    sources = {group: some_noise(1e-6) for group in noise.GROUPS if group[0] != "q"}
+    tap_sources = {group: some_noise(1e-6) for group in noise.GROUPS}
+    text = noise.record({TT: both(1e-6, 1e-6, sources, tap_sources)}, netlist, sim.netlist_digest(netlist),
+                        "extracted layout", "abc1234", "clean tree", "make noise")
+    assert "devices give no noise" not in text

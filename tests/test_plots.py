@@ -1,6 +1,8 @@
 # Datasheet figures, without a simulator
 
 import math
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -183,20 +185,145 @@ def test_frequency_text():
     assert [plots.frequency_text(value) for value in (1.0, 100.0, 2.5e3, 25e6, 1e9)] == ["1 Hz", "100 Hz", "2.5 kHz", "25 MHz", "1 GHz"]
 
 
-def test_rejection_draws_extra_curves_dashed(tmp_path, monkeypatch):
-    drawn = []
+def capture_lines(monkeypatch, drawn):
     real = plots.save
 
     def keep(pyplot, fig, path, colours=None):
-        drawn.extend((line.get_label(), line.get_linestyle()) for line in fig.axes[0].get_lines() if not line.get_label().startswith("_"))
+        axes = fig.axes[0]
+        drawn.append({"title": axes.get_title(),
+                      "lines": [(line.get_label(), line.get_linestyle(), line.get_color()) for line in axes.get_lines()
+                                if not line.get_label().startswith("_")]})
         real(pyplot, fig, path, colours)
 
     monkeypatch.setattr(plots, "save", keep)
+
+
+def test_rejection_draws_each_output_and_extra_curves(tmp_path, monkeypatch):
+    drawn = []
+    capture_lines(monkeypatch, drawn)
     frequency = np.logspace(0, 9, 10)
-    curves = {"tt": (frequency, 60.0 - np.log10(frequency))}
+    curves = {"tt": {"vref": (frequency, 60.0 - np.log10(frequency)), "vref2": (frequency, 50.0 - np.log10(frequency))},
+              "ff_hot": {"vref": (frequency, 65.0 - np.log10(frequency)), "vref2": (frequency, 55.0 - np.log10(frequency))}}
     plots.draw_rejection(curves, "test", tmp_path / "rejection.png", extra=[("model", frequency, 70.0 - np.log10(frequency))])
-    assert drawn == [("tt", "-"), ("model", "--")]
+    lines = drawn[0]["lines"]
+    assert [(label, style) for label, style, _ in lines] == [("VREF, tt", "-"), ("VREF2, tt", "--"), ("VREF, ff_hot", "-"),
+                                                             ("VREF2, ff_hot", "--"), ("model", ":")]
+    # each corner keeps one colour for both outputs, and the corners differ
+    assert lines[0][2] == lines[1][2] and lines[2][2] == lines[3][2] and lines[0][2] != lines[2][2]
     assert (tmp_path / "rejection.png").stat().st_size > 0
+
+
+def test_rejection_refuses_an_unknown_output(tmp_path):
+    frequency = np.logspace(0, 9, 10)
+    with pytest.raises(sim.SimulationError):
+        plots.draw_rejection({"tt": {"vtap": (frequency, frequency)}}, "test", tmp_path / "rejection.png")
+
+
+CASE_GAINS = CASES / "supply_gains_4rows.txt"
+
+
+def test_supply_gains_of_the_four_row_case():
+    frequency, gains = sim.supply_gains(CASE_GAINS, ("vref", "vref2"))
+    assert frequency.tolist() == [1.0, 100.0, 1e4, 25e6]
+    assert gains["vref"].tolist() == [1e-3, -1e-3j, -1e-2, 3e-3 + 4e-3j]
+    assert gains["vref2"].tolist() == [1e-2, 6e-3 + 8e-3j, 0.1j, -0.1]
+    assert plots.rejection_db(gains["vref2"]).tolist() == pytest.approx([40.0, 40.0, 20.0, 20.0], rel=1e-12)
+
+
+def test_supply_gains_read_one_output_alone(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency real(v(vref2)) imag(v(vref2))\n 1 0.01 0\n 10 0 0.001\n")
+    frequency, gains = sim.supply_gains(path, ("vref2",))
+    assert list(gains) == ["vref2"] and gains["vref2"].tolist() == [0.01, 0.001j]
+
+
+@pytest.mark.parametrize("text, nodes", [
+    (None, ("vref", "vref2")),
+    (" frequency real(v(vref)) imag(v(vref))\n 1 1e-3 0\n 10 1e-3 0\n", ("vref", "vref2")),
+    (" frequency real(v(vref2)) imag(v(vref2)) real(v(vref)) imag(v(vref))\n 1 1 0 1 0\n 10 1 0 1 0\n", ("vref", "vref2")),
+    (" frequency imag(v(vref)) real(v(vref))\n 1 0 1e-3\n 10 0 1e-3\n", ("vref",)),
+    (" frequency real(v(vref)) imag(v(vref))\n 1 1e-3 0\n 1 1e-3 0\n", ("vref",)),
+    (" frequency real(v(vref)) imag(v(vref))\n 10 1e-3 0\n 1 1e-3 0\n", ("vref",)),
+    (" frequency real(v(vref)) imag(v(vref))\n 1 1e-3 0\n", ("vref",)),
+    (" frequency real(v(vref)) imag(v(vref))\n 1 nan 0\n 10 1e-3 0\n", ("vref",)),
+    (" frequency real(v(vref)) imag(v(vref))\n 1 1e-3\n 10 1e-3 0\n", ("vref",)),
+    (" frequency real(v(vref)) imag(v(vref))\n 1 1e-3 0\n", ()),
+])
+def test_supply_gains_refuse_a_missing_or_garbled_file(tmp_path, text, nodes):
+    path = tmp_path / "ac.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sim.SimulationError):
+        sim.supply_gains(path, nodes)
+
+
+def test_rejection_figures_keep_the_outputs_apart():
+    corner = sim.Corner("tt", "tt", 3.3, 27)
+    frequency, gains = sim.supply_gains(CASE_GAINS, ("vref", "vref2"))
+    curves, figures = plots.rejection_figures(corner, frequency, gains)
+    assert list(curves) == ["vref", "vref2"]
+    assert figures == {"tt_100hz_db": pytest.approx(60.0), "tt_25mhz_db": pytest.approx(20 * math.log10(200)),
+                       "tt_vref2_100hz_db": pytest.approx(40.0), "tt_vref2_25mhz_db": pytest.approx(20.0)}
+
+
+class Supply:
+    """Stand-in for the pipe simulator, with the gains of the four-row case at every corner."""
+
+    def __call__(self, corner, netlist, folder):
+        self.corner = corner
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        pass
+
+    def supply_responses(self, code, temperature, frequencies, nodes, vdd=None):
+        frequency, gains = sim.supply_gains(CASE_GAINS, nodes)
+        # ff_hot rejects 6 dB less on VREF2
+        if self.corner.name == "ff_hot":
+            gains["vref2"] = gains["vref2"] * 2
+        return frequency, gains
+
+
+def test_supply_rejection_of_both_outputs_names_the_run(tmp_path, monkeypatch):
+    drawn = []
+    capture_lines(monkeypatch, drawn)
+    monkeypatch.setattr(sim.Simulator, "at_corner", Supply())
+    monkeypatch.setattr(plots, "REJECTION_SWEEP", (1.0, 25e6, 10))
+    corners = [sim.Corner("tt", "tt", 3.3, 27), sim.Corner("ff_hot", "ff", 3.6, 70)]
+    run = sim.run_name("extracted layout", "abc1234", "clean tree", "0123456789ab")
+    figures = plots.supply_rejection(corners, tmp_path / "core.spice", run, tmp_path, tmp_path / "rejection.png")
+    assert figures["tt_vref2_100hz_db"] == pytest.approx(40.0)
+    assert figures["ff_hot_vref2_100hz_db"] == pytest.approx(40.0 - 20 * math.log10(2))
+    assert figures["ff_hot_100hz_db"] == pytest.approx(60.0)
+    assert "extracted layout, netlist sha256 0123456789ab, commit abc1234, clean tree" in drawn[0]["title"]
+    assert [label for label, _, _ in drawn[0]["lines"]] == ["VREF, tt (3.3 V, 27 C)", "VREF2, tt (3.3 V, 27 C)",
+                                                           "VREF, ff_hot (3.6 V, 70 C)", "VREF2, ff_hot (3.6 V, 70 C)"]
+
+
+# runs
+
+def git(folder, *words):
+    subprocess.run(["git", *words], cwd=folder, check=True, capture_output=True,
+                   env={**os.environ, "GIT_AUTHOR_NAME": "test", "GIT_AUTHOR_EMAIL": "test@localhost",
+                        "GIT_COMMITTER_NAME": "test", "GIT_COMMITTER_EMAIL": "test@localhost"})
+
+
+def test_tree_state_sees_every_change(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    with pytest.raises(sim.SimulationError):
+        sim.tree_state()
+    git(tmp_path, "init", "-q")
+    (tmp_path / "a.txt").write_text("a\n")
+    git(tmp_path, "add", "a.txt")
+    git(tmp_path, "commit", "-q", "-m", "a")
+    assert sim.tree_state() == "clean tree"
+    (tmp_path / "a.txt").write_text("b\n")
+    assert sim.tree_state() == "tree with 1 uncommitted change"
+    (tmp_path / "b.txt").write_text("b\n")
+    assert sim.tree_state() == "tree with 2 uncommitted changes"
 
 
 # mismatch samples of the trim

@@ -189,9 +189,9 @@ failed is on the list of open items, signoff/pending.
 | `make test` | draws and extracts the layout (`make netlist`), runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make characterize` | sweeps every trim code over temperature at the three corners on the extracted layout and records the operating points (outside CI) |
 | `make model` | compiles the Verilog-A model model/nair.va with OpenVAF into build/model/nair.osdi |
-| `make plots` | draws the start-up waveforms, the loop gain, the supply rejection and VREF over temperature of 30 trimmed samples into doc/, on the extracted layout |
-| `make drive` | measures VREF against DC load at every corner into doc/output_drive.md (outside CI) |
-| `make noise` | runs a noise analysis of VREF at every corner into doc/output_noise.md and doc/output_noise.png (outside CI) |
+| `make plots` | draws the start-up waveforms, the loop gain, the supply rejection of VREF and VREF2 and VREF over temperature of 30 trimmed samples into doc/, on the extracted layout |
+| `make drive` | measures VREF and VREF2 against DC load at every corner into doc/output_drive.md (outside CI) |
+| `make noise` | runs a noise analysis of VREF and of VREF2 at every corner into doc/output_noise.md and doc/output_noise.png (outside CI) |
 | `make trim-tolerance` | trims 30 samples at tt with the tester's stated errors in each direction into doc/trim_tolerance.md (outside CI) |
 | `make crossings` | runs the start-up, restart, drop-out, brown-out, 1 us ramp, start from pcas held at VDD, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md, judging the rows of both outputs (outside CI) |
 | `make ripple-record` | holds the ripple bench's square wave for 200 us at every corner and crossing, and writes the settled shift, pk-pk ripple and settling of VREF and VREF2 into doc/ripple_record.md (outside CI; a trial such as `make ripple-record SQUARE_US=40 RECORD=/tmp/ripple.md` must write elsewhere) |
