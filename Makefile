@@ -29,7 +29,7 @@ characterize: $(EXTRACTED)
 	$(PYTHON) -m nair.characterize --netlist $(EXTRACTED)
 
 plots: $(EXTRACTED)
-	$(PYTHON) -m nair.plots --netlist $(EXTRACTED)
+	$(PYTHON) -m nair.plots --netlist $(EXTRACTED) --cores $(CORES)
 
 # VREF and VREF2 against DC load at every corner
 .PHONY: drive

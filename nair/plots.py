@@ -315,10 +315,10 @@ def sample_sweeps(spec, corner, count):
     return sweeps
 
 
-def trim_run(corner, samples, folder, schematic=False):
+def trim_run(corner, samples, folder, schematic=False, cores=2):
     """Trim mismatch samples with signoff, as the trim row does, and return the run's spec folder and what it simulated."""
     folder = Path(folder)
-    command = ["signoff", "sim", "-j", "2", str(sim.CONFIG), "trim", "--corner", corner.name, "--samples", str(samples),
+    command = ["signoff", "sim", "-j", str(cores), str(sim.CONFIG), "trim", "--corner", corner.name, "--samples", str(samples),
                "--out", str(folder)] + (["--schematic"] if schematic else [])
     progress(f"{' '.join(command)}")
     try:
@@ -364,9 +364,9 @@ def draw_vref_temperature(sweeps, title, path):
 
 
 def vref_temperature(corner, samples=TRIM_SAMPLES, folder=OUTPUT / "trim", path=DOC / "vref_temperature.png", schematic=False,
-                     revision=None):
+                     revision=None, cores=2):
     """VREF from 0 to 70 C of mismatch samples before and after the production trim."""
-    spec, label = trim_run(corner, samples, Path(folder) / corner.name, schematic)
+    spec, label = trim_run(corner, samples, Path(folder) / corner.name, schematic, cores)
     sweeps = sample_sweeps(spec, corner, samples)
     title = (f"VREF of {len(sweeps)} mismatch samples at {corner.name}, {label}\n"
              f"signoff trim bench, {revision or 'commit ' + sim.commit()}")
@@ -382,7 +382,10 @@ def main(argv=None):
     parser.add_argument("--netlist", help="flat netlist of nair_core, such as the extracted one (default: the schematic)")
     parser.add_argument("--out", default=str(OUTPUT), help=f"folder for the runs (default: {OUTPUT.relative_to(sim.ROOT)})")
     parser.add_argument("--only", choices=FIGURES, action="append", help="draw only this figure (may be repeated)")
+    parser.add_argument("--cores", type=int, default=2, help="simulator processes of the trim run (default: 2)")
     args = parser.parse_args(argv)
+    if args.cores < 1:
+        parser.error("--cores must be at least 1")
     netlist = Path(args.netlist).resolve() if args.netlist else None
     out = Path(args.out).resolve()
     try:
@@ -396,7 +399,8 @@ def main(argv=None):
                    "loop_gain": lambda: loop_gain(corners[CORNER], netlist, run, out / "stability"),
                    "supply_rejection": lambda: supply_rejection(list(corners.values()), netlist, run, out / "supply"),
                    "vref_temperature": lambda: vref_temperature(corners[CORNER], TRIM_SAMPLES, out / "trim",
-                                                                schematic=netlist is None, revision=f"commit {revision}, {state}")}
+                                                                schematic=netlist is None, revision=f"commit {revision}, {state}",
+                                                                cores=args.cores)}
         figures = {name: drawers[name]() for name in FIGURES if not args.only or name in args.only}
     except (sim.SimulationError, MeasurementError, records.RecordError, KeyError, OSError) as failure:
         progress(f"failed, {failure}")

@@ -382,3 +382,17 @@ def test_sample_sweeps_refuse_a_folder_past_the_count(tmp_path):
     write_sample(tmp_path, 2, 7)
     with pytest.raises(records.RecordError):
         plots.sample_sweeps(tmp_path, CORNER, 1)
+
+
+def test_trim_run_passes_its_cores_and_fails_with_signoff(tmp_path, monkeypatch):
+    seen = []
+
+    def refuse(command, **kwargs):
+        seen.append(command)
+        return subprocess.CompletedProcess(command, 1, "", "signoff: no such bench\n")
+
+    monkeypatch.setattr(plots.subprocess, "run", refuse)
+    with pytest.raises(sim.SimulationError, match="exited with 1"):
+        plots.trim_run(CORNER, 30, tmp_path / "trim", cores=1)
+    assert seen[0][:4] == ["signoff", "sim", "-j", "1"]
+    assert seen[0][seen[0].index("--samples") + 1] == "30"
