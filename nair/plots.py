@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from nair import records, sim
-from nair.boxtc import MeasurementError, read_sweep, temperature_grid
+from nair.boxtc import MeasurementError, check_temperatures, temperature_grid
 from nair.trim import CODE_READ, SWEEP, box, reading
 
 BENCHES = sim.ROOT / "benches"
@@ -27,6 +27,7 @@ TRIM_SAMPLES = 30
 PALETTE = 64
 # the trim prints VREF to 8 digits, so its sweep must give the same reading to well under 1 uV
 READING_AGREEMENT_V = 1e-6
+SAMPLE_FIGURES = records.TRIM_FIGURES + ("vref2_untrimmed_v", "vref2_v")
 REJECTION_SWEEP = (1.0, 1e9, 10)
 REJECTION_MARKS_HZ = (100.0, 25e6)
 OUTPUT_STYLES = {"vref": "-", "vref2": "--"}
@@ -288,31 +289,52 @@ def supply_rejection(corners, netlist, run, folder=OUTPUT / "supply", path=DOC /
 
 
 def single_sweep(folder, code):
-    """The one temperature sweep that the trim wrote at a code in a sample's folder."""
-    found = sorted(Path(folder).glob(f"code{code}_*.txt"))
+    """VREF and VREF2 of the one temperature sweep that the trim wrote at a code in a sample's folder."""
+    found = sorted(Path(folder).glob(f"nodes{code}_*.txt"))
     if len(found) != 1:
         raise sim.SimulationError(f"{folder} holds {len(found)} sweeps at code {code}, not 1")
-    return read_sweep(found[0], temperature_grid(*SWEEP))
+    columns = sim.read_wrdata(found[0], ["v(vref)", "v(vref2)"])
+    temperatures = temperature_grid(*SWEEP)
+    check_temperatures(found[0], next(iter(columns.values())), temperatures)
+    return temperatures, columns["v(vref)"], columns["v(vref2)"]
 
 
 def sample_sweeps(spec, corner, count):
-    """VREF over temperature of every trim sample, before and after its trim, checked against its printed figures."""
+    """Both outputs over temperature of every trim sample, before and after its trim, checked against its printed figures."""
     sweeps = []
-    for number, figures, error in records.read_samples(spec, corner.name, count, corner):
+    for number, figures, error in records.read_samples(spec, corner.name, count, corner, names=SAMPLE_FIGURES):
         if figures is None:
             raise sim.SimulationError(error)
         folder = records.sample_folder(spec, corner.name, number)
-        temperatures, untrimmed = single_sweep(folder, CODE_READ)
-        _, trimmed = (temperatures, untrimmed) if figures["code"] == CODE_READ else single_sweep(folder, figures["code"])
+        temperatures, untrimmed, untrimmed2 = single_sweep(folder, CODE_READ)
+        _, trimmed, trimmed2 = ((temperatures, untrimmed, untrimmed2) if figures["code"] == CODE_READ
+                                else single_sweep(folder, figures["code"]))
 
         # agree with the figures the sample printed
-        for volts, name in ((untrimmed, "vref_untrimmed_v"), (trimmed, "vref_v")):
+        for volts, name in ((untrimmed, "vref_untrimmed_v"), (trimmed, "vref_v"), (untrimmed2, "vref2_untrimmed_v"),
+                            (trimmed2, "vref2_v")):
             room = reading(temperatures, volts)[0]
             if abs(room - figures[name]) > READING_AGREEMENT_V:
                 raise sim.SimulationError(f"sample {number} printed {name} = {figures[name]:.7f} V, its sweep reads {room:.7f} V")
         sweeps.append({"number": number, "code": figures["code"], "temperatures": temperatures,
-                       "untrimmed": untrimmed, "trimmed": trimmed})
+                       "untrimmed": untrimmed, "trimmed": trimmed, "untrimmed2": untrimmed2, "trimmed2": trimmed2})
     return sweeps
+
+
+def temperature_figures(sweeps):
+    """Worst and mean box TC and the spread at 27 C of each output, before and after trim."""
+    if len(sweeps) < 2:
+        raise sim.SimulationError(f"{len(sweeps)} samples give no spread")
+    figures = {"samples": len(sweeps)}
+    for key, prefix in (("untrimmed", "untrimmed"), ("trimmed", "trimmed"), ("untrimmed2", "vref2_untrimmed"),
+                        ("trimmed2", "vref2_trimmed")):
+        tc = np.array([box(sweep["temperatures"], sweep[key]) for sweep in sweeps])
+        figures[f"{prefix}_worst_tc_ppm"] = float(tc.max())
+        if key.endswith("2"):
+            room = np.array([reading(sweep["temperatures"], sweep[key])[0] for sweep in sweeps])
+            figures[f"{prefix}_mean_tc_ppm"] = float(tc.mean())
+            figures[f"{prefix}_spread_pct"] = float(100 * room.std(ddof=1) / room.mean())
+    return figures
 
 
 def trim_run(corner, samples, folder, schematic=False, cores=2):
@@ -337,23 +359,24 @@ def trim_run(corner, samples, folder, schematic=False, cores=2):
 
 
 def draw_vref_temperature(sweeps, title, path):
-    """VREF and its change from 27 C over temperature, before and after trim."""
+    """VREF, its change from 27 C and that of VREF2 over temperature, before and after trim."""
     codes = sorted({sweep["code"] for sweep in sweeps})
 
     # plot both sides of the trim
     pyplot = figure()
-    fig, axes = pyplot.subplots(2, 2, sharex=True, sharey="row", figsize=(6, 4.8))
+    fig, axes = pyplot.subplots(3, 2, sharex=True, sharey="row", figsize=(6, 6.4))
     for column, (key, heading, colour) in enumerate((("untrimmed", f"code {CODE_READ}, before trim", "tab:red"),
                                                      ("trimmed", f"after trim (codes {codes[0]} to {codes[-1]})", "tab:blue"))):
         for sweep in sweeps:
-            temperatures, volts = sweep["temperatures"], sweep[key]
-            room = reading(temperatures, volts)[0]
+            temperatures, volts, tap = sweep["temperatures"], sweep[key], sweep[f"{key}2"]
             axes[0, column].plot(temperatures, volts, color=colour, linewidth=0.6)
-            axes[1, column].plot(temperatures, (volts - room) * 1e3, color=colour, linewidth=0.6)
+            axes[1, column].plot(temperatures, (volts - reading(temperatures, volts)[0]) * 1e3, color=colour, linewidth=0.6)
+            axes[2, column].plot(temperatures, (tap - reading(temperatures, tap)[0]) * 1e3, color=colour, linewidth=0.6)
         axes[0, column].set_title(heading, fontsize=9)
-        axes[1, column].set_xlabel("temperature (C)")
+        axes[2, column].set_xlabel("temperature (C)")
     axes[0, 0].set_ylabel("VREF (V)")
-    axes[1, 0].set_ylabel("VREF less VREF(27 C) (mV)")
+    axes[1, 0].set_ylabel("VREF less\nVREF(27 C) (mV)")
+    axes[2, 0].set_ylabel("VREF2 less\nVREF2(27 C) (mV)")
     for row in axes:
         for cell in row:
             cell.set_xlim(SWEEP[0], SWEEP[1])
@@ -365,16 +388,13 @@ def draw_vref_temperature(sweeps, title, path):
 
 def vref_temperature(corner, samples=TRIM_SAMPLES, folder=OUTPUT / "trim", path=DOC / "vref_temperature.png", schematic=False,
                      revision=None, cores=2):
-    """VREF from 0 to 70 C of mismatch samples before and after the production trim."""
+    """Both outputs from 0 to 70 C of mismatch samples before and after the production trim."""
     spec, label = trim_run(corner, samples, Path(folder) / corner.name, schematic, cores)
     sweeps = sample_sweeps(spec, corner, samples)
-    title = (f"VREF of {len(sweeps)} mismatch samples at {corner.name}, {label}\n"
+    title = (f"VREF and VREF2 of {len(sweeps)} mismatch samples at {corner.name}, {label}\n"
              f"signoff trim bench, {revision or 'commit ' + sim.commit()}")
     draw_vref_temperature(sweeps, title, path)
-    figures = {"samples": len(sweeps)}
-    for key in ("untrimmed", "trimmed"):
-        figures[f"{key}_worst_tc_ppm"] = max(box(sweep["temperatures"], sweep[key]) for sweep in sweeps)
-    return figures
+    return temperature_figures(sweeps)
 
 
 def main(argv=None):

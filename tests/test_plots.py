@@ -332,7 +332,11 @@ CORNER = sim.Corner("tt", "tt", 3.3, 27.0)
 GRID = np.arange(0.0, 71.0)
 
 
-def write_sample(spec, number, code, offset=0.0, printed=None):
+def sweep_text(temperatures, vref, vref2):
+    return " temp-sweep v(vref) v(vref2)\n" + "".join(f" {t:g} {a:.10f} {b:.10f}\n" for t, a, b in zip(temperatures, vref, vref2))
+
+
+def write_sample(spec, number, code, offset=0.0, printed=None, printed2=None, slope2=2e-5):
     folder = spec / "trim" / f"tt_sample_{number}"
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(
@@ -340,12 +344,19 @@ def write_sample(spec, number, code, offset=0.0, printed=None):
         ".lib m/cornerCAP.lib cap_typ_mismatch\n.lib m/cornerHBT.lib hbt_typ_mismatch\n.temp 27\n.param vdd=3.3\n")
     untrimmed = 1.06 + offset + 1e-5 * (GRID - 27.0)
     trimmed = untrimmed - 1e-3
-    (folder / "code8_2.txt").write_text("".join(f" {t:g} {v:.10f}\n" for t, v in zip(GRID, untrimmed)))
+    untrimmed2 = 0.47 + offset / 2 + slope2 * (GRID - 27.0)
+    trimmed2 = 0.47 + offset / 2 - 0.5e-3 + slope2 / 4 * (GRID - 27.0)
+    (folder / "nodes8_2.txt").write_text(sweep_text(GRID, untrimmed, untrimmed2))
     if code != 8:
-        (folder / f"code{code}_3.txt").write_text("".join(f" {t:g} {v:.10f}\n" for t, v in zip(GRID, trimmed)))
-    vref = printed if printed is not None else (1.06 + offset if code == 8 else 1.059 + offset)
+        (folder / f"nodes{code}_3.txt").write_text(sweep_text(GRID, trimmed, trimmed2))
+    else:
+        trimmed, trimmed2 = untrimmed, untrimmed2
+    vref = printed if printed is not None else trimmed[27]
+    vref2 = printed2 if printed2 is not None else trimmed2[27]
     (folder / "command.log").write_text(f"code = {code}\nd_code8_mv = 0.43\nvref_untrimmed_v = {1.06 + offset:.8f}\n"
-                                        f"tc_untrimmed_ppm = 13.5\nvref_v = {vref:.8f}\ntc_ppm = 13.5\n")
+                                        f"tc_untrimmed_ppm = 13.5\nvref_v = {vref:.8f}\ntc_ppm = 13.5\n"
+                                        f"vref2_untrimmed_v = {untrimmed2[27]:.8f}\ntc2_untrimmed_ppm = 40.0\n"
+                                        f"vref2_v = {vref2:.8f}\ntc2_ppm = 10.0\n")
     return folder
 
 
@@ -356,25 +367,59 @@ def test_sample_sweeps_pair_each_part_with_its_code(tmp_path):
     assert [(sweep["number"], sweep["code"]) for sweep in sweeps] == [(1, 7), (2, 8)]
     assert sweeps[0]["trimmed"][27] == pytest.approx(1.059) and sweeps[0]["untrimmed"][27] == pytest.approx(1.06)
     assert sweeps[1]["trimmed"][27] == pytest.approx(1.062) and sweeps[1]["untrimmed"][70] == pytest.approx(1.06243)
+    assert sweeps[0]["trimmed2"][27] == pytest.approx(0.4695) and sweeps[0]["untrimmed2"][70] == pytest.approx(0.47086)
+    assert sweeps[1]["trimmed2"][70] == pytest.approx(0.47186)
 
 
-def test_sample_sweeps_refuse_a_sweep_that_disagrees_with_its_figures(tmp_path):
-    write_sample(tmp_path, 1, 7, printed=1.0595)
+@pytest.mark.parametrize("change", [{"printed": 1.0595}, {"printed2": 0.4705}])
+def test_sample_sweeps_refuse_a_sweep_that_disagrees_with_its_figures(tmp_path, change):
+    write_sample(tmp_path, 1, 7, **change)
     with pytest.raises(sim.SimulationError):
         plots.sample_sweeps(tmp_path, CORNER, 1)
 
 
 def test_sample_sweeps_refuse_a_missing_or_garbled_sample(tmp_path):
     folder = write_sample(tmp_path, 1, 7)
-    (folder / "code7_3.txt").unlink()
+    (folder / "nodes7_3.txt").unlink()
     with pytest.raises(sim.SimulationError):
         plots.sample_sweeps(tmp_path, CORNER, 1)
     with pytest.raises(sim.SimulationError):
         plots.sample_sweeps(tmp_path, CORNER, 2)
     write_sample(tmp_path, 2, 8)
-    (folder / "code7_3.txt").write_text("")
+    (folder / "nodes7_3.txt").write_text("")
+    with pytest.raises(sim.SimulationError):
+        plots.sample_sweeps(tmp_path, CORNER, 2)
+    (folder / "nodes7_3.txt").write_text(sweep_text(GRID[:-1], GRID[:-1] * 0 + 1.059, GRID[:-1] * 0 + 0.4695))
     with pytest.raises(MeasurementError):
         plots.sample_sweeps(tmp_path, CORNER, 2)
+    (folder / "nodes7_3.txt").write_text(sweep_text(GRID, GRID * 0 + 1.059, GRID * 0 + 0.4695).replace("v(vref2)", "v(vtap)"))
+    with pytest.raises(sim.SimulationError):
+        plots.sample_sweeps(tmp_path, CORNER, 2)
+
+
+def test_temperature_figures_of_known_sweeps(tmp_path):
+    # A line has a box TC of 1e6 x slope / level at 35 C, the middle of the grid.
+    write_sample(tmp_path, 1, 7)
+    write_sample(tmp_path, 2, 8, offset=0.002, slope2=4e-5)
+    figures = plots.temperature_figures(plots.sample_sweeps(tmp_path, CORNER, 2))
+    steep, shallow = 1e6 * 4e-5 / (0.4710 + 8 * 4e-5), 1e6 * 2e-5 / (0.47 + 8 * 2e-5)
+    assert figures["samples"] == 2
+    assert figures["vref2_untrimmed_worst_tc_ppm"] == pytest.approx(steep, rel=1e-9)
+    assert figures["vref2_untrimmed_mean_tc_ppm"] == pytest.approx((steep + shallow) / 2, rel=1e-9)
+    # the second part stays at code 8, so its VREF2 keeps its slope after trim
+    trimmed = 1e6 * 0.5e-5 / (0.4695 + 8 * 0.5e-5)
+    assert figures["vref2_trimmed_worst_tc_ppm"] == pytest.approx(steep, rel=1e-9)
+    assert figures["vref2_trimmed_mean_tc_ppm"] == pytest.approx((steep + trimmed) / 2, rel=1e-9)
+    # two readings d apart at 27 C have a sigma of d / sqrt(2)
+    assert figures["vref2_untrimmed_spread_pct"] == pytest.approx(100 * 1e-3 / math.sqrt(2) / 0.4705, rel=1e-9)
+    assert figures["vref2_trimmed_spread_pct"] == pytest.approx(100 * 1.5e-3 / math.sqrt(2) / 0.47025, rel=1e-9)
+    assert figures["untrimmed_worst_tc_ppm"] == pytest.approx(1e6 * 1e-5 / (1.06 + 8e-5), rel=1e-9)
+
+
+def test_temperature_figures_need_two_samples(tmp_path):
+    write_sample(tmp_path, 1, 7)
+    with pytest.raises(sim.SimulationError):
+        plots.temperature_figures(plots.sample_sweeps(tmp_path, CORNER, 1))
 
 
 def test_sample_sweeps_refuse_a_folder_past_the_count(tmp_path):
