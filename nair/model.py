@@ -163,7 +163,7 @@ def vref2(params, temp_c, code, vdd=None, errors=None):
 
 
 def path_gain(frequency, line, fz1, fz2, fp1, fp2, rout, cff, load):
-    """An output over VDD: the filtered supply through rout, and cff, into the load."""
+    """An output over AVDD: the filtered supply through rout, and cff, into the load."""
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     filtered = line * (1 + s / (2 * math.pi * fz1)) * (1 + s / (2 * math.pi * fz2)) \
         / ((1 + s / (2 * math.pi * fp1)) * (1 + s / (2 * math.pi * fp2)))
@@ -171,12 +171,12 @@ def path_gain(frequency, line, fz1, fz2, fp1, fp2, rout, cff, load):
 
 
 def supply_gain(params, frequency, load=sim.LOAD_FARADS):
-    """VREF over VDD of the model with its load, as the AC of model/nair.va gives it."""
+    """VREF over AVDD of the model with its load, as the AC of model/nair.va gives it."""
     return path_gain(frequency, params.line, params.fz1, params.fz2, params.fp1, params.fp2, params.rout, params.cff, load)
 
 
 def tap_supply_gain(params, frequency, load=sim.LOAD_FARADS):
-    """VREF2 over VDD of the model with its load."""
+    """VREF2 over AVDD of the model with its load."""
     return path_gain(frequency, params.tap_line, params.tap_fz1, params.tap_fz2, params.tap_fp1, params.tap_fp2,
                      params.tap_rout, params.tap_cff, load)
 
@@ -313,7 +313,7 @@ def fit_rout(loads, volts, output="VREF"):
 
 
 def fit_supply(frequency, gain, rout, cff_start=None, load=sim.LOAD_FARADS):
-    """line, fz1, fz2, fp1, fp2 and cff from VREF over VDD in AC."""
+    """line, fz1, fz2, fp1, fp2 and cff from VREF over AVDD in AC."""
     line0 = gain[0].real
     if line0 == 0:
         raise ModelError("the supply gain at the lowest frequency is zero")
@@ -549,7 +549,7 @@ def run_model_sweep(binary, params, parts, codes, vdd, sweep, folder, name, outp
 
 
 def run_model_ac(binary, params, code, vdd, temperature, folder, frequencies=AC_FREQUENCIES):
-    """Both outputs of the model over VDD, as frequencies and complex gains by output."""
+    """Both outputs of the model over AVDD, as frequencies and complex gains by output."""
     first, last, per_decade = frequencies
     vectors = [f"{part}(v({output}_0))" for output in ("vref", "vref2") for part in ("real", "imag")]
     analyses = [f"option temp = {temperature:g}", f"ac dec {per_decade:d} {first:g} {last:g}", "set wr_singlescale",
@@ -618,7 +618,7 @@ def simulate(simulator, temperature, report=progress):
     # supply path, loads and supply current
     frequency, gains = simulator.supply_responses(trim.CODE_READ, temperature, AC_FREQUENCIES, ("vref", "vref2"))
     loaded = [simulator.probe(trim.CODE_READ, temperature, ("vref",), load=load)["vref"] for load in LOADS]
-    loaded2 = [simulator.probe(trim.CODE_READ, temperature, ("vref2",), load2=load)["vref2"] for load in LOADS]
+    loaded2 = [simulator.probe(trim.CODE_READ, temperature, ("vref2",), load, output="vref2")["vref2"] for load in LOADS]
     simulator.probe(trim.CODE_READ, temperature, ("vref",))
     idd = -sim.printed_values(simulator.command("print i(vsupply)"), ["i(vsupply)"])["i(vsupply)"]
     report(f"supply rejection {psrr_db(frequency, gains['vref']):.2f} dB (VREF2 {psrr_db(frequency, gains['vref2']):.2f} dB) "

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from nair import records, sim
-from nair.boxtc import MeasurementError, read_sweep, temperature_grid
+from nair.boxtc import MeasurementError, check_temperatures, temperature_grid
 from nair.trim import CODE_READ, SWEEP, box, reading
 
 BENCHES = sim.ROOT / "benches"
@@ -20,16 +20,17 @@ STARTUP_CORNERS = ("ss_cold", "ff_hot")
 STARTUP_SHOWN_S = 100e-6
 STARTUP_TAP_SHOWN_S = 1.2e-3
 FIGURES = ("startup", "loop_gain", "supply_rejection", "vref_temperature")
-FIGURE_SIZE = (6, 4)
-DPI = 100
+FIGURE_SIZE = sim.FIGURE_SIZE
 STARTUP_SPAN_S = 1.5e-3
 AGREEMENT_DEG = 1.0
 TRIM_SAMPLES = 30
 PALETTE = 64
 # the trim prints VREF to 8 digits, so its sweep must give the same reading to well under 1 uV
 READING_AGREEMENT_V = 1e-6
+SAMPLE_FIGURES = records.TRIM_FIGURES + ("vref2_untrimmed_v", "vref2_v")
 REJECTION_SWEEP = (1.0, 1e9, 10)
 REJECTION_MARKS_HZ = (100.0, 25e6)
+OUTPUT_STYLES = {"vref": "-", "vref2": "--"}
 
 
 def progress(text):
@@ -105,30 +106,16 @@ def settling(time, volts, tolerance=0.01):
 
 
 def figure():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-    return pyplot
+    return sim.figure()
 
 
 def save(pyplot, fig, path, colours=None):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
-    pyplot.close(fig)
-
-    # Dense antialiased curves hold thousands of colours, so such a figure is cut down to a
-    # palette to keep the file small.
-    if colours:
-        from PIL import Image
-        with Image.open(path) as image:
-            reduced = image.convert("RGB").quantize(colours)
-        reduced.save(path, optimize=True)
-    shown = path.relative_to(sim.ROOT) if path.is_relative_to(sim.ROOT) else path
-    progress(f"wrote {shown} ({path.stat().st_size // 1024} kB)")
+    size = sim.save(pyplot, fig, path, colours)
+    progress(f"wrote {sim.shown_path(path)} ({size // 1024} kB)")
 
 
-def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup", path=DOC / "startup.png"):
-    """VDD and VREF over the first 100 us of the start-up bench's supply ramp, and VREF2 over its
+def startup(corners, netlist=None, run="schematic", folder=OUTPUT / "startup", path=DOC / "startup.png"):
+    """AVDD and VREF over the first 100 us of the start-up bench's supply ramp, and VREF2 over its
     first 1.2 ms, one curve per corner."""
     records = {}
     for corner in corners:
@@ -150,17 +137,18 @@ def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup",
         time = columns["time"]
         shown = time <= STARTUP_SHOWN_S
         line, = axes.plot(time[shown] * 1e6, columns["v(vref)"][shown], label=f"VREF, {name}")
-        axes.plot(time[shown] * 1e6, columns["v(vdd)"][shown], color=line.get_color(), linestyle=":", label=f"VDD, {name}")
+        axes.plot(time[shown] * 1e6, columns["v(vdd)"][shown], color=line.get_color(), linestyle=":", label=f"AVDD, {name}")
         tap_shown = time <= STARTUP_TAP_SHOWN_S
         tap_axes.plot(time[tap_shown] * 1e6, columns["v(vref2)"][tap_shown], color=line.get_color(), label=f"VREF2, {name}")
         figures.update({f"{name}_{key}": value for key, value in settling(time, columns["v(vref)"]).items()})
         figures.update({f"{name}_vref2_{key}": value for key, value in settling(time, columns["v(vref2)"]).items()})
     axes.set_xlim(0, STARTUP_SHOWN_S * 1e6)
     tap_axes.set_xlim(0, STARTUP_TAP_SHOWN_S * 1e6)
+    fig.suptitle(run, fontsize=9)
     for panel, title in ((axes, "10 us supply ramp"), (tap_axes, "VREF2 after the same ramp")):
         panel.set_xlabel("time (us)")
         panel.set_ylabel("voltage (V)")
-        panel.set_title(f"Start-up bench, {label}: {title}", fontsize=10)
+        panel.set_title(f"Start-up bench: {title}", fontsize=10)
         panel.grid(True, alpha=0.3)
         panel.legend(loc="center right", fontsize=8)
     fig.tight_layout()
@@ -168,7 +156,7 @@ def startup(corners, netlist=None, label="schematic", folder=OUTPUT / "startup",
     return figures
 
 
-def loop_gain(corner, netlist=None, label="schematic", folder=OUTPUT / "stability", path=DOC / "loop_gain.png"):
+def loop_gain(corner, netlist=None, run="schematic", folder=OUTPUT / "stability", path=DOC / "loop_gain.png"):
     """Loop gain of the follower from the stability bench's injection."""
     extra = ["set wr_singlescale", "set wr_vecnames", "wrdata loop.txt loop_db loop_deg"]
     (folder / "loop.txt").unlink(missing_ok=True)
@@ -199,14 +187,14 @@ def loop_gain(corner, netlist=None, label="schematic", folder=OUTPUT / "stabilit
     lower.plot([ugf_hz], [margin_deg - 180.0], "o", color="tab:red", markersize=4)
     lower.annotate(f"UGF {ugf_hz / 1e3:.1f} kHz\nPM {margin_deg:.1f} deg", xy=(ugf_hz, margin_deg - 180.0),
                    xytext=(-80, -30), textcoords="offset points", fontsize=9, color="tab:red")
-    upper.set_title(f"Loop gain, stability bench, {corner.name} corner, {label}", fontsize=10)
+    upper.set_title(f"Loop gain, stability bench, {corner.name} corner\n{run}", fontsize=8)
     fig.tight_layout()
     save(pyplot, fig, path)
     return {"ugf_hz": ugf_hz, "pm_deg": margin_deg, "dc_gain_db": float(gain_db[0])}
 
 
 def rejection_db(gain):
-    """Supply rejection in dB, -20 log10 |VREF/VDD|, from the complex gain."""
+    """Supply rejection in dB, -20 log10 |VREF/AVDD|, from the complex gain."""
     try:
         gain = np.asarray(gain, dtype=complex)
     except (TypeError, ValueError):
@@ -234,23 +222,28 @@ def value_at_frequency(frequency, values, target):
     return float(np.interp(math.log10(target), np.log10(frequency), values))
 
 
-def frequency_text(hertz):
-    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
-        if hertz >= scale:
-            return f"{hertz / scale:g} {unit}"
-    return f"{hertz:g} Hz"
+frequency_text = sim.frequency_text
 
 
 def draw_rejection(curves, title, path, extra=()):
-    """Supply rejection curves, transistor-level ones solid and extra ones (label, frequency, dB) dashed."""
+    """Supply rejection curves by corner and output, VREF solid and VREF2 dashed in the corner's colour, and extra
+    ones (label, frequency, dB) dotted."""
     pyplot = figure()
     fig, axes = pyplot.subplots(figsize=FIGURE_SIZE)
 
-    # draw transistor-level curves solid and the rest dashed
-    for name, (frequency, rejection) in curves.items():
-        axes.semilogx(frequency, rejection, label=name)
+    # draw each corner in one colour
+    for name, outputs in curves.items():
+        colour = None
+        for output, (frequency, rejection) in outputs.items():
+            if output not in OUTPUT_STYLES:
+                raise sim.SimulationError(f"{output!r} is not an output of nair_core")
+            line, = axes.semilogx(frequency, rejection, color=colour, linestyle=OUTPUT_STYLES[output],
+                                  label=f"{sim.OUTPUT_NAMES[output]}, {name}")
+            colour = line.get_color()
     for name, frequency, rejection in extra:
-        axes.semilogx(frequency, rejection, linestyle="--", label=name)
+        axes.semilogx(frequency, rejection, linestyle=":", label=name)
+
+    # mark the frequencies of the rows
     for mark in REJECTION_MARKS_HZ:
         axes.axvline(mark, color="gray", linestyle=":", linewidth=0.8)
         axes.annotate(frequency_text(mark), xy=(mark, 1.0), xycoords=("data", "axes fraction"), xytext=(3, -12),
@@ -258,62 +251,96 @@ def draw_rejection(curves, title, path, extra=()):
     axes.set_xlim(REJECTION_SWEEP[0], REJECTION_SWEEP[1])
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("supply rejection (dB)")
-    axes.set_title(title, fontsize=10)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    axes.legend(loc="lower left", fontsize=7)
     fig.tight_layout()
     save(pyplot, fig, path)
 
 
-def supply_rejection(corners, netlist, label, folder=OUTPUT / "supply", path=DOC / "supply_rejection.png", extra=()):
-    """Supply rejection at the read code, each corner at its own temperature, with 2 pF on VREF and on VREF2."""
+def rejection_figures(corner, frequency, gains):
+    """Rejection curves of each output and their readings at the marked frequencies, keyed as main prints them."""
+    curves, figures = {}, {}
+    for output, gain in gains.items():
+        rejection = rejection_db(gain)
+        curves[output] = (frequency, rejection)
+        prefix = corner.name if output == "vref" else f"{corner.name}_{output}"
+        for mark in REJECTION_MARKS_HZ:
+            figures[f"{prefix}_{frequency_text(mark).replace(' ', '').lower()}_db"] = value_at_frequency(frequency, rejection, mark)
+    return curves, figures
+
+
+def supply_rejection(corners, netlist, run, folder=OUTPUT / "supply", path=DOC / "supply_rejection.png", extra=()):
+    """Supply rejection of both outputs at the read code, each corner at its own temperature, with 2 pF on VREF and on VREF2."""
     curves, figures = {}, {}
     for corner in corners:
         with sim.Simulator.at_corner(corner, netlist or sim.SCHEMATIC, Path(folder) / corner.name) as simulator:
-            frequency, gain = simulator.supply_response(CODE_READ, corner.temp, REJECTION_SWEEP)
-        rejection = rejection_db(gain)
-        curves[f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"] = (frequency, rejection)
-        for mark in REJECTION_MARKS_HZ:
-            figures[f"{corner.name}_{frequency_text(mark).replace(' ', '').lower()}_db"] = value_at_frequency(frequency, rejection, mark)
-        progress(f"supply rejection at {corner.name}: " +
-                 ", ".join(f"{value_at_frequency(frequency, rejection, mark):.1f} dB at {frequency_text(mark)}" for mark in REJECTION_MARKS_HZ))
+            frequency, gains = simulator.supply_responses(CODE_READ, corner.temp, REJECTION_SWEEP, tuple(OUTPUT_STYLES))
+        corner_curves, corner_figures = rejection_figures(corner, frequency, gains)
+        curves[f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"] = corner_curves
+        figures.update(corner_figures)
+        for output, (_, rejection) in corner_curves.items():
+            progress(f"supply rejection of {sim.OUTPUT_NAMES[output]} at {corner.name}: " +
+                     ", ".join(f"{value_at_frequency(frequency, rejection, mark):.1f} dB at {frequency_text(mark)}"
+                               for mark in REJECTION_MARKS_HZ))
 
-    draw_rejection(curves, f"Supply rejection, {label}, code {CODE_READ}, 2 pF load, commit {sim.commit()}", path, extra)
+    draw_rejection(curves, f"Supply rejection, code {CODE_READ}, 2 pF on each output\n{run}", path, extra)
     return figures
 
 
 def single_sweep(folder, code):
-    """The one temperature sweep that the trim wrote at a code in a sample's folder."""
-    found = sorted(Path(folder).glob(f"code{code}_*.txt"))
+    """VREF and VREF2 of the one temperature sweep that the trim wrote at a code in a sample's folder."""
+    found = sorted(Path(folder).glob(f"nodes{code}_*.txt"))
     if len(found) != 1:
         raise sim.SimulationError(f"{folder} holds {len(found)} sweeps at code {code}, not 1")
-    return read_sweep(found[0], temperature_grid(*SWEEP))
+    columns = sim.read_wrdata(found[0], ["v(vref)", "v(vref2)"])
+    temperatures = temperature_grid(*SWEEP)
+    check_temperatures(found[0], next(iter(columns.values())), temperatures)
+    return temperatures, columns["v(vref)"], columns["v(vref2)"]
 
 
 def sample_sweeps(spec, corner, count):
-    """VREF over temperature of every trim sample, before and after its trim, checked against its printed figures."""
+    """Both outputs over temperature of every trim sample, before and after its trim, checked against its printed figures."""
     sweeps = []
-    for number, figures, error in records.read_samples(spec, corner.name, count, corner):
+    for number, figures, error in records.read_samples(spec, corner.name, count, corner, names=SAMPLE_FIGURES):
         if figures is None:
             raise sim.SimulationError(error)
         folder = records.sample_folder(spec, corner.name, number)
-        temperatures, untrimmed = single_sweep(folder, CODE_READ)
-        _, trimmed = (temperatures, untrimmed) if figures["code"] == CODE_READ else single_sweep(folder, figures["code"])
+        temperatures, untrimmed, untrimmed2 = single_sweep(folder, CODE_READ)
+        _, trimmed, trimmed2 = ((temperatures, untrimmed, untrimmed2) if figures["code"] == CODE_READ
+                                else single_sweep(folder, figures["code"]))
 
         # agree with the figures the sample printed
-        for volts, name in ((untrimmed, "vref_untrimmed_v"), (trimmed, "vref_v")):
+        for volts, name in ((untrimmed, "vref_untrimmed_v"), (trimmed, "vref_v"), (untrimmed2, "vref2_untrimmed_v"),
+                            (trimmed2, "vref2_v")):
             room = reading(temperatures, volts)[0]
             if abs(room - figures[name]) > READING_AGREEMENT_V:
                 raise sim.SimulationError(f"sample {number} printed {name} = {figures[name]:.7f} V, its sweep reads {room:.7f} V")
         sweeps.append({"number": number, "code": figures["code"], "temperatures": temperatures,
-                       "untrimmed": untrimmed, "trimmed": trimmed})
+                       "untrimmed": untrimmed, "trimmed": trimmed, "untrimmed2": untrimmed2, "trimmed2": trimmed2})
     return sweeps
 
 
-def trim_run(corner, samples, folder, schematic=False):
+def temperature_figures(sweeps):
+    """Worst and mean box TC and the spread at 27 C of each output, before and after trim."""
+    if len(sweeps) < 2:
+        raise sim.SimulationError(f"{len(sweeps)} samples give no spread")
+    figures = {"samples": len(sweeps)}
+    for key, prefix in (("untrimmed", "untrimmed"), ("trimmed", "trimmed"), ("untrimmed2", "vref2_untrimmed"),
+                        ("trimmed2", "vref2_trimmed")):
+        tc = np.array([box(sweep["temperatures"], sweep[key]) for sweep in sweeps])
+        figures[f"{prefix}_worst_tc_ppm"] = float(tc.max())
+        if key.endswith("2"):
+            room = np.array([reading(sweep["temperatures"], sweep[key])[0] for sweep in sweeps])
+            figures[f"{prefix}_mean_tc_ppm"] = float(tc.mean())
+            figures[f"{prefix}_spread_pct"] = float(100 * room.std(ddof=1) / room.mean())
+    return figures
+
+
+def trim_run(corner, samples, folder, schematic=False, cores=2):
     """Trim mismatch samples with signoff, as the trim row does, and return the run's spec folder and what it simulated."""
     folder = Path(folder)
-    command = ["signoff", "sim", "-j", "2", str(sim.CONFIG), "trim", "--corner", corner.name, "--samples", str(samples),
+    command = ["signoff", "sim", "-j", str(cores), str(sim.CONFIG), "trim", "--corner", corner.name, "--samples", str(samples),
                "--out", str(folder)] + (["--schematic"] if schematic else [])
     progress(f"{' '.join(command)}")
     try:
@@ -332,23 +359,24 @@ def trim_run(corner, samples, folder, schematic=False):
 
 
 def draw_vref_temperature(sweeps, title, path):
-    """VREF and its change from 27 C over temperature, before and after trim."""
+    """VREF, its change from 27 C and that of VREF2 over temperature, before and after trim."""
     codes = sorted({sweep["code"] for sweep in sweeps})
 
     # plot both sides of the trim
     pyplot = figure()
-    fig, axes = pyplot.subplots(2, 2, sharex=True, sharey="row", figsize=(6, 4.8))
+    fig, axes = pyplot.subplots(3, 2, sharex=True, sharey="row", figsize=(6, 6.4))
     for column, (key, heading, colour) in enumerate((("untrimmed", f"code {CODE_READ}, before trim", "tab:red"),
                                                      ("trimmed", f"after trim (codes {codes[0]} to {codes[-1]})", "tab:blue"))):
         for sweep in sweeps:
-            temperatures, volts = sweep["temperatures"], sweep[key]
-            room = reading(temperatures, volts)[0]
+            temperatures, volts, tap = sweep["temperatures"], sweep[key], sweep[f"{key}2"]
             axes[0, column].plot(temperatures, volts, color=colour, linewidth=0.6)
-            axes[1, column].plot(temperatures, (volts - room) * 1e3, color=colour, linewidth=0.6)
+            axes[1, column].plot(temperatures, (volts - reading(temperatures, volts)[0]) * 1e3, color=colour, linewidth=0.6)
+            axes[2, column].plot(temperatures, (tap - reading(temperatures, tap)[0]) * 1e3, color=colour, linewidth=0.6)
         axes[0, column].set_title(heading, fontsize=9)
-        axes[1, column].set_xlabel("temperature (C)")
+        axes[2, column].set_xlabel("temperature (C)")
     axes[0, 0].set_ylabel("VREF (V)")
-    axes[1, 0].set_ylabel("VREF less VREF(27 C) (mV)")
+    axes[1, 0].set_ylabel("VREF less\nVREF(27 C) (mV)")
+    axes[2, 0].set_ylabel("VREF2 less\nVREF2(27 C) (mV)")
     for row in axes:
         for cell in row:
             cell.set_xlim(SWEEP[0], SWEEP[1])
@@ -358,17 +386,15 @@ def draw_vref_temperature(sweeps, title, path):
     save(pyplot, fig, path, colours=PALETTE)
 
 
-def vref_temperature(corner, samples=TRIM_SAMPLES, folder=OUTPUT / "trim", path=DOC / "vref_temperature.png", schematic=False):
-    """VREF from 0 to 70 C of mismatch samples before and after the production trim."""
-    spec, label = trim_run(corner, samples, Path(folder) / corner.name, schematic)
+def vref_temperature(corner, samples=TRIM_SAMPLES, folder=OUTPUT / "trim", path=DOC / "vref_temperature.png", schematic=False,
+                     revision=None, cores=2):
+    """Both outputs from 0 to 70 C of mismatch samples before and after the production trim."""
+    spec, label = trim_run(corner, samples, Path(folder) / corner.name, schematic, cores)
     sweeps = sample_sweeps(spec, corner, samples)
-    title = (f"VREF of {len(sweeps)} mismatch samples at {corner.name}, {label}\n"
-             f"signoff trim bench, commit {sim.commit()}")
+    title = (f"VREF and VREF2 of {len(sweeps)} mismatch samples at {corner.name}, {label}\n"
+             f"signoff trim bench, {revision or 'commit ' + sim.commit()}")
     draw_vref_temperature(sweeps, title, path)
-    figures = {"samples": len(sweeps)}
-    for key in ("untrimmed", "trimmed"):
-        figures[f"{key}_worst_tc_ppm"] = max(box(sweep["temperatures"], sweep[key]) for sweep in sweeps)
-    return figures
+    return temperature_figures(sweeps)
 
 
 def main(argv=None):
@@ -376,18 +402,25 @@ def main(argv=None):
     parser.add_argument("--netlist", help="flat netlist of nair_core, such as the extracted one (default: the schematic)")
     parser.add_argument("--out", default=str(OUTPUT), help=f"folder for the runs (default: {OUTPUT.relative_to(sim.ROOT)})")
     parser.add_argument("--only", choices=FIGURES, action="append", help="draw only this figure (may be repeated)")
+    parser.add_argument("--cores", type=int, default=2, help="simulator processes of the trim run (default: 2)")
     args = parser.parse_args(argv)
-    label = "extracted layout" if args.netlist else "schematic"
+    if args.cores < 1:
+        parser.error("--cores must be at least 1")
     netlist = Path(args.netlist).resolve() if args.netlist else None
     out = Path(args.out).resolve()
     try:
         corners = sim.corners()
-        progress(f"{label} at {sim.circuit_revision()}")
-        drawers = {"startup": lambda: startup([corners[name] for name in STARTUP_CORNERS], netlist, label, out / "startup"),
-                   "loop_gain": lambda: loop_gain(corners[CORNER], netlist, label, out / "stability"),
-                   "supply_rejection": lambda: supply_rejection(list(corners.values()), netlist, label, out / "supply"),
+        label = sim.netlist_label(netlist or sim.SCHEMATIC)
+        revision, state = sim.commit(), sim.tree_state()
+        digest = sim.netlist_digest(netlist) if netlist else f"of circuits {sim.circuits_digest()}"
+        run = sim.run_name(label, revision, state, digest)
+        progress(f"{run}, {sim.circuit_revision()}")
+        drawers = {"startup": lambda: startup([corners[name] for name in STARTUP_CORNERS], netlist, run, out / "startup"),
+                   "loop_gain": lambda: loop_gain(corners[CORNER], netlist, run, out / "stability"),
+                   "supply_rejection": lambda: supply_rejection(list(corners.values()), netlist, run, out / "supply"),
                    "vref_temperature": lambda: vref_temperature(corners[CORNER], TRIM_SAMPLES, out / "trim",
-                                                                schematic=netlist is None)}
+                                                                schematic=netlist is None, revision=f"commit {revision}, {state}",
+                                                                cores=args.cores)}
         figures = {name: drawers[name]() for name in FIGURES if not args.only or name in args.only}
     except (sim.SimulationError, MeasurementError, records.RecordError, KeyError, OSError) as failure:
         progress(f"failed, {failure}")
