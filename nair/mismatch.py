@@ -15,6 +15,8 @@ from nair.trim import CODE_MAX
 
 MISMATCH_RECORD = Path("doc/mismatch.md")
 MISMATCH_SAMPLES = 300
+# the trim bench's figures, with VREF2 at code 8 beside VREF2 at VREF's code
+MISMATCH_FIGURES = (*RECORD_FIGURES, "vref2_untrimmed_v", "tc2_untrimmed_ppm")
 
 
 def code_counts(codes):
@@ -39,8 +41,11 @@ class Spread:
     largest_tc: float
     largest_sample: int
     tc2: dict
+    tc2_untrimmed: dict
     vref2: Estimate
+    vref2_untrimmed: Estimate
     level2: dict
+    level2_untrimmed: dict
     largest_tc2: float
     largest_sample2: int
     counts: list
@@ -59,7 +64,7 @@ def spread(samples):
     if len(samples) < 2:
         raise RecordError(f"{len(samples)} samples, at least 2 are needed")
     try:
-        values = {name: [figures[name] for _, figures in samples] for name in RECORD_FIGURES}
+        values = {name: [figures[name] for _, figures in samples] for name in MISMATCH_FIGURES}
     except KeyError as missing:
         raise RecordError(f"a sample has no {missing.args[0]}") from None
     largest = int(np.argmax(values["tc_ppm"]))
@@ -67,7 +72,9 @@ def spread(samples):
     return Spread(len(samples), tc_figures(values["tc_ppm"]), tc_figures(values["tc_untrimmed_ppm"]),
                   spread_estimate(values["vref_v"]), spread_estimate(values["vref_untrimmed_v"]),
                   level(values["vref_v"]), level(values["vref_untrimmed_v"]), float(values["tc_ppm"][largest]), samples[largest][0],
-                  tc_figures(values["tc2_ppm"]), spread_estimate(values["vref2_v"]), level(values["vref2_v"]),
+                  tc_figures(values["tc2_ppm"]), tc_figures(values["tc2_untrimmed_ppm"]),
+                  spread_estimate(values["vref2_v"]), spread_estimate(values["vref2_untrimmed_v"]),
+                  level(values["vref2_v"]), level(values["vref2_untrimmed_v"]),
                   float(values["tc2_ppm"][largest2]), samples[largest2][0], code_counts(values["code"]),
                   [sample for sample, figures in samples if figures["code"] == 0],
                   [sample for sample, figures in samples if figures["code"] == CODE_MAX])
@@ -95,7 +102,7 @@ def mismatch_record(command, samples, runs, revision_before, revision_after, tc_
             f"The production trim was run on {samples} mismatch samples at each locked corner. Each sample is "
             "one draw of the kit's mismatch with signoff's fixed seed for its number, read at code 8, given "
             "the code of the trim map and swept from 0 to 70 °C. The trim reads VREF alone, and VREF2 is "
-            "judged at the code that VREF was given.", "",
+            "judged at code 8 and at the code that VREF was given.", "",
             f"The figures come from `{command}`, which ran `signoff sim {PROJECT} trim --corner CORNER "
             f"--samples {samples}` at each corner.", *source_text(runs, revision_before, revision_after), "",
             "Every interval is a 95 % confidence interval. The mean uses Student's t, sigma the chi-square "
@@ -108,7 +115,7 @@ def mismatch_record(command, samples, runs, revision_before, revision_after, tc_
     lines = []
     for corner, result in spreads.items():
         for output, label, figures in (("VREF", "after trim", result.tc), ("VREF", "before trim", result.tc_untrimmed),
-                                       ("VREF2", "after trim", result.tc2)):
+                                       ("VREF2", "after trim", result.tc2), ("VREF2", "before trim", result.tc2_untrimmed)):
             lines.append([corner, result.samples, output, label, estimate_text(figures["mean"], digits=2),
                           estimate_text(figures["sigma"], digits=2), estimate_text(figures["mean_2sigma"], digits=2)])
     text += ["## Box TC from 0 to 70 °C", "", "Figures are in ppm/°C.", ""]
@@ -122,17 +129,17 @@ def mismatch_record(command, samples, runs, revision_before, revision_after, tc_
 
     # spread
     lines = [[corner, result.samples, estimate_text(result.vref, 100), estimate_text(result.vref_untrimmed, 100),
-              estimate_text(result.vref2, 100)]
+              estimate_text(result.vref2, 100), estimate_text(result.vref2_untrimmed, 100)]
              for corner, result in spreads.items()]
     text += ["## Spread at 27 °C", "", "Figures are sigma/mean in percent.", ""]
-    text += table(["Corner", "Samples", "VREF after trim (vref_v)", "VREF before trim (vref_untrimmed_v)", "VREF2 after trim (vref2_v)"],
-                  lines or [["none", "", "", "", ""]])
+    text += table(["Corner", "Samples", "VREF after trim (vref_v)", "VREF before trim (vref_untrimmed_v)", "VREF2 after trim (vref2_v)",
+                   "VREF2 before trim (vref2_untrimmed_v)"], lines or [["none", "", "", "", "", ""]])
 
     # levels
     lines = [[corner, result.samples, output, label, *(f"{figures[key]:.5f}" for key in ("mean", "least", "greatest"))]
              for corner, result in spreads.items()
              for output, label, figures in (("VREF", "after trim", result.level), ("VREF", "before trim", result.level_untrimmed),
-                                            ("VREF2", "after trim", result.level2))]
+                                            ("VREF2", "after trim", result.level2), ("VREF2", "before trim", result.level2_untrimmed))]
     text += ["## Levels at 27 °C", "", "Figures are in volts, over the samples of each corner.", ""]
     text += table(["Corner", "Samples", "Output", "Code", "Mean", "Least", "Greatest"], lines or [["none"] + [""] * 6])
 
@@ -157,7 +164,7 @@ def mismatch(samples, record, command, report, cores=SIMULATORS):
 
     # one corner after another, each on every simulator slot
     runs = [Run(PROJECT, TRIM_BENCH, name, BUILD / f"mismatch.{name}.trim", samples, cores=cores, conditions=corner,
-                names=RECORD_FIGURES)
+                names=MISMATCH_FIGURES)
             for name, corner in corners.items()]
     revision_before = tree_state()
     report(f"{samples} samples at each of {', '.join(corners)}, on {revision_before.describe()}")

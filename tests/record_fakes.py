@@ -38,4 +38,5 @@ def trim_run(out, corner="tt", samples=3, returncode=1, conditions=TYPICAL):
 
 def tap_sample(number, code, vref2_v, tc2_ppm):
     return (number, {"code": code, "d_code8_mv": 0.0, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 20.0, "vref_v": 1.08,
-                     "tc_ppm": 14.0, "vref2_v": vref2_v, "tc2_ppm": tc2_ppm}, None)
+                     "tc_ppm": 14.0, "vref2_v": vref2_v, "tc2_ppm": tc2_ppm,
+                     "vref2_untrimmed_v": 0.471, "tc2_untrimmed_ppm": 22.0}, None)

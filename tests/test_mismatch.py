@@ -42,11 +42,11 @@ def test_trim_run_with_a_lost_sample_fails(tmp_path):
 
 def test_mismatch_record():
     samples = [(1, {"code": 0, "d_code8_mv": 1.4, "vref_untrimmed_v": 1.08, "tc_untrimmed_ppm": 40.0, "vref_v": 1.07, "tc_ppm": 12.0,
-                    "vref2_v": 0.46, "tc2_ppm": 30.0}, None),
+                    "vref2_v": 0.46, "tc2_ppm": 30.0, "vref2_untrimmed_v": 0.45, "tc2_untrimmed_ppm": 5.0}, None),
                (2, {"code": 15, "d_code8_mv": -2.0, "vref_untrimmed_v": 1.06, "tc_untrimmed_ppm": 30.0, "vref_v": 1.08, "tc_ppm": 14.0,
-                    "vref2_v": 0.48, "tc2_ppm": 10.0}, None),
+                    "vref2_v": 0.48, "tc2_ppm": 10.0, "vref2_untrimmed_v": 0.47, "tc2_untrimmed_ppm": 25.0}, None),
                (3, {"code": 15, "d_code8_mv": -2.1, "vref_untrimmed_v": 1.07, "tc_untrimmed_ppm": 20.0, "vref_v": 1.09, "tc_ppm": 13.0,
-                    "vref2_v": 0.47, "tc2_ppm": 20.0}, None)]
+                    "vref2_v": 0.47, "tc2_ppm": 20.0, "vref2_untrimmed_v": 0.49, "tc2_untrimmed_ppm": 15.0}, None)]
     good = deck("trim", "tt", {})
     good.samples, good.sample_rows = 3, samples
     lost = deck("trim", "ss_cold", {}, failure="1 of 3 samples gave no figures")
@@ -69,6 +69,13 @@ def test_mismatch_record():
     assert "| tt | 3 | VREF2 | after trim | 0.47000 | 0.46000 | 0.48000 |" in tap
     assert "the row tc2 holds every sample of VREF2 to at most 35 ppm/°C" in tap
 
+    # VREF2 at code 8: 5, 25 and 15 ppm/°C, so mean 15, sigma 10 and mean + 2 sigma 35; 0.45 to 0.49 V
+    line = next(line for line in tap.splitlines() if line.startswith("| tt | 3 | VREF2 | before trim | 15.00 ("))
+    assert "| 10.00 (" in line and line.split(" | ")[-1].startswith("35.00 (")
+    assert "| tt | 3 | VREF2 | before trim | 0.47000 | 0.45000 | 0.49000 |" in tap
+    spread = records.spread_estimate([0.45, 0.47, 0.49])
+    assert tap.count(f"| {records.estimate_text(spread, 100)} |") == 1 and f"{100 * 0.02 / 0.47:.3f} (" in tap
+
 
 @pytest.mark.parametrize("first, second, worst", [((1, 30.0), (2, 10.0), (30.0, 1)), ((1, 10.0), (2, 30.0), (30.0, 2))])
 def test_mismatch_largest_tap_tc_in_both_orders(first, second, worst):
@@ -86,6 +93,10 @@ def test_mismatch_refuses_a_sample_without_the_tap():
         mismatch.spread(samples)
     samples[1][1]["tc2_ppm"] = math.nan
     with pytest.raises(RecordError, match="not finite"):
+        mismatch.spread(samples)
+    samples[1][1]["tc2_ppm"] = 13.0
+    del samples[0][1]["vref2_untrimmed_v"]
+    with pytest.raises(RecordError, match="a sample has no vref2_untrimmed_v"):
         mismatch.spread(samples)
 
 def test_short_trial_cannot_replace_the_record():
