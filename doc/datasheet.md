@@ -6,7 +6,7 @@ VREF gives about 1.06 V from a 3.0 to 3.6 V supply and holds a box TC of about 1
 and holds a box TC of at most 29 ppm/°C after the same trim. The macro draws 0.62 to 1.21 uA.
 It is made for the 3.3 V rail of an optical-link transceiver, where VREF feeds the monitor ADC
 and the laser-bias DACs, so it rejects supply noise by about 66 dB at 100 Hz and moves by under
-2 mV peak-to-peak under a 100 mV square wave at 25 MHz on VDD.
+2 mV peak-to-peak under a 100 mV square wave at 25 MHz on AVDD.
 
 A diode-connected npn13G2 biased by a current proportional to the sheet specific current ISQ
 gives the CTAT term. A stack of six self-cascode MOSFET cells adds the PTAT term, and a
@@ -27,7 +27,7 @@ moved by little (supply current by the tap's 90 nA).
 ## Block diagram
 
 ```
- VDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
+AVDD ─┬──────────────┬───────────────────────┬──────────────────┬──────────────────┐
       │              │                       │                  │                  │
  ┌────┴────┐  kick ┌─┴──────────┐  pgate  ┌──┴─────────┐  vbe ┌──┴────────┐  vraw ┌──┴──────┐
  │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──┬───▶│ buffer  │──▶ VREF
@@ -96,7 +96,7 @@ between the rails puts a leg half on.
 
 | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Supply AVDD | 3.0 | 3.3 | 3.6 | V |
 | Temperature | 0 | 27 | 70 | °C |
 | Load capacitance on VREF | | 2 | | pF |
 | DC load current from VREF (for 0.1 % of VREF) | | | 3.2 | nA |
@@ -105,7 +105,7 @@ The 2 pF load is the only load that the design is verified with. VREF_S must be 
 and any DC current out of VREF moves it (see Output). The corners of every run in this
 datasheet are:
 
-| Corner | MOS process | VDD (V) | Temperature (°C) | Resistors, capacitors, HBT |
+| Corner | MOS process | AVDD (V) | Temperature (°C) | Resistors, capacitors, HBT |
 |---|---|---|---|---|
 | tt | typical | 3.3 | 27 | typical |
 | ss_cold | slow | 3.0 | 0 | worst case |
@@ -135,12 +135,12 @@ untrimmed part and "after trim" is the code that the production trim picks for e
 | Box TC after trim, largest sample | 0 to 70 °C, 300 samples | | 15.60 | 16.22 | ppm/°C | mismatch record, extracted |
 | Supply rejection | 100 Hz, code 8 | 68.3 | 69.5 | 69.5 | dB | release run, extracted |
 | Supply rejection | 25 MHz, code 8 | 43.4 | 44.2 | 44.9 | dB | supply rejection figure, extracted |
-| VREF disturbance | 100 mV pk-pk square on VDD at 25 MHz, 0.5 ns edges | 1.57 | 1.66 | 1.73 | mV pk-pk | release run, extracted |
+| VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges | 1.57 | 1.66 | 1.73 | mV pk-pk | release run, extracted |
 | Supply current | code 8 | 0.560 | 0.686 | 0.875 | uA | release run, extracted |
 | Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 120 | | 235 | us | characterisation record, extracted |
 | Start-up error | 1 ms after a 10 us supply ramp | | 3.5e-8 | 4.4e-8 | % | release run, extracted |
 | Start-up overshoot | above the settled VREF | | 7.6e-7 | 8.9e-7 | % | release run, extracted |
-| Restart error | 1 ms after VDD returns from 1 ms at 0 V | 1.1e-6 | 4.1e-6 | 4.1e-6 | % | release run, extracted |
+| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | 1.1e-6 | 4.1e-6 | 4.1e-6 | % | release run, extracted |
 | Follower phase margin | 2 pF load | 85.8 | 86.2 | 86.6 | ° | release run, extracted |
 | Follower DC loop gain | tt, 2 pF load | | 64.2 | | dB | characterisation record, extracted |
 | Follower unity-gain frequency | tt, 2 pF load | | 59.2 | | kHz | characterisation record, extracted |
@@ -188,11 +188,11 @@ corner figure.
 | VREF2 box TC after trim, 300 samples, largest sample | VREF's trimmed code, 0 to 70 °C | | 28.3 | 31.4 | ppm/°C |
 | VREF2 spread at 27 °C, after trim, 300 samples | sigma/mean, trimmed code | 0.596 | 0.596 | 0.608 | % |
 | Supply rejection | 100 Hz, code 8 | 52.7 | 64.0 | 64.0 | dB |
-| VREF2 disturbance | 100 mV pk-pk square on VDD at 25 MHz, 0.5 ns edges | 1.09 | 1.84 | 2.49 | mV pk-pk |
+| VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges | 1.09 | 1.84 | 2.49 | mV pk-pk |
 | Start-up error | 1 ms after a 10 us supply ramp | | 1.1e-6 | 0.39 | % |
 | Start-up error | 1 ms after a 1 us supply ramp | | 3e-7 | 0.073 | % |
 | Start-up overshoot | above the settled VREF2 | | 0.19 | 0.19 | % |
-| Restart error | 1 ms after VDD returns from 1 ms at 0 V | | 8e-6 | 0.0011 | % |
+| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | | 8e-6 | 0.0011 | % |
 | Highest VREF2 | start-up, restart and 1 us ramp benches | | 0.472 | 0.480 | V |
 | Tap follower phase margin | 2 pF load | 86.1 | 86.1 | 86.6 | ° |
 
@@ -252,18 +252,18 @@ peak-to-peak (release run).
 
 ## Start-up
 
-![VDD and VREF during a 10 us supply ramp](startup.png)
+![AVDD and VREF during a 10 us supply ramp](startup.png)
 
 The figure shows the first 100 us of the start-up bench at ss_cold and ff_hot (`make plots` at
-commit 93ce5a5, extracted). The start-up circuit fires between 4 and 5 us, while VDD is still
+commit 93ce5a5, extracted). The start-up circuit fires between 4 and 5 us, while AVDD is still
 ramping, and then turns off. VREF rises to its final value without passing it, and is within
 1 % of it from 235 us on at ss_cold and from 120 us on at ff_hot (characterisation record).
 After 1 ms the error is below 1e-7 % at every corner, and the highest VREF of the whole run
 lies below 1e-6 % above the settled value (release run).
 
-The reference also restarts after VDD drops to 0 V for 1 ms, with its supply current back
+The reference also restarts after AVDD drops to 0 V for 1 ms, with its supply current back
 within 2 % of the value before the dip. It also starts when the cascode gate line is held at
-VDD and then let go (release run, rows restart and pcas_start).
+AVDD and then let go (release run, rows restart and pcas_start).
 
 ## Supply events
 
@@ -302,8 +302,8 @@ ISQ loop has collapsed at every corner.
 | 1 us ramp, VREF and VREF2 errors at 1 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
 | Restart after 1 ms at 0 V, VREF overshoot (%) | 0.212 | 0.0455 | 0.208 |
 | Restart, VREF2 overshoot (%) | 0.344 | < 0.001 | 0.226 |
-| Start from pcas held at VDD, VREF overshoot (%) | < 0.001 | 0.0751 | < 0.001 |
-| Start from pcas held at VDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| Start from pcas held at AVDD, VREF overshoot (%) | < 0.001 | 0.0751 | < 0.001 |
+| Start from pcas held at AVDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
 
 The benches ramp the supply in 1 us and 10 us from 0 V, and the restart bench returns it over
 1 ms. Slower ramps, up to the 10 ms of a slow supply, were not simulated. At the three crossings of the crossing record
@@ -333,7 +333,7 @@ and falls above that, and MOS flicker noise sets it below about 100 Hz.
 The MOS devices give nearly all of it. Their thermal noise sets the wideband figure and their
 flicker noise the 0.1 to 10 Hz figure, and the npn13G2 adds at most 6.2 uV rms from 10 Hz to
 100 kHz. A converter that takes VREF over a bandwidth of 100 kHz sees about 100 uV rms of it.
-Noise on VDD adds to these figures through the supply rejection.
+Noise on AVDD adds to these figures through the supply rejection.
 
 ## Output
 
@@ -363,7 +363,7 @@ or budget the shift from this table.
 Every part is trimmed once, at the tester, through the four trim pins. The procedure reads
 the untrimmed part at two temperatures and picks the code from the difference.
 
-1. Apply code 8 (TRIM3 high, TRIM2 to TRIM0 low) and VDD = 3.3 V, with 2 pF on VREF.
+1. Apply code 8 (TRIM3 high, TRIM2 to TRIM0 low) and AVDD = 3.3 V, with 2 pF on VREF.
 2. Read VREF at 27 °C and at 70 °C, and form d = V(70 °C) - V(27 °C) in mV.
 3. Pick the code, from 0 to 15, whose predicted difference
    d + 4.067 mV x ln((code + 5.3) / 13.3) lies nearest to -0.956 mV.
@@ -433,13 +433,13 @@ as functions of temperature, supply and trim code from the equations of the circ
   PTAT term for the cell's step, a second-order term and a constant,
 - VREF2 as the tap plus the tap follower's offset, so the trim code moves VREF2 by the divided
   share of every step of vraw,
-- the supply rejection of each output, a gain with two zeros and two poles on VDD - vnom,
+- the supply rejection of each output, a gain with two zeros and two poles on AVDD - vnom,
 - each output through its follower's closed-loop resistance, with a small capacitance from
-  VDD to the output, and a constant supply current.
+  AVDD to the output, and a constant supply current.
 
 Its parameters are fitted at each corner by the model bench (`signoff sim signoff/nair.toml
 model --corner CORNER`) to sweeps of the extracted transistors over every code from 0 to
-70 °C, at the supply's ends, under a DC load on each output and in an AC analysis of VDD. The
+70 °C, at the supply's ends, under a DC load on each output and in an AC analysis of AVDD. The
 tap is fitted to vtap against the model's own vraw, so it also takes up what the stack's fit
 leaves.
 
@@ -496,13 +496,13 @@ runs named under Accuracy of the model:
 | vos0 | -0.0002298815501 | -0.000201725045 | -0.0002635479806 | follower offset at tnom (V) |
 | vos_tc | -7.410823884e-07 | -7.028866116e-07 | -8.095575804e-07 | follower offset drift (V/K) |
 | vnom | 3.3 | 3 | 3.6 | supply at which the DC fit was made (V) |
-| line | 4.133549824e-05 | 3.209936818e-06 | 0.0001890767198 | DC gain from VDD to VREF |
+| line | 4.133549824e-05 | 3.209936818e-06 | 0.0001890767198 | DC gain from AVDD to VREF |
 | fz1 | 9.377134524 | 0.6499358545 | 51.01179916 | first zero of VREF's supply path (Hz) |
 | fz2 | 89554.77081 | 79495.92416 | 78524.609 | second zero (Hz) |
 | fp1 | 15128.4655 | 12917.65018 | 16592.45843 | first pole (Hz) |
 | fp2 | 15128.48928 | 12917.65683 | 16592.4574 | second pole (Hz) |
 | rout | 303262.34 | 331645.985 | 279574.885 | output resistance of VREF (ohm) |
-| cff | 1.646275696e-14 | 1.530959151e-14 | 1.76337759e-14 | capacitance from VDD to VREF (F) |
+| cff | 1.646275696e-14 | 1.530959151e-14 | 1.76337759e-14 | capacitance from AVDD to VREF (F) |
 | idd | 7.822003115e-07 | 6.208525098e-07 | 1.220618267e-06 | supply current (A) |
 | tap_div | 0.4538023609 | 0.4494103982 | 0.4554928472 | share of vraw in the tap at tnom |
 | tap_div_tc | -3.175872892e-05 | 6.669821955e-05 | -0.0002320340431 | drift of that share (1/K) |
@@ -511,13 +511,13 @@ runs named under Accuracy of the model:
 | tap_offset | -0.0167264033 | 0.0003416890405 | -0.04388016566 | constant part of the tap (V) |
 | tap_vos0 | 9.917592205e-05 | 0.0001319487669 | 6.132289601e-05 | tap follower offset at tnom (V) |
 | tap_vos_tc | -4.792649027e-07 | -4.081919058e-07 | -5.637456679e-07 | tap follower offset drift (V/K) |
-| tap_line | 0.000478118726 | 0.0003510771114 | 0.0008829134872 | DC gain from VDD to VREF2 |
+| tap_line | 0.000478118726 | 0.0003510771114 | 0.0008829134872 | DC gain from AVDD to VREF2 |
 | tap_fz1 | 154.8353211 | 25.1913018 | 479.4590538 | first zero of VREF2's supply path (Hz) |
 | tap_fz2 | 204996.0888 | 233462.5841 | 27087.96371 | second zero (Hz) |
 | tap_fp1 | 10810.61358 | 3765.487074 | 12962.88976 | first pole (Hz) |
 | tap_fp2 | 33562.6915 | 3765.479145 | 12962.88631 | second pole (Hz) |
 | tap_rout | 1380633.174 | 1535858.089 | 1254570.089 | output resistance of VREF2 (ohm) |
-| tap_cff | 1.257041649e-14 | 1.374353619e-14 | 1.306021027e-14 | capacitance from VDD to VREF2 (F) |
+| tap_cff | 1.257041649e-14 | 1.374353619e-14 | 1.306021027e-14 | capacitance from AVDD to VREF2 (F) |
 
 The instance parameters area, e_main, e_bit0 to e_bit3, d_ptat and offset describe one
 mismatched part (npn area, relative errors of the main and bit legs, PTAT error in thermal
@@ -576,7 +576,7 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
 - It has no off state, so it shows no start-up, restart or overshoot. Use the transistors for
   power sequencing.
 - The supply paths are linear about vnom, and the outputs are resistances, so large steps on
-  VDD or on a load are not modelled beyond that.
+  AVDD or on a load are not modelled beyond that.
 - It models no noise.
 - A trim pin switches at half the supply with a soft edge of about 50 mV, so a pin between
   the rails gives a fractional bit. Drive the pins to the rails, as in the circuit.

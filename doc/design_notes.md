@@ -13,7 +13,7 @@ at code 8, `make characterize` at commit 5a2a42d). The npn bias takes two units 
 the six PTAT stack legs takes half a unit (2/40 um), so one code is 0.2 of the npn current at
 code 0. The follower's tail takes 32 units. Every mirror branch has a PMOS cascode on pcas,
 and the weak-inversion drain of the ISQ core an NMOS cascode. pgate and pcas are decoupled to
-VDD, so a supply step leaves V_SG of the mirrors and cascodes alone.
+AVDD, so a supply step leaves V_SG of the mirrors and cascodes alone.
 
 The operating points at code 8 are in the characterisation record (nair characterisation,
 `make characterize` on the extracted layout).
@@ -48,7 +48,7 @@ The flattest code is where V(70 °C) and V(0 °C) are level. It was interpolated
 procedure's sweeps at codes 0, 4, 8, 12 and 15, without mismatch, on the extracted layout of
 commit f38c70e and on the schematic with wire loads of commit dc510d6.
 
-| Corner | Process, VDD, temperature, passives and HBT | Extracted layout | Schematic with wire loads (before the re-centring) |
+| Corner | Process, AVDD, temperature, passives and HBT | Extracted layout | Schematic with wire loads (before the re-centring) |
 |---|---|---|---|
 | tt | tt, 3.3 V, 27 °C, typical | 7.3 | 7.4 |
 | ss_cold | ss, 3.0 V, 0 °C, worst case | 4.6 | 4.9 |
@@ -77,7 +77,7 @@ extracted netlist with the tap).
 
 ![Start-up at ss_cold and ff_hot](startup.png)
 
-The start-up bench ramps VDD in 10 us (`make plots`, extracted layout). The kick fires
+The start-up bench ramps AVDD in 10 us (`make plots`, extracted layout). The kick fires
 between 4 and 5 us. VREF then rises towards its final value without passing it, and settles
 within 1 % well before the 1 ms of the specification (the settling times are printed by
 `make plots` and given in the characterisation record).
@@ -196,7 +196,7 @@ README).
 
 The tap takes about 4,800 um2 above release 1's 34,694 um2, inside the 40,000 um2 of the area
 row. Its 18 PMOS units (six for the replica diode, six for the leg and six for the follower's
-tail) form a pair of rows right above release 1's unit array in the same VDD well, the
+tail) form a pair of rows right above release 1's unit array in the same AVDD well, the
 replica and the leg crossed about the middle, with their two-finger cascodes at the right
 end. The follower's input pair sits in its own well at its tail, beside m3 and m4 in the upper
 row of the buffer's input pair. The replica pair lies at the right of the row of cells 5 and
@@ -294,7 +294,7 @@ Every added device is sg13_hv and is off at the operating point: arm sits near 1
 0.3 V above pcas, and xlift stops about 0.15 V short of g1's level. On the schematic the
 supply current is unchanged to the last printed digit at tt, ss_cold and ff_hot, and the lift
 moves VREF2 by at most 0.02 mV. The design failure notes "VREF rose a quarter above its level
-after a drop-out", "Both outputs rose while pcas was held at VDD", "VREF2 settled late from an
+after a drop-out", "Both outputs rose while pcas was held at AVDD", "VREF2 settled late from an
 empty tap", "VREF lifted by the tap's gate charge" and "VREF2 rose in a brown-out on the drawn
 macro" give the attempts.
 
@@ -361,8 +361,8 @@ gives, for each event at each corner:
 | 1 us ramp, VREF and VREF2 errors at 1 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
 | Restart after 1 ms at 0 V, VREF overshoot (%) | 0.212 | 0.0455 | 0.208 |
 | Restart, VREF2 overshoot (%) | 0.344 | < 0.001 | 0.226 |
-| Start from pcas held at VDD, VREF overshoot (%) | < 0.001 | 0.0751 | < 0.001 |
-| Start from pcas held at VDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| Start from pcas held at AVDD, VREF overshoot (%) | < 0.001 | 0.0751 | < 0.001 |
+| Start from pcas held at AVDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
 
 At the crossings (crossing record of commit 49e0b47) the largest overshoot is the brown-out's
 at ff_low_hot_bcs, 1.74 % for VREF and 1.37 % for VREF2, and VREF2's largest error 0.5 ms after
