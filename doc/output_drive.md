@@ -1,18 +1,24 @@
 # Output drive
 
-VREF is driven by a unity-gain follower, and a DC load current moves it by the current times the closed-loop output resistance. The only load the design specifies is 2 pF on VREF. Any DC current taken from VREF (leakage at the input of the load, or the average reference current of a converter) shifts VREF by the amounts given here, and no other record includes it.
+VREF and VREF2 are each driven by a unity-gain follower, and a DC load current moves an output by the current times the closed-loop output resistance. The only load the design specifies is 2 pF on each output. Any DC current taken from an output (leakage at the input of the load, or the average reference current of a converter) shifts it by the amounts given here, and no other record includes it.
 
-The figures come from the extracted layout (build/extracted/nair_core.spice, sha256 d6a03473561c) at commit 93ce5a5, at trim code 8 with 2 pF on VREF and one operating point per load. You can repeat the run with `make drive`.
+The figures come from the extracted layout (build/extracted/nair_core_selft0.spice, sha256 a39a34eb3ef5) at commit 0683424 (clean tree), at trim code 8 with 2 pF on VREF and on VREF2 and one operating point per load. Each output is loaded while the other is left unloaded. You can repeat the run with `make drive`.
 
 ## Figures
 
-A positive load is drawn out of VREF and is sourced by the reference. A negative load is pushed into VREF and is sunk by it. The output resistance is the slope at zero load. The source and sink limits are the largest loads that move VREF by no more than 0.1 % of its unloaded value, interpolated linearly between the loads of the sweep.
+A positive load is drawn out of the output and is sourced by the reference. A negative load is pushed into the output and is sunk by it. The output resistance is the slope at zero load. The source and sink limits are the largest loads that move the output by no more than 0.1 % of its unloaded value, interpolated linearly between the loads of the sweep.
 
 | Corner | Conditions | VREF unloaded (V) | Output resistance (kOhm) | Source limit (nA) | Sink limit (nA) |
 |---|---|---|---|---|---|
 | tt | tt, 3.3 V, 27 C, res typ, cap typ, hbt typ | 1.05994 | 303 | 3.50 | 3.50 |
 | ss_cold | ss, 3 V, 0 C, res wcs, cap wcs, hbt wcs | 1.06707 | 331 | 3.22 | 3.22 |
-| ff_hot | ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs | 1.05170 | 281 | 3.74 | 3.74 |
+| ff_hot | ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs | 1.05198 | 279 | 3.76 | 3.76 |
+
+| Corner | Conditions | VREF2 unloaded (V) | Output resistance (kOhm) | Source limit (nA) | Sink limit (nA) |
+|---|---|---|---|---|---|
+| tt | tt, 3.3 V, 27 C, res typ, cap typ, hbt typ | 0.47023 | 1350 | 0.35 | 0.35 |
+| ss_cold | ss, 3 V, 0 C, res wcs, cap wcs, hbt wcs | 0.47007 | 1484 | 0.32 | 0.32 |
+| ff_hot | ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs | 0.47001 | 1238 | 0.38 | 0.38 |
 
 ## VREF against load at tt
 
@@ -29,17 +35,17 @@ A positive load is drawn out of VREF and is sourced by the reference. A negative
 | +2 | 1.05934 | -0.606 | -0.057 |
 | +5 | 1.05843 | -1.515 | -0.143 |
 | +10 | 1.05691 | -3.031 | -0.286 |
-| +20 | 1.05388 | -6.066 | -0.572 |
+| +20 | 1.05388 | -6.065 | -0.572 |
 | +50 | 1.04473 | -15.217 | -1.436 |
 | +100 | 1.02912 | -30.828 | -2.908 |
-| +200 | 0.99456 | -65.384 | -6.169 |
+| +200 | 0.99456 | -65.383 | -6.169 |
 
 ## VREF against load at ss_cold
 
 | Load (nA) | VREF (V) | Change (mV) | Change (%) |
 |---|---|---|---|
 | -200 | 1.14196 | +74.891 | +7.018 |
-| -100 | 1.10105 | +33.985 | +3.185 |
+| -100 | 1.10105 | +33.984 | +3.185 |
 | -50 | 1.08374 | +16.667 | +1.562 |
 | -20 | 1.07370 | +6.633 | +0.622 |
 | -10 | 1.07038 | +3.314 | +0.311 |
@@ -52,24 +58,84 @@ A positive load is drawn out of VREF and is sourced by the reference. A negative
 | +20 | 1.06044 | -6.633 | -0.622 |
 | +50 | 1.05040 | -16.671 | -1.562 |
 | +100 | 1.03307 | -34.004 | -3.187 |
-| +200 | 0.99206 | -75.008 | -7.029 |
+| +200 | 0.99206 | -75.007 | -7.029 |
 
 ## VREF against load at ff_hot
 
 | Load (nA) | VREF (V) | Change (mV) | Change (%) |
 |---|---|---|---|
-| -200 | 1.11044 | +58.737 | +5.585 |
-| -100 | 1.08010 | +28.395 | +2.700 |
-| -50 | 1.06579 | +14.089 | +1.340 |
-| -20 | 1.05732 | +5.624 | +0.535 |
-| -10 | 1.05451 | +2.811 | +0.267 |
-| -5 | 1.05311 | +1.405 | +0.134 |
-| -2 | 1.05226 | +0.562 | +0.053 |
-| +0 | 1.05170 | +0.000 | +0.000 |
-| +2 | 1.05114 | -0.562 | -0.053 |
-| +5 | 1.05029 | -1.406 | -0.134 |
-| +10 | 1.04889 | -2.811 | -0.267 |
-| +20 | 1.04608 | -5.624 | -0.535 |
-| +50 | 1.03761 | -14.091 | -1.340 |
-| +100 | 1.02329 | -28.407 | -2.701 |
-| +200 | 0.99291 | -58.789 | -5.590 |
+| -200 | 1.11033 | +58.352 | +5.547 |
+| -100 | 1.08020 | +28.227 | +2.683 |
+| -50 | 1.06598 | +14.007 | +1.331 |
+| -20 | 1.05757 | +5.591 | +0.532 |
+| -10 | 1.05477 | +2.795 | +0.266 |
+| -5 | 1.05337 | +1.397 | +0.133 |
+| -2 | 1.05253 | +0.559 | +0.053 |
+| +0 | 1.05198 | +0.000 | +0.000 |
+| +2 | 1.05142 | -0.559 | -0.053 |
+| +5 | 1.05058 | -1.397 | -0.133 |
+| +10 | 1.04918 | -2.795 | -0.266 |
+| +20 | 1.04638 | -5.592 | -0.532 |
+| +50 | 1.03797 | -14.010 | -1.332 |
+| +100 | 1.02374 | -28.238 | -2.684 |
+| +200 | 0.99357 | -58.403 | -5.552 |
+
+## VREF2 against load at tt
+
+| Load (nA) | VREF2 (V) | Change (mV) | Change (%) |
+|---|---|---|---|
+| -200 | 1.87556 | +1405.335 | +298.864 |
+| -100 | 1.80608 | +1335.853 | +284.088 |
+| -50 | 0.55099 | +80.769 | +17.177 |
+| -20 | 0.49784 | +27.614 | +5.872 |
+| -10 | 0.48380 | +13.575 | +2.887 |
+| -5 | 0.47699 | +6.760 | +1.438 |
+| -2 | 0.47293 | +2.701 | +0.574 |
+| +0 | 0.47023 | +0.000 | +0.000 |
+| +2 | 0.46752 | -2.701 | -0.574 |
+| +5 | 0.46347 | -6.760 | -1.438 |
+| +10 | 0.45665 | -13.575 | -2.887 |
+| +20 | 0.44261 | -27.612 | -5.872 |
+| +50 | 0.38947 | -80.753 | -17.173 |
+| +100 | -0.40783 | -878.052 | -186.730 |
+| +200 | -0.47944 | -949.664 | -201.959 |
+
+## VREF2 against load at ss_cold
+
+| Load (nA) | VREF2 (V) | Change (mV) | Change (%) |
+|---|---|---|---|
+| -200 | 2.00222 | +1532.151 | +325.942 |
+| -100 | 1.94479 | +1474.719 | +313.724 |
+| -50 | 0.57428 | +104.216 | +22.170 |
+| -20 | 0.50079 | +30.722 | +6.536 |
+| -10 | 0.48504 | +14.967 | +3.184 |
+| -5 | 0.47751 | +7.437 | +1.582 |
+| -2 | 0.47304 | +2.970 | +0.632 |
+| +0 | 0.47007 | +0.000 | +0.000 |
+| +2 | 0.46710 | -2.970 | -0.632 |
+| +5 | 0.46263 | -7.437 | -1.582 |
+| +10 | 0.45510 | -14.964 | -3.183 |
+| +20 | 0.43936 | -30.712 | -6.533 |
+| +50 | 0.36605 | -104.022 | -22.129 |
+| +100 | -0.45210 | -922.165 | -196.177 |
+| +200 | -0.31442 | -784.489 | -166.888 |
+
+## VREF2 against load at ff_hot
+
+| Load (nA) | VREF2 (V) | Change (mV) | Change (%) |
+|---|---|---|---|
+| -200 | 1.68784 | +1217.830 | +259.108 |
+| -100 | 1.56866 | +1098.647 | +233.750 |
+| -50 | 0.53819 | +68.186 | +14.507 |
+| -20 | 0.49510 | +25.090 | +5.338 |
+| -10 | 0.48243 | +12.418 | +2.642 |
+| -5 | 0.47620 | +6.194 | +1.318 |
+| -2 | 0.47248 | +2.476 | +0.527 |
+| +0 | 0.47001 | +0.000 | +0.000 |
+| +2 | 0.46753 | -2.476 | -0.527 |
+| +5 | 0.46382 | -6.194 | -1.318 |
+| +10 | 0.45759 | -12.419 | -2.642 |
+| +20 | 0.44492 | -25.093 | -5.339 |
+| +50 | 0.40180 | -68.213 | -14.513 |
+| +100 | -0.23468 | -704.690 | -149.931 |
+| +200 | -0.34408 | -814.088 | -173.207 |
