@@ -76,9 +76,11 @@ class TrimMap:
         return solution < -0.5 or solution > CODE_MAX + 0.5
 
 
-# Fitted to every code at tt without mismatch, on the extracted layout of commit 63a2abd
-# (build/extracted/nair_core.spice, sha256 d6a03473561c), by python3 -m nair.trim --characterise
-DESIGN_MAP = TrimMap(slope_mv=4.067, offset_codes=5.3, target_mv=-0.956)
+# Fitted to every code at tt without mismatch, on the extracted layout with the pins at the top
+# edge (make netlist at commit 78dc264; signoff's netlist sha256 21750822109e), by the
+# characterisation of make trim-tolerance. The fit on the layout without the tap (commit 63a2abd)
+# gave 4.067 mV and -0.956 mV, which moves each code's threshold of d by at most 1.5 uV.
+DESIGN_MAP = TrimMap(slope_mv=4.068, offset_codes=5.3, target_mv=-0.957)
 
 
 def fit_map(codes, d_mv, ends_mv):

@@ -387,7 +387,7 @@ def test_tolerance_record():
     assert "| trim_part_warm | 1 (7 to 8) |" in text
     assert "| trim_reading_high | 2 (8 to 7) |" in text
     assert "| 1 | -0.780 | 7, 14.70 | 7, 14.70 | 8, 14.80 |" in text
-    assert "| fitted | 4.067 | 5.3 | -0.956 |" in text
+    assert "| fitted | 4.068 | 5.3 | -0.957 |" in text
     assert "**Result: every part stayed within one code" in text
 
     # a move up on a reading that is too high
