@@ -3,7 +3,7 @@
 The production trim was run on 300 mismatch samples at each locked corner. Each sample is one draw of the kit's mismatch with signoff's fixed seed for its number, read at code 8, given the code of the trim map and swept from 0 to 70 °C. The trim reads VREF alone, and VREF2 is judged at code 8 and at the code that VREF was given.
 
 The figures come from `python3 -m nair.mismatch --samples 300 --record doc/mismatch.md --cores 2`, which ran `signoff sim signoff/nair.toml trim --corner CORNER --samples 300` at each corner.
-The tree was at commit 78dc264, circuits/ as committed (sha256 2b7630fc2936) when the runs started, and unchanged when they ended.
+The tree was at commit 6eaa1e6, circuits/ as committed (sha256 2b7630fc2936) when the runs started, and unchanged when they ended.
 signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice 21750822109e).
 The first line of each netlist reads: nair_core.spice "nair_core, extracted by the project".
 
@@ -25,9 +25,9 @@ Figures are in ppm/°C.
 | ss_cold | 300 | VREF | before trim | 30.18 (29.86 to 30.49) | 2.77 (2.57 to 3.02) | 35.73 (35.05 to 36.38) |
 | ss_cold | 300 | VREF2 | after trim | 18.07 (17.74 to 18.39) | 2.90 (2.68 to 3.15) | 23.86 (23.18 to 24.50) |
 | ss_cold | 300 | VREF2 | before trim | 28.34 (27.94 to 28.74) | 3.52 (3.26 to 3.83) | 35.39 (34.71 to 36.02) |
-| ff_hot | 300 | VREF | after trim | 14.54 (14.49 to 14.59) | 0.45 (0.42 to 0.49) | 15.45 (15.37 to 15.53) |
+| ff_hot | 300 | VREF | after trim | 14.54 (14.49 to 14.59) | 0.45 (0.41 to 0.48) | 15.43 (15.36 to 15.50) |
 | ff_hot | 300 | VREF | before trim | 19.71 (19.46 to 19.95) | 2.19 (2.03 to 2.38) | 24.09 (23.66 to 24.48) |
-| ff_hot | 300 | VREF2 | after trim | 24.21 (23.94 to 24.48) | 2.34 (2.17 to 2.55) | 28.89 (28.22 to 29.54) |
+| ff_hot | 300 | VREF2 | after trim | 24.22 (23.95 to 24.48) | 2.32 (2.15 to 2.52) | 28.86 (28.20 to 29.50) |
 | ff_hot | 300 | VREF2 | before trim | 26.35 (25.92 to 26.77) | 3.73 (3.45 to 4.05) | 33.80 (32.82 to 34.75) |
 
 The row tc_trimmed holds every sample of VREF to at most 40 ppm/°C, and the row tc2 holds every sample of VREF2 to at most 40 ppm/°C.
@@ -36,7 +36,7 @@ The row tc_trimmed holds every sample of VREF to at most 40 ppm/°C, and the row
 |---|---|---|---|---|
 | tt | 15.51 | 177 | 27.42 | 136 |
 | ss_cold | 16.38 | 220 | 27.06 | 271 |
-| ff_hot | 15.82 | 121 | 33.49 | 136 |
+| ff_hot | 15.52 | 70 | 33.49 | 136 |
 
 ## Spread at 27 °C
 
@@ -46,7 +46,7 @@ Figures are sigma/mean in percent.
 |---|---|---|---|---|---|
 | tt | 300 | 0.320 (0.296 to 0.348) | 0.292 (0.270 to 0.317) | 0.565 (0.523 to 0.614) | 0.538 (0.498 to 0.585) |
 | ss_cold | 300 | 0.326 (0.302 to 0.354) | 0.288 (0.266 to 0.313) | 0.561 (0.519 to 0.609) | 0.539 (0.499 to 0.586) |
-| ff_hot | 300 | 0.319 (0.296 to 0.347) | 0.295 (0.273 to 0.321) | 0.548 (0.508 to 0.596) | 0.530 (0.491 to 0.576) |
+| ff_hot | 300 | 0.320 (0.297 to 0.348) | 0.295 (0.273 to 0.321) | 0.549 (0.508 to 0.597) | 0.530 (0.491 to 0.576) |
 
 ## Levels at 27 °C
 
@@ -62,9 +62,9 @@ Figures are in volts, over the samples of each corner.
 | ss_cold | 300 | VREF | before trim | 1.06871 | 1.06124 | 1.07755 |
 | ss_cold | 300 | VREF2 | after trim | 0.46684 | 0.45839 | 0.47376 |
 | ss_cold | 300 | VREF2 | before trim | 0.47077 | 0.46283 | 0.47763 |
-| ff_hot | 300 | VREF | after trim | 1.05649 | 1.04753 | 1.06605 |
+| ff_hot | 300 | VREF | after trim | 1.05647 | 1.04753 | 1.06605 |
 | ff_hot | 300 | VREF | before trim | 1.05305 | 1.04554 | 1.06200 |
-| ff_hot | 300 | VREF2 | after trim | 0.47221 | 0.46272 | 0.47916 |
+| ff_hot | 300 | VREF2 | after trim | 0.47220 | 0.46272 | 0.47916 |
 | ff_hot | 300 | VREF2 | before trim | 0.47064 | 0.46272 | 0.47744 |
 
 ## Trim codes
@@ -75,7 +75,7 @@ Each cell counts the samples that the map gave that code.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0 | 0 | 0 | 0 | 0 | 0 | 26 | 173 | 99 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | none | none |
 | ss_cold | 0 | 0 | 0 | 4 | 150 | 145 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | none | none |
-| ff_hot | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 9 | 81 | 183 | 27 | 0 | 0 | 0 | 0 | none | none |
+| ff_hot | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 82 | 182 | 26 | 0 | 0 | 0 | 0 | none | none |
 
 ## Runs
 
@@ -83,6 +83,6 @@ Per sample is the time of the run times its cores over its samples.
 
 | Bench | Corner | Exit | Rows signoff did not pass | Time (s) | Per sample (s) | Netlist | Command |
 |---|---|---|---|---|---|---|---|
-| trim | tt | 0 | none | 685.7 | 4.57 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner tt --samples 300 --out build/signoff/mismatch.tt.trim` |
-| trim | ss_cold | 0 | none | 852.1 | 5.68 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ss_cold --samples 300 --out build/signoff/mismatch.ss_cold.trim` |
-| trim | ff_hot | 0 | none | 770.2 | 5.13 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ff_hot --samples 300 --out build/signoff/mismatch.ff_hot.trim` |
+| trim | tt | 0 | none | 820.6 | 5.47 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner tt --samples 300 --out build/signoff/mismatch.tt.trim` |
+| trim | ss_cold | 0 | none | 970.8 | 6.47 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ss_cold --samples 300 --out build/signoff/mismatch.ss_cold.trim` |
+| trim | ff_hot | 0 | none | 825.4 | 5.50 | Configured netlists | `signoff sim -j 2 signoff/nair.toml trim --corner ff_hot --samples 300 --out build/signoff/mismatch.ff_hot.trim` |
