@@ -3,13 +3,13 @@
 The locked corners pair the slow process with the worst-case passives and HBT and the fast process with the highest supply. These runs cover the other pairings that the specification's ranges allow. Each block's shortest bench ran once at each crossing, and the trim bench ran 30 mismatch samples there.
 
 The figures come from `python3 -m nair.crossings --samples 30 --record doc/crossings.md --cores 2`, which ran each bench with `signoff sim records/crossings.toml BENCH --corner CROSSING`.
-The tree was at commit b942740, circuits/ as committed (sha256 2b7630fc2936) when the runs started, and unchanged when they ended.
+The tree was at commit 6eaa1e6, circuits/ as committed (sha256 2b7630fc2936) when the runs started, and unchanged when they ended.
 signoff named the netlist of the runs as "Configured netlists" (sha256 nair_core.spice 21750822109e).
 The first line of each netlist reads: nair_core.spice "nair_core, extracted by the project".
 
 **Result: every row that holds at every corner is met, and so is the trim reach.**
 
-| Crossing | Process | VDD (V) | Temperature (°C) | Resistors | Capacitors | HBT |
+| Crossing | Process | AVDD (V) | Temperature (°C) | Resistors | Capacitors | HBT |
 |---|---|---|---|---|---|---|
 | ss_cold_bcs | ss | 3 | 0 | bcs | bcs | bcs |
 | ff_low_hot_wcs | ff | 3 | 70 | wcs | wcs | wcs |
@@ -21,8 +21,8 @@ Each cell holds the worst value at the crossing and its verdict against the limi
 
 | Row | File | Figure | Limit | Held at | ss_cold_bcs | ff_low_hot_wcs | ff_low_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| tc_trimmed | locked | trim.tc_ppm | at most 40 ppm/°C | every corner | 14.8248 at sample 17, met | 16.8236 at sample 8, met | 15.3075 at sample 5, met |
-| vref_spread | locked | trim.vref_v | sigma/mean at most 0.01 | tt only | 0.00257397, met | 0.00316391, met | 0.00280834, met |
+| tc_trimmed | locked | trim.tc_ppm | at most 40 ppm/°C | every corner | 14.8248 at sample 17, met | 16.8236 at sample 8, met | 15.2987 at sample 23, met |
+| vref_spread | locked | trim.vref_v | sigma/mean at most 0.01 | tt only | 0.00257397, met | 0.00316391, met | 0.00282288, met |
 | psrr_100hz | locked | psrr.psrr_db | at least 40 dB | every corner | 67.3929, met | 69.9459, met | 68.5049, met |
 | ripple | locked | ripple.vref_mvpp | at most 10 mV | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | startup | locked | startup.error_pct | at most 1 % | every corner | 4.63947e-06, met | 5.77886e-05, met | 5.30628e-05, met |
@@ -38,6 +38,7 @@ Each cell holds the worst value at the crossing and its verdict against the limi
 | phase_margin2 | locked | stability.pm2_deg | at least 60 deg | every corner | 84.7616, met | 86.5177, met | 86.1371, met |
 | startup2 | locked | startup.error2_pct | at most 1 % | every corner | 2.14255e-05, met | 5.79235e-05, met | 5.40269e-05, met |
 | restart2 | locked | restart.error2_pct | at most 1 % | every corner | 1.87237e-05, met | 0.000168839, met | 0.000166964, met |
+| model_agreement2 | project | model.error2_mv | at most 2 mV | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
 | psrr_operating_vref | project | psrr.vref_v | at least 1.02, at most 1.14 V | every corner | 1.05418, met | 1.06795, met | 1.05162, met |
 | psrr_operating_idd | project | psrr.idd_ua | at least 0.3, at most 3 uA | every corner | 0.620496, met | 1.23443, met | 1.19751, met |
 | ripple_window_vref | project | ripple.vref_v | at least 1.02, at most 1.14 V | every corner | not run (bench not in the crossings) | not run (bench not in the crossings) | not run (bench not in the crossings) |
@@ -58,7 +59,7 @@ Each cell holds the worst value at the crossing and its verdict against the limi
 | fastramp_error | project | fastramp.error_pct | at most 1 % | every corner | 3.92242e-06, met | 3.86536e-05, met | 3.91297e-05, met |
 | fastramp_error2 | project | fastramp.error2_pct | at most 1 % | every corner | 6.86701e-05, met | 3.92634e-05, met | 4.0171e-05, met |
 | tc2 | project | trim.tc2_ppm | at most 40 ppm/°C | every corner | 25.4523 at sample 1, met | 30.0352 at sample 12, met | 29.3953 at sample 3, met |
-| vref2_spread | project | trim.vref2_v | sigma/mean at most 0.01 | tt only | 0.00439654, met | 0.00501062, met | 0.00440779, met |
+| vref2_spread | project | trim.vref2_v | sigma/mean at most 0.01 | tt only | 0.00439654, met | 0.00501062, met | 0.00448509, met |
 | vref2_level_typical | project | startup.vref2_v | at least 0.4452, at most 0.492 V | tt only | 0.464291, met | 0.476822, met | 0.469474, met |
 | vref2_level | project | startup.vref2_v | at least 0.4311, at most 0.5061 V | every corner | 0.464291, met | 0.476822, met | 0.469474, met |
 | psrr2 | project | psrr.psrr2_db | at least 40 dB | every corner | 56.2085, met | 66.2148, met | 66.4545, met |
@@ -341,7 +342,7 @@ The reach is met when every sample's code stays at least 2 codes inside 0 to 15.
 | 2 | 10 | -1.48611 | 1.05424 | 20.0923 | 1.05814 | 14.518 | 0.471735 | 22.3158 |
 | 3 | 11 | -1.68624 | 1.04888 | 23.0343 | 1.05443 | 14.9256 | 0.471003 | 29.3953 |
 | 4 | 10 | -1.51668 | 1.05432 | 20.4991 | 1.05818 | 14.1962 | 0.47248 | 24.8624 |
-| 5 | 10 | -1.38878 | 1.05286 | 18.878 | 1.05681 | 15.3075 | 0.469909 | 25.2795 |
+| 5 | 9 | -1.38878 | 1.05286 | 18.878 | 1.05492 | 15.1509 | 0.469047 | 22.2337 |
 | 6 | 10 | -1.43541 | 1.05631 | 19.4102 | 1.06029 | 14.9381 | 0.475492 | 26.3524 |
 | 7 | 11 | -1.72603 | 1.05216 | 23.5215 | 1.05783 | 14.5789 | 0.473393 | 22.3635 |
 | 8 | 10 | -1.4112 | 1.05189 | 19.1875 | 1.05592 | 15.2614 | 0.47188 | 23.5505 |
@@ -374,30 +375,30 @@ Per sample is the time of the run times its cores over its samples.
 
 | Bench | Crossing | Exit | Rows signoff did not pass | Time (s) | Per sample (s) | Netlist | Command |
 |---|---|---|---|---|---|---|---|
-| startup | ss_cold_bcs | 0 | none | 51.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.startup` |
-| startup | ff_low_hot_wcs | 0 | none | 50.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.startup` |
-| startup | ff_low_hot_bcs | 0 | none | 49.8 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.startup` |
-| restart | ss_cold_bcs | 0 | none | 70.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.restart` |
-| restart | ff_low_hot_wcs | 0 | none | 63.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.restart` |
-| restart | ff_low_hot_bcs | 0 | none | 72.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.restart` |
-| dropout | ss_cold_bcs | 0 | none | 90.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml dropout --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.dropout` |
-| dropout | ff_low_hot_wcs | 0 | none | 83.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml dropout --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.dropout` |
-| dropout | ff_low_hot_bcs | 0 | none | 86.8 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml dropout --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.dropout` |
-| brownout | ss_cold_bcs | 0 | none | 63.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.brownout` |
-| brownout | ff_low_hot_wcs | 0 | none | 56.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.brownout` |
-| brownout | ff_low_hot_bcs | 0 | none | 62.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.brownout` |
-| fastramp | ss_cold_bcs | 0 | none | 13.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.fastramp` |
-| fastramp | ff_low_hot_wcs | 0 | none | 13.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.fastramp` |
-| fastramp | ff_low_hot_bcs | 0 | none | 13.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.fastramp` |
-| pcas_start | ss_cold_bcs | 0 | none | 101.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml pcas_start --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.pcas_start` |
-| pcas_start | ff_low_hot_wcs | 0 | none | 102.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml pcas_start --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.pcas_start` |
-| pcas_start | ff_low_hot_bcs | 0 | none | 114.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml pcas_start --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.pcas_start` |
-| psrr | ss_cold_bcs | 0 | none | 102.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.psrr` |
-| psrr | ff_low_hot_wcs | 0 | none | 91.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.psrr` |
-| psrr | ff_low_hot_bcs | 0 | none | 89.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.psrr` |
-| stability | ss_cold_bcs | 0 | none | 122.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.stability` |
-| stability | ff_low_hot_wcs | 0 | none | 121.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.stability` |
-| stability | ff_low_hot_bcs | 0 | none | 123.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.stability` |
-| trim | ss_cold_bcs | 0 | none | 165.8 | 5.53 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ss_cold_bcs --samples 30 --out build/signoff/crossings.ss_cold_bcs.trim` |
-| trim | ff_low_hot_wcs | 0 | none | 148.7 | 4.96 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_wcs --samples 30 --out build/signoff/crossings.ff_low_hot_wcs.trim` |
-| trim | ff_low_hot_bcs | 0 | none | 164.0 | 5.47 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_bcs --samples 30 --out build/signoff/crossings.ff_low_hot_bcs.trim` |
+| startup | ss_cold_bcs | 0 | none | 61.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.startup` |
+| startup | ff_low_hot_wcs | 0 | none | 57.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.startup` |
+| startup | ff_low_hot_bcs | 0 | none | 60.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml startup --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.startup` |
+| restart | ss_cold_bcs | 0 | none | 103.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.restart` |
+| restart | ff_low_hot_wcs | 0 | none | 100.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.restart` |
+| restart | ff_low_hot_bcs | 0 | none | 95.5 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml restart --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.restart` |
+| dropout | ss_cold_bcs | 0 | none | 117.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml dropout --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.dropout` |
+| dropout | ff_low_hot_wcs | 0 | none | 104.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml dropout --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.dropout` |
+| dropout | ff_low_hot_bcs | 0 | none | 98.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml dropout --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.dropout` |
+| brownout | ss_cold_bcs | 0 | none | 65.3 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.brownout` |
+| brownout | ff_low_hot_wcs | 0 | none | 65.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.brownout` |
+| brownout | ff_low_hot_bcs | 0 | none | 66.6 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml brownout --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.brownout` |
+| fastramp | ss_cold_bcs | 0 | none | 16.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.fastramp` |
+| fastramp | ff_low_hot_wcs | 0 | none | 14.7 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.fastramp` |
+| fastramp | ff_low_hot_bcs | 0 | none | 14.9 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml fastramp --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.fastramp` |
+| pcas_start | ss_cold_bcs | 0 | none | 129.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml pcas_start --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.pcas_start` |
+| pcas_start | ff_low_hot_wcs | 0 | none | 126.1 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml pcas_start --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.pcas_start` |
+| pcas_start | ff_low_hot_bcs | 0 | none | 105.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml pcas_start --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.pcas_start` |
+| psrr | ss_cold_bcs | 0 | none | 85.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.psrr` |
+| psrr | ff_low_hot_wcs | 0 | none | 90.2 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.psrr` |
+| psrr | ff_low_hot_bcs | 0 | none | 91.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml psrr --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.psrr` |
+| stability | ss_cold_bcs | 0 | none | 161.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ss_cold_bcs --out build/signoff/crossings.ss_cold_bcs.stability` |
+| stability | ff_low_hot_wcs | 0 | none | 162.4 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_wcs --out build/signoff/crossings.ff_low_hot_wcs.stability` |
+| stability | ff_low_hot_bcs | 0 | none | 143.0 |  | Configured netlists | `signoff sim -j 1 records/crossings.toml stability --corner ff_low_hot_bcs --out build/signoff/crossings.ff_low_hot_bcs.stability` |
+| trim | ss_cold_bcs | 0 | none | 177.5 | 5.92 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ss_cold_bcs --samples 30 --out build/signoff/crossings.ss_cold_bcs.trim` |
+| trim | ff_low_hot_wcs | 0 | none | 160.0 | 5.33 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_wcs --samples 30 --out build/signoff/crossings.ff_low_hot_wcs.trim` |
+| trim | ff_low_hot_bcs | 0 | none | 185.8 | 6.19 | Configured netlists | `signoff sim -j 1 records/crossings.toml trim --corner ff_low_hot_bcs --samples 30 --out build/signoff/crossings.ff_low_hot_bcs.trim` |
