@@ -388,8 +388,9 @@ named in the last column are described in the design notes, section Supply event
      - serious
      - A record of 200 us of square wave at every corner and crossing, and a settling figure
        (35 to 40 us against 25 to 30 us) beside each output's shift in CI.
-     - ``make ripple-record``, not yet run to its end (open item ``settled_shift_budget``);
-       ``settle_mv`` and ``settle2_mv`` in CI.
+     - ``make ripple-record``, run to its end at commit 6eaa1e6 (doc/ripple_record.md; VREF2's
+       shift still moves at the end at the slow and cold corners, open item
+       ``settled_shift_budget``); ``settle_mv`` and ``settle2_mv`` in CI.
    * - 39
      - A brown-out to 1.5 V lifted VREF2 6.1 % at ss_cold_bcs, the tap's own bump, and no row
        held it.

@@ -62,116 +62,111 @@ the extracted layout.
 
 - Release 1: `signoff run signoff/nair.toml --release` at commit 95c3f93, on the netlist that
   `signoff extract` took from the macro without the tap. It ended SIGNOFF PASS, and the
-  datasheet quotes its output.
-- Release 2, first drawing: `signoff run signoff/nair.toml` on the tree of commit df9eac3,
-  on signoff's extraction of the macro with the tap, with selft=0 on every npn13G2 (`make
-  netlist`). It ended SIGNOFF PASS.
-- Release 2, now: `signoff run signoff/nair.toml` on the tree of commit 66089b7, the same
-  extraction of the macro after the tap's columns were moved and shielded (design failure note
-  "VREF2's supply disturbance in the drawn macro") and with the start-up, restart and brown-out
-  benches held to a 0.2 us step (design failure note "Start-up stopped by the step control").
-  It ended SIGNOFF PASS with 51 of 51 rows and 5 of 5 planted faults. That working copy had no
-  lock file beside it, so signoff compared no lock in that run; CI compares it.
+  datasheet of that commit quotes its output.
 - Release 2, supply events: `signoff run signoff/nair.toml -j 2` on the tree of commit 49e0b47,
   with the start-up's clearing of vraw and vtap, the pgate kick that waits for pcas, the tap's
-  lift and the drawing of section Supply events of the design notes. Its rows passed 72 of 72;
-  its 6 planted faults, the new one on the clearing of the stack top among them, were all caught,
-  and it ended SIGNOFF PASS with the lock compared. It took 64 min at -j 2 while the records ran
-  beside it.
+  lift and the drawing of section Supply events of the design notes, on signoff's extraction
+  of the macro with selft=0 on every npn13G2 (`make netlist`). Its rows passed 72 of 72 and its
+  6 planted faults were all caught, and it ended SIGNOFF PASS with the lock compared.
+- Release 2, pins at the edge: `signoff run signoff/nair.toml --release -j 6` on the tree of
+  commit 6eaa1e6, with the pins at the top edge, the supply pins named AVDD and AVSS, the LEF,
+  the model of both outputs and the trim map refitted to the layout with the pins. Its 73 rows
+  passed at the three corners and its 6 planted faults were all caught, and it ended SIGNOFF
+  PASS with the lock compared (datasheet, Verification, with its output).
 
-| Row | Limit | Release 1 | Release 2, first drawing | Release 2, columns moved | Release 2, supply events | Where (supply events) |
-|---|---|---|---|---|---|---|
-| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.7 ppm/°C | 15.7 ppm/°C | 15.9 ppm/°C | ss_cold |
-| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.275 % | 0.275 % | 0.190 % | tt |
-| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 65.8 dB | 66.2 dB | 66.6 dB | ff_hot |
-| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 1.64 mV | 1.61 mV | 2.23 mV | tt |
-| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 0.0015 % | 0.0017 % | 7.5e-5 % | ff_hot |
-| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.32 % | 0.53 % | 0.068 % | ss_cold |
-| Start from pcas held at AVDD, error after 1 ms | at most 1 % | 0 % | 9.4e-5 % | 9.4e-5 % | 9.5e-5 % | ff_hot |
-| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | 0.782 uA | 0.782 uA | tt |
-| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | 1.060 V | 1.060 V | tt |
-| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
-| Follower phase margin, 2 pF load | at least 60° | 85.8° | 86.4° | 86.4° | 85.4° | ff_hot |
-| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 2.3e-6 % | 6.4e-6 % | 1.9e-4 % | ff_hot |
-| Model against transistors, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.023 mV | 0.024 mV | 0.020 mV | tt |
-| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | 16.4 ppm/°C (model) | ss_cold |
-| VREF2 at code 8, typical | 0.40 to 0.65 V |  | 0.470 V | 0.470 V | 0.470 V | tt |
-| VREF2 at code 8, every corner | 0.38 to 0.68 V |  | 0.470 V | 0.470 V | 0.470 V | all |
-| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner |  | +0.3 % | +0.3 % | +0.3 % | tt |
-| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C |  | 28.7 ppm/°C | 28.7 ppm/°C | 29.1 ppm/°C | ff_hot |
-| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % |  | 0.62 % | 0.62 % | 0.55 % | tt |
-| VREF2 supply rejection at 100 Hz | at least 40 dB |  | 50.0 dB | 52.7 dB | 57.0 dB | ss_cold |
-| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk |  | 3.42 mV | 2.49 mV | 1.62 mV | ss_cold |
-| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % |  | 0.26 % | 0.39 % | 7.7e-5 % | ff_hot |
-| VREF2 overshoot above its settled value | at most 5 % |  | 0.11 % | 0.19 % | below 1e-5 % | all |
-| VREF2 restart error after 1 ms at 0 V | at most 1 % |  | 0.0011 % | 0.0011 % | 2.0e-4 % | ff_hot |
-| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V |  | 0.484 V | 0.480 V | 0.472 V | tt, restart |
-| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % |  | 0.0003 % and 0.056 % | 0.0003 % and 0.073 % | 5.8e-5 % and 6.0e-5 % | ff_hot |
-| Tap follower phase margin, 2 pF load | at least 60° |  | 86.2° | 86.1° | 85.6° | ss_cold |
-| Overshoot of VREF and VREF2 after drop-outs of 20 us, 200 us and 1 ms | at most 5 % | | | 28.1 % and 23.1 % at tt; schematic up to 31.4 % and 27.3 % (ff_hot) | 0.075 % and below 0.001 % | ss_cold |
-| Overshoot of VREF and VREF2 in brown-outs to 1.5 V and 1.2 V | at most 5 % | | | schematic: 11.5 % and 8.1 % at ss_cold | 3.23 % and 2.70 % | ff_hot |
-| Errors 1 ms after the last return, drop-out and brown-out, both outputs | at most 1 % | | | | below 0.001 % | all |
-| Highest VREF2 in the drop-out and brown-out benches | at most 1.32 V | | | | 0.483 V | ff_hot, brown-out |
-| VREF2 overshoot in the 1 us ramp, the restart and the pcas start | at most 5 % | | | | 0.34 % | tt, restart |
-| VREF overshoot in the restart and the pcas start | at most 5 % | | | schematic: 25.6 % in the pcas start at tt | 0.21 % | tt, restart |
+The two earlier drawings of release 2 (commits df9eac3 and 66089b7) and their figures stand in
+the README of commit 0683424 and, where they moved, in the design notes.
 
-The design notes list the release-1 figures that moved and what is known of each. The supply
-current grew by the tap (25 nA in the tap core and 65 nA in its follower at tt), and VREF's
-start-up overshoot and its error 1 ms after the ramp came with the tap core. The TC and spread
-rows use a new mismatch draw, because the kit draws mismatch instance by instance and the tap
-added instances. Between the first drawing and now, the moved columns took couplings off vtap
-and g1, which raised VREF2's supply rejection and lowered its disturbance, and VREF2's start-up
-at ss_cold became slower; the design notes say what moved with the bench's finer step.
+| Row | Limit | Release 1 | Release 2, supply events | Release 2, pins at the edge | Where (pins at the edge) |
+|---|---|---|---|---|---|
+| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.9 ppm/°C | 15.8 ppm/°C | ss_cold |
+| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.190 % | 0.272 % | tt |
+| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 66.6 dB | 67.3 dB | ff_hot |
+| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 2.23 mV | 1.94 mV | tt |
+| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 7.5e-5 % | 5.2e-5 % | ff_hot |
+| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.068 % | 0.065 % | ss_cold |
+| Start from pcas held at AVDD, error after 1 ms | at most 1 % | 0 % | 9.5e-5 % | below 1e-5 % (printed as 0) | all |
+| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | 0.782 uA | tt |
+| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | 1.060 V | tt |
+| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
+| Follower phase margin, 2 pF load | at least 60° | 85.8° | 85.4° | 85.2° | ff_hot |
+| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 1.9e-4 % | 1.7e-4 % | ff_hot |
+| Model against transistors, VREF, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.020 mV | 0.020 mV | tt |
+| Model against transistors, VREF2, 0 to 70 °C at the trimmed code | at most 2 mV | | | 0.026 mV | tt |
+| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.4 ppm/°C (model) | 16.5 ppm/°C (model) | ss_cold |
+| VREF2 at code 8, typical | 0.40 to 0.65 V | | 0.470 V | 0.470 V | tt |
+| VREF2 at code 8, every corner | 0.38 to 0.68 V | | 0.470 V | 0.470 V | all |
+| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner | | +0.3 % | +0.3 % | tt |
+| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C | | 29.1 ppm/°C | 30.8 ppm/°C | ff_hot |
+| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % | | 0.55 % | 0.46 % | tt |
+| VREF2 supply rejection at 100 Hz | at least 40 dB | | 57.0 dB | 57.5 dB | ss_cold |
+| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | | 1.62 mV | 1.72 mV | ss_cold |
+| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % | | 7.7e-5 % | 5.3e-5 % | ff_hot |
+| VREF2 overshoot above its settled value | at most 5 % | | below 1e-5 % | 2.0e-5 % | ss_cold |
+| VREF2 restart error after 1 ms at 0 V | at most 1 % | | 2.0e-4 % | 1.7e-4 % | ff_hot |
+| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V | | 0.472 V | 0.472 V | tt, restart |
+| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % | | 5.8e-5 % and 6.0e-5 % | 4.0e-5 % and 4.1e-5 % | ff_hot |
+| Tap follower phase margin, 2 pF load | at least 60° | | 85.6° | 85.3° | ss_cold |
+| Overshoot of VREF and VREF2 after drop-outs of 20 us, 200 us and 1 ms | at most 5 % | | 0.075 % and below 0.001 % | 0.071 % and below 0.001 % | ss_cold |
+| Overshoot of VREF and VREF2 in brown-outs to 1.5 V and 1.2 V | at most 5 % | | 3.23 % and 2.70 % | 2.67 % and 2.20 % | ff_hot |
+| Errors 1 ms after the last return, drop-out and brown-out, both outputs | at most 1 % | | below 0.001 % | below 0.001 % | all |
+| Highest VREF2 in the drop-out and brown-out benches | at most 1.32 V | | 0.483 V | 0.480 V | ff_hot, brown-out |
+| VREF2 overshoot in the 1 us ramp, the restart and the pcas start | at most 5 % | | 0.34 % | 0.31 % | tt, restart |
+| VREF overshoot in the restart and the pcas start | at most 5 % | | 0.21 % | 0.19 % | tt, restart |
 
-With the supply-event changes, VREF's disturbance at 25 MHz rose from 1.61 to 2.23 mV (tt).
-vraw's hold-down is half as large and its wiring changed, and which of the two moved the figure
-was not traced; the row of 10 mV is met. VREF2's disturbance fell
-from 2.49 to 1.62 mV and its supply rejection rose to 57.0 dB (ss_cold). VREF's start-up
-overshoot fell from 0.53 to 0.068 %, because the tap now rises with vraw. The TC and spread
-rows moved with a new mismatch draw, since the new devices changed the kit's instance order.
+The supply current grew from release 1 by the tap (25 nA in the tap core and 65 nA in its
+follower at tt). The TC and spread rows over mismatch samples come from a new draw in each
+release-2 column, because the kit draws mismatch instance by instance and the extracted
+netlist lists its devices in another order each time (design notes, Figures after the pins
+moved). The pins moved the wiring of every port column: the brown-out's overshoot fell by about
+a fifth, VREF's disturbance at 25 MHz fell and VREF2's rose a little (design notes, Figures after the
+pins moved, with every figure before and after).
 
 Supply events: both outputs come back from drop-outs, brown-outs, fast ramps, the restart and
-the start from pcas held at AVDD without rising more than 3.3 % above the level held before,
-and VREF2 stays below 0.49 V throughout (datasheet, Supply events). The plan's budgets for
-these events are met for the drop-out (overshoot at most 2 %), the errors 1 ms after the
-last return (at most 0.1 %), the highest VREF2 (at most 1.2 V) and the overshoot of every
-start. Two are missed after three recorded attempts and stand on the list of open items:
-the brown-out's overshoot (2 %; VREF2 2.70 % and VREF 3.23 % at ff_hot) and VREF2 within 1 %
-0.5 ms after every start (1.01 % after a drop-out at ss_cold; 0.75 % after the 10 us ramp).
+the start from pcas held at AVDD without rising more than 2.7 % above the level held before,
+and VREF2 stays below 0.49 V throughout (datasheet, Supply events). The plan's budgets
+for these events are met for the drop-out (overshoot at most 2 %), the errors 1 ms after the
+last return (at most 0.1 %), the highest VREF2 (at most 1.2 V), the overshoot of every start,
+and VREF2 within 1 % 0.5 ms after every start (0.98 % after a drop-out at ss_cold, 0.89 % at
+the crossings). The brown-out's overshoot (2 %; VREF 2.67 % and VREF2 2.20 % at ff_hot) is
+missed after three recorded attempts and stands on the list of open items.
 
-The plan's budgets of the tap are met for supply rejection (at least 50 dB: 57.0 dB at the
-worst corner), phase margin (at least 70°), the highest VREF2 (at most 1.2 V), the supply
-current (at most 1.5 uA) and, in CI's 30 us record, the disturbance (at most 2 mV: 1.62 mV at
-ss_cold), which the plan judges on the settled value of the long ripple record; that record (`make
-ripple-record` at commit 6231f96) was stopped unfinished, to leave the machine to CI, so the
-budget stays on the list of open items until the record is run to its end. The spread after trim (0.5 %; 0.59 % over 300 samples a corner) and the TC
-after trim on every sample (30 ppm/°C; 31.5 ppm/°C at the worst of 300 samples at ff_hot) are
-missed after three recorded attempts each and stand on the list of open items. The design
-failure notes "VREF2's spread and TC after trim against the plan's budgets" and "VREF2's supply
-disturbance in the drawn macro" give the attempts.
+The plan's budgets of the tap are met for supply rejection (at least 50 dB: 57.5 dB at the
+worst corner), phase margin (at least 70°), the highest VREF2 (at most 1.2 V) and the supply
+current (at most 1.5 uA). The budget of 2 mV pk-pk for VREF2's disturbance under the 25 MHz square
+wave is met: 1.72 mV over the first 30 us (release run, ss_cold) and 0.589 mV over the last 20
+us of 200 us (long ripple record, `make ripple-record` at commit 6eaa1e6, ss_cold_bcs). The
+lasting shift under the square wave is at most 0.44 mV for VREF, settled at every corner and
+crossing, against the plan's 1 mV. VREF2's is 0.53 mV after 200 us at ss_cold_bcs, but at the
+slow and cold corners it was still moving at the end of the record, so its settled value is not
+read and stands on the list of open items. The spread after trim (0.5 %; 0.549 to 0.565 % over 300
+samples a corner) and the TC after trim on every sample (30 ppm/°C; 33.5 ppm/°C at the worst of
+300 samples at ff_hot) are missed after three recorded attempts each and stand on the list of
+open items. The design failure notes "VREF2's spread and TC after trim against the plan's
+budgets" and "VREF2's supply disturbance in the drawn macro" give the attempts.
 
-The mismatch record (`make mismatch` at commit 49e0b47, 300 samples a corner, extracted layout
-with the supply-event changes) gives sigma/mean after trim of 0.293 to 0.302 % for VREF,
-against the plan's 0.3 % budget, which is also on the list, and 0.580 to 0.593 % for VREF2 (at
-commit 6a820db: 0.295 to 0.306 % and 0.596 to 0.608 %). Mean plus two sigma of the TC after
-trim is at most 16.1 ppm/°C for VREF and 29.0 ppm/°C for VREF2.
+The mismatch record (`make mismatch` at commit 6eaa1e6, 300 samples a corner, extracted layout
+with the pins) gives sigma/mean after trim of 0.320 to 0.326 % for VREF, against the plan's
+0.3 % budget, which is also on the list, and 0.549 to 0.565 % for VREF2. Mean plus two sigma of
+the TC after trim is at most 16.1 ppm/°C for VREF and 28.9 ppm/°C for VREF2, and before trim
+35.7 and 35.4 ppm/°C (ss_cold).
 
-The crossing record (`make crossings` at commit 49e0b47) runs the start-up, restart, drop-out,
-brown-out, 1 us ramp, pcas start, supply-rejection, stability and trim benches at the three
-crossings of the MOS corner with the passive and HBT corners, and every row of both outputs is
-met there. VREF2's box TC after trim is at most 29.4 ppm/°C over 30 samples, and VREF2 is
-within 0.92 % of its level 0.5 ms after every start.
+The crossing record (`make crossings` at commit 6eaa1e6, with the pins) runs the start-up,
+restart, drop-out, brown-out, 1 us ramp, pcas start, supply-rejection, stability and trim
+benches at the three crossings of the MOS corner with the passive and HBT corners, and every
+row of both outputs is met there. VREF2's box TC after trim is at most 30.0 ppm/°C over 30
+samples, and VREF2 is within 0.89 % of its level 0.5 ms after every start.
 
-The Verilog-A model (model/nair.va, fitted at each corner by the model bench) gives VREF only.
-It stays within 0.014 to 0.020 mV of the extracted transistors from 0 to 70 °C at the trimmed
-code in the release-2 supply-event run.
+The Verilog-A model (model/nair.va, fitted at each corner by the model bench) gives VREF and
+VREF2. It stays within 0.014 to 0.020 mV of the extracted transistors in VREF and 0.016 to
+0.026 mV in VREF2 from 0 to 70 °C at the trimmed code, in the release run with the pins.
 
-The layout configuration (`signoff run signoff/nair_core.toml` on the working copy that became
-commit 49e0b47, with the same layout script) passes DRC, LVS, extraction and its planted layout
-fault, and its area is 39,954 um2 against the 40,000 um2 of its area row. Its two rows of the project's
-own rule measurement (latch-up tie distance and wide-metal spacing) are open, because signoff
-refuses a command bench that does not read the netlist. The same measurement runs in pytest on
-the drawn GDS and reads no violation.
+The layout configuration (`signoff run signoff/nair_core.toml`) passes DRC, LVS, extraction,
+the lef check of build/lef/nair_core.lef against the GDS and its planted layout fault, and its
+area is 39,954 um2 against the 40,000 um2 of its area row (the working copy that became commit
+bc50bde, which drew the pins). Its two rows of the project's own rule measurement (latch-up tie
+distance and wide-metal spacing) are open, because signoff refuses a command bench that does not
+read the netlist. The same measurement runs in pytest on the drawn GDS and reads no violation.
 
 ## Use
 
@@ -214,13 +209,15 @@ with the commit's landing, not in this file.
 
 The production procedure in nair/trim.py reads VREF at code 8 at 27 °C and 70 °C, maps the
 difference to a code, applies it, and sweeps the trimmed part from 0 to 70 °C. The map is
-d(code) = d(8) + 4.067 mV · ln((code + 5.3)/(8 + 5.3)) with a target of -0.956 mV, the
+d(code) = d(8) + 4.068 mV · ln((code + 5.3)/(8 + 5.3)) with a target of -0.957 mV, the
 difference at which the ends of the 0 to 70 °C range are level on the typical curvature. It was
-fitted with `python3 -m nair.trim --characterise` at typical on the extracted layout, and the
-refit in the trim tolerance record (commit 93ce5a5) gives the same numbers. The tester must
-read d within 0.1 mV and hold the part within 1 °C of both temperatures. In
-signoff, the trim bench runs the procedure once for each of 30 mismatch samples at every
-corner.
+fitted at typical on the extracted layout with the pins, by the characterisation of the trim
+tolerance record (`make trim-tolerance` at commit 78dc264), and the record's run at commit
+6eaa1e6, with the refitted map, fits the same constants; the fit on the layout without the
+tap had given 4.067 mV and -0.956 mV, and the refit moves each code's threshold of d by at most
+1.4 uV. The tester must read d within 0.1 mV and hold the part within 1 °C of both
+temperatures. In signoff, the trim bench runs the procedure once for each of 30 mismatch
+samples at every corner.
 
 ## Documents
 
@@ -231,8 +228,8 @@ corner.
   self-heating, start-up, the second tap and supply events
 - doc/characterization.md: TC of every trim code at the three corners, from `make characterize`
   on the extracted layout
-- doc/crossings.md and doc/mismatch.md: the crossing and mismatch records (the long ripple
-  record, doc/ripple_record.md from `make ripple-record`, has not yet been run to its end)
+- doc/crossings.md, doc/mismatch.md and doc/ripple_record.md: the crossing, mismatch and long
+  ripple records
 - doc/output_drive.md, doc/output_noise.md and doc/trim_tolerance.md: the output drive, the
   output noise and the trim at the tester's accuracy
 - doc/startup.png, doc/loop_gain.png, doc/supply_rejection.png, doc/vref_temperature.png,

@@ -3,10 +3,10 @@
 nair is a resistorless voltage reference hard macro for IHP SG13G2 with two buffered outputs.
 VREF gives about 1.06 V from a 3.0 to 3.6 V supply and holds a box TC of about 15 ppm/°C from
 0 to 70 °C after a single production trim. VREF2 gives about 0.47 V for a 1.2 V core-domain ADC
-and holds a box TC of at most 29 ppm/°C after the same trim. The macro draws 0.62 to 1.21 uA.
-It is made for the 3.3 V rail of an optical-link transceiver, where VREF feeds the monitor ADC
-and the laser-bias DACs, so it rejects supply noise by about 66 dB at 100 Hz and moves by under
-2 mV peak-to-peak under a 100 mV square wave at 25 MHz on AVDD.
+and holds a box TC of about 20 ppm/°C on average, and at most 34 ppm/°C, after the same trim.
+The macro draws 0.62 to 1.21 uA. It is made for the 3.3 V rail of an optical-link transceiver,
+where VREF feeds the monitor ADC and the laser-bias DACs, so it rejects supply noise by 67 to 68
+dB at 100 Hz and moves by under 2 mV peak-to-peak under a 100 mV square wave at 25 MHz on AVDD.
 
 A diode-connected npn13G2 biased by a current proportional to the sheet specific current ISQ
 gives the CTAT term. A stack of six self-cascode MOSFET cells adds the PTAT term, and a
@@ -18,11 +18,10 @@ Voltage References for High Precision Applications" (V. F. de Lima, UFRGS, 2021)
 3.2.1, 4.1, 4.2 and 4.4.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the
-extracted layout or from the Verilog-A model. The runs are listed under Sources. No figure here
-comes from silicon. The section Second output (VREF2) and the pin table are from the macro with
-the tap (release 2). The other VREF figures come from release 1, the same circuit without the
-tap, and the README gives the release-2 value of every row beside its release-1 value. They
-moved by little (supply current by the tap's 90 nA).
+extracted layout or from the Verilog-A model. The runs are listed under Sources. Every run
+simulated the macro as released, with the tap and the pins at the top edge, on the extracted
+netlist that `make netlist` writes (signoff's extraction with selft=0 on every npn13G2, section
+Caveats), except where a section names another. No figure here comes from silicon.
 
 ## Block diagram
 
@@ -85,8 +84,9 @@ The LEF keeps the grid's TopMetal1 and TopMetal2 stripes off the macro. AVSS is 
 substrate, so it must be the chip's ground.
 
 The core domain that VREF2 feeds must be powered whenever VREF2 is, because an unpowered ADC
-input would clamp VREF2 through its protection diodes. VREF2 itself stays at or below 0.49 V in
-every start-up, restart and 1 us ramp of the release-2 run, far below the core domain's 1.32 V.
+input would clamp VREF2 through its protection diodes. VREF2 itself stays below 0.49 V in
+every start-up, restart, ramp, drop-out and brown-out of the release run, far below the core
+domain's 1.32 V.
 
 The trim pins are gates and draw no DC current. You must hold each at AVSS or at AVDD, for
 example from fuses or a register that is written once after power-up, because a pin left
@@ -99,11 +99,14 @@ between the rails puts a leg half on.
 | Supply AVDD | 3.0 | 3.3 | 3.6 | V |
 | Temperature | 0 | 27 | 70 | °C |
 | Load capacitance on VREF | | 2 | | pF |
+| Load capacitance on VREF2 | | 2 | | pF |
 | DC load current from VREF (for 0.1 % of VREF) | | | 3.2 | nA |
+| DC load current from VREF2 (for 0.1 % of VREF2) | | | 0.32 | nA |
+| Core-domain supply, which VREF2 feeds | on whenever VREF2 is | | 1.32 | V |
 
-The 2 pF load is the only load that the design is verified with. VREF_S must be tied to VREF,
-and any DC current out of VREF moves it (see Output). The corners of every run in this
-datasheet are:
+The 2 pF loads are the only loads that the design is verified with. VREF_S must be tied to
+VREF and VREF2_S to VREF2, and any DC current out of an output moves it (see Output). The
+corners of every run in this datasheet are:
 
 | Corner | MOS process | AVDD (V) | Temperature (°C) | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -116,150 +119,194 @@ A row swept over temperature runs from 0 to 70 °C at the corner's process and s
 ## Electrical characteristics
 
 Min and max are the extremes over the three corners, and typ is the tt corner, unless the
-conditions say otherwise. Mismatch figures are over 300 samples a corner. Code 8 is the
-untrimmed part and "after trim" is the code that the production trim picks for each part.
+conditions say otherwise. Mismatch figures are over 300 samples a corner (mismatch record).
+Code 8 is the untrimmed part and "after trim" is the code that the production trim picks for
+each part. For a level over mismatch, typ is the mean at tt, and min and max are the least and
+greatest samples at any corner; a sigma/mean row gives the least, the tt and the greatest
+corner figure. Every row comes from the extracted layout.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| VREF | code 8, no mismatch, at the corner's temperature | 1.0517 | 1.0599 | 1.0671 | V | release run, extracted |
-| VREF at 27 °C, before trim | code 8, over mismatch | 1.0433 | 1.0601 | 1.0771 | V | mismatch record, extracted |
-| VREF at 27 °C, after trim | trimmed code, over mismatch | 1.0473 | 1.0583 | 1.0699 | V | mismatch record, extracted |
-| VREF spread at 27 °C, before trim | sigma/mean, code 8 | 0.275 | 0.279 | 0.283 | % | mismatch record, extracted |
-| VREF spread at 27 °C, after trim | sigma/mean, trimmed code | 0.306 | 0.312 | 0.314 | % | mismatch record, extracted |
-| Box TC before trim, mean | code 8, 0 to 70 °C | 16.50 | 16.50 | 30.36 | ppm/°C | mismatch record, extracted |
-| Box TC before trim, sigma | code 8, 0 to 70 °C | 1.89 | 1.89 | 2.78 | ppm/°C | mismatch record, extracted |
-| Box TC before trim, mean + 2 sigma | code 8, 0 to 70 °C | 20.29 | 20.29 | 35.93 | ppm/°C | mismatch record, extracted |
-| Box TC after trim, mean | 0 to 70 °C | 14.44 | 14.44 | 14.73 | ppm/°C | mismatch record, extracted |
-| Box TC after trim, sigma | 0 to 70 °C | 0.44 | 0.54 | 0.70 | ppm/°C | mismatch record, extracted |
-| Box TC after trim, mean + 2 sigma | 0 to 70 °C | 15.46 | 15.52 | 16.14 | ppm/°C | mismatch record, extracted |
-| Box TC after trim, largest sample | 0 to 70 °C, 300 samples | | 15.60 | 16.22 | ppm/°C | mismatch record, extracted |
-| Supply rejection | 100 Hz, code 8 | 68.3 | 69.5 | 69.5 | dB | release run, extracted |
-| Supply rejection | 25 MHz, code 8 | 43.4 | 44.2 | 44.9 | dB | supply rejection figure, extracted |
-| VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges | 1.57 | 1.66 | 1.73 | mV pk-pk | release run, extracted |
-| Supply current | code 8 | 0.560 | 0.686 | 0.875 | uA | release run, extracted |
-| Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 120 | | 235 | us | characterisation record, extracted |
-| Start-up error | 1 ms after a 10 us supply ramp | | 3.5e-8 | 4.4e-8 | % | release run, extracted |
-| Start-up overshoot | above the settled VREF | | 7.6e-7 | 8.9e-7 | % | release run, extracted |
-| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | 1.1e-6 | 4.1e-6 | 4.1e-6 | % | release run, extracted |
-| Follower phase margin | 2 pF load | 85.8 | 86.2 | 86.6 | ° | release run, extracted |
-| Follower DC loop gain | tt, 2 pF load | | 64.2 | | dB | characterisation record, extracted |
-| Follower unity-gain frequency | tt, 2 pF load | | 59.2 | | kHz | characterisation record, extracted |
-| Output resistance | code 8, DC | 281 | 303 | 331 | kOhm | output drive record, extracted |
-| DC load that moves VREF by 0.1 % | code 8, sourced or sunk | 3.22 | 3.50 | 3.74 | nA | output drive record, extracted |
-| Trim range of VREF at 27 °C | code 0 to code 15, no mismatch | | 38.3 | | mV | trim tolerance record, extracted |
-| Output noise density | 1 kHz, code 8 | 867 | 867 | 875 | nV/sqrt(Hz) | output noise record, extracted |
-| Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 150 | 152 | 156 | uV pk-pk | output noise record, extracted |
-| Output noise, 10 Hz to 100 kHz | code 8, rms | 94 | 101 | 111 | uV rms | output noise record, extracted |
-| Area | 151.10 by 261.67 um, release 2 | | 39,538 | | um2 | `make layout` |
+| VREF | code 8, no mismatch, at the corner's temperature | 1.0517 | 1.0599 | 1.0671 | V | release run |
+| VREF at 27 °C, before trim | code 8, over mismatch | 1.0455 | 1.0599 | 1.0776 | V | mismatch record |
+| VREF at 27 °C, after trim | trimmed code, over mismatch | 1.0475 | 1.0582 | 1.0690 | V | mismatch record |
+| VREF spread at 27 °C, before trim | sigma/mean, code 8 | 0.288 | 0.292 | 0.295 | % | mismatch record |
+| VREF spread at 27 °C, after trim | sigma/mean, trimmed code | 0.320 | 0.320 | 0.326 | % | mismatch record |
+| Box TC before trim, mean | code 8, 0 to 70 °C | 16.36 | 16.36 | 30.18 | ppm/°C | mismatch record |
+| Box TC before trim, sigma | code 8, 0 to 70 °C | 1.92 | 1.92 | 2.77 | ppm/°C | mismatch record |
+| Box TC before trim, mean + 2 sigma | code 8, 0 to 70 °C | 20.19 | 20.19 | 35.73 | ppm/°C | mismatch record |
+| Box TC after trim, mean | 0 to 70 °C | 14.47 | 14.47 | 14.69 | ppm/°C | mismatch record |
+| Box TC after trim, sigma | 0 to 70 °C | 0.45 | 0.50 | 0.71 | ppm/°C | mismatch record |
+| Box TC after trim, mean + 2 sigma | 0 to 70 °C | 15.43 | 15.46 | 16.11 | ppm/°C | mismatch record |
+| Box TC after trim, largest sample | 0 to 70 °C, 300 samples | | 15.51 | 16.38 | ppm/°C | mismatch record |
+| Supply rejection | 100 Hz, code 8 | 67.3 | 68.3 | 68.3 | dB | release run |
+| Supply rejection | 25 MHz, code 8 | 42.6 | 43.3 | 44.0 | dB | figures run |
+| VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.77 | 1.94 | 1.94 | mV pk-pk | release run |
+| VREF disturbance, settled | the same square held for 200 us, last 20 us | 0.685 | 0.740 | 0.804 | mV pk-pk | long ripple record |
+| VREF shift under the square, settled | last 20 us of 200 us against before the square | -0.436 | -0.326 | -0.232 | mV | long ripple record |
+| Supply current | code 8 | 0.621 | 0.782 | 1.210 | uA | release run |
+| Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 166 | | 310 | us | figures run |
+| Start-up error | 1 ms after a 10 us supply ramp | | 2.3e-6 | 5.2e-5 | % | release run |
+| Start-up overshoot | above the settled VREF | | 6.3e-6 | 0.065 | % | release run |
+| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | 1.3e-6 | 3.0e-6 | 1.7e-4 | % | release run |
+| Follower phase margin | 2 pF load | 85.2 | 85.4 | 85.5 | ° | release run |
+| Follower DC loop gain | tt, 2 pF load | | 64.2 | | dB | figures run |
+| Follower unity-gain frequency | tt, 2 pF load | | 58.4 | | kHz | figures run |
+| Output resistance | code 8, DC | 279 | 303 | 331 | kOhm | output drive record |
+| DC load that moves VREF by 0.1 % | code 8, sourced or sunk | 3.22 | 3.50 | 3.76 | nA | output drive record |
+| Trim range of VREF at 27 °C | code 0 to code 15, tt, no mismatch | | 38.3 | | mV | trim tolerance record |
+| Output noise density | 1 kHz, code 8 | 867 | 869 | 878 | nV/sqrt(Hz) | output noise record |
+| Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 150 | 152 | 154 | uV pk-pk | output noise record |
+| Output noise, 10 Hz to 100 kHz | code 8, rms | 104 | 109 | 115 | uV rms | output noise record |
+| Area | 151.10 by 264.42 um | | 39,954 | | um2 | `make layout` |
 
 The box TC is (max - min) / (mean x 70 °C) of VREF on a 5 °C grid from 0 to 70 °C for the
 transistor runs. Where min and typ coincide, the least value over the corners is the tt one.
-For VREF over mismatch, typ is the mean at tt, and min and max are the least and greatest
-samples at any corner. The spread after trim is slightly larger than before it, because each
-code also moves VREF (by 1.4 to 5.2 mV a code at tt) and the trim picks the code for the TC,
-not for the level.
+The spread after trim is slightly larger than before it, because each code also moves VREF
+(by 1.4 to 5.2 mV a code at tt, trim tolerance record) and the trim picks the code for the TC, not for the level.
 
 ## Second output (VREF2)
 
 VREF2 is vraw, the flat top of the PTAT stack, divided by n + 1 and raised by one self-cascode
 step, and its follower drives it. It takes about 0.44 of every trim step that VREF takes, so the
 code that the production trim picks for VREF also flattens VREF2 (design notes, Trim
-authority). The figures are from the release-2 run (`signoff run signoff/nair.toml` on the tree
-of commit 66089b7, extracted layout) at the three corners, with 30 mismatch samples a corner
-where mismatch matters (the trim bench's samples), and the rows marked 300 samples from the
-release-2 mismatch record (Trim over mismatch, `make mismatch` at commit 6a820db, the same
-extracted netlist). For VREF2 over mismatch, typ is the mean at tt, and min and max are the least and
-greatest samples at any corner; a sigma/mean row gives the least, the tt and the greatest
-corner figure.
+authority). The production trim reads VREF alone; "after trim" below is VREF2 at the code that
+VREF was given. The conditions and the reading of min, typ and max are those of Electrical
+characteristics, and every row comes from the extracted layout.
 
-| Parameter | Conditions | Min | Typ | Max | Unit |
-|---|---|---|---|---|---|
-| VREF2 | code 8, no mismatch, at the corner's temperature | 0.4699 | 0.4702 | 0.4702 | V |
-| VREF2 at 27 °C, after trim | trimmed code, over mismatch | 0.4616 | 0.4698 | 0.4765 | V |
-| VREF2 box TC before trim, mean | code 8, 0 to 70 °C | 21.7 | 21.7 | 27.9 | ppm/°C |
-| VREF2 box TC before trim, largest sample | code 8, 0 to 70 °C | | 31.0 | 35.7 | ppm/°C |
-| VREF2 box TC after trim, mean | VREF's trimmed code, 0 to 70 °C | 18.0 | 19.8 | 24.0 | ppm/°C |
-| VREF2 box TC after trim, largest sample | VREF's trimmed code, 0 to 70 °C | | 26.2 | 28.7 | ppm/°C |
-| VREF2 spread at 27 °C, before trim | sigma/mean, code 8 | 0.619 | 0.627 | 0.628 | % |
-| VREF2 spread at 27 °C, after trim | sigma/mean, trimmed code | 0.620 | 0.621 | 0.656 | % |
-| VREF2 at 27 °C, after trim, 300 samples | trimmed code, over mismatch | 0.4589 | 0.4693 | 0.4789 | V |
-| VREF2 box TC after trim, 300 samples, mean | VREF's trimmed code, 0 to 70 °C | 18.0 | 20.1 | 24.2 | ppm/°C |
-| VREF2 box TC after trim, 300 samples, mean plus 2 sigma | VREF's trimmed code, 0 to 70 °C | 23.7 | 25.2 | 28.7 | ppm/°C |
-| VREF2 box TC after trim, 300 samples, largest sample | VREF's trimmed code, 0 to 70 °C | | 28.3 | 31.4 | ppm/°C |
-| VREF2 spread at 27 °C, after trim, 300 samples | sigma/mean, trimmed code | 0.596 | 0.596 | 0.608 | % |
-| Supply rejection | 100 Hz, code 8 | 52.7 | 64.0 | 64.0 | dB |
-| VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges | 1.09 | 1.84 | 2.49 | mV pk-pk |
-| Start-up error | 1 ms after a 10 us supply ramp | | 1.1e-6 | 0.39 | % |
-| Start-up error | 1 ms after a 1 us supply ramp | | 3e-7 | 0.073 | % |
-| Start-up overshoot | above the settled VREF2 | | 0.19 | 0.19 | % |
-| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | | 8e-6 | 0.0011 | % |
-| Highest VREF2 | start-up, restart and 1 us ramp benches | | 0.472 | 0.480 | V |
-| Tap follower phase margin | 2 pF load | 86.1 | 86.1 | 86.6 | ° |
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| VREF2 | code 8, no mismatch, at the corner's temperature | 0.4699 | 0.4702 | 0.4702 | V | release run |
+| VREF2 at 27 °C, before trim | code 8, over mismatch | 0.4622 | 0.4702 | 0.4776 | V | mismatch record |
+| VREF2 at 27 °C, after trim | VREF's trimmed code, over mismatch | 0.4584 | 0.4694 | 0.4792 | V | mismatch record |
+| VREF2 spread at 27 °C, before trim | sigma/mean, code 8 | 0.530 | 0.538 | 0.539 | % | mismatch record |
+| VREF2 spread at 27 °C, after trim | sigma/mean, VREF's trimmed code | 0.549 | 0.565 | 0.565 | % | mismatch record |
+| Box TC before trim, mean | code 8, 0 to 70 °C | 22.61 | 22.61 | 28.34 | ppm/°C | mismatch record |
+| Box TC before trim, sigma | code 8, 0 to 70 °C | 3.46 | 3.46 | 3.73 | ppm/°C | mismatch record |
+| Box TC before trim, mean + 2 sigma | code 8, 0 to 70 °C | 29.52 | 29.52 | 35.39 | ppm/°C | mismatch record |
+| Box TC after trim, mean | VREF's trimmed code, 0 to 70 °C | 18.07 | 20.33 | 24.22 | ppm/°C | mismatch record |
+| Box TC after trim, sigma | VREF's trimmed code, 0 to 70 °C | 2.32 | 2.37 | 2.90 | ppm/°C | mismatch record |
+| Box TC after trim, mean + 2 sigma | VREF's trimmed code, 0 to 70 °C | 23.86 | 25.07 | 28.86 | ppm/°C | mismatch record |
+| Box TC after trim, largest sample | VREF's trimmed code, 0 to 70 °C, 300 samples | | 27.42 | 33.49 | ppm/°C | mismatch record |
+| Supply rejection | 100 Hz, code 8 | 57.5 | 65.1 | 65.1 | dB | release run |
+| Supply rejection | 25 MHz, code 8 | 45.6 | 46.2 | 46.8 | dB | figures run |
+| VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.08 | 1.51 | 1.72 | mV pk-pk | release run |
+| VREF2 disturbance, settled | the same square held for 200 us, last 20 us | 0.519 | 0.519 | 0.557 | mV pk-pk | long ripple record |
+| VREF2 shift under the square, settled | last 20 us of 200 us against before the square | -0.494 | +0.152 | +0.230 | mV | long ripple record |
+| Output noise density | 1 kHz, code 8 | 547 | 712 | 1525 | nV/sqrt(Hz) | output noise record |
+| Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 139 | 139 | 142 | uV pk-pk | output noise record |
+| Output noise, 10 Hz to 100 kHz | code 8, rms | 85 | 106 | 123 | uV rms | output noise record |
+| Output resistance | code 8, DC | 1238 | 1350 | 1484 | kOhm | output drive record |
+| DC load that moves VREF2 by 0.1 % | code 8, sourced or sunk | 0.32 | 0.35 | 0.38 | nA | output drive record |
+| Start-up error | 1 ms after a 10 us supply ramp | | 2.0e-6 | 5.3e-5 | % | release run |
+| Start-up error | 0.5 ms after a 10 us supply ramp | | 1.4e-7 | 0.81 | % | release run |
+| Start-up error | 1 ms after a 1 us supply ramp | | 3.3e-7 | 4.1e-5 | % | release run |
+| Start-up overshoot | above the settled VREF2 | | 6.3e-6 | 2.0e-5 | % | release run |
+| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | | 3.7e-6 | 1.7e-4 | % | release run |
+| Highest VREF2 | every start-up, restart, ramp, drop-out and brown-out bench | | 0.4798 | 0.4802 | V | release run |
+| Tap follower phase margin | 2 pF load | 85.3 | 85.4 | 86.1 | ° | release run |
 
-VREF2's disturbance at 25 MHz is larger than VREF's, because its filter is 2 pF rather than
-6 pF. The figures above are from the release-2 run before the supply-event changes; section
-Supply events gives both outputs after drop-outs, brown-outs and fast returns on the final
-drawing. The Verilog-A model gives VREF only.
+VREF2's TC after trim is wider than VREF's, because the trim sets the code for VREF, and the
+tap's divider, cell and follower add their own mismatch, which the code does not see. VREF2's
+output resistance is about 4.5 times VREF's (1.35 against 0.30 MOhm at tt), and its level is
+less than half of VREF's, so 0.1 % of VREF2 takes a tenth of the load that moves VREF by 0.1 %:
+a load must take less than 0.3 nA of DC current from VREF2, or be buffered, or budget the shift
+from the table in section Output. VREF2's
+disturbance at 25 MHz is close to VREF's, although its filter is 2 pF rather than 6 pF. The
+section Supply events gives both outputs after drop-outs, brown-outs and fast returns.
+
+VREF2 never comes near the 1.32 V that the core domain may see: its highest value over every
+start-up, restart, ramp, drop-out and brown-out of the release run is 0.480 V, at the return
+from a brown-out at ff_hot. The core domain must be powered whenever VREF2 is (section Supply
+connection).
 
 ## Temperature
 
-![VREF of 30 mismatch samples before and after trim](vref_temperature.png)
+![VREF and VREF2 of 30 mismatch samples before and after trim](vref_temperature.png)
 
 The figure shows 30 mismatch samples at tt on the extracted layout, at code 8 and at the code
-that the production trim gave each. It was drawn by `make plots` at commit 93ce5a5 from
-`signoff sim -j 2 signoff/nair.toml trim --corner tt --samples 30`. VREF is a parabola that
-peaks near 35 to 40 °C, so about 14 ppm/°C of box TC is curvature that no code removes. The
-trim takes out the linear part, which varies from part to part.
+that the production trim gave each, for VREF and for VREF2. It was drawn by `make plots` at
+commit 6eaa1e6 from `signoff sim -j 1 signoff/nair.toml trim --corner tt --samples 30`. After trim, VREF
+is a parabola that peaks near 30 to 40 °C, so about 14 ppm/°C of box TC is curvature that no
+code removes. The trim takes out the linear part, which varies from part to part. VREF2 follows the
+same code with its own spread of slope, which the code does not see.
 
 The box TC over 300 mismatch samples a corner, before trim at code 8 and after trim (mismatch
-record, extracted):
+record, extracted), in ppm/°C:
 
-| Corner | Before trim, mean | Before trim, sigma | Before trim, mean + 2 sigma | After trim, mean | After trim, sigma | After trim, mean + 2 sigma |
-|---|---|---|---|---|---|---|
-| tt | 16.50 | 1.89 | 20.29 | 14.44 | 0.54 | 15.52 |
-| ss_cold | 30.36 | 2.78 | 35.93 | 14.73 | 0.70 | 16.14 |
-| ff_hot | 19.52 | 2.23 | 23.99 | 14.58 | 0.44 | 15.46 |
+| Corner | Output | Before trim, mean | Before trim, sigma | Before trim, mean + 2 sigma | After trim, mean | After trim, sigma | After trim, mean + 2 sigma | After trim, largest |
+|---|---|---|---|---|---|---|---|---|
+| tt | VREF | 16.36 | 1.92 | 20.19 | 14.47 | 0.50 | 15.46 | 15.51 |
+| ss_cold | VREF | 30.18 | 2.77 | 35.73 | 14.69 | 0.71 | 16.11 | 16.38 |
+| ff_hot | VREF | 19.71 | 2.19 | 24.09 | 14.54 | 0.45 | 15.43 | 15.52 |
+| tt | VREF2 | 22.61 | 3.46 | 29.52 | 20.33 | 2.37 | 25.07 | 27.42 |
+| ss_cold | VREF2 | 28.34 | 3.52 | 35.39 | 18.07 | 2.90 | 23.86 | 27.06 |
+| ff_hot | VREF2 | 26.35 | 3.73 | 33.80 | 24.22 | 2.32 | 28.86 | 33.49 |
 
 The codes that the trim gave the same samples:
 
-| Corner | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | | | | 26 | 191 | 79 | 4 | | | |
-| ss_cold | 3 | 162 | 133 | 2 | | | | | | |
-| ff_hot | | | | | | 8 | 96 | 167 | 28 | 1 |
+| Corner | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | | | | 26 | 173 | 99 | 2 | | |
+| ss_cold | 4 | 150 | 145 | 1 | | | | | |
+| ff_hot | | | | | | 10 | 82 | 182 | 26 |
 
-No sample needed code 0 to 2 or 13 to 15, so at least three codes of reach are left on each
+No sample needed code 0 to 2 or 12 to 15, so at least three codes of reach are left on each
 side at every corner.
 
 ## Supply rejection
 
-![Supply rejection against frequency](supply_rejection.png)
+![Supply rejection of VREF and VREF2 against frequency](supply_rejection.png)
 
-The figure was drawn by `make plots` at commit 93ce5a5 on the extracted layout, at code 8 with
-2 pF on VREF, each corner at its own supply and temperature.
+The figure was drawn by `make plots` at commit 6eaa1e6 on the extracted layout, at code 8 with
+2 pF on each output, each corner at its own supply and temperature. The 100 Hz columns below
+come from the release run's psrr bench, the 25 MHz columns from the figure's sweep.
 
-| Corner | 100 Hz (dB) | 25 MHz (dB) |
-|---|---|---|
-| tt | 68.9 | 44.2 |
-| ss_cold | 68.1 | 44.9 |
-| ff_hot | 68.4 | 43.4 |
+| Corner | VREF, 100 Hz (dB) | VREF, 25 MHz (dB) | VREF2, 100 Hz (dB) | VREF2, 25 MHz (dB) |
+|---|---|---|---|---|
+| tt | 68.3 | 43.3 | 65.1 | 46.2 |
+| ss_cold | 67.6 | 44.0 | 57.5 | 46.8 |
+| ff_hot | 67.3 | 42.6 | 60.7 | 45.6 |
 
-The rejection falls to a minimum of about 32 dB between 10 and 30 kHz, and levels off at 43
-to 45 dB above 1 MHz. The release run's psrr bench reads 68.3 to 69.5 dB at 100 Hz on the
-same netlist, up to 1 dB more than the figure's sweep at the same corner. Under a 100 mV
-peak-to-peak square wave at 25 MHz with 0.5 ns edges, VREF moves by 1.57 to 1.73 mV
-peak-to-peak (release run).
+VREF's rejection falls to a minimum of about 30 dB between 10 and 30 kHz and levels off at 43 to 44 dB above 1 MHz. VREF2's falls to
+about 29 to 37 dB between 3 and 20 kHz, rises through a narrow peak between 30 and 100 kHz, and
+levels off at 46 to 47 dB above 1 MHz. The figure's sweep reads 67.1 to 68.0 dB for VREF and
+57.4 to 65.0 dB for VREF2 at 100 Hz, within 0.7 dB of the release run's psrr bench at the same
+corner.
+
+Under a 100 mV peak-to-peak square wave at 25 MHz with 0.5 ns edges, VREF moves by 1.77 to
+1.94 mV peak-to-peak and VREF2 by 1.08 to 1.72 mV over the first 30 us (release run). The long
+ripple record holds the square wave for 200 us at every corner and crossing:
+
+| Corner | VREF shift (mV) | VREF ripple (mV pk-pk) | VREF2 shift (mV) | VREF2 still moving, last 20 us against the 20 us before (mV) | VREF2 ripple (mV pk-pk) |
+|---|---|---|---|---|---|
+| tt | -0.326 | 0.740 | +0.152 | +0.000 | 0.519 |
+| ss_cold | -0.436 | 0.685 | -0.494 | -0.047 | 0.521 |
+| ff_hot | -0.232 | 0.804 | +0.230 | +0.000 | 0.557 |
+| ss_cold_bcs | -0.402 | 0.801 | -0.532 | -0.064 | 0.589 |
+| ff_low_hot_wcs | -0.254 | 0.692 | +0.158 | -0.000 | 0.502 |
+| ff_low_hot_bcs | -0.228 | 0.807 | +0.219 | +0.000 | 0.558 |
+
+The shift is the mean over the last 20 us of 200 us of square wave against the mean before it
+starts, and the ripple is the peak-to-peak over those last 20 us (long ripple record, `make
+ripple-record` at commit 6eaa1e6, extracted). VREF has settled at every corner and crossing:
+its mean moves by at most 0.005 mV between the last two 20 us windows. VREF2 has settled
+everywhere but at the slow and cold corners, where its mean still falls by 0.047 mV (ss_cold)
+and 0.064 mV (ss_cold_bcs) from one 20 us window to the next. Its shift there grows nearly as fast
+(ss_cold) or faster (ss_cold_bcs) at the end of the record as on average over it, so the 200 us
+do not show where it settles.
 
 ## Start-up
 
-![AVDD and VREF during a 10 us supply ramp](startup.png)
+![AVDD, VREF and VREF2 during a 10 us supply ramp](startup.png)
 
 The figure shows the first 100 us of the start-up bench at ss_cold and ff_hot (`make plots` at
-commit 93ce5a5, extracted). The start-up circuit fires between 4 and 5 us, while AVDD is still
-ramping, and then turns off. VREF rises to its final value without passing it, and is within
-1 % of it from 235 us on at ss_cold and from 120 us on at ff_hot (characterisation record).
-After 1 ms the error is below 1e-7 % at every corner, and the highest VREF of the whole run
-lies below 1e-6 % above the settled value (release run).
+commit 6eaa1e6, extracted). VREF shows the start-up circuit's kick between about 6 and 10 us,
+while AVDD is still ramping, and then rises with the core. VREF is within 1 % of its final value from 310 us on at ss_cold
+(after an overshoot of 0.066 %) and from 166 us on at ff_hot, and VREF2, which the right-hand
+panel shows over 1.2 ms, from 500 us on at ss_cold and from 170 us on at ff_hot. After 1 ms the error of either output is below
+1e-4 % at every corner, and the highest VREF of the whole run lies at most 0.065 % above the
+settled value, at ss_cold (release run).
 
 The reference also restarts after AVDD drops to 0 V for 1 ms, with its supply current back
 within 2 % of the value before the dip. It also starts when the cascode gate line is held at
@@ -273,90 +320,100 @@ above the level that it held before, and VREF2 stays far below the 1.32 V that t
 ADC may see. While the start-up is armed it clears the stack top and the tap, so every return
 is a fresh start, and it kicks the PMOS gate line only once the cascode line is down.
 
-The table gives the worst figure of each event at each corner (release-2 supply-event run,
-`signoff run signoff/nair.toml` on the tree of commit 49e0b47, extracted layout). An overshoot
-is the highest level after the event above the level held before it, and for a start from
-0 V above the settled level. The drop-out bench takes the supply to 0 V with 1 us edges for
+The table gives the worst figure of each event at each corner (release run, extracted). An
+overshoot is the highest level after the event above the level held before it, and for a start
+from 0 V above the settled level. The drop-out bench takes the supply to 0 V with 1 us edges for
 20 us, 200 us and 1 ms; the brown-out bench dips it for 200 us to 1.5 V and to 1.2 V, where the
 ISQ loop has collapsed at every corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Drop-out, VREF overshoot (%) | < 0.001 | 0.0748 | < 0.001 |
+| Drop-out, VREF overshoot (%) | < 0.001 | 0.0715 | < 0.001 |
 | Drop-out, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
 | Drop-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
 | Drop-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
-| Drop-out, VREF2 error 0.5 ms after a return, worst of three (%) | < 0.001 | 1.01 | < 0.001 |
+| Drop-out, VREF2 error 0.5 ms after a return, worst of three (%) | < 0.001 | 0.982 | < 0.001 |
 | Drop-out, highest VREF2 (V) | 0.4702 | 0.4701 | 0.4699 |
-| Brown-out, VREF overshoot (%) | 1.24 | 0.319 | 3.23 |
-| Brown-out, VREF2 overshoot (%) | 2.52 | 0.743 | 2.7 |
+| Brown-out, VREF overshoot (%) | 0.909 | 0.220 | 2.67 |
+| Brown-out, VREF2 overshoot (%) | 2.04 | 0.555 | 2.20 |
 | Brown-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
 | Brown-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
-| Brown-out, highest VREF2 (V) | 0.4821 | 0.4736 | 0.4826 |
-| 10 us ramp, VREF overshoot (%) | < 0.001 | 0.0677 | < 0.001 |
+| Brown-out, highest VREF2 (V) | 0.4798 | 0.4727 | 0.4802 |
+| 10 us ramp, VREF overshoot (%) | < 0.001 | 0.0653 | < 0.001 |
 | 10 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
-| 10 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.749 | < 0.001 |
-| 1 us ramp, VREF overshoot (%) | < 0.001 | 0.0748 | < 0.001 |
+| 10 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.806 | < 0.001 |
+| 1 us ramp, VREF overshoot (%) | < 0.001 | 0.0722 | < 0.001 |
 | 1 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
-| 1 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.86 | < 0.001 |
+| 1 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.864 | < 0.001 |
 | 1 us ramp, VREF and VREF2 errors at 1 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
-| Restart after 1 ms at 0 V, VREF overshoot (%) | 0.212 | 0.0455 | 0.208 |
-| Restart, VREF2 overshoot (%) | 0.344 | < 0.001 | 0.226 |
-| Start from pcas held at AVDD, VREF overshoot (%) | < 0.001 | 0.0751 | < 0.001 |
+| Restart after 1 ms at 0 V, VREF overshoot (%) | 0.190 | 0.0423 | 0.186 |
+| Restart, VREF2 overshoot (%) | 0.315 | < 0.001 | 0.203 |
+| Start from pcas held at AVDD, VREF overshoot (%) | < 0.001 | 0.0719 | < 0.001 |
 | Start from pcas held at AVDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
 
 The benches ramp the supply in 1 us and 10 us from 0 V, and the restart bench returns it over
-1 ms. Slower ramps, up to the 10 ms of a slow supply, were not simulated. At the three crossings of the crossing record
-(commit 49e0b47) the overshoots are at most 1.74 % for VREF and 1.37 % for VREF2 (brown-out at
-ff_low_hot_bcs), and VREF2 is within 0.92 % of its level 0.5 ms after every start.
+1 ms. Slower ramps, up to the 10 ms of a slow supply, were not simulated. At the three crossings
+of the crossing record the overshoots are at most 1.39 % for VREF and 1.07 % for VREF2
+(brown-out at ff_low_hot_bcs), and VREF2 is within 0.89 % of its level 0.5 ms after every
+start.
 
-The brown-out can lift VREF by up to 3.2 % and VREF2 by up to 2.7 % for some tens of
+The brown-out can lift VREF by up to 2.7 % and VREF2 by up to 2.2 % for some tens of
 microseconds after the supply returns (ff_hot and tt), and during the dip to 1.2 V the
 outputs are not regulated. A system that must hold the laser bias through a brown-out should
 gate the DACs on a supply monitor, as it would for any reference.
 
 ## Noise
 
-![Output noise density at code 8](output_noise.png)
+![Output noise density of VREF and VREF2 at code 8](output_noise.png)
 
-The output noise comes from one ngspice noise analysis a corner on the extracted layout, at
-code 8 with 2 pF on VREF and a noiseless supply (output noise record, `make noise` at commit
-f2f9ebb). The density is flat at about 0.87 uV/sqrt(Hz) from a few hundred Hz to about 10 kHz
-and falls above that, and MOS flicker noise sets it below about 100 Hz.
+The output noise comes from one ngspice noise analysis of each output a corner on the extracted
+layout, at code 8 with 2 pF on each output and a noiseless supply (output noise record, `make
+noise` at commit 0683424). VREF's density is flat at about 0.87 uV/sqrt(Hz) from a few hundred
+Hz to about 10 kHz and falls above that, and MOS flicker noise sets it below about 100 Hz.
 
-| Corner | 10 Hz (nV/sqrt(Hz)) | 1 kHz (nV/sqrt(Hz)) | 100 kHz (nV/sqrt(Hz)) | 0.1 to 10 Hz (uV pk-pk) | 10 Hz to 100 kHz (uV rms) |
-|---|---|---|---|---|---|
-| tt | 3122 | 867 | 79.1 | 152 | 101 |
-| ss_cold | 3085 | 875 | 66.6 | 150 | 94 |
-| ff_hot | 3203 | 874 | 96.0 | 156 | 111 |
+| Corner | Output | 10 Hz (nV/sqrt(Hz)) | 1 kHz (nV/sqrt(Hz)) | 100 kHz (nV/sqrt(Hz)) | 0.1 to 10 Hz (uV pk-pk) | 10 Hz to 100 kHz (uV rms) |
+|---|---|---|---|---|---|---|
+| tt | VREF | 3122 | 869 | 84.4 | 152 | 109 |
+| ss_cold | VREF | 3085 | 878 | 71.9 | 150 | 104 |
+| ff_hot | VREF | 3164 | 867 | 102.0 | 154 | 115 |
+| tt | VREF2 | 2852 | 712 | 87.8 | 139 | 106 |
+| ss_cold | VREF2 | 3168 | 1525 | 68.1 | 142 | 123 |
+| ff_hot | VREF2 | 2836 | 547 | 106.4 | 140 | 85 |
 
 The MOS devices give nearly all of it. Their thermal noise sets the wideband figure and their
-flicker noise the 0.1 to 10 Hz figure, and the npn13G2 adds at most 6.2 uV rms from 10 Hz to
-100 kHz. A converter that takes VREF over a bandwidth of 100 kHz sees about 100 uV rms of it.
-Noise on AVDD adds to these figures through the supply rejection.
+flicker noise the 0.1 to 10 Hz figure, and the npn13G2 adds at most 6.5 uV rms to VREF from
+10 Hz to 100 kHz. VREF2's density at 1 kHz differs most between the corners (0.55 to 1.5
+uV/sqrt(Hz)); the record gives its sources device class by device class. A converter that takes
+VREF over a bandwidth of 100 kHz sees about 110 uV rms of it. Noise on AVDD adds to these
+figures through the supply rejection.
 
 ## Output
 
-![Loop gain of the follower at tt](loop_gain.png)
+![Loop gain of VREF's follower at tt](loop_gain.png)
 
-The follower's loop gain at tt has 64.2 dB at DC, a unity-gain frequency of 59.2 kHz and a
-phase margin of 86.2° with the 2 pF load (figure from `make plots` at commit 93ce5a5,
-extracted). The phase margin at every corner is 85.8 to 86.6° (release run).
+The figure shows the loop gain of VREF's follower at tt, with 64.2 dB at DC, a unity-gain
+frequency of 58.4 kHz and a phase margin of 85.4° with the 2 pF load (`make plots` at commit
+6eaa1e6, extracted). The phase margin at every corner is 85.2 to 85.5° for VREF's follower and 85.3 to
+86.1° for the tap follower (release run).
 
-The follower runs on a tail current of about 0.4 uA, so its closed-loop output resistance is
-about 300 kOhm. A DC current into or out of VREF moves VREF by that current times the output
-resistance, and no other figure in this datasheet includes it (output drive record,
-extracted, code 8):
+A DC current into or out of an output moves it by that current times the follower's
+closed-loop output resistance, and no other figure in this datasheet includes it (output drive
+record, `make drive` at commit 0683424, extracted, code 8, each output loaded while the other
+is unloaded):
 
-| Corner | VREF unloaded (V) | Output resistance (kOhm) | Load for 0.1 % (nA) | VREF change at 10 nA (mV) |
+| Corner | Output | Unloaded (V) | Output resistance (kOhm) | Load for 0.1 % (nA) |
 |---|---|---|---|---|
-| tt | 1.05994 | 303 | 3.50 | 3.03 |
-| ss_cold | 1.06707 | 331 | 3.22 | 3.31 |
-| ff_hot | 1.05170 | 281 | 3.74 | 2.81 |
+| tt | VREF | 1.05994 | 303 | 3.50 |
+| ss_cold | VREF | 1.06707 | 331 | 3.22 |
+| ff_hot | VREF | 1.05198 | 279 | 3.76 |
+| tt | VREF2 | 0.47023 | 1350 | 0.35 |
+| ss_cold | VREF2 | 0.47007 | 1484 | 0.32 |
+| ff_hot | VREF2 | 0.47001 | 1238 | 0.38 |
 
 Source and sink are the same to within the sweep's resolution. If your load draws DC current,
-for example the reference input of a switched-capacitor converter, you must buffer VREF
-or budget the shift from this table.
+for example the reference input of a switched-capacitor converter, you must buffer the output
+or budget the shift from this table. The unloaded levels at ff_hot lie 0.28 mV (VREF) and
+0.14 mV (VREF2) above the release run's; the cause of that difference was not traced.
 
 ## Trim
 
@@ -366,55 +423,55 @@ the untrimmed part at two temperatures and picks the code from the difference.
 1. Apply code 8 (TRIM3 high, TRIM2 to TRIM0 low) and AVDD = 3.3 V, with 2 pF on VREF.
 2. Read VREF at 27 °C and at 70 °C, and form d = V(70 °C) - V(27 °C) in mV.
 3. Pick the code, from 0 to 15, whose predicted difference
-   d + 4.067 mV x ln((code + 5.3) / 13.3) lies nearest to -0.956 mV.
+   d + 4.068 mV x ln((code + 5.3) / 13.3) lies nearest to -0.957 mV.
 4. Hold the trim pins at that code for the life of the part. A reading that asks for more
    than half a code past 0 or 15 gets the end code, and the part is reported as clipped.
 
-The same map as a table, printed by `python3 -m nair.trim --codes` at commit f2f9ebb: a part
+The same map as a table, printed by `python3 -m nair.trim --codes` at commit 6eaa1e6: a part
 gets the code whose row holds its d, from the first value up to below the second.
 
 | Code | d from (mV) | d below (mV) |
 |---|---|---|
 | 0 | +2.434 |  |
 | 1 | +1.783 | +2.434 |
-| 2 | +1.223 | +1.783 |
-| 3 | +0.730 | +1.223 |
+| 2 | +1.222 | +1.783 |
+| 3 | +0.730 | +1.222 |
 | 4 | +0.291 | +0.730 |
-| 5 | -0.105 | +0.291 |
-| 6 | -0.466 | -0.105 |
-| 7 | -0.797 | -0.466 |
-| 8 | -1.103 | -0.797 |
-| 9 | -1.388 | -1.103 |
-| 10 | -1.654 | -1.388 |
-| 11 | -1.904 | -1.654 |
-| 12 | -2.140 | -1.904 |
-| 13 | -2.362 | -2.140 |
-| 14 | -2.573 | -2.362 |
-| 15 |  | -2.573 |
+| 5 | -0.106 | +0.291 |
+| 6 | -0.467 | -0.106 |
+| 7 | -0.798 | -0.467 |
+| 8 | -1.104 | -0.798 |
+| 9 | -1.389 | -1.104 |
+| 10 | -1.656 | -1.389 |
+| 11 | -1.906 | -1.656 |
+| 12 | -2.141 | -1.906 |
+| 13 | -2.363 | -2.141 |
+| 14 | -2.574 | -2.363 |
+| 15 |  | -2.574 |
 
-A reading above +3.189 mV or below -2.775 mV is clipped. The nominal part reads -0.711 mV at
+A reading above +3.189 mV or below -2.776 mV is clipped. The nominal part reads -0.712 mV at
 tt and gets code 7.
 
-The map's constants were fitted to every code at tt without mismatch, on the extracted
-layout, with `python3 -m nair.trim --characterise`, and a refit at commit 93ce5a5 gave the same
-numbers (trim tolerance record). The target of -0.956 mV is not zero, because a level box on
-the parabola of VREF needs a slightly falling d. Each code adds the same npn current to a
-growing total, so the step of d shrinks from 0.70 mV (code 0 to 1) to 0.205 mV (code 14 to 15),
-and the code also moves VREF at 27 °C from 1.0334 V at code 0 to 1.0717 V at code 15 at tt.
+The map's constants were fitted to every code at tt without mismatch, on the extracted layout,
+by the characterisation of the trim tolerance record. The target of -0.957 mV is not zero,
+because a level box on the parabola of VREF needs a slightly falling d. Each code adds the same
+npn current to a growing total, so the step of d shrinks from 0.701 mV (code 0 to 1) to 0.205
+mV (code 14 to 15), and the code also moves VREF at 27 °C from 1.0334 V at code 0 to 1.0717 V
+at code 15 at tt.
 
 The tester must read d within ±0.1 mV and hold the part within ±1 °C of both set points. At
-code 8, VREF moves by +18.3 uV/°C at 27 °C and -49.7 uV/°C at 70 °C, so the worst sum of both
-errors is 0.168 mV, 82 % of the least step of d, and no part moves by more than one code. The
-trim tolerance record ran the trim of the same 30 samples at tt with each error applied in
-each direction (extracted):
+code 8, VREF moves by +18.3 uV/°C at 27 °C and -49.8 uV/°C at 70 °C, so the worst sum of both
+errors is 0.168 mV, 82 % of the least step of d (0.205 mV), and no part moves by more than one
+code. The trim tolerance record (`make trim-tolerance` at commit 6eaa1e6, extracted) ran the
+trim of the same 30 samples at tt with each error applied in each direction:
 
 | Tester error | Codes moved (of 30) | Box TC after trim, mean + 2 sigma (ppm/°C) |
 |---|---|---|
-| none | 0 | 15.72 |
-| d read 0.1 mV high | 15 | 17.06 |
-| d read 0.1 mV low | 5 | 16.30 |
-| part 1 °C warm at both set points | 4 | 16.14 |
-| part 1 °C cold at both set points | 12 | 16.58 |
+| none | 0 | 15.51 |
+| d read 0.1 mV high | 6 | 16.54 |
+| d read 0.1 mV low | 12 | 16.77 |
+| part 1 °C warm at both set points | 9 | 16.33 |
+| part 1 °C cold at both set points | 2 | 15.57 |
 
 Every move was by one code, no part was clipped, and the worst case stays far inside the
 specification's 40 ppm/°C.
@@ -455,17 +512,18 @@ macro.
 .control
 pre_osdi build/model/nair.osdi
 .endc
-.model nair_tt nair tnom=27 xti=2.3 nf=1.024865024 eg=0.9199922357 log_ratio=18.5888273
-+ m=-2.758777514 w=4.742102726 vptat0=0.5127862684 ptat_tc=-5.218473137e-05
-+ ptat_offset=-0.02037268539 ptat_vbe=0.01347204433 vos0=-0.0002298815501
-+ vos_tc=-7.410823884e-07 vnom=3.3 line=4.133549824e-05 fz1=9.377134524 fz2=89554.77081
-+ fp1=15128.4655 fp2=15128.48928 rout=303262.34 cff=1.646275696e-14 idd=7.822003115e-07
-+ tap_div=0.4538023609 tap_div_tc=-3.175872892e-05 tap_step0=0.005751191443
-+ tap_curve=-7.249814079e-08 tap_offset=-0.0167264033 tap_vos0=9.917592205e-05
-+ tap_vos_tc=-4.792649027e-07 tap_line=0.000478118726 tap_fz1=154.8353211 tap_fz2=204996.0888
-+ tap_fp1=10810.61358 tap_fp2=33562.6915 tap_rout=1380633.174 tap_cff=1.257041649e-14
+.model nair_tt nair tnom=27 xti=2.3 nf=1.024866132 eg=0.9199924516 log_ratio=18.58880361
++ m=-2.758766076 w=4.742111941 vptat0=0.5127854273 ptat_tc=-5.217939588e-05
++ ptat_offset=-0.02037183185 ptat_vbe=0.01347202574 vos0=-0.0002298815825
++ vos_tc=-7.410832277e-07 vnom=3.3 line=4.134349576e-05 fz1=10.55343373 fz2=89270.56129
++ fp1=15243.22801 fp2=15243.22785 rout=303262.395 cff=1.564907109e-14 idd=7.822001836e-07
++ tap_div=0.4538023555 tap_div_tc=-3.175972238e-05 tap_step0=0.005751253018
++ tap_curve=-7.248681634e-08 tap_offset=-0.01672646009 tap_vos0=9.917586005e-05
++ tap_vos_tc=-4.792644643e-07 tap_line=0.0004781554651 tap_fz1=170.530407
++ tap_fz2=257003.3105 tap_fp1=35745.94742 tap_fp2=11060.53238 tap_rout=1380633.346
++ tap_cff=1.195301497e-14
 vsupply avdd 0 dc 3.3
-nref avdd 0 vref vref vref2 vref2 0 avdd avdd 0 nair_tt
+nref avdd 0 vref vref vref2 vref2 avdd avdd avdd 0 nair_tt
 cload vref 0 2p
 cload2 vref2 0 2p
 .control
@@ -475,49 +533,49 @@ print v(vref) v(vref2)
 .end
 ```
 
-The instance above is at code 6 (TRIM1 and TRIM2 high), with 2 pF on each output. Run with
-ngspice-45 on the model built at commit 49bf249, this deck printed v(vref) = 1.055358 V and
-v(vref2) = 0.4681524 V. An operating point of the extracted transistors at code 6 and 27 °C at
-tt (the same netlist as the runs below, run once through the bench's simulator for this
-comparison) gave 1.055362 V and 0.468145 V. The cards of the three corners were fitted by the
-runs named under Accuracy of the model:
+The instance above is at code 7 (TRIM0 to TRIM2 high), the code that the production trim gives
+the nominal part at tt, with 2 pF on each output, and its card is the one that the release
+run's model bench fitted at tt. Run with ngspice-45 on the model built by `make model` at commit
+6eaa1e6, this deck printed v(vref) = 1.057750 V and v(vref2) = 0.4692375 V. The same bench's
+sweep of the extracted transistors at code 7 read 1.0577510 V and 0.4692293 V at 27 °C. The
+cards of the three corners were fitted by the runs named under Accuracy of the model:
 
 | Parameter | tt | ss_cold | ff_hot | Meaning |
 |---|---|---|---|---|
-| nf | 1.024865024 | 1.024916351 | 1.024829355 | emission coefficient of V_BE |
-| eg | 0.9199922357 | 0.9198984313 | 0.918165096 | effective band gap (V) |
-| log_ratio | 18.5888273 | 18.83978869 | 18.4112748 | ln of unit current over saturation current at tnom |
-| m | -2.758777514 | -2.747945694 | -2.838223363 | temperature exponent of the unit current |
-| w | 4.742102726 | 4.750863117 | 4.739889855 | main leg in trim units |
-| vptat0 | 0.5127862684 | 0.5125307641 | 0.5130744669 | PTAT voltage at tnom (V) |
-| ptat_tc | -5.218473137e-05 | -4.964216061e-05 | -5.493887842e-05 | second-order term of the PTAT voltage (1/K) |
-| ptat_offset | -0.02037268539 | -0.01848038034 | -0.02223484287 | constant part of the PTAT voltage (V) |
-| ptat_vbe | 0.01347204433 | 0.01418562567 | 0.01274477051 | share of V_BE in the PTAT voltage |
-| vos0 | -0.0002298815501 | -0.000201725045 | -0.0002635479806 | follower offset at tnom (V) |
-| vos_tc | -7.410823884e-07 | -7.028866116e-07 | -8.095575804e-07 | follower offset drift (V/K) |
+| nf | 1.024866132 | 1.02491663 | 1.024829457 | emission coefficient of V_BE |
+| eg | 0.9199924516 | 0.9198988443 | 0.9181650256 | effective band gap (V) |
+| log_ratio | 18.58880361 | 18.83978264 | 18.41127267 | ln of unit current over saturation current at tnom |
+| m | -2.758766076 | -2.747929553 | -2.838225631 | temperature exponent of the unit current |
+| w | 4.742111941 | 4.750865766 | 4.739890806 | main leg in trim units |
+| vptat0 | 0.5127854273 | 0.5125307686 | 0.5130737151 | PTAT voltage at tnom (V) |
+| ptat_tc | -5.217939588e-05 | -4.964197846e-05 | -5.493287123e-05 | second-order term of the PTAT voltage (1/K) |
+| ptat_offset | -0.02037183185 | -0.01848045806 | -0.02223430871 | constant part of the PTAT voltage (V) |
+| ptat_vbe | 0.01347202574 | 0.01418575584 | 0.0127451637 | share of V_BE in the PTAT voltage |
+| vos0 | -0.0002298815825 | -0.0002017250594 | -0.0002635479948 | follower offset at tnom (V) |
+| vos_tc | -7.410832277e-07 | -7.028850179e-07 | -8.095567902e-07 | follower offset drift (V/K) |
 | vnom | 3.3 | 3 | 3.6 | supply at which the DC fit was made (V) |
-| line | 4.133549824e-05 | 3.209936818e-06 | 0.0001890767198 | DC gain from AVDD to VREF |
-| fz1 | 9.377134524 | 0.6499358545 | 51.01179916 | first zero of VREF's supply path (Hz) |
-| fz2 | 89554.77081 | 79495.92416 | 78524.609 | second zero (Hz) |
-| fp1 | 15128.4655 | 12917.65018 | 16592.45843 | first pole (Hz) |
-| fp2 | 15128.48928 | 12917.65683 | 16592.4574 | second pole (Hz) |
-| rout | 303262.34 | 331645.985 | 279574.885 | output resistance of VREF (ohm) |
-| cff | 1.646275696e-14 | 1.530959151e-14 | 1.76337759e-14 | capacitance from AVDD to VREF (F) |
-| idd | 7.822003115e-07 | 6.208525098e-07 | 1.220618267e-06 | supply current (A) |
-| tap_div | 0.4538023609 | 0.4494103982 | 0.4554928472 | share of vraw in the tap at tnom |
-| tap_div_tc | -3.175872892e-05 | 6.669821955e-05 | -0.0002320340431 | drift of that share (1/K) |
-| tap_step0 | 0.005751191443 | -0.01006958247 | 0.03470278033 | PTAT term of the tap at tnom (V) |
-| tap_curve | -7.249814079e-08 | -2.548968228e-08 | -1.874156819e-07 | second-order term of the tap (V/K²) |
-| tap_offset | -0.0167264033 | 0.0003416890405 | -0.04388016566 | constant part of the tap (V) |
-| tap_vos0 | 9.917592205e-05 | 0.0001319487669 | 6.132289601e-05 | tap follower offset at tnom (V) |
-| tap_vos_tc | -4.792649027e-07 | -4.081919058e-07 | -5.637456679e-07 | tap follower offset drift (V/K) |
-| tap_line | 0.000478118726 | 0.0003510771114 | 0.0008829134872 | DC gain from AVDD to VREF2 |
-| tap_fz1 | 154.8353211 | 25.1913018 | 479.4590538 | first zero of VREF2's supply path (Hz) |
-| tap_fz2 | 204996.0888 | 233462.5841 | 27087.96371 | second zero (Hz) |
-| tap_fp1 | 10810.61358 | 3765.487074 | 12962.88976 | first pole (Hz) |
-| tap_fp2 | 33562.6915 | 3765.479145 | 12962.88631 | second pole (Hz) |
-| tap_rout | 1380633.174 | 1535858.089 | 1254570.089 | output resistance of VREF2 (ohm) |
-| tap_cff | 1.257041649e-14 | 1.374353619e-14 | 1.306021027e-14 | capacitance from AVDD to VREF2 (F) |
+| line | 4.134349576e-05 | 3.215543857e-06 | 0.0001990207556 | DC gain from AVDD to VREF |
+| fz1 | 10.55343373 | 0.7327022262 | 57.96233774 | first zero of VREF's supply path (Hz) |
+| fz2 | 89270.56129 | 79264.17578 | 78297.82155 | second zero (Hz) |
+| fp1 | 15243.22801 | 13000.09931 | 16365.06592 | first pole (Hz) |
+| fp2 | 15243.22785 | 13000.10188 | 16365.08835 | second pole (Hz) |
+| rout | 303262.395 | 331649.9875 | 279573.9425 | output resistance of VREF (ohm) |
+| cff | 1.564907109e-14 | 1.456670782e-14 | 1.67655821e-14 | capacitance from AVDD to VREF (F) |
+| idd | 7.822001836e-07 | 6.208526265e-07 | 1.220618365e-06 | supply current (A) |
+| tap_div | 0.4538023555 | 0.4494112354 | 0.4554929894 | share of vraw in the tap at tnom |
+| tap_div_tc | -3.175972238e-05 | 6.666028814e-05 | -0.000232058177 | drift of that share (1/K) |
+| tap_step0 | 0.005751253018 | -0.01006411064 | 0.03470625498 | PTAT term of the tap at tnom (V) |
+| tap_curve | -7.248681634e-08 | -2.547622015e-08 | -1.874144276e-07 | second-order term of the tap (V/K²) |
+| tap_offset | -0.01672646009 | 0.000335303427 | -0.04388379126 | constant part of the tap (V) |
+| tap_vos0 | 9.917586005e-05 | 0.0001319488182 | 6.132282769e-05 | tap follower offset at tnom (V) |
+| tap_vos_tc | -4.792644643e-07 | -4.081941129e-07 | -5.637464562e-07 | tap follower offset drift (V/K) |
+| tap_line | 0.0004781554651 | 0.0003511102483 | 0.0008872335886 | DC gain from AVDD to VREF2 |
+| tap_fz1 | 170.530407 | 26.76656523 | 518.0205469 | first zero of VREF2's supply path (Hz) |
+| tap_fz2 | 257003.3105 | 298499.9527 | 27620.86348 | second zero (Hz) |
+| tap_fp1 | 35745.94742 | 3839.897584 | 12863.83068 | first pole (Hz) |
+| tap_fp2 | 11060.53238 | 3839.88599 | 12863.86357 | second pole (Hz) |
+| tap_rout | 1380633.346 | 1535849.725 | 1254569.772 | output resistance of VREF2 (ohm) |
+| tap_cff | 1.195301497e-14 | 1.305531522e-14 | 1.239649271e-14 | capacitance from AVDD to VREF2 (F) |
 
 The instance parameters area, e_main, e_bit0 to e_bit3, d_ptat and offset describe one
 mismatched part (npn area, relative errors of the main and bit legs, PTAT error in thermal
@@ -528,22 +586,19 @@ the stack through vraw, and offset moves VREF alone.
 
 At the code that the production trim picks for the nominal part, the model stays within
 0.020 mV of the extracted transistors in VREF and within 0.026 mV in VREF2 from 0 to 70 °C at
-every corner, against the specification's 2 mV for each. The runs are `signoff sim
-signoff/nair.toml model --corner CORNER -j 1` on the tree of commit 49bf249, with the extracted
-layout of `make netlist` at that commit (run folders tt_5, ss_cold_2 and ff_hot_2). The
-largest difference over every fitted sweep also covers every code and both supply ends.
+every corner, against the specification's 2 mV for each (rows model_agreement and
+model_agreement2). The figures are those of the model bench in the release run (section
+Verification), on the extracted layout of `make netlist` at commit 6eaa1e6. The largest
+difference over every fitted sweep also covers every code and both supply ends.
 
 | Corner | Trimmed code | Output | Largest difference at that code (mV) | Largest difference over every fitted sweep (mV) | Supply rejection at 100 Hz, transistors / model (dB) |
 |---|---|---|---|---|---|
-| tt | 7 | VREF | 0.020 | 0.058 | 66.99 / 67.02 |
-| tt | 7 | VREF2 | 0.026 | 0.058 | 64.77 / 64.81 |
-| ss_cold | 4 | VREF | 0.014 | 0.054 | 66.11 / 66.07 |
-| ss_cold | 4 | VREF2 | 0.016 | 0.089 | 56.91 / 56.78 |
-| ff_hot | 10 | VREF | 0.017 | 0.080 | 67.54 / 67.56 |
-| ff_hot | 10 | VREF2 | 0.023 | 0.229 | 60.86 / 60.88 |
-
-VREF2's largest fitted difference at ff_hot is at the 3.0 V end of the supply, 0.6 V from that
-corner's vnom, where the tap's line sensitivity is no longer linear.
+| tt | 7 | VREF | 0.020 | 0.058 | 68.00 / 68.03 |
+| tt | 7 | VREF2 | 0.026 | 0.057 | 65.00 / 65.04 |
+| ss_cold | 4 | VREF | 0.014 | 0.054 | 67.13 / 67.09 |
+| ss_cold | 4 | VREF2 | 0.016 | 0.089 | 57.41 / 57.27 |
+| ff_hot | 10 | VREF | 0.017 | 0.086 | 67.95 / 67.97 |
+| ff_hot | 10 | VREF2 | 0.023 | 0.231 | 60.85 / 60.86 |
 
 The model bench also draws 1000 model instances a corner (seed 1) whose errors come from the
 kit's mismatch coefficients and the extracted netlist's device sizes, with each npn13G2 drawn
@@ -552,14 +607,14 @@ same runs:
 
 | Corner | Box TC before trim, mean + 2 sigma (ppm/°C) | Box TC after trim, mean | Sigma | Mean + 2 sigma | Spread before / after trim (%) | Codes |
 |---|---|---|---|---|---|---|
-| tt | 20.87 | 14.54 | 0.68 | 15.91 | 0.265 / 0.249 | 5: 1, 6: 128, 7: 553, 8: 301, 9: 17 |
-| ss_cold | 36.84 | 14.68 | 0.88 | 16.44 | 0.263 / 0.252 | 3: 16, 4: 509, 5: 463, 6: 12 |
-| ff_hot | 24.54 | 14.57 | 0.47 | 15.52 | 0.267 / 0.243 | 8: 49, 9: 366, 10: 474, 11: 104, 12: 7 |
+| tt | 20.87 | 14.54 | 0.68 | 15.91 | 0.265 / 0.249 | 5: 1, 6: 128, 7: 555, 8: 299, 9: 17 |
+| ss_cold | 36.84 | 14.69 | 0.89 | 16.47 | 0.263 / 0.253 | 3: 17, 4: 509, 5: 462, 6: 12 |
+| ff_hot | 24.54 | 14.57 | 0.47 | 15.52 | 0.267 / 0.244 | 8: 51, 9: 364, 10: 475, 11: 103, 12: 7 |
 
 The specification's stretch figure of 20 ppm/°C for the model's mean + 2 sigma after trim is
-met at every corner. The model's mean + 2 sigma after trim lies within 0.6 ppm/°C of the
+met at every corner. The model's mean + 2 sigma after trim lies within 0.5 ppm/°C of the
 transistor mismatch record at each corner, and before trim within 1.2 ppm/°C. Its spreads of
-VREF are lower than the record's (0.25 against 0.30 % after trim). The model draws mismatch
+VREF are lower than the record's (0.24 to 0.25 against 0.32 to 0.33 % after trim). The model draws mismatch
 for the npn13G2, the leg mirrors, the stack and the follower's pair and mirror, but none for
 the ISQ source, the cascodes or the start-up, which the transistor samples include.
 
@@ -584,28 +639,28 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
 ## Caveats
 
 - npn13G2's model card states a V_BE range of 0.65 to 0.96 V. nair runs each device at about
-  20 nA at code 8, where V_BE lies between 0.45 and 0.62 V over every code, corner and
-  temperature (the release run's model bench sweeps, extracted). The kit states nothing for
-  the card below its range, so the absolute level of VREF and its curvature carry more model
-  risk than the figures above show. The trim corrects the linear part of the TC on every
-  part, and its reach of at least three codes on each side at every corner is the margin for
-  that risk.
+  20 nA at code 8, where V_BE lies between 0.453 and 0.621 V over every code, corner and
+  temperature (the model bench's sweeps in the release run, extracted). The kit states nothing for the card below
+  its range, so the absolute level of VREF and its curvature carry more model risk than the
+  figures above show. The trim corrects the linear part of the TC on every part, and its reach
+  of at least three codes on each side at every corner is the margin for that risk.
 - signoff's extraction rebuilds each npn13G2 with the kit's self-heating switched on, and the
-  release-2 figures come from a copy of it with selft=0 on every npn13G2, because the
-  self-heating stalled the start-up transient at tt. At about 20 nA and 0.56 V the heating of
-  each device is well below 1 mK.
-- sigma/mean of VREF after trim is 0.306 to 0.314 % at the three corners (release 1, 300
-  samples) and 0.293 to 0.302 % on the final drawing of release 2 (300 samples, commit
-  49e0b47), just above the design plan's budget of 0.3 % at two corners. VREF2 misses two
-  budgets of the plan over the same 300 samples: its spread after trim is 0.58 to 0.59 %
-  against 0.5 %, and its box TC after trim reaches 31.5 ppm/°C on one sample at ff_hot against
-  30 ppm/°C. In a brown-out VREF2 rises up to 2.7 % and VREF up to 3.2 % against the plan's
-  2 %, and after a drop-out at ss_cold VREF2 is 1.01 % off 0.5 ms after the return against the
-  plan's 1 %. The specification's limits and the project's rows are met in each case.
+  figures here come from a copy of it with selft=0 on every npn13G2 (`make netlist`), because
+  the self-heating stalled the start-up transient at tt. At about 20 nA and 0.56 V the heating
+  of each device is well below 1 mK.
+- The design plan's budgets that are missed, each after three recorded attempts (list of open
+  items, signoff/pending): sigma/mean of VREF after trim is 0.320 to 0.326 % against 0.3 %, and
+  of VREF2 0.549 to 0.565 % against 0.5 %; VREF2's box TC after trim reaches 33.5 ppm/°C on one
+  of 300 samples at ff_hot against 30 ppm/°C; in a brown-out VREF rises up to 2.67 % and VREF2
+  up to 2.20 % against 2 %. The specification's limits and the project's rows are met in each
+  case.
+- VREF2's lasting shift under the 25 MHz square wave is still moving after 200 us at the slow
+  and cold corners (0.53 mV at 200 us at ss_cold_bcs against the plan's 1 mV, section Supply
+  rejection), so its settled value is not read, and it stays on the list of open items.
 - Only the three corners above and the three crossings of the crossing record were simulated.
   The crossing record (slow and cold with best-case passives and HBT; fast and hot at 3.0 V
   with worst-case and with best-case passives and HBT) meets every row of both outputs at
-  every crossing on the extracted layout with the tap, and so does its brown-out to 1.5 V.
+  every crossing on the extracted layout, and so does its brown-out to 1.5 V and 1.2 V.
 
 ## Layout
 
@@ -625,58 +680,59 @@ between the columns of vraw and the start-up's arm. Every pin is the top of its 
 column at the top edge (section Pins), and the obstructions of the LEF cover the rest of the
 outline on every metal. The layout configuration `signoff run signoff/nair_core.toml` passed
 the kit's DRC, LVS, extraction and signoff's lef check on the working copy that became commit
-bc50bde, which drew the pins.
+bc50bde, which drew the pins, and neither the layout script nor that configuration has changed
+since.
 
 ## Sources
 
 | Name | Run | Netlist |
 |---|---|---|
-| release run | `signoff run signoff/nair.toml --release` at commit 95c3f93, quoted below (release 1, without the tap) | extracted, sha256 d6a03473561c |
-| release-2 run | `signoff run signoff/nair.toml` on the tree of commit 66089b7 (with the tap), SIGNOFF PASS | extracted with selft=0 on every npn13G2 (`make netlist`) |
-| mismatch record | Trim over mismatch, `make mismatch` at commit 337a197, 300 samples a corner (release 1; the record as it stood at that commit) | extracted, sha256 d6a03473561c |
-| release-2 mismatch record | Trim over mismatch, `make mismatch` at commit 6a820db, 300 samples a corner, both outputs | extracted with selft=0 on every npn13G2, sha256 2a407a457609 |
-| output drive record | Output drive, `make drive` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
-| output noise record | Output noise, `make noise` at commit f2f9ebb | extracted, sha256 d6a03473561c |
-| trim tolerance record | Trim at the tester's accuracy, `make trim-tolerance` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
-| characterisation record | nair characterisation, `make characterize` and `make plots` at commit 5a2a42d | extracted, circuits sha256 b052bd47e8a4 |
-| figures | `make plots` at commit 93ce5a5 | extracted, sha256 d6a03473561c |
-| crossing record | Crossings of the specification's ranges, `make crossings` at commit 49e0b47 (with the supply-event changes) | extracted with selft=0 on every npn13G2, sha256 c41f815f5469 |
-| release-2 supply-event run | `signoff run signoff/nair.toml` on the tree of commit 49e0b47 | extracted with selft=0 on every npn13G2, sha256 c41f815f5469 |
-| release-2 final mismatch record | Trim over mismatch, `make mismatch` at commit 49e0b47, 300 samples a corner, both outputs | extracted with selft=0 on every npn13G2 |
+| release run | `signoff run signoff/nair.toml --release -j 6` on the tree of commit 6eaa1e6, quoted under Verification | extracted with selft=0 on every npn13G2 (`make netlist`), signoff's copy sha256 21750822109e |
+| mismatch record | Trim over mismatch, `make mismatch` at commit 6eaa1e6, 300 samples a corner, both outputs | the same |
+| crossing record | Crossings of the specification's ranges, `make crossings` at commit 6eaa1e6 | the same |
+| long ripple record | Ripple over a long square wave, `make ripple-record` at commit 6eaa1e6 | the same |
+| trim tolerance record | Trim at the tester's accuracy, `make trim-tolerance` at commit 6eaa1e6 | the same |
+| figures run | `make plots` at commit 6eaa1e6 | the same |
+| output drive record | Output drive, `make drive` at commit 0683424 | build/extracted/nair_core_selft0.spice, sha256 a39a34eb3ef5, from which signoff's copy above is made |
+| output noise record | Output noise, `make noise` at commit 0683424 | the same as the output drive record |
 
-Every release-1 run simulated the same extracted netlist of the macro without the tap, except
-the characterisation record, which names the circuits' digest that the others also share. The
-release-2 run simulated the macro with the tap.
+Commits 0683424 and 6eaa1e6 hold the same circuits (sha256 2b7630fc2936) and the same layout
+script, and `make netlist` at both gives the netlist of sha256 a39a34eb3ef5; between them only
+the record scripts, the trim map and the documents changed. Release 1, without the tap, was
+signed off by `signoff run signoff/nair.toml --release` at commit 95c3f93, and the datasheet of
+that commit gives its figures.
 
 ## Verification
 
-The release-2 supply-event run, `signoff run signoff/nair.toml -j 2` on the tree of commit
-49e0b47 with the specification's lock beside it, ended SIGNOFF PASS: lock 2 of 2, spec 72 of 72
-rows in 2836 s, faults 6 of 6 in 1034 s. The `--release` run of release 2 has not been made;
-the list of open items (signoff/pending) names what it would still find open.
-
-
-The release run, `signoff run signoff/nair.toml --release` at commit 95c3f93, took 15 min
-12 s on 8 cores. The work tree then also held the output drive and figure scripts of commit
-13c7ab1, which no bench of the run reads. It printed:
+The release run, `signoff run signoff/nair.toml --release -j 6` on the tree of commit 6eaa1e6
+(clean, after `make model` and `make netlist`), with the specification's lock beside it, took
+about 35 min on 6 of 8 cores, while two records ran on the other two: 1056 s for the 73 rows at
+the three corners and 1055 s for the 6 planted faults. It printed:
 
 ```
 signoff 1.6c: nair (models, ihp-sg13g2); logs in build/signoff/nair
-N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
 N/A   reference    no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
-N/A   logic        no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
 N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
 N/A   rebuilt      no [[rebuilt]] view is listed
 PASS  lock         2 of 2 items passed, 0 s
-PASS  spec         25 of 25 items passed, 627 s
+PASS  spec         73 of 73 items passed, 1056 s
         note: idd: the specification states the supply current at 3.3 V, 27 °C and the typical process only
-        note: stretch row tc_model, met: 16.4503 ppm/°C (at most 20) at ss_cold; 3 values from 15.506 to 16.45
+        note: stretch row tc_model, met: 16.4725 ppm/°C (at most 20) at ss_cold; 3 values from 15.516 to 16.473
         note: vref_typical: the main function is held at the typical corner alone by this row and at every corner by vref
+        note: vref2_typical: the tap's main function is held at the typical corner alone by this row and at every corner by vref2
+        note: vref2_spread: the spread of VREF2 is held at the typical corner, as vref_spread holds VREF's
+        note: vref2_level_typical: the level of VREF2 is held within 5 % of the first cut's 0.4686 V at the typical corner by this row, and within 8 % at every corner by vref2_level
         note: bench psrr: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
         note: bench ripple: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
         note: bench stability: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
         note: the project's own commands, whose figures are taken as printed: trim, model, pcas_start
 N/A   goals        no [[goal]] has a bound
-PASS  faults       4 of 4 items passed, 283 s
+PASS  faults       6 of 6 items passed, 1055 s
 SIGNOFF PASS nair: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
+
+The two rows of the layout configuration that signoff gives no value (latch-up tie distance
+and wide-metal spacing, list of open items) are not part of this run; `signoff run
+signoff/nair_core.toml`, which holds them, DRC, LVS, extraction and the lef check, is run by CI.

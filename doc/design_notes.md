@@ -369,7 +369,8 @@ at ff_low_hot_bcs, 1.74 % for VREF and 1.37 % for VREF2, and VREF2's largest err
 a start is 0.92 % (drop-out, ss_cold_bcs). The settled shift of both outputs under the 25 MHz
 square wave is the figure of the long ripple record (`make ripple-record`). Its runs at commit 6231f96
 took more than 50 minutes each for 200 us of square wave on the extracted netlist and were
-stopped unfinished, so that figure does not exist yet.
+stopped unfinished; the record was run to its end after the pins moved (section Figures after
+the pins moved).
 
 
 ## Integration views
@@ -407,3 +408,91 @@ far from every pin. The npn array's Metal3 tracks cross the output columns at th
 adds some crossings of 0.06 um2 each to vbe and AVSS.
 
 The GDS is drawn with the outline's lower left corner at the origin, where the LEF has it.
+
+### Figures after the pins moved
+
+The pins moved the ten port columns and the rows' wiring under them, so every record that the
+wiring can move was run again on the extracted netlist with the pins (sha256 21750822109e in
+each record; the circuits are those of sha256 2b7630fc2936 throughout):
+
+- the release run, `signoff run signoff/nair.toml --release -j 6` on the tree of commit 6eaa1e6
+  (every figure of the table below and of the README's results repeats, in the digits shown,
+  the same run on the tree of commit 1436015, before the trim map was refitted, except the
+  model's TC after trim over 1000 instances, 16.5 against 16.4 ppm/°C),
+- the mismatch record, `make mismatch` at commit 6eaa1e6 (300 samples a corner),
+- the crossing record, `make crossings` at commit 6eaa1e6,
+- the long ripple record, `make ripple-record` at commit 6eaa1e6, the first run of it to its end,
+- the output drive and output noise records, `make drive` and `make noise` at commit 0683424,
+- the figures, `make plots` at commit 6eaa1e6,
+- the trim tolerance record, `make trim-tolerance` at commit 6eaa1e6, after the trim map was refitted to
+  the characterisation of its run at commit 78dc264.
+
+The extracted netlist with the pins (the same file at commits b942740 to 6eaa1e6, sha256
+21750822109e as signoff copies it) lists its devices in another order than that of commit
+49e0b47 (the two `make netlist` outputs were compared device by device, and 252 of the 295
+places hold another device). The kit draws mismatch instance by instance, so every figure over
+mismatch samples below comes from a new draw, and its change is mostly that of the draw: with
+30 samples the 95 % interval of a sigma is about ±25 %, with 300 samples about ±8 %.
+
+Each figure is the worst over the three corners, at the corner named, before (the supply-event
+run and records of commit 49e0b47) and after the pins (the runs above):
+
+| Figure | Where | Before the pins | With the pins |
+|---|---|---|---|
+| VREF box TC after trim, largest of 30 samples (ppm/°C) | ss_cold | 15.9 | 15.8 |
+| VREF spread after trim, 30 samples (%) | tt | 0.190 | 0.272 |
+| VREF supply rejection at 100 Hz (dB) | ff_hot | 66.6 | 67.3 |
+| VREF disturbance, 100 mV square at 25 MHz, 30 us (mV pk-pk) | tt | 2.23 | 1.94 |
+| VREF start-up error 1 ms after a 10 us ramp (%) | ff_hot | 7.5e-5 | 5.2e-5 |
+| VREF start-up overshoot (%) | ss_cold | 0.068 | 0.065 |
+| Follower phase margin (°) | ff_hot | 85.4 | 85.2 |
+| VREF restart error (%) | ff_hot | 1.9e-4 | 1.7e-4 |
+| VREF error 1 ms after the pcas start (%) | ff_hot | 9.5e-5 | below 1e-5 (printed as 0) |
+| VREF2 box TC after trim, largest of 30 samples (ppm/°C) | ff_hot | 29.1 | 30.8 |
+| VREF2 spread after trim, 30 samples (%) | tt | 0.55 | 0.46 |
+| VREF2 supply rejection at 100 Hz (dB) | ss_cold | 57.0 | 57.5 |
+| VREF2 disturbance, 100 mV square at 25 MHz, 30 us (mV pk-pk) | ss_cold | 1.62 | 1.72 |
+| VREF2 start-up error 1 ms after a 10 us ramp (%) | ff_hot | 7.7e-5 | 5.3e-5 |
+| VREF2 restart error (%) | ff_hot | 2.0e-4 | 1.7e-4 |
+| Errors 1 ms after a 1 us ramp, VREF and VREF2 (%) | ff_hot | 5.8e-5 and 6.0e-5 | 4.0e-5 and 4.1e-5 |
+| Tap follower phase margin (°) | ss_cold | 85.6 | 85.3 |
+| Drop-out, VREF overshoot (%) | ss_cold | 0.075 | 0.071 |
+| Brown-out, VREF overshoot (%) | ff_hot | 3.23 | 2.67 |
+| Brown-out, VREF2 overshoot (%) | ff_hot | 2.70 | 2.20 |
+| Brown-out, VREF2 overshoot (%) | tt | 2.52 | 2.04 |
+| Highest VREF2 in the drop-out and brown-out benches (V) | ff_hot | 0.483 | 0.480 |
+| Restart, VREF and VREF2 overshoot (%) | tt | 0.21 and 0.34 | 0.19 and 0.31 |
+| VREF2 error 0.5 ms after a start, worst of the drop-out's three returns (%) | ss_cold | 1.01 | 0.98 |
+| VREF2 error 0.5 ms after the 10 us and the 1 us ramp (%) | ss_cold | 0.75 and 0.86 | 0.81 and 0.86 |
+| Model against transistors at the trimmed code, VREF and VREF2 (mV) | tt | 0.020 and 0.026 (commit 49bf249) | 0.020 and 0.026 |
+| VREF spread after trim, 300 samples (%) | all | 0.293 to 0.302 | 0.320 to 0.326 |
+| VREF2 spread after trim, 300 samples (%) | all | 0.580 to 0.593 | 0.549 to 0.565 |
+| VREF box TC after trim, mean + 2 sigma of 300 samples (ppm/°C) | ss_cold | 16.1 | 16.1 |
+| VREF2 box TC after trim, largest of 300 samples (ppm/°C) | ff_hot | 31.54 | 33.49 |
+| VREF2 box TC after trim, mean + 2 sigma of 300 samples (ppm/°C) | ff_hot | 29.0 | 28.9 |
+| Crossings: brown-out overshoot, VREF and VREF2 (%) | ff_low_hot_bcs | 1.74 and 1.37 | 1.39 and 1.07 |
+| Crossings: VREF2 box TC after trim, largest of 30 samples (ppm/°C) | ff_low_hot_wcs | 29.4 | 30.0 |
+| Crossings: VREF2 error 0.5 ms after a start (%) | ss_cold_bcs | 0.92 | 0.89 |
+
+The supply current (0.782 uA at tt), VREF and VREF2 at code 8 at every corner, and the highest
+VREF2 of the start-up, restart and ramp benches (0.472 V) did not move in their printed digits.
+
+The brown-out's overshoot fell at every corner by about a fifth, and VREF2's error 0.5 ms after
+a drop-out at ss_cold fell below 1 %, which meets the plan's target of VREF2 within 1 % 0.5 ms
+after every start at every corner and crossing, narrowly (0.98 %). VREF's disturbance at 25
+MHz fell and VREF2's rose a little. None of these was traced to one crossing or column of the
+new wiring; the moved port columns changed every net's coupling to AVDD at the top of the bank
+at once. The brown-out's overshoot stays above the plan's 2 % at ff_hot for both outputs and at
+tt for VREF2 (list of open items).
+
+The long ripple record (`make ripple-record` at commit 6eaa1e6) is the first run of it to its
+end, so its figures have no earlier value to compare. Over the last 20 us of 200 us of square
+wave VREF moves by 0.685 to 0.807 mV peak-to-peak and VREF2 by 0.502 to 0.589 mV at the
+corners and crossings, within the plan's 1 mV for VREF and 2 mV for VREF2. VREF's shift from
+its quiet level is -0.228 to -0.436 mV and has settled everywhere (at most 0.005 mV between the
+last two 20 us windows). VREF2's shift is +0.152 to +0.230 mV at the typical and fast corners,
+settled, and -0.494 mV (ss_cold) and -0.532 mV (ss_cold_bcs) at the slow and cold ones, where it
+still falls by 0.047 and 0.064 mV between the last two windows. That is 2.4 and 3.2 uV/us at
+the end, against an average of 2.6 and 2.8 uV/us over the 190 us from the start of the square
+wave to the middle of the last window, so the shift is not the tail of a settling with a time
+constant shorter than the record, and the 200 us do not tell its settled value.
