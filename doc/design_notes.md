@@ -189,8 +189,9 @@ the extracted layout (the netlist of `make netlist` at commit df9eac3).
 | ff_hot | -5.171 / -1.439 / +0.279 | -2.379 / -0.828 / -0.119 | 0.416 | 0.413 |
 
 The shared code therefore needs no trim of the tap's own. On 30 mismatch samples a corner,
-VREF2's box TC at VREF's trimmed code is at most 28.7 ppm/°C (release-2 run named in the
-README).
+VREF2's box TC at VREF's trimmed code was at most 28.7 ppm/°C on the first drawing (release-2
+run at commit df9eac3, named in the README of commit 0683424; 30.8 ppm/°C in the release run
+with the pins, section Figures after the pins moved).
 
 ### Floorplan
 
@@ -240,7 +241,7 @@ Every one of these stays far inside its row.
 
 ### Figures after the tap's columns moved
 
-The release-2 run at commit 66089b7 (README, Results) has the tap's columns moved and shielded,
+The release-2 run at commit 66089b7 (README of commit 0683424, Results) has the tap's columns moved and shielded,
 and the start-up, restart and brown-out benches held to a 0.2 us step. To tell the two changes
 apart, the start-up bench with the 0.2 us step was also run on the first drawing (a working
 copy of commit b0180ad with only benches/startup.sp changed, `signoff sim signoff/nair.toml
