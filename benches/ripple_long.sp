@@ -26,9 +26,12 @@ let previous = stop-40u
 save v(vref) v(vref2) i(vsup)
 tran 0.1n $&stop 0 4n
 
-* Read VREF at the very end first: ngspice takes a window that lies past the end of a run
-* cut short as zero, so this read must fail such a run.
-meas tran vref_end find v(vref) at=$&stop
+* Read VREF at the end first: ngspice takes a window that lies past the end of a run cut
+* short as zero, so this read must fail such a run. It reads 1 ns before the stop, because
+* ngspice may end a run one rounding step short of its stop (at 410 us it did, by 5e-20 s)
+* and prints the time with 7 digits, which a smaller margin would not move.
+let endread = stop-1n
+meas tran vref_end find v(vref) at=$&endread
 
 * quiet level, the last 20 us and the 20 us before them
 meas tran vref_quiet avg v(vref) from=5u to=10u

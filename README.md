@@ -139,7 +139,8 @@ us of 200 us (long ripple record, `make ripple-record` at commit 6eaa1e6, ss_col
 lasting shift under the square wave is at most 0.44 mV for VREF, settled at every corner and
 crossing, against the plan's 1 mV. VREF2's is 0.53 mV after 200 us at ss_cold_bcs, but at the
 slow and cold corners it was still moving at the end of the record, so its settled value is not
-read and stands on the list of open items. The spread after trim (0.5 %; 0.549 to 0.565 % over 300
+read and stands on the list of open items; a run of 400 us there failed its end read, a fault of
+the bench now fixed, and is to be repeated. The spread after trim (0.5 %; 0.549 to 0.565 % over 300
 samples a corner) and the TC after trim on every sample (30 ppm/°C; 33.5 ppm/°C at the worst of
 300 samples at ff_hot) are missed after three recorded attempts each and stand on the list of
 open items. The design failure notes "VREF2's spread and TC after trim against the plan's

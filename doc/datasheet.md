@@ -656,7 +656,10 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
   case.
 - VREF2's lasting shift under the 25 MHz square wave is still moving after 200 us at the slow
   and cold corners (0.53 mV at 200 us at ss_cold_bcs against the plan's 1 mV, section Supply
-  rejection), so its settled value is not read, and it stays on the list of open items.
+  rejection), so its settled value is not read, and it stays on the list of open items. A run
+  of 400 us at those two corners failed its end read, a fault of the bench that is now fixed
+  (design failure note "The long ripple run of 400 us failed its end read"), and gives no
+  figure until it is repeated.
 - Only the three corners above and the three crossings of the crossing record were simulated.
   The crossing record (slow and cold with best-case passives and HBT; fast and hot at 3.0 V
   with worst-case and with best-case passives and HBT) meets every row of both outputs at

@@ -496,4 +496,7 @@ settled, and -0.494 mV (ss_cold) and -0.532 mV (ss_cold_bcs) at the slow and col
 still falls by 0.047 and 0.064 mV between the last two windows. That is 2.4 and 3.2 uV/us at
 the end, against an average of 2.6 and 2.8 uV/us over the 190 us from the start of the square
 wave to the middle of the last window, so the shift is not the tail of a settling with a time
-constant shorter than the record, and the 200 us do not tell its settled value.
+constant shorter than the record, and the 200 us do not tell its settled value. A run of 400 us
+at ss_cold and ss_cold_bcs on the same netlist failed its read of VREF at the stop time, which
+ngspice's transient ended one rounding step short of; the bench now reads 1 ns earlier, and the
+run is to be repeated (design failure note "The long ripple run of 400 us failed its end read").
