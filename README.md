@@ -201,10 +201,13 @@ windows at the end of the run.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
 CI fails whenever the first command would), prints the open items, draws the layout and runs
-`make test`. It prints its own run time at the end. Before the supply-event benches it took
-975 s on an 8-core machine (clean clone at commit 47e59a4, empty HOME); the drop-out and
-brown-out benches add some minutes at each corner. The last CI run of each commit is reported
-with the commit's landing, not in this file.
+`make test`. It prints its own run time at the end. On a clean clone of commit a27ba27 with an
+empty HOME it took 2448 s on an 8-core machine, past the plan's 30 minutes: the rows took 849 s,
+the longest of them the ripple bench (763 s at tt), and the planted faults 1198 s, nearly all of
+it the fault that leaves out the start-up's pull-down on pcas, whose dead circuit simulates the
+pcas start bench in 9 to 18 minutes a corner against about 2 minutes for the live one. The time
+stands on the list of open items. The last CI run of each commit is reported with the commit's
+landing, not in this file.
 
 ## Trim
 
