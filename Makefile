@@ -89,7 +89,7 @@ layout:
 	$(PYTHON) layout/lef.py build/gds/nair_core.gds build/lef/nair_core.lef
 
 render: layout
-	klayout -zz -r layout/render.py
+	$(PYTHON) layout/render.py
 
 # Verilog-A model of both outputs, compiled for ngspice
 model: build/model/nair.osdi

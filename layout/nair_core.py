@@ -1,5 +1,6 @@
 # nair_core layout
 
+import json
 import os
 
 import pya
@@ -481,7 +482,7 @@ def draw_pair(pair, y):
         if row and row.get("well"):
             net, first, last = row["well"]
             box("NWell", row["spans"][first][0] - 1.2, ya - 1.2, row["spans"][last][1] + 1.2, yb + 1.2)
-    pair["y_start"], pair["y_end"] = y_start, y_end
+    pair["y_start"], pair["y_end"], pair["x_end"] = y_start, y_end, x_end
     return y_end, x_end
 
 
@@ -498,6 +499,7 @@ def draw_pairs(pairs, y, name):
 # 2 above, 3 left), and take each plate along Metal4 to its track in the pair's channel.
 def capacitor(name, x, y, side, pair):
     size, plate, bottom_plate = CAPS[name]
+    capacitor_boxes[name] = (x, y, x + size, y + size)
     place(pcell("cmim", {"w": um(size), "l": um(size)}), x, y)
     half = size / 2
     turn = pya.DCplxTrans(1, 90 * side, False, x + half, y + half) * pya.DCplxTrans(pya.DVector(-half, -half))
@@ -515,6 +517,8 @@ def capacitor(name, x, y, side, pair):
         track[2] = pad.x if track[2] is None else min(track[2], pad.x)
         track[3] = pad.x if track[3] is None else max(track[3], pad.x)
 
+
+capacitor_boxes = {}
 
 # pmos array and the other vdd-well devices, in one well
 y, pmos_width = draw_pairs(PMOS_PAIRS, 0.0, "pmos rows")
@@ -609,9 +613,35 @@ for net, ty, x1, x2 in tracks:
 
 # Put the macro's lower left corner at the origin, where its LEF has it
 bbox = top.dbbox()
+origin = (bbox.left, bbox.bottom)
 top.transform(pya.DTrans(-bbox.left, -bbox.bottom))
 bbox = top.dbbox()
 
 os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
 ly.write(GDS)
 print(f"wrote {GDS}: {bbox.width():.2f} x {bbox.height():.2f} um = {bbox.area():.0f} um2")
+
+
+# Write the blocks' outlines beside the GDS for the layout picture, in um from the lower left corner
+def outline(x1, y1, x2, y2):
+    return [round(x1 - origin[0], 3), round(y1 - origin[1], 3), round(x2 - origin[0], 3), round(y2 - origin[1], 3)]
+
+
+def rows(name, pairs):
+    return {"name": name, "box": outline(0.0, pairs[0]["y_start"], max(p["x_end"] for p in pairs), pairs[-1]["y_end"])}
+
+
+startup_row = NMOS_PAIRS[3]["bottom"]["spans"]
+first = len(scm_cell(5)) + 1
+blocks = [rows("PMOS mirror array: ISQ, npn leg, trim legs, follower tails", PMOS_PAIRS[0:3]),
+          rows("tap replica and leg units", PMOS_PAIRS[3:4]), rows("PTAT stack legs", PMOS_PAIRS[4:5]),
+          rows("start-up chain, trim switches, cascodes", PMOS_PAIRS[5:6]),
+          rows("follower load, ISQ pair", NMOS_PAIRS[0:1]), rows("input pairs, ISQ m3 and m4", NMOS_PAIRS[1:2]),
+          rows("SCM cells 1 to 4", NMOS_PAIRS[2:3]), rows("SCM cells 5 and 6, replica pair", NMOS_PAIRS[3:4]),
+          rows("tap: follower load, divider, cell, clearing", NMOS_PAIRS[4:5]), rows("npn13G2 array", [NPN_PAIR]),
+          {"name": "start-up nmos", "box": outline(startup_row[first][0], NMOS_PAIRS[3]["y_start"],
+                                                   startup_row[first + len(STARTUP_NMOS) - 1][1], NMOS_PAIRS[3]["y_end"])}]
+floorplan = {"size": [round(bbox.width(), 3), round(bbox.height(), 3)], "blocks": blocks,
+             "capacitors": [{"name": name, "box": outline(*corners)} for name, corners in capacitor_boxes.items()]}
+with open(os.path.splitext(GDS)[0] + ".floorplan.json", "w") as handle:
+    json.dump(floorplan, handle, indent=1)

@@ -1,4 +1,4 @@
-# Characterisation of the nair schematic
+# Trim codes of nair_core over temperature at every corner
 
 import argparse
 import concurrent.futures
@@ -299,7 +299,7 @@ def report(results, typical):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nair.characterize", description="Characterise the nair schematic at every corner.")
+    parser = argparse.ArgumentParser(prog="python3 -m nair.characterize", description="Sweep every trim code of nair_core over temperature at every corner, on the netlist given (make characterize gives the extracted layout).")
     parser.add_argument("--corner", action="append", help="run only this corner (repeatable)")
     parser.add_argument("--netlist", help="flat netlist of nair_core, such as the extracted one (default: the schematic)")
     args = parser.parse_args(argv)

@@ -1,4 +1,4 @@
-# ngspice runs of the schematic
+# ngspice runs of nair_core, extracted or schematic
 
 import dataclasses
 import hashlib
