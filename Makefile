@@ -63,6 +63,13 @@ ripple-record: RECORD ?= doc/ripple_record.md
 ripple-record: netlist
 	$(PYTHON) -m nair.ripple_record --square-us $(SQUARE_US) --record $(RECORD) --cores $(CORES)
 
+# supply ramps from 100 ns to 100 ms at codes 0, 8 and 15, and brown-outs to every depth, at every
+# corner and crossing; a trial such as RAMP_ARGS="--ramps 1m --codes 8" must write elsewhere
+.PHONY: ramp-record
+ramp-record: RECORD ?= doc/ramp_record.md
+ramp-record: netlist
+	$(PYTHON) -m nair.ramp_record --record $(RECORD) --cores $(CORES) $(RAMP_ARGS)
+
 # trim at the tester's stated errors, on the same samples as without them
 .PHONY: trim-tolerance
 trim-tolerance: SAMPLES ?= 30

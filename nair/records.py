@@ -588,6 +588,16 @@ def analyse(run):
     return run
 
 
+def record_corners(crossings):
+    """The locked corners, then the crossings of a configuration such as the crossing record's."""
+    locked = sim.corners(ROOT / LIMITS)
+    found = sim.corners(ROOT / crossings)
+    shared = sorted(set(locked) & set(found))
+    if shared:
+        raise RecordError(f"{', '.join(shared)} is both a locked corner and a crossing")
+    return {**locked, **found}
+
+
 def run_all(runs, parallel, report):
     with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
         try:

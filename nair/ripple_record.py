@@ -19,16 +19,6 @@ OUTPUTS = ("vref", "vref2")
 PRINTED = ("square_us", "vref_end", "idd_ua", *(f"{output}_{window}" for output in OUTPUTS for window in ("quiet", "previous", "last", "pp")))
 
 
-def record_corners():
-    """The locked corners, then the crossings of the crossing record."""
-    locked = sim.corners(records.ROOT / records.LIMITS)
-    crossings = sim.corners(records.ROOT / CROSSINGS_CONFIG)
-    shared = sorted(set(locked) & set(crossings))
-    if shared:
-        raise RecordError(f"{', '.join(shared)} is both a locked corner and a crossing")
-    return {**locked, **crossings}
-
-
 def ripple_figures(printed, square_us):
     """Shift, settling and ripple of both outputs in mV, from the window means that the bench printed.
 
@@ -109,7 +99,7 @@ def ripple_record(command, square_us, corners, runs, revision_before, revision_a
 
 
 def ripple(square_us, names, schematic, record, command, report, cores):
-    corners = record_corners()
+    corners = records.record_corners(CROSSINGS_CONFIG)
     unknown = [name for name in names or [] if name not in corners]
     if unknown:
         raise RecordError(f"no corner or crossing named {', '.join(unknown)}")

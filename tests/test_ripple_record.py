@@ -55,7 +55,7 @@ def test_garbled_figures_fail(changes, match):
 
 
 def test_corners_and_crossings():
-    corners = ripple_record.record_corners()
+    corners = records.record_corners(ripple_record.CROSSINGS_CONFIG)
     assert list(corners) == ["tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_low_hot_wcs", "ff_low_hot_bcs"]
     assert corners["ff_low_hot_bcs"] == records.sim.Corner("ff_low_hot_bcs", "ff", 3.0, 70.0, "bcs", "bcs", "bcs")
 
