@@ -1,7 +1,6 @@
 # Start from the cascode line held at AVDD
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -20,50 +19,6 @@ FIGURES = ("pcas_held_v", "vdd_v", "hold_pct", "vref_at_1ms", "vref_v", "error_p
 
 def progress(text):
     print(f"pcas_start: {text}", file=sys.stderr, flush=True)
-
-
-def with_port(text, net=NET, cell=CELL):
-    """The netlist with an inner net of the cell brought out as its last port."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}(\s|$)", line, re.I)]
-    if len(starts) != 1:
-        raise sim.SimulationError(f"the netlist defines {cell} {len(starts)} times, not once")
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)]
-    if not ends:
-        raise sim.SimulationError(f"the definition of {cell} has no .ends")
-
-    # read the ports, which may run on over + lines
-    last = start
-    while last + 1 < ends[0] and lines[last + 1].lstrip().startswith("+"):
-        last += 1
-    ports = " ".join(lines[start:last + 1]).replace("+", " ").split()[2:]
-    if net.lower() in (port.lower() for port in ports):
-        raise sim.SimulationError(f"{net} is already a port of {cell}")
-
-    # the net must reach a device
-    node = re.compile(rf"(?<![\w.]){re.escape(net)}(?![\w.])", re.I)
-    body = [line for line in lines[last + 1:ends[0]] if not line.lstrip().startswith("*")]
-    if not any(node.search(line) for line in body):
-        raise sim.SimulationError(f"no device of {cell} connects to {net}")
-    lines[last] += f" {net}"
-    return "\n".join(lines) + "\n"
-
-
-def inline_includes(path, seen=()):
-    """The text of a netlist with each .include replaced by the file that it names."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise sim.SimulationError(f"{path} includes itself")
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise sim.SimulationError(f"{path} does not exist") from None
-    out = []
-    for line in lines:
-        found = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
-        out.append(inline_includes(path.parent / found.group(1), (*seen, path)) if found else line)
-    return "\n".join(out)
 
 
 def deck(header, netlist, vdd):
@@ -122,7 +77,7 @@ def main(argv=None):
 
     try:
         header = Path(setting(args.header, "SIGNOFF_HEADER")).read_text()
-        netlist = with_port(inline_includes(setting(args.netlist, "SIGNOFF_NETLIST")))
+        netlist = sim.with_port(sim.inline_includes(setting(args.netlist, "SIGNOFF_NETLIST")), NET)
         folder, vdd = setting(args.dir, "SIGNOFF_DIR"), float(setting(args.vdd, "SIGNOFF_VDD"))
         progress(f"holding {NET} at {vdd:g} V for {HOLD_S * 1e6:g} us")
         log = sim.run_deck(deck(header, netlist, vdd), folder, "pcas_start")

@@ -337,6 +337,175 @@ def supply_gains(path, nodes):
     return frequency, {node: columns[f"real(v({node}))"] + 1j * columns[f"imag(v({node}))"] for node in nodes}
 
 
+# netlist rewrites
+
+def with_port(text, net, cell="nair_core"):
+    """The netlist with an inner net of the cell brought out as its last port."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}(\s|$)", line, re.I)]
+    if len(starts) != 1:
+        raise SimulationError(f"the netlist defines {cell} {len(starts)} times, not once")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)]
+    if not ends:
+        raise SimulationError(f"the definition of {cell} has no .ends")
+
+    # read the ports, which may run on over + lines
+    last = start
+    while last + 1 < ends[0] and lines[last + 1].lstrip().startswith("+"):
+        last += 1
+    ports = " ".join(lines[start:last + 1]).replace("+", " ").split()[2:]
+    if net.lower() in (port.lower() for port in ports):
+        raise SimulationError(f"{net} is already a port of {cell}")
+
+    # the net must reach a device
+    node = re.compile(rf"(?<![\w.]){re.escape(net)}(?![\w.])", re.I)
+    body = [line for line in lines[last + 1:ends[0]] if not line.lstrip().startswith("*")]
+    if not any(node.search(line) for line in body):
+        raise SimulationError(f"no device of {cell} connects to {net}")
+    lines[last] += f" {net}"
+    return "\n".join(lines) + "\n"
+
+
+def definition(text, cell):
+    """Ports and body of a subcircuit, the body as whole lines with continuations joined."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    if len(starts) != 1:
+        raise SimulationError(f"the netlist defines {cell} {len(starts)} times, not once")
+    ends = [index for index in range(starts[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)]
+    if not ends:
+        raise SimulationError(f"the definition of {cell} has no .ends")
+    joined = []
+    for line in lines[starts[0]:ends[0]]:
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line)
+    ports = [word for word in joined[0].split()[2:] if "=" not in word]
+    body = [line for line in joined[1:] if line.strip() and not line.lstrip().startswith("*")]
+    return ports, body
+
+
+def element_nodes(line):
+    """Name, nodes and the rest of an X or M element line; None for any other element."""
+    words = line.split()
+    if not words or words[0][0].lower() not in "xm":
+        return None
+    cut = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if cut < len(words) and words[cut].startswith("="):
+        cut -= 1
+    if words[0][0].lower() == "m":
+        return words[0], words[1:5], words[5:]
+    return words[0], words[1:cut - 1], words[cut - 1:]
+
+
+def has_node(body, net):
+    return any(net.lower() in (node.lower() for node in found[1]) for found in map(element_nodes, body) if found) or \
+        any(re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", line, re.I) for line in body)
+
+
+def core_net(text, net, cell="nair_core", instance="xdut"):
+    """The name under which a net of the cell is probed from the deck."""
+    _, body = definition(text, cell)
+    if not has_node(body, net):
+        raise SimulationError(f"no device of {cell} connects to {net}")
+    return f"{instance}.{net}"
+
+
+STARTUP = "xstartup"
+
+
+def startup_net(text, net, cell="nair_core", instance="xdut"):
+    """The name under which a net of the start-up is reached from the deck.
+
+    The flat extracted netlist names it xstartup_NET inside the cell, the schematic NET inside
+    the instance xstartup. ngspice joins a deck's node to a flattened inner node of the same
+    name, so a switch can be tied to it without a port.
+    """
+    ports, body = definition(text, cell)
+    flat = f"{STARTUP}_{net}"
+    if has_node(body, flat):
+        return f"{instance}.{flat}"
+    found = [parts for parts in map(element_nodes, body) if parts and parts[0].lower() == STARTUP]
+    if len(found) != 1:
+        raise SimulationError(f"{cell} has no net {flat} and {len(found)} instances named {STARTUP}")
+    name, nodes, rest = found[0]
+    inner_ports, inner_body = definition(text, rest[0])
+    lowered = [port.lower() for port in inner_ports]
+    if net.lower() in lowered:
+        if len(inner_ports) != len(nodes):
+            raise SimulationError(f"{STARTUP} has {len(nodes)} nodes and {rest[0]} {len(inner_ports)} ports")
+        return core_net(text, nodes[lowered.index(net.lower())], cell, instance)
+    if not has_node(inner_body, net):
+        raise SimulationError(f"no device of {rest[0]} connects to {net}")
+    return f"{instance}.{STARTUP}.{net}"
+
+
+STARTUP_PORT = "startup_avdd"
+
+
+def startup_supply(text, supply="AVDD", port=STARTUP_PORT, cell="nair_core"):
+    """The netlist with the start-up's own supply brought out as the cell's last port.
+
+    The schematic's instance xstartup gets the port in place of its supply. On the flat extracted
+    netlist each MOS device with a node on a start-up net (xstartup_...) gets the port in place
+    of every supply node, drain, gate, source and bulk alike. The port's current is then each
+    such device's current from the supply, leakage and gate charge included. It leaves out the
+    wiring capacitance between the supply and the start-up's nets, which the extraction lists
+    apart from the devices, and whatever the start-up draws from the core's own nets (pgate,
+    pcas, vraw, vtap), which reaches the supply through the core's devices. A start-up device of
+    the extracted netlist with no node on a start-up net is not found.
+    """
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
+    ports, body = definition(text, cell)
+    if has_node(body, port) or port.lower() in (name.lower() for name in ports):
+        raise SimulationError(f"{cell} already has a net {port}")
+
+    # rewrite the start-up's devices, continuation lines joined
+    out, channel = lines[:start + 1], 0
+    index = start + 1
+    while not re.match(r"\s*\.ends\b", lines[index], re.I):
+        group = [lines[index]]
+        index += 1
+        while index < len(lines) and lines[index].lstrip().startswith("+"):
+            group.append(lines[index])
+            index += 1
+        line = " ".join([group[0], *(part.lstrip()[1:].strip() for part in group[1:])])
+        parts = None if line.lstrip().startswith("*") else element_nodes(line)
+        if parts:
+            name, nodes, rest = parts
+            schematic = name.lower() == STARTUP
+            extracted = any(node.lower().startswith(f"{STARTUP}_") for node in nodes)
+            if (schematic or extracted) and supply.lower() in (node.lower() for node in nodes):
+                if schematic or (len(nodes) == 4 and supply.lower() in (nodes[0].lower(), nodes[2].lower())):
+                    channel += 1
+                nodes = [port if node.lower() == supply.lower() else node for node in nodes]
+                group = [" ".join([name, *nodes, *rest])]
+        out.extend(group)
+    out.extend(lines[index:])
+    if not channel:
+        raise SimulationError(f"no start-up device of {cell} has a drain or source on {supply}")
+    return with_port("\n".join(out), port, cell)
+
+
+def inline_includes(path, seen=()):
+    """The text of a netlist with each .include replaced by the file that it names."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise SimulationError(f"{path} includes itself")
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise SimulationError(f"{path} does not exist") from None
+    out = []
+    for line in lines:
+        found = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        out.append(inline_includes(path.parent / found.group(1), (*seen, path)) if found else line)
+    return "\n".join(out)
+
+
 # power-up operating point
 
 def optran(step, stop, fallback=False):

@@ -293,6 +293,78 @@ def test_ramp_with_a_dead_vref2_fails(tmp_path, bench):
     assert figure(text, "overshoot_pct") == pytest.approx(4.0, rel=1e-4)
 
 
+
+# start-up from a 3 ms supply ramp
+
+SLOWRAMP_FIGURES = ("vref_v", "vref2_v", "idd_ua", "startup_na", "vref_at_1ms", "error_pct", "vref2_at_1ms", "error2_pct",
+                    "vref_at_500us", "error_500us_pct", "vref2_at_500us", "error2_500us_pct", "overshoot_pct", "overshoot2_pct",
+                    "vref2_peak_v")
+
+
+def slowramp(bumps, bumps2, level2=LEVEL2, early=-0.006, late=0.002, early2=0.009, late2=-0.004, startup_na=7.5):
+    return {"level": LEVEL, "level2": level2, "bump1": bumps[0], "bump2": bumps[1], "bump2_1": bumps2[0], "bump2_2": bumps2[1],
+            "early": early, "late": late, "early2": early2, "late2": late2, "early_na": 100, "startup_na": startup_na}
+
+
+@pytest.mark.parametrize("bumps, bumps2", [((0.04, 0.02), (0.01, 0.03)), ((0.02, 0.04), (0.03, 0.01))])
+def test_slowramp_known_answers(tmp_path, bumps, bumps2):
+    text = run_bench(tmp_path, "slowramp", "benches_slowramp_cell.sp", slowramp(bumps, bumps2))
+    assert sim.first_error(text) is None
+    found = figures(text, SLOWRAMP_FIGURES)
+    assert found["vref_v"] == pytest.approx(LEVEL, rel=1e-6)
+    assert found["vref2_v"] == pytest.approx(LEVEL2, rel=1e-6)
+
+    # VREF 0.6 % low 0.5 ms and 0.2 % high 1 ms after the ramp; VREF2 0.9 % high, then 0.4 % low
+    assert found["vref_at_500us"] == pytest.approx(LEVEL * 0.994, rel=1e-6)
+    assert found["error_500us_pct"] == pytest.approx(0.6, rel=1e-4)
+    assert found["vref_at_1ms"] == pytest.approx(LEVEL * 1.002, rel=1e-6)
+    assert found["error_pct"] == pytest.approx(0.2, rel=1e-4)
+    assert found["vref2_at_500us"] == pytest.approx(LEVEL2 * 1.009, rel=1e-6)
+    assert found["error2_500us_pct"] == pytest.approx(0.9, rel=1e-4)
+    assert found["vref2_at_1ms"] == pytest.approx(LEVEL2 * 0.996, rel=1e-6)
+    assert found["error2_pct"] == pytest.approx(0.4, rel=1e-4)
+
+    # the higher of two bumps counts, in either order
+    assert found["overshoot_pct"] == pytest.approx(100 * max(bumps), rel=1e-4)
+    assert found["overshoot2_pct"] == pytest.approx(100 * max(bumps2), rel=1e-4)
+    assert found["vref2_peak_v"] == pytest.approx(LEVEL2 * (1 + max(bumps2)), rel=1e-6)
+
+    # the start-up's 100 nA before the settled window does not count, and its current is part of the supply's
+    assert found["startup_na"] == pytest.approx(7.5, rel=1e-4)
+    assert found["idd_ua"] == pytest.approx(IDD_UA + 7.5e-3, rel=1e-5)
+
+
+def test_slowramp_with_a_dead_vref2_fails(tmp_path):
+    text = run_bench(tmp_path, "slowramp", "benches_slowramp_cell.sp", slowramp((0.04, 0.02), (0.01, 0.03), level2=0))
+    assert failed(text, "overshoot2_pct") and failed(text, "error2_pct") and failed(text, "error2_500us_pct")
+    assert figure(text, "overshoot_pct") == pytest.approx(4.0, rel=1e-4)
+
+
+def test_slowramp_cut_short_fails(tmp_path):
+    # ngspice averages a window cut short by the end of the run without a word, and reads 0 for
+    # one wholly past it, so the read at the end of the window must stop such a run
+    for stop in ("4.7m", "4.4m"):
+        text = run_bench(tmp_path, "slowramp", "benches_slowramp_cell.sp", slowramp((0.04, 0.02), (0.01, 0.03)),
+                         (".tran 1u 5m 0 1u", f".tran 1u {stop} 0 1u"))
+        assert "out of interval" in sim.first_error(text)
+    assert failed(text, "error_pct") and failed(text, "overshoot2_pct")
+
+
+def test_slowramp_needs_the_start_up_port(tmp_path):
+    # a cell without the port can't take the deck's instance
+    cell = (CASES / "benches_slowramp_cell.sp").read_text().replace(" TRIM3 startup_avdd\n", " TRIM3\n")
+    assert cell != (CASES / "benches_slowramp_cell.sp").read_text()
+    (tmp_path / "cell.sp").write_text(cell)
+    deck = (BENCHES / "slowramp.sp").read_text()
+    body = deck.rsplit(".end", 1)[0]
+    parameters = {"vdd": VDD, **slowramp((0.04, 0.02), (0.01, 0.03))}
+    (tmp_path / "run.sp").write_text(body + "".join(f".param {name}={value}\n" for name, value in parameters.items())
+                                     + f'.include "{tmp_path / "cell.sp"}"\n.end\n')
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(tmp_path)},
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60)
+    assert sim.first_error(done.stdout) is not None or done.returncode != 0
+
+
 # ripple
 
 def ripple(tail_from="100u", tail_to="101u", tail=None, tail2=None):

@@ -20,13 +20,13 @@ vout2 VREF2 AVSS pwl(0 0.45 1.1m 0.45 1.2m 0.5)
 # port
 
 def test_port_is_added_last():
-    text = pcas_start.with_port(CELL)
+    text = sim.with_port(CELL, "pcas")
     assert ".subckt nair_core AVDD AVSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3 pcas\n" in text
     assert "rpcas pcas AVSS 1meg" in text
 
 
 def test_port_follows_continued_lines():
-    text = pcas_start.with_port(CELL.replace(" TRIM2 TRIM3\n", "\n+ TRIM2 TRIM3\n"))
+    text = sim.with_port(CELL.replace(" TRIM2 TRIM3\n", "\n+ TRIM2 TRIM3\n"), "pcas")
     assert "\n+ TRIM2 TRIM3 pcas\n" in text
 
 
@@ -39,19 +39,19 @@ def test_port_follows_continued_lines():
 ])
 def test_port_refuses_a_bad_netlist(text):
     with pytest.raises(sim.SimulationError):
-        pcas_start.with_port(text)
+        sim.with_port(text, "pcas")
 
 
 def test_includes_are_inlined(tmp_path):
     (tmp_path / "inner.sp").write_text("rinner a b 1k\n")
     (tmp_path / "outer.sp").write_text('* outer\n.include "inner.sp"\nrouter b c 2k\n')
-    assert pcas_start.inline_includes(tmp_path / "outer.sp") == "* outer\nrinner a b 1k\nrouter b c 2k"
+    assert sim.inline_includes(tmp_path / "outer.sp") == "* outer\nrinner a b 1k\nrouter b c 2k"
 
 
 def test_missing_include_fails(tmp_path):
     (tmp_path / "outer.sp").write_text(".include missing.sp\n")
     with pytest.raises(sim.SimulationError):
-        pcas_start.inline_includes(tmp_path / "outer.sp")
+        sim.inline_includes(tmp_path / "outer.sp")
 
 
 # whole run on a made-up cell with known figures
