@@ -16,6 +16,9 @@ cload2 vref2 0 2p
 * its current reads in a 0 V source.
 vstartup vdd startup_avdd 0
 
+* The step is held to 1 us, five times the limit of the fast-ramp benches. On the extracted
+* layout at tt, ss_cold and ff_hot, 0.2 us gave figures within 1 % of these wherever they
+* exceed 0.001 %, in four times the CPU time.
 .save v(vref) v(vref2) i(vsup) i(vstartup)
 .tran 1u 5m 0 1u
 

@@ -7,13 +7,12 @@ from pathlib import Path
 from nair import sim
 from nair.trim import CODE_READ, code_levels, setting
 
-# The start-up is held off through the power-up by arm clamped to AVSS, so the core settles in
-# the state that a slow ramp leaves it in once the start-up has disarmed: pgate and pcas near
-# AVDD and the kick node at a leakage level. Holding pcas alone would leave pgate with its
-# working charge, and the core would restart from that charge whatever the start-up does.
+# The start-up is held off through the power-up by arm clamped to AVSS, so the core settles
+# without its working current, with pgate and pcas near AVDD and the kick node low. The state
+# is deeper than the one a slow ramp leaves (kick node 0.10 V against 0.45 V at ss_cold),
+# because the start-up never acts before the release. Holding pcas alone would leave pgate with
+# its working charge, and the core would restart from that charge whatever the start-up does.
 HOLD_S = 20e-6
-POWERUP_S = 3e-3
-POWERUP_RAMP_S = 1e-3
 
 # Re-arm budget. From the dead state only the leak chain lifts arm, so the start-up acts once
 # the chain has charged arm to an NMOS threshold, and the core then needs its own start:
@@ -31,6 +30,7 @@ REARM_S = ARM_FARADS * THRESHOLD_V / CHAIN_AMPS
 BUDGET_S = REARM_S + START_S
 SETTLED_S = 0.2e-3
 STOP_S = HOLD_S + BUDGET_S + 2 * SETTLED_S
+# largest step; 0.2 us gave figures within 0.5 % of these at tt and ss_cold on the extracted layout
 STEP_S = 1e-6
 
 FIGURES = ("arm_held_v", "pgate_dead_v", "pcas_dead_v", "kick_dead_v", "budget_ms", "vref_v", "vref2_v", "error_pct",
@@ -46,8 +46,11 @@ def worst_error(high, low, level):
     return f"100*(({high}-{level})+({level}-{low})+abs(({high}-{level})-({level}-{low})))/(2*{level})"
 
 
-def deck(header, netlist, vdd, step=STEP_S, trial=False):
-    """The deck on a netlist whose start-up supply is already a port of nair_core."""
+def deck(header, netlist, vdd, step=STEP_S, points=False):
+    """The deck on a netlist whose start-up supply is already a port of nair_core.
+
+    With points, ngspice also prints VREF at every time point, to measure the steps.
+    """
     arm = sim.startup_net(netlist, "arm")
     pgate, pcas, kick = (sim.core_net(netlist, net) for net in ("pgate", "pcas", "kick"))
     release = HOLD_S + 0.1e-6
@@ -67,16 +70,14 @@ def deck(header, netlist, vdd, step=STEP_S, trial=False):
         "* clamp arm to AVSS from the power-up on, then let go",
         f"vhold hold 0 pwl(0 1 {HOLD_S:g} 1 {release:g} 0)",
         f"sarm {arm} 0 hold 0 clamp",
-        # The power-up ramps every source, the clamp's control too, so the clamp closes at 6 %
-        # of the ramp, long before the leak chain could arm the start-up.
-        ".model clamp sw vt=0.05 vh=0.01 ron=100 roff=1e15",
+        ".model clamp sw vt=0.5 vh=0.1 ron=100 roff=1e15",
         "",
         ".control",
         "set num_threads=1",
-        "* reach the dead state by a power-up ramp with the start-up held off",
-        f"optran 0 0 0 200n {POWERUP_S:g} {POWERUP_RAMP_S:g}",
+        "* reach the dead state by a power-up transient with the start-up held off",
+        sim.POWERUP,
         f"tran 1u {STOP_S:g} 0 {step:g}",
-        *([] if not trial else ["print v(vref)"]),
+        *(["print v(vref)"] if points else []),
         "",
         "* dead levels at the end of the hold",
         f"meas tran arm_held find v({arm}) at={0.9 * HOLD_S:g}",

@@ -123,8 +123,8 @@ def test_judge_sees_a_good_start():
               "startup_na": 3.4, "idd_ua": 0.78}
     assert judged(values, "ss_cold") == []
     assert judged({**values, "error2_pct": 1.1}, "ss_cold") == ["dead_start_error2"]
-    assert judged({**values, "kick_dead_v": 0.69}, "ff_hot") == []
-    assert judged({**values, "kick_dead_v": 0.69}, "tt") == ["dead_start_kick"]
+    assert judged({**values, "kick_dead_v": 0.69}, "ff_hot") == ["dead_start_kick"]
+    assert judged({**values, "vref_v": 1.01, "pgate_dead_v": 0.70}, "tt") == ["dead_start_vref", "dead_start_pgate"]
 
 
 @pytest.mark.parametrize("change", [("vref_v = ", "vref_v = nan\nvref_v = "), ("vref2_v = ", "vref2 = ")])
