@@ -9,8 +9,8 @@
 .include nair_tap_buffer.sp
 
 .subckt nair_core AVDD AVSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3
-xstartup AVDD AVSS pgate pcas kick vraw vtap nair_startup
-xisq AVDD AVSS kick pgate pcas kb nair_isq
+xstartup AVDD AVSS pgate pcas wgate vraw vtap nair_startup
+xisq AVDD AVSS kick pgate pcas kb wgate nair_isq
 xbias AVDD AVSS pgate pcas vbe TRIM0 TRIM1 TRIM2 TRIM3 nair_bias
 xptat AVDD AVSS pgate pcas vbe vraw nair_ptat
 xbuffer AVDD AVSS pgate vraw VREF VREF_S nair_buffer

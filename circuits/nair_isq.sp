@@ -1,6 +1,6 @@
 * nair ISQ current source
 
-.subckt nair_isq vdd vss kick pgate pcas kb
+.subckt nair_isq vdd vss kick pgate pcas kb wgate
 * pmos mirror, four unit devices a branch (unit: w=1u l=10u, about 12 nA, moderate inversion)
 xpa1 ka pgate vdd vdd sg13_hv_pmos w=1u l=10u
 xpa2 ka pgate vdd vdd sg13_hv_pmos w=1u l=10u

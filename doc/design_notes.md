@@ -374,6 +374,151 @@ stopped unfinished; the record was run to its end after the pins moved (section 
 the pins moved).
 
 
+## Start from every supply ramp
+
+### Level-sensitive start-up
+
+The start-up is armed while the cascoded core carries no current, whatever the supply did to
+get there. Its disarm device xd is gated at wgate, the diode of the cascoded branch xm3, so it
+pulls arm down only with a copy of that branch's current. In a dead core every cascode is off,
+wgate stays below about 0.12 V, and the leak chain lifts arm until xkc pulls pcas down and the
+kick through xkp and xk pulls pgate. The released start-up sensed the kick node instead, which
+sits near 0.45 V at a leakage current in the dead state, so a slow ramp left it disarmed on a
+dead core (design failure note "Dead after a slow supply ramp").
+
+| Device | Size | Reason |
+|---|---|---|
+| xd, arm to vss, gate on wgate | 8/2 um NMOS | carries 0.8 to 0.9 of xm3's current at the same gate voltage, which beats the chain at 0.6 % of the working current at ss_cold and 25 % at ff_hot |
+| xl3, last device of the leak chain, gate on vss | 0.5/40 um PMOS | sources the chain's current into arm until arm is near 1 V, so a dead core is re-armed in about 0.2 ms at ss_cold |
+
+No device was added. wgate is now a port of nair_isq and nair_startup, and in the layout it
+already reaches the start-up's small NMOS row, where xnd takes it. The kick node no longer
+enters the start-up.
+
+The disarm threshold is the branch current at which xd's saturated current equals the chain's.
+It follows the chain, which is itself a subthreshold current, so it is lowest where leakage is
+lowest. xd's ratio to xm3 was read from a DC comparison of the two devices at equal gate voltage
+(0.76 to 0.93 over the gate voltages and corners below). A 4/2 um device gave 0.39 to 0.45, well
+short of its W/L ratio, because at these gate voltages the short device conducts less per
+square than xm3.
+
+### Supplies of working current and disarm
+
+The table comes from node waveforms of a 10 ms ramp of AVDD from 0 V at code 8 on the schematic
+of the working tree (throwaway deck built from the start-up bench, largest step 2 us). The
+working current is reached when the cascoded branch carries 90 % of its final current, and the
+start-up is disarmed when arm falls below 0.2 V for the last time.
+
+| Corner | Armed (arm above 0.2 V) | Disarm | Branch current at the disarm | Working current reached | Final branch current |
+|---|---|---|---|---|---|
+| tt | 0.47 V | 1.44 V | 6.3 nA | 1.47 V | 48.0 nA |
+| ss_cold | 0.49 V | 1.67 V | 8.5 nA | 1.70 V | 39.2 nA |
+| ff_hot | 0.51 V | 1.12 V | 1.5 nA | 1.27 V | 60.8 nA |
+| ss_cold_bcs | 0.49 V | 1.67 V | 8.5 nA | 1.70 V | 39.2 nA |
+| ff_low_hot_wcs | 0.53 V | 1.11 V | 1.1 nA | 1.27 V | 60.7 nA |
+| ff_low_hot_bcs | 0.53 V | 1.11 V | 1.1 nA | 1.27 V | 60.7 nA |
+
+On this ramp the start-up disarms 20 to 160 mV of supply before the branch reaches 90 % of its
+final current, because at a low supply the chain's current is far below its value at full
+supply, and xd beats it at a few nanoamperes. The core then completes its start on its own
+loop at every corner and crossing, and no run showed a second arming. Note that this misses the
+plan's wording "disarm only after the working current is reached" on the 10 ms ramp. On the
+3 ms ramp the gap is 40 to 110 mV, and on the 1 ms ramp at ss_cold the disarm (1.93 V) comes
+after the working current (1.86 V). If the core fell back, wgate would fall and the chain would
+re-arm the start-up, as the dead-state runs below show.
+
+### Margins of the disarm
+
+xd must sink far less than the chain in every dead state and far more in the working state. In
+the working state arm sits where xd, in its linear region, carries the chain's current, so its
+level gives xd's saturated current. Dead-state levels are the worse of two states: arm held at
+0 V through a 10 us ramp and 1 ms at full supply, and the state that the released start-up left
+after a slow ramp (the start-up acting until the branch reached 0.5 nA on a 10 ms ramp, then arm
+held at 0 V until 12 ms), which at ff_hot and ff_low_hot is not dead because the core starts by
+itself from 0.5 nA. xd's current at the dead wgate comes from a DC run of xd with its drain at
+0.7 V.
+
+| Corner | Chain, the start-up's current after disarm | arm after disarm | xd saturated, working | Margin against the chain | wgate, dead | xd, dead | Margin against dead leakage |
+|---|---|---|---|---|---|---|---|
+| tt | 3.41 nA | 2.2 mV | 41 nA | 12 | 0.120 V | 1.5 pA | 2300 |
+| ss_cold | 0.205 nA | 0.15 mV | 32 nA | 160 | 0.121 V | 0.05 pA | 4000 |
+| ff_hot | 13.75 nA | 8.6 mV | 55 nA | 4.0 | 0.021 V | 7 pA | 2000 |
+| ss_cold_bcs | 0.205 nA | 0.15 mV | 32 nA | 160 | 0.120 V | 0.05 pA | 4000 |
+| ff_low_hot_wcs (ff, 3.0 V, 70 °C) | 4.35 nA | 2.5 mV | 54 nA | 12 | 0.010 V | 5 pA | 800 |
+| ff_low_hot_bcs (ff, 3.0 V, 70 °C) | 4.35 nA | 2.5 mV | 54 nA | 12 | 0.010 V | 5 pA | 800 |
+
+The start-up draws at most 13.75 nA after the disarm (ff_hot), against the 20 nA allowed, the
+same chain current as the released start-up. The narrowest margin is against the chain at
+ff_hot, where the chain is strongest: the working branch current must fall to a quarter before
+the start-up re-arms.
+
+### Start from the dead state
+
+With arm held at 0 V through the power-up and released after 1 ms at full supply, the chain
+lifts arm at a constant current into about 0.11 pF, so arm reaches 0.4 V after C_arm x 0.4 V /
+I_chain = 0.21 ms at ss_cold (0.22 ms measured). Times after the release, schematic of the
+working tree:
+
+| Corner | arm at 0.4 V | Branch at 90 % | VREF within 1 % | VREF2 within 1 % |
+|---|---|---|---|---|
+| tt | 0.014 ms | 0.026 ms | 0.19 ms | 0.21 ms |
+| ss_cold | 0.22 ms | 0.39 ms | 0.64 ms | 0.84 ms |
+| ff_hot | 0.004 ms | 0.007 ms | 0.13 ms | 0.13 ms |
+| ss_cold_bcs | 0.22 ms | 0.39 ms | 0.61 ms | 0.83 ms |
+| ff_low_hot_wcs | 0.011 ms | 0.019 ms | 0.17 ms | 0.17 ms |
+| ff_low_hot_bcs | 0.011 ms | 0.019 ms | 0.15 ms | 0.16 ms |
+
+From the state that the released start-up left after a slow ramp (pgate 0.45 V and pcas 0.55 V
+below AVDD, kick node 0.41 V, branch 11 pA at ss_cold) the times are the same within 0.01 ms at
+ss_cold and tt. VREF2 is the last output within 1 % at every corner, 0.84 ms at ss_cold, so a
+dead-state row that reads both outputs 1 ms after the release holds with 0.16 ms to spare.
+
+### Re-arming on a return edge
+
+Every return edge couples arm up through xca, and the start-up then kicks until xd pulls arm
+down again. xd pulls with 0.8 to 0.9 of the branch current, and the kick drives the branch to
+several times its working current (375 nA at ff_hot after the 1.5 V dip), so arm falls within
+microseconds. In the brown-out and drop-out benches (schematic, working tree, each time from
+the end of the 1 us return edge):
+
+| Event | Corner | arm's peak | arm above 0.2 V until |
+|---|---|---|---|
+| brown-out to 1.5 V | tt, ss_cold, ff_hot | 0.68, 0.65, 0.77 V | 1.7, 1.8, 1.1 us |
+| brown-out to 1.2 V | tt, ss_cold, ff_hot | 1.00, 0.97, 0.96 V | 0.7, 1.2, 0.6 us |
+| drop-outs to 0 V (worst of three) | tt, ss_cold, ff_hot | 1.40, 1.27, 1.53 V | 0.7, 1.1, 0.5 us |
+
+The re-arm is bounded because arm holds a charge of at most C_arm times its peak, about 0.11 pF
+x 1.5 V on the schematic, and xd removes it with at least 0.85 of the working branch current
+less the chain's: 0.17 pC / (0.85 x 39 nA - 0.2 nA) = 5 us at ss_cold even without the kick's
+surge, if the core kept its current through the dip. A core that collapsed in the dip is
+restarted by the kick at the same speed as a dead core with arm already high, at most the
+0.17 ms from arm at 0.4 V to the branch at 90 % of the dead-state start at ss_cold. Every dip in
+the benches restarted within the microseconds above. The wiring of the drawn arm (121 fF on the
+released extraction) about doubles C_arm and these times.
+
+### VREF's brown-out overshoot at ff_hot
+
+On the schematic the brown-out lifts VREF by 0.11 % at ff_hot (brownout bench, working tree,
+and a copy of it on the circuits of commit c780074), so the 2.67 % of the release run comes from
+the wiring. Node waveforms of a copy of the
+brown-out bench on the extracted netlist of the released macro (`make netlist` at commit
+c780074, ff_hot) show it. The core keeps its current through the dip to 1.5 V at ff_hot, so the
+released start-up is not re-armed by the return (arm reaches 0.07 V) and nothing clears vraw.
+On the 2.1 V return edge pgate lags AVDD by 93 mV, against 15 mV on the schematic, because about
+half of pgate's 0.5 pF of extracted wiring capacitance goes to nets that do not follow AVDD (the
+follower's tail 63 fF, the npn bias's nb 30 fF, the ISQ drains ka and wa 20 and 19 fF). Every
+PMOS leg then runs above its current for some 10 to 30 us, vbe rises 28 mV, vraw is charged past
+its level to 1.082 V against 1.052 V before the dip, and VREF follows it to 2.67 % above its
+level 8 us after the return. ff_hot has the largest return step of the three corners (1.5 V to
+3.6 V).
+
+The same extracted netlist with only xd and xl3 changed as above gave 0.89 % for VREF and
+0.54 % for VREF2. The return now re-arms the start-up for about 1 us after the edge, because xd
+on wgate sinks tens of nanoamperes during the edge, where the device on the kick node sank far
+more and held arm at 0.07 V. xdr then takes vraw from 1.05 V down to 0.96 V before the legs'
+surge refills it. This is a netlist edit of the released drawing, not a drawn layout, and the
+drawn start-up must be run again.
+
 ## Integration views
 
 ### Pins
