@@ -13,6 +13,7 @@ LEG = (2, 40)
 LEAK = (0.5, 40)
 PCAS_DIODE = (0.5, 100)
 ARM_CAP = (4, 4)
+DISARM = (8, 2)
 SWITCH = (1, 0.5)
 INVERTER = (1, 1)
 ISQ_CASCODE = (8, 2)
@@ -259,7 +260,7 @@ PMOS_PAIRS = [
     dict(shift=0.0, nets=["vraw", "AVSS"], bottom=dict(tap=("ntap1", "AVDD"), items=[
         pfet(PCAS_DIODE, "pcas", "pcas", "AVDD"), pfet(LEAK, "AVDD", "l1", "l1")]),
          top=dict(tap=("ntap1", "AVDD"), items=[
-        pfet(LEAK, "l1", "l2", "l2"), pfet(LEAK, "l2", "arm", "arm"), pfet(ARM_CAP, "AVDD", "arm", "AVDD"),
+        pfet(LEAK, "l1", "l2", "l2"), pfet(LEAK, "l2", "AVSS", "arm"), pfet(ARM_CAP, "AVDD", "arm", "AVDD"),
         *[dev for k in range(4) for dev in (
             pfet(SWITCH, f"lg{k}", f"tn{k}", "pgate"), pfet(SWITCH, f"lg{k}", f"TRIM{k}", "AVDD"),
             pfet(INVERTER, f"tn{k}", f"TRIM{k}", "AVDD"))],
@@ -271,7 +272,7 @@ PMOS_PAIRS = [
 ]
 
 # Small nmos of the start-up, the ISQ cascode and the trim inverters, none of them matched
-STARTUP_NMOS = [nfet((1, 4), "arm", "kick", "AVSS"), nfet((1, 2), "kx", "arm", "AVSS"),
+STARTUP_NMOS = [mos("n", DISARM[0] / 2, DISARM[1], ["arm", "AVSS", "arm"], ["wgate"] * 2), nfet((1, 2), "kx", "arm", "AVSS"),
                 nfet((1, 2), "pcas", "arm", "AVSS"), nfet(CASCODE_DIODE, "kb", "kb", "kick"),
                 nfet(CASCODE_DIODE, "pgate", "kb", "m4d"), nfet(CASCODE_SINK, "pcas", "wgate", "AVSS")]
 TRIM_NMOS = [nfet(INVERTER, f"tn{k}", f"TRIM{k}", "AVSS") for k in range(4)]
