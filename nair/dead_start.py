@@ -16,18 +16,20 @@ HOLD_S = 20e-6
 
 # Re-arm budget. From the dead state only the leak chain lifts arm, so the start-up acts once
 # the chain has charged arm to an NMOS threshold, and the core then needs its own start:
-#   arm 0.13 pF (0.12 pF of extracted wiring, and the gates on it)
+#   arm 0.21 pF on the extracted layout (arm rose 0.47 V in 0.48 ms on the chain's 0.205 nA at ss_cold)
 #   V_TN 0.64 V (a 1/2 um sg13_hv_nmos at ss_cold, at 100 nA per square)
-#   chain 0.2 nA at ss_cold with arm at AVSS (0.17 nA on the extracted layout)
-#   start 0.5 ms, VREF2 within 1 % after a start at ss_cold (release 2, extracted layout)
-# so both outputs must hold within 1 % from 0.92 ms after the release. The chain's current
-# falls as arm rises, so a start-up that leans on the chain alone needs longer than this.
-ARM_FARADS = 0.13e-12
+#   chain 0.2 nA at ss_cold
+#   start 0.54 ms, from arm at the threshold to VREF2 within 1 % at ss_cold (extracted layout)
+# which gives 0.67 + 0.54 = 1.21 ms. Both outputs must hold within 1 % from 1.5 ms after the
+# release: a quarter is added for the spread of the chain's current and of the threshold, and
+# the chain's current falls a little as arm rises (the re-arm measured 0.705 ms at ss_cold).
+ARM_FARADS = 0.21e-12
 THRESHOLD_V = 0.64
 CHAIN_AMPS = 0.2e-9
-START_S = 0.5e-3
+START_S = 0.54e-3
 REARM_S = ARM_FARADS * THRESHOLD_V / CHAIN_AMPS
-BUDGET_S = REARM_S + START_S
+MARGIN = 1.25
+BUDGET_S = round(MARGIN * (REARM_S + START_S), 4)
 SETTLED_S = 0.2e-3
 STOP_S = HOLD_S + BUDGET_S + 2 * SETTLED_S
 # largest step; 0.2 us gave figures within 0.5 % of these at tt and ss_cold on the extracted layout

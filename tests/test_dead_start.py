@@ -30,11 +30,11 @@ def run(tmp_path, capsys, cell=CELL, **changes):
 
 
 def test_stand_in_fits_the_bench_times():
-    # the stand-in's events sit around the budget's time, 0.936 ms
+    # the stand-in's events sit around the budget's time, 1.52 ms
     assert dead_start.HOLD_S == pytest.approx(20e-6)
-    assert dead_start.BUDGET_S == pytest.approx(0.13e-12 * 0.64 / 0.2e-9 + 0.5e-3)
-    assert 0.92e-3 < dead_start.HOLD_S + dead_start.BUDGET_S < 0.99e-3
-    assert dead_start.STOP_S - dead_start.SETTLED_S > 1.06e-3
+    assert dead_start.BUDGET_S == pytest.approx(1.25 * (0.21e-12 * 0.64 / 0.2e-9 + 0.54e-3), abs=1e-4)
+    assert 1.51e-3 < dead_start.HOLD_S + dead_start.BUDGET_S < 1.59e-3
+    assert dead_start.STOP_S - dead_start.SETTLED_S > 1.66e-3
 
 
 @pytest.mark.parametrize("deviations", [(-0.004, 0.007, 0.006, -0.002), (-0.007, 0.004, 0.002, -0.006)])
@@ -50,7 +50,7 @@ def test_known_cell(tmp_path, capsys, deviations):
     assert values["pgate_dead_v"] == pytest.approx(0.49, abs=1e-6)
     assert values["pcas_dead_v"] == pytest.approx(0.57, abs=1e-6)
     assert values["kick_dead_v"] == pytest.approx(0.45, abs=1e-6)
-    assert values["budget_ms"] == pytest.approx(0.916, rel=1e-6)
+    assert values["budget_ms"] == pytest.approx(1.5, rel=1e-6)
 
     # the larger deviation after the budget's time counts, of either sign; the dip before does not
     assert values["vref_v"] == pytest.approx(LEVEL, rel=1e-6)
@@ -118,7 +118,7 @@ def test_released_start_up_fails_at_ss_cold():
 
 
 def test_judge_sees_a_good_start():
-    values = {"arm_held_v": 1e-6, "pgate_dead_v": 0.25, "pcas_dead_v": 0.44, "kick_dead_v": 0.13, "budget_ms": 0.916, "vref_v": 1.06,
+    values = {"arm_held_v": 1e-6, "pgate_dead_v": 0.25, "pcas_dead_v": 0.44, "kick_dead_v": 0.13, "budget_ms": 1.5, "vref_v": 1.06,
               "vref2_v": 0.47, "error_pct": 0.5, "error2_pct": 0.9, "overshoot_pct": 0.1, "overshoot2_pct": 0.1, "vref2_peak_v": 0.48,
               "startup_na": 3.4, "idd_ua": 0.78}
     assert judged(values, "ss_cold") == []
