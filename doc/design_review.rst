@@ -428,3 +428,73 @@ named in the last column are described in the design notes, section Supply event
      - Overshoot and errors are taken against the level held before the first event, and the
        run ends 1.2 ms after the last return.
      - The drop-out and brown-out measurement tests.
+
+Review of the release with its pins and of the plan for a start from every ramp
+---------------------------------------------------------------------------------
+
+The release with its pins was reviewed on its extracted netlist, with AVDD ramped from 0 V in
+0.1 ms to 100 ms at ss_cold and in 1 ms and 3 ms at tt and ff_hot, saving the start-up's and the
+core's gate lines. A ramp of 1 ms or longer left the macro dead at ss_cold, and the plan gained a
+section on the start from every supply ramp. That section was then read against the circuits,
+benches and records. Every finding was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 44
+     - A dead-state bench that holds pcas at AVDD after a power-up to the working point leaves
+       pgate, vbe, vraw and vtap with their working charge, so the core restarts whatever the
+       start-up does, and the released start-up passes it. An error taken against the run's own
+       end reads 0 % for a part that stays dead.
+     - serious
+     - The dead-state bench holds the start-up's arm at AVSS through the whole power-up, so the
+       core settles with its gate lines at their dead levels, prints those levels and holds them
+       to rows, then lets arm go. Both outputs are held to their windows as well as to their
+       errors.
+     - Rows ``dead_start_pgate``, ``dead_start_pcas``, ``dead_start_kick``, ``dead_start_vref``,
+       ``dead_start_vref2`` and ``dead_start_error`` at every corner. The released start-up fails
+       the bench at ss_cold and tt (design failure note "Dead after a slow supply ramp"), and the
+       planted fault ``startup_disarm_on_kick`` is caught by it.
+   * - 45
+     - A disarm that senses pcas, or a re-arm while pcas sits near AVDD, closes a loop through
+       xkc, and the start-up parks half-armed with vraw and vtap partly held down.
+     - serious
+     - The disarm xd senses wgate, the diode of a cascoded branch, which the start-up does not
+       drive. wgate already ran through the start-up's NMOS row, so no track was added.
+     - Rows ``slowramp_vref``, ``slowramp_error`` and the dead-state rows; the supplies of the
+       working current and of the disarm in the design notes, section Start from every supply
+       ramp.
+   * - 46
+     - A 10 ms slow-ramp bench would run some 60,000 points a corner, about 320 s live and
+       1,100 s or more in a dead circuit, while CI already took 2,448 s.
+     - serious
+     - The CI bench ramps in 3 ms, where the released start-up already died at ss_cold, with a
+       largest step of 1 us (5,100 points, about 20 s of CPU a corner); 10 ms and 100 ms ramps
+       run in the ramp record. The new fault is caught by the dead-state bench.
+     - The CI time printed by .ci/run; each bench's CPU time in the README's CI paragraph.
+   * - 47
+     - From the dead state only the leak chain raises arm, at about 0.2 nA into 0.13 pF at
+       ss_cold, so arm needs about 0.45 ms to reach an NMOS threshold, and a 1 ms row leaves no
+       margin. As a diode, the chain's last device also lost most of its current as arm rose.
+     - serious
+     - The dead-state bench states its budget (0.13 pF x 0.64 V / 0.2 nA = 0.42 ms, plus a
+       0.5 ms start) and holds both outputs within 1 % from 0.916 ms after the release. The
+       chain's last device has its gate at AVSS, so it feeds arm a nearly constant current.
+     - Rows ``dead_start_error``, ``dead_start_error2`` and ``startup_current`` (at most 20 nA
+       after the disarm) at every corner.
+   * - 48
+     - Every return edge couples arm up through xca, so a dip deeper than about 0.9 V re-arms
+       the start-up for as long as the sensor takes to pull arm down, and the worst brown-out
+       depth moves with the corner.
+     - medium
+     - The re-arm after a return is bounded and stated in the design notes. The brown-out depth
+       sweep runs at every corner and crossing, and the brownout bench in CI adds the worst
+       depth that it found.
+     - Rows ``brownout_overshoot`` and ``brownout_overshoot2``; the sweep in the ramp record
+       (``make ramp-record``).
