@@ -2,11 +2,16 @@
 
 ## Symptom
 A ramp of AVDD that takes 1 ms or longer left the released macro dead at ss_cold. On the
-schematic of commit c780074 at ss_cold, VREF ended at 17.6 mV and VREF2 at 13.4 mV after a 3 ms
-ramp, and at 18.9 mV and 14.7 mV after a 10 ms ramp. A start from the dead state failed as well:
-with the start-up's arm held at 0 V through a 10 us ramp and released after 1 ms, VREF was still
-18.6 mV 10 ms after the release. The 10 us and 1 us ramps, the drop-outs and the restart all
-start, because each of them couples arm up through xca or leaves charge on the gate lines.
+extracted layout of commit c780074 a 3 ms ramp left VREF at 36.7 mV and VREF2 at 14.6 mV, with
+the supply drawing under 1 nA. On its schematic at ss_cold VREF ended at 17.6 mV and VREF2 at
+13.4 mV after a 3 ms ramp, and at 18.9 mV and 14.7 mV after a 10 ms ramp. At tt the 3 ms ramp
+started the extracted core only between 0.5 ms and 1 ms after the ramp ended.
+
+The start from the dead state failed too. With arm clamped to AVSS through the power-up and let
+go at 20 us (the dead_start bench), the extracted core was still dead 1.3 ms after the release
+at ss_cold (VREF 36.5 mV, VREF2 26.8 mV) and at tt (VREF 40.9 mV, VREF2 18.7 mV). The 10 us and
+1 us ramps, the drop-outs and the restart all started, because each of them couples arm up
+through xca or leaves charge on the gate lines.
 
 ## Cause
 Node waveforms of the 10 ms ramp at ss_cold (schematic, commit c780074):
@@ -22,11 +27,14 @@ Node waveforms of the 10 ms ramp at ss_cold (schematic, commit c780074):
 
 The disarm sensed the kick node, which sits at about 0.45 V while the cascodes are off and the
 branch carries a leakage-level current. That is a dead state in which the start-up stays
-disarmed. The chain could not re-arm it either: as the third diode of the chain, xl3 lost
-current as arm rose, from 0.2 nA with arm at 0 V to about 6 pA at 0.36 V, while xd on the kick
-node sank more. From the dead state with arm released at 0 V, arm took 3 ms to reach 0.45 V, the
-kick through xkp and xk then moved pgate only 0.55 V, and once the branch reached 0.3 nA the kick
-node disarmed the start-up again.
+disarmed. At tt the dead-state bench showed the same loop from the other side: the chain lifted
+arm to 0.59 V, the kick took pgate near its working level and the kick node to 0.51 V, xd pulled
+arm down before the cascoded legs carried their current, and the core fell back into the slow
+ramp's dead state with arm parked near 0.3 V.
+
+The chain could not re-arm a dead core either. As the third diode of the chain, xl3 lost current
+as arm rose, from 0.2 nA with arm at 0 V to about 6 pA at 0.36 V at ss_cold, while xd on the
+kick node sank more.
 
 ## Fix
 The start-up became level-sensitive, with two changes that add no device.
@@ -38,18 +46,16 @@ The start-up became level-sensitive, with two changes that add no device.
   core the cascodes are off, wgate stays below about 0.12 V and xd sinks at most 7 pA, so arm
   stays up and the start-up keeps acting.
 - xl3, the last device of the chain, has its gate on vss instead of on arm. It then sources
-  the chain's current into arm until arm is near 1 V, and a dead core is re-armed in about
-  0.2 ms at ss_cold. The chain's current after the disarm is unchanged (0.205 nA at ss_cold,
-  13.75 nA at ff_hot).
+  the chain's current into arm until arm is near 1 V. The chain's current after the disarm is
+  unchanged (0.205 nA at ss_cold, 13.75 nA at ff_hot).
 
-wgate becomes a port of nair_isq and nair_startup. In the layout it already reaches the
-start-up's small NMOS row, where xnd takes it, and xl3's gate needs vss in the start-up's PMOS
-row.
+In the layout wgate already reached the start-up's NMOS row, where xnd takes it, and xl3's gate
+takes the AVSS track of the start-up's PMOS row, so no track was added and the area stayed at
+39,954 um2.
 
 ## Runs
-Schematic at ss_cold, released circuits of commit c780074 against the working tree that became
-the commit of this note. ngspice ran throwaway decks built from the start-up bench, with the
-start-up's arm, the kick node, wgate, pgate, pcas, vbe, vraw and both outputs saved.
+Schematic at ss_cold, released circuits of commit c780074 against the mended start-up. ngspice
+ran copies of the start-up bench with the start-up's and the core's gate lines saved.
 
 | Run | Commit c780074 | Level-sensitive start-up |
 |---|---|---|
@@ -57,8 +63,9 @@ start-up's arm, the kick node, wgate, pgate, pcas, vbe, vraw and both outputs sa
 | 10 ms ramp, VREF and VREF2 2 ms after the ramp | 18.9 mV, 14.7 mV | 1.0642 V, 0.46836 V |
 | arm held at 0 V through a 10 us ramp and released at 1 ms, VREF at the end | 18.6 mV at 11 ms | 1.0642 V at 4 ms |
 
-In the dead-state run of the new start-up, arm reached 0.4 V 0.22 ms after the release, the
-branch reached 90 % of its current at 0.39 ms, VREF was within 1 % at 0.64 ms and VREF2 at
-0.84 ms. Every bench of the project's configuration and its crossings passed on the schematic
-of the same tree. The figures of every corner and crossing are in the design notes, section
-"Start from every supply ramp". The drawn start-up has not been run.
+Extracted layout at ss_cold, the drawn start-up of commit 3904507 (`signoff sim signoff/nair.toml
+BENCH --corner ss_cold`): the 3 ms ramp ends with VREF at 1.0671 V and VREF2 at 0.47007 V, both
+within 1 % 0.5 ms after the ramp, and the start-up draws 0.205 nA after the disarm. From the
+dead state arm rises at about 1 V/ms on the chain's current (0.21 pF), crosses 0.64 V 0.705 ms
+after the release, and VREF and VREF2 are within 1 % of their final values 1.04 ms and 1.24 ms
+after it, inside the bench's 1.5 ms.
