@@ -5,12 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: typical test pytest signoff characterize plots crossings mismatch model
 
-# run the reference at typical from a supply ramp and from the fastest ramp; signoff sim
-# needs the extracted netlist that signoff/nair.toml names for the cell
+# run the reference at typical from a supply ramp and from the fastest ramp, three benches at once
+# (signoff sim needs the extracted netlist that signoff/nair.toml names for the cell)
 typical: netlist
-	signoff sim signoff/nair.toml startup --corner tt
-	signoff sim signoff/nair.toml fastramp --corner tt
-	signoff sim signoff/nair.toml stability --corner tt
+	signoff sim signoff/nair.toml startup fastramp stability --corner tt -j 3
 
 test: netlist model pytest signoff
 

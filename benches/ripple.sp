@@ -15,6 +15,9 @@ cload2 vref2 0 2p
 * power up to the operating point (see the psrr bench)
 .control
 optran 0 0 0 200n 3m 0
+
+* Keep only what the figures read, as the long ripple bench does.
+save v(vref) v(vref2) i(vsup)
 tran 0.1n 40u 0 4n
 
 * Read VREF at the very end first: ngspice takes a window that lies past the end of a run

@@ -183,7 +183,8 @@ review.
      - Startup and restart rows at every corner and crossing. The start from pcas held at
        AVDD runs as the bench pcas_start, with a switch in place of ``.ic`` (which ngspice
        did not hold), in rows pcas_start to pcas_start_hold at every corner. The planted
-       case startup_without_pcas_pull must fail pcas_start_idd.
+       case startup_without_pcas_pull must fail fastramp_idd, because the 1 us ramp couples
+       pcas to AVDD and the reference stays dead at every corner.
    * - 19
      - The overshoot forms after the kick has ended, so a weaker kick would not cure it.
      - medium

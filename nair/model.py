@@ -594,6 +594,16 @@ def mean_plus_two_sigma(values):
 
 # transistor runs
 
+def load_points(simulator, temperature, loads=LOADS):
+    """Both outputs at each DC load on their own output, and the supply current unloaded."""
+    unloaded, idd = simulator.settled_point(trim.CODE_READ, temperature, ("vref", "vref2"))
+    loaded = [unloaded["vref"] if load == 0 else simulator.settled_point(trim.CODE_READ, temperature, ("vref",), load)[0]["vref"]
+              for load in loads]
+    loaded2 = [unloaded["vref2"] if load == 0
+               else simulator.settled_point(trim.CODE_READ, temperature, ("vref2",), load, output="vref2")[0]["vref2"] for load in loads]
+    return loaded, loaded2, idd
+
+
 def simulate(simulator, temperature, report=progress):
     """Run the extracted transistors and return the record that the fit reads."""
     sweeps = []
@@ -617,10 +627,7 @@ def simulate(simulator, temperature, report=progress):
 
     # supply path, loads and supply current
     frequency, gains = simulator.supply_responses(trim.CODE_READ, temperature, AC_FREQUENCIES, ("vref", "vref2"))
-    loaded = [simulator.probe(trim.CODE_READ, temperature, ("vref",), load=load)["vref"] for load in LOADS]
-    loaded2 = [simulator.probe(trim.CODE_READ, temperature, ("vref2",), load, output="vref2")["vref2"] for load in LOADS]
-    simulator.probe(trim.CODE_READ, temperature, ("vref",))
-    idd = -sim.printed_values(simulator.command("print i(vsupply)"), ["i(vsupply)"])["i(vsupply)"]
+    loaded, loaded2, idd = load_points(simulator, temperature)
     report(f"supply rejection {psrr_db(frequency, gains['vref']):.2f} dB (VREF2 {psrr_db(frequency, gains['vref2']):.2f} dB) "
            f"at {PSRR_HZ:g} Hz, supply current {idd * 1e6:.3f} uA")
     return {"vdd": simulator.vdd, "temperature": temperature, "sweeps": sweeps,

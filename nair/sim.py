@@ -593,6 +593,34 @@ class Simulator:
         values = printed_values(printed, [f"v({node})" for node in nodes])
         return {node: values[f"v({node})"] for node in nodes}
 
+    def settled_point(self, code, temperature, nodes=("vref",), load=0.0, vdd=None, output="vref", largest_step=5.0):
+        """Node voltages and the supply current at a temperature, with a DC load current drawn from one output.
+
+        The point is the last of a temperature sweep from 0 C in equal steps of at most largest_step.
+        At ff_hot an operating point solved at 70 C fails Newton, gmin and source stepping and
+        falls back on the 3 ms power-up transient, about a minute, while the sweep starts where
+        gmin stepping converges and follows the same state up in a few seconds.
+        """
+        if output not in LOAD_SOURCES:
+            raise SimulationError(f"{output!r} is not an output of nair_core")
+        if not largest_step > 0:
+            raise SimulationError(f"a temperature step of {largest_step} C")
+        vdd = self.vdd if vdd is None else float(vdd)
+        steps = max(1, math.ceil(abs(temperature) / largest_step))
+        sweep = (0.0, float(temperature), temperature / steps if temperature else 1.0)
+        temperatures = temperature_grid(*sweep)
+        path = self.folder / f"point{code}_{self.commands + 1}.txt"
+        path.unlink(missing_ok=True)
+        vectors = [*(f"v({node})" for node in nodes), "i(vsupply)"]
+        self.command("destroy all", "reset", *self._setting(code, vdd), f"alter {LOAD_SOURCES[output]} dc = {load:g}",
+                     f"dc temp {sweep[0]:.12g} {sweep[1]:.12g} {sweep[2]:.12g}", "set wr_singlescale", "set wr_vecnames",
+                     f"wrdata {path.name} {' '.join(vectors)}", "unset wr_singlescale", "unset wr_vecnames")
+        columns = read_wrdata(path, vectors)
+        found = next(iter(columns.values()))
+        if found.shape != temperatures.shape or not np.allclose(found, temperatures, atol=1e-6):
+            raise SimulationError(f"{path} holds temperatures {found.tolist()}, not the sweep asked for")
+        return {node: float(columns[f"v({node})"][-1]) for node in nodes}, -float(columns["i(vsupply)"][-1])
+
     def _setting(self, code, vdd):
         if not (0 < vdd < 10):
             raise SimulationError(f"supply {vdd} V is out of range")

@@ -367,3 +367,44 @@ def test_model_bench_error2_is_the_largest_vref2_difference(tmp_path, capsys, bu
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["error2_mv"]) == pytest.approx(0.7, abs=1e-4)
     assert float(printed["error_mv"]) < 1e-4
+
+
+class LoadedCore:
+    """A stand-in simulator whose outputs fall through their own resistance under load."""
+
+    def __init__(self, rout=3e5, rout2=1.4e6, idd=7e-7):
+        self.rout, self.rout2, self.idd = rout, rout2, idd
+        self.points = []
+
+    def settled_point(self, code, temperature, nodes=("vref",), load=0.0, vdd=None, output="vref", largest_step=5.0):
+        self.points.append((output, load))
+        levels = {"vref": 1.06 - (self.rout * load if output == "vref" else 0.0),
+                  "vref2": 0.47 - (self.rout2 * load if output == "vref2" else 0.0)}
+        return {node: levels[node] for node in nodes}, self.idd
+
+
+def test_load_points_keep_the_order_of_the_loads():
+    print("reading both outputs at -20, 0 and +20 nA from a stand-in with unequal output resistances")
+    loaded, loaded2, idd = model.load_points(LoadedCore(), 27.0)
+    assert loaded == pytest.approx([1.06 + 3e5 * 2e-8, 1.06, 1.06 - 3e5 * 2e-8], rel=1e-12)
+    assert loaded2 == pytest.approx([0.47 + 1.4e6 * 2e-8, 0.47, 0.47 - 1.4e6 * 2e-8], rel=1e-12)
+    assert idd == pytest.approx(7e-7, rel=1e-12)
+    assert model.fit_rout(np.array(model.LOADS), np.array(loaded)) == pytest.approx(3e5, rel=1e-9)
+    assert model.fit_rout(np.array(model.LOADS), np.array(loaded2), "VREF2") == pytest.approx(1.4e6, rel=1e-9)
+
+
+def test_load_points_solve_the_unloaded_point_once():
+    core = LoadedCore()
+    model.load_points(core, 27.0)
+    assert sorted(core.points) == sorted([("vref", 0.0), ("vref", -2e-8), ("vref", 2e-8), ("vref2", -2e-8), ("vref2", 2e-8)])
+
+
+def test_load_points_fail_with_a_failed_point():
+    core = LoadedCore()
+
+    def failed(*args, **keywords):
+        raise sim.SimulationError("ngspice stopped")
+
+    core.settled_point = failed
+    with pytest.raises(sim.SimulationError):
+        model.load_points(core, 27.0)

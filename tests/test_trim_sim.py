@@ -86,3 +86,31 @@ def test_netlist_without_the_cell_fails(tmp_path):
     with pytest.raises(sim.SimulationError):
         with sim.Simulator(kit_header(tmp_path, 3), netlist, 3.3, tmp_path / "empty") as simulator:
             simulator.measure(8)
+
+
+def test_settled_point_follows_the_operating_point(tmp_path):
+    with sim.Simulator(kit_header(tmp_path, 3), NETLIST, 3.3, tmp_path / "point") as simulator:
+        for temperature, load, output in ((70.0, 2e-8, "vref2"), (27.0, -2e-8, "vref"), (0.0, 0.0, "vref")):
+            swept, idd = simulator.settled_point(8, temperature, ("vref", "vref2"), load, output=output)
+            solved = simulator.probe(8, temperature, ("vref", "vref2"), load, output=output)
+            current = -sim.printed_values(simulator.command("print i(vsupply)"), ["i(vsupply)"])["i(vsupply)"]
+            print(f"{temperature:g} C, {load * 1e9:+g} nA on {output}: swept {swept}, {idd * 1e6:.5f} uA; "
+                  f"solved {solved}, {current * 1e6:.5f} uA")
+            for node in ("vref", "vref2"):
+                assert swept[node] == pytest.approx(solved[node], abs=1e-6)
+            assert idd == pytest.approx(current, rel=1e-3)
+            assert 0.3e-6 < idd < 3e-6
+
+        # a load on one output moves that output alone
+        low, _ = simulator.settled_point(8, 27.0, ("vref", "vref2"), 2e-8, output="vref2")
+        high, _ = simulator.settled_point(8, 27.0, ("vref", "vref2"), -2e-8, output="vref2")
+        assert high["vref2"] - low["vref2"] > 1e-3
+        assert abs(high["vref"] - low["vref"]) < 1e-4
+
+
+def test_settled_point_of_no_output_fails(tmp_path):
+    with sim.Simulator(kit_header(tmp_path, 3), NETLIST, 3.3, tmp_path / "nooutput") as simulator:
+        with pytest.raises(sim.SimulationError):
+            simulator.settled_point(8, 27.0, ("vref",), 2e-8, output="vdd")
+        with pytest.raises(sim.SimulationError):
+            simulator.settled_point(8, 27.0, ("vref",), largest_step=0.0)

@@ -201,13 +201,37 @@ windows at the end of the run.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
 CI fails whenever the first command would), prints the open items, draws the layout and runs
-`make test`. It prints its own run time at the end. On a clean clone of commit a27ba27 with an
-empty HOME it took 2448 s on an 8-core machine, past the plan's 30 minutes: the rows took 849 s,
-the longest of them the ripple bench (763 s at tt), and the planted faults 1198 s, nearly all of
-it the fault that leaves out the start-up's pull-down on pcas, whose dead circuit simulates the
-pcas start bench in 9 to 18 minutes a corner against about 2 minutes for the live one. The time
-stands on the list of open items. The last CI run of each commit is reported with the commit's
-landing, not in this file.
+the sign-off of signoff/nair.toml. The unit tests and the sign-off of the drawn macro run beside
+it at a lower priority, and their output is printed once each has ended. CI prints its own run
+time at the end.
+
+signoff runs the benches of every row at every corner on all cores, and plants the faults only
+once the last row run has ended. The faults run side by side, one core each, and each fault runs
+its row's bench at the three corners one after another. The sign-off of the reference therefore
+takes about as long as its slowest row run plus the three runs of its slowest fault. The slowest
+row run is the ripple bench at tt, 737 s of CPU on the extracted netlist of commit c780074.
+Nearly all of that is the 30 us of square wave, where the truncation error holds the step near
+0.2 ns (about 23 s of CPU a microsecond at tt). The power-up transient takes 59 s and the quiet
+10 us take 8 s. Each planted fault is aimed at a bench that stays short in the faulty circuit:
+
+| Fault | Row | Bench | CPU, three corners |
+|---|---|---|---|
+| startup_kick_ramp | startup | startup | 191 s |
+| startup_kick_operating_point | psrr_operating_vref | psrr | 360 s |
+| startup_without_pcas_pull | fastramp_idd | fastramp | 69 s |
+| trim_bits_crossed | model_agreement | model | 286 s |
+| tap_replica_diode_gated | fastramp_vref2_ceiling | fastramp | 40 s |
+| startup_clears_output | dropout_overshoot | dropout | 369 s |
+
+The times are the row alone in a patched copy of the working tree at commit c780074
+(`signoff run signoff/nair.toml --only =spec --items=ROW -j 1`, as the faults check runs it),
+on the extracted netlist, with other work on the machine. The fault without the pull-down on
+pcas was first aimed at the pcas start bench, where the dead circuit converges slowly at every
+step (1077, 672 and 517 s at tt, ss_cold and ff_hot in the CI run of commit a27ba27). On a clean
+clone of commit a27ba27 with an empty HOME, CI took 2448 s on an 8-core machine, past the plan's
+30 minutes. A clean-clone run with the faults above has not been made, and the time stays on the
+list of open items. The last CI run of each commit is reported with the commit's landing, not in
+this file.
 
 ## Trim
 

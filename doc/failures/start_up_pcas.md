@@ -22,9 +22,11 @@ reads VREF and the supply current at 1 and 2 ms. Rows pcas_start, pcas_start_vre
 pcas_start_idd and pcas_start_hold run it at every corner. At tt on the extracted netlist
 (`signoff sim signoff/nair.toml pcas_start --corner tt`) pcas was held at 3.2937 V, VREF
 settled at 1.0599 V with no error against the end of the run, and the supply drew 0.686 uA.
-Without xkc, an earlier version of the bench at ss_cold left the supply at 66 uA: the planted
-case startup_without_pcas_pull removes xkc from the circuit and the layout and must fail
-pcas_start_idd.
+Without xkc, an earlier version of the bench at ss_cold left the supply at 66 uA. The planted
+case startup_without_pcas_pull removes xkc from the circuit and the layout. It was first aimed
+at pcas_start_idd, but the dead circuit converges slowly at every step of the 2 ms pcas start,
+so it now fails fastramp_idd: the 1 us ramp couples pcas to AVDD, and the reference stays dead
+at every corner (supply current below 0.001 uA).
 
 ## Runs
 The symptom (1.0714 V against 1.0588 V) and the 66 uA are from the schematic with its wire
