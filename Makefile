@@ -15,8 +15,22 @@ test: netlist model pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once: the layout's sign-off takes, at a lower priority, the cores that
+# the reference's leaves idle while its slowest row and planted fault finish. Each log is printed
+# once its run has ended, and any failure fails the target.
 signoff:
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; status=0; jobs=""; \
+	for config in $(CONFIGS); do \
+	  case $$config in signoff/nair.toml) level=0 ;; *) level=10 ;; esac; \
+	  echo "signoff run $$config"; \
+	  nice -n $$level signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!:$$config"; \
+	done; \
+	for job in $$jobs; do \
+	  config=$${job#*:}; \
+	  if wait $${job%%:*}; then result=passed; else result=failed; status=1; fi; \
+	  echo "---- signoff run $$config ($$result)"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # records outside CI run on the extracted layout
 EXTRACTED := build/extracted/nair_core_selft0.spice
