@@ -12,7 +12,8 @@ from nair.trim import CODE_MAX
 
 CROSSINGS_CONFIG = Path("records/crossings.toml")
 CROSSINGS_RECORD = Path("doc/crossings.md")
-CROSSING_BENCHES = ("startup", "restart", "dropout", "brownout", "fastramp", "pcas_start", "psrr", "stability", "trim")
+CROSSING_BENCHES = ("startup", "restart", "dropout", "brownout", "fastramp", "slowramp", "pcas_start", "dead_start", "psrr", "stability",
+                    "trim")
 CROSSING_SAMPLES = 30
 REACH_CODES = 2
 
