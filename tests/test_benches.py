@@ -163,29 +163,34 @@ def test_dropout_cut_short_fails(tmp_path):
 
 # brown-outs
 
-BROWNOUT_FIGURES = ("vref_before", "vref2_before", "vref_peak1", "vref_peak2", "overshoot_pct", "vref2_peak1", "vref2_peak2",
-                    "overshoot2_pct", "vref_at_1ms", "error_pct", "vref2_at_1ms", "error2_pct", "vref_peak_v", "vref2_peak_v",
+BROWNOUT_FIGURES = ("vref_before", "vref2_before", "vref_peak1", "vref_peak2", "vref_peak3", "vref_peak4", "overshoot_pct",
+                    "shallow_overshoot_pct", "vref2_peak1", "vref2_peak2", "vref2_peak3", "vref2_peak4", "overshoot2_pct",
+                    "shallow_overshoot2_pct", "vref_at_1ms", "error_pct", "vref2_at_1ms", "error2_pct", "vref_peak_v", "vref2_peak_v",
                     "vref_v", "vref2_v", "idd_ua")
 
 
 def brownout(bumps, bumps2, level2=LEVEL2, follow2=0.0, late=0.005, late2=-0.002):
-    return {"level": LEVEL, "level2": level2, "follow2": follow2, "late": late, "late2": late2, "bump1": bumps[0], "bump2": bumps[1],
-            "bump2_1": bumps2[0], "bump2_2": bumps2[1]}
+    return {"level": LEVEL, "level2": level2, "follow2": follow2, "late": late, "late2": late2,
+            **{f"bump{number}": bump for number, bump in enumerate(bumps, 1)},
+            **{f"bump2_{number}": bump for number, bump in enumerate(bumps2, 1)}}
 
 
-@pytest.mark.parametrize("bumps, bumps2", [((0.04, 0.02), (0.01, 0.03)), ((0.02, 0.04), (0.03, 0.01))])
+@pytest.mark.parametrize("bumps, bumps2", [((0.04, 0.02, 0.015, 0.03), (0.01, 0.03, 0.05, 0.02)),
+                                           ((0.02, 0.04, 0.03, 0.015), (0.03, 0.01, 0.02, 0.05))])
 def test_brownout_known_answers(tmp_path, bumps, bumps2):
-    # the first bump lies inside the first dip, the second after the second return
+    # the first bump lies inside the first dip, the second after the second return, and so on
     text = run_bench(tmp_path, "brownout", "benches_brownout_cell.sp", brownout(bumps, bumps2))
     assert sim.first_error(text) is None
     found = figures(text, BROWNOUT_FIGURES)
     assert found["vref_before"] == pytest.approx(LEVEL, rel=1e-6)
     assert found["vref2_before"] == pytest.approx(LEVEL2, rel=1e-6)
-    for number in (1, 2):
+    for number in (1, 2, 3, 4):
         assert found[f"vref_peak{number}"] == pytest.approx(LEVEL * (1 + bumps[number - 1]), rel=1e-6)
         assert found[f"vref2_peak{number}"] == pytest.approx(LEVEL2 * (1 + bumps2[number - 1]), rel=1e-6)
-    assert found["overshoot_pct"] == pytest.approx(100 * max(bumps), rel=1e-4)
-    assert found["overshoot2_pct"] == pytest.approx(100 * max(bumps2), rel=1e-4)
+    assert found["overshoot_pct"] == pytest.approx(100 * max(bumps[:2]), rel=1e-4)
+    assert found["overshoot2_pct"] == pytest.approx(100 * max(bumps2[:2]), rel=1e-4)
+    assert found["shallow_overshoot_pct"] == pytest.approx(100 * max(bumps[2:]), rel=1e-4)
+    assert found["shallow_overshoot2_pct"] == pytest.approx(100 * max(bumps2[2:]), rel=1e-4)
     assert found["vref_peak_v"] == pytest.approx(LEVEL * (1 + max(bumps)), rel=1e-6)
     assert found["vref2_peak_v"] == pytest.approx(LEVEL2 * (1 + max(bumps2)), rel=1e-6)
 
@@ -198,25 +203,29 @@ def test_brownout_known_answers(tmp_path, bumps, bumps2):
 
 
 def test_brownout_dips_reach_their_depths(tmp_path):
-    # VREF2 rises by 0.1 V for each volt that VDD falls, so the dips to 1.5 V and 1.2 V lift it by 0.18 V and 0.21 V
-    text = run_bench(tmp_path, "brownout", "benches_brownout_cell.sp", brownout((0, 0), (0, 0), follow2=0.1, late=0, late2=0))
-    found = figures(text, ("vref2_before", "vref2_peak1", "vref2_peak2", "overshoot2_pct", "vref2_peak_v"))
+    # VREF2 rises by 0.1 V for each volt that AVDD falls, so the dips to 1.5, 1.2, 1.8 and 2.1 V
+    # lift it by 0.18, 0.21, 0.15 and 0.12 V
+    text = run_bench(tmp_path, "brownout", "benches_brownout_cell.sp",
+                     brownout((0, 0, 0, 0), (0, 0, 0, 0), follow2=0.1, late=0, late2=0))
+    found = figures(text, ("vref2_before", "vref2_peak1", "vref2_peak2", "vref2_peak3", "vref2_peak4", "overshoot2_pct",
+                           "shallow_overshoot2_pct", "vref2_peak_v"))
     assert found["vref2_before"] == pytest.approx(LEVEL2, abs=1e-5)
-    assert found["vref2_peak1"] == pytest.approx(LEVEL2 + 0.18, abs=1e-5)
-    assert found["vref2_peak2"] == pytest.approx(LEVEL2 + 0.21, abs=1e-5)
+    for number, lift in enumerate((0.18, 0.21, 0.15, 0.12), 1):
+        assert found[f"vref2_peak{number}"] == pytest.approx(LEVEL2 + lift, abs=1e-5)
     assert found["vref2_peak_v"] == pytest.approx(LEVEL2 + 0.21, abs=1e-5)
     assert found["overshoot2_pct"] == pytest.approx(100 * 0.21 / LEVEL2, rel=1e-4)
+    assert found["shallow_overshoot2_pct"] == pytest.approx(100 * 0.15 / LEVEL2, rel=1e-4)
 
 
 def test_brownout_with_a_dead_vref2_fails(tmp_path):
-    text = run_bench(tmp_path, "brownout", "benches_brownout_cell.sp", brownout((0.04, 0.02), (0.01, 0.03), level2=0))
-    assert failed(text, "overshoot2_pct") and failed(text, "error2_pct")
+    text = run_bench(tmp_path, "brownout", "benches_brownout_cell.sp", brownout((0.04, 0.02, 0, 0), (0.01, 0.03, 0, 0), level2=0))
+    assert failed(text, "overshoot2_pct") and failed(text, "error2_pct") and failed(text, "shallow_overshoot2_pct")
     assert figure(text, "overshoot_pct") == pytest.approx(4.0, rel=1e-4)
 
 
 def test_brownout_cut_short_fails(tmp_path):
-    text = run_bench(tmp_path, "brownout", "benches_brownout_cell.sp", brownout((0.04, 0.02), (0.01, 0.03)),
-                     (".tran 1u 3.604m 0 0.2u", ".tran 1u 3.3m 0 0.2u"))
+    text = run_bench(tmp_path, "brownout", "benches_brownout_cell.sp", brownout((0.04, 0.02, 0, 0), (0.01, 0.03, 0, 0)),
+                     (".tran 1u 5.008m 0 0.2u", ".tran 1u 4.7m 0 0.2u"))
     assert "out of interval" in sim.first_error(text)
     assert failed(text, "error_pct") and failed(text, "error2_pct")
 
