@@ -470,8 +470,9 @@ working tree:
 
 From the state that the released start-up left after a slow ramp (pgate 0.45 V and pcas 0.55 V
 below AVDD, kick node 0.41 V, branch 11 pA at ss_cold) the times are the same within 0.01 ms at
-ss_cold and tt. VREF2 is the last output within 1 % at every corner, 0.84 ms at ss_cold, so a
-dead-state row that reads both outputs 1 ms after the release holds with 0.16 ms to spare.
+ss_cold and tt. VREF2 is the last output within 1 % at every corner, 0.84 ms at ss_cold on the schematic. The
+drawn arm carries about twice the schematic's capacitance, so the dead-state bench reads both
+outputs from 1.5 ms after the release (section On the drawn layout).
 
 ### Re-arming on a return edge
 
@@ -516,8 +517,25 @@ The same extracted netlist with only xd and xl3 changed as above gave 0.89 % for
 0.54 % for VREF2. The return now re-arms the start-up for about 1 us after the edge, because xd
 on wgate sinks tens of nanoamperes during the edge, where the device on the kick node sank far
 more and held arm at 0.07 V. xdr then takes vraw from 1.05 V down to 0.96 V before the legs'
-surge refills it. This is a netlist edit of the released drawing, not a drawn layout, and the
-drawn start-up must be run again.
+surge refills it. On the drawn start-up (extracted, commit 3904507 and later) the brown-out
+bench's dips to 1.5 V and 1.2 V lift VREF by at most 1.64 % and VREF2 by 1.11 %, both at ff_hot.
+
+The depth sweep of the ramp record then found that shallower dips lift both outputs more. The
+core keeps its current through a dip to 1.8 V or 2.1 V, so the start-up stays disarmed, and the
+return edge adds the same surge to a full stack top: VREF rises 3.57 % and VREF2 5.03 % after a
+dip to 1.8 V at tt. The brown-out bench now runs both shallow dips, and VREF2's row misses its
+5 % at tt (design failure note "Shallow brown-outs lift VREF2").
+
+### On the drawn layout
+
+The drawn start-up (commit 3904507: xd as two 4/2 um fingers in the start-up's NMOS row, xl3's
+gate on the row's AVSS track) passed DRC and LVS with the area unchanged at 39,954 um2. From
+the dead state on the extracted layout at ss_cold, arm rises at about 1 V/ms on the chain's
+0.205 nA, so the drawn arm carries about 0.21 pF against 0.11 pF on the schematic. arm crosses
+0.64 V 0.705 ms after the release, and VREF and VREF2 are within 1 % 1.04 ms and 1.24 ms after
+it. The dead-state bench holds both outputs within 1 % from 1.5 ms after the release: the
+budget of 0.21 pF x 0.64 V / 0.2 nA = 0.67 ms and the 0.54 ms start, with a quarter added for
+the spread of the chain's current and of the threshold.
 
 ## Integration views
 
