@@ -484,9 +484,10 @@ benches and records. Every finding was taken.
        ss_cold, so arm needs about 0.45 ms to reach an NMOS threshold, and a 1 ms row leaves no
        margin. As a diode, the chain's last device also lost most of its current as arm rose.
      - serious
-     - The dead-state bench states its budget (0.13 pF x 0.64 V / 0.2 nA = 0.42 ms, plus a
-       0.5 ms start) and holds both outputs within 1 % from 0.916 ms after the release. The
-       chain's last device has its gate at AVSS, so it feeds arm a nearly constant current.
+     - The dead-state bench states its budget: the drawn arm's 0.21 pF x 0.64 V / 0.2 nA =
+       0.67 ms and a measured start of 0.54 ms at ss_cold, with a quarter added for the spread,
+       and holds both outputs within 1 % from 1.5 ms after the release. The chain's last device
+       has its gate at AVSS, so it feeds arm a nearly constant current.
      - Rows ``dead_start_error``, ``dead_start_error2`` and ``startup_current`` (at most 20 nA
        after the disarm) at every corner.
    * - 48
@@ -495,7 +496,9 @@ benches and records. Every finding was taken.
        depth moves with the corner.
      - medium
      - The re-arm after a return is bounded and stated in the design notes. The brown-out depth
-       sweep runs at every corner and crossing, and the brownout bench in CI adds the worst
-       depth that it found.
-     - Rows ``brownout_overshoot`` and ``brownout_overshoot2``; the sweep in the ramp record
-       (``make ramp-record``).
+       sweep runs at every corner and crossing, and the brownout bench in CI adds the two depths
+       that lifted the outputs most (1.8 V and 2.1 V). VREF2 still rises 5.03 % after the dip to
+       1.8 V at tt, which stands on the list of open items (design failure note "Shallow
+       brown-outs lift VREF2").
+     - Rows ``brownout_shallow_overshoot`` and ``brownout_shallow_overshoot2``; the sweep in the
+       ramp record (``make ramp-record``).

@@ -28,7 +28,7 @@ AVDD ─┬──────────────┬────────
  ┌────┴────┐  kick ┌─┴──────────┐  pgate  ┌──┴─────────┐  vbe ┌──┴────────┐  vraw ┌──┴──────┐
  │start-up │──────▶│ ISQ source │────────▶│  npn bias  │─────▶│PTAT stack │──┬───▶│ buffer  │──▶ VREF
  └─────────┘◀──────└────────────┘────┬───▶│ + trim leg │      │ 6 SCM     │  │    │ 5T OTA  │◀── VREF_S
-            pgate                    │    └──┬─────────┘      └───────────┘  │    └─────────┘
+            wgate                    │    └──┬─────────┘      └───────────┘  │    └─────────┘
                                      │       TRIM[3:0]                       │ vraw
                                      │ pcas                           ┌──────┴─────┐ vtap ┌─────────┐
                                      └───────────────────────────────▶│  tap core  │─────▶│tap      │──▶ VREF2
@@ -189,15 +189,23 @@ failed is on the list of open items, signoff/pending.
 | `make drive` | measures VREF and VREF2 against DC load at every corner into doc/output_drive.md (outside CI) |
 | `make noise` | runs a noise analysis of VREF and of VREF2 at every corner into doc/output_noise.md and doc/output_noise.png (outside CI) |
 | `make trim-tolerance` | trims 30 samples at tt with the tester's stated errors in each direction into doc/trim_tolerance.md (outside CI) |
-| `make crossings` | runs the start-up, restart, drop-out, brown-out, 1 us ramp, start from pcas held at AVDD, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md, judging the rows of both outputs (outside CI) |
+| `make crossings` | runs the start-up, restart, drop-out, brown-out, 1 us ramp, 3 ms ramp, start from pcas held at AVDD, start from the dead state, supply-rejection, stability and trim benches at the three crossings of the specification's ranges into doc/crossings.md, judging the rows of both outputs (outside CI) |
 | `make ripple-record` | holds the ripple bench's square wave for 200 us at every corner and crossing, and writes the settled shift, pk-pk ripple and settling of VREF and VREF2 into doc/ripple_record.md (outside CI; a trial such as `make ripple-record SQUARE_US=40 RECORD=/tmp/ripple.md` must write elsewhere) |
+| `make ramp-record` | ramps AVDD from 0 V in 100 ns to 100 ms at codes 0, 8 and 15, and dips it once to each depth from 0 V to 2.7 V, at every corner and crossing, into doc/ramp_record.md (outside CI; a trial such as `make ramp-record RAMP_ARGS="--ramps 1m --codes 8" RECORD=/tmp/ramps.md` must write elsewhere) |
 | `make mismatch` | runs the trim bench with 300 mismatch samples at each corner, one corner after another on CORES simulator processes (2 unless set, as in `make mismatch CORES=4`), into doc/mismatch.md with the TC and spread of VREF and VREF2 (outside CI) |
 
 The drop-out bench (benches/dropout.sp) takes AVDD to 0 V three times, for 20 us, 200 us and
-1 ms with 1 us edges, and the brown-out bench (benches/brownout.sp) takes it down to 1.5 V and
-then to 1.2 V, for 200 us each. Both run in CI at every corner, with rows on the overshoot of
-both outputs, their errors 1 ms after the last return, VREF2's ceiling of 1.32 V and the
-windows at the end of the run.
+1 ms with 1 us edges, and the brown-out bench (benches/brownout.sp) takes it down to 1.5 V, to
+1.2 V, to 1.8 V and to 2.1 V, for 200 us each. Both run in CI at every corner, with rows on the
+overshoot of both outputs, their errors 1 ms after the last return, VREF2's ceiling of 1.32 V
+and the windows at the end of the run.
+
+The slow-ramp bench (benches/slowramp.sp, run by nair/slowramp.py) ramps AVDD from 0 V in 3 ms
+and reads both outputs and the start-up's own supply current after the disarm, which the
+command brings out of the netlist through a port of its own. The dead-state bench
+(nair/dead_start.py) holds the start-up's arm at AVSS through the power-up, so the core settles
+dead, prints the dead levels of pgate, pcas and the kick node, lets arm go and holds both
+outputs within 1 % from 1.5 ms after the release, the re-arm budget that the command states.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
 CI fails whenever the first command would), prints the open items, draws the layout and runs
@@ -256,8 +264,8 @@ samples at every corner.
   self-heating, start-up, the second tap and supply events
 - doc/characterization.md: TC of every trim code at the three corners, from `make characterize`
   on the extracted layout
-- doc/crossings.md, doc/mismatch.md and doc/ripple_record.md: the crossing, mismatch and long
-  ripple records
+- doc/crossings.md, doc/mismatch.md, doc/ripple_record.md and doc/ramp_record.md: the crossing,
+  mismatch, long ripple, and ramp and brown-out depth records
 - doc/output_drive.md, doc/output_noise.md and doc/trim_tolerance.md: the output drive, the
   output noise and the trim at the tester's accuracy
 - doc/startup.png, doc/loop_gain.png, doc/supply_rejection.png, doc/vref_temperature.png,
