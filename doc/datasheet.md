@@ -683,8 +683,10 @@ between the columns of vraw and the start-up's arm. Every pin is the top of its 
 column at the top edge (section Pins), and the obstructions of the LEF cover the rest of the
 outline on every metal. The layout configuration `signoff run signoff/nair_core.toml` passed
 the kit's DRC, LVS, extraction and signoff's lef check on the working copy that became commit
-bc50bde, which drew the pins, and neither the layout script nor that configuration has changed
-since.
+3904507, which drew the level-sensitive start-up (the disarm in two 4/2 um fingers with its gate
+on wgate, and the chain's last gate on AVSS) in the rows that the start-up had, with no track
+added. The picture outlines the rows of each block and each MIM over the drawing, without its
+routing layers (`make render`).
 
 ## Sources
 
