@@ -73,46 +73,58 @@ the extracted layout.
   the model of both outputs and the trim map refitted to the layout with the pins. Its 73 rows
   passed at the three corners and its 6 planted faults were all caught, and it ended SIGNOFF
   PASS with the lock compared (datasheet, Verification, with its output).
+- Release 2, every ramp: `signoff run signoff/nair.toml -j 5` on the tree of commit 8c4d2d0,
+  with the level-sensitive start-up drawn, the slow-ramp and dead-state benches, the brown-out
+  bench's two shallow dips and the planted fault on the disarm. Of its 96 rows 95 passed at the
+  three corners, and VREF2's overshoot after the shallow dips at tt (5.03 % against 5 %) stands
+  on the list of open items, so it ended SIGNOFF OPEN. Its 7 planted faults were all caught.
 
 The two earlier drawings of release 2 (commits df9eac3 and 66089b7) and their figures stand in
 the README of commit 0683424 and, where they moved, in the design notes.
 
-| Row | Limit | Release 1 | Release 2, supply events | Release 2, pins at the edge | Where (pins at the edge) |
-|---|---|---|---|---|---|
-| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.9 ppm/°C | 15.8 ppm/°C | ss_cold |
-| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.190 % | 0.272 % | tt |
-| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 66.6 dB | 67.3 dB | ff_hot |
-| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 2.23 mV | 1.94 mV | tt |
-| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 7.5e-5 % | 5.2e-5 % | ff_hot |
-| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.068 % | 0.065 % | ss_cold |
-| Start from pcas held at AVDD, error after 1 ms | at most 1 % | 0 % | 9.5e-5 % | below 1e-5 % (printed as 0) | all |
-| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | 0.782 uA | tt |
-| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | 1.060 V | tt |
-| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
-| Follower phase margin, 2 pF load | at least 60° | 85.8° | 85.4° | 85.2° | ff_hot |
-| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 1.9e-4 % | 1.7e-4 % | ff_hot |
-| Model against transistors, VREF, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.020 mV | 0.020 mV | tt |
-| Model against transistors, VREF2, 0 to 70 °C at the trimmed code | at most 2 mV | | | 0.026 mV | tt |
-| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.4 ppm/°C (model) | 16.5 ppm/°C (model) | ss_cold |
-| VREF2 at code 8, typical | 0.40 to 0.65 V | | 0.470 V | 0.470 V | tt |
-| VREF2 at code 8, every corner | 0.38 to 0.68 V | | 0.470 V | 0.470 V | all |
-| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner | | +0.3 % | +0.3 % | tt |
-| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C | | 29.1 ppm/°C | 30.8 ppm/°C | ff_hot |
-| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % | | 0.55 % | 0.46 % | tt |
-| VREF2 supply rejection at 100 Hz | at least 40 dB | | 57.0 dB | 57.5 dB | ss_cold |
-| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | | 1.62 mV | 1.72 mV | ss_cold |
-| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % | | 7.7e-5 % | 5.3e-5 % | ff_hot |
-| VREF2 overshoot above its settled value | at most 5 % | | below 1e-5 % | 2.0e-5 % | ss_cold |
-| VREF2 restart error after 1 ms at 0 V | at most 1 % | | 2.0e-4 % | 1.7e-4 % | ff_hot |
-| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V | | 0.472 V | 0.472 V | tt, restart |
-| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % | | 5.8e-5 % and 6.0e-5 % | 4.0e-5 % and 4.1e-5 % | ff_hot |
-| Tap follower phase margin, 2 pF load | at least 60° | | 85.6° | 85.3° | ss_cold |
-| Overshoot of VREF and VREF2 after drop-outs of 20 us, 200 us and 1 ms | at most 5 % | | 0.075 % and below 0.001 % | 0.071 % and below 0.001 % | ss_cold |
-| Overshoot of VREF and VREF2 in brown-outs to 1.5 V and 1.2 V | at most 5 % | | 3.23 % and 2.70 % | 2.67 % and 2.20 % | ff_hot |
-| Errors 1 ms after the last return, drop-out and brown-out, both outputs | at most 1 % | | below 0.001 % | below 0.001 % | all |
-| Highest VREF2 in the drop-out and brown-out benches | at most 1.32 V | | 0.483 V | 0.480 V | ff_hot, brown-out |
-| VREF2 overshoot in the 1 us ramp, the restart and the pcas start | at most 5 % | | 0.34 % | 0.31 % | tt, restart |
-| VREF overshoot in the restart and the pcas start | at most 5 % | | 0.21 % | 0.19 % | tt, restart |
+| Row | Limit | Release 1 | Release 2, supply events | Release 2, pins at the edge | Release 2, every ramp | Where (every ramp) |
+|---|---|---|---|---|---|---|
+| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.9 ppm/°C | 15.8 ppm/°C | 15.96 ppm/°C | ss_cold |
+| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.190 % | 0.272 % | 0.324 % | tt |
+| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 66.6 dB | 67.3 dB | 67.3 dB | ff_hot |
+| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 2.23 mV | 1.94 mV | 2.20 mV | ss_cold |
+| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 7.5e-5 % | 5.2e-5 % | 6.8e-5 % | ff_hot |
+| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.068 % | 0.065 % | 0.073 % | ss_cold |
+| Start from pcas held at AVDD, error after 1 ms | at most 1 % | 0 % | 9.5e-5 % | below 1e-5 % (printed as 0) | 9.5e-5 % | ff_hot |
+| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | 0.782 uA | 0.782 uA | tt |
+| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | 1.060 V | 1.060 V | tt |
+| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
+| Follower phase margin, 2 pF load | at least 60° | 85.8° | 85.4° | 85.2° | 85.2° | ff_hot |
+| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 1.9e-4 % | 1.7e-4 % | 1.8e-4 % | ff_hot |
+| Model against transistors, VREF, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.020 mV | 0.020 mV | 0.020 mV | tt |
+| Model against transistors, VREF2, 0 to 70 °C at the trimmed code | at most 2 mV |  |  | 0.026 mV | 0.026 mV | tt |
+| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.4 ppm/°C (model) | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | ss_cold |
+| VREF2 at code 8, typical | 0.40 to 0.65 V |  | 0.470 V | 0.470 V | 0.470 V | tt |
+| VREF2 at code 8, every corner | 0.38 to 0.68 V |  | 0.470 V | 0.470 V | 0.470 V | all |
+| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner |  | +0.3 % | +0.3 % | +0.3 % | tt |
+| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C |  | 29.1 ppm/°C | 30.8 ppm/°C | 32.5 ppm/°C | ff_hot |
+| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % |  | 0.55 % | 0.46 % | 0.63 % | tt |
+| VREF2 supply rejection at 100 Hz | at least 40 dB |  | 57.0 dB | 57.5 dB | 58.4 dB | ss_cold |
+| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk |  | 1.62 mV | 1.72 mV | 1.38 mV | tt |
+| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % |  | 7.7e-5 % | 5.3e-5 % | 6.9e-5 % | ff_hot |
+| VREF2 overshoot above its settled value | at most 5 % |  | below 1e-5 % | 2.0e-5 % | 9.2e-6 % | ff_hot |
+| VREF2 restart error after 1 ms at 0 V | at most 1 % |  | 2.0e-4 % | 1.7e-4 % | 1.8e-4 % | ff_hot |
+| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V |  | 0.472 V | 0.472 V | 0.472 V | tt, restart |
+| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % |  | 5.8e-5 % and 6.0e-5 % | 4.0e-5 % and 4.1e-5 % | 5.5e-5 % and 5.6e-5 % | ff_hot |
+| Tap follower phase margin, 2 pF load | at least 60° |  | 85.6° | 85.3° | 85.3° | ss_cold |
+| Overshoot of VREF and VREF2 after drop-outs of 20 us, 200 us and 1 ms | at most 5 % |  | 0.075 % and below 0.001 % | 0.071 % and below 0.001 % | 0.073 % and below 0.001 % | ss_cold |
+| Overshoot of VREF and VREF2 in brown-outs to 1.5 V and 1.2 V | at most 5 % |  | 3.23 % and 2.70 % | 2.67 % and 2.20 % | 1.64 % and 1.11 % | ff_hot |
+| Errors 1 ms after the last return, drop-out and brown-out, both outputs | at most 1 % |  | below 0.001 % | below 0.001 % | below 0.001 % | all |
+| Highest VREF2 in the drop-out and brown-out benches | at most 1.32 V |  | 0.483 V | 0.480 V | 0.494 V | tt, brown-out to 1.8 V |
+| VREF2 overshoot in the 1 us ramp, the restart and the pcas start | at most 5 % |  | 0.34 % | 0.31 % | 0.30 % | tt, restart |
+| VREF overshoot in the restart and the pcas start | at most 5 % |  | 0.21 % | 0.19 % | 0.24 % | ss_cold, restart |
+| Overshoot of VREF and VREF2 in brown-outs to 1.8 V and 2.1 V | at most 5 % | | | | 3.57 % and 5.03 % (VREF2 open) | tt |
+| Errors 1 ms after a 3 ms ramp, VREF and VREF2 | at most 1 % | | | | 3.8e-6 % and 3.6e-6 % | ff_hot |
+| Overshoot of VREF and VREF2 in the 3 ms ramp | at most 5 % | | | | 0.14 % and 0.38 % | ss_cold |
+| Start-up's own current after the disarm | at most 20 nA | | | | 13.75 nA | ff_hot |
+| Dead state held: AVDD - pgate, AVDD - pcas, kick node | at most 0.45, 0.7 and 0.4 V | | | | 0.228, 0.444 and 0.249 V | tt, tt, ff_hot |
+| Errors from 1.5 ms after the release from the dead state, VREF and VREF2 | at most 1 % | | | | below 1e-5 % and 0.0029 % | ss_cold |
+| Overshoot of VREF and VREF2 after the release from the dead state | at most 5 % | | | | 0.070 % and below 0.001 % | ss_cold |
 
 The supply current grew from release 1 by the tap (25 nA in the tap core and 65 nA in its
 follower at tt). The TC and spread rows over mismatch samples come from a new draw in each
@@ -122,14 +134,28 @@ moved). The pins moved the wiring of every port column: the brown-out's overshoo
 a fifth, VREF's disturbance at 25 MHz fell and VREF2's rose a little (design notes, Figures after the
 pins moved, with every figure before and after).
 
-Supply events: both outputs come back from drop-outs, brown-outs, fast ramps, the restart and
-the start from pcas held at AVDD without rising more than 2.7 % above the level held before,
-and VREF2 stays below 0.49 V throughout (datasheet, Supply events). The plan's budgets
-for these events are met for the drop-out (overshoot at most 2 %), the errors 1 ms after the
-last return (at most 0.1 %), the highest VREF2 (at most 1.2 V), the overshoot of every start,
-and VREF2 within 1 % 0.5 ms after every start (0.98 % after a drop-out at ss_cold, 0.89 % at
-the crossings). The brown-out's overshoot (2 %; VREF 2.67 % and VREF2 2.20 % at ff_hot) is
-missed after three recorded attempts and stands on the list of open items.
+Start from every ramp: the start-up is level-sensitive. Its disarm senses wgate, the diode of a
+cascoded branch, so it stays armed while the core carries no current, and the chain's last
+device feeds arm a nearly constant current, so a dead core re-arms it (design failure note
+"Dead after a slow supply ramp", design notes, Start from every supply ramp). Both outputs start
+from the 3 ms ramp and from the dead state at every corner, and the ramp record (`make
+ramp-record`, doc/ramp_record.md, extracted layout of commit a1fcb1a) starts both within 0.002 %
+1 ms after every ramp from 100 ns to 100 ms at codes 0, 8 and 15 at every corner and crossing,
+with overshoots of at most 0.33 %. The plan's aim of 1 % by 0.5 ms is missed by VREF2 at code 0
+at ss_cold and ss_cold_bcs after ramps of 10 us and faster (2.16 %), and its aim that the
+start-up disarms only after the working current is reached is missed on the 10 ms ramp
+(schematic); both stand on the list of open items.
+
+Supply events: both outputs come back from drop-outs, fast ramps, the restart, the start from
+pcas held at AVDD and brown-outs to 1.5 V and 1.2 V without rising more than 1.64 % above the
+level held before (datasheet, Supply events). The depth sweep of the ramp record found shallower
+brown-outs worse: after a dip to 1.8 V or 2.1 V, through which the core keeps its current, VREF
+rises up to 3.57 % and VREF2 up to 5.03 % at tt and 5.06 % at ss_cold_bcs. The brownout bench
+now runs those two dips, and VREF2's row of 5 % at tt stands on the list of open items (design
+failure note "Shallow brown-outs lift VREF2"), as does the plan's budget of 2 % for every
+brown-out. VREF2 stays below 0.50 V throughout. The plan's budgets for the drop-out (overshoot
+at most 2 %), the errors 1 ms after the last return (at most 0.1 %), the highest VREF2 (at most
+1.2 V) and the overshoot of every start are met.
 
 The plan's budgets of the tap are met for supply rejection (at least 50 dB: 57.5 dB at the
 worst corner), phase margin (at least 70°), the highest VREF2 (at most 1.2 V) and the supply
@@ -152,11 +178,12 @@ with the pins) gives sigma/mean after trim of 0.320 to 0.326 % for VREF, against
 the TC after trim is at most 16.1 ppm/°C for VREF and 28.9 ppm/°C for VREF2, and before trim
 35.7 and 35.4 ppm/°C (ss_cold).
 
-The crossing record (`make crossings` at commit 6eaa1e6, with the pins) runs the start-up,
-restart, drop-out, brown-out, 1 us ramp, pcas start, supply-rejection, stability and trim
-benches at the three crossings of the MOS corner with the passive and HBT corners, and every
-row of both outputs is met there. VREF2's box TC after trim is at most 30.0 ppm/°C over 30
-samples, and VREF2 is within 0.89 % of its level 0.5 ms after every start.
+The crossing record (`make crossings`, doc/crossings.md, its runs from commit 7f60284 to commit
+33e0647, which changed documents alone, with the level-sensitive start-up) runs the start-up,
+restart, drop-out, brown-out, 1 us ramp, 3 ms ramp, pcas start, dead-state start,
+supply-rejection, stability and trim benches at the three crossings of the MOS corner with the
+passive and HBT corners. Every row of both outputs is met there but VREF2's overshoot after the
+shallow brown-outs at ss_cold_bcs (5.08 %).
 
 The Verilog-A model (model/nair.va, fitted at each corner by the model bench) gives VREF and
 VREF2. It stays within 0.014 to 0.020 mV of the extracted transistors in VREF and 0.016 to
@@ -165,7 +192,7 @@ VREF2. It stays within 0.014 to 0.020 mV of the extracted transistors in VREF an
 The layout configuration (`signoff run signoff/nair_core.toml`) passes DRC, LVS, extraction,
 the lef check of build/lef/nair_core.lef against the GDS and its planted layout fault, and its
 area is 39,954 um2 against the 40,000 um2 of its area row (the working copy that became commit
-bc50bde, which drew the pins). Its two rows of the project's own rule measurement (latch-up tie
+3904507, which drew the level-sensitive start-up in the start-up's rows without a new track). Its two rows of the project's own rule measurement (latch-up tie
 distance and wide-metal spacing) are open, because signoff refuses a command bench that does not
 read the netlist. The same measurement runs in pytest on the drawn GDS and reads no violation.
 

@@ -84,7 +84,7 @@ The LEF keeps the grid's TopMetal1 and TopMetal2 stripes off the macro. AVSS is 
 substrate, so it must be the chip's ground.
 
 The core domain that VREF2 feeds must be powered whenever VREF2 is, because an unpowered ADC
-input would clamp VREF2 through its protection diodes. VREF2 itself stays below 0.49 V in
+input would clamp VREF2 through its protection diodes. VREF2 itself stays below 0.50 V in
 every start-up, restart, ramp, drop-out and brown-out of the release run, far below the core
 domain's 1.32 V.
 
@@ -139,16 +139,16 @@ corner figure. Every row comes from the extracted layout.
 | Box TC after trim, sigma | 0 to 70 °C | 0.45 | 0.50 | 0.71 | ppm/°C | mismatch record |
 | Box TC after trim, mean + 2 sigma | 0 to 70 °C | 15.43 | 15.46 | 16.11 | ppm/°C | mismatch record |
 | Box TC after trim, largest sample | 0 to 70 °C, 300 samples | | 15.51 | 16.38 | ppm/°C | mismatch record |
-| Supply rejection | 100 Hz, code 8 | 67.3 | 68.3 | 68.3 | dB | release run |
+| Supply rejection | 100 Hz, code 8 | 67.3 | 68.2 | 68.2 | dB | release run |
 | Supply rejection | 25 MHz, code 8 | 42.6 | 43.3 | 44.0 | dB | figures run |
-| VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.77 | 1.94 | 1.94 | mV pk-pk | release run |
+| VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.94 | 2.15 | 2.20 | mV pk-pk | release run |
 | VREF disturbance, settled | the same square held for 200 us, last 20 us | 0.685 | 0.740 | 0.804 | mV pk-pk | long ripple record |
 | VREF shift under the square, settled | last 20 us of 200 us against before the square | -0.436 | -0.326 | -0.232 | mV | long ripple record |
 | Supply current | code 8 | 0.621 | 0.782 | 1.210 | uA | release run |
 | Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 166 | | 310 | us | figures run |
-| Start-up error | 1 ms after a 10 us supply ramp | | 2.3e-6 | 5.2e-5 | % | release run |
-| Start-up overshoot | above the settled VREF | | 6.3e-6 | 0.065 | % | release run |
-| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | 1.3e-6 | 3.0e-6 | 1.7e-4 | % | release run |
+| Start-up error | 1 ms after a 10 us supply ramp | | 2.0e-6 | 6.8e-5 | % | release run |
+| Start-up overshoot | above the settled VREF | | 3.4e-7 | 0.073 | % | release run |
+| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | 1.8e-6 | 1.9e-6 | 1.8e-4 | % | release run |
 | Follower phase margin | 2 pF load | 85.2 | 85.4 | 85.5 | ° | release run |
 | Follower DC loop gain | tt, 2 pF load | | 64.2 | | dB | figures run |
 | Follower unity-gain frequency | tt, 2 pF load | | 58.4 | | kHz | figures run |
@@ -188,9 +188,9 @@ characteristics, and every row comes from the extracted layout.
 | Box TC after trim, sigma | VREF's trimmed code, 0 to 70 °C | 2.32 | 2.37 | 2.90 | ppm/°C | mismatch record |
 | Box TC after trim, mean + 2 sigma | VREF's trimmed code, 0 to 70 °C | 23.86 | 25.07 | 28.86 | ppm/°C | mismatch record |
 | Box TC after trim, largest sample | VREF's trimmed code, 0 to 70 °C, 300 samples | | 27.42 | 33.49 | ppm/°C | mismatch record |
-| Supply rejection | 100 Hz, code 8 | 57.5 | 65.1 | 65.1 | dB | release run |
+| Supply rejection | 100 Hz, code 8 | 58.4 | 65.2 | 65.2 | dB | release run |
 | Supply rejection | 25 MHz, code 8 | 45.6 | 46.2 | 46.8 | dB | figures run |
-| VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.08 | 1.51 | 1.72 | mV pk-pk | release run |
+| VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.05 | 1.38 | 1.38 | mV pk-pk | release run |
 | VREF2 disturbance, settled | the same square held for 200 us, last 20 us | 0.519 | 0.519 | 0.557 | mV pk-pk | long ripple record |
 | VREF2 shift under the square, settled | last 20 us of 200 us against before the square | -0.494 | +0.152 | +0.230 | mV | long ripple record |
 | Output noise density | 1 kHz, code 8 | 547 | 712 | 1525 | nV/sqrt(Hz) | output noise record |
@@ -198,12 +198,12 @@ characteristics, and every row comes from the extracted layout.
 | Output noise, 10 Hz to 100 kHz | code 8, rms | 85 | 106 | 123 | uV rms | output noise record |
 | Output resistance | code 8, DC | 1238 | 1350 | 1484 | kOhm | output drive record |
 | DC load that moves VREF2 by 0.1 % | code 8, sourced or sunk | 0.32 | 0.35 | 0.38 | nA | output drive record |
-| Start-up error | 1 ms after a 10 us supply ramp | | 2.0e-6 | 5.3e-5 | % | release run |
-| Start-up error | 0.5 ms after a 10 us supply ramp | | 1.4e-7 | 0.81 | % | release run |
-| Start-up error | 1 ms after a 1 us supply ramp | | 3.3e-7 | 4.1e-5 | % | release run |
-| Start-up overshoot | above the settled VREF2 | | 6.3e-6 | 2.0e-5 | % | release run |
-| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | | 3.7e-6 | 1.7e-4 | % | release run |
-| Highest VREF2 | every start-up, restart, ramp, drop-out and brown-out bench | | 0.4798 | 0.4802 | V | release run |
+| Start-up error | 1 ms after a 10 us supply ramp | | 8.0e-7 | 6.9e-5 | % | release run |
+| Start-up error | 0.5 ms after a 10 us supply ramp | | 1.5e-6 | 0.56 | % | release run |
+| Start-up error | 1 ms after a 1 us supply ramp | | 1.2e-7 | 5.6e-5 | % | release run |
+| Start-up overshoot | above the settled VREF2 | | 1.5e-6 | 9.2e-6 | % | release run |
+| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | | 1.4e-6 | 1.8e-4 | % | release run |
+| Highest VREF2 | every start-up, restart, ramp, drop-out and brown-out bench | | 0.4939 | 0.4939 | V | release run |
 | Tap follower phase margin | 2 pF load | 85.3 | 85.4 | 86.1 | ° | release run |
 
 VREF2's TC after trim is wider than VREF's, because the trim sets the code for VREF, and the
@@ -216,8 +216,8 @@ disturbance at 25 MHz is close to VREF's, although its filter is 2 pF rather tha
 section Supply events gives both outputs after drop-outs, brown-outs and fast returns.
 
 VREF2 never comes near the 1.32 V that the core domain may see: its highest value over every
-start-up, restart, ramp, drop-out and brown-out of the release run is 0.480 V, at the return
-from a brown-out at ff_hot. The core domain must be powered whenever VREF2 is (section Supply
+start-up, restart, ramp, drop-out and brown-out of the release run is 0.494 V, at the return
+from the brown-out to 1.8 V at tt. The core domain must be powered whenever VREF2 is (section Supply
 connection).
 
 ## Temperature
@@ -274,9 +274,9 @@ levels off at 46 to 47 dB above 1 MHz. The figure's sweep reads 67.1 to 68.0 dB 
 57.4 to 65.0 dB for VREF2 at 100 Hz, within 0.7 dB of the release run's psrr bench at the same
 corner.
 
-Under a 100 mV peak-to-peak square wave at 25 MHz with 0.5 ns edges, VREF moves by 1.77 to
-1.94 mV peak-to-peak and VREF2 by 1.08 to 1.72 mV over the first 30 us (release run). The long
-ripple record holds the square wave for 200 us at every corner and crossing:
+Under a 100 mV peak-to-peak square wave at 25 MHz with 0.5 ns edges, VREF moves by 1.94 to
+2.20 mV peak-to-peak and VREF2 by 1.05 to 1.38 mV over the first 30 us (release run). The long
+ripple record, taken with the released start-up at commit 6eaa1e6, holds the square wave for 200 us at every corner and crossing:
 
 | Corner | VREF shift (mV) | VREF ripple (mV pk-pk) | VREF2 shift (mV) | VREF2 still moving, last 20 us against the 20 us before (mV) | VREF2 ripple (mV pk-pk) |
 |---|---|---|---|---|---|
@@ -301,16 +301,37 @@ do not show where it settles.
 ![AVDD, VREF and VREF2 during a 10 us supply ramp](startup.png)
 
 The figure shows the first 100 us of the start-up bench at ss_cold and ff_hot (`make plots` at
-commit 6eaa1e6, extracted). VREF shows the start-up circuit's kick between about 6 and 10 us,
+commit 6eaa1e6, extracted, with the released start-up). VREF shows the start-up circuit's kick between about 6 and 10 us,
 while AVDD is still ramping, and then rises with the core. VREF is within 1 % of its final value from 310 us on at ss_cold
 (after an overshoot of 0.066 %) and from 166 us on at ff_hot, and VREF2, which the right-hand
 panel shows over 1.2 ms, from 500 us on at ss_cold and from 170 us on at ff_hot. After 1 ms the error of either output is below
-1e-4 % at every corner, and the highest VREF of the whole run lies at most 0.065 % above the
-settled value, at ss_cold (release run).
+1e-4 % at every corner. With the level-sensitive start-up the highest VREF of the whole run
+lies at most 0.073 % above the settled value, at ss_cold (release run).
 
 The reference also restarts after AVDD drops to 0 V for 1 ms, with its supply current back
 within 2 % of the value before the dip. It also starts when the cascode gate line is held at
 AVDD and then let go (release run, rows restart and pcas_start).
+
+The start-up circuit is level-sensitive. It stays armed while the cascoded core carries no
+current, whatever the supply did before, and it disarms only once a copy of a cascoded branch's
+current beats the start-up's own leak chain. After the disarm it draws the chain's current
+alone, at most 13.75 nA (ff_hot). So nair starts from slow ramps too: from a 3 ms ramp both
+outputs are within 1e-5 % of their final values 1 ms after the ramp ends, at every corner
+(release run, rows slowramp_error and slowramp_error2). It also starts from a dead core. When
+the start-up is held off through the power-up and then let go, the leak chain re-arms it within
+about 0.7 ms at ss_cold, and both outputs are within 1 % from 1.5 ms after the release, the
+budget that the dead-state bench holds at every corner (release run, rows dead_start_error and
+dead_start_error2).
+
+The ramp record (`make ramp-record`, doc/ramp_record.md, extracted layout of commit a1fcb1a)
+ramps AVDD from 0 V in 100 ns, 1 us, 10 us, 100 us, 1 ms, 10 ms and 100 ms at codes 0, 8 and 15,
+at every corner and crossing. Every one of the 126 starts leaves both outputs within 0.002 % of
+their final values 1 ms after the ramp ends, with overshoots of at most 0.30 % (VREF) and 0.33 %
+(VREF2) and VREF2 never above 0.484 V. 0.5 ms after the ramp VREF is within 0.01 % everywhere,
+while VREF2 at code 0 at ss_cold and ss_cold_bcs is still up to 2.2 % off after ramps of 10 us
+and faster. Note that the record's runs began on one commit and ended on a later one, which
+changed benches and documents but neither the circuits nor the record's own decks, and the
+record says so.
 
 ## Supply events
 
@@ -323,44 +344,72 @@ is a fresh start, and it kicks the PMOS gate line only once the cascode line is 
 The table gives the worst figure of each event at each corner (release run, extracted). An
 overshoot is the highest level after the event above the level held before it, and for a start
 from 0 V above the settled level. The drop-out bench takes the supply to 0 V with 1 us edges for
-20 us, 200 us and 1 ms; the brown-out bench dips it for 200 us to 1.5 V and to 1.2 V, where the
-ISQ loop has collapsed at every corner.
+20 us, 200 us and 1 ms. The brown-out bench dips it for 200 us to 1.5 V, to 1.2 V, where the ISQ
+loop has collapsed at every corner, and to 1.8 V and 2.1 V, the depths that lift the outputs
+most. The dead-state bench holds the start-up's arm at AVSS through the power-up and then lets
+it go.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Drop-out, VREF overshoot (%) | < 0.001 | 0.0715 | < 0.001 |
+| Drop-out, VREF overshoot (%) | < 0.001 | 0.0732 | < 0.001 |
 | Drop-out, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
 | Drop-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
 | Drop-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
-| Drop-out, VREF2 error 0.5 ms after a return, worst of three (%) | < 0.001 | 0.982 | < 0.001 |
+| Drop-out, VREF2 error 0.5 ms after a return, worst of three (%) | < 0.001 | 0.688 | < 0.001 |
 | Drop-out, highest VREF2 (V) | 0.4702 | 0.4701 | 0.4699 |
-| Brown-out, VREF overshoot (%) | 0.909 | 0.220 | 2.67 |
-| Brown-out, VREF2 overshoot (%) | 2.04 | 0.555 | 2.20 |
+| Brown-out to 1.5 V and 1.2 V, VREF overshoot (%) | 0.587 | 0.192 | 1.64 |
+| Brown-out to 1.5 V and 1.2 V, VREF2 overshoot (%) | 0.255 | < 0.001 | 1.11 |
+| Brown-out to 1.8 V and 2.1 V, VREF overshoot (%) | 3.57 | 2.2 | 3.31 |
+| Brown-out to 1.8 V and 2.1 V, VREF2 overshoot (%) | 5.03 | 4.73 | 3.23 |
 | Brown-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
 | Brown-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
-| Brown-out, highest VREF2 (V) | 0.4798 | 0.4727 | 0.4802 |
-| 10 us ramp, VREF overshoot (%) | < 0.001 | 0.0653 | < 0.001 |
+| Brown-out, highest VREF2 (V) | 0.4939 | 0.4923 | 0.4850 |
+| 10 us ramp, VREF overshoot (%) | < 0.001 | 0.0735 | < 0.001 |
 | 10 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
-| 10 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.806 | < 0.001 |
-| 1 us ramp, VREF overshoot (%) | < 0.001 | 0.0722 | < 0.001 |
+| 10 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.563 | < 0.001 |
+| 1 us ramp, VREF overshoot (%) | < 0.001 | 0.0742 | < 0.001 |
 | 1 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
-| 1 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.864 | < 0.001 |
-| 1 us ramp, VREF and VREF2 errors at 1 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
-| Restart after 1 ms at 0 V, VREF overshoot (%) | 0.190 | 0.0423 | 0.186 |
-| Restart, VREF2 overshoot (%) | 0.315 | < 0.001 | 0.203 |
-| Start from pcas held at AVDD, VREF overshoot (%) | < 0.001 | 0.0719 | < 0.001 |
+| 1 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.665 | < 0.001 |
+| 3 ms ramp, VREF overshoot (%) | 0.0736 | 0.139 | 0.0685 |
+| 3 ms ramp, VREF2 overshoot (%) | 0.102 | 0.384 | 0.0679 |
+| 3 ms ramp, VREF and VREF2 errors at 0.5 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
+| 3 ms ramp, VREF and VREF2 errors at 1 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
+| Start-up's current after the disarm (nA) | 3.41 | 0.205 | 13.8 |
+| Restart after 1 ms at 0 V, VREF overshoot (%) | 0.191 | 0.238 | 0.188 |
+| Restart, VREF2 overshoot (%) | 0.3 | < 0.001 | 0.202 |
+| Start from pcas held at AVDD, VREF overshoot (%) | < 0.001 | 0.0737 | < 0.001 |
 | Start from pcas held at AVDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
+| Dead state before the release: AVDD - pgate, AVDD - pcas, kick node (V) | 0.228, 0.444, 0.133 | 0.204, 0.414, 0.099 | 0.226, 0.368, 0.249 |
+| Start from the dead state, VREF and VREF2 errors from 1.5 ms after the release (%) | < 0.001 and < 0.001 | < 0.001 and 0.00285 | < 0.001 and < 0.001 |
+| Start from the dead state, VREF and VREF2 overshoot (%) | < 0.001 and < 0.001 | 0.0697 and < 0.001 | < 0.001 and < 0.001 |
 
-The benches ramp the supply in 1 us and 10 us from 0 V, and the restart bench returns it over
-1 ms. Slower ramps, up to the 10 ms of a slow supply, were not simulated. At the three crossings
-of the crossing record the overshoots are at most 1.39 % for VREF and 1.07 % for VREF2
-(brown-out at ff_low_hot_bcs), and VREF2 is within 0.89 % of its level 0.5 ms after every
-start.
+The benches ramp the supply in 1 us, 10 us and 3 ms from 0 V, and the restart bench returns it
+over 1 ms. Ramps from 100 ns to 100 ms are in the ramp record (section Start-up).
 
-The brown-out can lift VREF by up to 2.7 % and VREF2 by up to 2.2 % for some tens of
-microseconds after the supply returns (ff_hot and tt), and during the dip to 1.2 V the
-outputs are not regulated. A system that must hold the laser bias through a brown-out should
-gate the DACs on a supply monitor, as it would for any reference.
+The worst brown-out is a shallow one. A dip to 1.5 V or 1.2 V lifts VREF by at most 1.64 % and
+VREF2 by 1.11 % (ff_hot), but a dip to 1.8 V or 2.1 V, through which the core keeps running,
+lifts VREF by up to 3.57 % and VREF2 by up to 5.03 % (tt, 1.8 V) for some tens of microseconds
+after the supply returns. The brown-out depth sweep of the ramp record dips AVDD once to each
+depth from 0 V to 2.7 V at every corner and crossing:
+
+| Corner | Depth that lifts VREF most | Depth that lifts VREF2 most |
+|---|---|---|
+| tt | 1.8 V (3.57 %) | 1.8 V (5.03 %) |
+| ss_cold | 2.1 V (2.20 %) | 2.1 V (4.72 %) |
+| ff_hot | 2.1 V (3.30 %) | 1.8 V (3.23 %) |
+| ss_cold_bcs | 2.1 V (2.41 %) | 2.1 V (5.06 %) |
+| ff_low_hot_wcs | 1.8 V (2.69 %) | 1.8 V (2.44 %) |
+| ff_low_hot_bcs | 1.8 V (2.93 %) | 1.8 V (2.69 %) |
+
+Dips to 1.2 V and below lift neither output by more than 0.3 %, because the start-up re-arms
+on the return and clears the stack top. VREF2's 5.03 % at tt and 5.06 % at ss_cold_bcs miss the
+project's 5 % and stand on the list of open items (design failure note "Shallow brown-outs lift
+VREF2"). During a dip the outputs are not regulated. A system that must hold the laser bias
+through a brown-out should gate the DACs on a supply monitor, as it would for any reference.
+
+At the three crossings of the crossing record (doc/crossings.md) every start-up, restart,
+drop-out, slow-ramp and dead-state row of both outputs is met, and VREF2 rises 5.08 % after the
+shallow dips at ss_cold_bcs.
 
 ## Noise
 
@@ -709,34 +758,25 @@ that commit gives its figures.
 
 ## Verification
 
-The release run, `signoff run signoff/nair.toml --release -j 6` on the tree of commit 6eaa1e6
-(clean, after `make model` and `make netlist`), with the specification's lock beside it, took
-about 35 min on 6 of 8 cores, while two records ran on the other two: 1056 s for the 73 rows at
-the three corners and 1055 s for the 6 planted faults. It printed:
+The release run of the level-sensitive start-up, `signoff run signoff/nair.toml -j 5` on the
+tree of commit 8c4d2d0 (after `make model` and `make netlist`), with the specification's lock
+beside it, ran its 96 rows at the three corners in 1063 s and its 7 planted faults in 348 s,
+while the crossing record ran on three other cores. It ended:
 
 ```
-signoff 1.6c: nair (models, ihp-sg13g2); logs in build/signoff/nair
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
-N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
-N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
-N/A   logic        no Liberty is given, and [[spec]] rows judge the model: nair is an analog voltage reference with no logic: its rows judge transistor-level benches and a Verilog-A model, not Liberty
-N/A   rebuilt      no [[rebuilt]] view is listed
 PASS  lock         2 of 2 items passed, 0 s
-PASS  spec         73 of 73 items passed, 1056 s
-        note: idd: the specification states the supply current at 3.3 V, 27 °C and the typical process only
-        note: stretch row tc_model, met: 16.4725 ppm/°C (at most 20) at ss_cold; 3 values from 15.516 to 16.473
-        note: vref_typical: the main function is held at the typical corner alone by this row and at every corner by vref
-        note: vref2_typical: the tap's main function is held at the typical corner alone by this row and at every corner by vref2
-        note: vref2_spread: the spread of VREF2 is held at the typical corner, as vref_spread holds VREF's
-        note: vref2_level_typical: the level of VREF2 is held within 5 % of the first cut's 0.4686 V at the typical corner by this row, and within 8 % at every corner by vref2_level
-        note: bench psrr: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-        note: bench ripple: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-        note: bench stability: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-        note: the project's own commands, whose figures are taken as printed: trim, model, pcas_start
-N/A   goals        no [[goal]] has a bound
-PASS  faults       6 of 6 items passed, 1055 s
-SIGNOFF PASS nair: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+OPEN  spec         95 of 96 items passed, 1063 s
+        fail brownout_shallow_overshoot2: 5.0257 % (at most 5) at tt; 3 values from 3.2298 to 5.0257, 1 outside [open: ...]
+PASS  faults       7 of 7 items passed, 348 s
+SIGNOFF OPEN nair (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
+
+The open row is VREF2's overshoot after the shallow brown-outs at tt (section Supply events),
+which stands on the list of open items, so this release is not signed off. Every other row was
+met, among them every slow-ramp and dead-state row, and every planted fault was caught, the
+disarm wired to the kick node by the dead-state window of VREF at ss_cold (20 mV). The run
+before it, with the pins at the edge and the released start-up (commit 6eaa1e6), ended SIGNOFF
+PASS with 73 rows and 6 faults.
 
 The two rows of the layout configuration that signoff gives no value (latch-up tie distance
 and wide-metal spacing, list of open items) are not part of this run; `signoff run
