@@ -32,6 +32,20 @@ and at ss_cold_bcs after a dip to 2.1 V:
 | pgate's and pcas's decoupling 14 um | 3.51 % | 4.94 % | not run | not run |
 | both | 3.50 % | 4.51 % | not run | not run |
 
+Three more changes on copies of the same netlist, at tt after the dip to 1.8 V, looked at the
+start-up's share:
+
+| Change | VREF, tt | VREF2, tt |
+|---|---|---|
+| xca, which couples arm to AVDD, 1/4 um against 4/4 um | 3.61 % | 5.07 % |
+| xd 12/2 um against 8/2 um, so arm falls sooner after the edge | 3.61 % | 5.07 % |
+| arm tied to AVSS, so the start-up never acts | 4.15 % | 2.44 % |
+
+Neither a weaker coupling of arm nor a stronger disarm moves the figures. With the start-up
+held off, VREF2 rises half as much and VREF more, so the start-up's brief action on the return
+edge (the kick, and the clearing of vtap that the tap's lift then refills) lifts VREF2 while it
+holds VREF down, and the surge of the legs lifts both.
+
 A larger hold-down of vtap meets the 5 % row but puts VREF2 past the plan's 1 % at 0.5 ms after
 the ramp at ss_cold, and larger decoupling of the gate lines helps little. A mend must lower the
 legs' surge on a fast return while the core is running, and is drawn in one layout pass with the
