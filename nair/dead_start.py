@@ -1,11 +1,9 @@
 # Start from the dead state
 
-import argparse
 import sys
-from pathlib import Path
 
 from nair import sim
-from nair.trim import CODE_READ, code_levels, setting
+from nair.trim import CODE_READ, code_levels
 
 # The start-up is held off through the power-up by arm clamped to AVSS, so the core settles
 # without its working current, with pgate and pcas near AVDD and the kick node low. The state
@@ -126,29 +124,11 @@ def deck(header, netlist, vdd, step=STEP_S, points=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nair.dead_start",
-                                     description="Power nair_core up with the start-up held off, let it go, and print its figures.")
-    parser.add_argument("--header", help="models, corner and seed (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", help="working folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser = sim.command_parser("python3 -m nair.dead_start", "Power nair_core up with the start-up held off, let it go, and print its figures.")
     args = parser.parse_args(argv)
-
-    try:
-        header = Path(setting(args.header, "SIGNOFF_HEADER")).read_text()
-        netlist = sim.startup_supply(sim.inline_includes(setting(args.netlist, "SIGNOFF_NETLIST")))
-        folder, vdd = setting(args.dir, "SIGNOFF_DIR"), float(setting(args.vdd, "SIGNOFF_VDD"))
-        progress(f"holding arm at AVSS through the power-up to {vdd:g} V, letting go at {HOLD_S * 1e6:g} us, "
-                 f"both outputs within 1 % from {BUDGET_S * 1e3:.3g} ms after")
-        log = sim.run_deck(deck(header, netlist, vdd), folder, "dead_start")
-        values = sim.printed_values(log, FIGURES)
-    except (sim.SimulationError, OSError, ValueError) as failure:
-        progress(f"failed, {failure}")
-        return 1
-
-    for name in FIGURES:
-        print(f"{name} = {values[name]:.8g}")
-    return 0
+    return sim.run_command_bench(args, "dead_start", FIGURES, sim.startup_supply, deck, progress,
+                                 lambda vdd: f"holding arm at AVSS through the power-up to {vdd:g} V, letting go at {HOLD_S * 1e6:g} us, "
+                                             f"both outputs within 1 % from {BUDGET_S * 1e3:.3g} ms after")
 
 
 if __name__ == "__main__":

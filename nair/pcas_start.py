@@ -1,11 +1,9 @@
 # Start from the cascode line held at AVDD
 
-import argparse
 import sys
-from pathlib import Path
 
 from nair import sim
-from nair.trim import CODE_READ, code_levels, setting
+from nair.trim import CODE_READ, code_levels
 
 NET = "pcas"
 CELL = "nair_core"
@@ -67,28 +65,10 @@ def deck(header, netlist, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nair.pcas_start",
-                                     description="Start nair_core with pcas held at AVDD for 20 us, and print its figures.")
-    parser.add_argument("--header", help="models, corner and seed (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", help="working folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser = sim.command_parser("python3 -m nair.pcas_start", "Start nair_core with pcas held at AVDD for 20 us, and print its figures.")
     args = parser.parse_args(argv)
-
-    try:
-        header = Path(setting(args.header, "SIGNOFF_HEADER")).read_text()
-        netlist = sim.with_port(sim.inline_includes(setting(args.netlist, "SIGNOFF_NETLIST")), NET)
-        folder, vdd = setting(args.dir, "SIGNOFF_DIR"), float(setting(args.vdd, "SIGNOFF_VDD"))
-        progress(f"holding {NET} at {vdd:g} V for {HOLD_S * 1e6:g} us")
-        log = sim.run_deck(deck(header, netlist, vdd), folder, "pcas_start")
-        values = sim.printed_values(log, FIGURES)
-    except (sim.SimulationError, OSError, ValueError) as failure:
-        progress(f"failed, {failure}")
-        return 1
-
-    for name in FIGURES:
-        print(f"{name} = {values[name]:.8g}")
-    return 0
+    return sim.run_command_bench(args, "pcas_start", FIGURES, lambda text: sim.with_port(text, NET), deck, progress,
+                                 lambda vdd: f"holding {NET} at {vdd:g} V for {HOLD_S * 1e6:g} us")
 
 
 if __name__ == "__main__":

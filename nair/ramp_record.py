@@ -242,12 +242,7 @@ def ramp_record(command, corners, runs, revision_before, revision_after):
 
 
 def record(ramps, codes, depths, names, record_path, command, report, cores):
-    corners = records.record_corners(CROSSINGS_CONFIG)
-    unknown = [name for name in names or [] if name not in corners]
-    if unknown:
-        raise RecordError(f"no corner or crossing named {', '.join(unknown)}")
-    if names:
-        corners = {name: corners[name] for name in names}
+    corners = records.record_corners(CROSSINGS_CONFIG, names)
     benches = {entry.get("name") for entry in sim.load_toml(records.ROOT / CONFIG).get("bench", [])}
     for bench in (RAMP_BENCH, DEPTH_BENCH):
         if bench not in benches:

@@ -588,14 +588,18 @@ def analyse(run):
     return run
 
 
-def record_corners(crossings):
-    """The locked corners, then the crossings of a configuration such as the crossing record's."""
+def record_corners(crossings, names=None):
+    """The locked corners, then the crossings of a configuration such as the crossing record's, or those named."""
     locked = sim.corners(ROOT / LIMITS)
     found = sim.corners(ROOT / crossings)
     shared = sorted(set(locked) & set(found))
     if shared:
         raise RecordError(f"{', '.join(shared)} is both a locked corner and a crossing")
-    return {**locked, **found}
+    corners = {**locked, **found}
+    unknown = [name for name in names or [] if name not in corners]
+    if unknown:
+        raise RecordError(f"no corner or crossing named {', '.join(unknown)}")
+    return {name: corners[name] for name in names} if names else corners
 
 
 def run_all(runs, parallel, report):

@@ -99,12 +99,7 @@ def ripple_record(command, square_us, corners, runs, revision_before, revision_a
 
 
 def ripple(square_us, names, schematic, record, command, report, cores):
-    corners = records.record_corners(CROSSINGS_CONFIG)
-    unknown = [name for name in names or [] if name not in corners]
-    if unknown:
-        raise RecordError(f"no corner or crossing named {', '.join(unknown)}")
-    if names:
-        corners = {name: corners[name] for name in names}
+    corners = records.record_corners(CROSSINGS_CONFIG, names)
     if not any(entry.get("name") == BENCH for entry in sim.load_toml(records.ROOT / CONFIG).get("bench", [])):
         raise RecordError(f"{CONFIG} defines no bench {BENCH}")
 

@@ -1,5 +1,6 @@
 # ngspice runs of nair_core, extracted or schematic
 
+import argparse
 import dataclasses
 import hashlib
 import math
@@ -811,3 +812,42 @@ class Simulator:
 
     def __exit__(self, *_):
         self.close()
+
+
+# command benches
+
+def setting(value, name):
+    if value:
+        return value
+    if not os.environ.get(name):
+        raise SimulationError(f"{name} is not set (signoff sets it for a command bench)")
+    return os.environ[name]
+
+
+def command_parser(prog, description):
+    """The command line of a bench that signoff runs as a command, with its inputs as options."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("--header", help="models, corner and seed (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", help="working folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    return parser
+
+
+def run_command_bench(args, name, figures, netlist_of, deck_of, report, announce):
+    """Run a command bench's deck on signoff's header and netlist and print its figures; 1 when it fails."""
+    try:
+        header = Path(setting(args.header, "SIGNOFF_HEADER")).read_text()
+        netlist = netlist_of(inline_includes(setting(args.netlist, "SIGNOFF_NETLIST")))
+        folder, vdd = setting(args.dir, "SIGNOFF_DIR"), float(setting(args.vdd, "SIGNOFF_VDD"))
+        text = deck_of(header, netlist, vdd)
+        report(announce(vdd))
+        log = run_deck(text, folder, name)
+        values = printed_values(log, figures)
+    except (SimulationError, OSError, ValueError) as failure:
+        report(f"failed, {failure}")
+        return 1
+
+    for figure in figures:
+        print(f"{figure} = {values[figure]:.8g}")
+    return 0

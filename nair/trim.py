@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from nair.boxtc import MeasurementError, box_tc_ppm, read_sweep, temperature_grid, value_at
-from nair.sim import CODE_MAX, SimulationError, Simulator, code_levels  # noqa: F401 (code_levels is used by the benches)
+from nair.sim import CODE_MAX, SimulationError, Simulator, code_levels, setting  # noqa: F401 (code_levels and setting serve the benches)
 
 CODE_READ = 8
 READ_TEMPERATURES = (27.0, 70.0)
@@ -276,12 +276,6 @@ def nominal_header(text):
     return MISMATCH_SECTION.sub(r"\1\2", text)
 
 
-def setting(value, name):
-    if value:
-        return value
-    if not os.environ.get(name):
-        raise SimulationError(f"{name} is not set (signoff sets it for a command bench)")
-    return os.environ[name]
 
 
 def add_error_options(parser):

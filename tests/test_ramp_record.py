@@ -181,3 +181,10 @@ def test_record_lists_a_failed_run():
 
 def test_ramp_lengths_in_words():
     assert [ramp_record.ramp_text(ramp) for ramp in ("100n", "1u", "10m", "2")] == ["100 ns", "1 us", "10 ms", "2 s"]
+
+
+def test_corners_by_name():
+    chosen = records.record_corners(ramp_record.CROSSINGS_CONFIG, ["ff_low_hot_bcs", "tt"])
+    assert list(chosen) == ["ff_low_hot_bcs", "tt"]
+    with pytest.raises(RecordError, match="no corner or crossing named nokit"):
+        records.record_corners(ramp_record.CROSSINGS_CONFIG, ["tt", "nokit"])

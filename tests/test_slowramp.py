@@ -7,7 +7,7 @@ import pytest
 from nair import sim, slowramp
 
 CASES = Path(__file__).parent / "cases"
-EXTRACTED = (CASES / "startup_supply_extracted.sp").read_text()
+EXTRACTED = (CASES / "startup_supply_flat.sp").read_text()
 SCHEMATIC = (CASES / "startup_supply_schematic.sp").read_text()
 PORTS = ".subckt nair_core AVDD AVSS VREF VREF_S VREF2 VREF2_S TRIM0 TRIM1 TRIM2 TRIM3"
 
@@ -110,7 +110,7 @@ def run(tmp_path, cell, capsys, deck=None):
 
 def test_command_reads_the_chain_current(tmp_path, capsys):
     say("running the slow ramp on the stand-in chain")
-    status, values = run(tmp_path, (CASES / "slowramp_extracted_cell.sp").read_text(), capsys)
+    status, values = run(tmp_path, (CASES / "slowramp_flat_cell.sp").read_text(), capsys)
     assert status == 0
     assert set(values) == set(slowramp.FIGURES)
 
@@ -124,7 +124,7 @@ def test_command_reads_the_chain_current(tmp_path, capsys):
 
 
 def test_command_fails_without_the_chain(tmp_path, capsys):
-    cell = (CASES / "slowramp_extracted_cell.sp").read_text().replace("xstartup_l1", "core_l1")
+    cell = (CASES / "slowramp_flat_cell.sp").read_text().replace("xstartup_l1", "core_l1")
     status, values = run(tmp_path, cell, capsys)
     assert status == 1 and not values
 
@@ -132,7 +132,7 @@ def test_command_fails_without_the_chain(tmp_path, capsys):
 def test_command_fails_on_a_run_cut_short(tmp_path, capsys):
     deck = slowramp.DECK.read_text()
     assert deck.count(".tran 1u 5m 0 1u") == 1
-    status, values = run(tmp_path, (CASES / "slowramp_extracted_cell.sp").read_text(), capsys, deck.replace(".tran 1u 5m 0 1u", ".tran 1u 4.7m 0 1u"))
+    status, values = run(tmp_path, (CASES / "slowramp_flat_cell.sp").read_text(), capsys, deck.replace(".tran 1u 5m 0 1u", ".tran 1u 4.7m 0 1u"))
     assert status == 1 and not values
 
 
