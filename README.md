@@ -235,38 +235,39 @@ dead, prints the dead levels of pgate, pcas and the kick node, lets arm go and h
 outputs within 1 % from 1.5 ms after the release, the re-arm budget that the command states.
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make typical` on the clean tree (so
-CI fails whenever the first command would), prints the open items, draws the layout and runs
-the sign-off of signoff/nair.toml. The unit tests and the sign-off of the drawn macro run beside
-it at a lower priority, and their output is printed once each has ended. CI prints its own run
-time at the end.
+CI fails whenever the first command would), prints the open items, draws the layout, compiles
+the model and runs `make test`: pytest, then `signoff run` on each configuration in signoff/.
+`make signoff` starts every configuration at once, the layout's at a lower priority, so that it
+takes the cores that the reference's sign-off leaves idle, and prints each log when its run has
+ended. CI prints its own run time at the end.
 
 signoff runs the benches of every row at every corner on all cores, and plants the faults only
-once the last row run has ended. The faults run side by side, one core each, and each fault runs
-its row's bench at the three corners one after another. The sign-off of the reference therefore
-takes about as long as its slowest row run plus the three runs of its slowest fault. The slowest
-row run is the ripple bench at tt, 737 s of CPU on the extracted netlist of commit c780074.
-Nearly all of that is the 30 us of square wave, where the truncation error holds the step near
-0.2 ns (about 23 s of CPU a microsecond at tt). The power-up transient takes 59 s and the quiet
-10 us take 8 s. Each planted fault is aimed at a bench that stays short in the faulty circuit:
+once the last row run has ended. The faults run side by side, and each fault runs its row's
+bench at the three corners one after another. The sign-off of the reference therefore takes
+about as long as its slowest row run plus the three runs of its slowest fault. The slowest row
+run is the ripple bench at tt, 737 s of CPU on the extracted netlist of commit c780074. Nearly
+all of that is the 30 us of square wave, where the truncation error holds the step near 0.2 ns.
+The slow-ramp bench takes about 20 s of CPU a corner (largest step 1 us, about 5,100 points)
+and the dead-state bench 65 to 82 s, most of it the power-up. Each planted fault is aimed at a
+bench that stays short in the faulty circuit:
 
-| Fault | Row | Bench | CPU, three corners |
+| Fault | Row | Bench | Wall time in the release run |
 |---|---|---|---|
-| startup_kick_ramp | startup | startup | 191 s |
-| startup_kick_operating_point | psrr_operating_vref | psrr | 360 s |
-| startup_without_pcas_pull | fastramp_idd | fastramp | 69 s |
-| trim_bits_crossed | model_agreement | model | 286 s |
+| startup_kick_ramp | startup | startup | 148 s |
+| startup_kick_operating_point | psrr_operating_vref | psrr | 289 s |
+| startup_without_pcas_pull | fastramp_idd | fastramp | 38 s |
+| trim_bits_crossed | model_agreement | model | 174 s |
 | tap_replica_diode_gated | fastramp_vref2_ceiling | fastramp | 40 s |
-| startup_clears_output | dropout_overshoot | dropout | 369 s |
+| startup_clears_output | dropout_overshoot | dropout | 298 s |
+| startup_disarm_on_kick | dead_start_vref | dead_start | 167 s |
 
-The times are the row alone in a patched copy of the working tree at commit c780074
-(`signoff run signoff/nair.toml --only =spec --items=ROW -j 1`, as the faults check runs it),
-on the extracted netlist, with other work on the machine. The fault without the pull-down on
-pcas was first aimed at the pcas start bench, where the dead circuit converges slowly at every
-step (1077, 672 and 517 s at tt, ss_cold and ff_hot in the CI run of commit a27ba27). On a clean
-clone of commit a27ba27 with an empty HOME, CI took 2448 s on an 8-core machine, past the plan's
-30 minutes. A clean-clone run with the faults above has not been made, and the time stays on the
-list of open items. The last CI run of each commit is reported with the commit's landing, not in
-this file.
+The times run from the end of each fault's build to the end of its three corners in the release
+run of commit 8c4d2d0 (`signoff run signoff/nair.toml -j 5`), with the seven faults side by side
+and another record on the machine; the faults took 348 s together. The fault without the
+pull-down on pcas was first aimed at the pcas start bench, where the dead circuit converges
+slowly at every step (1077, 672 and 517 s at tt, ss_cold and ff_hot in the CI run of commit
+a27ba27). The last CI run of each commit is reported with the commit's landing, not in this
+file.
 
 ## Trim
 
