@@ -46,6 +46,7 @@ CAPS = {"xcq": (10, "pcas", "AVDD"), "xcp": (10, "pgate", "AVDD"),
 PORTS = ["AVDD", "AVSS", "VREF", "VREF_S", "VREF2", "VREF2_S", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
 SUPPLIES = ["AVDD", "AVSS"]
 QUIET_LAST = ["vtap", "tap_g1"]
+FOLLOWER_TAILS = ["tail2", "tail"]
 SHIELD = "shield"
 
 TRACK_PITCH = 0.55
@@ -235,21 +236,26 @@ def units(legs):
 # stubs meet. A tap strip on a row's outer side is joined in Metal1 to every strip of its net
 # in that row, from the item numbered by the tap's third entry.
 PMOS_PAIRS = [
-    # unit array, every leg of two or more units centred on the middle of the array
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=units("ttttttttttt")),
+    # unit array, every leg of two or more units centred on the middle of the array; the buffer's
+    # tail takes the top track of each channel, away from the supply and pgate, which a return
+    # of the supply would couple into it and through the input pair into vraw
+    dict(shift=0.45, last=["tail"], bottom=dict(tap=("ntap1", "AVDD"), items=units("ttttttttttt")),
          top=dict(items=units("t3321t233dd"))),
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=units("abctn0ttcba")),
+    dict(shift=0.45, last=["tail"], bottom=dict(tap=("ntap1", "AVDD"), items=units("abctn0ttcba")),
          top=dict(items=units("cbatttntabc"))),
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=units("dd332d1233t")),
+    dict(shift=0.45, last=["tail"], bottom=dict(tap=("ntap1", "AVDD"), items=units("dd332d1233t")),
          top=dict(items=units("ttttttttttt"))),
     # the tap's units, the replica and the leg crossed about the middle, and their cascodes in
-    # two fingers to keep the rows one unit high; g1 takes the top track with an AVSS shield below
-    # it, because every other net of this channel moves with the supply
-    dict(shift=0.45, shield=("AVSS", "tap_g1"), bottom=dict(tap=("ntap1", "AVDD"), items=units("frmrfdmrmf") + [
+    # two fingers to keep the rows one unit high; the tap follower's tail and g1 take the top
+    # tracks with an AVSS shield below them, because every other net of this channel moves with
+    # the supply, and the tail, riding on vtap through the input pair, passes what it picks up
+    # to VREF2 (design failure note "Shallow brown-outs lift VREF2")
+    dict(shift=0.45, shield=("AVSS", ["tail2", "tap_g1"]), bottom=dict(tap=("ntap1", "AVDD"), items=units("frmrfdmrmf") + [
         mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_rm", "tap_rp", "tap_rm"], ["pcas"] * 2)]),
          top=dict(items=units("fmrmfdrmrf") + [mos("p", TAP_CASCODE[0] / 2, TAP_CASCODE[1], ["tap_m1", "tap_g1", "tap_m1"], ["pcas"] * 2)])),
-    # stack legs and their cascodes
-    dict(shift=0.45, bottom=dict(tap=("ntap1", "AVDD"), items=[
+    # stack legs and their cascodes; the stack's gates take the outer tracks, each group with its
+    # shortest leg drain beside it, so that none of them runs beside the supply, pgate or pcas
+    dict(shift=0.45, first=["g1", "g2", "g3", "c3", "c2", "c1"], bottom=dict(tap=("ntap1", "AVDD"), items=[
         pdummy(LEG[0], 2), *[pfet(LEG, f"c{k}", "pgate", "AVDD") for k in (1, 2, 3)], pdummy(LEG[0], 2),
         *[pfet(LEG_CASCODE, f"g{k}", "pcas", f"c{k}") for k in (1, 2, 3)]]),
          top=dict(items=[
@@ -425,10 +431,19 @@ def draw_pair(pair, y):
         nets.remove(net)
         nets.insert(nets.index(before) + 1, net)
 
-    # A shield track of its own net runs just below the net that it guards, as far as that net runs.
-    shield, guarded = pair.get("shield", (None, None))
+    # Nets listed last take the top tracks, beside the upper row and the nets that run least far.
+    for net in pair.get("last", []):
+        nets.remove(net)
+        nets.append(net)
+
+    # A shield track of its own net runs just below the nets that it guards, which take the top
+    # tracks in their order, as far as they run.
+    shield, guarded = pair.get("shield", (None, []))
     if shield:
-        nets.insert(nets.index(guarded), shield)
+        for net in guarded:
+            nets.remove(net)
+            nets.append(net)
+        nets.insert(nets.index(guarded[0]), shield)
     y_channel = snap(y0 + row_height(bottom) + 1.0)
     track_y = {net: snap(y_channel + i * TRACK_PITCH) for i, net in enumerate(nets)}
     y_last = y_channel + (len(nets) - 1) * TRACK_PITCH
@@ -475,7 +490,8 @@ def draw_pair(pair, y):
         pair["tracks"][net] = [net, track_y[net], min(xs, default=None), max(xs, default=None)]
         tracks.append(pair["tracks"][net])
     if shield:
-        pair["tracks"][shield][2:] = pair["tracks"][guarded][2:]
+        spans = [pair["tracks"][net][2:] for net in guarded]
+        pair["tracks"][shield][2:] = [min(x1 for x1, _ in spans), max(x2 for _, x2 in spans)]
 
     # own well of a row
     for row, (ya, yb) in ((bottom, (y0, y0 + row_height(bottom))),
@@ -573,6 +589,13 @@ columns = PORTS + columns + QUIET_LAST
 # The start-up's arm follows the supply through xca, so an AVSS column stands between it and the
 # stack top beside it.
 columns.insert(columns.index("arm"), SHIELD)
+
+# The followers' tails ride on vraw and vtap through the input pairs, so their columns stand beside
+# the AVSS column after pcas and the quiet g1, not between nets that move with the supply.
+for net in FOLLOWER_TAILS:
+    columns.remove(net)
+for net in reversed(FOLLOWER_TAILS):
+    columns.insert(columns.index("pcas") + 2, net)
 
 # Port columns on the pins' tracks, the others packed to their right
 left = top.dbbox().left
