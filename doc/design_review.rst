@@ -497,8 +497,9 @@ benches and records. Every finding was taken.
      - medium
      - The re-arm after a return is bounded and stated in the design notes. The brown-out depth
        sweep runs at every corner and crossing, and the brownout bench in CI adds the two depths
-       that lifted the outputs most (1.8 V and 2.1 V). VREF2 still rises 5.03 % after the dip to
-       1.8 V at tt, which stands on the list of open items (design failure note "Shallow
-       brown-outs lift VREF2").
+       that lifted the outputs most (1.8 V and 2.1 V). VREF2 rose 5.03 % after the dip to 1.8 V
+       at tt, through the drawn wiring's coupling of the return edge into the followers' tails;
+       the tails' tracks and columns were moved beside quiet nets, and the depth sweep now gives
+       at most 3.32 % (design failure note "Shallow brown-outs lift VREF2").
      - Rows ``brownout_shallow_overshoot`` and ``brownout_shallow_overshoot2``; the sweep in the
        ramp record (``make ramp-record``).

@@ -78,53 +78,58 @@ the extracted layout.
   bench's two shallow dips and the planted fault on the disarm. Of its 96 rows 95 passed at the
   three corners, and VREF2's overshoot after the shallow dips at tt (5.03 % against 5 %) stands
   on the list of open items, so it ended SIGNOFF OPEN. Its 7 planted faults were all caught.
+- Release 2, quiet tails: `signoff run signoff/nair.toml -j 6` on the tree of commit f7c8113
+  (with edits of the list of open items and of documents not yet committed), after the layout
+  moved the followers' tails and the stack's gates off the tracks and columns that follow the
+  supply (design failure note "Shallow brown-outs lift VREF2"). Its 96 rows passed at the three
+  corners and its 7 planted faults were all caught, and it ended SIGNOFF PASS.
 
 The two earlier drawings of release 2 (commits df9eac3 and 66089b7) and their figures stand in
 the README of commit 0683424 and, where they moved, in the design notes.
 
-| Row | Limit | Release 1 | Release 2, supply events | Release 2, pins at the edge | Release 2, every ramp | Where (every ramp) |
-|---|---|---|---|---|---|---|
-| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.9 ppm/°C | 15.8 ppm/°C | 15.96 ppm/°C | ss_cold |
-| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.190 % | 0.272 % | 0.324 % | tt |
-| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 66.6 dB | 67.3 dB | 67.3 dB | ff_hot |
-| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 2.23 mV | 1.94 mV | 2.20 mV | ss_cold |
-| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 7.5e-5 % | 5.2e-5 % | 6.8e-5 % | ff_hot |
-| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.068 % | 0.065 % | 0.073 % | ss_cold |
-| Start from pcas held at AVDD, error after 1 ms | at most 1 % | 0 % | 9.5e-5 % | below 1e-5 % (printed as 0) | 9.5e-5 % | ff_hot |
-| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | 0.782 uA | 0.782 uA | tt |
-| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | 1.060 V | 1.060 V | tt |
-| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
-| Follower phase margin, 2 pF load | at least 60° | 85.8° | 85.4° | 85.2° | 85.2° | ff_hot |
-| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 1.9e-4 % | 1.7e-4 % | 1.8e-4 % | ff_hot |
-| Model against transistors, VREF, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.020 mV | 0.020 mV | 0.020 mV | tt |
-| Model against transistors, VREF2, 0 to 70 °C at the trimmed code | at most 2 mV |  |  | 0.026 mV | 0.026 mV | tt |
-| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.4 ppm/°C (model) | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | ss_cold |
-| VREF2 at code 8, typical | 0.40 to 0.65 V |  | 0.470 V | 0.470 V | 0.470 V | tt |
-| VREF2 at code 8, every corner | 0.38 to 0.68 V |  | 0.470 V | 0.470 V | 0.470 V | all |
-| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner |  | +0.3 % | +0.3 % | +0.3 % | tt |
-| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C |  | 29.1 ppm/°C | 30.8 ppm/°C | 32.5 ppm/°C | ff_hot |
-| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % |  | 0.55 % | 0.46 % | 0.63 % | tt |
-| VREF2 supply rejection at 100 Hz | at least 40 dB |  | 57.0 dB | 57.5 dB | 58.4 dB | ss_cold |
-| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk |  | 1.62 mV | 1.72 mV | 1.38 mV | tt |
-| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % |  | 7.7e-5 % | 5.3e-5 % | 6.9e-5 % | ff_hot |
-| VREF2 overshoot above its settled value | at most 5 % |  | below 1e-5 % | 2.0e-5 % | 9.2e-6 % | ff_hot |
-| VREF2 restart error after 1 ms at 0 V | at most 1 % |  | 2.0e-4 % | 1.7e-4 % | 1.8e-4 % | ff_hot |
-| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V |  | 0.472 V | 0.472 V | 0.472 V | tt, restart |
-| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % |  | 5.8e-5 % and 6.0e-5 % | 4.0e-5 % and 4.1e-5 % | 5.5e-5 % and 5.6e-5 % | ff_hot |
-| Tap follower phase margin, 2 pF load | at least 60° |  | 85.6° | 85.3° | 85.3° | ss_cold |
-| Overshoot of VREF and VREF2 after drop-outs of 20 us, 200 us and 1 ms | at most 5 % |  | 0.075 % and below 0.001 % | 0.071 % and below 0.001 % | 0.073 % and below 0.001 % | ss_cold |
-| Overshoot of VREF and VREF2 in brown-outs to 1.5 V and 1.2 V | at most 5 % |  | 3.23 % and 2.70 % | 2.67 % and 2.20 % | 1.64 % and 1.11 % | ff_hot |
-| Errors 1 ms after the last return, drop-out and brown-out, both outputs | at most 1 % |  | below 0.001 % | below 0.001 % | below 0.001 % | all |
-| Highest VREF2 in the drop-out and brown-out benches | at most 1.32 V |  | 0.483 V | 0.480 V | 0.494 V | tt, brown-out to 1.8 V |
-| VREF2 overshoot in the 1 us ramp, the restart and the pcas start | at most 5 % |  | 0.34 % | 0.31 % | 0.30 % | tt, restart |
-| VREF overshoot in the restart and the pcas start | at most 5 % |  | 0.21 % | 0.19 % | 0.24 % | ss_cold, restart |
-| Overshoot of VREF and VREF2 in brown-outs to 1.8 V and 2.1 V | at most 5 % | | | | 3.57 % and 5.03 % (VREF2 open) | tt |
-| Errors 1 ms after a 3 ms ramp, VREF and VREF2 | at most 1 % | | | | 3.8e-6 % and 3.6e-6 % | ff_hot |
-| Overshoot of VREF and VREF2 in the 3 ms ramp | at most 5 % | | | | 0.14 % and 0.38 % | ss_cold |
-| Start-up's own current after the disarm | at most 20 nA | | | | 13.75 nA | ff_hot |
-| Dead state held: AVDD - pgate, AVDD - pcas, kick node | at most 0.45, 0.7 and 0.4 V | | | | 0.228, 0.444 and 0.249 V | tt, tt, ff_hot |
-| Errors from 1.5 ms after the release from the dead state, VREF and VREF2 | at most 1 % | | | | below 1e-5 % and 0.0029 % | ss_cold |
-| Overshoot of VREF and VREF2 after the release from the dead state | at most 5 % | | | | 0.070 % and below 0.001 % | ss_cold |
+| Row | Limit | Release 1 | Release 2, supply events | Release 2, pins at the edge | Release 2, every ramp | Release 2, quiet tails | Where (quiet tails) |
+|---|---|---|---|---|---|---|---|
+| Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.9 ppm/°C | 15.8 ppm/°C | 15.96 ppm/°C | 15.96 ppm/°C | ss_cold |
+| VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.190 % | 0.272 % | 0.324 % | 0.324 % | tt |
+| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 66.6 dB | 67.3 dB | 67.3 dB | 68.8 dB | ff_hot |
+| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 2.23 mV | 1.94 mV | 2.20 mV | 1.51 mV | ss_cold |
+| Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 7.5e-5 % | 5.2e-5 % | 6.8e-5 % | 7.1e-5 % | ff_hot |
+| Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.068 % | 0.065 % | 0.073 % | 0.078 % | ss_cold |
+| Start from pcas held at AVDD, error after 1 ms | at most 1 % | 0 % | 9.5e-5 % | below 1e-5 % (printed as 0) | 9.5e-5 % | 9.5e-5 % | ff_hot |
+| Supply current | at most 3 uA | 0.686 uA | 0.782 uA | 0.782 uA | 0.782 uA | 0.782 uA | tt |
+| VREF at code 8, typical | 1.04 to 1.12 V | 1.060 V | 1.060 V | 1.060 V | 1.060 V | 1.060 V | tt |
+| VREF at code 8, every corner | 1.02 to 1.14 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | 1.052 to 1.067 V | all |
+| Follower phase margin, 2 pF load | at least 60° | 85.8° | 85.4° | 85.2° | 85.2° | 85.1° | ff_hot |
+| Restart error after 1 ms at 0 V | at most 1 % | 4.1e-6 % | 1.9e-4 % | 1.7e-4 % | 1.8e-4 % | 1.8e-4 % | ff_hot |
+| Model against transistors, VREF, 0 to 70 °C at the trimmed code | at most 2 mV | 0.019 mV | 0.020 mV | 0.020 mV | 0.020 mV | 0.020 mV | tt |
+| Model against transistors, VREF2, 0 to 70 °C at the trimmed code | at most 2 mV |  |  | 0.026 mV | 0.026 mV | 0.026 mV | tt |
+| Model TC after trim, mean plus two sigma over 1000 instances (stretch) | at most 20 ppm/°C | 16.5 ppm/°C (model) | 16.4 ppm/°C (model) | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | 16.5 ppm/°C (model) | ss_cold |
+| VREF2 at code 8, typical | 0.40 to 0.65 V |  | 0.470 V | 0.470 V | 0.470 V | 0.470 V | tt |
+| VREF2 at code 8, every corner | 0.38 to 0.68 V |  | 0.470 V | 0.470 V | 0.470 V | 0.470 V | all |
+| VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner |  | +0.3 % | +0.3 % | +0.3 % | +0.3 % | tt |
+| VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C |  | 29.1 ppm/°C | 30.8 ppm/°C | 32.5 ppm/°C | 32.5 ppm/°C | ff_hot |
+| VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % |  | 0.55 % | 0.46 % | 0.63 % | 0.63 % | tt |
+| VREF2 supply rejection at 100 Hz | at least 40 dB |  | 57.0 dB | 57.5 dB | 58.4 dB | 60.8 dB | ff_hot |
+| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk |  | 1.62 mV | 1.72 mV | 1.38 mV | 1.00 mV | ss_cold |
+| VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % |  | 7.7e-5 % | 5.3e-5 % | 6.9e-5 % | 7.3e-5 % | ff_hot |
+| VREF2 overshoot above its settled value | at most 5 % |  | below 1e-5 % | 2.0e-5 % | 9.2e-6 % | 5.5e-6 % | ff_hot |
+| VREF2 restart error after 1 ms at 0 V | at most 1 % |  | 2.0e-4 % | 1.7e-4 % | 1.8e-4 % | 1.8e-4 % | ff_hot |
+| Highest VREF2 in the start-up, restart and 1 us ramp benches | at most 1.32 V |  | 0.472 V | 0.472 V | 0.472 V | 0.471 V | tt, restart |
+| Errors 1 ms after a 1 us ramp, VREF and VREF2 | at most 1 % |  | 5.8e-5 % and 6.0e-5 % | 4.0e-5 % and 4.1e-5 % | 5.5e-5 % and 5.6e-5 % | 5.9e-5 % and 6.1e-5 % | ff_hot |
+| Tap follower phase margin, 2 pF load | at least 60° |  | 85.6° | 85.3° | 85.3° | 85.2° | tt |
+| Overshoot of VREF and VREF2 after drop-outs of 20 us, 200 us and 1 ms | at most 5 % |  | 0.075 % and below 0.001 % | 0.071 % and below 0.001 % | 0.073 % and below 0.001 % | 0.078 % and below 0.001 % | ss_cold |
+| Overshoot of VREF and VREF2 in brown-outs to 1.5 V and 1.2 V | at most 5 % |  | 3.23 % and 2.70 % | 2.67 % and 2.20 % | 1.64 % and 1.11 % | 0.82 % and 0.52 % | ff_hot |
+| Errors 1 ms after the last return, drop-out and brown-out, both outputs | at most 1 % |  | below 0.001 % | below 0.001 % | below 0.001 % | below 0.001 % | all |
+| Highest VREF2 in the drop-out and brown-out benches | at most 1.32 V |  | 0.483 V | 0.480 V | 0.494 V | 0.486 V | tt, brown-out to 1.8 V |
+| VREF2 overshoot in the 1 us ramp, the restart and the pcas start | at most 5 % |  | 0.34 % | 0.31 % | 0.30 % | 0.21 % | tt, restart |
+| VREF overshoot in the restart and the pcas start | at most 5 % |  | 0.21 % | 0.19 % | 0.24 % | 0.19 % | ss_cold, restart |
+| Overshoot of VREF and VREF2 in brown-outs to 1.8 V and 2.1 V | at most 5 % |  |  |  | 3.57 % and 5.03 % (VREF2 open, tt) | 2.58 % and 3.26 % | tt |
+| Errors 1 ms after a 3 ms ramp, VREF and VREF2 | at most 1 % |  |  |  | 3.8e-6 % and 3.6e-6 % | 1.9e-6 % and 1.6e-5 % | ff_hot and ss_cold |
+| Overshoot of VREF and VREF2 in the 3 ms ramp | at most 5 % |  |  |  | 0.14 % and 0.38 % | 0.13 % and 0.25 % | ss_cold |
+| Start-up's own current after the disarm | at most 20 nA |  |  |  | 13.75 nA | 13.75 nA | ff_hot |
+| Dead state held: AVDD - pgate, AVDD - pcas, kick node | at most 0.45, 0.7 and 0.4 V |  |  |  | 0.228, 0.444 and 0.249 V | 0.175, 0.441 and 0.210 V | ff_hot, tt, ff_hot |
+| Errors from 1.5 ms after the release from the dead state, VREF and VREF2 | at most 1 % |  |  |  | below 1e-5 % and 0.0029 % | below 1e-5 % and 0.0024 % | ss_cold |
+| Overshoot of VREF and VREF2 after the release from the dead state | at most 5 % |  |  |  | 0.070 % and below 0.001 % | 0.078 % and below 0.001 % | ss_cold |
 
 The supply current grew from release 1 by the tap (25 nA in the tap core and 65 nA in its
 follower at tt). The TC and spread rows over mismatch samples come from a new draw in each
@@ -139,23 +144,26 @@ cascoded branch, so it stays armed while the core carries no current, and the ch
 device feeds arm a nearly constant current, so a dead core re-arms it (design failure note
 "Dead after a slow supply ramp", design notes, Start from every supply ramp). Both outputs start
 from the 3 ms ramp and from the dead state at every corner, and the ramp record (`make
-ramp-record`, doc/ramp_record.md, extracted layout of commit a1fcb1a) starts both within 0.002 %
+ramp-record`, doc/ramp_record.md, extracted layout of commit f7c8113) starts both within 0.002 %
 1 ms after every ramp from 100 ns to 100 ms at codes 0, 8 and 15 at every corner and crossing,
-with overshoots of at most 0.33 %. The plan's aim of 1 % by 0.5 ms is missed by VREF2 at code 0
-at ss_cold and ss_cold_bcs after ramps of 10 us and faster (2.16 %), and its aim that the
+with overshoots of at most 0.24 %. The plan's aim of 1 % by 0.5 ms is missed by VREF2 at code 0
+at ss_cold and ss_cold_bcs after ramps of 100 us and faster (2.42 %), and its aim that the
 start-up disarms only after the working current is reached is missed on the 10 ms ramp
 (schematic); both stand on the list of open items.
 
 Supply events: both outputs come back from drop-outs, fast ramps, the restart, the start from
-pcas held at AVDD and brown-outs to 1.5 V and 1.2 V without rising more than 1.64 % above the
+pcas held at AVDD and brown-outs to 1.5 V and 1.2 V without rising more than 0.82 % above the
 level held before (datasheet, Supply events). The depth sweep of the ramp record found shallower
-brown-outs worse: after a dip to 1.8 V or 2.1 V, through which the core keeps its current, VREF
-rises up to 3.57 % and VREF2 up to 5.03 % at tt and 5.06 % at ss_cold_bcs. The brownout bench
-now runs those two dips, and VREF2's row of 5 % at tt stands on the list of open items (design
-failure note "Shallow brown-outs lift VREF2"), as does the plan's budget of 2 % for every
-brown-out. VREF2 stays below 0.50 V throughout. The plan's budgets for the drop-out (overshoot
-at most 2 %), the errors 1 ms after the last return (at most 0.1 %), the highest VREF2 (at most
-1.2 V) and the overshoot of every start are met.
+brown-outs worse: after a dip to 1.8 V or 2.1 V, through which the core keeps its current, the
+drawn wiring coupled the return edge into the followers' tails, and VREF2 rose 5.03 % at tt and
+5.06 % at ss_cold_bcs. With the tails and the stack's gates moved beside quiet nets, at the same
+area, the brownout bench gives at most 2.58 % for VREF and 3.26 % for VREF2 (tt), and the depth
+sweep (extracted layout of commit f7c8113) at most 2.58 % and 3.32 % (ss_cold_bcs, 2.1 V) at every
+corner and crossing. The plan's budget of 2 % for every brown-out is still missed after the dips
+from 1.8 V to 2.4 V and stands on the list of open items. VREF2 stays below 0.49 V throughout.
+The plan's budgets for the drop-out (overshoot at most 2 %), the errors 1 ms after the last
+return (at most 0.1 %), the highest VREF2 (at most 1.2 V) and the overshoot of every start are
+met.
 
 The plan's budgets of the tap are met for supply rejection (at least 50 dB: 57.5 dB at the
 worst corner), phase margin (at least 70°), the highest VREF2 (at most 1.2 V) and the supply

@@ -139,17 +139,17 @@ corner figure. Every row comes from the extracted layout.
 | Box TC after trim, sigma | 0 to 70 °C | 0.45 | 0.50 | 0.71 | ppm/°C | mismatch record |
 | Box TC after trim, mean + 2 sigma | 0 to 70 °C | 15.43 | 15.46 | 16.11 | ppm/°C | mismatch record |
 | Box TC after trim, largest sample | 0 to 70 °C, 300 samples | | 15.51 | 16.38 | ppm/°C | mismatch record |
-| Supply rejection | 100 Hz, code 8 | 67.3 | 68.2 | 68.2 | dB | release run |
+| Supply rejection | 100 Hz, code 8 | 68.8 | 70.4 | 70.4 | dB | release run |
 | Supply rejection | 25 MHz, code 8 | 42.6 | 43.3 | 44.0 | dB | figures run |
-| VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.94 | 2.15 | 2.20 | mV pk-pk | release run |
+| VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.42 | 1.45 | 1.51 | mV pk-pk | release run |
 | VREF disturbance, settled | the same square held for 200 us, last 20 us | 0.685 | 0.740 | 0.804 | mV pk-pk | long ripple record |
 | VREF shift under the square, settled | last 20 us of 200 us against before the square | -0.436 | -0.326 | -0.232 | mV | long ripple record |
 | Supply current | code 8 | 0.621 | 0.782 | 1.210 | uA | release run |
 | Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 166 | | 310 | us | figures run |
-| Start-up error | 1 ms after a 10 us supply ramp | | 2.0e-6 | 6.8e-5 | % | release run |
-| Start-up overshoot | above the settled VREF | | 3.4e-7 | 0.073 | % | release run |
-| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | 1.8e-6 | 1.9e-6 | 1.8e-4 | % | release run |
-| Follower phase margin | 2 pF load | 85.2 | 85.4 | 85.5 | ° | release run |
+| Start-up error | 1 ms after a 10 us supply ramp | | 6.1e-7 | 7.1e-5 | % | release run |
+| Start-up overshoot | above the settled VREF | | 2.2e-6 | 0.078 | % | release run |
+| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | 1.1e-6 | 2.6e-6 | 1.8e-4 | % | release run |
+| Follower phase margin | 2 pF load | 85.1 | 85.3 | 85.4 | ° | release run |
 | Follower DC loop gain | tt, 2 pF load | | 64.2 | | dB | figures run |
 | Follower unity-gain frequency | tt, 2 pF load | | 58.4 | | kHz | figures run |
 | Output resistance | code 8, DC | 279 | 303 | 331 | kOhm | output drive record |
@@ -188,9 +188,9 @@ characteristics, and every row comes from the extracted layout.
 | Box TC after trim, sigma | VREF's trimmed code, 0 to 70 °C | 2.32 | 2.37 | 2.90 | ppm/°C | mismatch record |
 | Box TC after trim, mean + 2 sigma | VREF's trimmed code, 0 to 70 °C | 23.86 | 25.07 | 28.86 | ppm/°C | mismatch record |
 | Box TC after trim, largest sample | VREF's trimmed code, 0 to 70 °C, 300 samples | | 27.42 | 33.49 | ppm/°C | mismatch record |
-| Supply rejection | 100 Hz, code 8 | 58.4 | 65.2 | 65.2 | dB | release run |
+| Supply rejection | 100 Hz, code 8 | 60.8 | 65.7 | 65.7 | dB | release run |
 | Supply rejection | 25 MHz, code 8 | 45.6 | 46.2 | 46.8 | dB | figures run |
-| VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.05 | 1.38 | 1.38 | mV pk-pk | release run |
+| VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 0.472 | 0.685 | 0.999 | mV pk-pk | release run |
 | VREF2 disturbance, settled | the same square held for 200 us, last 20 us | 0.519 | 0.519 | 0.557 | mV pk-pk | long ripple record |
 | VREF2 shift under the square, settled | last 20 us of 200 us against before the square | -0.494 | +0.152 | +0.230 | mV | long ripple record |
 | Output noise density | 1 kHz, code 8 | 547 | 712 | 1525 | nV/sqrt(Hz) | output noise record |
@@ -198,13 +198,13 @@ characteristics, and every row comes from the extracted layout.
 | Output noise, 10 Hz to 100 kHz | code 8, rms | 85 | 106 | 123 | uV rms | output noise record |
 | Output resistance | code 8, DC | 1238 | 1350 | 1484 | kOhm | output drive record |
 | DC load that moves VREF2 by 0.1 % | code 8, sourced or sunk | 0.32 | 0.35 | 0.38 | nA | output drive record |
-| Start-up error | 1 ms after a 10 us supply ramp | | 8.0e-7 | 6.9e-5 | % | release run |
-| Start-up error | 0.5 ms after a 10 us supply ramp | | 1.5e-6 | 0.56 | % | release run |
-| Start-up error | 1 ms after a 1 us supply ramp | | 1.2e-7 | 5.6e-5 | % | release run |
-| Start-up overshoot | above the settled VREF2 | | 1.5e-6 | 9.2e-6 | % | release run |
-| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | | 1.4e-6 | 1.8e-4 | % | release run |
-| Highest VREF2 | every start-up, restart, ramp, drop-out and brown-out bench | | 0.4939 | 0.4939 | V | release run |
-| Tap follower phase margin | 2 pF load | 85.3 | 85.4 | 86.1 | ° | release run |
+| Start-up error | 1 ms after a 10 us supply ramp | | 7.7e-7 | 7.3e-5 | % | release run |
+| Start-up error | 0.5 ms after a 10 us supply ramp | | 9.6e-7 | 0.60 | % | release run |
+| Start-up error | 1 ms after a 1 us supply ramp | | 6.1e-6 | 6.1e-5 | % | release run |
+| Start-up overshoot | above the settled VREF2 | | 2.5e-6 | 5.5e-6 | % | release run |
+| Restart error | 1 ms after AVDD returns from 1 ms at 0 V | | 3.0e-6 | 1.8e-4 | % | release run |
+| Highest VREF2 | every start-up, restart, ramp, drop-out and brown-out bench | | 0.4855 | 0.4855 | V | release run |
+| Tap follower phase margin | 2 pF load | 85.2 | 85.2 | 86.0 | ° | release run |
 
 VREF2's TC after trim is wider than VREF's, because the trim sets the code for VREF, and the
 tap's divider, cell and follower add their own mismatch, which the code does not see. VREF2's
@@ -216,7 +216,7 @@ disturbance at 25 MHz is close to VREF's, although its filter is 2 pF rather tha
 section Supply events gives both outputs after drop-outs, brown-outs and fast returns.
 
 VREF2 never comes near the 1.32 V that the core domain may see: its highest value over every
-start-up, restart, ramp, drop-out and brown-out of the release run is 0.494 V, at the return
+start-up, restart, ramp, drop-out and brown-out of the release run is 0.486 V, at the return
 from the brown-out to 1.8 V at tt. The core domain must be powered whenever VREF2 is (section Supply
 connection).
 
@@ -323,15 +323,13 @@ about 0.7 ms at ss_cold, and both outputs are within 1 % from 1.5 ms after the r
 budget that the dead-state bench holds at every corner (release run, rows dead_start_error and
 dead_start_error2).
 
-The ramp record (`make ramp-record`, doc/ramp_record.md, extracted layout of commit a1fcb1a)
+The ramp record (`make ramp-record`, doc/ramp_record.md, extracted layout of commit f7c8113)
 ramps AVDD from 0 V in 100 ns, 1 us, 10 us, 100 us, 1 ms, 10 ms and 100 ms at codes 0, 8 and 15,
 at every corner and crossing. Every one of the 126 starts leaves both outputs within 0.002 % of
-their final values 1 ms after the ramp ends, with overshoots of at most 0.30 % (VREF) and 0.33 %
-(VREF2) and VREF2 never above 0.484 V. 0.5 ms after the ramp VREF is within 0.01 % everywhere,
-while VREF2 at code 0 at ss_cold and ss_cold_bcs is still up to 2.2 % off after ramps of 10 us
-and faster. Note that the record's runs began on one commit and ended on a later one, which
-changed benches and documents but neither the circuits nor the record's own decks, and the
-record says so.
+their final values 1 ms after the ramp ends, with overshoots of at most 0.24 % (VREF and VREF2)
+and VREF2 never above 0.484 V. 0.5 ms after the ramp VREF is within 0.012 % everywhere, while
+VREF2 at code 0 at ss_cold and ss_cold_bcs is still up to 2.4 % off after ramps of 100 us and
+faster, because it comes up from below at the tap leg's current into vtap's hold-down.
 
 ## Supply events
 
@@ -351,61 +349,63 @@ it go.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Drop-out, VREF overshoot (%) | < 0.001 | 0.0732 | < 0.001 |
+| Drop-out, VREF overshoot (%) | < 0.001 | 0.0775 | < 0.001 |
 | Drop-out, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
 | Drop-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
 | Drop-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
-| Drop-out, VREF2 error 0.5 ms after a return, worst of three (%) | < 0.001 | 0.688 | < 0.001 |
+| Drop-out, VREF2 error 0.5 ms after a return, worst of three (%) | < 0.001 | 0.644 | < 0.001 |
 | Drop-out, highest VREF2 (V) | 0.4702 | 0.4701 | 0.4699 |
-| Brown-out to 1.5 V and 1.2 V, VREF overshoot (%) | 0.587 | 0.192 | 1.64 |
-| Brown-out to 1.5 V and 1.2 V, VREF2 overshoot (%) | 0.255 | < 0.001 | 1.11 |
-| Brown-out to 1.8 V and 2.1 V, VREF overshoot (%) | 3.57 | 2.2 | 3.31 |
-| Brown-out to 1.8 V and 2.1 V, VREF2 overshoot (%) | 5.03 | 4.73 | 3.23 |
+| Brown-out to 1.5 V and 1.2 V, VREF overshoot (%) | 0.143 | 0.0702 | 0.823 |
+| Brown-out to 1.5 V and 1.2 V, VREF2 overshoot (%) | 0.0279 | < 0.001 | 0.522 |
+| Brown-out to 1.8 V and 2.1 V, VREF overshoot (%) | 2.58 | 1.65 | 2.32 |
+| Brown-out to 1.8 V and 2.1 V, VREF2 overshoot (%) | 3.26 | 3.11 | 2.09 |
 | Brown-out, VREF error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
 | Brown-out, VREF2 error 1 ms after the last return (%) | < 0.001 | < 0.001 | < 0.001 |
-| Brown-out, highest VREF2 (V) | 0.4939 | 0.4923 | 0.4850 |
-| 10 us ramp, VREF overshoot (%) | < 0.001 | 0.0735 | < 0.001 |
+| Brown-out, highest VREF2 (V) | 0.4855 | 0.4847 | 0.4797 |
+| 10 us ramp, VREF overshoot (%) | < 0.001 | 0.0777 | < 0.001 |
 | 10 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
-| 10 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.563 | < 0.001 |
-| 1 us ramp, VREF overshoot (%) | < 0.001 | 0.0742 | < 0.001 |
+| 10 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.596 | < 0.001 |
+| 1 us ramp, VREF overshoot (%) | < 0.001 | 0.0783 | < 0.001 |
 | 1 us ramp, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
-| 1 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.665 | < 0.001 |
-| 3 ms ramp, VREF overshoot (%) | 0.0736 | 0.139 | 0.0685 |
-| 3 ms ramp, VREF2 overshoot (%) | 0.102 | 0.384 | 0.0679 |
+| 1 us ramp, VREF2 error at 0.5 ms (%) | < 0.001 | 0.694 | < 0.001 |
+| 3 ms ramp, VREF overshoot (%) | 0.0575 | 0.127 | 0.0519 |
+| 3 ms ramp, VREF2 overshoot (%) | 0.0705 | 0.247 | 0.0489 |
 | 3 ms ramp, VREF and VREF2 errors at 0.5 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
 | 3 ms ramp, VREF and VREF2 errors at 1 ms (%) | < 0.001 and < 0.001 | < 0.001 and < 0.001 | < 0.001 and < 0.001 |
 | Start-up's current after the disarm (nA) | 3.41 | 0.205 | 13.8 |
-| Restart after 1 ms at 0 V, VREF overshoot (%) | 0.191 | 0.238 | 0.188 |
-| Restart, VREF2 overshoot (%) | 0.3 | < 0.001 | 0.202 |
-| Start from pcas held at AVDD, VREF overshoot (%) | < 0.001 | 0.0737 | < 0.001 |
+| Restart after 1 ms at 0 V, VREF overshoot (%) | 0.142 | 0.194 | 0.138 |
+| Restart, VREF2 overshoot (%) | 0.209 | < 0.001 | 0.146 |
+| Start from pcas held at AVDD, VREF overshoot (%) | < 0.001 | 0.0775 | < 0.001 |
 | Start from pcas held at AVDD, VREF2 overshoot (%) | < 0.001 | < 0.001 | < 0.001 |
-| Dead state before the release: AVDD - pgate, AVDD - pcas, kick node (V) | 0.228, 0.444, 0.133 | 0.204, 0.414, 0.099 | 0.226, 0.368, 0.249 |
-| Start from the dead state, VREF and VREF2 errors from 1.5 ms after the release (%) | < 0.001 and < 0.001 | < 0.001 and 0.00285 | < 0.001 and < 0.001 |
-| Start from the dead state, VREF and VREF2 overshoot (%) | < 0.001 and < 0.001 | 0.0697 and < 0.001 | < 0.001 and < 0.001 |
+| Dead state before the release: AVDD - pgate, AVDD - pcas, kick node (V) | 0.170, 0.441, 0.136 | 0.150, 0.407, 0.102 | 0.175, 0.372, 0.210 |
+| Start from the dead state, VREF and VREF2 errors from 1.5 ms after the release (%) | < 0.001 and < 0.001 | < 0.001 and 0.00245 | < 0.001 and < 0.001 |
+| Start from the dead state, VREF and VREF2 overshoot (%) | < 0.001 and < 0.001 | 0.0778 and < 0.001 | < 0.001 and < 0.001 |
 
 The benches ramp the supply in 1 us, 10 us and 3 ms from 0 V, and the restart bench returns it
 over 1 ms. Ramps from 100 ns to 100 ms are in the ramp record (section Start-up).
 
-The worst brown-out is a shallow one. A dip to 1.5 V or 1.2 V lifts VREF by at most 1.64 % and
-VREF2 by 1.11 % (ff_hot), but a dip to 1.8 V or 2.1 V, through which the core keeps running,
-lifts VREF by up to 3.57 % and VREF2 by up to 5.03 % (tt, 1.8 V) for some tens of microseconds
-after the supply returns. The brown-out depth sweep of the ramp record dips AVDD once to each
-depth from 0 V to 2.7 V at every corner and crossing:
+The worst brown-out is a shallow one. A dip to 1.5 V or 1.2 V lifts VREF by at most 0.82 % and
+VREF2 by 0.52 % (ff_hot), but a dip to 1.8 V or 2.1 V, through which the core keeps running,
+lifts VREF by up to 2.58 % and VREF2 by up to 3.26 % (tt, 1.8 V) for some tens of microseconds
+after the supply returns. The brown-out depth sweep of the ramp record (extracted layout of
+commit f7c8113) dips AVDD once to each depth from 0 V to 2.7 V at every corner and crossing:
 
 | Corner | Depth that lifts VREF most | Depth that lifts VREF2 most |
 |---|---|---|
-| tt | 1.8 V (3.57 %) | 1.8 V (5.03 %) |
-| ss_cold | 2.1 V (2.20 %) | 2.1 V (4.72 %) |
-| ff_hot | 2.1 V (3.30 %) | 1.8 V (3.23 %) |
-| ss_cold_bcs | 2.1 V (2.41 %) | 2.1 V (5.06 %) |
-| ff_low_hot_wcs | 1.8 V (2.69 %) | 1.8 V (2.44 %) |
-| ff_low_hot_bcs | 1.8 V (2.93 %) | 1.8 V (2.69 %) |
+| tt | 1.8 V (2.58 %) | 1.8 V (3.26 %) |
+| ss_cold | 2.1 V (1.64 %) | 2.1 V (3.10 %) |
+| ff_hot | 2.1 V (2.31 %) | 2.1 V (2.08 %) |
+| ss_cold_bcs | 2.1 V (1.80 %) | 2.1 V (3.32 %) |
+| ff_low_hot_wcs | 1.8 V (2.02 %) | 1.8 V (1.81 %) |
+| ff_low_hot_bcs | 1.8 V (2.21 %) | 1.8 V (2.00 %) |
 
-Dips to 1.2 V and below lift neither output by more than 0.3 %, because the start-up re-arms
-on the return and clears the stack top. VREF2's 5.03 % at tt and 5.06 % at ss_cold_bcs miss the
-project's 5 % and stand on the list of open items (design failure note "Shallow brown-outs lift
-VREF2"). During a dip the outputs are not regulated. A system that must hold the laser bias
-through a brown-out should gate the DACs on a supply monitor, as it would for any reference.
+Dips to 1.2 V and below lift neither output by more than 0.08 %, because the start-up re-arms
+on the return and clears the stack top. Every figure is within the project's 5 %, and the plan's
+2 % is missed after the dips from 1.8 V to 2.4 V. What lifts the outputs is the drawn wiring's
+coupling of the return edge into the followers' tails and the stack's gates, which the layout
+now keeps beside quiet nets (design failure note "Shallow brown-outs lift VREF2"). During a dip
+the outputs are not regulated. A system that must hold the laser bias through a brown-out
+should gate the DACs on a supply monitor, as it would for any reference.
 
 At the three crossings of the crossing record (doc/crossings.md) every start-up, restart,
 drop-out, slow-ramp and dead-state row of both outputs is met, and VREF2 rises 5.08 % after the
@@ -758,25 +758,27 @@ that commit gives its figures.
 
 ## Verification
 
-The release run of the level-sensitive start-up, `signoff run signoff/nair.toml -j 5` on the
-tree of commit 8c4d2d0 (after `make model` and `make netlist`), with the specification's lock
-beside it, ran its 96 rows at the three corners in 1063 s and its 7 planted faults in 348 s,
-while the crossing record ran on three other cores. It ended:
+The release run, `signoff run signoff/nair.toml -j 6` on the tree of commit f7c8113 (after
+`make model` and `make netlist`, with edits of the list of open items and of documents not yet
+committed), with the specification's lock beside it, ran its 96 rows at the three corners in
+1158 s and its 7 planted faults in 337 s, while the crossing and long ripple records
+ran on the other cores. It ended:
 
 ```
 PASS  lock         2 of 2 items passed, 0 s
-OPEN  spec         95 of 96 items passed, 1063 s
-        fail brownout_shallow_overshoot2: 5.0257 % (at most 5) at tt; 3 values from 3.2298 to 5.0257, 1 outside [open: ...]
-PASS  faults       7 of 7 items passed, 348 s
-SIGNOFF OPEN nair (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+PASS  spec         96 of 96 items passed, 1158 s
+        note: stretch row tc_model, met: 16.4726 ppm/°C (at most 20) at ss_cold; 3 values from 15.517 to 16.473
+PASS  faults       7 of 7 items passed, 337 s
+SIGNOFF PASS nair: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The open row is VREF2's overshoot after the shallow brown-outs at tt (section Supply events),
-which stands on the list of open items, so this release is not signed off. Every other row was
-met, among them every slow-ramp and dead-state row, and every planted fault was caught, the
-disarm wired to the kick node by the dead-state window of VREF at ss_cold (20 mV). The run
-before it, with the pins at the edge and the released start-up (commit 6eaa1e6), ended SIGNOFF
-PASS with 73 rows and 6 faults.
+The notes that the run printed beside the spec line (the rows held at one corner, the
+operating points of the psrr, ripple and stability benches that converged through ngspice's
+transient fallback, and the project's own commands) are left out above. Every slow-ramp,
+dead-state and shallow brown-out row was met, and every planted fault was caught, the disarm
+wired to the kick node by the dead-state window of VREF at ss_cold (19 mV). The run before it,
+on commit 8c4d2d0 with the tails' old tracks, ended SIGNOFF OPEN on VREF2's overshoot after the
+shallow brown-outs at tt (5.03 %).
 
 The two rows of the layout configuration that signoff gives no value (latch-up tie distance
 and wide-metal spacing, list of open items) are not part of this run; `signoff run

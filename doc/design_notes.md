@@ -523,8 +523,26 @@ bench's dips to 1.5 V and 1.2 V lift VREF by at most 1.64 % and VREF2 by 1.11 %,
 The depth sweep of the ramp record then found that shallower dips lift both outputs more. The
 core keeps its current through a dip to 1.8 V or 2.1 V, so the start-up stays disarmed, and the
 return edge adds the same surge to a full stack top: VREF rises 3.57 % and VREF2 5.03 % after a
-dip to 1.8 V at tt. The brown-out bench now runs both shallow dips, and VREF2's row misses its
+dip to 1.8 V at tt. The brown-out bench now runs both shallow dips, and VREF2's row missed its
 5 % at tt (design failure note "Shallow brown-outs lift VREF2").
+
+The surge on those returns is the drawn wiring's. On copies of the extracted netlist at tt, with
+the wiring capacitances taken out by group, the lift after the dip to 1.8 V falls to 0.06 % and
+0.04 % with every one of them gone, and to 0.25 % and 0.71 % with only those between nets that
+follow the supply and nets that do not. Each follower's input pair sits in its own well at its
+tail, so the tail rides on the follower's input through the pair's gate capacitance, and charge
+that the edge puts on a tail lifts vtap or vraw with it. The tap follower's tail ran 100 um
+between the AVDD and pgate tracks of the tap's PMOS channel and its column between pa and rp, and
+took 93 fC on the edge against 12 fC on vtap itself; taking only its couplings out brought VREF2's
+lift from 5.03 % to 3.45 %. The layout now gives both tails and the stack's gates g1 to g3 tracks
+and columns beside AVSS, the upper rows or quiet nets (design failure note "Shallow brown-outs
+lift VREF2"), with the area
+unchanged. After the shallow dips VREF2 now rises at most 3.26 % and VREF 2.58 % at tt in the
+brown-out bench (ss_cold 3.11 % and 1.65 %, ff_hot 2.09 % and 2.32 %), and the depth sweep of the
+ramp record (extracted layout of commit f7c8113) gives at most 3.32 % for VREF2 (ss_cold_bcs, 2.1 V)
+and 2.58 % for VREF (tt, 1.8 V), with the dips to 1.5 V and 1.2 V at most 0.82 % (ff_hot). The
+plan's 2 % is still missed after the dips from 1.8 V to 2.4 V; what coupling remains is spread over
+many nets, the mirror units' own drain and gate wiring among them.
 
 ### On the drawn layout
 
