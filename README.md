@@ -165,33 +165,36 @@ The plan's budgets for the drop-out (overshoot at most 2 %), the errors 1 ms aft
 return (at most 0.1 %), the highest VREF2 (at most 1.2 V) and the overshoot of every start are
 met.
 
-The plan's budgets of the tap are met for supply rejection (at least 50 dB: 57.5 dB at the
+The plan's budgets of the tap are met for supply rejection (at least 50 dB: 60.8 dB at the
 worst corner), phase margin (at least 70°), the highest VREF2 (at most 1.2 V) and the supply
 current (at most 1.5 uA). The budget of 2 mV pk-pk for VREF2's disturbance under the 25 MHz square
-wave is met: 1.72 mV over the first 30 us (release run, ss_cold) and 0.589 mV over the last 20
+wave is met: 1.00 mV over the first 30 us (release run, ss_cold) and 0.589 mV over the last 20
 us of 200 us (long ripple record, `make ripple-record` at commit 6eaa1e6, ss_cold_bcs). The
 lasting shift under the square wave is at most 0.44 mV for VREF, settled at every corner and
 crossing, against the plan's 1 mV. VREF2's is 0.53 mV after 200 us at ss_cold_bcs, but at the
 slow and cold corners it was still moving at the end of the record, so its settled value is not
 read and stands on the list of open items; a run of 400 us there failed its end read, a fault of
-the bench now fixed, and is to be repeated. The spread after trim (0.5 %; 0.549 to 0.565 % over 300
-samples a corner) and the TC after trim on every sample (30 ppm/°C; 33.5 ppm/°C at the worst of
+the bench now fixed, and is to be repeated. The spread after trim (0.5 %; 0.569 to 0.593 % over 300
+samples a corner) and the TC after trim on every sample (30 ppm/°C; 34.5 ppm/°C at the worst of
 300 samples at ff_hot) are missed after three recorded attempts each and stand on the list of
 open items. The design failure notes "VREF2's spread and TC after trim against the plan's
 budgets" and "VREF2's supply disturbance in the drawn macro" give the attempts.
 
-The mismatch record (`make mismatch` at commit 6eaa1e6, 300 samples a corner, extracted layout
-with the pins) gives sigma/mean after trim of 0.320 to 0.326 % for VREF, against the plan's
-0.3 % budget, which is also on the list, and 0.549 to 0.565 % for VREF2. Mean plus two sigma of
-the TC after trim is at most 16.1 ppm/°C for VREF and 28.9 ppm/°C for VREF2, and before trim
-35.7 and 35.4 ppm/°C (ss_cold).
+The mismatch record (`python3 -m nair.mismatch`, as `make mismatch` runs it, at commit f508221,
+whose circuits and layout are those of commit f7c8113; 300 samples a corner, extracted layout)
+gives sigma/mean after trim of 0.309 to 0.321 % for VREF, against the plan's 0.3 % budget, which
+is also on the list, and 0.569 to 0.593 % for VREF2. Mean plus two sigma of the TC after trim is
+at most 16.0 ppm/°C for VREF and 28.9 ppm/°C for VREF2, and before trim 35.5 and 35.7 ppm/°C
+(ss_cold). The kit draws mismatch device by device in the order of the extracted netlist, which
+every drawing changes, so these figures move from one drawing to the next by about their own
+95 % intervals.
 
-The crossing record (`make crossings`, doc/crossings.md, its runs from commit 7f60284 to commit
-33e0647, which changed documents alone, with the level-sensitive start-up) runs the start-up,
-restart, drop-out, brown-out, 1 us ramp, 3 ms ramp, pcas start, dead-state start,
-supply-rejection, stability and trim benches at the three crossings of the MOS corner with the
-passive and HBT corners. Every row of both outputs is met there but VREF2's overshoot after the
-shallow brown-outs at ss_cold_bcs (5.08 %).
+The crossing record (`python3 -m nair.crossings`, as `make crossings` runs it, doc/crossings.md,
+at commit 941ebac with the circuits and layout of commit f7c8113) runs the start-up, restart,
+drop-out, brown-out, 1 us ramp, 3 ms ramp, pcas start, dead-state start, supply-rejection,
+stability and trim benches at the three crossings of the MOS corner with the passive and HBT
+corners. Every row of both outputs is met there; VREF2's overshoot after the shallow brown-outs
+is at most 3.33 % (ss_cold_bcs), where it was 5.08 % before the tails were moved.
 
 The Verilog-A model (model/nair.va, fitted at each corner by the model bench) gives VREF and
 VREF2. It stays within 0.014 to 0.020 mV of the extracted transistors in VREF and 0.016 to

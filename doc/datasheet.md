@@ -3,9 +3,9 @@
 nair is a resistorless voltage reference hard macro for IHP SG13G2 with two buffered outputs.
 VREF gives about 1.06 V from a 3.0 to 3.6 V supply and holds a box TC of about 15 ppm/°C from
 0 to 70 °C after a single production trim. VREF2 gives about 0.47 V for a 1.2 V core-domain ADC
-and holds a box TC of about 20 ppm/°C on average, and at most 34 ppm/°C, after the same trim.
+and holds a box TC of about 20 ppm/°C on average, and at most 35 ppm/°C, after the same trim.
 The macro draws 0.62 to 1.21 uA. It is made for the 3.3 V rail of an optical-link transceiver,
-where VREF feeds the monitor ADC and the laser-bias DACs, so it rejects supply noise by 67 to 68
+where VREF feeds the monitor ADC and the laser-bias DACs, so it rejects supply noise by 69 to 70
 dB at 100 Hz and moves by under 2 mV peak-to-peak under a 100 mV square wave at 25 MHz on AVDD.
 
 A diode-connected npn13G2 biased by a current proportional to the sheet specific current ISQ
@@ -128,36 +128,36 @@ corner figure. Every row comes from the extracted layout.
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | VREF | code 8, no mismatch, at the corner's temperature | 1.0517 | 1.0599 | 1.0671 | V | release run |
-| VREF at 27 °C, before trim | code 8, over mismatch | 1.0455 | 1.0599 | 1.0776 | V | mismatch record |
-| VREF at 27 °C, after trim | trimmed code, over mismatch | 1.0475 | 1.0582 | 1.0690 | V | mismatch record |
-| VREF spread at 27 °C, before trim | sigma/mean, code 8 | 0.288 | 0.292 | 0.295 | % | mismatch record |
-| VREF spread at 27 °C, after trim | sigma/mean, trimmed code | 0.320 | 0.320 | 0.326 | % | mismatch record |
-| Box TC before trim, mean | code 8, 0 to 70 °C | 16.36 | 16.36 | 30.18 | ppm/°C | mismatch record |
-| Box TC before trim, sigma | code 8, 0 to 70 °C | 1.92 | 1.92 | 2.77 | ppm/°C | mismatch record |
-| Box TC before trim, mean + 2 sigma | code 8, 0 to 70 °C | 20.19 | 20.19 | 35.73 | ppm/°C | mismatch record |
-| Box TC after trim, mean | 0 to 70 °C | 14.47 | 14.47 | 14.69 | ppm/°C | mismatch record |
-| Box TC after trim, sigma | 0 to 70 °C | 0.45 | 0.50 | 0.71 | ppm/°C | mismatch record |
-| Box TC after trim, mean + 2 sigma | 0 to 70 °C | 15.43 | 15.46 | 16.11 | ppm/°C | mismatch record |
-| Box TC after trim, largest sample | 0 to 70 °C, 300 samples | | 15.51 | 16.38 | ppm/°C | mismatch record |
+| VREF at 27 °C, before trim | code 8, over mismatch | 1.0442 | 1.0599 | 1.0758 | V | mismatch record |
+| VREF at 27 °C, after trim | trimmed code, over mismatch | 1.0475 | 1.0584 | 1.0684 | V | mismatch record |
+| VREF spread at 27 °C, before trim | sigma/mean, code 8 | 0.268 | 0.272 | 0.276 | % | mismatch record |
+| VREF spread at 27 °C, after trim | sigma/mean, trimmed code | 0.309 | 0.309 | 0.321 | % | mismatch record |
+| Box TC before trim, mean | code 8, 0 to 70 °C | 16.32 | 16.32 | 30.07 | ppm/°C | mismatch record |
+| Box TC before trim, sigma | code 8, 0 to 70 °C | 1.82 | 1.82 | 2.72 | ppm/°C | mismatch record |
+| Box TC before trim, mean + 2 sigma | code 8, 0 to 70 °C | 19.95 | 19.95 | 35.52 | ppm/°C | mismatch record |
+| Box TC after trim, mean | 0 to 70 °C | 14.44 | 14.44 | 14.62 | ppm/°C | mismatch record |
+| Box TC after trim, sigma | 0 to 70 °C | 0.45 | 0.54 | 0.71 | ppm/°C | mismatch record |
+| Box TC after trim, mean + 2 sigma | 0 to 70 °C | 15.42 | 15.51 | 16.04 | ppm/°C | mismatch record |
+| Box TC after trim, largest sample | 0 to 70 °C, 300 samples |  | 15.64 | 16.17 | ppm/°C | mismatch record |
 | Supply rejection | 100 Hz, code 8 | 68.8 | 70.4 | 70.4 | dB | release run |
-| Supply rejection | 25 MHz, code 8 | 42.6 | 43.3 | 44.0 | dB | figures run |
+| Supply rejection | 25 MHz, code 8 | 46.7 | 47.3 | 47.9 | dB | figures run |
 | VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.42 | 1.45 | 1.51 | mV pk-pk | release run |
 | VREF disturbance, settled | the same square held for 200 us, last 20 us | 0.685 | 0.740 | 0.804 | mV pk-pk | long ripple record |
 | VREF shift under the square, settled | last 20 us of 200 us against before the square | -0.436 | -0.326 | -0.232 | mV | long ripple record |
 | Supply current | code 8 | 0.621 | 0.782 | 1.210 | uA | release run |
-| Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 166 | | 310 | us | figures run |
+| Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 151 | | 266 | us | figures run |
 | Start-up error | 1 ms after a 10 us supply ramp | | 6.1e-7 | 7.1e-5 | % | release run |
 | Start-up overshoot | above the settled VREF | | 2.2e-6 | 0.078 | % | release run |
 | Restart error | 1 ms after AVDD returns from 1 ms at 0 V | 1.1e-6 | 2.6e-6 | 1.8e-4 | % | release run |
 | Follower phase margin | 2 pF load | 85.1 | 85.3 | 85.4 | ° | release run |
 | Follower DC loop gain | tt, 2 pF load | | 64.2 | | dB | figures run |
 | Follower unity-gain frequency | tt, 2 pF load | | 58.4 | | kHz | figures run |
-| Output resistance | code 8, DC | 279 | 303 | 331 | kOhm | output drive record |
-| DC load that moves VREF by 0.1 % | code 8, sourced or sunk | 3.22 | 3.50 | 3.76 | nA | output drive record |
+| Output resistance | code 8, DC | 281 | 303 | 331 | kOhm | output drive record |
+| DC load that moves VREF by 0.1 % | code 8, sourced or sunk | 3.22 | 3.50 | 3.74 | nA | output drive record |
 | Trim range of VREF at 27 °C | code 0 to code 15, tt, no mismatch | | 38.3 | | mV | trim tolerance record |
-| Output noise density | 1 kHz, code 8 | 867 | 869 | 878 | nV/sqrt(Hz) | output noise record |
-| Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 150 | 152 | 154 | uV pk-pk | output noise record |
-| Output noise, 10 Hz to 100 kHz | code 8, rms | 104 | 109 | 115 | uV rms | output noise record |
+| Output noise density | 1 kHz, code 8 | 869 | 869 | 878 | nV/sqrt(Hz) | output noise record |
+| Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 150 | 152 | 156 | uV pk-pk | output noise record |
+| Output noise, 10 Hz to 100 kHz | code 8, rms | 104 | 110 | 116 | uV rms | output noise record |
 | Area | 151.10 by 264.42 um | | 39,954 | | um2 | `make layout` |
 
 The box TC is (max - min) / (mean x 70 °C) of VREF on a 5 °C grid from 0 to 70 °C for the
@@ -177,26 +177,26 @@ characteristics, and every row comes from the extracted layout.
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | VREF2 | code 8, no mismatch, at the corner's temperature | 0.4699 | 0.4702 | 0.4702 | V | release run |
-| VREF2 at 27 °C, before trim | code 8, over mismatch | 0.4622 | 0.4702 | 0.4776 | V | mismatch record |
-| VREF2 at 27 °C, after trim | VREF's trimmed code, over mismatch | 0.4584 | 0.4694 | 0.4792 | V | mismatch record |
-| VREF2 spread at 27 °C, before trim | sigma/mean, code 8 | 0.530 | 0.538 | 0.539 | % | mismatch record |
-| VREF2 spread at 27 °C, after trim | sigma/mean, VREF's trimmed code | 0.549 | 0.565 | 0.565 | % | mismatch record |
-| Box TC before trim, mean | code 8, 0 to 70 °C | 22.61 | 22.61 | 28.34 | ppm/°C | mismatch record |
-| Box TC before trim, sigma | code 8, 0 to 70 °C | 3.46 | 3.46 | 3.73 | ppm/°C | mismatch record |
-| Box TC before trim, mean + 2 sigma | code 8, 0 to 70 °C | 29.52 | 29.52 | 35.39 | ppm/°C | mismatch record |
-| Box TC after trim, mean | VREF's trimmed code, 0 to 70 °C | 18.07 | 20.33 | 24.22 | ppm/°C | mismatch record |
-| Box TC after trim, sigma | VREF's trimmed code, 0 to 70 °C | 2.32 | 2.37 | 2.90 | ppm/°C | mismatch record |
-| Box TC after trim, mean + 2 sigma | VREF's trimmed code, 0 to 70 °C | 23.86 | 25.07 | 28.86 | ppm/°C | mismatch record |
-| Box TC after trim, largest sample | VREF's trimmed code, 0 to 70 °C, 300 samples | | 27.42 | 33.49 | ppm/°C | mismatch record |
+| VREF2 at 27 °C, before trim | code 8, over mismatch | 0.4626 | 0.4702 | 0.4778 | V | mismatch record |
+| VREF2 at 27 °C, after trim | VREF's trimmed code, over mismatch | 0.4588 | 0.4695 | 0.4793 | V | mismatch record |
+| VREF2 spread at 27 °C, before trim | sigma/mean, code 8 | 0.545 | 0.554 | 0.556 | % | mismatch record |
+| VREF2 spread at 27 °C, after trim | sigma/mean, VREF's trimmed code | 0.569 | 0.573 | 0.593 | % | mismatch record |
+| Box TC before trim, mean | code 8, 0 to 70 °C | 22.58 | 22.58 | 28.38 | ppm/°C | mismatch record |
+| Box TC before trim, sigma | code 8, 0 to 70 °C | 3.43 | 3.67 | 3.67 | ppm/°C | mismatch record |
+| Box TC before trim, mean + 2 sigma | code 8, 0 to 70 °C | 29.92 | 29.92 | 35.67 | ppm/°C | mismatch record |
+| Box TC after trim, mean | VREF's trimmed code, 0 to 70 °C | 17.91 | 20.36 | 24.19 | ppm/°C | mismatch record |
+| Box TC after trim, sigma | VREF's trimmed code, 0 to 70 °C | 2.37 | 2.56 | 2.77 | ppm/°C | mismatch record |
+| Box TC after trim, mean + 2 sigma | VREF's trimmed code, 0 to 70 °C | 23.45 | 25.48 | 28.94 | ppm/°C | mismatch record |
+| Box TC after trim, largest sample | VREF's trimmed code, 0 to 70 °C, 300 samples |  | 30.66 | 34.46 | ppm/°C | mismatch record |
 | Supply rejection | 100 Hz, code 8 | 60.8 | 65.7 | 65.7 | dB | release run |
-| Supply rejection | 25 MHz, code 8 | 45.6 | 46.2 | 46.8 | dB | figures run |
+| Supply rejection | 25 MHz, code 8 | 59.4 | 59.8 | 60.2 | dB | figures run |
 | VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 0.472 | 0.685 | 0.999 | mV pk-pk | release run |
 | VREF2 disturbance, settled | the same square held for 200 us, last 20 us | 0.519 | 0.519 | 0.557 | mV pk-pk | long ripple record |
 | VREF2 shift under the square, settled | last 20 us of 200 us against before the square | -0.494 | +0.152 | +0.230 | mV | long ripple record |
-| Output noise density | 1 kHz, code 8 | 547 | 712 | 1525 | nV/sqrt(Hz) | output noise record |
+| Output noise density | 1 kHz, code 8 | 550 | 712 | 1530 | nV/sqrt(Hz) | output noise record |
 | Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 139 | 139 | 142 | uV pk-pk | output noise record |
-| Output noise, 10 Hz to 100 kHz | code 8, rms | 85 | 106 | 123 | uV rms | output noise record |
-| Output resistance | code 8, DC | 1238 | 1350 | 1484 | kOhm | output drive record |
+| Output noise, 10 Hz to 100 kHz | code 8, rms | 85 | 106 | 124 | uV rms | output noise record |
+| Output resistance | code 8, DC | 1245 | 1350 | 1485 | kOhm | output drive record |
 | DC load that moves VREF2 by 0.1 % | code 8, sourced or sunk | 0.32 | 0.35 | 0.38 | nA | output drive record |
 | Start-up error | 1 ms after a 10 us supply ramp | | 7.7e-7 | 7.3e-5 | % | release run |
 | Start-up error | 0.5 ms after a 10 us supply ramp | | 9.6e-7 | 0.60 | % | release run |
@@ -226,7 +226,7 @@ connection).
 
 The figure shows 30 mismatch samples at tt on the extracted layout, at code 8 and at the code
 that the production trim gave each, for VREF and for VREF2. It was drawn by `make plots` at
-commit 6eaa1e6 from `signoff sim -j 1 signoff/nair.toml trim --corner tt --samples 30`. After trim, VREF
+commit 941ebac from `signoff sim -j 1 signoff/nair.toml trim --corner tt --samples 30`. After trim, VREF
 is a parabola that peaks near 30 to 40 °C, so about 14 ppm/°C of box TC is curvature that no
 code removes. The trim takes out the linear part, which varies from part to part. VREF2 follows the
 same code with its own spread of slope, which the code does not see.
@@ -236,46 +236,49 @@ record, extracted), in ppm/°C:
 
 | Corner | Output | Before trim, mean | Before trim, sigma | Before trim, mean + 2 sigma | After trim, mean | After trim, sigma | After trim, mean + 2 sigma | After trim, largest |
 |---|---|---|---|---|---|---|---|---|
-| tt | VREF | 16.36 | 1.92 | 20.19 | 14.47 | 0.50 | 15.46 | 15.51 |
-| ss_cold | VREF | 30.18 | 2.77 | 35.73 | 14.69 | 0.71 | 16.11 | 16.38 |
-| ff_hot | VREF | 19.71 | 2.19 | 24.09 | 14.54 | 0.45 | 15.43 | 15.52 |
-| tt | VREF2 | 22.61 | 3.46 | 29.52 | 20.33 | 2.37 | 25.07 | 27.42 |
-| ss_cold | VREF2 | 28.34 | 3.52 | 35.39 | 18.07 | 2.90 | 23.86 | 27.06 |
-| ff_hot | VREF2 | 26.35 | 3.73 | 33.80 | 24.22 | 2.32 | 28.86 | 33.49 |
+| tt | VREF | 16.32 | 1.82 | 19.95 | 14.44 | 0.54 | 15.51 | 15.64 |
+| ss_cold | VREF | 30.07 | 2.72 | 35.52 | 14.62 | 0.71 | 16.04 | 16.17 |
+| ff_hot | VREF | 19.78 | 2.22 | 24.23 | 14.51 | 0.45 | 15.42 | 15.49 |
+| tt | VREF2 | 22.58 | 3.67 | 29.92 | 20.36 | 2.56 | 25.48 | 30.66 |
+| ss_cold | VREF2 | 28.38 | 3.65 | 35.67 | 17.91 | 2.77 | 23.45 | 27.17 |
+| ff_hot | VREF2 | 26.51 | 3.43 | 33.37 | 24.19 | 2.37 | 28.94 | 34.46 |
 
 The codes that the trim gave the same samples:
 
-| Corner | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | | | | 26 | 173 | 99 | 2 | | |
-| ss_cold | 4 | 150 | 145 | 1 | | | | | |
-| ff_hot | | | | | | 10 | 82 | 182 | 26 |
+| Corner | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | | | | 19 | 180 | 97 | 4 | | | |
+| ss_cold | 2 | 149 | 145 | 4 | | | | | | |
+| ff_hot | | | | | | 7 | 96 | 159 | 37 | 1 |
 
-No sample needed code 0 to 2 or 12 to 15, so at least three codes of reach are left on each
+No sample needed code 0 to 2 or 13 to 15, so at least three codes of reach are left on each
 side at every corner.
 
 ## Supply rejection
 
 ![Supply rejection of VREF and VREF2 against frequency](supply_rejection.png)
 
-The figure was drawn by `make plots` at commit 6eaa1e6 on the extracted layout, at code 8 with
-2 pF on each output, each corner at its own supply and temperature. The 100 Hz columns below
-come from the release run's psrr bench, the 25 MHz columns from the figure's sweep.
+The figure was drawn by `make plots` (`python3 -m nair.plots` on the extracted netlist) at
+commit 941ebac, whose circuits and layout are those of commit f7c8113, at code 8 with 2 pF on
+each output, each corner at its own supply and temperature. The 100 Hz columns below come from
+the release run's psrr bench, the 25 MHz columns from the figure's sweep.
 
 | Corner | VREF, 100 Hz (dB) | VREF, 25 MHz (dB) | VREF2, 100 Hz (dB) | VREF2, 25 MHz (dB) |
 |---|---|---|---|---|
-| tt | 68.3 | 43.3 | 65.1 | 46.2 |
-| ss_cold | 67.6 | 44.0 | 57.5 | 46.8 |
-| ff_hot | 67.3 | 42.6 | 60.7 | 45.6 |
+| tt | 70.4 | 47.3 | 65.7 | 59.8 |
+| ss_cold | 69.7 | 47.9 | 61.6 | 60.2 |
+| ff_hot | 68.8 | 46.7 | 60.8 | 59.4 |
 
-VREF's rejection falls to a minimum of about 30 dB between 10 and 30 kHz and levels off at 43 to 44 dB above 1 MHz. VREF2's falls to
-about 29 to 37 dB between 3 and 20 kHz, rises through a narrow peak between 30 and 100 kHz, and
-levels off at 46 to 47 dB above 1 MHz. The figure's sweep reads 67.1 to 68.0 dB for VREF and
-57.4 to 65.0 dB for VREF2 at 100 Hz, within 0.7 dB of the release run's psrr bench at the same
-corner.
+VREF's rejection falls to a minimum of about 32 dB between 10 and 30 kHz and levels off at 47 to
+48 dB above 1 MHz. VREF2's falls to about 34 to 39 dB between 5 and 20 kHz, rises through a
+narrow peak between 30 and 100 kHz, and levels off at 59 to 60 dB above 1 MHz. The figure's
+sweep reads 69.3 to 70.3 dB for VREF and 60.9 to 65.7 dB for VREF2 at 100 Hz, within 0.6 dB of
+the release run's psrr bench at the same corner. At 25 MHz both outputs reject 4 to 14 dB more
+than before the followers' tails were moved off the tracks that follow the supply (43 to 44 dB
+for VREF and 46 to 47 dB for VREF2 at commit 6eaa1e6).
 
-Under a 100 mV peak-to-peak square wave at 25 MHz with 0.5 ns edges, VREF moves by 1.94 to
-2.20 mV peak-to-peak and VREF2 by 1.05 to 1.38 mV over the first 30 us (release run). The long
+Under a 100 mV peak-to-peak square wave at 25 MHz with 0.5 ns edges, VREF moves by 1.42 to
+1.51 mV peak-to-peak and VREF2 by 0.47 to 1.00 mV over the first 30 us (release run). The long
 ripple record, taken with the released start-up at commit 6eaa1e6, holds the square wave for 200 us at every corner and crossing:
 
 | Corner | VREF shift (mV) | VREF ripple (mV pk-pk) | VREF2 shift (mV) | VREF2 still moving, last 20 us against the 20 us before (mV) | VREF2 ripple (mV pk-pk) |
@@ -301,12 +304,12 @@ do not show where it settles.
 ![AVDD, VREF and VREF2 during a 10 us supply ramp](startup.png)
 
 The figure shows the first 100 us of the start-up bench at ss_cold and ff_hot (`make plots` at
-commit 6eaa1e6, extracted, with the released start-up). VREF shows the start-up circuit's kick between about 6 and 10 us,
-while AVDD is still ramping, and then rises with the core. VREF is within 1 % of its final value from 310 us on at ss_cold
-(after an overshoot of 0.066 %) and from 166 us on at ff_hot, and VREF2, which the right-hand
-panel shows over 1.2 ms, from 500 us on at ss_cold and from 170 us on at ff_hot. After 1 ms the error of either output is below
-1e-4 % at every corner. With the level-sensitive start-up the highest VREF of the whole run
-lies at most 0.073 % above the settled value, at ss_cold (release run).
+commit 941ebac, extracted, the circuits and layout of commit f7c8113). VREF shows the start-up
+circuit's kick between about 6 and 12 us, while AVDD is still ramping and just after, and then
+rises with the core. VREF is within 1 % of its final value from 266 us on at ss_cold (after an
+overshoot of 0.078 % at 372 us) and from 151 us on at ff_hot, and VREF2, which the right-hand
+panel shows over 1.2 ms, from 488 us on at ss_cold and from 156 us on at ff_hot. After 1 ms the
+error of either output is below 1e-4 % at every corner (release run).
 
 The reference also restarts after AVDD drops to 0 V for 1 ms, with its supply current back
 within 2 % of the value before the dip. It also starts when the cascode gate line is held at
@@ -408,8 +411,8 @@ the outputs are not regulated. A system that must hold the laser bias through a 
 should gate the DACs on a supply monitor, as it would for any reference.
 
 At the three crossings of the crossing record (doc/crossings.md) every start-up, restart,
-drop-out, slow-ramp and dead-state row of both outputs is met, and VREF2 rises 5.08 % after the
-shallow dips at ss_cold_bcs.
+drop-out, brown-out, slow-ramp and dead-state row of both outputs is met, and VREF2 rises at most
+3.33 % after the shallow dips (ss_cold_bcs).
 
 ## Noise
 
@@ -417,20 +420,20 @@ shallow dips at ss_cold_bcs.
 
 The output noise comes from one ngspice noise analysis of each output a corner on the extracted
 layout, at code 8 with 2 pF on each output and a noiseless supply (output noise record, `make
-noise` at commit 0683424). VREF's density is flat at about 0.87 uV/sqrt(Hz) from a few hundred
+noise` at commit 941ebac). VREF's density is flat at about 0.87 uV/sqrt(Hz) from a few hundred
 Hz to about 10 kHz and falls above that, and MOS flicker noise sets it below about 100 Hz.
 
 | Corner | Output | 10 Hz (nV/sqrt(Hz)) | 1 kHz (nV/sqrt(Hz)) | 100 kHz (nV/sqrt(Hz)) | 0.1 to 10 Hz (uV pk-pk) | 10 Hz to 100 kHz (uV rms) |
 |---|---|---|---|---|---|---|
-| tt | VREF | 3122 | 869 | 84.4 | 152 | 109 |
-| ss_cold | VREF | 3085 | 878 | 71.9 | 150 | 104 |
-| ff_hot | VREF | 3164 | 867 | 102.0 | 154 | 115 |
-| tt | VREF2 | 2852 | 712 | 87.8 | 139 | 106 |
-| ss_cold | VREF2 | 3168 | 1525 | 68.1 | 142 | 123 |
-| ff_hot | VREF2 | 2836 | 547 | 106.4 | 140 | 85 |
+| tt | VREF | 3122 | 869 | 84.6 | 152 | 110 |
+| ss_cold | VREF | 3085 | 878 | 72.1 | 150 | 104 |
+| ff_hot | VREF | 3203 | 875 | 101.9 | 156 | 116 |
+| tt | VREF2 | 2852 | 712 | 88.0 | 139 | 106 |
+| ss_cold | VREF2 | 3168 | 1530 | 68.2 | 142 | 124 |
+| ff_hot | VREF2 | 2845 | 550 | 106.2 | 140 | 85 |
 
 The MOS devices give nearly all of it. Their thermal noise sets the wideband figure and their
-flicker noise the 0.1 to 10 Hz figure, and the npn13G2 adds at most 6.5 uV rms to VREF from
+flicker noise the 0.1 to 10 Hz figure, and the npn13G2 adds at most 6.7 uV rms to VREF from
 10 Hz to 100 kHz. VREF2's density at 1 kHz differs most between the corners (0.55 to 1.5
 uV/sqrt(Hz)); the record gives its sources device class by device class. A converter that takes
 VREF over a bandwidth of 100 kHz sees about 110 uV rms of it. Noise on AVDD adds to these
@@ -441,28 +444,28 @@ figures through the supply rejection.
 ![Loop gain of VREF's follower at tt](loop_gain.png)
 
 The figure shows the loop gain of VREF's follower at tt, with 64.2 dB at DC, a unity-gain
-frequency of 58.4 kHz and a phase margin of 85.4° with the 2 pF load (`make plots` at commit
-6eaa1e6, extracted). The phase margin at every corner is 85.2 to 85.5° for VREF's follower and 85.3 to
-86.1° for the tap follower (release run).
+frequency of 58.4 kHz and a phase margin of 85.3° with the 2 pF load (`make plots` at commit
+941ebac, extracted). The phase margin at every corner is 85.1 to 85.4° for VREF's follower and
+85.2 to 86.0° for the tap follower (release run).
 
 A DC current into or out of an output moves it by that current times the follower's
 closed-loop output resistance, and no other figure in this datasheet includes it (output drive
-record, `make drive` at commit 0683424, extracted, code 8, each output loaded while the other
+record, `make drive` at commit 941ebac, extracted, code 8, each output loaded while the other
 is unloaded):
 
 | Corner | Output | Unloaded (V) | Output resistance (kOhm) | Load for 0.1 % (nA) |
 |---|---|---|---|---|
 | tt | VREF | 1.05994 | 303 | 3.50 |
 | ss_cold | VREF | 1.06707 | 331 | 3.22 |
-| ff_hot | VREF | 1.05198 | 279 | 3.76 |
+| ff_hot | VREF | 1.05170 | 281 | 3.74 |
 | tt | VREF2 | 0.47023 | 1350 | 0.35 |
-| ss_cold | VREF2 | 0.47007 | 1484 | 0.32 |
-| ff_hot | VREF2 | 0.47001 | 1238 | 0.38 |
+| ss_cold | VREF2 | 0.47007 | 1485 | 0.32 |
+| ff_hot | VREF2 | 0.46987 | 1245 | 0.38 |
 
 Source and sink are the same to within the sweep's resolution. If your load draws DC current,
 for example the reference input of a switched-capacitor converter, you must buffer the output
-or budget the shift from this table. The unloaded levels at ff_hot lie 0.28 mV (VREF) and
-0.14 mV (VREF2) above the release run's; the cause of that difference was not traced.
+or budget the shift from this table. The unloaded levels agree with the release run's at every
+corner.
 
 ## Trim
 
@@ -509,18 +512,19 @@ mV (code 14 to 15), and the code also moves VREF at 27 °C from 1.0334 V at code
 at code 15 at tt.
 
 The tester must read d within ±0.1 mV and hold the part within ±1 °C of both set points. At
-code 8, VREF moves by +18.3 uV/°C at 27 °C and -49.8 uV/°C at 70 °C, so the worst sum of both
-errors is 0.168 mV, 82 % of the least step of d (0.205 mV), and no part moves by more than one
-code. The trim tolerance record (`make trim-tolerance` at commit 6eaa1e6, extracted) ran the
+code 8, VREF moves by +18.2 uV/°C at 27 °C and -49.7 uV/°C at 70 °C, so the worst sum of both
+errors is 0.168 mV, 82 % of the least step of d (0.206 mV), and no part moves by more than one
+code. The trim tolerance record (`python3 -m nair.trim_tolerance`, as `make trim-tolerance` runs
+it, at commit f508221, extracted layout of commit f7c8113) ran the
 trim of the same 30 samples at tt with each error applied in each direction:
 
 | Tester error | Codes moved (of 30) | Box TC after trim, mean + 2 sigma (ppm/°C) |
 |---|---|---|
-| none | 0 | 15.51 |
-| d read 0.1 mV high | 6 | 16.54 |
-| d read 0.1 mV low | 12 | 16.77 |
-| part 1 °C warm at both set points | 9 | 16.33 |
-| part 1 °C cold at both set points | 2 | 15.57 |
+| none | 0 | 15.26 |
+| d read 0.1 mV high | 12 | 17.26 |
+| d read 0.1 mV low | 4 | 16.03 |
+| part 1 °C warm at both set points | 2 | 15.56 |
+| part 1 °C cold at both set points | 7 | 16.46 |
 
 Every move was by one code, no part was clipped, and the worst case stays far inside the
 specification's 40 ppm/°C.
@@ -698,10 +702,11 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
   the self-heating stalled the start-up transient at tt. At about 20 nA and 0.56 V the heating
   of each device is well below 1 mK.
 - The design plan's budgets that are missed, each after three recorded attempts (list of open
-  items, signoff/pending): sigma/mean of VREF after trim is 0.320 to 0.326 % against 0.3 %, and
-  of VREF2 0.549 to 0.565 % against 0.5 %; VREF2's box TC after trim reaches 33.5 ppm/°C on one
-  of 300 samples at ff_hot against 30 ppm/°C; in a brown-out VREF rises up to 2.67 % and VREF2
-  up to 2.20 % against 2 %. The specification's limits and the project's rows are met in each
+  items, signoff/pending): sigma/mean of VREF after trim is 0.309 to 0.321 % against 0.3 %, and
+  of VREF2 0.569 to 0.593 % against 0.5 %; VREF2's box TC after trim reaches 34.5 ppm/°C on one
+  of 300 samples at ff_hot (30.7 at tt) against 30 ppm/°C; after a shallow brown-out VREF rises
+  up to 2.58 % and VREF2 up to 3.32 % against 2 %. The specification's limits and the project's
+  rows are met in each
   case.
 - VREF2's lasting shift under the 25 MHz square wave is still moving after 200 us at the slow
   and cold corners (0.53 mV at 200 us at ss_cold_bcs against the plan's 1 mV, section Supply
@@ -741,18 +746,20 @@ routing layers (`make render`).
 
 | Name | Run | Netlist |
 |---|---|---|
-| release run | `signoff run signoff/nair.toml --release -j 6` on the tree of commit 6eaa1e6, quoted under Verification | extracted with selft=0 on every npn13G2 (`make netlist`), signoff's copy sha256 21750822109e |
-| mismatch record | Trim over mismatch, `make mismatch` at commit 6eaa1e6, 300 samples a corner, both outputs | the same |
-| crossing record | Crossings of the specification's ranges, `make crossings` at commit 6eaa1e6 | the same |
-| long ripple record | Ripple over a long square wave, `make ripple-record` at commit 6eaa1e6 | the same |
-| trim tolerance record | Trim at the tester's accuracy, `make trim-tolerance` at commit 6eaa1e6 | the same |
-| figures run | `make plots` at commit 6eaa1e6 | the same |
-| output drive record | Output drive, `make drive` at commit 0683424 | build/extracted/nair_core_selft0.spice, sha256 a39a34eb3ef5, from which signoff's copy above is made |
-| output noise record | Output noise, `make noise` at commit 0683424 | the same as the output drive record |
+| release run | `signoff run signoff/nair.toml -j 6` on the tree of commit f7c8113, quoted under Verification | extracted with selft=0 on every npn13G2 (`make netlist`), signoff's copy sha256 096975b2c7aa |
+| mismatch record | Trim over mismatch, `python3 -m nair.mismatch --samples 300` at commit f508221, 300 samples a corner, both outputs | the same |
+| crossing record | Crossings of the specification's ranges, `python3 -m nair.crossings --samples 30` at commit 941ebac | the same |
+| ramp record | Supply ramps and brown-out depths, `python3 -m nair.ramp_record` at commit f7c8113 | the same |
+| long ripple record | Ripple over a long square wave, `make ripple-record` at commit 6eaa1e6 | sha256 21750822109e, the layout before the tails were moved |
+| trim tolerance record | Trim at the tester's accuracy, `python3 -m nair.trim_tolerance --samples 30` at commit f508221 | the same as the release run |
+| figures run | `python3 -m nair.plots` at commit 941ebac | build/extracted/nair_core_selft0.spice, sha256 774de5c9abb0, from which signoff's copy above is made |
+| output drive record | Output drive, `python3 -m nair.drive` at commit 941ebac | the same as the figures run |
+| output noise record | Output noise, `python3 -m nair.noise` at commit 941ebac | the same as the figures run |
 
-Commits 0683424 and 6eaa1e6 hold the same circuits (sha256 2b7630fc2936) and the same layout
-script, and `make netlist` at both gives the netlist of sha256 a39a34eb3ef5; between them only
-the record scripts, the trim map and the documents changed. Release 1, without the tap, was
+Commits f7c8113, f508221 and 941ebac hold the same circuits (sha256 f1d8e79142be) and the same
+layout script; between them only the records, the list of open items and the documents changed.
+The mismatch and trim tolerance records ran with an edit of the list of open items not yet
+committed, which their headers state. Release 1, without the tap, was
 signed off by `signoff run signoff/nair.toml --release` at commit 95c3f93, and the datasheet of
 that commit gives its figures.
 

@@ -2,7 +2,7 @@
 
 VREF and VREF2 are each driven by a unity-gain follower, and a DC load current moves an output by the current times the closed-loop output resistance. The only load the design specifies is 2 pF on each output. Any DC current taken from an output (leakage at the input of the load, or the average reference current of a converter) shifts it by the amounts given here, and no other record includes it.
 
-The figures come from the extracted layout (build/extracted/nair_core_selft0.spice, sha256 a39a34eb3ef5) at commit 0683424 (clean tree), at trim code 8 with 2 pF on VREF and on VREF2 and one operating point per load. Each output is loaded while the other is left unloaded. You can repeat the run with `make drive`.
+The figures come from the extracted layout (build/extracted/nair_core_selft0.spice, sha256 774de5c9abb0) at commit 941ebac (clean tree), at trim code 8 with 2 pF on VREF and on VREF2 and one operating point per load. Each output is loaded while the other is left unloaded. You can repeat the run with `make drive`.
 
 ## Figures
 
@@ -12,13 +12,13 @@ A positive load is drawn out of the output and is sourced by the reference. A ne
 |---|---|---|---|---|---|
 | tt | tt, 3.3 V, 27 C, res typ, cap typ, hbt typ | 1.05994 | 303 | 3.50 | 3.50 |
 | ss_cold | ss, 3 V, 0 C, res wcs, cap wcs, hbt wcs | 1.06707 | 331 | 3.22 | 3.22 |
-| ff_hot | ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs | 1.05198 | 279 | 3.76 | 3.76 |
+| ff_hot | ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs | 1.05170 | 281 | 3.74 | 3.74 |
 
 | Corner | Conditions | VREF2 unloaded (V) | Output resistance (kOhm) | Source limit (nA) | Sink limit (nA) |
 |---|---|---|---|---|---|
 | tt | tt, 3.3 V, 27 C, res typ, cap typ, hbt typ | 0.47023 | 1350 | 0.35 | 0.35 |
-| ss_cold | ss, 3 V, 0 C, res wcs, cap wcs, hbt wcs | 0.47007 | 1484 | 0.32 | 0.32 |
-| ff_hot | ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs | 0.47001 | 1238 | 0.38 | 0.38 |
+| ss_cold | ss, 3 V, 0 C, res wcs, cap wcs, hbt wcs | 0.47007 | 1485 | 0.32 | 0.32 |
+| ff_hot | ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs | 0.46987 | 1245 | 0.38 | 0.38 |
 
 ## VREF against load at tt
 
@@ -35,7 +35,7 @@ A positive load is drawn out of the output and is sourced by the reference. A ne
 | +2 | 1.05934 | -0.606 | -0.057 |
 | +5 | 1.05843 | -1.515 | -0.143 |
 | +10 | 1.05691 | -3.031 | -0.286 |
-| +20 | 1.05388 | -6.065 | -0.572 |
+| +20 | 1.05388 | -6.066 | -0.572 |
 | +50 | 1.04473 | -15.217 | -1.436 |
 | +100 | 1.02912 | -30.828 | -2.908 |
 | +200 | 0.99456 | -65.383 | -6.169 |
@@ -64,21 +64,21 @@ A positive load is drawn out of the output and is sourced by the reference. A ne
 
 | Load (nA) | VREF (V) | Change (mV) | Change (%) |
 |---|---|---|---|
-| -200 | 1.11033 | +58.352 | +5.547 |
-| -100 | 1.08020 | +28.227 | +2.683 |
-| -50 | 1.06598 | +14.007 | +1.331 |
-| -20 | 1.05757 | +5.591 | +0.532 |
-| -10 | 1.05477 | +2.795 | +0.266 |
-| -5 | 1.05337 | +1.397 | +0.133 |
-| -2 | 1.05253 | +0.559 | +0.053 |
-| +0 | 1.05198 | +0.000 | +0.000 |
-| +2 | 1.05142 | -0.559 | -0.053 |
-| +5 | 1.05058 | -1.397 | -0.133 |
-| +10 | 1.04918 | -2.795 | -0.266 |
-| +20 | 1.04638 | -5.592 | -0.532 |
-| +50 | 1.03797 | -14.010 | -1.332 |
-| +100 | 1.02374 | -28.238 | -2.684 |
-| +200 | 0.99357 | -58.403 | -5.552 |
+| -200 | 1.11043 | +58.737 | +5.585 |
+| -100 | 1.08009 | +28.395 | +2.700 |
+| -50 | 1.06579 | +14.089 | +1.340 |
+| -20 | 1.05732 | +5.624 | +0.535 |
+| -10 | 1.05451 | +2.811 | +0.267 |
+| -5 | 1.05310 | +1.405 | +0.134 |
+| -2 | 1.05226 | +0.562 | +0.053 |
+| +0 | 1.05170 | +0.000 | +0.000 |
+| +2 | 1.05114 | -0.562 | -0.053 |
+| +5 | 1.05029 | -1.405 | -0.134 |
+| +10 | 1.04889 | -2.811 | -0.267 |
+| +20 | 1.04607 | -5.624 | -0.535 |
+| +50 | 1.03761 | -14.091 | -1.340 |
+| +100 | 1.02329 | -28.407 | -2.701 |
+| +200 | 0.99291 | -58.789 | -5.590 |
 
 ## VREF2 against load at tt
 
@@ -108,34 +108,34 @@ A positive load is drawn out of the output and is sourced by the reference. A ne
 | -100 | 1.94479 | +1474.719 | +313.724 |
 | -50 | 0.57428 | +104.216 | +22.170 |
 | -20 | 0.50079 | +30.722 | +6.536 |
-| -10 | 0.48504 | +14.967 | +3.184 |
+| -10 | 0.48503 | +14.967 | +3.184 |
 | -5 | 0.47751 | +7.437 | +1.582 |
 | -2 | 0.47304 | +2.970 | +0.632 |
 | +0 | 0.47007 | +0.000 | +0.000 |
 | +2 | 0.46710 | -2.970 | -0.632 |
 | +5 | 0.46263 | -7.437 | -1.582 |
-| +10 | 0.45510 | -14.964 | -3.183 |
-| +20 | 0.43936 | -30.712 | -6.533 |
+| +10 | 0.45510 | -14.965 | -3.183 |
+| +20 | 0.43936 | -30.712 | -6.534 |
 | +50 | 0.36605 | -104.022 | -22.129 |
 | +100 | -0.45210 | -922.165 | -196.177 |
-| +200 | -0.31442 | -784.489 | -166.888 |
+| +200 | -0.31463 | -784.699 | -166.933 |
 
 ## VREF2 against load at ff_hot
 
 | Load (nA) | VREF2 (V) | Change (mV) | Change (%) |
 |---|---|---|---|
-| -200 | 1.68784 | +1217.830 | +259.108 |
-| -100 | 1.56866 | +1098.647 | +233.750 |
-| -50 | 0.53819 | +68.186 | +14.507 |
-| -20 | 0.49510 | +25.090 | +5.338 |
-| -10 | 0.48243 | +12.418 | +2.642 |
-| -5 | 0.47620 | +6.194 | +1.318 |
-| -2 | 0.47248 | +2.476 | +0.527 |
-| +0 | 0.47001 | +0.000 | +0.000 |
-| +2 | 0.46753 | -2.476 | -0.527 |
-| +5 | 0.46382 | -6.194 | -1.318 |
-| +10 | 0.45759 | -12.419 | -2.642 |
-| +20 | 0.44492 | -25.093 | -5.339 |
-| +50 | 0.40180 | -68.213 | -14.513 |
-| +100 | -0.23468 | -704.690 | -149.931 |
-| +200 | -0.34408 | -814.088 | -173.207 |
+| -200 | 1.68774 | +1217.872 | +259.194 |
+| -100 | 1.57123 | +1101.364 | +234.399 |
+| -50 | 0.53861 | +68.740 | +14.630 |
+| -20 | 0.49512 | +25.253 | +5.374 |
+| -10 | 0.48236 | +12.496 | +2.660 |
+| -5 | 0.47610 | +6.233 | +1.326 |
+| -2 | 0.47236 | +2.491 | +0.530 |
+| +0 | 0.46987 | +0.000 | +0.000 |
+| +2 | 0.46738 | -2.491 | -0.530 |
+| +5 | 0.46364 | -6.233 | -1.326 |
+| +10 | 0.45737 | -12.497 | -2.660 |
+| +20 | 0.44461 | -25.256 | -5.375 |
+| +50 | 0.40110 | -68.770 | -14.636 |
+| +100 | -0.29809 | -767.955 | -163.441 |
+| +200 | -0.40567 | -875.541 | -186.338 |

@@ -71,11 +71,13 @@ follower's tail takes the track below g1, with the AVSS shield below both; the b
 takes the top track of each unit-array channel, beside the upper row and the shortest trim
 lines; both tails' columns stand between the AVSS column after pcas and the column of the
 stack's g1; and the stack legs' channel puts the gates g1 to g3 on its lowest tracks, each group
-with its shortest leg drain beside it. On the extracted layout (signoff sim signoff/nair.toml
-brownout), VREF2 rises 3.26 % at tt, 3.11 % at ss_cold and 2.14 % at ff_hot after the shallow
-dips, and VREF 2.58 %, 1.67 % and 2.39 %; the dips to 1.5 V and 1.2 V lift VREF by at most 0.78 %
-(ff_hot). The ss_cold and ff_hot figures were read before the last step (the stack's gate tracks),
-which moved tt by 0.08 % for VREF and 0.01 % for VREF2. Removing what coupling is left to the
+with its shortest leg drain beside it. In the release run on the tree of commit f7c8113 (signoff run
+signoff/nair.toml, extracted), VREF2 rises 3.26 % at tt, 3.11 % at ss_cold and 2.09 % at ff_hot
+after the shallow dips, and VREF 2.58 %, 1.65 % and 2.32 %; the dips to 1.5 V and 1.2 V lift VREF
+by at most 0.82 % (ff_hot). The depth sweep of the ramp record on the same netlist gives at most
+3.32 % for VREF2 (ss_cold_bcs, 2.1 V) at every corner and crossing. The drawing also raised the
+rejection at 25 MHz (figures run of commit 941ebac: 47 to 48 dB for VREF and 59 to 60 dB for
+VREF2, against 43 to 44 and 46 to 47 dB before). Removing what coupling is left to the
 buffer's tail (3.01 % for VREF2) or to the ISQ core's nets (2.97 %) on copies of the new netlist
 moves VREF2 little, so what remains is spread over many nets; the plan's 2 % stays out of reach
 without a redrawn unit array.
