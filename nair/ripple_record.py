@@ -80,7 +80,7 @@ def ripple_record(command, square_us, corners, runs, revision_before, revision_a
     text = ["# Ripple over a long square wave", "",
             f"The ripple bench's 100 mV pk-pk square wave at 25 MHz is held on AVDD for {square_us:g} us here, against "
             "30 us in the bench that signoff runs, so a slow drift of VREF or VREF2 under the ripple shows at the end. "
-            f"The runs cover each corner of {records.LIMITS} and each crossing of {CROSSINGS_CONFIG}.", "",
+            f"The runs cover {', '.join(corners)}, of the corners of {records.LIMITS} and the crossings of {CROSSINGS_CONFIG}.", "",
             f"The figures come from `{command}`, which ran `signoff sim {CONFIG} {BENCH} --corner CORNER "
             f"--at square={square_us:g}u{' --schematic' if any(run.schematic for run in runs) else ''}` at each corner.", *records.source_text(runs, revision_before, revision_after), "",
             f"**Result: {'failed, see the failures below' if failures else 'every corner gave its figures'}.**", ""]

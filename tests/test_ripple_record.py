@@ -79,6 +79,7 @@ def test_record_text():
     assert "| warm | failed |" in text
     assert failures == ["warm failed: ngspice: timestep too small", "cold did not run"]
     assert "--at square=200u` at each corner" in text and "**Result: failed" in text
+    assert "The runs cover tt, warm, cold, of the corners of" in text
 
     # a run whose figures can't be read fails the record
     text, failures = ripple_record.ripple_record("c", 200, {"tt": TYPICAL}, [ran("tt", printed(square_us=[20.0]))], fake_tree(), fake_tree())

@@ -170,11 +170,14 @@ worst corner), phase margin (at least 70°), the highest VREF2 (at most 1.2 V) a
 current (at most 1.5 uA). The budget of 2 mV pk-pk for VREF2's disturbance under the 25 MHz square
 wave is met: 1.00 mV over the first 30 us (release run, ss_cold) and 0.589 mV over the last 20
 us of 200 us (long ripple record, `make ripple-record` at commit 6eaa1e6, ss_cold_bcs). The
-lasting shift under the square wave is at most 0.44 mV for VREF, settled at every corner and
-crossing, against the plan's 1 mV. VREF2's is 0.53 mV after 200 us at ss_cold_bcs, but at the
-slow and cold corners it was still moving at the end of the record, so its settled value is not
-read and stands on the list of open items; a run of 400 us there failed its end read, a fault of
-the bench now fixed, and is to be repeated. The spread after trim (0.5 %; 0.569 to 0.593 % over 300
+lasting shift under the square wave was at most 0.44 mV for VREF and 0.23 mV for VREF2, settled,
+at tt, ff_hot and the fast crossings in that record, on the layout before the tails were moved.
+At the slow and cold corners VREF2 was still moving after 200 us; on the final layout 400 us
+there (doc/ripple_settled.md, `python3 -m nair.ripple_record --square-us 400`, runs from commit
+f7c8113 to 922543d, which changed documents and records alone) settle VREF at -0.671 and -0.678 mV
+and VREF2 at -0.238 and -0.262 mV (ss_cold and ss_cold_bcs), within the plan's 1 mV. The record
+marks the commits' change as its failure, and the 200 us record was not repeated on the final
+layout, so the budget stays on the list of open items. The spread after trim (0.5 %; 0.569 to 0.593 % over 300
 samples a corner) and the TC after trim on every sample (30 ppm/°C; 34.5 ppm/°C at the worst of
 300 samples at ff_hot) are missed after three recorded attempts each and stand on the list of
 open items. The design failure notes "VREF2's spread and TC after trim against the plan's

@@ -143,7 +143,7 @@ corner figure. Every row comes from the extracted layout.
 | Supply rejection | 25 MHz, code 8 | 46.7 | 47.3 | 47.9 | dB | figures run |
 | VREF disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 1.42 | 1.45 | 1.51 | mV pk-pk | release run |
 | VREF disturbance, settled | the same square held for 200 us, last 20 us | 0.685 | 0.740 | 0.804 | mV pk-pk | long ripple record |
-| VREF shift under the square, settled | last 20 us of 200 us against before the square | -0.436 | -0.326 | -0.232 | mV | long ripple record |
+| VREF shift under the square, settled | last 20 us of 200 us against before the square; 400 us at ss_cold | -0.671 | -0.326 | -0.232 | mV | long ripple record |
 | Supply current | code 8 | 0.621 | 0.782 | 1.210 | uA | release run |
 | Start-up time | within 1 % of final VREF after a 10 us supply ramp, ss_cold and ff_hot | 151 | | 266 | us | figures run |
 | Start-up error | 1 ms after a 10 us supply ramp | | 6.1e-7 | 7.1e-5 | % | release run |
@@ -192,7 +192,7 @@ characteristics, and every row comes from the extracted layout.
 | Supply rejection | 25 MHz, code 8 | 59.4 | 59.8 | 60.2 | dB | figures run |
 | VREF2 disturbance | 100 mV pk-pk square on AVDD at 25 MHz, 0.5 ns edges, first 30 us | 0.472 | 0.685 | 0.999 | mV pk-pk | release run |
 | VREF2 disturbance, settled | the same square held for 200 us, last 20 us | 0.519 | 0.519 | 0.557 | mV pk-pk | long ripple record |
-| VREF2 shift under the square, settled | last 20 us of 200 us against before the square | -0.494 | +0.152 | +0.230 | mV | long ripple record |
+| VREF2 shift under the square, settled | last 20 us of 200 us against before the square; 400 us at ss_cold | -0.238 | +0.152 | +0.230 | mV | long ripple record |
 | Output noise density | 1 kHz, code 8 | 550 | 712 | 1530 | nV/sqrt(Hz) | output noise record |
 | Output noise, 0.1 to 10 Hz | code 8, peak-to-peak as 6.6 x rms | 139 | 139 | 142 | uV pk-pk | output noise record |
 | Output noise, 10 Hz to 100 kHz | code 8, rms | 85 | 106 | 124 | uV rms | output noise record |
@@ -292,12 +292,22 @@ ripple record, taken with the released start-up at commit 6eaa1e6, holds the squ
 
 The shift is the mean over the last 20 us of 200 us of square wave against the mean before it
 starts, and the ripple is the peak-to-peak over those last 20 us (long ripple record, `make
-ripple-record` at commit 6eaa1e6, extracted). VREF has settled at every corner and crossing:
-its mean moves by at most 0.005 mV between the last two 20 us windows. VREF2 has settled
-everywhere but at the slow and cold corners, where its mean still falls by 0.047 mV (ss_cold)
-and 0.064 mV (ss_cold_bcs) from one 20 us window to the next. Its shift there grows nearly as fast
-(ss_cold) or faster (ss_cold_bcs) at the end of the record as on average over it, so the 200 us
-do not show where it settles.
+ripple-record` at commit 6eaa1e6, extracted, on the layout before the followers' tails were
+moved). VREF has settled at every corner and crossing there: its mean moves by at most 0.005 mV
+between the last two 20 us windows. VREF2 had not settled at the slow and cold corners after
+200 us. On the final layout, 400 us of the square wave at those two corners (doc/ripple_settled.md,
+`python3 -m nair.ripple_record --square-us 400 --corners ss_cold,ss_cold_bcs`, extracted, runs
+from commit f7c8113 to 922543d, which changed documents and records alone, so the record marks
+them failed for that change) give:
+
+| Corner | VREF shift (mV) | VREF ripple (mV pk-pk) | VREF2 shift (mV) | VREF2 still moving, last 20 us against the 20 us before (mV) | VREF2 ripple (mV pk-pk) |
+|---|---|---|---|---|---|
+| ss_cold | -0.671 | 0.434 | -0.238 | +0.000 | 0.107 |
+| ss_cold_bcs | -0.678 | 0.508 | -0.262 | -0.000 | 0.120 |
+
+Both outputs have settled there, within 0.002 mV between the last two windows. The record's
+opening sentence, printed before its generator named the corners that ran, says that its runs
+cover every corner; they cover the two in its table.
 
 ## Start-up
 
@@ -708,12 +718,11 @@ the ISQ source, the cascodes or the start-up, which the transistor samples inclu
   up to 2.58 % and VREF2 up to 3.32 % against 2 %. The specification's limits and the project's
   rows are met in each
   case.
-- VREF2's lasting shift under the 25 MHz square wave is still moving after 200 us at the slow
-  and cold corners (0.53 mV at 200 us at ss_cold_bcs against the plan's 1 mV, section Supply
-  rejection), so its settled value is not read, and it stays on the list of open items. A run
-  of 400 us at those two corners failed its end read, a fault of the bench that is now fixed
-  (design failure note "The long ripple run of 400 us failed its end read"), and gives no
-  figure until it is repeated.
+- The lasting shift under the 25 MHz square wave settles within the plan's 1 mV at ss_cold and
+  ss_cold_bcs after 400 us on the final layout (VREF -0.68 mV, VREF2 -0.26 mV at worst, section
+  Supply rejection), but the 200 us record of the other corners and crossings was taken on the
+  layout before the followers' tails were moved and was not repeated, so the budget stays on
+  the list of open items.
 - Only the three corners above and the three crossings of the crossing record were simulated.
   The crossing record (slow and cold with best-case passives and HBT; fast and hot at 3.0 V
   with worst-case and with best-case passives and HBT) meets every row of both outputs at
@@ -750,7 +759,7 @@ routing layers (`make render`).
 | mismatch record | Trim over mismatch, `python3 -m nair.mismatch --samples 300` at commit f508221, 300 samples a corner, both outputs | the same |
 | crossing record | Crossings of the specification's ranges, `python3 -m nair.crossings --samples 30` at commit 941ebac | the same |
 | ramp record | Supply ramps and brown-out depths, `python3 -m nair.ramp_record` at commit f7c8113 | the same |
-| long ripple record | Ripple over a long square wave, `make ripple-record` at commit 6eaa1e6 | sha256 21750822109e, the layout before the tails were moved |
+| long ripple record | Ripple over a long square wave, `make ripple-record` at commit 6eaa1e6, and 400 us at ss_cold and ss_cold_bcs from commit f7c8113 to 922543d (doc/ripple_settled.md) | sha256 21750822109e, the layout before the tails were moved, and the release run's for the 400 us |
 | trim tolerance record | Trim at the tester's accuracy, `python3 -m nair.trim_tolerance --samples 30` at commit f508221 | the same as the release run |
 | figures run | `python3 -m nair.plots` at commit 941ebac | build/extracted/nair_core_selft0.spice, sha256 774de5c9abb0, from which signoff's copy above is made |
 | output drive record | Output drive, `python3 -m nair.drive` at commit 941ebac | the same as the figures run |
