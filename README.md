@@ -280,8 +280,11 @@ run of commit 8c4d2d0 (`signoff run signoff/nair.toml -j 5`), with the seven fau
 and another record on the machine; the faults took 348 s together. The fault without the
 pull-down on pcas was first aimed at the pcas start bench, where the dead circuit converges
 slowly at every step (1077, 672 and 517 s at tt, ss_cold and ff_hot in the CI run of commit
-a27ba27). The last CI run of each commit is reported with the commit's landing, not in this
-file.
+a27ba27). On a clean clone of commit da947a3 with an empty HOME on an 8-core machine, with
+nothing else running, `bash .ci/run` passed in 1178 s, within the plan's 30 minutes: the
+reference's sign-off took 696 s for its 96 rows and 280 s for its 7 faults, and ended SIGNOFF
+PASS, while the layout's ran beside it (SIGNOFF OPEN on its two tool: rows alone). The CI run of
+a commit that came later is reported with its landing, not in this file.
 
 ## Trim
 

@@ -555,6 +555,50 @@ it. The dead-state bench holds both outputs within 1 % from 1.5 ms after the rel
 budget of 0.21 pF x 0.64 V / 0.2 nA = 0.67 ms and the 0.54 ms start, with a quarter added for
 the spread of the chain's current and of the threshold.
 
+### Figures after the tails moved
+
+The last drawing of release 2 moved the followers' tails and the stack's gates g1 to g3 off the
+tracks and columns that follow the supply (design failure note "Shallow brown-outs lift VREF2"),
+with the circuits unchanged (sha256 f1d8e79142be) and the area unchanged. Every record that the
+wiring can move was run again on its extracted netlist (signoff's copy sha256 096975b2c7aa):
+the release run on the tree of commit f7c8113, the ramp record at commit f7c8113, the mismatch
+and trim tolerance records at commit f508221, the crossing record, the figures and the output
+noise and drive records at commit 941ebac, and 400 us of the long ripple bench at ss_cold and
+ss_cold_bcs. The 200 us long ripple record at every corner was not repeated. As before, the new
+netlist lists its devices in another order, so every figure over mismatch samples comes from a
+new draw.
+
+Each figure is the worst over the corners, at the corner named, before (release run of commit
+8c4d2d0 and the records of commits 6eaa1e6, a1fcb1a and 8c4d2d0) and after:
+
+| Figure | Where (after) | Before | After |
+|---|---|---|---|
+| VREF2 overshoot after the dips to 1.8 V and 2.1 V, brownout bench | tt | 5.03 % | 3.26 % |
+| VREF overshoot after the same dips | tt | 3.57 % | 2.58 % |
+| VREF and VREF2 overshoot after the dips to 1.5 V and 1.2 V | ff_hot | 1.64 % and 1.11 % | 0.82 % and 0.52 % |
+| Highest VREF2 in the drop-out and brown-out benches | tt | 0.494 V | 0.486 V |
+| VREF2 overshoot after the shallow dips at the crossings | ss_cold_bcs | 5.08 % | 3.33 % |
+| Worst depth of the depth sweep, VREF and VREF2 | tt and ss_cold_bcs | 3.57 % and 5.06 % | 2.58 % and 3.32 % |
+| Supply rejection at 100 Hz, VREF and VREF2 | ff_hot | 67.3 and 58.4 dB | 68.8 and 60.8 dB |
+| Supply rejection at 25 MHz, VREF and VREF2 (figures run) | ff_hot | 42.6 and 45.6 dB | 46.7 and 59.4 dB |
+| VREF and VREF2 disturbance, 100 mV square at 25 MHz, first 30 us | ss_cold | 2.20 and 1.38 mV | 1.51 and 1.00 mV |
+| VREF start-up time to 1 %, 10 us ramp (figures run) | ss_cold | 310 us | 266 us |
+| VREF overshoot in the start-up bench | ss_cold | 0.073 % | 0.078 % |
+| VREF and VREF2 overshoot in the 3 ms ramp | ss_cold | 0.14 % and 0.38 % | 0.13 % and 0.25 % |
+| VREF and VREF2 overshoot in the restart | ss_cold and tt | 0.24 % and 0.30 % | 0.19 % and 0.21 % |
+| Dead state: AVDD - pgate, AVDD - pcas, kick node | worst corner each | 0.228, 0.444, 0.249 V | 0.175, 0.441, 0.210 V |
+| VREF2 error 0.5 ms after a ramp, code 0 (ramp record) | ss_cold, 100 ns | 2.16 % | 2.42 % |
+| Overshoot of any start in the ramp record | all | 0.33 % | 0.24 % |
+| Follower phase margins, VREF and VREF2 | ff_hot and tt | 85.2° and 85.3° | 85.1° and 85.2° |
+| VREF spread after trim, 300 samples | ss_cold | 0.326 % | 0.321 % |
+| VREF2 spread after trim, 300 samples | ss_cold | 0.565 % | 0.593 % |
+| VREF2 box TC after trim, largest of 300 samples | ff_hot | 33.49 ppm/°C | 34.46 ppm/°C |
+| VREF2 lasting shift under the square wave, settled | ss_cold_bcs | not read (still moving after 200 us) | -0.262 mV after 400 us |
+
+The supply current, the levels of both outputs at every corner and the model's agreement did not
+move in the digits that the README shows, and the start and restart errors stay below 2e-4 %
+(README, results table, both columns).
+
 ## Integration views
 
 ### Pins
