@@ -431,18 +431,14 @@ def draw_pair(pair, y):
         nets.remove(net)
         nets.insert(nets.index(before) + 1, net)
 
-    # Nets listed last take the top tracks, beside the upper row and the nets that run least far.
-    for net in pair.get("last", []):
+    # Nets listed last take the top tracks, beside the upper row and the nets that run least far,
+    # and so do the nets that a shield guards, after them. The shield track, of its own net, runs
+    # just below the guarded nets, as far as they run.
+    shield, guarded = pair.get("shield", (None, []))
+    for net in pair.get("last", []) + guarded:
         nets.remove(net)
         nets.append(net)
-
-    # A shield track of its own net runs just below the nets that it guards, which take the top
-    # tracks in their order, as far as they run.
-    shield, guarded = pair.get("shield", (None, []))
     if shield:
-        for net in guarded:
-            nets.remove(net)
-            nets.append(net)
         nets.insert(nets.index(guarded[0]), shield)
     y_channel = snap(y0 + row_height(bottom) + 1.0)
     track_y = {net: snap(y_channel + i * TRACK_PITCH) for i, net in enumerate(nets)}
