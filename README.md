@@ -91,8 +91,8 @@ the README of commit 0683424 and, where they moved, in the design notes.
 |---|---|---|---|---|---|---|---|
 | Box TC after trim, 0 to 70 °C, 30 mismatch samples | at most 40 ppm/°C | 15.9 ppm/°C | 15.9 ppm/°C | 15.8 ppm/°C | 15.96 ppm/°C | 15.96 ppm/°C | ss_cold |
 | VREF spread after trim, sigma/mean, 30 samples | at most 1 % | 0.377 % | 0.190 % | 0.272 % | 0.324 % | 0.324 % | tt |
-| Supply rejection at 100 Hz | at least 40 dB | 68.3 dB | 66.6 dB | 67.3 dB | 67.3 dB | 68.8 dB | ff_hot |
-| VREF disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk | 1.73 mV | 2.23 mV | 1.94 mV | 2.20 mV | 1.51 mV | ss_cold |
+| Supply rejection at 100 Hz (trim pins on a quiet source) | at least 40 dB | 68.3 dB | 66.6 dB | 67.3 dB | 67.3 dB | 68.8 dB | ff_hot |
+| VREF disturbance, 100 mV square at 25 MHz (trim pins on a quiet source) | at most 10 mV pk-pk | 1.73 mV | 2.23 mV | 1.94 mV | 2.20 mV | 1.51 mV | ss_cold |
 | Start-up error 1 ms after a 10 us ramp | at most 1 % | below 1e-7 % | 7.5e-5 % | 5.2e-5 % | 6.8e-5 % | 7.1e-5 % | ff_hot |
 | Start-up overshoot above the settled VREF | at most 5 % | below 1e-6 % | 0.068 % | 0.065 % | 0.073 % | 0.078 % | ss_cold |
 | Start from pcas held at AVDD, error after 1 ms | at most 1 % | 0 % | 9.5e-5 % | below 1e-5 % (printed as 0) | 9.5e-5 % | 9.5e-5 % | ff_hot |
@@ -109,8 +109,8 @@ the README of commit 0683424 and, where they moved, in the design notes.
 | VREF2 level against the first cut's 0.4686 V | 5 % at tt, 8 % at every corner |  | +0.3 % | +0.3 % | +0.3 % | +0.3 % | tt |
 | VREF2 box TC after VREF's trim, 30 samples | at most 40 ppm/°C |  | 29.1 ppm/°C | 30.8 ppm/°C | 32.5 ppm/°C | 32.5 ppm/°C | ff_hot |
 | VREF2 spread after trim, sigma/mean, 30 samples | at most 1 % |  | 0.55 % | 0.46 % | 0.63 % | 0.63 % | tt |
-| VREF2 supply rejection at 100 Hz | at least 40 dB |  | 57.0 dB | 57.5 dB | 58.4 dB | 60.8 dB | ff_hot |
-| VREF2 disturbance, 100 mV square at 25 MHz | at most 10 mV pk-pk |  | 1.62 mV | 1.72 mV | 1.38 mV | 1.00 mV | ss_cold |
+| VREF2 supply rejection at 100 Hz (trim pins on a quiet source) | at least 40 dB |  | 57.0 dB | 57.5 dB | 58.4 dB | 60.8 dB | ff_hot |
+| VREF2 disturbance, 100 mV square at 25 MHz (trim pins on a quiet source) | at most 10 mV pk-pk |  | 1.62 mV | 1.72 mV | 1.38 mV | 1.00 mV | ss_cold |
 | VREF2 start-up error 1 ms after a 10 us ramp | at most 1 % |  | 7.7e-5 % | 5.3e-5 % | 6.9e-5 % | 7.3e-5 % | ff_hot |
 | VREF2 overshoot above its settled value | at most 5 % |  | below 1e-5 % | 2.0e-5 % | 9.2e-6 % | 5.5e-6 % | ff_hot |
 | VREF2 restart error after 1 ms at 0 V | at most 1 % |  | 2.0e-4 % | 1.7e-4 % | 1.8e-4 % | 1.8e-4 % | ff_hot |

@@ -5,8 +5,9 @@ VREF gives about 1.06 V from a 3.0 to 3.6 V supply and holds a box TC of about 1
 0 to 70 °C after a single production trim. VREF2 gives about 0.47 V for a 1.2 V core-domain ADC
 and holds a box TC of about 20 ppm/°C on average, and at most 35 ppm/°C, after the same trim.
 The macro draws 0.62 to 1.21 uA. It is made for the 3.3 V rail of an optical-link transceiver,
-where VREF feeds the monitor ADC and the laser-bias DACs, so it rejects supply noise by 69 to 70
-dB at 100 Hz and moves by under 2 mV peak-to-peak under a 100 mV square wave at 25 MHz on AVDD.
+where VREF feeds the monitor ADC and the laser-bias DACs, so, with its trim pins held by a quiet
+source, it rejects supply noise by 69 to 70 dB at 100 Hz and moves by 1.4 to 1.5 mV peak-to-peak
+over the first 30 us of a 100 mV square wave at 25 MHz on AVDD.
 
 A diode-connected npn13G2 biased by a current proportional to the sheet specific current ISQ
 gives the CTAT term. A stack of six self-cascode MOSFET cells adds the PTAT term, and a
@@ -90,7 +91,9 @@ domain's 1.32 V.
 
 The trim pins are gates and draw no DC current. You must hold each at AVSS or at AVDD, for
 example from fuses or a register that is written once after power-up, because a pin left
-between the rails puts a leg half on.
+between the rails puts a leg half on. A high pin tied to AVDD moves with the supply, and every
+supply-rejection and disturbance figure of this datasheet was taken with the pins held by a quiet
+source (section Supply rejection).
 
 ## Operating conditions
 
@@ -123,7 +126,8 @@ conditions say otherwise. Mismatch figures are over 300 samples a corner (mismat
 Code 8 is the untrimmed part and "after trim" is the code that the production trim picks for
 each part. For a level over mismatch, typ is the mean at tt, and min and max are the least and
 greatest samples at any corner; a sigma/mean row gives the least, the tt and the greatest
-corner figure. Every row comes from the extracted layout.
+corner figure. The supply-rejection and disturbance rows hold with the trim pins held by a quiet
+source. Every row comes from the extracted layout.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -260,7 +264,11 @@ side at every corner.
 
 The figure was drawn by `make plots` (`python3 -m nair.plots` on the extracted netlist) at
 commit 941ebac, whose circuits and layout are those of commit f7c8113, at code 8 with 2 pF on
-each output, each corner at its own supply and temperature. The 100 Hz columns below come from
+each output, each corner at its own supply and temperature. TRIM3 was held high by a quiet source
+at the supply's DC level, not tied to AVDD, and the other trim pins were at AVSS, in the figure's
+sweep and in every supply-rejection and square-wave run of this section. A high pin tied to AVDD
+can lower VREF's rejection at 100 Hz and raise the disturbance and the lasting shift under the
+square wave, and that connection was not part of these runs. The 100 Hz columns below come from
 the release run's psrr bench, the 25 MHz columns from the figure's sweep.
 
 | Corner | VREF, 100 Hz (dB) | VREF, 25 MHz (dB) | VREF2, 100 Hz (dB) | VREF2, 25 MHz (dB) |
