@@ -7,7 +7,7 @@ and holds a box TC of about 20 ppm/°C on average, and at most 35 ppm/°C, after
 The macro draws 0.62 to 1.21 uA. It is made for the 3.3 V rail of an optical-link transceiver,
 where VREF feeds the monitor ADC and the laser-bias DACs, so, with its trim pins held by a quiet
 source, it rejects supply noise by 69 to 70 dB at 100 Hz and moves by 1.4 to 1.5 mV peak-to-peak
-over the first 30 us of a 100 mV square wave at 25 MHz on AVDD.
+over the first 30 us of a 100 mV square wave at 25 MHz on AVDD (release run, extracted layout).
 
 A diode-connected npn13G2 biased by a current proportional to the sheet specific current ISQ
 gives the CTAT term. A stack of six self-cascode MOSFET cells adds the PTAT term, and a
